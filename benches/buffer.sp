@@ -1,0 +1,190 @@
+buffer bench: ring pair in, trimmed clocks out
+.include header.spice
+.include cells.spice
+
+.param freq=4.8g swing=0.5 rsource=5k
+.param skew=16 duty=16 enable=1 wake=1
+.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
+
+vsupply vdd 0 {vdd}
+vload vddl 0 {vdd}
+vground vss 0 0
+
+* ring pair behind a source impedance
+vring_p src_p 0 sin({swing/2} {swing/2} {freq} 0 0 0)
+vring_n src_n 0 sin({swing/2} {swing/2} {freq} 0 0 180)
+rsource_p src_p a_p {rsource}
+rsource_n src_n a_n {rsource}
+cw_a_p a_p vss {cwire}
+cw_a_n a_n vss {cwire}
+
+* static controls
+ven en 0 pwl(0 {vdd*enable} {wake} {vdd*enable} {wake+20p} {vdd})
+vskew0 skew0 0 {vdd*bit(skew, 0)}
+vskew1 skew1 0 {vdd*bit(skew, 1)}
+vskew2 skew2 0 {vdd*bit(skew, 2)}
+vskew3 skew3 0 {vdd*bit(skew, 3)}
+vskew4 skew4 0 {vdd*bit(skew, 4)}
+vduty0 duty0 0 {vdd*bit(duty, 0)}
+vduty1 duty1 0 {vdd*bit(duty, 1)}
+vduty2 duty2 0 {vdd*bit(duty, 2)}
+vduty3 duty3 0 {vdd*bit(duty, 3)}
+vduty4 duty4 0 {vdd*bit(duty, 4)}
+
+xbuffer a_p a_n y_p y_n en skew0 skew1 skew2 skew3 skew4
++ duty0 duty1 duty2 duty3 duty4 vdd vss buffer
+
+* loads: pad wiring, prescaler clock input, detector input
+cload_p y_p vss {10f*cscale}
+cload_n y_n vss {10f*cscale}
+Ndiv_p div y_p vddl vddl pmos_lvt nfin=2
+Ndiv_n div y_p vss vss nmos_lvt nfin=2
+Ndet_pp det_p y_p vddl vddl pmos_lvt nfin=2
+Ndet_pn det_p y_p vss vss nmos_lvt nfin=2
+Ndet_np det_n y_n vddl vddl pmos_lvt nfin=2
+Ndet_nn det_n y_n vss vss nmos_lvt nfin=2
+cw_div div vss {cwire}
+cw_det_p det_p vss {cwire}
+cw_det_n det_n vss {cwire}
+
+.option method=trap
+.tran 1p 8n
+
+.control
+set wr_singlescale
+let first = 5n
+compose freqs values 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 3.2g
+compose skews values 16 0 15 17 31 16 16 16 16 16
+compose duties values 16 16 16 16 16 0 15 17 31 16
+let cases = length(freqs)
+let index = 0
+while index < cases
+  let f = freqs[index]
+  let s = skews[index]
+  let d = duties[index]
+  alterparam freq = $&f
+  alterparam skew = $&s
+  alterparam duty = $&d
+  reset
+  let period = 1/f
+  let stop = first + 9.5*period
+  tran 1p $&stop
+  let mid = v(vdd)[0]/2
+  let high_p = 0
+  let high_n = 0
+  let lag_p = 0
+  let lag_n = 0
+  let lag_rise = 0
+  let lag_fall = 0
+  let cycle = 1
+  while cycle <= 8
+    meas tran t_rise when v(a_p)=v(a_n) rise=$&cycle td=$&first
+    meas tran t_fall when v(a_p)=v(a_n) fall=$&cycle td=$&first
+    meas tran p_rise when v(y_p)=$&mid rise=1 td=$&t_rise
+    meas tran p_fall when v(y_p)=$&mid fall=1 td=$&t_fall
+    meas tran n_rise when v(y_n)=$&mid rise=1 td=$&t_fall
+    meas tran n_fall when v(y_n)=$&mid fall=1 td=$&t_rise
+    meas tran x_rise when v(y_p)=v(y_n) rise=1 td=$&t_rise
+    meas tran x_fall when v(y_p)=v(y_n) fall=1 td=$&t_fall
+    let lag_p = lag_p + (p_rise - t_rise + p_fall - t_fall)/16
+    let lag_n = lag_n + (n_rise - t_fall + n_fall - t_rise)/16
+    let lag_rise = lag_rise + (x_rise - t_rise)/8
+    let lag_fall = lag_fall + (x_fall - t_fall)/8
+    let high_p = high_p + (p_fall - p_rise)/8
+    let high_n = high_n + (n_fall - n_rise)/8
+    let cycle = cycle + 1
+  end
+  let last = first + 8*period
+  meas tran supply avg i(vsupply) from=$&first to=$&last
+  let duty_p = 100*(high_p/period - floor(high_p/period))
+  let duty_n = 100*(high_n/period - floor(high_n/period))
+  let current = -supply*1e6
+  let delay = (lag_rise + lag_fall)/2*1e12
+  let lp = lag_p*1e12
+  let ln = lag_n*1e12
+  let fg = f/1e9
+  echo "case $&index: $&fg GHz skew $&s duty $&d"
+  echo "delay_ps = $&delay"
+  echo "delay_p_ps = $&lp"
+  echo "delay_n_ps = $&ln"
+  echo "duty_p_pct = $&duty_p"
+  echo "duty_n_pct = $&duty_n"
+  echo "current_ua = $&current"
+  let index = index + 1
+end
+* standby, then wake and settle
+setplot const
+let wake = 4n
+let cycles = 40
+alterparam freq = 4.8g
+alterparam skew = 16
+alterparam duty = 16
+alterparam enable = 0
+alterparam wake = $&wake
+reset
+let period = 1/4.8g
+let stop = wake + (cycles + 1.5)*period
+tran 1p $&stop
+let mid = v(vdd)[0]/2
+meas tran idle avg i(vsupply) from=1n to=$&wake
+meas tran idle_p max v(y_p) from=1n to=$&wake
+meas tran idle_n max v(y_n) from=1n to=$&wake
+let lags = vector(cycles)
+let starts = vector(cycles)
+let cycle = 2
+while cycle <= cycles
+  meas tran t_rise when v(a_p)=v(a_n) rise=$&cycle td=$&wake
+  meas tran x_rise when v(y_p)=v(y_n) rise=1 td=$&t_rise
+  let lags[cycle - 1] = x_rise - t_rise
+  let starts[cycle - 1] = t_rise
+  let cycle = cycle + 1
+end
+let settled = mean(lags[cycles - 8, cycles - 1])
+let tolerance = period/360
+let late = 1
+let cycle = 2
+while cycle <= cycles
+  if abs(lags[cycle - 1] - settled) > tolerance
+    let late = cycle
+  end
+  let cycle = cycle + 1
+end
+let exit_ns = (starts[late] - wake)*1e9
+let standby_ua = -idle*1e6
+let standby_mv = 1e3*max(idle_p, idle_n)
+let settled_ps = settled*1e12
+echo "standby_ua = $&standby_ua"
+echo "standby_out_mv = $&standby_mv"
+echo "exit_delay_ps = $&settled_ps"
+echo "exit_settle_ns = $&exit_ns"
+* top of the ring range, edge count only
+setplot const
+let fast = 13g
+let periods = 20
+alterparam freq = $&fast
+alterparam skew = 16
+alterparam duty = 16
+alterparam enable = 1
+alterparam wake = 1
+reset
+let period = 1/fast
+let stop = first + (periods + 0.5)*period
+tran 0.5p $&stop
+let mid = v(vdd)[0]/2
+let last = first + periods*period
+let points = length(time)
+let window = (time[0, points - 2] gt first) * (time[0, points - 2] lt last)
+let above = v(y_p) gt mid
+let steps = (above[1, points - 1] - above[0, points - 2]) gt 0.5
+let rises = mean(steps*window)*(points - 1)
+let fast_ratio = rises/periods
+let fast_ghz = fast/1e9
+let above_p = (v(y_p) gt mid)*1
+meas tran fast_high avg above_p from=$&first to=$&last
+let fast_duty = 100*fast_high
+echo "fast_ghz = $&fast_ghz"
+echo "fast_edge_ratio = $&fast_ratio"
+echo "fast_duty_pct = $&fast_duty"
+echo run_done
+.endc
+.end

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who had only the
+requirements and the plan. Each finding below was worked as a concrete case by hand. The table
+keeps the failing case, its severity, the fix that the plan now carries, and the test or run that
+covers it. Where the covering part is not built yet, the row says so and names the part, and the
+part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A binary band search that keeps the nearer of its last two windows can never keep band 0
+       or the first band it tried. At ss with a 2.4 GHz forwarded clock it keeps band 1, the DAC
+       saturates and the search restarts forever without raising cal_fail.
+     - serious
+     - Every window's count is kept, the bracketing band not yet counted is counted (band 0
+       itself when the result is 0), the nearer is kept, and an end code with the count still
+       off sets cal_fail.
+     - Not built yet: the band search in the logic and the logic bench cases (target at the top
+       of band 0 at ss, within 3% of band 4's middle, above and below every band).
+   * - R2
+     - Ideal bank capacitors scale with cscale while the ring's transistors do not, so band steps
+       grow at ss and the span shrinks at ff, with no margin for doubled wires.
+     - serious
+     - Bank elements are switched FinFET gate capacitance (pmos gates on the ring nodes, channel
+       line driven by an inverter), and the band step and DAC span leave margin on overlap.
+     - The bank is built that way (spice/bank.sp). The ring bench rows coverage_low,
+       coverage_high and band_overlap are not built yet as a bench.
+   * - R3
+     - The tracking zero ignored the 7.2 degree edge bias of a 48% duty clock, the sampler's
+       offset, and DAC carry steps wider than the dead zone, so the code could settle off centre
+       or hunt.
+     - serious
+     - A 6-bit sampler offset trim with a zero calibration, sixteen agreeing pairs to step once
+       locked, a freeze on a quick reversal, carry steps held to 1.2 LSB over seeds, and a model
+       fed with 48% duty, the worst offset and the largest carry step.
+     - The trim is in the sampler and the filter rules are in rtl/suwquad_track.sv with a unit
+       test (tests/test_track.sv). The zero calibration, the seed runs and the model rows
+       static_phase and code_hold are not built yet.
+   * - R4
+     - One RC section leaves 36 mV of ripple at 4.8 GHz, which the chop cannot remove because
+       ckl samples the same ripple value every time.
+     - serious
+     - Two RC sections of about 1 ns each.
+     - The detector has two sections (spice/detector.sp). The trim bench rows quadrature,
+       duty_low and duty_high are not built yet.
+   * - R5
+     - A StrongARM clocked by a 6 to 15 ps pulse precharges before it regenerates, and a pick
+       gate only in the sampler's path puts its zero 8.6 degrees late.
+     - serious
+     - The picked pulse sets a latch that holds the sampler clock until ckl, and the injection
+       branch carries a matched dummy of the pick gate and of the latch's set path.
+     - The latch and the dummies are built (spice/sampler.sp, spice/slimmer.sp). The loop rows
+       lock_typical and lock are open, and the sampler's zero against the injection is not
+       measured yet.
+   * - R6
+     - Standby exit was budgeted with a 3 to 6 ns time constant instead of 7 to 8 ns, a logic
+       synchroniser and an uncontrolled restart phase, so relock took 68 to 72 cycles against 64.
+     - serious
+     - The standby pin arms the release latch through two forwarded-clock flip-flops, the ring,
+       its supply switch and its DAC cells go together on the release pulse, and a hold
+       amplifier keeps the virtual supply.
+     - The release latch is in spice/ring.sp. The flip-flops, the hold amplifier and the row
+       standby_exit are not built yet.
+   * - R7
+     - Counting disagreeing chopped decisions as zero leaves the comparator's 17 mV offset in the
+       trim.
+     - serious
+     - Each 5-bit search runs with the chop off and on and the trim is the mean of the two codes,
+       and the comparator's input pairs are four repeated devices a side.
+     - The comparator is built with four devices a side (spice/comparator.sp). The trim logic and
+       the trim bench are not built yet.
+   * - R8
+     - The plan's 400 core-minutes would not finish on a 2-core CI machine.
+     - serious
+     - A budget of 200 core-minutes with one combined transistor run per corner, measured on the
+       first closed loop.
+     - The loop bench records loop_step_ms and loop_core_minutes. The first transistor runs at tt
+       cost about 17 s of one core per simulated ns, which is above the plan's budget.
+   * - R9
+     - A stopped forwarded clock freezes the logic with locked still high.
+     - minor
+     - A watchdog on ckr clears locked and sets clock_lost after 64 ckr cycles without ckl.
+     - Not built yet: the watchdog and its logic bench case.
+   * - R10
+     - Every code inside the lock range counts exactly 8W, so the DAC search can end 9 to 20 LSB
+       from the best code and pull-in takes up to 480 cycles.
+     - minor
+     - The cold-start budget carries 480 cycles of pull-in, 1274 cycles in all.
+     - Not built yet: the model row cold_start.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification gave six more cases. They are kept here with
+what was run on each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Action
+     - Status
+   * - S1
+     - A code frozen at its first reversal never follows drift back, so about 2 K of cooling
+       after a warm-up uses the half lock range and the ring slips.
+     - The freeze is taken only for a reversal within 128 ckl cycles of the previous step, and
+       it is released after 16 pairs that agree outside the wider zone of d plus a margin.
+     - Built in rtl/suwquad_track.sv and exercised by tests/test_track.sv. A drift case in the
+       logic bench around the model is not built yet.
+   * - S2
+     - A switch that shorts the I pair holds two lock phases 180 degrees apart, and one of them
+       reads a fast ring as slow.
+     - Injection on I has a fixed polarity (nmos to ground on ri_p, pmos to the ring rail on
+       ri_n), with matched dummies on Q. A single-pulse phase response run at tt shows one stable
+       point, about 0.09 of a cycle after the falling I crossing rather than at the Q crossing.
+     - Open: which ring pair the sampler compares, so that its zero sits at that point within
+       the trim range, is still to be settled on the closed loop.
+   * - S3
+     - Zero calibration cancels the sampler's clock delay, which then remains as a static phase
+       of up to 26 degrees at ss.
+     - The injection branch carries dummies of the pick gate and of the sampler clock latch's
+       set path (one NOR2 and one inverter).
+     - Open: the StrongARM's aperture has no dummy, and the residual is not measured at each
+       corner yet.
+   * - S4
+     - A unary DAC cell of a few FinFET current sources moves by 0.77 LSB per 12 mV, so the carry
+       step exceeds the dead zone.
+     - Cell currents are set by ideal resistors, which carry no mismatch, and the FinFETs are
+       only switches.
+     - Built in spice/dac.sp. The carry step over fixed mismatch seeds is not measured yet.
+   * - S5
+     - A held virtual supply voltage stored on a capacitor leaks away during a long standby.
+     - To be generated continuously from the held codes with a static replica load.
+     - Not built yet: the hold amplifier and the exit run from a fully leaked standby point.
+   * - S6
+     - Zero calibration before pull-in can end at a trim limit, which leaves the zero 7.2 degrees
+       wrong at 48% duty.
+     - Pull in with the zero at t0 first, then find tr and tf, set the zero and finish pull-in
+       before lock qualification.
+     - Not built yet: the zero calibration sequence in the logic.

@@ -1,0 +1,50 @@
+RTL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+RTL_SOURCES := $(addprefix $(RTL_ROOT)/rtl/,suwquad_cosim.sv suwquad_logic.sv suwquad_regs.sv \
+	suwquad_track.sv suwquad_dac_decode.sv)
+LOGIC_BUILD := $(RTL_ROOT)/build/logic
+LOGIC_LIB := $(LOGIC_BUILD)/suwquad_logic.so
+
+.PHONY: logic-lib logic-lint logic-glue logic-test logic-reset-test logic-smoke
+
+logic-lib: $(LOGIC_LIB) $(LOGIC_BUILD)/suwquad_logic.param
+
+# vlnggen names its output after the first .v argument, so with .sv sources it writes a
+# bare .so and _obj_dir, which are renamed here. It exits 0 on a failed build, so the
+# rename is the check.
+$(LOGIC_LIB): $(RTL_SOURCES)
+	mkdir -p $(LOGIC_BUILD)
+	cd $(LOGIC_BUILD) && rm -rf .so _obj_dir suwquad_logic_obj && \
+	  ngspice vlnggen -- --top-module suwquad_cosim -Wall $(RTL_SOURCES) > vlnggen.log 2>&1
+	test -f $(LOGIC_BUILD)/.so || { tail -20 $(LOGIC_BUILD)/vlnggen.log; exit 1; }
+	mv $(LOGIC_BUILD)/.so $@
+	mv $(LOGIC_BUILD)/_obj_dir $(LOGIC_BUILD)/suwquad_logic_obj
+
+$(LOGIC_BUILD)/suwquad_logic.param: $(LOGIC_LIB)
+	echo '.param logic_lib="$(LOGIC_LIB)"' > $@
+
+logic-lint:
+	verilator --lint-only -Wall --top-module suwquad_cosim $(RTL_SOURCES)
+
+logic-glue:
+	python3 $(RTL_ROOT)/benches/logic_glue.py
+
+$(LOGIC_BUILD)/test/test_track: $(RTL_ROOT)/tests/test_track.sv $(RTL_ROOT)/rtl/suwquad_track.sv
+	mkdir -p $(LOGIC_BUILD)/test
+	verilator --binary --timing -Wno-fatal --top-module test_track -Mdir $(LOGIC_BUILD)/test \
+	  -o test_track $^ > $(LOGIC_BUILD)/test/build.log
+
+logic-test: logic-lint $(LOGIC_BUILD)/test/test_track logic-reset-test
+	python3 $(RTL_ROOT)/benches/logic_glue.py --check
+	$(LOGIC_BUILD)/test/test_track
+
+# icarus warns that always_comb with constant selects is sensitive to the whole vector, which is harmless
+$(LOGIC_BUILD)/reset/test_reset: $(RTL_ROOT)/tests/test_reset.sv $(filter-out %/suwquad_cosim.sv,$(RTL_SOURCES))
+	mkdir -p $(LOGIC_BUILD)/reset
+	iverilog -g2012 -s test_reset -o $@ $^ 2> $(LOGIC_BUILD)/reset/build.log
+
+logic-reset-test: $(LOGIC_BUILD)/reset/test_reset
+	vvp -n $<
+
+logic-smoke: logic-lib
+	python3 $(RTL_ROOT)/benches/spice.py $(RTL_ROOT)/benches/logic_smoke.sp \
+	  --dir $(LOGIC_BUILD)/smoke

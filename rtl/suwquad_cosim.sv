@@ -1,0 +1,61 @@
+`timescale 1ns / 1ps
+
+// The d_cosim node lists follow these concatenations bit for bit, first bit first, and
+// benches/logic_glue.py writes benches/logic.sp from them. The shim shifts an int by the bit
+// index, so every vector must stay within 31 bits.
+// Integer parameters, because vlnggen passes -G values to Verilator as unsized numbers.
+module suwquad_cosim #(
+  parameter int CONTROL_RESET = 0,
+  parameter int BAND_RESET = 4,
+  parameter int CODE_RESET = 256,
+  parameter int ZERO_RESET = 32
+) (
+  input  logic [20:0] digital_in,
+  output logic [28:0] digital_out_a,
+  output logic [29:0] digital_out_b
+);
+
+  logic        ckl, bb, det, rst_n, standby, reg_we;
+  logic [2:0]  cnt;
+  logic [3:0]  reg_addr;
+  logic [7:0]  reg_wdata;
+  logic [7:0]  unused_rdata;
+
+  logic        run, pick_edge, short_inputs, gate, prst_n, chop, locked, cal_fail, clock_lost;
+  logic [6:0]  band_t;
+  logic [14:0] dac_u;
+  logic [4:0]  dac_b, skew, duty_i, duty_q;
+  logic [5:0]  offset;
+  logic [1:0]  det_sel;
+
+  assign {ckl, cnt[0], cnt[1], cnt[2], bb, det, rst_n, standby, reg_we,
+          reg_addr[0], reg_addr[1], reg_addr[2], reg_addr[3],
+          reg_wdata[0], reg_wdata[1], reg_wdata[2], reg_wdata[3],
+          reg_wdata[4], reg_wdata[5], reg_wdata[6], reg_wdata[7]} = digital_in;
+
+  assign digital_out_a = {run,
+          band_t[0], band_t[1], band_t[2], band_t[3], band_t[4], band_t[5], band_t[6],
+          dac_u[0], dac_u[1], dac_u[2], dac_u[3], dac_u[4], dac_u[5], dac_u[6], dac_u[7],
+          dac_u[8], dac_u[9], dac_u[10], dac_u[11], dac_u[12], dac_u[13], dac_u[14],
+          dac_b[0], dac_b[1], dac_b[2], dac_b[3], dac_b[4],
+          pick_edge};
+
+  assign digital_out_b = {
+          offset[0], offset[1], offset[2], offset[3], offset[4], offset[5],
+          short_inputs, gate, prst_n, det_sel[0], det_sel[1], chop,
+          skew[0], skew[1], skew[2], skew[3], skew[4],
+          duty_i[0], duty_i[1], duty_i[2], duty_i[3], duty_i[4],
+          duty_q[0], duty_q[1], duty_q[2], duty_q[3], duty_q[4],
+          locked, cal_fail, clock_lost};
+
+  suwquad_logic #(
+    .CONTROL_RESET(3'(CONTROL_RESET)), .BAND_RESET(3'(BAND_RESET)), .CODE_RESET(9'(CODE_RESET)),
+    .ZERO_RESET(6'(ZERO_RESET))
+  ) logic_top (
+    .ckl, .cnt, .bb, .det, .rst_n, .standby,
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata(unused_rdata),
+    .run, .band_t, .dac_u, .dac_b, .pick_edge, .offset, .short_inputs, .gate, .prst_n,
+    .det_sel, .chop, .skew, .duty_i, .duty_q, .locked, .cal_fail, .clock_lost
+  );
+
+endmodule

@@ -1,0 +1,18 @@
+* reference current and the ring's base current
+
+.subckt bias vv en vdd vss
+
+* reference, stays on in standby
+Nref vbp vbp vdd vdd pmos_lvt nfin=2 l=42n   $ long channel for matching with the mirror
+Rref vbp vss {40e3*rscale}                   $ about 8 uA at tt
+
+* base current into the ring's supply
+Nen_p en_b en vdd vdd pmos_lvt nfin=1        $ static
+Nen_n en_b en vss vss nmos_lvt nfin=1        $ static
+Nsw x en_b vdd vdd pmos_lvt nfin=8           $ switch ahead of the mirror, low drop
+Nout vv vbp x vdd pmos_lvt nfin=12 l=42n     $ 6x the reference
+
+Cw1 vbp vss {cwire}
+Cw2 en_b vss {cwire}
+Cw3 x vss {cwire}
+.ends
