@@ -48,7 +48,7 @@ cw_det_p det_p vss {cwire}
 cw_det_n det_n vss {cwire}
 
 .option method=trap
-.tran 1p 8n
+.tran 1p 8n 0 2p
 
 .control
 set wr_singlescale
@@ -68,7 +68,7 @@ while index < cases
   reset
   let period = 1/f
   let stop = first + 9.5*period
-  tran 1p $&stop
+  tran 1p $&stop 0 2p
   let mid = v(vdd)[0]/2
   let high_p = 0
   let high_n = 0
@@ -124,7 +124,7 @@ alterparam wake = $&wake
 reset
 let period = 1/4.8g
 let stop = wake + (cycles + 1.5)*period
-tran 1p $&stop
+tran 1p $&stop 0 2p
 let mid = v(vdd)[0]/2
 meas tran idle avg i(vsupply) from=1n to=$&wake
 meas tran idle_p max v(y_p) from=1n to=$&wake
@@ -169,7 +169,7 @@ alterparam wake = 1
 reset
 let period = 1/fast
 let stop = first + (periods + 0.5)*period
-tran 0.5p $&stop
+tran 0.5p $&stop 0 2p
 let mid = v(vdd)[0]/2
 let last = first + periods*period
 let points = length(time)

@@ -48,7 +48,7 @@ while n < 12
   let vn = $vcm_value - mid/2
   alter @vdp[pwl] = [ 0 $&vp 1n $&vp ]
   alter @vdn[pwl] = [ 0 $&vn 1n $&vn ]
-  tran 1p 1.2n 0 1p
+  tran 1p 1.2n 0 2p
   let half = v(vdd)[0]/2
   meas tran decision find v(det) at=1.2n
   if decision > half
@@ -68,7 +68,7 @@ foreach input 0.01 -0.01 0.001 -0.001 0.0001
   let vn = $vcm_value - $input/2
   alter @vdp[pwl] = [ 0 $&vp 1n $&vp ]
   alter @vdn[pwl] = [ 0 $&vn 1n $&vn ]
-  tran 1p 1.2n 0 1p
+  tran 1p 1.2n 0 2p
   let half = v(vdd)[0]/2
   let spread = abs(v(xdut.out_p) - v(xdut.out_n))
   meas tran resolve trig v(ckl) val=$&half fall=1 targ spread val=$&half rise=1
@@ -85,7 +85,7 @@ end
 * levels of +10, -10, +1 and -1 mV, four cycles each, det checked on the settled ones
 alter @vdp[pwl] = [ 0 0.355 8n 0.355 8.02n 0.345 16n 0.345 16.02n 0.3505 24n 0.3505 24.02n 0.3495 ]
 alter @vdn[pwl] = [ 0 0.345 8n 0.345 8.02n 0.355 16n 0.355 16.02n 0.3495 24n 0.3495 24.02n 0.3505 ]
-tran 1p 32.3n 0 1p
+tran 1p 32.3n 0 2p
 let half = v(vdd)[0]/2
 compose expect values 1 1 0 0 1 1 0 0
 compose edge values 5.25 7.25 13.25 15.25 21.25 23.25 29.25 31.25

@@ -55,7 +55,7 @@ alter @vip[pulse] = [ 0.7 0 100p 20p 20p 136.25p 312.5p ]
 alter @vin[pulse] = [ 0 0.7 100p 20p 20p 136.25p 312.5p ]
 alter @vqp[pulse] = [ 0.7 0 178.125p 20p 20p 136.25p 312.5p ]
 alter @vqn[pulse] = [ 0 0.7 178.125p 20p 20p 136.25p 312.5p ]
-tran 1p 14n 0 1p
+tran 1p 14n 0 2p
 let half = v(vdd)[0]/2
 let diff = v(det_p) - v(det_n)
 meas tran diff_avg avg diff from=11.5n to=14n
@@ -94,7 +94,7 @@ alter @vip[pulse] = [ 0.7 0 100p 20p 20p 142.5p 312.5p ]
 alter @vin[pulse] = [ 0 0.7 100p 20p 20p 142.5p 312.5p ]
 alter @vqp[pulse] = [ 0.7 0 178.125p 20p 20p 136.25p 312.5p ]
 alter @vqn[pulse] = [ 0 0.7 178.125p 20p 20p 136.25p 312.5p ]
-tran 1p 14n 0 1p
+tran 1p 14n 0 2p
 let half = v(vdd)[0]/2
 let diff = v(det_p) - v(det_n)
 meas tran diff_avg avg diff from=11.5n to=14n
@@ -133,7 +133,7 @@ alter @vip[pulse] = [ 0.7 0 100p 20p 20p 136.25p 312.5p ]
 alter @vin[pulse] = [ 0 0.7 100p 20p 20p 136.25p 312.5p ]
 alter @vqp[pulse] = [ 0.7 0 178.125p 20p 20p 136.25p 312.5p ]
 alter @vqn[pulse] = [ 0 0.7 178.125p 20p 20p 136.25p 312.5p ]
-tran 1p 14n 0 1p
+tran 1p 14n 0 2p
 let half = v(vdd)[0]/2
 let diff = v(det_p) - v(det_n)
 meas tran diff_avg avg diff from=11.5n to=14n
@@ -172,7 +172,7 @@ alter @vip[pulse] = [ 0.7 0 100p 20p 20p 136.25p 312.5p ]
 alter @vin[pulse] = [ 0 0.7 100p 20p 20p 136.25p 312.5p ]
 alter @vqp[pulse] = [ 0.7 0 182.465p 20p 20p 136.25p 312.5p ]
 alter @vqn[pulse] = [ 0 0.7 182.465p 20p 20p 136.25p 312.5p ]
-tran 1p 14n 0 1p
+tran 1p 14n 0 2p
 let half = v(vdd)[0]/2
 let diff = v(det_p) - v(det_n)
 meas tran diff_avg avg diff from=11.5n to=14n
@@ -211,7 +211,7 @@ alter @vip[pulse] = [ 0.7 0 100p 20p 20p 136.25p 312.5p ]
 alter @vin[pulse] = [ 0 0.7 100p 20p 20p 136.25p 312.5p ]
 alter @vqp[pulse] = [ 0.7 0 182.465p 20p 20p 136.25p 312.5p ]
 alter @vqn[pulse] = [ 0 0.7 182.465p 20p 20p 136.25p 312.5p ]
-tran 1p 14n 0 1p
+tran 1p 14n 0 2p
 let half = v(vdd)[0]/2
 let diff = v(det_p) - v(det_n)
 meas tran diff_avg avg diff from=11.5n to=14n
@@ -242,6 +242,84 @@ let power_uw = -idut*2*half*1e6
 echo "quad_95_chop_power_uw = $&power_uw"
 destroy all
 
+* duty i 50 chop
+alter vs0 dc = 0
+alter vs1 dc = 0
+alter vchop dc = 0.7
+alter @vip[pulse] = [ 0.7 0 100p 20p 20p 136.25p 312.5p ]
+alter @vin[pulse] = [ 0 0.7 100p 20p 20p 136.25p 312.5p ]
+alter @vqp[pulse] = [ 0.7 0 178.125p 20p 20p 136.25p 312.5p ]
+alter @vqn[pulse] = [ 0 0.7 178.125p 20p 20p 136.25p 312.5p ]
+tran 1p 14n 0 2p
+let half = v(vdd)[0]/2
+let diff = v(det_p) - v(det_n)
+meas tran diff_avg avg diff from=11.5n to=14n
+meas tran p_max max v(det_p) from=13.6875n to=14n
+meas tran p_min min v(det_p) from=13.6875n to=14n
+meas tran d_max max diff from=13.6875n to=14n
+meas tran d_min min diff from=13.6875n to=14n
+meas tran high_i trig v(ip) val=$&half rise=36 targ v(ip) val=$&half fall=36
+meas tran high_q trig v(qp) val=$&half rise=36 targ v(qp) val=$&half fall=36
+meas tran lag_q trig v(ip) val=$&half rise=36 targ v(qp) val=$&half rise=36
+meas tran decision find v(det) at=13.98n
+let diff_mv = diff_avg*1000
+let ripple_mv = (p_max - p_min)*1000
+let ripple_diff_mv = (d_max - d_min)*1000
+let duty_i = high_i/312.5p*100
+let duty_q = high_q/312.5p*100
+let phase = lag_q/312.5p*360
+let det_bit = decision/(2*half)
+echo "duty_i_50_chop_diff_mv = $&diff_mv"
+echo "duty_i_50_chop_ripple_mv = $&ripple_mv"
+echo "duty_i_50_chop_ripple_diff_mv = $&ripple_diff_mv"
+echo "duty_i_50_chop_duty_i = $&duty_i"
+echo "duty_i_50_chop_duty_q = $&duty_q"
+echo "duty_i_50_chop_phase = $&phase"
+echo "duty_i_50_chop_det_bit = $&det_bit"
+meas tran idut avg i(vdut) from=11.5n to=14n
+let power_uw = -idut*2*half*1e6
+echo "duty_i_50_chop_power_uw = $&power_uw"
+destroy all
+
+* quad 90 chop
+alter vs0 dc = 0
+alter vs1 dc = 0.7
+alter vchop dc = 0.7
+alter @vip[pulse] = [ 0.7 0 100p 20p 20p 136.25p 312.5p ]
+alter @vin[pulse] = [ 0 0.7 100p 20p 20p 136.25p 312.5p ]
+alter @vqp[pulse] = [ 0.7 0 178.125p 20p 20p 136.25p 312.5p ]
+alter @vqn[pulse] = [ 0 0.7 178.125p 20p 20p 136.25p 312.5p ]
+tran 1p 14n 0 2p
+let half = v(vdd)[0]/2
+let diff = v(det_p) - v(det_n)
+meas tran diff_avg avg diff from=11.5n to=14n
+meas tran p_max max v(det_p) from=13.6875n to=14n
+meas tran p_min min v(det_p) from=13.6875n to=14n
+meas tran d_max max diff from=13.6875n to=14n
+meas tran d_min min diff from=13.6875n to=14n
+meas tran high_i trig v(ip) val=$&half rise=36 targ v(ip) val=$&half fall=36
+meas tran high_q trig v(qp) val=$&half rise=36 targ v(qp) val=$&half fall=36
+meas tran lag_q trig v(ip) val=$&half rise=36 targ v(qp) val=$&half rise=36
+meas tran decision find v(det) at=13.98n
+let diff_mv = diff_avg*1000
+let ripple_mv = (p_max - p_min)*1000
+let ripple_diff_mv = (d_max - d_min)*1000
+let duty_i = high_i/312.5p*100
+let duty_q = high_q/312.5p*100
+let phase = lag_q/312.5p*360
+let det_bit = decision/(2*half)
+echo "quad_90_chop_diff_mv = $&diff_mv"
+echo "quad_90_chop_ripple_mv = $&ripple_mv"
+echo "quad_90_chop_ripple_diff_mv = $&ripple_diff_mv"
+echo "quad_90_chop_duty_i = $&duty_i"
+echo "quad_90_chop_duty_q = $&duty_q"
+echo "quad_90_chop_phase = $&phase"
+echo "quad_90_chop_det_bit = $&det_bit"
+meas tran idut avg i(vdut) from=11.5n to=14n
+let power_uw = -idut*2*half*1e6
+echo "quad_90_chop_power_uw = $&power_uw"
+destroy all
+
 * duty q 52
 alter vs0 dc = 0.7
 alter vs1 dc = 0
@@ -250,7 +328,7 @@ alter @vip[pulse] = [ 0.7 0 100p 20p 20p 136.25p 312.5p ]
 alter @vin[pulse] = [ 0 0.7 100p 20p 20p 136.25p 312.5p ]
 alter @vqp[pulse] = [ 0.7 0 178.125p 20p 20p 142.5p 312.5p ]
 alter @vqn[pulse] = [ 0 0.7 178.125p 20p 20p 142.5p 312.5p ]
-tran 1p 14n 0 1p
+tran 1p 14n 0 2p
 let half = v(vdd)[0]/2
 let diff = v(det_p) - v(det_n)
 meas tran diff_avg avg diff from=11.5n to=14n

@@ -5,6 +5,7 @@ div2 testbench
 .param fin=4g
 .param per={1/fin}
 .param late=0
+.param hold=5n
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -14,11 +15,11 @@ Vsrc src 0 pulse(0 {vdd} {per/2} {per/5} {per/5} {0.3*per} {per})
 Xs1 src s1 vdd vss bench_inverter
 Xs2 s1 ck vdd vss bench_inverter_x2
 
-* controls behind inverters, reset released and enable dropped while ck is low
+* controls behind inverters, reset released while ck is high, enable dropped as ck falls
 Vrst rst_src 0 pwl(0 {vdd} 0.45n {vdd} 0.47n 0)
 Xr rst_src rst_n vdd vss bench_inverter
-Ven en_src 0 pwl(0 0 {late+2.02n} 0 {late+2.04n} {vdd} {late+7.02n} {vdd} {late+7.04n} 0
-+ {late+8.27n} 0 {late+8.29n} {vdd} {late+13.27n} {vdd} {late+13.29n} 0)
+Ven en_src 0 pwl(0 0 {late+2.02n} 0 {late+2.04n} {vdd} {late+hold+2.02n} {vdd} {late+hold+2.04n} 0
++ {late+hold+3.27n} 0 {late+hold+3.29n} {vdd} {late+2*hold+3.27n} {vdd} {late+2*hold+3.29n} 0)
 Xe en_src en vdd vss bench_inverter
 
 * divider under test and its next stage as load
@@ -40,6 +41,10 @@ Nn y a vss vss nmos_lvt nfin=4
 
 .option method=trap
 .control
+op
+let op_q_mv = 1000*v(q)
+echo "op_q_mv = $&op_q_mv"
+
 * reset, enable and hold at 4 GHz
 tran 0.5p 15n 0 1p
 let half = 0.5*v(vdd)[0]
@@ -67,11 +72,37 @@ echo "q_first_edge_ps = $&q_first_edge_ps"
 echo "resume_ps = $&resume_ps"
 
 
-* highest input frequency that divides, full swing
+* one long hold with the clock running
+alterparam hold = 100n
+reset
+tran 1p 104n 0 2p
+let half = 0.5*v(vdd)[0]
+meas tran q_long_max max v(q) from=2.3n to=102n
+meas tran q_long_min min v(q) from=2.3n to=102n
+meas tran q2_long_max max v(q2) from=2.3n to=102n
+meas tran q2_long_min min v(q2) from=2.3n to=102n
+meas tran t_long_resume trig at=102.3n targ v(q) val=$&half td=102.3n cross=1
+let long_droop = max(q_long_max-q_long_min, q2_long_max-q2_long_min)
+let long_hold_droop_mv = 1000*long_droop
+let long_resume_ps = 1e12*t_long_resume
+echo "held levels q, q2 over 100 ns: $&q_long_max $&q2_long_max"
+echo "long_hold_droop_mv = $&long_hold_droop_mv"
+echo "long_resume_ps = $&long_resume_ps"
+
+* coarse step from initial conditions, as the loop deck runs
+alterparam hold = 5n
+reset
+tran 2p 15n uic
+meas tran q_coarse_edges_max max v(q2) from=13.5n to=15n
+meas tran q_coarse_edges_min min v(q2) from=13.5n to=15n
+let coarse_swing_mv = 1000*(q_coarse_edges_max - q_coarse_edges_min)
+echo "coarse_q2_swing_mv = $&coarse_swing_mv"
+
+* highest input frequency that divides, full swing, from the forwarded clock rates up
 set fmax = 0
 alterparam late = 1u
 set failed = 0
-foreach f 8e9 12e9 16e9 20e9 24e9 28e9 32e9 36e9 40e9
+foreach f 1.6e9 2.4e9 8e9 12e9 16e9 20e9 24e9 28e9 32e9 36e9 40e9
   alterparam fin = $f
   reset
   let tstop = 40/$f

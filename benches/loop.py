@@ -50,9 +50,9 @@ xring inj injb run ri_p ri_n rq_p rq_n vv en vdd 0 ring
 xbank ri_p ri_n rq_p rq_n {band_nodes} vdd 0 bank
 xdac vv en {dac_nodes} vdd 0 dac
 xbias vv en vdd 0 bias
-xbuf_i ri_p ri_n ip in en 0 0 0 0 vdd vdd 0 0 0 0 vdd 0 buffer
-xbuf_q rq_p rq_n qp qn en 0 0 0 0 vdd vdd 0 0 0 0 vdd 0 buffer
-xsampler rq_p rq_n ri_p rq_n 0 0 0 vdd 0 0 0 0 0 bb vdd 0 sampler
+xbuf_i ri_p ri_n ip in en 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer
+xbuf_q rq_p rq_n qp qn en 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer
+xsampler rq_p rq_n ri_n ri_p 0 0 0 0 0 0 0 0 vdd bb vdd 0 sampler
 xdiv ip 0 vdd c0 c0n vdd 0 div2
 cip ip 0 10f
 cin in 0 10f
@@ -174,7 +174,8 @@ def loop_deck(library_glue, stop_ns, delay_ps, duty=0.5):
                     + " ".join(f"skew{i}" for i in range(5)) + " "
                     + " ".join(f"duty_i{i}" for i in range(5)) + " "
                     + " ".join(f"duty_q{i}" for i in range(5)) + " rst_n vdd 0")
-    probes = ("v(ip) v(in) v(xdut.ri_p) v(xdut.ri_n) v(xdut.inj) v(ckin_p) v(ckin_n) v(bb) "
+    probes = ("v(ip) v(in) v(xdut.ri_p) v(xdut.ri_n) v(xdut.rq_p) v(xdut.rq_n) v(xdut.inj) v(xdut.pick) "
+              "v(xdut.vv) v(ckin_p) v(ckin_n) v(bb) "
               + " ".join(f"v(dac_u{i})" for i in range(15)) + " "
               + " ".join(f"v(dac_b{i})" for i in range(5)) + " v(locked) v(ckl)")
     return f"""suwquad closed loop
@@ -205,7 +206,7 @@ cqn qn 0 10f
 .ic v(xdut.vv)=0.46 v(xdut.xring.vr)=0.46
 .ic v(xdut.xrx.in_p)=0.35 v(xdut.xrx.in_n)=0.35 v(xdut.xrx.amp_n)=0.35 v(xdut.xrx.amp_p)=0.35
 .option method=trap
-.tran 4p {stop_ns}n uic
+.tran 2p {stop_ns}n uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -226,7 +227,7 @@ def dac_code(data, vdd):
 
 
 def evaluate(path, vdd, tolerance=5.0, settle_tail_ns=20.0):
-    names = (["ip", "in", "ckin_p", "ckin_n", "xdut.inj", "locked", "bb"]
+    names = (["ip", "in", "ckin_p", "ckin_n", "locked"]
              + [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)])
     time_s, data = measure.read_wrdata(path, names)
 
@@ -250,7 +251,7 @@ def evaluate(path, vdd, tolerance=5.0, settle_tail_ns=20.0):
         "initial_error_deg": measure.initial_error(times, phase, final),
         "final_phase_deg": float(measure.wrap(final)),
         "slipped": int(measure.slipped(phase)),
-        "code_start": int(code[len(code) // 50]),
+        "code_start": int(code[np.searchsorted(time_s, start + 1e-9)]),
         "code_end": int(code[-1]),
         "code_last_change_ns": last_change * 1e9,
         "code_moving": int(moving),

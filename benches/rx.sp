@@ -56,7 +56,9 @@ foreach case 1 2 3
   let tstop = 6n + 8/$f
 
   set tstop = "$&tstop"
-  tran 0.2p $tstop 0 0.5p
+  * uic: at dc every receiver stage sits at its trip point, and the slimmer
+  * behind it has no operating point there
+  tran 0.2p $tstop 0 0.5p uic
   let half = 0.5*v(vdd)[0]
   let n = length(time)
   let step = time[1,n-1] - time[0,n-2]

@@ -79,7 +79,7 @@ set num_threads=1
 set vcm_value = 0.25
 
 * decisions at -40, +40, -40, +2, -2, +1, -1 mV
-tran 1p 14.4n 0 1p
+tran 1p 14.4n 0 2p
 let vsup = v(vdd)[0]
 let half = vsup/2
 set vdd_value = "$&vsup"
@@ -153,7 +153,7 @@ foreach code 0 31 32 33 63
     let vn = $vcm_value - mid/2
     alter @vqp[pwl] = [ 0 $&vp 1n $&vp ]
     alter @vqn[pwl] = [ 0 $&vn 1n $&vn ]
-    tran 1p 0.95n 0 1p
+    tran 1p 0.95n 0 2p
     meas tran decision find v(bb) at=0.9n
     if decision > $vdd_value/2
       set high = "$&mid"
@@ -191,7 +191,7 @@ foreach code 31 33
     alter vo4 dc = 0
     alter vo5 dc = $vdd_value
   end
-  tran 1p 0.95n 0 1p
+  tran 1p 0.95n 0 2p
   meas tran decision find v(bb) at=0.9n
   let shorted = decision/$vdd_value
   echo "shorted_bb_code$code = $&shorted"
@@ -217,7 +217,7 @@ foreach freq 3.2e9 4.8e9
     let phase = -360*$freq*mid
     alter @vsqp[sin] = [ 0 0.25 $freq 0 0 $&phase ]
     alter @vsqn[sin] = [ 0 -0.25 $freq 0 0 $&phase ]
-    tran 1p 0.95n 0 1p
+    tran 1p 0.95n 0 2p
     meas tran decision find v(bb) at=0.9n
     meas tran pick_mid when v(pick)=$half_value rise=1
     if decision > $half_value

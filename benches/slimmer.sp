@@ -20,22 +20,22 @@ Xsel sel_src pick_edge vdd vss bench_inverter nfin_n=1 nfin_p=1
 Xdut ck pick_edge inj injb pick vdd vss slimmer
 
 * injection switches, nmos on I and its dummy on Q, pmos pair
-Nsw1 mid inj mid vss nmos_lvt nfin=4
-Nsw2 mid inj mid vss nmos_lvt nfin=4
-Nsw3 mid injb mid vdd pmos_lvt nfin=4
-Nsw4 mid injb mid vdd pmos_lvt nfin=4
+Nsw1 mid inj vss vss nmos_lvt nfin=4
+Nsw2 mid inj vss vss nmos_lvt nfin=4
+Nsw3 mid injb vdd vdd pmos_lvt nfin=4
+Nsw4 mid injb vdd vdd pmos_lvt nfin=4
 
 * sampler clock latch set path, ckl low
 Nsp1 set_n pick sp1 vdd pmos_lvt nfin=4
 Nsp2 sp1 vss vdd vdd pmos_lvt nfin=4
 Nsn1 set_n pick vss vss nmos_lvt nfin=2
 Nsn2 set_n vss vss vss nmos_lvt nfin=2
-Nlp vdd set_n vdd vdd pmos_lvt nfin=4
-Nln vss set_n vss vss nmos_lvt nfin=2
+Nlp latch set_n vdd vdd pmos_lvt nfin=4
+Nln latch set_n vss vss nmos_lvt nfin=2
 Nop sample set_n vdd vdd pmos_lvt nfin=6
 Non sample set_n vss vss nmos_lvt nfin=4
-Nsa1 mid sample mid vss nmos_lvt nfin=4
-Nsa2 mid sample mid vdd pmos_lvt nfin=4
+Nsa1 mid sample vss vss nmos_lvt nfin=4
+Nsa2 mid sample vdd vdd pmos_lvt nfin=4
 
 Cw_s1 s1 vss {cwire}
 Cw_ck ck vss {cwire}
@@ -45,6 +45,7 @@ Cw_pick pick vss {cwire}
 Cw_set_n set_n vss {cwire}
 Cw_sp1 sp1 vss {cwire}
 Cw_sample sample vss {cwire}
+Cw_latch latch vss {cwire}
 
 .subckt bench_inverter a y vdd vss nfin_n=1 nfin_p=1
 Np y a vdd vdd pmos_lvt nfin={nfin_p}

@@ -17,18 +17,12 @@ Nin_n1 x_n det_n tail vss nmos_lvt nfin=1 l=21n ; one of four, averages mismatch
 Nin_n2 x_n det_n tail vss nmos_lvt nfin=1 l=21n ; one of four, averages mismatch
 Nin_n3 x_n det_n tail vss nmos_lvt nfin=1 l=21n ; one of four, averages mismatch
 Nin_n4 x_n det_n tail vss nmos_lvt nfin=1 l=21n ; one of four, averages mismatch
-Nlt_np1 out_p out_n x_p vss nmos_lvt nfin=1 l=21n ; one of four, the first latch pair to switch
-Nlt_np2 out_p out_n x_p vss nmos_lvt nfin=1 l=21n ; one of four, the first latch pair to switch
-Nlt_np3 out_p out_n x_p vss nmos_lvt nfin=1 l=21n ; one of four, the first latch pair to switch
-Nlt_np4 out_p out_n x_p vss nmos_lvt nfin=1 l=21n ; one of four, the first latch pair to switch
-Nlt_nn1 out_n out_p x_n vss nmos_lvt nfin=1 l=21n ; one of four, the first latch pair to switch
-Nlt_nn2 out_n out_p x_n vss nmos_lvt nfin=1 l=21n ; one of four, the first latch pair to switch
-Nlt_nn3 out_n out_p x_n vss nmos_lvt nfin=1 l=21n ; one of four, the first latch pair to switch
-Nlt_nn4 out_n out_p x_n vss nmos_lvt nfin=1 l=21n ; one of four, the first latch pair to switch
-Nlt_pp1 out_p out_n vdd vdd pmos_lvt nfin=1 l=21n ; one of two, halves latch offset
-Nlt_pp2 out_p out_n vdd vdd pmos_lvt nfin=1 l=21n ; one of two, halves latch offset
-Nlt_pn1 out_n out_p vdd vdd pmos_lvt nfin=1 l=21n ; one of two, halves latch offset
-Nlt_pn2 out_n out_p vdd vdd pmos_lvt nfin=1 l=21n ; one of two, halves latch offset
+Nlt_np1 out_p out_n x_p vss nmos_lvt nfin=2 l=21n ; one of two, the first latch pair to switch
+Nlt_np2 out_p out_n x_p vss nmos_lvt nfin=2 l=21n ; one of two, the first latch pair to switch
+Nlt_nn1 out_n out_p x_n vss nmos_lvt nfin=2 l=21n ; one of two, the first latch pair to switch
+Nlt_nn2 out_n out_p x_n vss nmos_lvt nfin=2 l=21n ; one of two, the first latch pair to switch
+Nlt_pp out_p out_n vdd vdd pmos_lvt nfin=2 l=21n ; switches late, mismatch matters less
+Nlt_pn out_n out_p vdd vdd pmos_lvt nfin=2 l=21n ; switches late, mismatch matters less
 Npre_op out_p clk vdd vdd pmos_lvt nfin=1 l=21n ; minimum, a full half cycle to precharge
 Npre_on out_n clk vdd vdd pmos_lvt nfin=1 l=21n ; minimum, a full half cycle to precharge
 Npre_xp x_p clk vdd vdd pmos_lvt nfin=1 l=21n ; minimum, a full half cycle to precharge
@@ -40,21 +34,15 @@ Cw_out_p out_p vss {cwire}
 Cw_out_n out_n vss {cwire}
 
 * output latch
-* the strongarm outputs see one inverter each, so their load does not depend on the held state
-Nbf_pp set out_p vdd vdd pmos_lvt nfin=1 l=21n ; minimum, equal load on both outputs
-Nbf_pn set out_p vss vss nmos_lvt nfin=1 l=21n ; minimum, equal load on both outputs
-Nbf_np reset out_n vdd vdd pmos_lvt nfin=1 l=21n ; minimum, equal load on both outputs
-Nbf_nn reset out_n vss vss nmos_lvt nfin=1 l=21n ; minimum, equal load on both outputs
-Nsr_p1 sr_m1 reset vdd vdd pmos_lvt nfin=2 l=21n ; stacked pair against the nmos
-Nsr_p2 det det_b sr_m1 vdd pmos_lvt nfin=2 l=21n ; stacked pair against the nmos
-Nsr_n1 det reset vss vss nmos_lvt nfin=1 l=21n ; minimum
-Nsr_n2 det det_b vss vss nmos_lvt nfin=1 l=21n ; minimum
-Nsr_p3 sr_m2 set vdd vdd pmos_lvt nfin=2 l=21n ; stacked pair against the nmos
-Nsr_p4 det_b det sr_m2 vdd pmos_lvt nfin=2 l=21n ; stacked pair against the nmos
-Nsr_n3 det_b set vss vss nmos_lvt nfin=1 l=21n ; minimum
-Nsr_n4 det_b det vss vss nmos_lvt nfin=1 l=21n ; minimum
-Cw_set set vss {cwire}
-Cw_reset reset vss {cwire}
+* a nand pair holds det while both strongarm outputs are precharged high
+Nsr_pa det out_p vdd vdd pmos_lvt nfin=1 l=21n ; minimum, light load on out_p
+Nsr_pb det det_b vdd vdd pmos_lvt nfin=1 l=21n ; minimum
+Nsr_na det det_b sr_m1 vss nmos_lvt nfin=2 l=21n ; stacked, twice the pmos
+Nsr_nb sr_m1 out_p vss vss nmos_lvt nfin=2 l=21n ; at the foot, gate load independent of the state
+Nsr_pc det_b out_n vdd vdd pmos_lvt nfin=1 l=21n ; minimum, light load on out_n
+Nsr_pd det_b det vdd vdd pmos_lvt nfin=1 l=21n ; minimum
+Nsr_nc det_b det sr_m2 vss nmos_lvt nfin=2 l=21n ; stacked, twice the pmos
+Nsr_nd sr_m2 out_n vss vss nmos_lvt nfin=2 l=21n ; at the foot, gate load independent of the state
 Cw_sr_m1 sr_m1 vss {cwire}
 Cw_sr_m2 sr_m2 vss {cwire}
 Cw_det_b det_b vss {cwire}

@@ -2,55 +2,45 @@
 
 .subckt div2 ck en rst_n q q_n vdd vss
 
-* clock gate
-Npg1 gate_n ck vdd vdd pmos_lvt nfin=2
-Npg2 gate_n en vdd vdd pmos_lvt nfin=2
-Nng1 gate_n ck gate_mid vss nmos_lvt nfin=3 $ two-stack, sized up for the fast edge
-Nng2 gate_mid en vss vss nmos_lvt nfin=3
-Npc clk gate_n vdd vdd pmos_lvt nfin=4 $ drives four clocked devices
-Nnc clk gate_n vss vss nmos_lvt nfin=4
+* clock gate, ckb parks high while en is low
+* no pmos on en: each low phase of ck recharges ckb, so ck must not rest high with en low
+Npg1 ckb ck vdd vdd pmos_lvt nfin=3
+Nng1 ckb en gate_mid vss nmos_lvt nfin=4 $ en on top, so the stack node cannot pull a parked ckb down
+Nng2 gate_mid ck vss vss nmos_lvt nfin=4 $ two-stack, sized for the evaluating edge
 
-* reset
-Npr rst rst_n vdd vdd pmos_lvt nfin=1
-Nnr rst rst_n vss vss nmos_lvt nfin=1
+* stage 1, transparent while ckb is high
+Np1 x q_n vdd vdd pmos_lvt nfin=2
+Nn1a x ckb n1 vss nmos_lvt nfin=2
+Nn1b n1 q_n foot vss nmos_lvt nfin=2
 
-* stage 1, transparent while clk is low
-Np1a p1 toggle vdd vdd pmos_lvt nfin=2
-Np1b x clk p1 vdd pmos_lvt nfin=2
-Nn1 x toggle vss vss nmos_lvt nfin=1
-
-* stage 2, precharged while clk is low
-Np2a p2 rst vdd vdd pmos_lvt nfin=3 $ series reset device, sized up to keep the precharge fast
-Np2b y clk p2 vdd pmos_lvt nfin=3
-Nn2a y x n2 vss nmos_lvt nfin=2
-Nn2b n2 clk vss vss nmos_lvt nfin=2
-Nn2r y rst vss vss nmos_lvt nfin=1
+* stage 2, discharged while ckb is high, evaluates on its falling edge
+Np2a y ckb p2 vdd pmos_lvt nfin=3 $ clock device at the output, p2 stays charged
+Np2b p2 x vdd vdd pmos_lvt nfin=3
+Nn2 y ckb vss vss nmos_lvt nfin=1
 
 * stage 3
-Np3 toggle y vdd vdd pmos_lvt nfin=2
-Nn3a toggle y n3 vss nmos_lvt nfin=2
-Nn3b n3 clk vss vss nmos_lvt nfin=2
+Np3a q_n ckb p3 vdd pmos_lvt nfin=3 $ clock device at the output, so p3 cannot share charge into a held q_n
+Np3b p3 y vdd vdd pmos_lvt nfin=3
+Nn3 q_n y foot vss nmos_lvt nfin=2
+Nnk q_n q foot vss nmos_lvt nfin=1 l=63n $ weak keeper, a parked low q_n otherwise leaks high within 10 ns at ss
 
-* keeper, holds toggle while the clock is stopped low
-Npk toggle q vdd vdd pmos_lvt nfin=1 l=42n $ weak, stage 3 overrides it
-Nnk toggle q vss vss nmos_lvt nfin=1 l=42n
+* reset, the shared foot opens both pull-downs while x and q_n are pulled high
+* x high keeps y low, so the first toggle after release waits for a full clock edge
+Nnr foot rst_n vss vss nmos_lvt nfin=3 $ carries two stages
+Npr1 x rst_n vdd vdd pmos_lvt nfin=1
+Npr2 q_n rst_n vdd vdd pmos_lvt nfin=1
 
-* outputs
-Npq q toggle vdd vdd pmos_lvt nfin=2
-Nnq q toggle vss vss nmos_lvt nfin=2
-Npqn q_n q vdd vdd pmos_lvt nfin=1
-Nnqn q_n q vss vss nmos_lvt nfin=1
+* output
+Npq q q_n vdd vdd pmos_lvt nfin=2 $ drives the next clock gate
+Nnq q q_n vss vss nmos_lvt nfin=2
 
-Cw_gate_n gate_n vss {cwire}
+Cw_ckb ckb vss {cwire}
 Cw_gate_mid gate_mid vss {cwire}
-Cw_clk clk vss {cwire}
-Cw_rst rst vss {cwire}
-Cw_p1 p1 vss {cwire}
 Cw_x x vss {cwire}
-Cw_p2 p2 vss {cwire}
+Cw_n1 n1 vss {cwire}
 Cw_y y vss {cwire}
-Cw_n2 n2 vss {cwire}
-Cw_toggle toggle vss {cwire}
-Cw_n3 n3 vss {cwire}
+Cw_p2 p2 vss {cwire}
+Cw_p3 p3 vss {cwire}
+Cw_foot foot vss {cwire}
 
 .ends

@@ -20,10 +20,6 @@ Np2p mid_p amp_n vdd vdd pmos_lvt nfin=2
 Nn2p mid_p amp_n vss vss nmos_lvt nfin=2
 Np2n mid_n amp_p vdd vdd pmos_lvt nfin=2
 Nn2n mid_n amp_p vss vss nmos_lvt nfin=2
-Npx1 mid_n mid_p vdd vdd pmos_lvt nfin=1 $ weak cross-couple keeps the two sides complementary
-Nnx1 mid_n mid_p vss vss nmos_lvt nfin=1
-Npx2 mid_p mid_n vdd vdd pmos_lvt nfin=1
-Nnx2 mid_p mid_n vss vss nmos_lvt nfin=1
 
 * output inverters, the n side carries a matched dummy
 Np3p out_n mid_p vdd vdd pmos_lvt nfin=3
@@ -32,8 +28,8 @@ Np3n out_p mid_n vdd vdd pmos_lvt nfin=3
 Nn3n out_p mid_n vss vss nmos_lvt nfin=3
 Np4p ck out_n vdd vdd pmos_lvt nfin=8 $ drives the slimmer splitter and a divider
 Nn4p ck out_n vss vss nmos_lvt nfin=8
-Np4n vdd out_p vdd vdd pmos_lvt nfin=8
-Nn4n vss out_p vss vss nmos_lvt nfin=8
+Np4n ck_dummy out_p vdd vdd pmos_lvt nfin=8
+Nn4n ck_dummy out_p vss vss nmos_lvt nfin=8
 
 Cw_in_p in_p vss {cwire}
 Cw_in_n in_n vss {cwire}
@@ -43,5 +39,6 @@ Cw_mid_p mid_p vss {cwire}
 Cw_mid_n mid_n vss {cwire}
 Cw_out_n out_n vss {cwire}
 Cw_out_p out_p vss {cwire}
+Cw_ck_dummy ck_dummy vss {cwire}
 
 .ends

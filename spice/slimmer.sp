@@ -77,8 +77,8 @@ Npn1 set_n both pn1 vdd pmos_lvt nfin=4
 Npn2 pn1 vss vdd vdd pmos_lvt nfin=4
 Nnn1 set_n both vss vss nmos_lvt nfin=2
 Nnn2 set_n vss vss vss nmos_lvt nfin=2
-Npl1 vdd set_n vdd vdd pmos_lvt nfin=4 $ stands for the reset nor2 input of the latch
-Nnl1 vss set_n vss vss nmos_lvt nfin=2
+Npl1 latch_load set_n vdd vdd pmos_lvt nfin=4 $ stands for the reset nor2 input of the latch
+Nnl1 latch_load set_n vss vss nmos_lvt nfin=2
 Npo inj set_n vdd vdd pmos_lvt nfin=6
 Nno inj set_n vss vss nmos_lvt nfin=4
 
@@ -87,18 +87,18 @@ Npm1 injb_pre both_copy pm1 vdd pmos_lvt nfin=2 $ sized with the load below to a
 Npm2 pm1 vss vdd vdd pmos_lvt nfin=2
 Nnm1 injb_pre both_copy vss vss nmos_lvt nfin=2
 Nnm2 injb_pre vss vss vss nmos_lvt nfin=2
-Npl5 vdd injb_pre vdd vdd pmos_lvt nfin=8
-Nnl5 vss injb_pre vss vss nmos_lvt nfin=4
+Npl5 injb_load injb_pre vdd vdd pmos_lvt nfin=8
+Nnl5 injb_load injb_pre vss vss nmos_lvt nfin=4
 Npb2 injb vss injb_pre vdd pmos_lvt nfin=6
 Nnb2 injb vdd injb_pre vss nmos_lvt nfin=4
 
 * stand for the sampler nor2 input on the unused copies
-Npl2 vdd pick_copy vdd vdd pmos_lvt nfin=4
-Nnl2 vss pick_copy vss vss nmos_lvt nfin=2
-Npl3 vdd spare vdd vdd pmos_lvt nfin=4
-Nnl3 vss spare vss vss nmos_lvt nfin=2
-Npl4 vdd spare_copy vdd vdd pmos_lvt nfin=4
-Nnl4 vss spare_copy vss vss nmos_lvt nfin=2
+Npl2 pick_load pick_copy vdd vdd pmos_lvt nfin=4
+Nnl2 pick_load pick_copy vss vss nmos_lvt nfin=2
+Npl3 spare_load spare vdd vdd pmos_lvt nfin=4
+Nnl3 spare_load spare vss vss nmos_lvt nfin=2
+Npl4 spare_copy_load spare_copy vdd vdd pmos_lvt nfin=4
+Nnl4 spare_copy_load spare_copy vss vss nmos_lvt nfin=2
 
 Cw_ck_n ck_n vss {cwire}
 Cw_ck_pass ck_pass vss {cwire}
@@ -126,5 +126,10 @@ Cw_set_n set_n vss {cwire}
 Cw_pn1 pn1 vss {cwire}
 Cw_injb_pre injb_pre vss {cwire}
 Cw_pm1 pm1 vss {cwire}
+Cw_latch_load latch_load vss {cwire}
+Cw_pick_load pick_load vss {cwire}
+Cw_spare_load spare_load vss {cwire}
+Cw_spare_copy_load spare_copy_load vss {cwire}
+Cw_injb_load injb_load vss {cwire}
 
 .ends

@@ -38,7 +38,9 @@ xdiv_r2 cnt0 vdd prst_n cnt1 cnt1_n vdd vss div2
 xdiv_r3 cnt1 vdd prst_n cnt2 cnt2_n vdd vss div2
 
 * phase detector and phase-spacing detector
-xsampler ri_p ri_n rq_p rq_n pick ckl short_inputs offset0 offset1 offset2 offset3 offset4 offset5 bb vdd vss sampler
+* the I pair crosses at the sampling instant in lock, so it is the sampled pair and Q carries
+* the dummy input load; ri_n leads so that bb is high while the ring lags
+xsampler rq_p rq_n ri_n ri_p pick ckl short_inputs offset0 offset1 offset2 offset3 offset4 offset5 bb vdd vss sampler
 xdetector ip in qp qn det_sel0 det_sel1 chop det_p det_n vdd vss detector
 xcomparator det_p det_n ckl det vdd vss comparator
 
