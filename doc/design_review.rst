@@ -122,17 +122,20 @@ what was run on each.
      - A switch that shorts the I pair holds two lock phases 180 degrees apart, and one of them
        reads a fast ring as slow.
      - Injection on I has a fixed polarity (nmos to ground on ri_p, pmos to the ring rail on
-       ri_n), with matched dummies on Q. A single-pulse phase response run at tt shows one stable
-       point, about 0.09 of a cycle after the falling I crossing rather than at the Q crossing.
-     - Open: which ring pair the sampler compares, so that its zero sits at that point within
-       the trim range, is still to be settled on the closed loop.
+       ri_n), with matched dummies on Q. On transistors at tt the ring locks with the injection
+       pulse about 20 degrees before the rising I crossing, where the Q pair sits at its extreme,
+       so a sampler on Q read one sign on every decision. The sampler compares the I pair
+       instead (ri_n against ri_p), and Q carries its dummy load.
+     - Fixed for the lock from 90 degrees at tt. Starts from phases all round the cycle are not
+       run yet.
    * - S3
      - Zero calibration cancels the sampler's clock delay, which then remains as a static phase
        of up to 26 degrees at ss.
      - The injection branch carries dummies of the pick gate and of the sampler clock latch's
-       set path (one NOR2 and one inverter).
-     - Open: the StrongARM's aperture has no dummy, and the residual is not measured at each
-       corner yet.
+       set path, and four more inverters (14 ps at tt) for the StrongARM's decision delay, which
+       the sampler bench puts 27 ps after its clock at 4.8 GHz.
+     - Open: the residual at each corner is not measured yet, and the model's static phase does
+       not carry it yet.
    * - S4
      - A unary DAC cell of a few FinFET current sources moves by 0.77 LSB per 12 mV, so the carry
        step exceeds the dead zone.

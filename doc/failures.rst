@@ -52,12 +52,83 @@ Icarus reset check saw no edge
   With rst_n at 0 from time 0 there is no negedge, so the asynchronous reset never fired and the
   outputs read X. The reset test drives rst_n from X to 0, a real power-up edge.
 
+Divider reset polarity
+  The series reset pmos in the divider's precharge stage was gated by rst_n, so it was off in
+  normal operation and the divider never toggled. It is gated by the internal active-high reset.
+
+Slimmer pick loading
+  A disabled pick gate loaded its delayed node less than an enabled one, so rising and falling
+  pulses differed by 5 ps depending on pick_edge. Each side now carries the same load whatever
+  pick_edge selects.
+
+Slimmer delay-node kick
+  With the delayed input at the top of the NAND stack, the falling middle node coupled through
+  the gate and pulled the delayed node down early, and no pulse formed. The delayed input sits at
+  the foot of the stack.
+
+Slimmer pulse collapse
+  Pulses under about 11 ps at tt died in the NOR2 of the sampler-path dummy. A stronger splitter
+  and 12 ps pulses at tt fixed it, at the cost of 16 to 18 ps pulses at ss, over the 15 ps target.
+
+Drain-tied dummies
+  Gate-load dummies with drain tied to source gave a singular matrix at ff and -40 C, and the
+  operating point failed. Load copies are small inverters driving a local net.
+
+Receiver cross-couple
+  A cross-coupled pair on the receiver's second stage had a loop gain above one and latched at
+  DC. It was removed.
+
+Latch loading on StrongARM outputs
+  A NAND latch loaded the two StrongARM outputs differently depending on the held state, which
+  gave a 7 mV systematic comparator offset. Each output first drives an inverter, and the
+  comparator's NAND latch takes its StrongARM input on the foot device, whose source stays at vss.
+
+Sampler trim gain
+  Kickback moved the trim nodes, which were held only by 27 kohm and 4 fF, and the trim step fell
+  to 2.3 mV. The ladders were made 14 kohm and 10 fF with wider drivers on the top bits.
+
+Picks while ckl is high
+  The set path of the sampler's clock latch cannot be gated by ckl without adding to it, so a pick
+  while ckl was high clocked the StrongARM. A foot device under the tail, gated by inverted ckl,
+  stops that.
+
+Sampler aperture
+  The StrongARM's input pair works in weak inversion at the ring's crossing level, so its
+  decision zero lies 27 ps after the pick pulse at 4.8 GHz (46 degrees). The dummies in the
+  injection branch cover the latch and the pick gate but not this aperture.
+
+Lock point away from the Q crossing
+  With fixed-polarity injection on I, the ring at tt locks with the injection pulse about 20
+  degrees before the rising I crossing, where the Q pair is at its extreme. The sampler read 0 on
+  every decision. It now compares the I pair (ri_n against ri_p), whose crossing lies near the
+  sampling instant.
+
+Preset far from the loop's own frequency
+  A ring search with older, lighter buffer and sampler loads put the preset 4% above the loop's
+  free-running frequency, far outside the lock range, and the loop slipped continuously. The
+  search deck carries the same buffers, sampler and divider load as the top.
+
+Buffer input loading
+  A 100 kohm self-biased input stage looked like about 20 kohm at the ring node. The buffer input
+  is a 2 fF coupling capacitor into a 1 Mohm self-biased inverter.
+
+Nonlinear binary skew trim
+  The wiring capacitance on floating bottom plates made the small bits of a binary skew trim
+  nearly useless (1.4 ps and 0.08 ps on the two sides of the centre code).
+
+Detector device count
+  The first detector used 134 FinFETs, mostly per-mode copies and balancing spares. It was
+  rewritten as a pass-gate selector, a pass-gate xor and xnor, a chop swap and two drivers (41
+  FinFETs). At tt on its bench it shows a 1.5% duty offset and a 3.7 degree quadrature offset,
+  because the complementary operand is one inverter earlier than the true one.
+
 Operating point of the whole loop
   The operating point of the full analog top with the logic failed through gmin and source
   stepping. The loop run starts with uic from preset voltages on the ring, its supply and the
   receiver's self-bias nodes, as the loop is specified to start from preset codes and voltages.
 
-Loop aborts after a few ns
-  The first transistor loop runs at tt stop between 3.9 and 5.6 ns with "timestep too small" and
-  a step of 5e-24 s, with trap or gear and with or without the logic. The cause is still open and
-  the row lock_typical stays pending.
+Loop aborts with a 4 ps step
+  The whole-loop runs at tt stopped between 3.9 and 6 ns with "timestep too small" at a step of
+  5e-24 s, 30 to 70 ps after forwarded-clock edges, with trap or gear and with or without the
+  logic. Removing the two dividers of the logic clock removed the stop, and so did a maximum step
+  of 2 ps, which the loop run now uses.

@@ -20,11 +20,30 @@ Cw_db2 dutyb2 vss {cwire}
 Cw_db3 dutyb3 vss {cwire}
 Cw_db4 dutyb4 vss {cwire}
 
+* code filters
+* The skew caps draw 50 uA spikes from their code lines on every edge, so each bit
+* reaches them through an RC that keeps the spikes off the logic.
+Rskew4 skew4 load4 {20k*rscale}
+Rskew3 skew3 load3 {20k*rscale}
+Rskew2 skew2 load2 {20k*rscale}
+Rskew1 skew1 load1 {20k*rscale}
+Rskew0 skew0 load0 {20k*rscale}
+Cskew4 load4 vss {32f*cscale}
+Cskew3 load3 vss {16f*cscale}
+Cskew2 load2 vss {8f*cscale}
+Cskew1 load1 vss {8f*cscale}
+Cskew0 load0 vss {4f*cscale}
+Cw_load4 load4 vss {cwire}
+Cw_load3 load3 vss {cwire}
+Cw_load2 load2 vss {cwire}
+Cw_load1 load1 vss {cwire}
+Cw_load0 load0 vss {cwire}
+
 * a higher code raises the duty of y_p and lowers that of y_n
 xpath_p a_p y_p en duty0 duty1 duty2 duty3 duty4 vss
-+ skew0 skew1 skew2 skew3 skew4 vdd vss buffer_path
++ load0 load1 load2 load3 load4 vdd vss buffer_path
 xpath_n a_n y_n en dutyb0 dutyb1 dutyb2 dutyb3 dutyb4 vdd
-+ skew0 skew1 skew2 skew3 skew4 vdd vss buffer_path
++ load0 load1 load2 load3 load4 vdd vss buffer_path
 
 .ends
 
@@ -62,11 +81,11 @@ Cw_stage3 stage3 vss {cwire}
 * A pmos gate on the path node with its channel on the code bit loads only the low part of
 * the swing when the bit is set. Bits 2 to 4 are therefore split over stage2 and stage3 so
 * that rising and falling outputs move together. Bits 0 and 1 sit on one node each and
-* shift the duty by about 0.1% at tt.
-Nskew4a skew4 stage2 skew4 vdd pmos_lvt nfin=32 $ 16 steps, half on each node
-Nskew4b skew4 stage3 skew4 vdd pmos_lvt nfin=32 $ 16 steps, half on each node
-Nskew3a skew3 stage2 skew3 vdd pmos_lvt nfin=16 $ 8 steps, half on each node
-Nskew3b skew3 stage3 skew3 vdd pmos_lvt nfin=16 $ 8 steps, half on each node
+* move the duty by about 0.1% at tt.
+Nskew4a skew4 stage2 skew4 vdd pmos_lvt nfin=34 $ 16 steps, tilted to stage2 to hold the duty
+Nskew4b skew4 stage3 skew4 vdd pmos_lvt nfin=30 $ 16 steps, rest of bit 4
+Nskew3a skew3 stage2 skew3 vdd pmos_lvt nfin=17 $ 8 steps, tilted as bit 4
+Nskew3b skew3 stage3 skew3 vdd pmos_lvt nfin=15 $ 8 steps, rest of bit 3
 Nskew2a skew2 stage2 skew2 vdd pmos_lvt nfin=8 $ 4 steps, half on each node
 Nskew2b skew2 stage3 skew2 vdd pmos_lvt nfin=8 $ 4 steps, half on each node
 Nskew1 skew1 stage2 skew1 vdd pmos_lvt nfin=8 $ 2 steps
