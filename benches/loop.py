@@ -32,7 +32,7 @@ def code_lines(code):
     return unary, binary
 
 
-def ring_deck(band, code):
+def ring_deck(band, code, stop_ns=4.4, first=4, last=10):
     unary, binary = code_lines(code)
     sources = [f"vbt{i} bt{i} 0 {{vdd*{1 if band > i else 0}}}" for i in range(7)]
     sources += [f"vu{i} du{i} 0 {{vdd*{bit}}}" for i, bit in enumerate(unary)]
@@ -59,15 +59,15 @@ cin in 0 10f
 cqp qp 0 10f
 cqn qn 0 10f
 {chr(10).join(sources)}
-.ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(xring.en)=0.65 v(vv)=0.45
+.ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)=0.65 v(xring.l_x)=0 v(vv)=0.45
 .option method=trap
-.tran 4p 4.4n
+.tran 2p {stop_ns}n
 .control
 run
 let vi = v(ri_p) - v(ri_n)
-meas tran t1 when vi=0 rise=4
-meas tran t2 when vi=0 rise=10
-let f = 6/(t2 - t1)
+meas tran t1 when vi=0 rise={first}
+meas tran t2 when vi=0 rise={last}
+let f = {last - first}/(t2 - t1)
 echo "f_hz = $&f"
 echo run_done
 .endc
@@ -75,11 +75,11 @@ echo run_done
 """
 
 
-def ring_frequency(workdir, band, code):
+def ring_frequency(workdir, band, code, stop_ns=4.4, last=10, corner=None):
     folder = Path(workdir) / f"ring_b{band}_c{code}"
-    spice.prepare(folder)
+    spice.prepare(folder, corner)
     deck = folder / "ring.sp"
-    deck.write_text(ring_deck(band, code))
+    deck.write_text(ring_deck(band, code, stop_ns, last=last))
     text = spice.run(deck, folder)
     figures = spice.figures(text)
     if "f_hz" not in figures or figures["f_hz"] <= 0:
@@ -87,7 +87,7 @@ def ring_frequency(workdir, band, code):
     return figures["f_hz"]
 
 
-def nearest_setting(workdir, target=TARGET_HZ, tries=4):
+def nearest_setting(workdir, target=TARGET_HZ, tries=4, corner=None):
     """The band whose mid-scale frequency is nearest the target, then the code nearest it.
 
     Band frequency falls with the band number, so the search walks from the middle band.
@@ -95,14 +95,14 @@ def nearest_setting(workdir, target=TARGET_HZ, tries=4):
     mids = {}
     band = 3
     while True:
-        mids[band] = ring_frequency(workdir, band, 256)
+        mids[band] = ring_frequency(workdir, band, 256, corner=corner)
         step = 1 if mids[band] > target else -1
         neighbour = band + step
         if not 0 <= neighbour <= 7:
             break
         if neighbour in mids:
             break
-        mids[neighbour] = ring_frequency(workdir, neighbour, 256)
+        mids[neighbour] = ring_frequency(workdir, neighbour, 256, corner=corner)
         if (mids[neighbour] > target) != (mids[band] > target):
             break
         band = neighbour
@@ -115,7 +115,7 @@ def nearest_setting(workdir, target=TARGET_HZ, tries=4):
         code = min(max(code, 0), 511)
         if code in known:
             break
-        known[code] = ring_frequency(workdir, band, code)
+        known[code] = ring_frequency(workdir, band, code, corner=corner)
         points = sorted(known.items(), key=lambda item: abs(item[1] - target))[:2]
         (c1, f1), (c2, f2) = points
         if f1 == f2:
@@ -263,7 +263,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="closed-loop lock on transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--stop-ns", type=float, default=160.0)
+    parser.add_argument("--stop-ns", type=float, default=100.0)
     parser.add_argument("--plot", help="write a PNG of the output phase")
     parser.add_argument("--band", type=int, help="skip the ring search")
     parser.add_argument("--code", type=int, help="skip the ring search")
@@ -274,7 +274,7 @@ def main(argv):
     started = time.time()
     try:
         if args.band is None or args.code is None:
-            band, code, mids, known = nearest_setting(workdir / "ring")
+            band, code, mids, known = nearest_setting(workdir / "ring", corner=args.corner)
             for b, f in mids.items():
                 print(f"ring_mid_band{b}_ghz = {f / 1e9:.4f}")
             print(f"ring_preset_ghz = {known[code] / 1e9:.4f}")

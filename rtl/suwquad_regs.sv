@@ -57,8 +57,9 @@ module suwquad_regs #(
       band <= BAND_RESET;
       dac_preset <= CODE_RESET;
       zero <= ZERO_RESET;
-      half_width <= 4'd2;
-      margin <= 4'd4;
+      // about 3.5 and 4 degrees at 4.8 GHz, at 0.35 degree a trim step on the I crossing
+      half_width <= 4'd10;
+      margin <= 4'd12;
       skew <= 5'd16;
       duty_i <= 5'd16;
       duty_q <= 5'd16;

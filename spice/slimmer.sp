@@ -58,18 +58,25 @@ Nnb2 both_n1 fall_n vss vss nmos_lvt nfin=4
 Nnb3 both fall_n both_n2 vss nmos_lvt nfin=4
 Nnb4 both_n2 rise_n vss vss nmos_lvt nfin=4
 
-* the sampler decides about 27 ps after its clock at tt, so the injection is held back by four
-* inverters (14 ps at tt) and the ring locks with its I crossing near the decision instant
+* the sampler decides about 27 ps after the pick pulse at tt, so the injection is held back by
+* six inverters (about 24 ps at tt) and the ring locks with its I crossing at the decision instant
 Nap1 both_d1 both vdd vdd pmos_lvt nfin=3         $ balanced stages keep the pulse width
 Nan1 both_d1 both vss vss nmos_lvt nfin=2
 Nap3 both_d3 both_d1 vdd vdd pmos_lvt nfin=3
 Nan3 both_d3 both_d1 vss vss nmos_lvt nfin=2
 Nap4 both_d4 both_d3 vdd vdd pmos_lvt nfin=3
 Nan4 both_d4 both_d3 vss vss nmos_lvt nfin=2
-Nap2 both_d2 both_d4 vdd vdd pmos_lvt nfin=6      $ drives the set-path copy
-Nan2 both_d2 both_d4 vss vss nmos_lvt nfin=4
+Nap5 both_d5 both_d4 vdd vdd pmos_lvt nfin=3
+Nan5 both_d5 both_d4 vss vss nmos_lvt nfin=2
+Nap6 both_d6 both_d5 vdd vdd pmos_lvt nfin=3
+Nan6 both_d6 both_d5 vss vss nmos_lvt nfin=2
+Cd3 both_d3 vss {0.5f*cscale}                    $ trims the last 3 ps
+Nap2 both_d2 both_d6 vdd vdd pmos_lvt nfin=6      $ drives the set-path copy
+Nan2 both_d2 both_d6 vss vss nmos_lvt nfin=4
 Cw_both_d3 both_d3 vss {cwire}
 Cw_both_d4 both_d4 vss {cwire}
+Cw_both_d5 both_d5 vss {cwire}
+Cw_both_d6 both_d6 vss {cwire}
 
 * copy of the sampler clock-latch set path, nor2 then inverter
 Nps1 set_m both_d2 vdd vdd pmos_lvt nfin=4

@@ -1,0 +1,76 @@
+"""Ring tuning: every band at both ends of the DAC, coverage and band overlap."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import spice  # noqa: E402
+
+
+def overlaps(bands):
+    """Overlap of each band with the next slower one, as a share of the slower band's span.
+
+    bands maps the band number to (frequency at code 0, frequency at code 511); band 0 is the
+    fastest.
+    """
+    if sorted(bands) != list(range(len(bands))) or len(bands) < 2:
+        raise ValueError(f"bands must be numbered from 0 without gaps, got {sorted(bands)}")
+    shares = {}
+    for band in range(len(bands) - 1):
+        fast_low, _ = bands[band]
+        slow_low, slow_high = bands[band + 1]
+        if not (slow_low < slow_high and bands[band][0] < bands[band][1]):
+            raise ValueError(f"band {band} or {band + 1} does not rise with the code")
+        shares[band] = 100.0 * (slow_high - fast_low) / (slow_high - slow_low)
+    return shares
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="ring tuning curves")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="write a PNG of the tuning ranges")
+    args = parser.parse_args(argv)
+    workdir = Path(args.dir or spice.ROOT / "build" / "ring" / args.corner).resolve()
+
+    try:
+        # the slowest band runs near 2 GHz, so every run is long enough for nine of its cycles
+        bands = {band: (loop.ring_frequency(workdir, band, 0, 6.0, 9, args.corner),
+                        loop.ring_frequency(workdir, band, 511, 6.0, 9, args.corner)) for band in range(8)}
+        shares = overlaps(bands)
+    except (spice.SimError, ValueError) as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
+
+    for band, (low, high) in bands.items():
+        print(f"band{band}_low_ghz = {low / 1e9:.4f}")
+        print(f"band{band}_high_ghz = {high / 1e9:.4f}")
+        print(f"dac_span_band{band} = {high / low:.4f}")
+    for band, share in shares.items():
+        print(f"overlap_band{band}_pct = {share:.2f}")
+    print(f"f_low_ghz = {bands[7][0] / 1e9:.4f}")
+    print(f"f_high_ghz = {bands[0][1] / 1e9:.4f}")
+    print(f"overlap_min_pct = {min(shares.values()):.2f}")
+
+    if args.plot:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+        for band, (low, high) in bands.items():
+            axes.plot([0, 511], [low / 1e9, high / 1e9], marker="o", label=f"band {band}")
+        axes.axhspan(3.2, 4.8, color="0.9")
+        axes.set_xlabel("DAC code")
+        axes.set_ylabel("frequency (GHz)")
+        axes.set_title(f"ring tuning, {args.corner}, schematic")
+        axes.legend(fontsize=6, ncol=2)
+        figure.tight_layout()
+        figure.savefig(args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,46 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from ring import overlaps  # noqa: E402
+
+GHZ = 1e9
+
+
+def test_overlap_of_two_bands_is_a_share_of_the_slower_span():
+    # slower band spans 3.0 to 4.0, the faster starts at 3.7: 0.3 of 1.0
+    shares = overlaps({0: (3.7 * GHZ, 4.9 * GHZ), 1: (3.0 * GHZ, 4.0 * GHZ)})
+    assert shares[0] == pytest.approx(30.0)
+
+
+def test_bands_that_miss_each_other_give_a_negative_overlap():
+    shares = overlaps({0: (4.2 * GHZ, 5.0 * GHZ), 1: (3.0 * GHZ, 4.0 * GHZ)})
+    assert shares[0] == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("order", [(40, 20), (20, 40)])
+def test_each_pair_is_kept_so_the_least_can_be_taken(order):
+    # the overlap of bands 0 and 1 and of bands 1 and 2 in either order
+    first, second = order
+    span = 1.0
+    bands = {2: (3.0 * GHZ, 4.0 * GHZ)}
+    bands[1] = ((4.0 - second / 100 * span) * GHZ, (4.0 - second / 100 * span + 1.2) * GHZ)
+    slow_low, slow_high = bands[1]
+    bands[0] = (slow_high - first / 100 * (slow_high - slow_low), slow_high + 1.0 * GHZ)
+    shares = overlaps(bands)
+    assert shares[1] == pytest.approx(second)
+    assert shares[0] == pytest.approx(first)
+    assert min(shares.values()) == pytest.approx(20.0)
+
+
+def test_a_band_that_falls_with_the_code_fails():
+    with pytest.raises(ValueError):
+        overlaps({0: (4.0 * GHZ, 3.9 * GHZ), 1: (3.0 * GHZ, 4.0 * GHZ)})
+
+
+def test_a_missing_band_fails():
+    with pytest.raises(ValueError):
+        overlaps({0: (4.0 * GHZ, 5.0 * GHZ), 2: (3.0 * GHZ, 4.0 * GHZ)})
