@@ -59,7 +59,7 @@ cin in 0 10f
 cqp qp 0 10f
 cqn qn 0 10f
 {chr(10).join(sources)}
-.ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)=0.65 v(xring.l_x)=0 v(vv)=0.45
+.ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)=0.65 v(xring.l_x)=0 v(xring.l_a)=0.6 v(vv)=0.45
 .option method=trap
 .tran 2p {stop_ns}n
 .control

@@ -97,3 +97,46 @@ Registers
 
 The reset values of control, band, dac and zero are parameters of the logic, so that a testbench
 can start tracking from preset codes at reset.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source and run
+   * - Ring, slowest band at code 0 / fastest band at code 511
+     - tt 1.98 / 6.70 GHz, ss 1.96 / 5.43 GHz, ss_wires 1.85 / 4.85 GHz
+     - schematic, ring bench (benches/ring.py) at each corner; ff and ff_wires not measured
+   * - Least overlap of adjacent bands
+     - tt 48.1%, ss 30.9%, ss_wires 42.3%
+     - schematic, ring bench
+   * - DAC step near 4.8 GHz, tt
+     - about 2 MHz
+     - schematic, ring search of the loop bench (codes 264 to 266 of band 2)
+   * - Slimmer pulse width, rising / falling edge
+     - tt 11.5 / 12.7 ps, ff 9.2 / 9.9 ps
+     - schematic, benches/slimmer.sp
+   * - Receiver duty distortion at 2.4 GHz, 200 mVppd
+     - 0.33%
+     - schematic, benches/rx.sp at tt
+   * - Divider top frequency
+     - tt 36 GHz, ss 28 GHz, ff above 40 GHz
+     - schematic, benches/div2.sp
+   * - Sampler decision zero after the pick pulse, 4.8 GHz
+     - tt 26.8 ps, ss 28.1 ps, ff 18.5 ps
+     - schematic, benches/sampler.sp (first cut, before the top level moved it to the I pair)
+   * - Sampler offset trim step and range
+     - tt 3.05 mV, +99 / -96 mV
+     - schematic, benches/sampler.sp
+   * - Buffer delay, duty step, skew step at 4.8 GHz
+     - tt 62 ps, 0.34%, 0.43 ps
+     - schematic, benches/buffer.sp
+   * - Lock from a -112 degree start at tt, output within 5 degrees
+     - 61 ns, but the code still steps at 56 and 96 ns, so lock_typical is not met
+     - schematic, loop bench at tt
+
+The sampler, receiver, divider and buffer figures come from their block benches as run while the
+blocks were designed; CI runs the ring and loop benches only.

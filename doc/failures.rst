@@ -132,3 +132,37 @@ Loop aborts with a 4 ps step
   5e-24 s, 30 to 70 ps after forwarded-clock edges, with trap or gear and with or without the
   logic. Removing the two dividers of the logic clock removed the stop, and so did a maximum step
   of 2 ps, which the loop run now uses.
+
+Loop at tt
+  The closed loop on transistors at tt, from the preset found by the ring search and a phase
+  error near 90 degrees, locks by injection within 20 to 60 ns, but the tracking filter keeps
+  stepping the code, because the sampler's zero does not sit at the lock point and the zero
+  calibration that would trim it is not built yet. Three recorded attempts, each a 100 ns run of
+  benches/loop.py at tt:
+
+  1. Four inverters (14 ps) of injection delay for the sampler's decision time. The I crossing
+     fell 9 ps before the decision instant, bb stayed 1, and the code stepped up at 50 and 90 ns.
+     The last 32 output edges spread over 6.9 degrees.
+  2. Six inverters (21 ps). The I crossing fell 3 ps early, bb stayed 1, the code stepped up at
+     50 and 90 ns, and the last 32 edges spread over 6.4 degrees.
+  3. Six inverters and 0.5 fF (24 ps). The output phase came within 5 degrees of its final
+     value at 61 ns from a start 112 degrees away, but bb stayed 0 and the code stepped down at
+     56 and 96 ns, so the run fails as still moving.
+
+  The dead zone is 10 trim steps (3.5 degrees), and one DAC step moves the lock phase by several
+  degrees, so a fixed delay cannot hold the zero inside it at every corner. The fix is the zero
+  calibration of the plan (the split trim on rising and falling pulses with the code held).
+
+Sampler kickback on the ring
+  With the sampler on the I pair, its decisions at the ckl rate kick the ring nodes, and the
+  output phase carries a wobble of 3 to 4 degrees peak to peak with a period of eight ring
+  cycles. The deterministic jitter row will see it.
+
+Ring bench operating point at ff
+  At ff the ring bench's operating point fails for some bands at the release latch's internal
+  stack node, which floats while the injection is held low. The rows coverage_low, coverage_high
+  and band_overlap stay open at ff and ff_wires.
+
+Injection lost at ss
+  The six-inverter delay in the injection branch passes the 12 ps pulse at tt and ff, but at ss
+  the pulse dies in it (2 mV peak at inj on the slimmer bench), so the loop cannot lock at ss.
