@@ -129,9 +129,7 @@ def build_logic(workdir, band, code, zero=32, control=0b011):
     """The d_cosim library with the preset codes as reset values."""
     folder = Path(workdir) / "logic"
     folder.mkdir(parents=True, exist_ok=True)
-    for leftover in (folder / ".so",):
-        if leftover.exists():
-            leftover.unlink()
+    (folder / ".so").unlink(missing_ok=True)
     sources = [str(ROOT / "rtl" / name) for name in RTL]
     args = ["ngspice", "vlnggen", "--", "--top-module", "suwquad_cosim",
             f"-GCONTROL_RESET={control}", f"-GBAND_RESET={band}", f"-GCODE_RESET={code}",
@@ -153,27 +151,20 @@ def logic_glue(library):
     return f'.param logic_lib="{library}"\n' + "\n".join(lines) + "\n"
 
 
-def loop_deck(library_glue, stop_ns, delay_ps, duty=0.5):
+def loop_deck(stop_ns, delay_ps, duty=0.5):
     period = 1.0 / FORWARDED_HZ
     high = duty * period - 40e-12
+    controls = (" ".join(f"band_t{i}" for i in range(7)) + " "
+                + " ".join(f"dac_u{i}" for i in range(15)) + " "
+                + " ".join(f"dac_b{i}" for i in range(5))
+                + " pick_edge " + " ".join(f"offset{i}" for i in range(6))
+                + " short_inputs gate prst_n det_sel0 det_sel1 chop "
+                + " ".join(f"skew{i}" for i in range(5)) + " "
+                + " ".join(f"duty_i{i}" for i in range(5)) + " "
+                + " ".join(f"duty_q{i}" for i in range(5)))
     logic_ports = ("ckl cnt0 cnt1 cnt2 bb det rst_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 run "
-                   + " ".join(f"band_t{i}" for i in range(7)) + " "
-                   + " ".join(f"dac_u{i}" for i in range(15)) + " "
-                   + " ".join(f"dac_b{i}" for i in range(5))
-                   + " pick_edge " + " ".join(f"offset{i}" for i in range(6))
-                   + " short_inputs gate prst_n det_sel0 det_sel1 chop "
-                   + " ".join(f"skew{i}" for i in range(5)) + " "
-                   + " ".join(f"duty_i{i}" for i in range(5)) + " "
-                   + " ".join(f"duty_q{i}" for i in range(5)) + " locked cal_fail clock_lost vdd 0")
-    analog_ports = ("ckin_p ckin_n ip in qp qn ckl cnt0 cnt1 cnt2 bb det run "
-                    + " ".join(f"band_t{i}" for i in range(7)) + " "
-                    + " ".join(f"dac_u{i}" for i in range(15)) + " "
-                    + " ".join(f"dac_b{i}" for i in range(5))
-                    + " pick_edge " + " ".join(f"offset{i}" for i in range(6))
-                    + " short_inputs gate prst_n det_sel0 det_sel1 chop "
-                    + " ".join(f"skew{i}" for i in range(5)) + " "
-                    + " ".join(f"duty_i{i}" for i in range(5)) + " "
-                    + " ".join(f"duty_q{i}" for i in range(5)) + " rst_n vdd 0")
+                   + controls + " locked cal_fail clock_lost vdd 0")
+    analog_ports = "ckin_p ckin_n ip in qp qn ckl cnt0 cnt1 cnt2 bb det run " + controls + " rst_n vdd 0"
     probes = ("v(ip) v(in) v(xdut.ri_p) v(xdut.ri_n) v(xdut.rq_p) v(xdut.rq_n) v(xdut.inj) v(xdut.pick) "
               "v(xdut.vv) v(ckin_p) v(ckin_n) v(bb) "
               + " ".join(f"v(dac_u{i})" for i in range(15)) + " "
@@ -287,7 +278,7 @@ def main(argv):
         run_dir = spice.prepare(workdir / "loop", args.corner)
         (run_dir / "logic_glue.sp").write_text(logic_glue(library))
         deck = run_dir / "loop.sp"
-        deck.write_text(loop_deck(None, args.stop_ns, delay_ps=60))
+        deck.write_text(loop_deck(args.stop_ns, delay_ps=60))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         text = spice.run(deck, run_dir)
         loop_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - usage
