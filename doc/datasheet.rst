@@ -111,7 +111,7 @@ Figures
      - tt 1.98 / 6.70 GHz, ss 1.96 / 5.43 GHz, ss_wires 1.85 / 4.85 GHz
      - schematic, ring bench (benches/ring.py) at each corner; ff and ff_wires not measured
    * - Least overlap of adjacent bands
-     - tt 48.1%, ss 30.9%, ss_wires 42.3%
+     - tt 48.1%, ss 33.1%, ss_wires 43.2%
      - schematic, ring bench
    * - DAC step near 4.8 GHz, tt
      - about 2 MHz

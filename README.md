@@ -23,7 +23,7 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Cost of one time step of the loop deck (about 560 FinFETs and the logic) | 18 ms of one core (53,000 steps in 100 ns) | schematic | same |
 | Core-minutes of the loop bench at tt (ring search, logic build, 100 ns loop) | 19.4 | schematic | same |
 | Ring coverage, slowest band at code 0 / fastest band at code 511 | tt 1.98 / 6.70 GHz, ss 1.96 / 5.43 GHz, ss_wires 1.85 / 4.85 GHz (ff not run: operating point fails) | schematic | `python3 benches/ring.py`, bench ring |
-| Least overlap of adjacent bands | tt 48.1%, ss 30.9%, ss_wires 42.3% | schematic | same |
+| Least overlap of adjacent bands | tt 48.1%, ss 33.1%, ss_wires 43.2% | schematic | same |
 | Tracking filter unit test | 27 passed, 0 failed | RTL | `make logic-test` |
 | Reset test in Icarus | 19 passed, 0 failed | RTL | `make logic-test` |
 
@@ -31,7 +31,7 @@ The closed loop holds all eleven blocks as transistors and the tracking filter t
 
 ## CI budget
 
-The loop bench runs at every corner in parallel, one thread each. Its figures at tt set the budget: one time step of the loop deck costs about 18 ms, the 100 ns lock run about 50,000 steps, and the bench as a whole about 19.4 core-minutes. The ring bench adds 16 short ring runs a corner. A whole CI run took CI_WALL of wall time on 8 cores. On a 2-core machine the five loop benches run two or three at a time, so the run takes about three times the loop bench's time.
+The loop bench runs at every corner in parallel, one thread each. Its figures at tt set the budget: one time step of the loop deck costs about 18 ms, the 100 ns lock run about 50,000 steps, and the bench as a whole about 19.4 core-minutes. The ring bench adds 16 short ring runs a corner. A whole CI run of `.ci/run` on a clean clone with an empty HOME took 23.5 minutes of wall time on 8 cores (134 core-minutes), with the loop bench taking 20 to 21 minutes at each of the five corners and the ring bench 7 to 9 minutes where it ran through. On a 2-core machine the five loop benches run two or three at a time, so the run takes about three times the loop bench's time.
 
 ## Tools
 
