@@ -20,9 +20,9 @@ def overlaps(bands):
         raise ValueError(f"bands must be numbered from 0 without gaps, got {sorted(bands)}")
     shares = {}
     for band in range(len(bands) - 1):
-        fast_low, _ = bands[band]
+        fast_low, fast_high = bands[band]
         slow_low, slow_high = bands[band + 1]
-        if not (slow_low < slow_high and bands[band][0] < bands[band][1]):
+        if not (slow_low < slow_high and fast_low < fast_high):
             raise ValueError(f"band {band} or {band + 1} does not rise with the code")
         shares[band] = 100.0 * (slow_high - fast_low) / (slow_high - slow_low)
     return shares

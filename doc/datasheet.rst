@@ -76,11 +76,11 @@ Registers
      - sampler offset trim at the tracking zero [5:0]
    * - 0x5
      - zone
-     - 2
-     - dead-zone half width d in trim steps [3:0]
+     - 10
+     - dead-zone half width d in trim steps [3:0], about 3.5 degrees at 4.8 GHz
    * - 0x6
      - margin
-     - 4
+     - 12
      - extra width w of the release zone while frozen [3:0]
    * - 0x7 to 0x9
      - skew, duty_i, duty_q
