@@ -46,13 +46,15 @@ vdd vdd 0 {{vdd}}
 vrun run 0 {{vdd}}
 vinj inj 0 0
 vinjb injb 0 {{vdd}}
-xring inj injb run ri_p ri_n rq_p rq_n vv en vdd 0 ring
+vrel rel 0 0
+vrelb relb 0 {{vdd}}
+xring inj injb rel relb run ri_p ri_n rq_p rq_n vv en vdd 0 ring
 xbank ri_p ri_n rq_p rq_n {band_nodes} vdd 0 bank
-xdac vv en {dac_nodes} vdd 0 dac
-xbias vv en vdd 0 bias
+xdac vv en vbp {dac_nodes} vdd 0 dac
+xbias vv en vbp vdd 0 bias
 xbuf_i ri_p ri_n ip in en 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer
 xbuf_q rq_p rq_n qp qn en 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer
-xsampler rq_p rq_n ri_n ri_p 0 0 0 0 0 0 0 0 vdd bb vdd 0 sampler
+xsampler ri_p ri_n rq_p rq_n 0 0 0 0 0 0 0 0 vdd bb qpol vdd 0 sampler
 xdiv ip 0 vdd c0 c0n vdd 0 div2
 cip ip 0 10f
 cin in 0 10f

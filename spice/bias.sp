@@ -1,6 +1,6 @@
 * reference current and the ring's base current
 
-.subckt bias vv en vdd vss
+.subckt bias vv en vbp vdd vss
 
 * reference, stays on in standby
 Nref vbp vbp vdd vdd pmos_lvt nfin=2 l=42n   $ long channel for matching with the mirror

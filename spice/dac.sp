@@ -1,6 +1,6 @@
 * 9-bit segmented tuning dac, resistor-defined cells switched into vv
 
-.subckt dac vv en dac_u0 dac_u1 dac_u2 dac_u3 dac_u4 dac_u5 dac_u6 dac_u7
+.subckt dac vv en vbp dac_u0 dac_u1 dac_u2 dac_u3 dac_u4 dac_u5 dac_u6 dac_u7
 + dac_u8 dac_u9 dac_u10 dac_u11 dac_u12 dac_u13 dac_u14
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 vdd vss
 

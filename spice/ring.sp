@@ -1,15 +1,15 @@
 * two-stage pseudo-differential ring, current starved from vv
 
-.subckt ring inj injb run ri_p ri_n rq_p rq_n vv en vdd vss
+.subckt ring inj injb rel relb run ri_p ri_n rq_p rq_n vv en vdd vss
 
 * release latch, transparent while inj is high
 Nl_p1 l_a run vdd vdd pmos_lvt nfin=1      $ min size, static input
-Nl_p2 l_x injb l_a vdd pmos_lvt nfin=1     $ min size
-Nl_n2 l_x inj l_b vss nmos_lvt nfin=1      $ min size
+Nl_p2 l_x relb l_a vdd pmos_lvt nfin=1     $ min size
+Nl_n2 l_x rel l_b vss nmos_lvt nfin=1      $ min size
 Nl_n1 l_b run vss vss nmos_lvt nfin=1      $ min size
 Nk_p1 l_c en vdd vdd pmos_lvt nfin=1       $ keeper, weak against the clocked stage
-Nk_p2 l_x inj l_c vdd pmos_lvt nfin=1      $ keeper, off while transparent
-Nk_n2 l_x injb l_d vss nmos_lvt nfin=1     $ keeper
+Nk_p2 l_x rel l_c vdd pmos_lvt nfin=1      $ keeper, off while transparent
+Nk_n2 l_x relb l_d vss nmos_lvt nfin=1     $ keeper
 Nk_n1 l_d en vss vss nmos_lvt nfin=1       $ keeper
 Ne_p en l_x vdd vdd pmos_lvt nfin=2        $ en fans out to dac, bias, buffers
 Ne_n en l_x vss vss nmos_lvt nfin=2        $ same

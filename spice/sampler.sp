@@ -1,7 +1,7 @@
 * sampler
 
 .subckt sampler ri_p ri_n rq_p rq_n pick ckl short_inputs offset0 offset1 offset2 offset3
-+ offset4 offset5 bb vdd vss
++ offset4 offset5 bb qpol vdd vss
 
 * clock latch, set by pick and cleared by ckl
 * the set path (pick to clk) is one nor2 and one inverter, sized as the dummy in the slimmer
@@ -91,6 +91,13 @@ Cw_reset reset vss {cwire}
 Cw_sr_m1 sr_m1 vss {cwire}
 Cw_sr_m2 sr_m2 vss {cwire}
 Cw_bb_n bb_n vss {cwire}
+
+* q polarity
+Nqp_a qpol_n bb vdd vdd pmos_lvt nfin=1 l=21n
+Nqn_a qpol_n bb vss vss nmos_lvt nfin=1 l=21n
+Nqp_b qpol qpol_n vdd vdd pmos_lvt nfin=1 l=21n
+Nqn_b qpol qpol_n vss vss nmos_lvt nfin=1 l=21n
+Cw_qpol_n qpol_n vss {cwire}
 
 * trim bits, true and complement
 * the upper bits drive the lowest ladder resistors, so their drivers are wider to keep

@@ -1,6 +1,6 @@
 * slimmer: edge pulses for injection and for the sampler pick
 
-.subckt slimmer ck pick_edge inj injb pick vdd vss
+.subckt slimmer ck pick_edge skip delay0 delay1 delay2 inj injb rel relb pick vdd vss
 
 * phase splitter, a pass gate in place of the first inverter on the complement side
 Npa ck_n ck vdd vdd pmos_lvt nfin=3
@@ -89,6 +89,12 @@ Nno inj set_n vss vss nmos_lvt nfin=4
 * complement for the pmos injection switches, a pass gate stands in for the inverter
 Npi injb vss set_n vdd pmos_lvt nfin=1 $ sized to align injb with inj
 Nni injb vdd set_n vss nmos_lvt nfin=1
+
+* release copy
+Npr rel set_n vdd vdd pmos_lvt nfin=2
+Nnr rel set_n vss vss nmos_lvt nfin=1
+Nprb relb rel vdd vdd pmos_lvt nfin=1
+Nnrb relb rel vss vss nmos_lvt nfin=1
 
 Cw_ck_n ck_n vss {cwire}
 Cw_ck_pass ck_pass vss {cwire}

@@ -1,11 +1,11 @@
 * suwquad analog top
 
-.subckt suwquad_analog ckin_p ckin_n ip in qp qn ckl cnt0 cnt1 cnt2 bb det
+.subckt suwquad_analog ckin_p ckin_n ip in qp qn ckl cnt0 cnt1 cnt2 bb qpol det
 + run band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6
 + dac_u0 dac_u1 dac_u2 dac_u3 dac_u4 dac_u5 dac_u6 dac_u7
 + dac_u8 dac_u9 dac_u10 dac_u11 dac_u12 dac_u13 dac_u14
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4
-+ pick_edge offset0 offset1 offset2 offset3 offset4 offset5 short_inputs
++ pick_edge skip delay0 delay1 delay2 offset0 offset1 offset2 offset3 offset4 offset5 short_inputs
 + gate prst_n det_sel0 det_sel1 chop
 + skew0 skew1 skew2 skew3 skew4
 + duty_i0 duty_i1 duty_i2 duty_i3 duty_i4
@@ -14,15 +14,15 @@
 
 * forwarded clock and injection
 xrx ckin_p ckin_n ck vdd vss rx
-xslimmer ck pick_edge inj injb pick vdd vss slimmer
+xslimmer ck pick_edge skip delay0 delay1 delay2 inj injb rel relb pick vdd vss slimmer
 
 * oscillator
-xring inj injb run ri_p ri_n rq_p rq_n vv en vdd vss ring
+xring inj injb rel relb run ri_p ri_n rq_p rq_n vv en vdd vss ring
 xbank ri_p ri_n rq_p rq_n band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 vdd vss bank
-xdac vv en dac_u0 dac_u1 dac_u2 dac_u3 dac_u4 dac_u5 dac_u6 dac_u7
+xdac vv en vbp dac_u0 dac_u1 dac_u2 dac_u3 dac_u4 dac_u5 dac_u6 dac_u7
 + dac_u8 dac_u9 dac_u10 dac_u11 dac_u12 dac_u13 dac_u14
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 vdd vss dac
-xbias vv en vdd vss bias
+xbias vv en vbp vdd vss bias
 
 * outputs, skew reference held at mid-scale on I
 xbuf_i ri_p ri_n ip in en vss vss vss vss vdd duty_i0 duty_i1 duty_i2 duty_i3 duty_i4 vdd vss buffer
@@ -38,9 +38,8 @@ xdiv_r2 cnt0 vdd prst_n cnt1 cnt1_n vdd vss div2
 xdiv_r3 cnt1 vdd prst_n cnt2 cnt2_n vdd vss div2
 
 * phase detector and phase-spacing detector
-* the I pair crosses at the sampling instant in lock, so it is the sampled pair and Q carries
-* the dummy input load; ri_n leads so that bb is high while the ring lags
-xsampler rq_p rq_n ri_n ri_p pick ckl short_inputs offset0 offset1 offset2 offset3 offset4 offset5 bb vdd vss sampler
+xsampler ri_p ri_n rq_p rq_n pick ckl short_inputs offset0 offset1 offset2 offset3 offset4 offset5
++ bb qpol vdd vss sampler
 xdetector ip in qp qn det_sel0 det_sel1 chop det_p det_n vdd vss detector
 xcomparator det_p det_n ckl det vdd vss comparator
 
