@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -16,8 +17,6 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
-RTL = ["suwquad_cosim.sv", "suwquad_logic.sv", "suwquad_regs.sv", "suwquad_track.sv",
-       "suwquad_dac_decode.sv"]
 TARGET_HZ = 4.8e9
 FORWARDED_HZ = TARGET_HZ / 2
 
@@ -46,8 +45,8 @@ vdd vdd 0 {{vdd}}
 vrun run 0 {{vdd}}
 vinj inj 0 0
 vinjb injb 0 {{vdd}}
-vrel rel 0 0
-vrelb relb 0 {{vdd}}
+vrel rel 0 pulse(0 {{vdd}} 5p 5p 5p 20p 1u)
+vrelb relb 0 pulse({{vdd}} 0 5p 5p 5p 20p 1u)
 xring inj injb rel relb run ri_p ri_n rq_p rq_n vv en vdd 0 ring
 xbank ri_p ri_n rq_p rq_n {band_nodes} vdd 0 bank
 xdac vv en vbp {dac_nodes} vdd 0 dac
@@ -61,7 +60,7 @@ cin in 0 10f
 cqp qp 0 10f
 cqn qn 0 10f
 {chr(10).join(sources)}
-.ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)=0.65 v(xring.l_x)=0 v(xring.l_a)=0.6 v(vv)=0.45
+.ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)=0.65 v(vv)=0.45
 .option method=trap
 .tran 2p {stop_ns}n
 .control
@@ -127,15 +126,24 @@ def nearest_setting(workdir, target=TARGET_HZ, tries=4, corner=None):
     return band, code, mids, known
 
 
-def build_logic(workdir, band, code, zero=32, control=0b011):
+def rtl_sources(makefile=ROOT / "rtl" / "rtl.mk"):
+    """The logic's sources in the order rtl.mk gives them."""
+    text = Path(makefile).read_text().replace("\\\n", " ")
+    match = re.search(r"^RTL_SOURCES\s*:=\s*\$\(addprefix\s+\$\(RTL_ROOT\)/rtl/,([^)]*)\)", text, re.M)
+    if not match:
+        raise spice.SimError(f"{makefile}: no RTL_SOURCES")
+    return [ROOT / "rtl" / name for name in match.group(1).split()]
+
+
+def build_logic(workdir, band, code, t0, delay, control=0b011):
     """The d_cosim library with the preset codes as reset values."""
     folder = Path(workdir) / "logic"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".so").unlink(missing_ok=True)
-    sources = [str(ROOT / "rtl" / name) for name in RTL]
+    sources = [str(path) for path in rtl_sources()]
     args = ["ngspice", "vlnggen", "--", "--top-module", "suwquad_cosim",
             f"-GCONTROL_RESET={control}", f"-GBAND_RESET={band}", f"-GCODE_RESET={code}",
-            f"-GZERO_RESET={zero}"] + sources
+            f"-GT0_RESET={t0}", f"-GDELAY_RESET={delay}"] + sources
     with open(folder / "vlnggen.log", "w") as log:
         subprocess.run(args, cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False)
     library = folder / ".so"
@@ -153,24 +161,43 @@ def logic_glue(library):
     return f'.param logic_lib="{library}"\n' + "\n".join(lines) + "\n"
 
 
-def loop_deck(stop_ns, delay_ps, duty=0.5):
+def subckt_ports(path, name):
+    """Port names of a .subckt line, continuation lines joined."""
+    lines, found = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not found and words[:2] == [".subckt", name]:
+            found = True
+            lines += words[2:]
+        elif found and line.startswith("+"):
+            lines += words[1:]
+        elif found:
+            break
+    if not found:
+        raise spice.SimError(f"{path}: no .subckt {name}")
+    return [word for word in lines if "=" not in word]
+
+
+# logic inputs that the loop run holds low: standby and the register port
+HELD_LOW = ("standby", "reg_we", "reg_addr", "reg_wdata")
+
+
+def instance_nodes(ports):
+    """Top-level node for each port: the same name, ground for vss and the held-low inputs."""
+    return " ".join("0" if port == "vss" or port.startswith(HELD_LOW) else port for port in ports)
+
+
+def loop_deck(stop_ns, clock_start_ps, duty=0.5, stop_early_ns=None):
     period = 1.0 / FORWARDED_HZ
     high = duty * period - 40e-12
-    controls = (" ".join(f"band_t{i}" for i in range(7)) + " "
-                + " ".join(f"dac_u{i}" for i in range(15)) + " "
-                + " ".join(f"dac_b{i}" for i in range(5))
-                + " pick_edge " + " ".join(f"offset{i}" for i in range(6))
-                + " short_inputs gate prst_n det_sel0 det_sel1 chop "
-                + " ".join(f"skew{i}" for i in range(5)) + " "
-                + " ".join(f"duty_i{i}" for i in range(5)) + " "
-                + " ".join(f"duty_q{i}" for i in range(5)))
-    logic_ports = ("ckl cnt0 cnt1 cnt2 bb det rst_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 run "
-                   + controls + " locked cal_fail clock_lost vdd 0")
-    analog_ports = "ckin_p ckin_n ip in qp qn ckl cnt0 cnt1 cnt2 bb det run " + controls + " rst_n vdd 0"
+    analog = instance_nodes(subckt_ports(ROOT / "spice" / "suwquad_analog.sp", "suwquad_analog"))
+    logic = instance_nodes(subckt_ports(ROOT / "benches" / "logic.sp", "logic"))
     probes = ("v(ip) v(in) v(xdut.ri_p) v(xdut.ri_n) v(xdut.rq_p) v(xdut.rq_n) v(xdut.inj) v(xdut.pick) "
-              "v(xdut.vv) v(ckin_p) v(ckin_n) v(bb) "
+              "v(xdut.vv) v(ckin_p) v(ckin_n) v(bb) v(qpol) v(skip) "
               + " ".join(f"v(dac_u{i})" for i in range(15)) + " "
-              + " ".join(f"v(dac_b{i})" for i in range(5)) + " v(locked) v(ckl)")
+              + " ".join(f"v(dac_b{i})" for i in range(5)) + " "
+              + " ".join(f"v(offset{i})" for i in range(6)) + " "
+              + " ".join(f"v(delay{i})" for i in range(3)) + " v(locked) v(ckl)")
     return f"""suwquad closed loop
 .include header.spice
 .include cells.spice
@@ -179,16 +206,16 @@ def loop_deck(stop_ns, delay_ps, duty=0.5):
 vdd vdd 0 {{vdd}}
 
 * forwarded clock, 50 ohm a side, 40 ps edges, 300 mVppd
-vsp sp 0 pulse(0.275 0.425 {delay_ps}p 40p 40p {high} {period})
-vsn sn 0 pulse(0.425 0.275 {delay_ps}p 40p 40p {high} {period})
+vsp sp 0 pulse(0.275 0.425 {clock_start_ps:.3f}p 40p 40p {high} {period})
+vsn sn 0 pulse(0.425 0.275 {clock_start_ps:.3f}p 40p 40p {high} {period})
 rsp sp ckin_p 50
 rsn sn ckin_n 50
 
 * reset pulse wakes the logic at its preset codes
 vrst rst_n 0 pwl(0 {{vdd}} 2p {{vdd}} 4p 0 300p 0 320p {{vdd}})
 
-xdut {analog_ports} suwquad_analog
-xlogic {logic_ports} logic
+xdut {analog} suwquad_analog
+xlogic {logic} logic
 cip ip 0 10f
 cin in 0 10f
 cqp qp 0 10f
@@ -212,11 +239,44 @@ echo run_done
 """
 
 
+def first_pulse(time_s, inj, after, vdd):
+    """Centre of the first injection pulse that starts after a given time."""
+    later = time_s > after
+    rises = measure.crossings(time_s[later], inj[later], vdd / 2, "rise")
+    falls = measure.crossings(time_s[later], inj[later], vdd / 2, "fall")
+    if len(rises) == 0:
+        raise measure.MeasureError(f"no injection pulse after {after * 1e9:.3g} ns")
+    falls = falls[falls > rises[0]]
+    if len(falls) == 0:
+        raise measure.MeasureError("the first injection pulse does not end")
+    return 0.5 * (rises[0] + falls[0])
+
+
+def plan_clock_start(crossings, latency, earliest, before_deg=45.0):
+    """Clock start that puts the first pulse before_deg ahead of a rising I crossing.
+
+    crossings are rising I crossings of the free-running ring, latency the time from the
+    start of the first clock edge to the centre of the first pulse. The ring's crossings are
+    continued at their mean period, and the earliest start is kept.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if len(crossings) < 3:
+        raise measure.MeasureError(f"{len(crossings)} ring crossings, the plan needs three")
+    period = float(np.mean(np.diff(crossings[-3:])))
+    target = crossings[-1] - before_deg / 360.0 * period
+    turns = math.ceil((earliest + latency - target) / period)
+    return target + turns * period - latency, period
+
+
+def bus_value(data, prefix, width, vdd):
+    """Value of a bus from its lines, bit 0 first."""
+    return sum((data[f"{prefix}{i}"] > vdd / 2).astype(int) << i for i in range(width))
+
+
 def dac_code(data, vdd):
     """Code from the dac lines as the logic drives them."""
     unary = sum((data[f"dac_u{i}"] > vdd / 2).astype(int) for i in range(15))
-    binary = sum((data[f"dac_b{i}"] > vdd / 2).astype(int) << i for i in range(5))
-    return unary * 32 + binary
+    return unary * 32 + bus_value(data, "dac_b", 5, vdd)
 
 
 def evaluate(path, vdd, tolerance=5.0, settle_tail_ns=20.0):
@@ -252,20 +312,94 @@ def evaluate(path, vdd, tolerance=5.0, settle_tail_ns=20.0):
     }, (times - start, phase, final, settled - start)
 
 
+def zero_state(path, vdd):
+    """Offset trim, coarse delay, qpol and gatings of a loop run, for the log."""
+    names = ([f"offset{i}" for i in range(6)] + [f"delay{i}" for i in range(3)]
+             + ["skip", "qpol", "bb"])
+    time_s, data = measure.read_wrdata(path, names)
+    offset = bus_value(data, "offset", 6, vdd)
+    delay = bus_value(data, "delay", 3, vdd)
+    skip = data["skip"] > vdd / 2
+    return {
+        "offset_end": int(offset[-1]),
+        "delay_start": int(delay[0]),
+        "delay_end": int(delay[-1]),
+        "delay_changes": int(np.count_nonzero(np.diff(delay))),
+        "gatings": int(np.count_nonzero(skip[1:] & ~skip[:-1])),
+        "qpol_end": int(data["qpol"][-1] > vdd / 2),
+    }
+
+
+def check_tools(plot):
+    """Everything the bench needs, before any simulation."""
+    import shutil
+    missing = [tool for tool in ("ngspice", "verilator") if shutil.which(tool) is None]
+    if not spice.OSDI.exists():
+        missing.append(str(spice.OSDI))
+    if plot:
+        try:
+            import matplotlib  # noqa: F401
+        except ImportError:
+            missing.append("matplotlib (python3 -m pip install matplotlib)")
+    if missing:
+        raise spice.SimError("missing: " + ", ".join(missing))
+
+
+PROBE_START_PS = 1000.0
+EARLIEST_START_PS = 800.0
+
+
+def probe_start(workdir, corner):
+    """Clock start for a first pulse 45 degrees before a rising I crossing.
+
+    A short run of the same deck with the clock starting at PROBE_START_PS gives the ring's
+    free-running crossings before the first edge and the latency from that edge to the first
+    injection pulse. The run up to the first edge does not depend on the clock's start, so the
+    loop run with the planned start sees the same ring.
+    """
+    run_dir = spice.prepare(workdir, corner)
+    deck = run_dir / "loop.sp"
+    deck.write_text(loop_deck(PROBE_START_PS * 1e-3 + 0.6, PROBE_START_PS))
+    spice.run(deck, run_dir)
+    vdd = spice.corner_value(run_dir, "vdd")
+    time_s, data = measure.read_wrdata(run_dir / "loop.txt", ["xdut.ri_p", "xdut.ri_n", "xdut.inj"])
+    before = (time_s > 0.3e-9) & (time_s < PROBE_START_PS * 1e-12)
+    crossings = measure.crossings(time_s[before], (data["xdut.ri_p"] - data["xdut.ri_n"])[before],
+                                  0.0, "rise")
+    latency = first_pulse(time_s, data["xdut.inj"], PROBE_START_PS * 1e-12, vdd) - PROBE_START_PS * 1e-12
+    start, period = plan_clock_start(crossings, latency, EARLIEST_START_PS * 1e-12)
+    return start * 1e12, latency * 1e12, period
+
+
+def parked_error(workdir, band, code, corner):
+    """Free-running frequency of the parked code against the injection, in LSB of the local slope."""
+    low, high = max(code - 8, 0), min(code + 8, 511)
+    f_code = ring_frequency(workdir, band, code, corner=corner)
+    f_low = ring_frequency(workdir, band, low, corner=corner)
+    f_high = ring_frequency(workdir, band, high, corner=corner)
+    lsb = (f_high - f_low) / (high - low)
+    if lsb <= 0:
+        raise spice.SimError(f"band {band}: frequency does not rise with the code near {code}")
+    return (f_code - 2 * FORWARDED_HZ) / lsb, lsb
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="closed-loop lock on transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--stop-ns", type=float, default=100.0)
+    parser.add_argument("--stop-ns", type=float, default=140.0)
     parser.add_argument("--plot", help="write a PNG of the output phase")
     parser.add_argument("--band", type=int, help="skip the ring search")
     parser.add_argument("--code", type=int, help="skip the ring search")
+    parser.add_argument("--t0", type=int, default=32, help="split code of the sampler's trim")
+    parser.add_argument("--delay", type=int, default=3, help="coarse delay at reset")
     args = parser.parse_args(argv)
 
     workdir = Path(args.dir or ROOT / "build" / "loop" / args.corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     started = time.time()
     try:
+        check_tools(args.plot)
         if args.band is None or args.code is None:
             band, code, mids, known = nearest_setting(workdir / "ring", corner=args.corner)
             for b, f in mids.items():
@@ -275,12 +409,22 @@ def main(argv):
             band, code = args.band, args.code
         print(f"preset_band = {band}")
         print(f"preset_code = {code}")
+        print(f"preset_t0 = {args.t0}")
+        print(f"preset_delay = {args.delay}")
 
-        library = build_logic(workdir, band, code)
+        library = build_logic(workdir, band, code, args.t0, args.delay)
+        glue = logic_glue(library)
+        probe_dir = spice.prepare(workdir / "probe", args.corner)
+        (probe_dir / "logic_glue.sp").write_text(glue)
+        clock_start_ps, latency_ps, period = probe_start(probe_dir, args.corner)
+        print(f"clock_start_ps = {clock_start_ps:.2f}")
+        print(f"pulse_latency_ps = {latency_ps:.2f}")
+        print(f"free_running_ghz = {1e-9 / period:.4f}")
+
         run_dir = spice.prepare(workdir / "loop", args.corner)
-        (run_dir / "logic_glue.sp").write_text(logic_glue(library))
+        (run_dir / "logic_glue.sp").write_text(glue)
         deck = run_dir / "loop.sp"
-        deck.write_text(loop_deck(args.stop_ns, delay_ps=60))
+        deck.write_text(loop_deck(args.stop_ns, clock_start_ps))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         text = spice.run(deck, run_dir)
         loop_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - usage
@@ -290,6 +434,10 @@ def main(argv):
 
         vdd = spice.corner_value(run_dir, "vdd")
         figures, trace = evaluate(run_dir / "loop.txt", vdd)
+        figures.update(zero_state(run_dir / "loop.txt", vdd))
+        error_lsb, lsb = parked_error(workdir / "parked", band, figures["code_end"], args.corner)
+        figures["parked_error_lsb"] = float(error_lsb)
+        figures["lsb_mhz"] = lsb / 1e6
     except (spice.SimError, measure.MeasureError, subprocess.SubprocessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

@@ -96,3 +96,54 @@ def test_a_run_that_never_settles_fails(tmp_path):
                      [(0.0, 300)])
     with pytest.raises(MeasureError):
         loop.evaluate(path, VDD)
+
+
+PS = 1e-12
+
+
+@pytest.mark.parametrize("latency", [60 * PS, 150 * PS])
+def test_clock_start_puts_the_first_pulse_45_degrees_before_a_rising_crossing(latency):
+    period = 208.3 * PS
+    crossings = 0.41e-9 + period * np.arange(3)
+    start, found = loop.plan_clock_start(crossings, latency, 800 * PS)
+    assert found == pytest.approx(period)
+    assert 800 * PS <= start < 800 * PS + period
+    pulse = start + latency
+    following = crossings[0] + period * np.ceil((pulse - crossings[0]) / period)
+    # the next rising crossing comes an eighth of a cycle after the pulse, not seven eighths
+    assert following - pulse == pytest.approx(period / 8, abs=0.01 * PS)
+
+
+def test_clock_start_needs_three_crossings():
+    with pytest.raises(MeasureError):
+        loop.plan_clock_start([0.4e-9, 0.6e-9], 60 * PS, 800 * PS)
+
+
+def test_first_pulse_is_the_centre_of_the_first_whole_pulse_after_the_time():
+    time = np.arange(0, 400 * PS, 0.1 * PS)
+    inj = np.zeros_like(time)
+    inj[(time > 50 * PS) & (time < 60 * PS)] = VDD
+    inj[(time > 210 * PS) & (time < 222 * PS)] = VDD
+    assert loop.first_pulse(time, inj, 100 * PS, VDD) == pytest.approx(216 * PS, abs=0.1 * PS)
+    assert loop.first_pulse(time, inj, 0.0, VDD) == pytest.approx(55 * PS, abs=0.1 * PS)
+    with pytest.raises(MeasureError):
+        loop.first_pulse(time, inj, 300 * PS, VDD)
+
+
+def test_subckt_ports_join_continuation_lines_and_drop_parameters(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(".subckt other a b\n.ends\n.subckt top a b\n+ c vss w=2\nx1 a b other\n.ends\n")
+    assert loop.subckt_ports(path, "top") == ["a", "b", "c", "vss"]
+    with pytest.raises(Exception):
+        loop.subckt_ports(path, "missing")
+
+
+def test_instance_nodes_ground_vss_and_the_register_port():
+    nodes = loop.instance_nodes(["ckl", "reg_addr0", "reg_we", "standby", "run", "vss"])
+    assert nodes == "ckl 0 0 0 run 0"
+
+
+def test_bus_value_reads_bit_zero_first():
+    data = {"delay0": np.array([VDD, 0.0]), "delay1": np.array([VDD, 0.0]),
+            "delay2": np.array([0.0, VDD])}
+    assert list(loop.bus_value(data, "delay", 3, VDD)) == [3, 4]
