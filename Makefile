@@ -2,6 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 
 include rtl/rtl.mk
+include rtl/engines.mk
 
 .PHONY: loop ring test signoff clean
 
@@ -10,7 +11,7 @@ loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER) --plot doc/lock_$(CORNER).png
 
 # tests of the measurement scripts and the logic, then the whole sign-off
-test: logic-test
+test: logic-test engines-test
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/suwquad.toml
 	@echo "signoff/pending:"
