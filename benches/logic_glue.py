@@ -35,18 +35,56 @@ def wrapped(prefix, words, width=96):
     return "\n".join(lines)
 
 
-def glue():
-    text = WRAPPER.read_text()
-    inputs = concatenation(text, r"assign\s*\{(.*?)\}\s*=\s*digital_in\s*;")
-    outputs = (concatenation(text, r"assign\s+digital_out_a\s*=\s*\{(.*?)\}\s*;")
-               + concatenation(text, r"assign\s+digital_out_b\s*=\s*\{(.*?)\}\s*;"))
+def c_type_rank(width):
+    """Verilator's port order key: 8, 16, 32 and 64-bit C types, in that order."""
+    for rank, limit in enumerate((8, 16, 32, 64)):
+        if width <= limit:
+            return rank
+    raise SystemExit(f"{WRAPPER}: a {width}-bit vector is wider than the shim handles")
+
+
+def vectors(text):
+    """Input bits, and the output vectors as (name, bits) in declaration order."""
     width = {name: int(msb) + 1 for msb, name in
              re.findall(r"(?:input|output)\s+logic\s+\[(\d+):0\]\s+(digital_\w+)", text)}
+    inputs = concatenation(text, r"assign\s*\{(.*?)\}\s*=\s*digital_in\s*;")
     if width.get("digital_in") != len(inputs):
         raise SystemExit(f"{WRAPPER}: digital_in is {width.get('digital_in')} bits, "
                          f"the concatenation {len(inputs)}")
-    if width.get("digital_out_a", 0) + width.get("digital_out_b", 0) != len(outputs):
-        raise SystemExit(f"{WRAPPER}: output vectors and concatenations differ in width")
+    names = re.findall(r"output\s+logic\s+\[\d+:0\]\s+(digital_out_\w+)", text)
+    if not names:
+        raise SystemExit(f"{WRAPPER}: no digital_out_* vector")
+    outputs = []
+    for name in names:
+        bits = concatenation(text, rf"assign\s+{name}\s*=\s*\{{(.*?)\}}\s*;")
+        if width[name] != len(bits):
+            raise SystemExit(f"{WRAPPER}: {name} is {width[name]} bits, "
+                             f"the concatenation {len(bits)}")
+        # the shim builds each vector with 1 << index in an int
+        if width[name] > 31:
+            raise SystemExit(f"{WRAPPER}: {name} is wider than 31 bits")
+        outputs.append((name, bits))
+    return inputs, outputs
+
+
+def cosim_order(outputs):
+    """Output vectors in the order vlnggen hands them to d_cosim."""
+    return sorted(outputs, key=lambda vector: c_type_rank(len(vector[1])))
+
+
+def header_order(path):
+    """Port names in the order of the Verilator header that vlnggen parsed."""
+    ports = re.findall(r"VL_(?:IN|OUT|INOUT)\w*\(&(\w+),", Path(path).read_text())
+    if not ports:
+        raise SystemExit(f"{path}: no ports found")
+    return [port for port in ports if port.startswith("digital_out_")]
+
+
+def glue():
+    text = WRAPPER.read_text()
+    inputs, vectors_declared = vectors(text)
+    outputs = [bit for _, bits in vectors_declared for bit in bits]
+    cosim_outputs = [bit for _, bits in cosim_order(vectors_declared) for bit in bits]
 
     digital = lambda names: [f"{name}_d" for name in names]
     analog = lambda names: [f"%vd({name} vss)" for name in names]
@@ -66,7 +104,7 @@ def glue():
         "",
         "* logic",
         wrapped("alogic [", digital(inputs)) + " ]",
-        wrapped("+ [", digital(outputs)) + " ] logic_cosim",
+        wrapped("+ [", digital(cosim_outputs)) + " ] logic_cosim",
         f".model logic_cosim d_cosim simulation={{logic_lib}} delay={COSIM_DELAY}",
         "",
         "* outputs to 0 and vdd",
@@ -83,8 +121,17 @@ def glue():
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true", help="fail if logic.sp is stale")
+    parser.add_argument("--header", help="Verilator header of a built library, to check the "
+                        "order of the output vectors against")
     args = parser.parse_args(argv)
     text = glue()
+    if args.header:
+        expected = [name for name, _ in cosim_order(vectors(WRAPPER.read_text())[1])]
+        found = header_order(args.header)
+        if found != expected:
+            print(f"{args.header}: output vectors in the order {found}, the glue assumes "
+                  f"{expected}", file=sys.stderr)
+            return 1
     if args.check:
         if not GLUE.exists() or GLUE.read_text() != text:
             print(f"{GLUE} is stale: run benches/logic_glue.py", file=sys.stderr)

@@ -135,7 +135,7 @@ def rtl_sources(makefile=ROOT / "rtl" / "rtl.mk"):
     return [ROOT / "rtl" / name for name in match.group(1).split()]
 
 
-def build_logic(workdir, band, code, t0, delay, control=0b011):
+def build_logic(workdir, band, code, t0, delay, control=0b1011):
     """The d_cosim library with the preset codes as reset values."""
     folder = Path(workdir) / "logic"
     folder.mkdir(parents=True, exist_ok=True)

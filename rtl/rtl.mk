@@ -1,6 +1,6 @@
 RTL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 RTL_SOURCES := $(addprefix $(RTL_ROOT)/rtl/,suwquad_cosim.sv suwquad_logic.sv suwquad_regs.sv \
-	suwquad_track.sv suwquad_dac_decode.sv)
+	suwquad_zero.sv suwquad_track.sv suwquad_dac_decode.sv)
 LOGIC_BUILD := $(RTL_ROOT)/build/logic
 LOGIC_LIB := $(LOGIC_BUILD)/suwquad_logic.so
 
@@ -18,6 +18,7 @@ $(LOGIC_LIB): $(RTL_SOURCES)
 	test -f $(LOGIC_BUILD)/.so || { tail -20 $(LOGIC_BUILD)/vlnggen.log; exit 1; }
 	mv $(LOGIC_BUILD)/.so $@
 	mv $(LOGIC_BUILD)/_obj_dir $(LOGIC_BUILD)/suwquad_logic_obj
+	python3 $(RTL_ROOT)/benches/logic_glue.py --check --header $(LOGIC_BUILD)/suwquad_logic_obj/Vlng.h
 
 $(LOGIC_BUILD)/suwquad_logic.param: $(LOGIC_LIB)
 	echo '.param logic_lib="$(LOGIC_LIB)"' > $@
@@ -28,17 +29,26 @@ logic-lint:
 logic-glue:
 	python3 $(RTL_ROOT)/benches/logic_glue.py
 
-$(LOGIC_BUILD)/test/test_track: $(RTL_ROOT)/tests/test_track.sv $(RTL_ROOT)/rtl/suwquad_track.sv
-	mkdir -p $(LOGIC_BUILD)/test
-	verilator --binary --timing -Wno-fatal --top-module test_track -Mdir $(LOGIC_BUILD)/test \
-	  -o test_track $^ > $(LOGIC_BUILD)/test/build.log
+LOGIC_TESTS := test_track test_zero test_loop
+TEST_SOURCES := $(filter-out %/suwquad_cosim.sv,$(RTL_SOURCES))
 
-logic-test: logic-lint $(LOGIC_BUILD)/test/test_track logic-reset-test
+# test_loop, the closed loop around a behavioural ring and sampler, lives in tests/test_track.sv
+$(LOGIC_BUILD)/test/test_track $(LOGIC_BUILD)/test/test_loop: $(RTL_ROOT)/tests/test_track.sv $(TEST_SOURCES)
+$(LOGIC_BUILD)/test/test_zero: $(RTL_ROOT)/tests/test_zero.sv $(TEST_SOURCES)
+
+$(addprefix $(LOGIC_BUILD)/test/,$(LOGIC_TESTS)):
+	mkdir -p $(LOGIC_BUILD)/test/$(@F)_obj
+	verilator --binary --timing -Wno-fatal --top-module $(@F) -Mdir $(LOGIC_BUILD)/test/$(@F)_obj \
+	  -o ../$(@F) $^ > $(LOGIC_BUILD)/test/$(@F).log
+
+logic-test: logic-lint $(addprefix $(LOGIC_BUILD)/test/,$(LOGIC_TESTS)) logic-reset-test
 	python3 $(RTL_ROOT)/benches/logic_glue.py --check
+	$(LOGIC_BUILD)/test/test_zero
 	$(LOGIC_BUILD)/test/test_track
+	$(LOGIC_BUILD)/test/test_loop
 
 # icarus warns that always_comb with constant selects is sensitive to the whole vector, which is harmless
-$(LOGIC_BUILD)/reset/test_reset: $(RTL_ROOT)/tests/test_reset.sv $(filter-out %/suwquad_cosim.sv,$(RTL_SOURCES))
+$(LOGIC_BUILD)/reset/test_reset: $(RTL_ROOT)/tests/test_reset.sv $(TEST_SOURCES)
 	mkdir -p $(LOGIC_BUILD)/reset
 	iverilog -g2012 -s test_reset -o $@ $^ 2> $(LOGIC_BUILD)/reset/build.log
 
@@ -46,5 +56,8 @@ logic-reset-test: $(LOGIC_BUILD)/reset/test_reset
 	vvp -n $<
 
 logic-smoke: logic-lib
+	mkdir -p $(LOGIC_BUILD)/smoke
 	python3 $(RTL_ROOT)/benches/spice.py $(RTL_ROOT)/benches/logic_smoke.sp \
-	  --dir $(LOGIC_BUILD)/smoke
+	  --dir $(LOGIC_BUILD)/smoke > $(LOGIC_BUILD)/smoke/figures.txt
+	cat $(LOGIC_BUILD)/smoke/figures.txt
+	grep -qx 'smoke_failures = 0' $(LOGIC_BUILD)/smoke/figures.txt

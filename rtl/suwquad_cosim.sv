@@ -2,33 +2,42 @@
 
 // The d_cosim node lists follow these concatenations bit for bit, first bit first, and
 // benches/logic_glue.py writes benches/logic.sp from them. The shim shifts an int by the bit
-// index, so every vector must stay within 31 bits.
+// index, so every vector must stay within 31 bits. Verilator lists the ports by C type and
+// only then in declaration order, so digital_out_c (8 bits or less) comes first in d_cosim.
 // Integer parameters, because vlnggen passes -G values to Verilator as unsized numbers.
 module suwquad_cosim #(
   parameter int CONTROL_RESET = 0,
   parameter int BAND_RESET = 4,
   parameter int CODE_RESET = 256,
-  parameter int ZERO_RESET = 32
+  parameter int T0_RESET = 32,
+  parameter int DELAY_RESET = 3,
+  parameter int QPOL_RISING = 0,
+  parameter int BB_ABOVE = 1,
+  parameter int CODE_FASTER = 1,
+  parameter int TRIM_RISING_EARLIER = 1,
+  parameter int DELAY_LATER = 1
 ) (
-  input  logic [20:0] digital_in,
+  input  logic [21:0] digital_in,
   output logic [28:0] digital_out_a,
-  output logic [29:0] digital_out_b
+  output logic [29:0] digital_out_b,
+  output logic [3:0]  digital_out_c
 );
 
-  logic        ckl, bb, det, rst_n, standby, reg_we;
+  logic        ckl, bb, qpol, det, rst_n, standby, reg_we;
   logic [2:0]  cnt;
   logic [3:0]  reg_addr;
   logic [7:0]  reg_wdata;
   logic [7:0]  unused_rdata;
 
-  logic        run, pick_edge, short_inputs, gate, prst_n, chop, locked, cal_fail, clock_lost;
+  logic        run, pick_edge, skip, short_inputs, gate, prst_n, chop, locked, cal_fail, clock_lost;
   logic [6:0]  band_t;
   logic [14:0] dac_u;
   logic [4:0]  dac_b, skew, duty_i, duty_q;
   logic [5:0]  offset;
+  logic [2:0]  delay;
   logic [1:0]  det_sel;
 
-  assign {ckl, cnt[0], cnt[1], cnt[2], bb, det, rst_n, standby, reg_we,
+  assign {ckl, cnt[0], cnt[1], cnt[2], bb, qpol, det, rst_n, standby, reg_we,
           reg_addr[0], reg_addr[1], reg_addr[2], reg_addr[3],
           reg_wdata[0], reg_wdata[1], reg_wdata[2], reg_wdata[3],
           reg_wdata[4], reg_wdata[5], reg_wdata[6], reg_wdata[7]} = digital_in;
@@ -48,13 +57,17 @@ module suwquad_cosim #(
           duty_q[0], duty_q[1], duty_q[2], duty_q[3], duty_q[4],
           locked, cal_fail, clock_lost};
 
+  assign digital_out_c = {skip, delay[0], delay[1], delay[2]};
+
   suwquad_logic #(
-    .CONTROL_RESET(3'(CONTROL_RESET)), .BAND_RESET(3'(BAND_RESET)), .CODE_RESET(9'(CODE_RESET)),
-    .ZERO_RESET(6'(ZERO_RESET))
+    .CONTROL_RESET(4'(CONTROL_RESET)), .BAND_RESET(3'(BAND_RESET)), .CODE_RESET(9'(CODE_RESET)),
+    .T0_RESET(6'(T0_RESET)), .DELAY_RESET(3'(DELAY_RESET)), .QPOL_RISING(1'(QPOL_RISING)),
+    .BB_ABOVE(1'(BB_ABOVE)), .CODE_FASTER(1'(CODE_FASTER)),
+    .TRIM_RISING_EARLIER(1'(TRIM_RISING_EARLIER)), .DELAY_LATER(1'(DELAY_LATER))
   ) logic_top (
-    .ckl, .cnt, .bb, .det, .rst_n, .standby,
+    .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata(unused_rdata),
-    .run, .band_t, .dac_u, .dac_b, .pick_edge, .offset, .short_inputs, .gate, .prst_n,
+    .run, .band_t, .dac_u, .dac_b, .pick_edge, .skip, .delay, .offset, .short_inputs, .gate, .prst_n,
     .det_sel, .chop, .skew, .duty_i, .duty_q, .locked, .cal_fail, .clock_lost
   );
 

@@ -1,14 +1,23 @@
-// The reset values of the control, band, code and zero registers are parameters, so that a
+// The reset values of the control, band, code, t0 and delay registers are parameters, so that a
 // closed-loop testbench can start tracking from preset codes without register writes.
+// QPOL_RISING and the four sign parameters after it hold the polarities of the analog side, so
+// that a loop run can confirm or flip each one without an edit.
 module suwquad_logic #(
-  parameter logic [2:0] CONTROL_RESET = 3'b000,
+  parameter logic [3:0] CONTROL_RESET = 4'b0000,
   parameter logic [2:0] BAND_RESET = 3'd4,
   parameter logic [8:0] CODE_RESET = 9'd256,
-  parameter logic [5:0] ZERO_RESET = 6'd32
+  parameter logic [5:0] T0_RESET = 6'd32,
+  parameter logic [2:0] DELAY_RESET = 3'd3,
+  parameter logic QPOL_RISING = 1'b0,
+  parameter logic BB_ABOVE = 1'b1,
+  parameter logic CODE_FASTER = 1'b1,
+  parameter logic TRIM_RISING_EARLIER = 1'b1,
+  parameter logic DELAY_LATER = 1'b1
 ) (
   input  logic        ckl,
   input  logic [2:0]  cnt,
   input  logic        bb,
+  input  logic        qpol,
   input  logic        det,
   input  logic        rst_n,
   input  logic        standby,
@@ -22,6 +31,8 @@ module suwquad_logic #(
   output logic [14:0] dac_u,
   output logic [4:0]  dac_b,
   output logic        pick_edge,
+  output logic        skip,
+  output logic [2:0]  delay,
   output logic [5:0]  offset,
   output logic        short_inputs,
   output logic        gate,
@@ -54,45 +65,70 @@ module suwquad_logic #(
   assign reset_n = reset_sync[1];
 
   // registers
-  logic       start, track_enable, pick;
-  logic [2:0] band;
-  logic [8:0] dac_preset, code;
-  logic [5:0] zero, track_offset;
-  logic [3:0] half_width, margin;
-  logic [4:0] skew_reg, duty_i_reg, duty_q_reg;
-  logic       track_locked, frozen, end_code;
+  logic              start, track_enable, pick, from_preset;
+  logic [2:0]        band, delay_preset;
+  logic [8:0]        dac_preset, code;
+  logic [5:0]        t0, track_offset;
+  logic [3:0]        probe, margin, pull_period, lock_period, coarse_fine;
+  logic [4:0]        zero_limit;
+  logic [5:0]        coarse_blank;
+  logic [2:0]        acquire_reversals;
+  logic [4:0]        skew_reg, duty_i_reg, duty_q_reg;
+  logic              track_locked, frozen, end_code, settled, following, pinned, zero_end;
+  logic signed [5:0] zero, zero_next;
+  logic [2:0]        zero_delay;
 
   suwquad_regs #(
     .CONTROL_RESET(CONTROL_RESET), .BAND_RESET(BAND_RESET), .CODE_RESET(CODE_RESET),
-    .ZERO_RESET(ZERO_RESET)
+    .T0_RESET(T0_RESET), .DELAY_RESET(DELAY_RESET)
   ) regs (
     .clk(ckl), .rst_n(reset_n),
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
-    .start, .track_enable, .pick_edge(pick), .band, .dac_preset, .zero, .half_width, .margin,
+    .start, .track_enable, .pick_edge(pick), .from_preset, .band, .delay_preset, .dac_preset,
+    .t0, .probe, .margin, .pull_period, .lock_period, .zero_limit, .acquire_reversals,
+    .coarse_fine, .coarse_blank,
     .skew(skew_reg), .duty_i(duty_i_reg), .duty_q(duty_q_reg),
     .locked(track_locked), .cal_fail(1'b0), .clock_lost(1'b0), .frozen, .end_code,
-    .dac_code(code)
+    .zero_settled(settled), .zero_end, .dac_code(code), .zero, .delay(zero_delay)
   );
 
-  // sequencer
+  // sequencer, tracking from the presets until the cold-start engines are wired
   typedef enum logic [0:0] {IDLE, TRACK} state_t;
   state_t state;
 
   always_ff @(posedge ckl or negedge reset_n) begin
     if (!reset_n)
       state <= IDLE;
-    else if (!start)
-      state <= IDLE;
-    else
+    else if (start && from_preset)
       state <= TRACK;
+    else
+      state <= IDLE;
   end
 
-  // tracking filter, following the preset while idle
-  suwquad_track #(.CODE_RESET(CODE_RESET), .ZERO_RESET(ZERO_RESET)) track (
+  // zero loop and tracking filter, both following the presets while idle
+  logic zero_sample, zero_late, code_step;
+
+  suwquad_zero #(.DELAY_RESET(DELAY_RESET), .DELAY_LATER(DELAY_LATER)) zero_loop (
     .clk(ckl), .rst_n(reset_n),
-    .load(state == IDLE), .preset(dac_preset), .enable(state == TRACK && track_enable),
-    .bb, .zero, .half_width, .margin,
-    .code, .offset(track_offset), .locked(track_locked), .frozen, .end_code
+    .restart(state == IDLE), .delay_preset, .sample(zero_sample), .late(zero_late),
+    .refollow(code_step), .zero_limit, .coarse_fine, .coarse_blank, .acquire_reversals,
+    .zero, .zero_next, .delay(zero_delay), .settled, .following, .pinned, .zero_end
+  );
+
+  // A zero held at an end of the coarse range lets tracking run, because the pairs then pull
+  // the code the way that brings the locked phase back into range.
+  logic zero_ready;
+  assign zero_ready = settled || pinned;
+
+  suwquad_track #(
+    .QPOL_RISING(QPOL_RISING), .BB_ABOVE(BB_ABOVE), .CODE_FASTER(CODE_FASTER),
+    .TRIM_RISING_EARLIER(TRIM_RISING_EARLIER), .CODE_RESET(CODE_RESET), .T0_RESET(T0_RESET)
+  ) track (
+    .clk(ckl), .rst_n(reset_n),
+    .load(state == IDLE), .preset(dac_preset), .run(state == TRACK), .enable(track_enable),
+    .settled(zero_ready), .following, .bb, .qpol, .t0, .zero_next, .probe, .margin,
+    .pull_period, .lock_period, .zero_sample, .zero_late, .code_step, .skip,
+    .offset(track_offset), .code, .locked(track_locked), .frozen, .end_code
   );
 
   // code decode
@@ -138,8 +174,10 @@ module suwquad_logic #(
     end
   end
 
-  // the trim is already a flop in the filter, and another stage would pair each decision with the wrong offset
+  // offset, skip and delay are already flops, and another stage would pair each decision with
+  // the wrong trim or gating
   assign offset = track_offset;
+  assign delay = zero_delay;
 
   // engines still to come
   assign short_inputs = 1'b0;

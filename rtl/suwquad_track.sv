@@ -4,32 +4,56 @@ module suwquad_track #(
   parameter int HOLD_PAIRS = 16,
   parameter int LOCK_PAIRS = 16,
   parameter int RELEASE_PAIRS = 16,
-  parameter int REVERSAL_CYCLES = 128,
+  parameter int REVERSAL_CYCLES = 1024,
+  parameter logic QPOL_RISING = 1'b0,
+  parameter logic BB_ABOVE = 1'b1,
+  parameter logic CODE_FASTER = 1'b1,
+  parameter logic TRIM_RISING_EARLIER = 1'b1,
   parameter logic [8:0] CODE_RESET = 9'd256,
-  parameter logic [5:0] ZERO_RESET = 6'd32
+  parameter logic [5:0] T0_RESET = 6'd32
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       load,
-  input  logic [8:0] preset,
-  input  logic       enable,
-  input  logic       bb,
-  input  logic [5:0] zero,
-  input  logic [3:0] half_width,
-  input  logic [3:0] margin,
-  output logic [8:0] code,
-  output logic [5:0] offset,
-  output logic       locked,
-  output logic       frozen,
-  output logic       end_code
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              load,
+  input  logic [8:0]        preset,
+  input  logic              run,
+  input  logic              enable,
+  input  logic              settled,
+  input  logic              following,
+  input  logic              bb,
+  input  logic              qpol,
+  input  logic [5:0]        t0,
+  input  logic signed [5:0] zero_next,
+  input  logic [3:0]        probe,
+  input  logic [3:0]        margin,
+  input  logic [3:0]        pull_period,
+  input  logic [3:0]        lock_period,
+  output logic              zero_sample,
+  output logic              zero_late,
+  output logic              code_step,
+  output logic              skip,
+  output logic [5:0]        offset,
+  output logic [8:0]        code,
+  output logic              locked,
+  output logic              frozen,
+  output logic              end_code
 );
 
   localparam int PAIR_BITS = 5;
   localparam int BLANK_BITS = $clog2(BLANK_CYCLES + 1);
   localparam int SINCE_BITS = $clog2(REVERSAL_CYCLES + 1);
 
-  logic                  side, side_next;
-  logic                  first, first_next;
+  // decision in flight
+  logic flight, rising, probe_high;
+
+  // pacing
+  logic       tracking;
+  logic [3:0] count, count_next, period;
+  logic       skip_next, probe_high_next, flight_next, rising_next;
+
+  // filter state
+  logic                  first_valid, first_valid_next;
+  logic                  first_late, first_late_next;
   logic [BLANK_BITS-1:0] blank, blank_next;
   logic [PAIR_BITS-1:0]  run_count, run_count_next;
   logic                  run_up, run_up_next;
@@ -39,39 +63,37 @@ module suwquad_track #(
   logic                  last_up, last_up_next;
   logic [8:0]            code_next;
   logic                  locked_next, frozen_next, end_code_next;
-  logic [5:0]            offset_next;
+
+  // classification of the decision just read
+  logic rising_now, usable, late, gated_sample;
+
+  // A decision whose qpol differs from the one its trim was set for was taken with the zero
+  // mirrored the wrong way, so it is dropped.
+  assign rising_now = (qpol == QPOL_RISING);
+  assign usable = flight && (rising_now == rising);
+  assign late = ((bb == BB_ABOVE) != rising_now);
+  assign zero_sample = usable && !skip;
+  assign zero_late = late;
+  assign tracking = run && enable && settled && !load;
+  assign gated_sample = tracking && usable && skip && (blank == '0) && !following;
 
   // pair classification
-  logic       pair_done, agree, up, same_run;
+  logic       pair_done, agree, up, same_run, request, reversal;
   logic [4:0] needed;
-  logic       request, reversal;
 
-  function automatic logic [5:0] trim(input logic [5:0] center, input logic [4:0] span,
-                                      input logic below);
-    logic [6:0] sum;
-    if (below) begin
-      sum = {1'b0, center} - {2'b00, span};
-      trim = sum[6] ? 6'd0 : sum[5:0];
-    end else begin
-      sum = {1'b0, center} + {2'b00, span};
-      trim = sum[6] ? 6'd63 : sum[5:0];
-    end
-  endfunction
-
-  assign pair_done = enable && side && (blank == '0);
-  assign agree = (first == bb);
-  assign up = bb;
+  assign pair_done = gated_sample && !probe_high && first_valid;
+  assign agree = (first_late == late);
+  assign up = (late == CODE_FASTER);
   assign same_run = (run_count != '0) && (run_up == up);
   assign needed = frozen ? 5'(RELEASE_PAIRS) : locked ? 5'(HOLD_PAIRS) : 5'(PULL_PAIRS);
-  assign request = pair_done && agree && (same_run ? run_count + 1'b1 : 5'd1) >= needed;
-
-  // a quick reversal is not taken: the code holds where it is and the zone widens
-  assign reversal = stepped && (last_up != up) && (since_step < SINCE_BITS'(REVERSAL_CYCLES));
+  assign request = pair_done && agree && (same_run ? run_count + 5'd1 : 5'd1) >= needed;
+  assign reversal = locked && stepped && (last_up != up)
+                    && (since_step < SINCE_BITS'(REVERSAL_CYCLES));
 
   always_comb begin
-    side_next = side;
-    first_next = first;
-    blank_next = blank;
+    first_valid_next = first_valid;
+    first_late_next = first_late;
+    blank_next = (blank == '0) ? blank : blank - 1'b1;
     run_count_next = run_count;
     run_up_next = run_up;
     inside_count_next = inside_count;
@@ -85,25 +107,26 @@ module suwquad_track #(
 
     if (load) begin
       code_next = preset;
-      side_next = 1'b0;
-      blank_next = BLANK_BITS'(BLANK_CYCLES);
+      first_valid_next = 1'b0;
+      blank_next = '0;
       run_count_next = '0;
       inside_count_next = '0;
       stepped_next = 1'b0;
       locked_next = 1'b0;
       frozen_next = 1'b0;
       end_code_next = 1'b0;
-    end else if (!enable) begin
-      side_next = 1'b0;
-      blank_next = BLANK_BITS'(BLANK_CYCLES);
+    end else if (!tracking) begin
+      first_valid_next = 1'b0;
+      blank_next = '0;
       run_count_next = '0;
       inside_count_next = '0;
     end else begin
-      side_next = !side;
-      if (blank != '0)
-        blank_next = blank - 1'b1;
-      else if (!side)
-        first_next = bb;
+      if (skip && !gated_sample)
+        first_valid_next = 1'b0;
+      if (gated_sample) begin
+        first_valid_next = probe_high;
+        first_late_next = late;
+      end
 
       // dead zone
       if (pair_done && !agree) begin
@@ -136,22 +159,66 @@ module suwquad_track #(
           last_up_next = up;
           since_step_next = '0;
           blank_next = BLANK_BITS'(BLANK_CYCLES);
+          first_valid_next = 1'b0;
         end
       end
     end
+  end
 
-    if (enable && !load)
-      offset_next = trim(zero, frozen_next ? {1'b0, half_width} + {1'b0, margin} : {1'b0, half_width},
-                         side_next);
+  // pulse gating
+  assign period = locked_next ? lock_period : pull_period;
+
+  always_comb begin
+    count_next = '0;
+    skip_next = 1'b0;
+    probe_high_next = 1'b0;
+    if (tracking) begin
+      probe_high_next = probe_high;
+      if (count + 4'd1 >= period) begin
+        skip_next = 1'b1;
+        probe_high_next = !probe_high;
+      end else begin
+        count_next = count + 4'd1;
+      end
+    end
+  end
+
+  assign flight_next = run && !load;
+  assign rising_next = rising_now;
+
+  // applied trim, the zero in time sense mirrored about t0 on a rising crossing
+  logic [4:0]        width;
+  logic signed [7:0] applied;
+  logic signed [8:0] trim;
+  logic [5:0]        offset_next;
+
+  always_comb begin
+    width = frozen_next ? {1'b0, probe} + {1'b0, margin} : {1'b0, probe};
+    applied = 8'(zero_next);
+    if (skip_next)
+      applied = probe_high_next ? applied + 8'(signed'({1'b0, width}))
+                                : applied - 8'(signed'({1'b0, width}));
+    trim = (rising_next == TRIM_RISING_EARLIER) ? 9'(signed'({1'b0, t0})) - 9'(applied)
+                                                : 9'(signed'({1'b0, t0})) + 9'(applied);
+    if (trim < 0)
+      offset_next = 6'd0;
+    else if (trim > 9'sd63)
+      offset_next = 6'd63;
     else
-      offset_next = zero;
+      offset_next = trim[5:0];
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      side <= 1'b0;
-      first <= 1'b0;
-      blank <= BLANK_BITS'(BLANK_CYCLES);
+      flight <= 1'b0;
+      rising <= 1'b1;
+      probe_high <= 1'b0;
+      count <= '0;
+      skip <= 1'b0;
+      offset <= T0_RESET;
+      first_valid <= 1'b0;
+      first_late <= 1'b0;
+      blank <= '0;
       run_count <= '0;
       run_up <= 1'b0;
       inside_count <= '0;
@@ -159,13 +226,19 @@ module suwquad_track #(
       stepped <= 1'b0;
       last_up <= 1'b0;
       code <= CODE_RESET;
-      offset <= ZERO_RESET;
+      code_step <= 1'b0;
       locked <= 1'b0;
       frozen <= 1'b0;
       end_code <= 1'b0;
     end else begin
-      side <= side_next;
-      first <= first_next;
+      flight <= flight_next;
+      rising <= rising_next;
+      probe_high <= probe_high_next;
+      count <= count_next;
+      skip <= skip_next;
+      offset <= offset_next;
+      first_valid <= first_valid_next;
+      first_late <= first_late_next;
       blank <= blank_next;
       run_count <= run_count_next;
       run_up <= run_up_next;
@@ -174,7 +247,7 @@ module suwquad_track #(
       stepped <= stepped_next;
       last_up <= last_up_next;
       code <= code_next;
-      offset <= offset_next;
+      code_step <= tracking && (code_next != code);
       locked <= locked_next;
       frozen <= frozen_next;
       end_code <= end_code_next;

@@ -2,48 +2,70 @@
 
 module test_track;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       load = 1'b0;
-  logic       enable = 1'b0;
-  logic       bb = 1'b0;
-  logic [8:0] preset = 9'd256;
-  logic [5:0] zero = 6'd32;
-  logic [3:0] half_width = 4'd2;
-  logic [3:0] margin = 4'd4;
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b0;
+  logic              load = 1'b1;
+  logic [8:0]        preset = 9'd256;
+  logic              run = 1'b0;
+  logic              enable = 1'b1;
+  logic              settled = 1'b0;
+  logic              following = 1'b0;
+  logic              bb;
+  logic              qpol = 1'b0;
+  logic [5:0]        t0 = 6'd32;
+  logic signed [5:0] zero_next = 6'sd5;
+  logic [3:0]        probe = 4'd2;
+  logic [3:0]        margin = 4'd4;
+  logic [3:0]        pull_period = 4'd2;
+  logic [3:0]        lock_period = 4'd8;
 
-  logic [8:0] code;
+  logic       zero_sample, zero_late, code_step, skip, locked, frozen, end_code;
   logic [5:0] offset;
-  logic       locked, frozen, end_code;
+  logic [8:0] code;
 
   suwquad_track dut (
-    .clk, .rst_n, .load, .preset, .enable, .bb, .zero, .half_width, .margin,
-    .code, .offset, .locked, .frozen, .end_code
+    .clk, .rst_n, .load, .preset, .run, .enable, .settled, .following, .bb, .qpol, .t0,
+    .zero_next, .probe, .margin, .pull_period, .lock_period, .zero_sample, .zero_late,
+    .code_step, .skip, .offset, .code, .locked, .frozen, .end_code
   );
 
   always #1 clk = ~clk;
 
-  // sampler: forced decisions, or a ring lag in trim steps that each code step
-  // reduces by gain
-  bit use_phase = 1'b0;
-  bit forced = 1'b0;
-  int lag = 0;
-  int gain = 1;
-  int base = 256;
+  // The ring crosses lag fine steps late, and a gated cycle adds gain steps for each code below
+  // center. Each decision uses the trim and gating set at the opening edge of its cycle.
+  bit  forced_mode = 1'b0;
+  bit  forced_late = 1'b0;
+  real lag = 5.5;
+  real gain = 2.5;
+  real center = 256.5;
 
-  always @(negedge clk) begin
-    if (use_phase)
-      bb <= (lag - gain * (int'(code) - base)) > (int'(offset) - int'(zero));
-    else
-      bb <= forced;
-  end
+  logic rising;
+  real  applied, crossing;
+  logic ring_late;
 
+  assign rising = (qpol == 1'b0);
+  assign applied = rising ? real'(t0) - real'(offset) : real'(offset) - real'(t0);
+  assign crossing = lag + (skip ? gain * (center - real'(code)) : 0.0);
+  assign ring_late = forced_mode ? forced_late : crossing > applied;
+  assign bb = rising ? !ring_late : ring_late;
+
+  // code changes and gatings
   int changes = 0;
-  logic [8:0] previous = 9'd0;
+  int gatings = 0;
+  int step_pulses = 0;
+  logic [8:0] previous = 9'd256;
+  bit step_late = 1'b0;
+
   always @(negedge clk) begin
     if (code != previous)
       changes++;
+    if (code_step)
+      step_pulses++;
+    if (code_step != (code != previous) && !load && run)
+      step_late = 1'b1;
     previous = code;
+    if (skip)
+      gatings++;
   end
 
   int passed = 0;
@@ -54,8 +76,8 @@ module test_track;
       passed++;
     end else begin
       failed++;
-      $display("FAIL %s at %0t: code %0d offset %0d locked %0b frozen %0b end %0b", name,
-               $time, code, offset, locked, frozen, end_code);
+      $display("FAIL %s at %0t: code %0d offset %0d skip %0b locked %0b frozen %0b end %0b", name,
+               $time, code, offset, skip, locked, frozen, end_code);
     end
   endtask
 
@@ -63,147 +85,410 @@ module test_track;
     repeat (n) @(negedge clk);
   endtask
 
-  task automatic start(input int code_value);
-    enable = 1'b0;
+  task automatic start(input int code_value, input bit zero_settled);
+    run = 1'b0;
+    settled = zero_settled;
     preset = 9'(code_value);
     load = 1'b1;
     cycles(1);
     load = 1'b0;
-    enable = 1'b1;
+    run = 1'b1;
     previous = code;
     changes = 0;
+    gatings = 0;
+    step_pulses = 0;
   endtask
 
-  bit seen_upper, seen_lower, seen_other;
-
-  task automatic watch_offsets(input int n, input int upper, input int lower);
-    seen_upper = 0;
-    seen_lower = 0;
-    seen_other = 0;
-    repeat (n) begin
+  // cycles until the code changes, or limit
+  task automatic until_change(input int limit, output int waited);
+    logic [8:0] from = code;
+    waited = 0;
+    while (code == from && waited < limit) begin
       @(negedge clk);
-      if (int'(offset) == upper) seen_upper = 1;
-      else if (int'(offset) == lower) seen_lower = 1;
-      else seen_other = 1;
+      waited++;
     end
   endtask
+
+  // trims seen over n cycles, split by gating and probe
+  int ungated_low, ungated_high, gated_low, gated_high, stray_samples, missed_samples;
+
+  task automatic watch(input int n);
+    ungated_low = 99;
+    ungated_high = -1;
+    gated_low = 99;
+    gated_high = -1;
+    stray_samples = 0;
+    missed_samples = 0;
+    repeat (n) begin
+      @(negedge clk);
+      if (skip) begin
+        gated_low = (int'(offset) < gated_low) ? int'(offset) : gated_low;
+        gated_high = (int'(offset) > gated_high) ? int'(offset) : gated_high;
+        if (zero_sample) stray_samples++;
+      end else begin
+        ungated_low = (int'(offset) < ungated_low) ? int'(offset) : ungated_low;
+        ungated_high = (int'(offset) > ungated_high) ? int'(offset) : ungated_high;
+        if (!zero_sample) missed_samples++;
+      end
+    end
+  endtask
+
+  int waited, first, second;
+  bit alternating;
 
   initial begin
     cycles(3);
     rst_n = 1'b1;
     cycles(2);
 
-    // persistent late steps up every 24 cycles
-    forced = 1'b1;
-    start(256);
-    cycles(23);
-    check("no step before 16 blank and 4 pairs", code == 9'd256);
-    cycles(1);
-    check("first step up", code == 9'd257);
-    cycles(72);
-    check("three more steps up", code == 9'd260);
+    // before the zero settles: no gating, no tracking, every decision to the zero loop
+    lag = 5.5;
+    gain = 2.5;
+    center = 260.5;
+    start(256, 1'b0);
+    watch(60);
+    check("no gating before the zero settles", gatings == 0 && gated_high == -1);
+    check("ungated trim is t0 - z on a rising crossing", ungated_low == 27 && ungated_high == 27);
+    check("every ungated decision goes to the zero loop", missed_samples == 0);
+    check("no tracking before the zero settles", changes == 0 && code == 9'd256);
 
-    // early decisions inside the blanking after a step are ignored
-    forced = 1'b0;
-    cycles(16);
-    forced = 1'b1;
-    cycles(8);
-    check("blanked decisions ignored", code == 9'd261 && !frozen);
+    // pull-in gating: every other decision, probes t0 - (z + d) then t0 - (z - d)
+    settled = 1'b1;
+    gain = 0.0;
+    cycles(4);
+    gatings = 0;
+    watch(40);
+    check("every second decision gated in pull-in", gatings == 20);
+    check("gated trims at z + d and z - d", gated_low == 25 && gated_high == 29);
+    check("ungated trim stays at t0 - z", ungated_low == 27 && ungated_high == 27);
+    check("gated decisions never reach the zero loop", stray_samples == 0 && missed_samples == 0);
+    alternating = 1'b1;
+    for (int i = 0; i < 8; i++) begin
+      @(negedge clk iff skip);
+      first = int'(offset);
+      @(negedge clk iff skip);
+      second = int'(offset);
+      if (first == second) alternating = 1'b0;
+    end
+    check("probes alternate between gatings", alternating);
 
-    // persistent early steps down
-    forced = 1'b0;
-    start(256);
-    cycles(96);
-    check("four steps down", code == 9'd252);
+    // slow ring: both late, the code steps up after 4 pairs and then every blank plus 4 pairs
+    gain = 2.5;
+    center = 260.5;
+    start(256, 1'b1);
+    until_change(100, waited);
+    check("first pull-in step after 4 pairs", code == 9'd257 && waited >= 16 && waited <= 18);
+    until_change(100, waited);
+    check("next step after the blank and 4 pairs", code == 9'd258 && waited >= 32 && waited <= 34);
+    cycles(200);
+    check("slow ring pulled up to the zone", code == 9'd260 && !frozen);
+    check("code_step pulses with every step", step_pulses == 4 && changes == 4 && !step_late);
 
-    // inside the zone the code holds and lock is set after 16 pairs
-    use_phase = 1'b1;
-    lag = 0;
-    gain = 1;
-    base = 256;
-    start(256);
-    watch_offsets(16, 34, 30);
-    check("offset alternates at zero +- d", seen_upper && seen_lower && !seen_other);
-    cycles(31);
+    // while the zero follows a step, gated decisions are ignored
+    start(256, 1'b1);
+    following = 1'b1;
+    cycles(100);
+    check("no step while the zero follows", code == 9'd256 && gatings >= 48);
+    following = 1'b0;
+    until_change(100, waited);
+    check("step after 4 pairs once the zero has followed", code == 9'd257 && waited >= 16
+          && waited <= 18);
+
+    // fast ring: both early, the code steps down
+    center = 251.5;
+    start(256, 1'b1);
+    cycles(200);
+    check("fast ring pulled down to the zone", code == 9'd252);
+
+    // split pairs: the code holds and locked is set after 16 pairs
+    center = 256.5;
+    gain = 2.5;
+    start(256, 1'b1);
+    cycles(60);
     check("not locked before 16 pairs", !locked);
-    cycles(1);
+    cycles(8);
     check("locked after 16 pairs", locked);
-    cycles(1000);
+    gatings = 0;
+    cycles(800);
     check("code holds inside the zone", code == 9'd256 && changes == 0 && locked);
+    check("every eighth decision gated once locked", gatings == 100);
 
-    // once locked a step needs 16 pairs
-    use_phase = 1'b0;
-    forced = 1'b1;
-    cycles(31);
-    check("locked: no step after 15 pairs", code == 9'd256);
-    cycles(1);
-    check("locked: step after 16 pairs", code == 9'd257);
+    // once locked a step needs 16 agreeing pairs of 16 cycles
+    center = 258.5;
+    until_change(1000, waited);
+    check("locked: step after 16 pairs", code == 9'd257 && waited >= 240 && waited <= 272);
 
-    // a step wider than the zone reverses at once and freezes
-    use_phase = 1'b1;
-    lag = 3;
-    gain = 6;
-    base = 256;
-    start(256);
-    cycles(24);
-    check("step toward the zone", code == 9'd257);
-    cycles(24);
+    // a step wider than the zone reverses once locked and freezes
+    center = 256.5;
+    gain = 2.5;
+    start(256, 1'b1);
+    cycles(100);
+    check("locked before the wide step", locked && code == 9'd256);
+    gain = 6.0;
+    center = 256.4;
+    until_change(1000, waited);
+    check("wide step up", code == 9'd257);
+    cycles(600);
     check("quick reversal freezes", frozen && code == 9'd257);
-    watch_offsets(16, 38, 26);
-    check("frozen offset at zero +- (d + w)", seen_upper && seen_lower && !seen_other);
+    watch(32);
+    check("frozen probes at z +- (d + margin)", gated_low == 21 && gated_high == 33);
+    changes = 0;
     cycles(4000);
-    check("frozen code holds", code == 9'd257 && changes == 1 && frozen);
-    check("frozen hold sets locked", locked);
+    check("frozen code holds", code == 9'd257 && changes == 0 && frozen && locked);
 
-    // drift past the wide zone releases the freeze with one step
-    lag = 13;
-    cycles(31);
-    check("still frozen after 15 wide pairs", frozen && code == 9'd257);
-    cycles(1);
-    check("released by 16 wide pairs", !frozen && code == 9'd258);
-    cycles(2000);
-    check("holds after release", code == 9'd258 && !frozen);
+    // drift past d plus the margin releases the freeze with one step
+    center = 255.5;
+    until_change(1000, waited);
+    check("released by 16 wide pairs", !frozen && code == 9'd256 && waited >= 240 && waited <= 272);
 
-    // slow reversals are followed both ways
-    lag = 0;
-    gain = 1;
-    base = 256;
-    start(256);
-    lag = 5;
-    cycles(2000);
-    check("drift up followed", code == 9'd259 && !frozen);
-    lag = -2;
-    cycles(4000);
-    check("drift down followed after a long hold", code == 9'd255 && !frozen);
+    // the same wide step during pull-in hunts and never freezes
+    center = 256.4;
+    start(256, 1'b1);
+    cycles(400);
+    check("pull-in reversal does not freeze", !frozen && !locked && changes >= 4);
+    gain = 2.5;
 
-    // end codes saturate and flag loss of lock
-    use_phase = 1'b0;
-    forced = 1'b1;
-    start(509);
-    cycles(48);
+    // end codes saturate and flag
+    forced_mode = 1'b1;
+    forced_late = 1'b1;
+    start(509, 1'b1);
+    cycles(60);
     check("reaches 511", code == 9'd511 && end_code);
     cycles(500);
     check("saturates at 511", code == 9'd511);
-    forced = 1'b0;
-    start(2);
+    forced_late = 1'b0;
+    start(2, 1'b1);
     check("end flag cleared by load", !end_code);
-    cycles(48);
+    cycles(60);
     check("reaches 0", code == 9'd0 && end_code);
     cycles(500);
     check("saturates at 0", code == 9'd0);
+    forced_mode = 1'b0;
 
-    // trim saturates at its own ends
-    zero = 6'd62;
-    half_width = 4'd4;
-    use_phase = 1'b1;
-    lag = 0;
-    start(256);
-    watch_offsets(16, 63, 58);
-    check("trim clipped at 63", seen_upper && seen_lower && !seen_other);
+    // falling crossing: the zero and probes are mirrored about t0, and a slow ring still steps up
+    qpol = 1'b1;
+    center = 258.5;
+    start(256, 1'b1);
+    watch(8);
+    check("falling crossing trims at t0 + z and t0 + z +- d",
+          ungated_low == 37 && ungated_high == 37 && gated_low == 35 && gated_high == 39);
+    cycles(100);
+    check("slow ring on a falling crossing pulled up", code == 9'd258);
+    center = 253.5;
+    start(256, 1'b1);
+    cycles(100);
+    check("fast ring on a falling crossing pulled down", code == 9'd254);
+
+    // a change of crossing drops the decision in flight and mirrors the next trim
+    settled = 1'b0;
+    cycles(4);
+    check("falling trim before the change", offset == 6'd37 && zero_sample);
+    qpol = 1'b0;
+    #0.5;
+    check("decision in flight dropped", !zero_sample);
+    @(negedge clk);
+    check("trim mirrored after the change", offset == 6'd27 && zero_sample);
+
+    // the trim clamps at its ends
+    zero_next = -6'sd4;
+    t0 = 6'd62;
+    start(256, 1'b1);
+    watch(8);
+    check("trim clamped at 63", ungated_high == 63 && gated_low == 63 && gated_high == 63);
+    qpol = 1'b1;
+    t0 = 6'd3;
+    start(256, 1'b1);
+    watch(8);
+    check("trim clamped at 0", ungated_low == 0 && gated_low == 0 && gated_high == 1);
+    qpol = 1'b0;
+    t0 = 6'd32;
+    zero_next = 6'sd5;
+
+    // a coarse step clears settled, which stops gating and tracking at once
+    center = 260.5;
+    start(256, 1'b1);
+    cycles(10);
+    settled = 1'b0;
+    @(negedge clk);
+    gatings = 0;
+    changes = 0;
+    cycles(100);
+    check("no gating or steps while the zero reacquires", gatings == 0 && changes == 0);
+
+    // tracking disabled: the zero loop is fed, nothing is gated
+    enable = 1'b0;
+    start(256, 1'b1);
+    watch(100);
+    check("disabled: no gating, no steps", gatings == 0 && changes == 0 && missed_samples == 0);
+    enable = 1'b1;
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
       $fatal(1, "tracking filter test failed");
+    $finish;
+  end
+
+endmodule
+
+// closed loop around a behavioural ring and sampler, one copy of the logic per start
+module loop_case #(
+  parameter int ERROR_LSB = 0,
+  parameter bit RISING = 1'b1,
+  parameter real APERTURE = 0.0,
+  parameter int RIGHT_CODE = 300,
+  parameter real RIGHT_FRACTION = 0.0,
+  parameter bit FLIPPED = 1'b0,
+  parameter int HOLD_CYCLES = 200,
+  parameter int LIMIT_CYCLES = 20000
+) (
+  input  logic ckl,
+  input  logic rst_n,
+  output logic done,
+  output logic pass
+);
+
+  // The ring has a half lock range of 25 MHz and an LSB of 2.36 MHz. A gating of K = 8 ring
+  // cycles drifts 0.18 degree a ring cycle and LSB, and the ring relocks with a time constant of
+  // four ckl cycles.
+  localparam real HALF_RANGE_LSB = 10.6;
+  localparam real DRIFT_DEG_PER_LSB = 8.0 * 0.177;
+  localparam real RELOCK = 0.7788;
+  localparam real DEG_PER_STEP = 0.35;
+  localparam real PI = 3.14159265358979;
+
+  // A coarse step is 11 fine steps in the sampler, against the 12 that the logic assumes.
+  localparam real COARSE_TRUE = 11.0;
+  localparam int  T0_TRUE = 32;
+
+  logic        bb = 1'b0, qpol = RISING ? 1'b0 : 1'b1;
+  logic        skip, locked, run;
+  logic [2:0]  delay;
+  logic [5:0]  offset;
+  logic [8:0]  code;
+  logic [14:0] dac_u;
+  logic [4:0]  dac_b;
+  logic [7:0]  reg_rdata;
+
+  // a flipped start turns every analog polarity round, in the ring model and in the logic
+  localparam int SENSE = FLIPPED ? -1 : 1;
+
+  suwquad_logic #(
+    .CONTROL_RESET(4'b1011), .CODE_RESET(9'(RIGHT_CODE + SENSE * ERROR_LSB)),
+    .T0_RESET(6'(T0_TRUE)), .DELAY_RESET(3'd3), .BB_ABOVE(!FLIPPED), .CODE_FASTER(!FLIPPED),
+    .TRIM_RISING_EARLIER(!FLIPPED), .DELAY_LATER(!FLIPPED)
+  ) dut (
+    .ckl, .cnt(3'd0), .bb, .qpol, .det(1'b0), .rst_n, .standby(1'b0),
+    .reg_addr(4'hc), .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata,
+    .run, .band_t(), .dac_u, .dac_b, .pick_edge(), .skip, .delay, .offset, .short_inputs(),
+    .gate(), .prst_n(), .det_sel(), .chop(), .skew(), .duty_i(), .duty_q(), .locked,
+    .cal_fail(), .clock_lost()
+  );
+
+  assign code = {4'($countones(dac_u)), dac_b};
+
+  // ring phase in degrees, crossing against the injection, positive later
+  real       phase = 0.0;
+  real       error_lsb, static_phase, crossing, zero_applied, ungated_crossing = 0.0;
+  logic [15:0] lfsr = 16'hace1;
+
+  always @(negedge ckl) begin
+    if (run) begin
+      error_lsb = real'(SENSE * (int'(code) - RIGHT_CODE)) - RIGHT_FRACTION;
+      static_phase = $asin(-error_lsb / HALF_RANGE_LSB) * 180.0 / PI;
+      if (skip)
+        phase = phase - DRIFT_DEG_PER_LSB * error_lsb;
+      else
+        phase = static_phase + (phase - static_phase) * RELOCK;
+      lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+      crossing = phase / DEG_PER_STEP - APERTURE
+                 + COARSE_TRUE * real'(FLIPPED ? 6 - int'(delay) : int'(delay))
+                 + (real'(lfsr) / 65535.0 - 0.5) * 0.6;
+      zero_applied = (RISING != FLIPPED) ? real'(T0_TRUE - int'(offset))
+                                         : real'(int'(offset) - T0_TRUE);
+      if (!skip)
+        ungated_crossing = crossing;
+      bb <= (RISING ? crossing < zero_applied : crossing > zero_applied) != FLIPPED;
+    end
+  end
+
+  // progress and checks
+  string crossing_name = RISING ? "rising" : "falling";
+  string sign_note = FLIPPED ? ", signs flipped" : "";
+  int cycle = 0, settled_at = -1, locked_at = -1, coarse_steps = 0, changes = 0;
+  logic [2:0] delay_start;
+  logic [8:0] code_locked;
+  logic [2:0] last_delay;
+
+  initial begin
+    done = 1'b0;
+    pass = 1'b0;
+    @(posedge rst_n);
+    @(negedge ckl);
+    delay_start = delay;
+    last_delay = delay;
+    while (cycle < LIMIT_CYCLES && (locked_at < 0 || cycle < locked_at + HOLD_CYCLES)) begin
+      @(negedge ckl);
+      cycle++;
+      if (delay != last_delay)
+        coarse_steps++;
+      last_delay = delay;
+      if (settled_at < 0 && dut.settled)
+        settled_at = cycle;
+      if (locked_at < 0 && locked) begin
+        locked_at = cycle;
+        code_locked = code;
+      end else if (locked_at >= 0 && code != code_locked) begin
+        changes++;
+      end
+    end
+    pass = settled_at >= 0 && locked_at >= 0 && changes == 0 && locked
+           && real'(int'(code) - RIGHT_CODE) - RIGHT_FRACTION <= 1.0
+           && real'(RIGHT_CODE - int'(code)) + RIGHT_FRACTION <= 1.0
+           && dut.settled && !dut.pinned
+           && real'(dut.zero) - ungated_crossing <= 2.0 && ungated_crossing - real'(dut.zero) <= 2.0;
+    $display("%s error %0d LSB, right code %0.1f, %s crossing, aperture %0.0f%s: settled at %0d, locked at %0d, code %0d, delay %0d to %0d in %0d coarse steps, zero %0d on a crossing at %0.1f, %0d changes in %0d cycles after lock",
+             pass ? "pass" : "MISS", ERROR_LSB, real'(RIGHT_CODE) + RIGHT_FRACTION,
+             crossing_name, APERTURE, sign_note,
+             settled_at, locked_at, code, delay_start, delay, coarse_steps,
+             dut.zero, ungated_crossing, changes, HOLD_CYCLES);
+    done = 1'b1;
+  end
+
+endmodule
+
+module test_loop;
+
+  logic ckl = 1'b0;
+  logic rst_n = 1'b0;
+
+  always #1 ckl = ~ckl;
+
+  // the crossing sits near 33 - aperture fine steps at delay 3, and the trim reaches +-24
+  localparam int CASES = 10;
+  localparam int ERRORS[CASES] = '{0, 2, -3, 0, 2, -3, 0, -3, 2, -3};
+  localparam bit RISINGS[CASES] = '{1, 0, 1, 0, 1, 0, 0, 1, 0, 1};
+  localparam real APERTURES[CASES] = '{3.0, -7.0, 63.0, 73.0, 63.0, -7.0, 73.0, 3.0, -7.0, 63.0};
+  localparam real FRACTIONS[CASES] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.4, 0.4, 0.0, 0.0};
+  localparam bit FLIPS[CASES] = '{0, 0, 0, 0, 0, 0, 0, 0, 1, 1};
+
+  logic [CASES-1:0] done, pass;
+
+  for (genvar i = 0; i < CASES; i++) begin : starts
+    loop_case #(
+      .ERROR_LSB(ERRORS[i]), .RISING(RISINGS[i]), .APERTURE(APERTURES[i]),
+      .RIGHT_FRACTION(FRACTIONS[i]), .FLIPPED(FLIPS[i])
+    ) start (
+      .ckl, .rst_n, .done(done[i]), .pass(pass[i])
+    );
+  end
+
+  initial begin
+    repeat (4) @(negedge ckl);
+    rst_n = 1'b1;
+    wait (&done);
+    $display("%0d passed, %0d failed", $countones(pass), CASES - $countones(pass));
+    if (!(&pass))
+      $fatal(1, "closed loop test failed");
     $finish;
   end
 
