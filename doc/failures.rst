@@ -166,3 +166,37 @@ Ring bench operating point at ff
 Injection lost at ss
   The six-inverter delay in the injection branch passes the 12 ps pulse at tt and ff, but at ss
   the pulse dies in it (2 mV peak at inj on the slimmer bench), so the loop cannot lock at ss.
+
+DAC search on a count of exactly 8W
+  A plain successive approximation missed the best code by more than 2 LSB on 122 of 243 targets
+  in the frequency calibration's unit test (worst 18 LSB), because a window that counts exactly 8W
+  cannot tell on which side of the target the ring is, and at W = 16 that spans 16 LSB. On a tie
+  the search now steps to the middle of the interval still open, and the same sweep misses none.
+
+Watchdog sampling ckl directly
+  A locked ring runs ckr at exactly the ckl rate, so ckl sampled on ckr looked constant and the
+  watchdog raised false alarms in its unit test. It watches a ckl/16 heartbeat instead, cleared on
+  its second edge after a restart so that the ckl side still sees the flag.
+
+Prescaler counts down
+  The divide-by-2 stages toggle on the rising edge of the stage before, so the prescaler's state
+  counts down. Adding it to 8 times the ckr edges gave wrong counts, and the window count is now
+  8 x edges - cnt.
+
+Code hunting after a step
+  In the tracking logic's closed-loop unit test (+2 LSB start, rising crossing) one LSB moved the
+  locked phase by about 15 trim steps, and the zero, following at one step per ungated decision,
+  still lagged after the 16-cycle blank, so the next pairs read the old error and the code hunted
+  between two values. Every code step now makes the zero acquire again from a step of 4, and gated
+  decisions wait for its reversals at step 1.
+
+Zero held at the end of the coarse range
+  With a -3 LSB start on the falling crossing and an aperture that needed two coarse steps down,
+  the static phase and the aperture together lay beyond the coarse range, the zero was held at
+  delay 0 and never counted as settled, and tracking never started. A zero held at an end now lets
+  tracking run, because the pairs then pull the code the way that brings the phase back into range.
+
+Reversal window shorter than a locked step
+  A locked step needs at least 272 ckl cycles (16 pairs of 16 cycles and the blank), so a reversal
+  window of 128 cycles could never freeze the code once locked. It is 1024 cycles.
+
