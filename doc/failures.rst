@@ -200,3 +200,30 @@ Reversal window shorter than a locked step
   A locked step needs at least 272 ckl cycles (16 pairs of 16 cycles and the blank), so a reversal
   window of 128 cycles could never freeze the code once locked. It is 1024 cycles.
 
+Enable in series in the pulse gate
+  With the skip enable as a third series device in the gate that forms inj, the pulse peaked at
+  440 mV at tt on the slimmer bench. The enable moved into the gate that makes the stop signal, so
+  the final gate has two devices in series.
+
+Triangular pulses at ss
+  A single gate making the stop signal ended the pulse on a slow ramp, and inj peaked at 554 mV at
+  ss. A gate and one inverter give the stop a sharp edge.
+
+Rising and falling pulses of unequal width
+  With the pull-down devices of the pulse gate in one order, the falling-edge pulse also charged
+  the node between them, and the widths differed by 3 ps. Two halves in opposite order fixed it.
+
+Coarse delay skewed between edges
+  Unequal chain inverters under the switched capacitors of the coarse delay delayed rising and
+  falling edges differently, by up to 19 ps at code 7. Identical inverters, with each bit's
+  capacitance split over two nodes of opposite polarity, fixed it, and a third inverter restored
+  the edge rate that the splitter needs (1.4 ps of skew at ff and code 7 before it).
+
+Release pulse runts
+  The release gate driven from one-fin inverters gave runts of 0.43 to 0.54 V. Stacked two-stage
+  delays in its own path fixed it.
+
+Slimmer operating point at ff
+  The DC operating point of the slimmer bench fails at ff because of its latches and the divider,
+  so the bench starts from zero (uic) and measures after 1.2 ns.
+
