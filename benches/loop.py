@@ -31,7 +31,11 @@ def code_lines(code):
     return unary, binary
 
 
-def ring_deck(band, code, stop_ns=4.4, first=4, last=10):
+# the ring's supply settles within about 3 ns of a preset start, so periods are counted after it
+SETTLE_NS = 3.5
+
+
+def ring_deck(band, code, stop_ns=6.5, first=1, last=5):
     unary, binary = code_lines(code)
     sources = [f"vbt{i} bt{i} 0 {{vdd*{1 if band > i else 0}}}" for i in range(7)]
     sources += [f"vu{i} du{i} 0 {{vdd*{bit}}}" for i, bit in enumerate(unary)]
@@ -60,14 +64,15 @@ cin in 0 10f
 cqp qp 0 10f
 cqn qn 0 10f
 {chr(10).join(sources)}
-.ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)=0.65 v(vv)=0.45
+.ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)={{vdd}} v(xring.en_b)=0 v(xring.l_x)=0
+.ic v(vv)=0.46 v(xring.vr)=0.46
 .option method=trap
-.tran 2p {stop_ns}n
+.tran 2p {stop_ns}n uic
 .control
 run
 let vi = v(ri_p) - v(ri_n)
-meas tran t1 when vi=0 rise={first}
-meas tran t2 when vi=0 rise={last}
+meas tran t1 when vi=0 rise={first} td={SETTLE_NS}n
+meas tran t2 when vi=0 rise={last} td={SETTLE_NS}n
 let f = {last - first}/(t2 - t1)
 echo "f_hz = $&f"
 echo run_done
@@ -76,7 +81,7 @@ echo run_done
 """
 
 
-def ring_frequency(workdir, band, code, stop_ns=4.4, last=10, corner=None):
+def ring_frequency(workdir, band, code, stop_ns=6.5, last=5, corner=None):
     folder = Path(workdir) / f"ring_b{band}_c{code}"
     spice.prepare(folder, corner)
     deck = folder / "ring.sp"

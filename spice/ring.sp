@@ -2,15 +2,13 @@
 
 .subckt ring inj injb rel relb run ri_p ri_n rq_p rq_n vv en vdd vss
 
-* release latch, transparent while inj is high
+* release latch, transparent while rel is high
 Nl_p1 l_a run vdd vdd pmos_lvt nfin=1      $ min size, static input
-Nl_p2 l_x relb l_a vdd pmos_lvt nfin=1     $ min size
-Nl_n2 l_x rel l_b vss nmos_lvt nfin=1      $ min size
-Nl_n1 l_b run vss vss nmos_lvt nfin=1      $ min size
-Nk_p1 l_c en vdd vdd pmos_lvt nfin=1       $ keeper, weak against the clocked stage
-Nk_p2 l_x rel l_c vdd pmos_lvt nfin=1      $ keeper, off while transparent
-Nk_n2 l_x relb l_d vss nmos_lvt nfin=1     $ keeper
-Nk_n1 l_d en vss vss nmos_lvt nfin=1       $ keeper
+Nl_n1 l_a run vss vss nmos_lvt nfin=1      $ min size
+Nl_n2 l_a rel l_x vss nmos_lvt nfin=1      $ min size, l_x only drives Ne
+Nl_p2 l_a relb l_x vdd pmos_lvt nfin=1     $ min size
+Nk_n2 en_b relb l_x vss nmos_lvt nfin=1    $ keeper gate from en_b, which equals l_x
+Nk_p2 en_b rel l_x vdd pmos_lvt nfin=1     $ same, off while transparent
 Ne_p en l_x vdd vdd pmos_lvt nfin=2        $ en fans out to dac, bias, buffers
 Ne_n en l_x vss vss nmos_lvt nfin=2        $ same
 Nf_p en_b en vdd vdd pmos_lvt nfin=2       $ drives the supply switch
@@ -41,11 +39,15 @@ N7n rq_p rq_n vss vss nmos_lvt nfin=3 l=42n
 N8p rq_n rq_p vr vr pmos_lvt nfin=3 l=42n
 N8n rq_n rq_p vss vss nmos_lvt nfin=3 l=42n
 
-* injection on I, fixed polarity, matched dummies on Q
-Ni_n ri_p inj vss vss nmos_lvt nfin=1 l=280n  $ long channel sets the lock range near 60 MHz
-Ni_p ri_n injb vr vr pmos_lvt nfin=1 l=280n   $ same
-Nd_n rq_p vss vss vss nmos_lvt nfin=1 l=280n  $ dummy of Ni_n
-Nd_p rq_n vdd vr vr pmos_lvt nfin=1 l=280n   $ dummy of Ni_p
+* injection switch across the I pair, matched dummy across Q
+* the tie-on gates are tied to vv, not vdd, so three devices are weak enough and little stack
+* capacitance loads the ring. The strength also follows the ring's own drive.
+Ni1 ri_p vv i_a vss nmos_lvt nfin=1        $ tie-on, min size, sets the lock range
+Ni2 i_a inj i_b vss nmos_lvt nfin=1        $ pulse gate, kept off the ring nodes
+Ni3 i_b vv ri_n vss nmos_lvt nfin=1        $ tie-on
+Nd1 rq_p vv d_a vss nmos_lvt nfin=1        $ dummy of Ni1
+Nd2 d_a vss d_b vss nmos_lvt nfin=1        $ dummy of Ni2, held off
+Nd3 d_b vv rq_n vss nmos_lvt nfin=1        $ dummy of Ni3
 
 * standby clamp, the state after an injection pulse
 Nc ri_p en_b vss vss nmos_lvt nfin=1       $ only holds a stopped ring
@@ -59,9 +61,10 @@ Cw3 rq_p vss {cwire}
 Cw4 rq_n vss {cwire}
 Cw5 vr vss {cwire}
 Cw6 l_a vss {cwire}
-Cw7 l_b vss {cwire}
-Cw8 l_c vss {cwire}
-Cw9 l_d vss {cwire}
-Cw10 l_x vss {cwire}
-Cw11 en_b vss {cwire}
+Cw7 l_x vss {cwire}
+Cw8 en_b vss {cwire}
+Cw9 i_a vss {cwire}
+Cw10 i_b vss {cwire}
+Cw11 d_a vss {cwire}
+Cw12 d_b vss {cwire}
 .ends

@@ -1,0 +1,176 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+import prc  # noqa: E402
+
+PERIOD = 200e-12
+
+
+def crossings(offset, count=12):
+    rises = np.arange(count) * PERIOD + offset
+    return rises, rises + PERIOD / 2
+
+
+def test_an_earlier_ring_reads_as_an_advance():
+    reference = crossings(0.0)
+    advanced = crossings(-5e-12)
+    shift, spread = prc.phase_shift(reference, advanced, 1e-9, 2)
+    assert shift == pytest.approx(9.0)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_later_ring_reads_as_a_retard():
+    shift, _ = prc.phase_shift(crossings(0.0), crossings(2.5e-12), 1e-9, 2)
+    assert shift == pytest.approx(-4.5)
+
+
+def test_the_shift_uses_the_local_reference_period():
+    reference = crossings(0.0)
+    slow = tuple(times * 2 for times in reference)
+    shift, _ = prc.phase_shift(slow, tuple(times - 4e-12 for times in slow), 2e-9, 2)
+    assert shift == pytest.approx(3.6)
+
+
+def test_a_run_that_ends_before_the_window_fails():
+    with pytest.raises(measure.MeasureError):
+        prc.phase_shift(crossings(0.0), crossings(0.0, count=5), 1e-9, 2)
+
+
+def test_a_crossing_far_from_every_reference_fails():
+    reference = (np.array([0.0, 1e-9]), np.array([0.5e-9, 1.5e-9]))
+    with pytest.raises(measure.MeasureError):
+        prc.phase_shift(reference, crossings(0.0), 0.1e-9, 1)
+
+
+def test_lock_range_is_the_span_of_the_shifts():
+    assert prc.lock_range(4.8e9, [-2.25, 0.5, 2.25]) == pytest.approx(60e6)
+
+
+@pytest.mark.parametrize("shifts", [[-1.0, 3.5, 0.0], [3.5, 0.0, -1.0]])
+def test_lock_range_takes_the_extremes_in_either_order(shifts):
+    assert prc.lock_range(3.6e9, shifts) == pytest.approx(45e6)
+
+
+@pytest.mark.parametrize("shifts", [[1.0, 2.0], [1.0, float("nan"), 2.0]])
+def test_lock_range_of_too_few_or_nan_shifts_fails(shifts):
+    with pytest.raises(measure.MeasureError):
+        prc.lock_range(4.8e9, shifts)
+
+
+def sampled(response, count=24):
+    positions = np.arange(count) * 360.0 / count + 3.0
+    return positions, response(positions)
+
+
+def test_zero_and_slope_of_a_known_response():
+    # falling zeros at 10 and 190 degrees, slope -0.05 degree per degree
+    positions, shifts = sampled(lambda x: -0.05 * 180 / (2 * np.pi) * np.sin(np.radians(2 * (x - 10))))
+    zero, slope = prc.stable_zero(positions, shifts, 0.0)
+    assert zero == pytest.approx(10.0, abs=0.3)
+    assert slope == pytest.approx(-0.05, rel=0.05)
+    zero, _ = prc.stable_zero(positions, shifts, 180.0)
+    assert zero == pytest.approx(190.0, abs=0.3)
+    assert prc.zero_count(shifts) == 4
+
+
+def test_a_swapped_sign_moves_the_zero_a_quarter_cycle():
+    positions, shifts = sampled(lambda x: 2.0 * np.sin(np.radians(2 * (x - 10))))
+    zero, slope = prc.stable_zero(positions, shifts, 0.0)
+    assert zero == pytest.approx(280.0, abs=0.5)
+    assert slope < 0
+
+
+def test_a_response_without_a_falling_zero_fails():
+    positions = np.arange(24) * 15.0
+    with pytest.raises(measure.MeasureError):
+        prc.stable_zero(positions, np.ones(24), 0.0)
+
+
+def test_pulse_centre_and_width():
+    time = np.linspace(0, 100e-12, 1001)
+    inj = np.where((time > 40e-12) & (time < 50e-12), 0.7, 0.0)
+    centre, width = prc.pulse_centre(time, inj, 0.7)
+    assert centre == pytest.approx(45e-12, abs=0.2e-12)
+    assert width == pytest.approx(10e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("windows", [[], [(20e-12, 30e-12), (60e-12, 70e-12)]])
+def test_no_pulse_or_two_pulses_fail(windows):
+    time = np.linspace(0, 100e-12, 1001)
+    inj = np.zeros_like(time)
+    for start, end in windows:
+        inj[(time > start) & (time < end)] = 0.7
+    with pytest.raises(measure.MeasureError):
+        prc.pulse_centre(time, inj, 0.7)
+
+
+def test_missing_run_files_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        prc.reduce_curve(tmp_path, 0.7, [(1.0, 1e-9), (0.5e-9, 1e-9)])
+
+
+def test_garbled_run_file_fails(tmp_path):
+    (tmp_path / "run00.txt").write_text("time v(ri_p) v(ri_n) v(inj)\n0 0 0.4 x\n1e-12 0.1 0.3 0\n")
+    with pytest.raises(measure.MeasureError):
+        prc.reduce_curve(tmp_path, 0.7, [(1.0, 1e-9), (0.5e-9, 1e-9)])
+
+
+def test_deck_keeps_the_ring_loads_and_drives_the_pulse_from_the_slimmer():
+    deck = prc.pulse_deck(2, 265, "fall", [(1.0, 1e-9), (0.6e-9, 2e-9)],
+                          preset={"ri_p": 0.1, "xring.vr": 0.47})
+    assert "xslimmer ck 0 0 0 0 0 inj injb rel relb pick vdd 0 slimmer" in deck
+    assert "xbank" in deck and "xsampler" in deck and "xdiv" in deck
+    assert "vinj " not in deck and "vrel " not in deck
+    assert "pwl(0 {vdd} {tedge} {vdd} {tedge+40p} 0)" in deck
+    assert deck.count("\ntran ") == 2
+
+
+def test_deck_without_the_pulse_sources_fails(monkeypatch):
+    monkeypatch.setattr(prc.loop, "ring_deck", lambda band, code: "title\nvinj inj 0 0\n.option method=trap\n")
+    with pytest.raises(prc.spice.SimError):
+        prc.pulse_deck(2, 265, "rise", [(1.0, 1e-9)])
+
+
+RAW = """Title: ring
+Plotname: Transient Analysis
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tri_p\tvoltage
+\t2\tn.xring.ni1#di\tvoltage
+\t3\tvv\tvoltage
+Values:
+ 0\t1.0e-9
+\t0.1
+\t0.2
+\t0.47
+ 1\t1.1e-9
+\t0.3
+\t0.25
+\t0.48
+"""
+
+
+def test_final_state_takes_the_last_point_without_internal_nodes(tmp_path):
+    (tmp_path / "state.raw").write_text(RAW.replace("\tvv\t", "\tri_n\t") + "")
+    with pytest.raises(measure.MeasureError):
+        prc.final_state(tmp_path / "state.raw")
+    text = RAW.replace("No. Variables: 4", "No. Variables: 5").replace(
+        "\t3\tvv\tvoltage", "\t3\tvv\tvoltage\n\t4\tri_n\tvoltage")
+    text = text.replace("\t0.47\n", "\t0.47\n\t0.2\n").replace("\t0.48\n", "\t0.48\n\t0.05\n")
+    (tmp_path / "state.raw").write_text(text)
+    state = prc.final_state(tmp_path / "state.raw")
+    assert state == {"ri_p": 0.3, "vv": 0.48, "ri_n": 0.05}
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    (tmp_path / "state.raw").write_text(RAW[:-8])
+    with pytest.raises(measure.MeasureError):
+        prc.final_state(tmp_path / "state.raw")
