@@ -49,8 +49,9 @@ vdd vdd 0 {{vdd}}
 vrun run 0 {{vdd}}
 vinj inj 0 0
 vinjb injb 0 {{vdd}}
-vrel rel 0 pulse(0 {{vdd}} 5p 5p 5p 20p 1u)
-vrelb relb 0 pulse({{vdd}} 0 5p 5p 5p 20p 1u)
+* one release pulse sets the latch; a periodic source here ends the run on a tiny step
+vrel rel 0 pwl(0 0 5p 0 10p {{vdd}} 30p {{vdd}} 35p 0)
+vrelb relb 0 pwl(0 {{vdd}} 5p {{vdd}} 10p 0 30p 0 35p {{vdd}})
 xring inj injb rel relb run ri_p ri_n rq_p rq_n vv en vdd 0 ring
 xbank ri_p ri_n rq_p rq_n {band_nodes} vdd 0 bank
 xdac vv en vbp {dac_nodes} vdd 0 dac
@@ -66,8 +67,9 @@ cqn qn 0 10f
 {chr(10).join(sources)}
 .ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)={{vdd}} v(xring.en_b)=0 v(xring.l_x)=0
 .ic v(vv)=0.46 v(xring.vr)=0.46
+* a 2 ps step ended some of these runs on a vanishing step exactly at the stop time
 .option method=trap
-.tran 2p {stop_ns}n uic
+.tran 2.5p {stop_ns}n uic
 .control
 run
 let vi = v(ri_p) - v(ri_n)
@@ -206,7 +208,7 @@ def loop_deck(stop_ns, clock_start_ps, duty=0.5, stop_early_ns=None):
     return f"""suwquad closed loop
 .include header.spice
 .include cells.spice
-.include {ROOT / 'spice' / 'suwquad_analog.sp'}
+.include suwquad_analog.sp
 .include logic_glue.sp
 vdd vdd 0 {{vdd}}
 
@@ -242,6 +244,17 @@ echo run_done
 .endc
 .end
 """
+
+
+_TOP = {}
+
+
+def lay_top(run_dir, glue):
+    """The analog top, read once per bench like the cells, and the logic glue in a run folder."""
+    if "text" not in _TOP:
+        _TOP["text"] = (ROOT / "spice" / "suwquad_analog.sp").read_text()
+    (Path(run_dir) / "suwquad_analog.sp").write_text(_TOP["text"])
+    (Path(run_dir) / "logic_glue.sp").write_text(glue)
 
 
 def first_pulse(time_s, inj, after, vdd):
@@ -420,14 +433,14 @@ def main(argv):
         library = build_logic(workdir, band, code, args.t0, args.delay)
         glue = logic_glue(library)
         probe_dir = spice.prepare(workdir / "probe", args.corner)
-        (probe_dir / "logic_glue.sp").write_text(glue)
+        lay_top(probe_dir, glue)
         clock_start_ps, latency_ps, period = probe_start(probe_dir, args.corner)
         print(f"clock_start_ps = {clock_start_ps:.2f}")
         print(f"pulse_latency_ps = {latency_ps:.2f}")
         print(f"free_running_ghz = {1e-9 / period:.4f}")
 
         run_dir = spice.prepare(workdir / "loop", args.corner)
-        (run_dir / "logic_glue.sp").write_text(glue)
+        lay_top(run_dir, glue)
         deck = run_dir / "loop.sp"
         deck.write_text(loop_deck(args.stop_ns, clock_start_ps))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -43,6 +43,25 @@ CELLS = ["rx", "slimmer", "ring", "bank", "dac", "bias", "div2", "sampler", "det
          "comparator", "buffer"]
 
 
+_CELLS = {}
+
+
+def cells_text():
+    """The cell netlists, read once per process so that every run of a bench sees the same cells.
+
+    Signoff's netlist is copied as given. Otherwise the project's cells are copied in, not
+    included, so a cell edited while a bench runs does not reach its later runs.
+    """
+    if "text" not in _CELLS:
+        if os.environ.get("SIGNOFF_NETLIST"):
+            _CELLS["text"] = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            paths = [ROOT / "spice" / (cell + ".sp") for cell in CELLS]
+            _CELLS["text"] = "".join(f"* {path.name}\n{path.read_text()}\n" for path in paths
+                                     if path.exists())
+    return _CELLS["text"]
+
+
 def prepare(workdir, corner=None):
     """Lay header.spice, cells.spice and .spiceinit in a run folder, as signoff gives them."""
     workdir = Path(workdir)
@@ -50,12 +69,7 @@ def prepare(workdir, corner=None):
     header = header_path(workdir, corner)
     if header != workdir / "header.spice":
         (workdir / "header.spice").write_text(header.read_text())
-    if os.environ.get("SIGNOFF_NETLIST"):
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        cells = "".join(f'.include "{ROOT / "spice" / (cell + ".sp")}"\n' for cell in CELLS
-                        if (ROOT / "spice" / (cell + ".sp")).exists())
-    (workdir / "cells.spice").write_text(cells)
+    (workdir / "cells.spice").write_text(cells_text())
     spiceinit(workdir)
     return workdir
 

@@ -227,3 +227,10 @@ Slimmer operating point at ff
   The DC operating point of the slimmer bench fails at ff because of its latches and the divider,
   so the bench starts from zero (uic) and measures after 1.2 ns.
 
+
+Presets lost in the loop deck
+  Verilator starts every flop at zero, so the reset synchroniser's output was already low and
+  never fell when rst_n was asserted, and the logic's outputs stayed at zero until a ckl edge.
+  The loop deck has no ckl until the forwarded clock starts, so the release latch took run low
+  and stopped the ring. The synchroniser now holds ones while in reset, so its output falls on
+  the first assertion of rst_n in every simulator.

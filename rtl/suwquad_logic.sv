@@ -52,17 +52,19 @@ module suwquad_logic #(
   assign unused = ^{cnt, det, standby};
 
   // reset synchroniser
+  // The stages hold ones while in reset, so that a simulator that starts every flop at zero
+  // still sees reset_n fall on the first assertion of rst_n.
   logic [1:0] reset_sync;
   logic       reset_n;
 
   always_ff @(posedge ckl or negedge rst_n) begin
     if (!rst_n)
-      reset_sync <= 2'b00;
+      reset_sync <= 2'b11;
     else
-      reset_sync <= {reset_sync[0], 1'b1};
+      reset_sync <= {reset_sync[0], 1'b0};
   end
 
-  assign reset_n = reset_sync[1];
+  assign reset_n = !reset_sync[1];
 
   // registers
   logic              start, track_enable, pick, from_preset;
