@@ -194,7 +194,7 @@ def instance_nodes(ports):
     return " ".join("0" if port == "vss" or port.startswith(HELD_LOW) else port for port in ports)
 
 
-def loop_deck(stop_ns, clock_start_ps, duty=0.5, stop_early_ns=None):
+def loop_deck(stop_ns, clock_start_ps, rx_ic, duty=0.5):
     period = 1.0 / FORWARDED_HZ
     high = duty * period - 40e-12
     analog = instance_nodes(subckt_ports(ROOT / "spice" / "suwquad_analog.sp", "suwquad_analog"))
@@ -231,7 +231,7 @@ cqn qn 0 10f
 * preset voltages: ring state, supply and the receiver's bias, so the run starts from them
 .ic v(xdut.ri_p)=0 v(xdut.ri_n)=0.45 v(xdut.rq_p)=0.45 v(xdut.rq_n)=0 v(xdut.en)=0.65
 .ic v(xdut.vv)=0.46 v(xdut.xring.vr)=0.46
-.ic v(xdut.xrx.in_p)=0.35 v(xdut.xrx.in_n)=0.35 v(xdut.xrx.amp_n)=0.35 v(xdut.xrx.amp_p)=0.35
+{rx_ic}
 .option method=trap
 .tran 2p {stop_ns}n uic
 .control
@@ -244,6 +244,52 @@ echo run_done
 .endc
 .end
 """
+
+
+RX_NODES = ("in_p", "in_n", "amp_n", "amp_p", "mid_p", "mid_n", "out_n", "out_p")
+
+
+def rx_bias(workdir, corner):
+    """Operating point of the receiver with the forwarded clock parked, for the loop's .ic.
+
+    The loop run starts with uic, so the receiver's coupling capacitors and self-biased stages
+    would otherwise start at zero and take several of their 6 ns time constants to recover.
+    """
+    run_dir = spice.prepare(workdir, corner)
+    deck = run_dir / "rx.sp"
+    prints = " ".join(f"v(xrx.{node})" for node in RX_NODES)
+    deck.write_text(f"""receiver bias with the forwarded clock parked
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+vsp sp 0 0.275
+vsn sn 0 0.425
+rsp sp ckin_p 50
+rsn sn ckin_n 50
+xrx ckin_p ckin_n ck vdd 0 rx
+Nload_p ck_b ck vdd vdd pmos_lvt nfin=8
+Nload_n ck_b ck 0 0 nmos_lvt nfin=8
+.control
+op
+echo "ckin_p = $&v(ckin_p)"
+echo "ckin_n = $&v(ckin_n)"
+{chr(10).join(f'echo "{node} = $&v(xrx.{node})"' for node in RX_NODES)}
+echo run_done
+.endc
+.end
+""")
+    found = spice.figures(spice.run(deck, run_dir))
+    missing = [node for node in ("ckin_p", "ckin_n") + RX_NODES if node not in found]
+    if missing:
+        raise spice.SimError(f"receiver bias: no value for {', '.join(missing)}")
+    return found
+
+
+def bias_lines(bias):
+    """.ic lines that start the loop deck's receiver at its operating point."""
+    values = [f"v(ckin_p)={bias['ckin_p']:.6g}", f"v(ckin_n)={bias['ckin_n']:.6g}"]
+    values += [f"v(xdut.xrx.{node})={bias[node]:.6g}" for node in RX_NODES]
+    return ".ic " + " ".join(values)
 
 
 _TOP = {}
@@ -367,7 +413,7 @@ PROBE_START_PS = 1000.0
 EARLIEST_START_PS = 800.0
 
 
-def probe_start(workdir, corner):
+def probe_start(workdir, corner, rx_ic):
     """Clock start for a first pulse 45 degrees before a rising I crossing.
 
     A short run of the same deck with the clock starting at PROBE_START_PS gives the ring's
@@ -377,7 +423,7 @@ def probe_start(workdir, corner):
     """
     run_dir = spice.prepare(workdir, corner)
     deck = run_dir / "loop.sp"
-    deck.write_text(loop_deck(PROBE_START_PS * 1e-3 + 0.6, PROBE_START_PS))
+    deck.write_text(loop_deck(PROBE_START_PS * 1e-3 + 0.6, PROBE_START_PS, rx_ic))
     spice.run(deck, run_dir)
     vdd = spice.corner_value(run_dir, "vdd")
     time_s, data = measure.read_wrdata(run_dir / "loop.txt", ["xdut.ri_p", "xdut.ri_n", "xdut.inj"])
@@ -432,9 +478,10 @@ def main(argv):
 
         library = build_logic(workdir, band, code, args.t0, args.delay)
         glue = logic_glue(library)
+        rx_ic = bias_lines(rx_bias(workdir / "rx", args.corner))
         probe_dir = spice.prepare(workdir / "probe", args.corner)
         lay_top(probe_dir, glue)
-        clock_start_ps, latency_ps, period = probe_start(probe_dir, args.corner)
+        clock_start_ps, latency_ps, period = probe_start(probe_dir, args.corner, rx_ic)
         print(f"clock_start_ps = {clock_start_ps:.2f}")
         print(f"pulse_latency_ps = {latency_ps:.2f}")
         print(f"free_running_ghz = {1e-9 / period:.4f}")
@@ -442,7 +489,7 @@ def main(argv):
         run_dir = spice.prepare(workdir / "loop", args.corner)
         lay_top(run_dir, glue)
         deck = run_dir / "loop.sp"
-        deck.write_text(loop_deck(args.stop_ns, clock_start_ps))
+        deck.write_text(loop_deck(args.stop_ns, clock_start_ps, rx_ic))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         text = spice.run(deck, run_dir)
         loop_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - usage
