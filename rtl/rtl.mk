@@ -1,6 +1,7 @@
 RTL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 RTL_SOURCES := $(addprefix $(RTL_ROOT)/rtl/,suwquad_cosim.sv suwquad_logic.sv suwquad_regs.sv \
-	suwquad_zero.sv suwquad_track.sv suwquad_dac_decode.sv)
+	suwquad_zero.sv suwquad_track.sv suwquad_dac_decode.sv suwquad_count.sv suwquad_freqcal.sv \
+	suwquad_t0.sv suwquad_watchdog.sv suwquad_sequencer.sv)
 LOGIC_BUILD := $(RTL_ROOT)/build/logic
 LOGIC_LIB := $(LOGIC_BUILD)/suwquad_logic.so
 
@@ -29,12 +30,17 @@ logic-lint:
 logic-glue:
 	python3 $(RTL_ROOT)/benches/logic_glue.py
 
-LOGIC_TESTS := test_track test_zero test_loop
+LOGIC_TESTS := test_track test_zero test_loop test_logic test_preset
 TEST_SOURCES := $(filter-out %/suwquad_cosim.sv,$(RTL_SOURCES))
 
 # test_loop, the closed loop around a behavioural ring and sampler, lives in tests/test_track.sv
 $(LOGIC_BUILD)/test/test_track $(LOGIC_BUILD)/test/test_loop: $(RTL_ROOT)/tests/test_track.sv $(TEST_SOURCES)
 $(LOGIC_BUILD)/test/test_zero: $(RTL_ROOT)/tests/test_zero.sv $(TEST_SOURCES)
+
+# test_logic runs cold starts around behavioural analog blocks, and test_preset holds the preset
+# path to the top as it was before the cold-start engines
+$(LOGIC_BUILD)/test/test_logic $(LOGIC_BUILD)/test/test_preset: $(RTL_ROOT)/tests/test_logic.sv \
+  $(RTL_ROOT)/tests/reference_logic.sv $(TEST_SOURCES)
 
 $(addprefix $(LOGIC_BUILD)/test/,$(LOGIC_TESTS)):
 	mkdir -p $(LOGIC_BUILD)/test/$(@F)_obj
@@ -46,6 +52,8 @@ logic-test: logic-lint $(addprefix $(LOGIC_BUILD)/test/,$(LOGIC_TESTS)) logic-re
 	$(LOGIC_BUILD)/test/test_zero
 	$(LOGIC_BUILD)/test/test_track
 	$(LOGIC_BUILD)/test/test_loop
+	$(LOGIC_BUILD)/test/test_preset
+	$(LOGIC_BUILD)/test/test_logic
 
 # icarus warns that always_comb with constant selects is sensitive to the whole vector, which is harmless
 $(LOGIC_BUILD)/reset/test_reset: $(RTL_ROOT)/tests/test_reset.sv $(TEST_SOURCES)

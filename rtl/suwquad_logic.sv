@@ -47,10 +47,6 @@ module suwquad_logic #(
   output logic        clock_lost
 );
 
-  // prescaler count, detector and standby are wired for the later engines
-  logic unused;
-  assign unused = ^{cnt, det, standby};
-
   // reset synchroniser
   // The stages hold ones while in reset, so that a simulator that starts every flop at zero
   // still sees reset_n fall on the first assertion of rst_n.
@@ -76,6 +72,12 @@ module suwquad_logic #(
   logic [5:0]        coarse_blank;
   logic [2:0]        acquire_reversals;
   logic [4:0]        skew_reg, duty_i_reg, duty_q_reg;
+  logic              restart_enable, lock_lost, status_locked;
+  logic [1:0]        lost_sync;
+  logic [2:0]        phase, band_in_use;
+  logic [5:0]        t0_in_use;
+  logic [8:0]        code_in_use;
+  logic [12:0]       count;
   logic              track_locked, frozen, end_code, settled, following, pinned, zero_end;
   logic signed [5:0] zero, zero_next;
   logic [2:0]        zero_delay;
@@ -89,12 +91,13 @@ module suwquad_logic #(
     .start, .track_enable, .pick_edge(pick), .from_preset, .band, .delay_preset, .dac_preset,
     .t0, .probe, .margin, .pull_period, .lock_period, .zero_limit, .acquire_reversals,
     .coarse_fine, .coarse_blank,
-    .skew(skew_reg), .duty_i(duty_i_reg), .duty_q(duty_q_reg),
-    .locked(track_locked), .cal_fail(1'b0), .clock_lost(1'b0), .frozen, .end_code,
-    .zero_settled(settled), .zero_end, .dac_code(code), .zero, .delay(zero_delay)
+    .skew(skew_reg), .duty_i(duty_i_reg), .duty_q(duty_q_reg), .restart_enable,
+    .locked(status_locked), .cal_fail, .clock_lost(lost_sync[1]), .lock_lost, .frozen, .end_code,
+    .zero_settled(settled), .zero_end, .dac_code(code_in_use), .zero, .delay(zero_delay),
+    .t0_in_use, .count, .phase, .band_in_use
   );
 
-  // sequencer, tracking from the presets until the cold-start engines are wired
+  // preset start, tracking at once from the preset codes
   typedef enum logic [0:0] {IDLE, TRACK} state_t;
   state_t state;
 
@@ -107,12 +110,99 @@ module suwquad_logic #(
       state <= IDLE;
   end
 
-  // zero loop and tracking filter, both following the presets while idle
-  logic zero_sample, zero_late, code_step;
+  // Cold start, held in reset unless started without presets. The engines' reset is a flop of
+  // its own, so that no net is both an asynchronous reset and data.
+  logic cold, engines_rst_n;
+
+  always_ff @(posedge ckl or negedge reset_n) begin
+    if (!reset_n) begin
+      cold <= 1'b0;
+      engines_rst_n <= 1'b0;
+    end else begin
+      cold <= start && !from_preset;
+      engines_rst_n <= start && !from_preset;
+    end
+  end
+
+  // window counter, started by the calibration or by the lock monitor
+  logic        count_start, count_done, count_busy, count_gate, count_prst_n;
+  logic [7:0]  count_window;
+  logic        cal_count_start, monitor_count_start;
+  logic [7:0]  cal_window, monitor_window;
+
+  assign count_start = cal_count_start || monitor_count_start;
+  assign count_window = cal_count_start ? cal_window : monitor_window;
+
+  suwquad_count counter (
+    .clk(ckl), .rst_n(engines_rst_n), .start(count_start), .window(count_window), .cnt,
+    .gate(count_gate), .prst_n(count_prst_n), .busy(count_busy), .done(count_done), .count
+  );
+
+  // band and DAC search
+  logic        cal_start, cal_skip, cal_busy, cal_done;
+  logic [2:0]  cal_band;
+  logic [8:0]  cal_code;
+  logic [12:0] cal_last_count;
+
+  suwquad_freqcal #(.BAND_RESET(BAND_RESET), .CODE_RESET(CODE_RESET)) freqcal (
+    .clk(ckl), .rst_n(engines_rst_n), .start(cal_start), .count_done, .count,
+    .count_start(cal_count_start), .count_window(cal_window), .skip(cal_skip), .band(cal_band),
+    .code(cal_code), .busy(cal_busy), .done(cal_done), .cal_fail, .last_count(cal_last_count)
+  );
+
+  // sampler offset with shorted inputs
+  logic       t0_start, t0_done, t0_busy, t0_short;
+  logic [5:0] t0_offset, t0_found;
+
+  suwquad_t0 #(.T0_RESET(T0_RESET)) t0_cal (
+    .clk(ckl), .rst_n(engines_rst_n), .start(t0_start), .bb, .short_inputs(t0_short),
+    .offset(t0_offset), .t0(t0_found), .busy(t0_busy), .done(t0_done)
+  );
+
+  // watchdog on ckr
+  logic lost;
+
+  suwquad_watchdog watchdog (.ckl, .ckr(cnt[2]), .rst_n(engines_rst_n), .clock_lost(lost));
+
+  always_ff @(posedge ckl or negedge reset_n) begin
+    if (!reset_n)
+      lost_sync <= 2'b00;
+    else
+      lost_sync <= {lost_sync[0], lost};
+  end
+
+  // cold-start sequence and lock monitor
+  logic cold_run, track_start, cold_track, cold_locked;
+
+  suwquad_sequencer sequencer (
+    .clk(ckl), .rst_n(engines_rst_n), .restart_enable, .clock_lost(lost), .t0_done, .cal_done,
+    .cal_fail, .zero_settled(settled), .track_locked, .end_code, .count_done, .count,
+    .run(cold_run), .t0_start, .cal_start, .track_start, .track_enable(cold_track),
+    .count_start(monitor_count_start), .count_window(monitor_window), .locked(cold_locked),
+    .lock_lost, .phase
+  );
+
+  // codes in use, from the search until tracking starts
+  logic       track_load, track_run;
+  logic [8:0] track_preset;
+
+  assign track_load = cold ? !cold_track || track_start : (state == IDLE);
+  assign track_run = cold ? cold_track : (state == TRACK);
+  assign track_preset = cold ? cal_code : dac_preset;
+  assign band_in_use = cold ? cal_band : band;
+  assign t0_in_use = cold ? t0_found : t0;
+  assign status_locked = cold ? cold_locked : track_locked;
+
+  // The search's code goes to the DAC directly, because the tracking path's load would delay it
+  // by a cycle and leave the ring one cycle less to settle before the window opens.
+  assign code_in_use = (cold && track_load) ? cal_code : code;
+
+  // zero loop and tracking filter, both held at their start while loading
+  logic zero_sample, zero_late, code_step, track_skip;
 
   suwquad_zero #(.DELAY_RESET(DELAY_RESET), .DELAY_LATER(DELAY_LATER)) zero_loop (
     .clk(ckl), .rst_n(reset_n),
-    .restart(state == IDLE), .delay_preset, .sample(zero_sample), .late(zero_late),
+    .restart(track_load), .delay_preset, .sample(zero_sample), .late(zero_late),
     .refollow(code_step), .zero_limit, .coarse_fine, .coarse_blank, .acquire_reversals,
     .zero, .zero_next, .delay(zero_delay), .settled, .following, .pinned, .zero_end
   );
@@ -127,9 +217,9 @@ module suwquad_logic #(
     .TRIM_RISING_EARLIER(TRIM_RISING_EARLIER), .CODE_RESET(CODE_RESET), .T0_RESET(T0_RESET)
   ) track (
     .clk(ckl), .rst_n(reset_n),
-    .load(state == IDLE), .preset(dac_preset), .run(state == TRACK), .enable(track_enable),
-    .settled(zero_ready), .following, .bb, .qpol, .t0, .zero_next, .probe, .margin,
-    .pull_period, .lock_period, .zero_sample, .zero_late, .code_step, .skip,
+    .load(track_load), .preset(track_preset), .run(track_run), .enable(track_enable),
+    .settled(zero_ready), .following, .bb, .qpol, .t0(t0_in_use), .zero_next, .probe, .margin,
+    .pull_period, .lock_period, .zero_sample, .zero_late, .code_step, .skip(track_skip),
     .offset(track_offset), .code, .locked(track_locked), .frozen, .end_code
   );
 
@@ -139,7 +229,8 @@ module suwquad_logic #(
   logic [6:0]  band_t_next;
 
   suwquad_dac_decode decode (
-    .code, .band, .dac_u(dac_u_next), .dac_b(dac_b_next), .band_t(band_t_next)
+    .code(code_in_use), .band(band_in_use), .dac_u(dac_u_next), .dac_b(dac_b_next),
+    .band_t(band_t_next)
   );
 
   logic [14:0] dac_u_reset;
@@ -152,6 +243,8 @@ module suwquad_logic #(
   );
 
   // analog controls
+  logic preset_locked;
+
   always_ff @(posedge ckl or negedge reset_n) begin
     if (!reset_n) begin
       run <= CONTROL_RESET[0];
@@ -162,9 +255,9 @@ module suwquad_logic #(
       skew <= 5'd16;
       duty_i <= 5'd16;
       duty_q <= 5'd16;
-      locked <= 1'b0;
+      preset_locked <= 1'b0;
     end else begin
-      run <= (state == TRACK);
+      run <= cold ? cold_run : (state == TRACK);
       band_t <= band_t_next;
       dac_u <= dac_u_next;
       dac_b <= dac_b_next;
@@ -172,22 +265,28 @@ module suwquad_logic #(
       skew <= skew_reg;
       duty_i <= duty_i_reg;
       duty_q <= duty_q_reg;
-      locked <= track_locked;
+      preset_locked <= track_locked;
     end
   end
 
-  // offset, skip and delay are already flops, and another stage would pair each decision with
-  // the wrong trim or gating
-  assign offset = track_offset;
+  // offset, skip and delay come from the engines' flops without another stage, which would pair
+  // each decision with the wrong trim or gating
+  assign offset = (cold && t0_busy) ? t0_offset : track_offset;
+  assign skip = track_skip || cal_skip;
   assign delay = zero_delay;
+  assign short_inputs = t0_short;
+  assign gate = count_gate;
+  assign prst_n = count_prst_n;
 
-  // engines still to come
-  assign short_inputs = 1'b0;
-  assign gate = 1'b0;
-  assign prst_n = 1'b0;
+  // The flag clears locked without a clock edge, because ckl has stopped when it rises.
+  assign locked = cold ? cold_locked && !lost : preset_locked;
+  assign clock_lost = lost;
+
+  // phase-spacing calibration and standby still to come
   assign det_sel = 2'd0;
   assign chop = 1'b0;
-  assign cal_fail = 1'b0;
-  assign clock_lost = 1'b0;
+
+  logic unused;
+  assign unused = ^{det, standby, count_busy, cal_busy, cal_last_count};
 
 endmodule

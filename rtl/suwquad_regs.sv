@@ -31,17 +31,23 @@ module suwquad_regs #(
   output logic [4:0] skew,
   output logic [4:0] duty_i,
   output logic [4:0] duty_q,
+  output logic       restart_enable,
 
   input  logic              locked,
   input  logic              cal_fail,
   input  logic              clock_lost,
+  input  logic              lock_lost,
   input  logic              frozen,
   input  logic              end_code,
   input  logic              zero_settled,
   input  logic              zero_end,
   input  logic [8:0]        dac_code,
   input  logic signed [5:0] zero,
-  input  logic [2:0]        delay
+  input  logic [2:0]        delay,
+  input  logic [5:0]        t0_in_use,
+  input  logic [12:0]       count,
+  input  logic [2:0]        phase,
+  input  logic [2:0]        band_in_use
 );
 
   localparam logic [3:0] CONTROL = 4'h0;
@@ -61,8 +67,17 @@ module suwquad_regs #(
   localparam logic [3:0] CODE_HIGH = 4'he;
   localparam logic [3:0] ZERO = 4'hf;
 
+  // views of address f, which reads the zero unless another view is selected
+  localparam logic [2:0] VIEW_ZERO = 3'd0;
+  localparam logic [2:0] VIEW_T0 = 3'd1;
+  localparam logic [2:0] VIEW_COUNT_LOW = 3'd2;
+  localparam logic [2:0] VIEW_COUNT_HIGH = 3'd3;
+  localparam logic [2:0] VIEW_ENGINES = 3'd4;
+
   logic [3:0] control;
   logic [3:0] coarse_blank_fours;
+  logic [2:0] view;
+  logic       lock_lost_seen;
 
   assign start = control[0];
   assign track_enable = control[1];
@@ -90,6 +105,8 @@ module suwquad_regs #(
       skew <= 5'd16;
       duty_i <= 5'd16;
       duty_q <= 5'd16;
+      restart_enable <= 1'b0;
+      view <= VIEW_ZERO;
     end else if (we) begin
       case (addr)
         CONTROL: control <= wdata[3:0];
@@ -104,9 +121,20 @@ module suwquad_regs #(
         DUTY_Q: duty_q <= wdata[4:0];
         ZERO_LIMIT: {acquire_reversals, zero_limit} <= wdata;
         COARSE: {coarse_blank_fours, coarse_fine} <= wdata;
+        ZERO: {restart_enable, view} <= {wdata[7], wdata[2:0]};
         default: ;
       endcase
     end
+  end
+
+  // lock lost since the last write to the status address
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      lock_lost_seen <= 1'b0;
+    else if (we && addr == STATUS)
+      lock_lost_seen <= 1'b0;
+    else if (lock_lost)
+      lock_lost_seen <= 1'b1;
   end
 
   always_comb begin
@@ -123,10 +151,18 @@ module suwquad_regs #(
       DUTY_Q: rdata = {3'd0, duty_q};
       ZERO_LIMIT: rdata = {acquire_reversals, zero_limit};
       COARSE: rdata = {coarse_blank_fours, coarse_fine};
-      STATUS: rdata = {1'b0, zero_end, zero_settled, end_code, frozen, clock_lost, cal_fail, locked};
+      STATUS: rdata = {lock_lost_seen, zero_end, zero_settled, end_code, frozen, clock_lost, cal_fail, locked};
       CODE_LOW: rdata = dac_code[7:0];
       CODE_HIGH: rdata = {1'b0, delay, 3'd0, dac_code[8]};
-      ZERO: rdata = 8'(zero);
+      ZERO:
+        case (view)
+          VIEW_ZERO: rdata = 8'(zero);
+          VIEW_T0: rdata = {2'd0, t0_in_use};
+          VIEW_COUNT_LOW: rdata = count[7:0];
+          VIEW_COUNT_HIGH: rdata = {3'd0, count[12:8]};
+          VIEW_ENGINES: rdata = {restart_enable, 1'b0, phase, band_in_use};
+          default: rdata = 8'd0;
+        endcase
       default: rdata = 8'd0;
     endcase
   end

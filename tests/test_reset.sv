@@ -38,6 +38,23 @@ module test_reset;
     .clock_lost(preset_outputs[62])
   );
 
+  // a third copy that starts the cold-start engines as soon as reset is released
+  logic [7:0]  cold_rdata;
+  logic [62:0] cold_outputs;
+
+  suwquad_logic #(.CONTROL_RESET(4'b0011)) cold (
+    .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby, .reg_addr, .reg_wdata, .reg_we,
+    .reg_rdata(cold_rdata),
+    .run(cold_outputs[0]), .band_t(cold_outputs[7:1]), .dac_u(cold_outputs[22:8]),
+    .dac_b(cold_outputs[27:23]), .pick_edge(cold_outputs[28]), .skip(cold_outputs[29]),
+    .delay(cold_outputs[32:30]), .offset(cold_outputs[38:33]),
+    .short_inputs(cold_outputs[39]), .gate(cold_outputs[40]), .prst_n(cold_outputs[41]),
+    .det_sel(cold_outputs[43:42]), .chop(cold_outputs[44]), .skew(cold_outputs[49:45]),
+    .duty_i(cold_outputs[54:50]), .duty_q(cold_outputs[59:55]),
+    .locked(cold_outputs[60]), .cal_fail(cold_outputs[61]),
+    .clock_lost(cold_outputs[62])
+  );
+
   // the preset copy sees toggling decisions, so its zero loop and gating run
   always @(negedge ckl) begin
     bb <= ~bb;
@@ -53,7 +70,7 @@ module test_reset;
     logic [84:0] outputs;
     outputs = {reg_rdata, run, band_t, dac_u, dac_b, pick_edge, skip, delay, offset, short_inputs, gate,
                prst_n, det_sel, chop, skew, duty_i, duty_q, locked, cal_fail, clock_lost};
-    if ($isunknown({outputs, preset_rdata, preset_outputs})) begin
+    if ($isunknown({outputs, preset_rdata, preset_outputs, cold_rdata, cold_outputs})) begin
       failed++;
       $display("FAIL unknown output %s: %b", when, outputs);
     end else begin
