@@ -77,22 +77,31 @@ meas tran t1 when vi=0 rise={first} td={SETTLE_NS}n
 meas tran t2 when vi=0 rise={last} td={SETTLE_NS}n
 let f = {last - first}/(t2 - t1)
 echo "f_hz = $&f"
+meas tran vv_settled avg v(vv) from={SETTLE_NS}n to={stop_ns}n
+meas tran vr_settled avg v(xring.vr) from={SETTLE_NS}n to={stop_ns}n
+echo "vv_settled = $&vv_settled"
+echo "vr_settled = $&vr_settled"
 echo run_done
 .endc
 .end
 """
 
 
-def ring_frequency(workdir, band, code, stop_ns=6.5, last=5, corner=None):
+def ring_run(workdir, band, code, stop_ns=6.5, last=5, corner=None):
+    """Frequency and settled supplies of the free-running ring."""
     folder = Path(workdir) / f"ring_b{band}_c{code}"
     spice.prepare(folder, corner)
     deck = folder / "ring.sp"
     deck.write_text(ring_deck(band, code, stop_ns, last=last))
-    text = spice.run(deck, folder)
-    figures = spice.figures(text)
-    if "f_hz" not in figures or figures["f_hz"] <= 0:
-        raise spice.SimError(f"ring at band {band} code {code}: no frequency")
-    return figures["f_hz"]
+    figures = spice.figures(spice.run(deck, folder))
+    missing = [name for name in ("f_hz", "vv_settled", "vr_settled") if name not in figures]
+    if missing or figures["f_hz"] <= 0:
+        raise spice.SimError(f"ring at band {band} code {code}: no {', '.join(missing) or 'frequency'}")
+    return figures
+
+
+def ring_frequency(workdir, band, code, stop_ns=6.5, last=5, corner=None):
+    return ring_run(workdir, band, code, stop_ns, last, corner)["f_hz"]
 
 
 def nearest_setting(workdir, target=TARGET_HZ, tries=4, corner=None):
@@ -194,7 +203,7 @@ def instance_nodes(ports):
     return " ".join("0" if port == "vss" or port.startswith(HELD_LOW) else port for port in ports)
 
 
-def loop_deck(stop_ns, clock_start_ps, rx_ic, duty=0.5):
+def loop_deck(stop_ns, clock_start_ps, rx_ic, supplies, duty=0.5):
     period = 1.0 / FORWARDED_HZ
     high = duty * period - 40e-12
     analog = instance_nodes(subckt_ports(ROOT / "spice" / "suwquad_analog.sp", "suwquad_analog"))
@@ -230,7 +239,7 @@ cqn qn 0 10f
 
 * preset voltages: ring state, supply and the receiver's bias, so the run starts from them
 .ic v(xdut.ri_p)=0 v(xdut.ri_n)=0.45 v(xdut.rq_p)=0.45 v(xdut.rq_n)=0 v(xdut.en)=0.65
-.ic v(xdut.vv)=0.46 v(xdut.xring.vr)=0.46
+.ic v(xdut.vv)={supplies[0]:.6g} v(xdut.xring.vr)={supplies[1]:.6g}
 {rx_ic}
 .option method=trap
 .tran 2p {stop_ns}n uic
@@ -413,7 +422,7 @@ PROBE_START_PS = 1000.0
 EARLIEST_START_PS = 800.0
 
 
-def probe_start(workdir, corner, rx_ic):
+def probe_start(workdir, corner, rx_ic, supplies):
     """Clock start for a first pulse 45 degrees before a rising I crossing.
 
     A short run of the same deck with the clock starting at PROBE_START_PS gives the ring's
@@ -423,7 +432,7 @@ def probe_start(workdir, corner, rx_ic):
     """
     run_dir = spice.prepare(workdir, corner)
     deck = run_dir / "loop.sp"
-    deck.write_text(loop_deck(PROBE_START_PS * 1e-3 + 0.6, PROBE_START_PS, rx_ic))
+    deck.write_text(loop_deck(PROBE_START_PS * 1e-3 + 0.6, PROBE_START_PS, rx_ic, supplies))
     spice.run(deck, run_dir)
     vdd = spice.corner_value(run_dir, "vdd")
     time_s, data = measure.read_wrdata(run_dir / "loop.txt", ["xdut.ri_p", "xdut.ri_n", "xdut.inj"])
@@ -465,12 +474,13 @@ def main(argv):
     try:
         check_tools(args.plot)
         if args.band is None or args.code is None:
-            band, code, mids, known = nearest_setting(workdir / "ring", corner=args.corner)
+            band, code, mids, _ = nearest_setting(workdir / "ring", corner=args.corner)
             for b, f in mids.items():
                 print(f"ring_mid_band{b}_ghz = {f / 1e9:.4f}")
-            print(f"ring_preset_ghz = {known[code] / 1e9:.4f}")
         else:
             band, code = args.band, args.code
+        preset = ring_run(workdir / "preset", band, code, corner=args.corner)
+        print(f"ring_preset_ghz = {preset['f_hz'] / 1e9:.4f}")
         print(f"preset_band = {band}")
         print(f"preset_code = {code}")
         print(f"preset_t0 = {args.t0}")
@@ -479,9 +489,10 @@ def main(argv):
         library = build_logic(workdir, band, code, args.t0, args.delay)
         glue = logic_glue(library)
         rx_ic = bias_lines(rx_bias(workdir / "rx", args.corner))
+        supplies = (preset["vv_settled"], preset["vr_settled"])
         probe_dir = spice.prepare(workdir / "probe", args.corner)
         lay_top(probe_dir, glue)
-        clock_start_ps, latency_ps, period = probe_start(probe_dir, args.corner, rx_ic)
+        clock_start_ps, latency_ps, period = probe_start(probe_dir, args.corner, rx_ic, supplies)
         print(f"clock_start_ps = {clock_start_ps:.2f}")
         print(f"pulse_latency_ps = {latency_ps:.2f}")
         print(f"free_running_ghz = {1e-9 / period:.4f}")
@@ -489,7 +500,7 @@ def main(argv):
         run_dir = spice.prepare(workdir / "loop", args.corner)
         lay_top(run_dir, glue)
         deck = run_dir / "loop.sp"
-        deck.write_text(loop_deck(args.stop_ns, clock_start_ps, rx_ic))
+        deck.write_text(loop_deck(args.stop_ns, clock_start_ps, rx_ic, supplies))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         text = spice.run(deck, run_dir)
         loop_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - usage

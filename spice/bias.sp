@@ -4,7 +4,7 @@
 
 * reference, stays on in standby
 Nref vbp vbp vdd vdd pmos_lvt nfin=2 l=42n   $ long channel for matching with the mirror
-Rref vbp vss {40e3*rscale}                   $ about 8 uA at tt
+Rref vbp vss {32e3*rscale}                   $ about 10 uA at tt, for the sampler and switch loads
 
 * base current into the ring's supply
 Nen_p en_b en vdd vdd pmos_lvt nfin=1        $ static

@@ -22,7 +22,9 @@ Nn2 y ckb vss vss nmos_lvt nfin=1
 Np3a q_n ckb p3 vdd pmos_lvt nfin=3 $ clock device at the output, so p3 cannot share charge into a held q_n
 Np3b p3 y vdd vdd pmos_lvt nfin=3
 Nn3 q_n y foot vss nmos_lvt nfin=2
-Nnk q_n q foot vss nmos_lvt nfin=1 l=63n $ weak keeper, a parked low q_n otherwise leaks high within 10 ns at ss
+Nnk1 q_n q keep_a vss nmos_lvt nfin=1 $ weak keeper, a parked low q_n otherwise leaks high within 10 ns at ss
+Nnk2 keep_a q keep_b vss nmos_lvt nfin=1 $ three in series stand for one 63 nm device
+Nnk3 keep_b q foot vss nmos_lvt nfin=1 $ same
 
 * reset, the shared foot opens both pull-downs while x and q_n are pulled high
 * x high keeps y low, so the first toggle after release waits for a full clock edge
@@ -42,5 +44,7 @@ Cw_y y vss {cwire}
 Cw_p2 p2 vss {cwire}
 Cw_p3 p3 vss {cwire}
 Cw_foot foot vss {cwire}
+Cw_keep_a keep_a vss {cwire}
+Cw_keep_b keep_b vss {cwire}
 
 .ends
