@@ -98,7 +98,7 @@ module suwquad_regs #(
       margin <= 4'd4;
       pull_period <= 4'd2;
       lock_period <= 4'd8;
-      zero_limit <= 5'd24;
+      zero_limit <= 5'd31;
       acquire_reversals <= 3'd4;
       coarse_fine <= 4'd12;
       coarse_blank_fours <= 4'd4;

@@ -80,7 +80,7 @@ module test_reset;
 
   // register reads after reset, and after writing ff to each writable address
   logic [7:0] reset_values[16] = '{8'h00, 8'h34, 8'h00, 8'h01, 8'h20, 8'h42, 8'h82, 8'h10,
-                                   8'h10, 8'h10, 8'h98, 8'h4c, 8'h00, 8'h00, 8'h31, 8'h00};
+                                   8'h10, 8'h10, 8'h9f, 8'h4c, 8'h00, 8'h00, 8'h31, 8'h00};
   logic [7:0] written[12] = '{8'h0f, 8'h77, 8'hff, 8'h01, 8'h3f, 8'hff, 8'hff, 8'h1f, 8'h1f,
                               8'h1f, 8'hff, 8'hff};
 
