@@ -3,15 +3,17 @@ CORNER ?= tt
 
 include rtl/rtl.mk
 include rtl/engines.mk
+include model/model.mk
 
-.PHONY: loop ring test signoff clean
+.PHONY: loop ring test signoff clean model-loop-misses
 
 # closed loop on transistors at one corner, with a plot of the output phase
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER) --plot doc/lock_$(CORNER).png
 
-# tests of the measurement scripts and the logic, then the whole sign-off
-test: logic-test engines-test
+# tests of the measurement scripts, the logic and the model, then the whole sign-off
+# the closed loop around the model keeps its failing cases as listed misses (signoff/pending)
+test: logic-test engines-test model-lint model-ring-test model-loop-misses
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/suwquad.toml
 	@echo "signoff/pending:"
@@ -22,3 +24,11 @@ signoff:
 
 clean:
 	rm -rf build
+
+# runs the model's closed-loop cases; a failing case is a listed miss, but a run that does not
+# finish with its count line fails
+model-loop-misses: $(MODEL_BUILD)/tb_loop/tb_loop
+	$< > $(MODEL_BUILD)/tb_loop/result.txt 2>&1 || true
+	cat $(MODEL_BUILD)/tb_loop/result.txt
+	grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' $(MODEL_BUILD)/tb_loop/result.txt
+

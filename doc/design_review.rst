@@ -152,3 +152,108 @@ what was run on each.
      - Pull in with the zero at t0 first, then find tr and tf, set the zero and finish pull-in
        before lock qualification.
      - Not built yet: the zero calibration sequence in the logic.
+
+Review of the first closed loop and of the changed plan
+-------------------------------------------------------
+
+The first closed loop was reviewed by reading its netlists and by short runs at tt, and the
+rewritten injection and tracking were reviewed once more by hand. Each finding and the run that
+now covers it follow. Figures are schematic unless marked model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - One-sided injection switches gave an asymmetric phase response with a second extremum
+       and a zero-offset point 42 degrees after the falling I crossing.
+     - serious
+     - A stack of three minimum-length nmos devices across the I pair, the pulse-gated device in
+       the middle and tie-on devices at vv next to the ring nodes, a matched dummy across Q, and
+       qpol from a second StrongARM on the Q pair.
+     - Bench blocks (benches/prc.py): one stable zero per half cycle at tt, ss and ff, rising
+       and falling pulses within 0.2 degree. The lock range at 3.2 GHz is short of the 40 MHz
+       row at tt and ff (signoff/pending, lock_range).
+   * - R12
+     - Tracking servoed the ring to the edge of its lock range, because the sampler's zero sat
+       wherever its aperture put it.
+     - serious
+     - Pulse gating (skip), a zero loop on ungated decisions, the gated ternary filter, qpol
+       signs and a pmos-input sampler. The six-inverter delay is gone.
+     - Loop bench (lock_ns and parked_error_lsb at every corner), tests/test_track.sv and
+       tests/test_zero.sv, the model's closed-loop testbench (tb/tb_loop.sv).
+   * - R13
+     - The slimmer bench's window closed before the pulse at ss, and the pulse was widened after
+       it was formed.
+     - serious
+     - The pulse is formed in the last gate before the switch, skip is retimed per edge, and
+       the bench measures from the edge to the end of the half cycle.
+     - benches/slimmer.py at all five corners: widths 8.5 to 15.8 ps, rising and falling
+       within 0.3 ps, no runts. The width at ss_wires (15.8 ps) is over the 15 ps target.
+   * - R14
+     - The release latch had floating stack nodes, and the ring bench failed at ff.
+     - serious
+     - A static inverter of run into a transmission gate clocked by the release pulse, and a
+       transmission-gate keeper. The ring decks start from preset voltages with uic.
+     - Ring bench at ff (runs through, f_low 2.08 GHz, f_high 8.45 GHz, overlap 64%) and in CI
+       at all five corners.
+   * - R15
+     - The DAC cells are resistors from vdd, so the supply moves the frequency and the seed runs
+       show no carry-step spread.
+     - moderate
+     - pmos current cells mirrored from the bias reference were designed and measured (largest
+       carry step 0.26 LSB over five seeds at tt), but they quadrupled the cost of a ring run
+       and lost coverage at ss_wires, so the resistor cells stay for now.
+     - Not built in the product: signoff/pending, dac_current_cells.
+   * - R16
+     - Devices longer than twice the minimum length cannot be drawn in a FinFET kit.
+     - minor
+     - Stacks of minimum-length devices in the ring's switch, the slimmer's delays and the
+       divider's keeper.
+     - Reading the netlists: no device in spice/ is longer than 42 nm.
+   * - R17
+     - Sampler kickback put a 3 to 4 degree wobble on the ring at the ckl rate.
+     - moderate
+     - Transmission gates in series with every ring node and pmos dummies that keep the load
+       constant while the sampler is idle.
+     - Sampler bench (benches/sampler.py): 0.26 ps of crossing disturbance at tt and 4.8 GHz.
+       Row deterministic_jitter is not run yet.
+   * - R18
+     - The offset trim alone cannot reach the ring's locked phase across the sampler's
+       clock-to-decision delay.
+     - serious
+     - A 3-bit coarse delay on the full-swing clock ahead of the injection's edge detectors
+       (3.2 to 40.7 ps after the pick at tt), stepped by the zero loop at the end of the fine
+       range.
+     - Slimmer bench coarse table at every corner, sampler bench decision zero (18 ps at tt,
+       24 ps at ss against a 15 ps target), loop bench.
+   * - R19
+     - The static-phase budget used the whole lock range and left out the gating.
+     - serious
+     - Zone and pacing as the plan gives them, checked by the model.
+     - Model testbench (tb/tb_loop.sv): static phase 0.2 to 3.2 degrees at 50% duty. The 48%
+       duty case misses (signoff/pending, model_loop_cases).
+   * - R20
+     - Gating during pull-in halves the injection, and a search that ends far away slips.
+     - serious
+     - skip is held through every count window of the band and DAC searches.
+     - tests/test_freqcal.sv checks skip in every window; tests/test_logic.sv runs the cold
+       start to lock around behavioural blocks.
+   * - R21
+     - Either-crossing lock leaves the zero and the standby clamp tied to one crossing.
+     - serious
+     - The fine zero is applied with qpol's sign and mirrored about t0. The clamp chosen from
+       the last qpol waits for standby.
+     - tests/test_track.sv and tests/test_zero.sv on both crossings. The clamp is not built
+       (signoff/pending, standby_hold).
+   * - R22
+     - skip can blank the pulse that clocks the release latch.
+     - serious
+     - The slimmer's release pulse (rel, relb) has no skip gate, and the ring's latch takes it.
+     - Slimmer bench: 24 of 24 release pulses while skip was high at every corner. The
+       standby sequence is not built (signoff/pending, standby_exit).

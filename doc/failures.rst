@@ -98,10 +98,11 @@ Sampler aperture
   injection branch cover the latch and the pick gate but not this aperture.
 
 Lock point away from the Q crossing
-  With fixed-polarity injection on I, the ring at tt locks with the injection pulse about 20
-  degrees before the rising I crossing, where the Q pair is at its extreme. The sampler read 0 on
-  every decision. It now compares the I pair (ri_n against ri_p), whose crossing lies near the
-  sampling instant.
+  With one-sided injection on I, the first ring locked with the pulse about 20 degrees before the
+  rising I crossing, and its phase response had no single lock point near any crossing (its
+  zero-offset point lay 42 degrees after the falling I crossing). A sampler on Q therefore read one
+  sign on every decision. The injection now shorts the I pair through a switch across it, and the
+  phase-response bench puts the stable zero 4 to 10 degrees after each I crossing at tt, ss and ff.
 
 Preset far from the loop's own frequency
   A ring search with older, lighter buffer and sampler loads put the preset 4% above the loop's
@@ -164,8 +165,11 @@ Ring bench operating point at ff
   and band_overlap stay open at ff and ff_wires.
 
 Injection lost at ss
-  The six-inverter delay in the injection branch passes the 12 ps pulse at tt and ff, but at ss
-  the pulse dies in it (2 mV peak at inj on the slimmer bench), so the loop cannot lock at ss.
+  The first slimmer bench looked for the injection peak within 60 ps of the clock edge, and at ss
+  the pulse arrived 72 ps after it, so the bench read 2 mV and the pulse was recorded as lost.
+  Measured with a window that runs to the end of the half cycle, the pulse was there (641 and
+  662 mV). The slimmer has since been rebuilt without the delay chain, and its bench measures from
+  each edge to the end of its half cycle at every corner.
 
 DAC search on a count of exactly 8W
   A plain successive approximation missed the best code by more than 2 LSB on 122 of 243 targets
@@ -234,3 +238,63 @@ Presets lost in the loop deck
   The loop deck has no ckl until the forwarded clock starts, so the release latch took run low
   and stopped the ring. The synchroniser now holds ones while in reset, so its output falls on
   the first assertion of rst_n in every simulator.
+
+Tie-on gates at vdd loaded the ring
+  Injection stacks of five and seven devices with their tie-on gates at vdd put their internal
+  nodes on the ring, and band 2 code 265 fell from 4.80 to 4.41 and 4.29 GHz. Three devices with
+  their tie-on gates at vv brought it back to 4.71 GHz.
+
+Ring decks that start from an operating point
+  The operating point of the free-running ring deck diverged at ff and at some settings at tt, and
+  with the slimmer in the deck it did not converge at all. The ring decks start with uic from the
+  ring's preset state, its supplies and the release latch's node, and count periods only after
+  3.5 ns, because the ring's supply takes about 3 ns to settle from the preset (the first runs
+  read 4.65 GHz where the settled ring ran at 4.47 GHz).
+
+Vanishing step at the stop time
+  Ring runs with a 2 ps step stopped with "timestep too small" exactly at their stop time (at
+  6.5 ns, 6.51 ns and 7.0 ns), though every point before it was computed, and the batch runner
+  fails such a run. Steps of 1.5 and 2.5 ps ended cleanly, so the ring decks use 2.5 ps.
+
+Receiver started at zero
+  The loop deck starts with uic, and the receiver's coupling capacitors saw the pad nodes jump from
+  0 to their bias, which drove the first stage into saturation for several of its 6 ns time
+  constants, so no clock reached the slimmer in the probe run. The bench now takes the receiver's
+  operating point with the clock parked and starts the pads and every receiver node from it.
+
+Sampler latch would not set
+  The sampler's clock latch, a NOR2 of 4/2 fins driving a 6/4 inverter, could not close its loop
+  within a 10 ps pick. A 3/2 inverter and a stronger reset-side NOR2 fixed it at tt, and ss needs a
+  pick of 12 ps (the slimmer gives 23.5 ps there).
+
+Ring slowed while the sampler decided
+  The pmos input pairs invert only while deciding, so the ring ran about 3% slow for half of every
+  ckl cycle. pmos dummies that invert while the sampler is idle keep the load constant, and the
+  residual disturbance is 0.1 to 0.3 ps.
+
+ngspice comparison operators
+  In the sampler bench, > in a let statement was read as a redirection, so every bisection
+  returned garbage. The bench uses gt and lt, and a test checks the control block for < and >.
+
+Coverage lost to the sampler's load
+  The new sampler's isolation gates and dummies and the injection stacks slowed the ring by about
+  9% at a given band and code, and coverage_high fell to 4.42 GHz at ss_wires. The reference
+  current was raised by a quarter and the DAC's cells to 1.8 times their current, which brought
+  band 0 at code 511 to 4.80 GHz at ss_wires. Doubled wires still cost 12% at the top band (5.45
+  against 4.80 GHz at ss), far more than the 2% the band plan allows, because the injection stacks
+  and the sampler's gates put many small nodes on the ring.
+
+Current-steering DAC cells
+  pmos current cells of a few fins each, in weak inversion at about 58 nA an LSB, move by 44% for
+  12 mV, so separate unary and binary cells gave carry steps near 3 LSB sigma. Binary groups that
+  live inside the next unary cell cut the largest step to 0.26 LSB over five seeds at tt, but the
+  430 devices made each ring run four times slower, and the coverage at ss_wires was lost. The
+  cells are kept out of the product until both are solved.
+
+Coarse delay hunting in the first repaired loop
+  The first loop run at tt with the repaired injection (140 ns, band 1 code 184) locked within
+  about 12 ns, but its zero reached the fine limit of 24 steps after a code step, the coarse delay
+  stepped from 3 to 2, and one coarse step moved the crossing by about 30 trim steps, so the zero
+  ran to the other limit and the delay stepped back (lock_ns 125 ns). The fine limit is now 31
+  steps, which spans a whole coarse step.
+
