@@ -1,12 +1,69 @@
 suwquad datasheet
 =================
 
-suwquad makes the I and Q clocks of one receive lane from the forwarded clock. A pulse slimmer
-draws a short pulse from both edges of the forwarded clock, and the pulse train injection-locks a
-two-stage pseudo-differential ring, current starved from a virtual supply. Eight bands of
-switched FinFET gate capacitance and a 9-bit resistor-defined DAC into the virtual supply set the
-ring's free-running frequency, and a bang-bang tracking filter in the logic keeps it on the
-injection. Output inverter buffers carry the skew and duty trims.
+suwquad makes the I and Q clocks of one receive lane from the forwarded clock. A CML receiver turns
+the forwarded clock into a full-swing clock (ck), a pulse slimmer draws a short pulse from both of
+its edges, and the pulse train injection-locks a two-stage pseudo-differential inverter ring,
+current starved from a virtual supply (vv). Eight bands of switched FinFET gate capacitance and a
+9-bit resistor-defined DAC into the virtual supply set the ring's free-running frequency. Output
+inverter buffers carry the skew and duty trims.
+
+The injection switch is placed across the I pair (ri_p to ri_n). It is a stack of three
+minimum-length nmos devices with the pulse-gated device in the middle and a tie-on device next to
+each ring node. The tie-on gates are tied to vv, so the strength of the switch follows the ring's
+own drive. A matched stack across the Q pair, with its middle device held off, loads Q alike. A
+release latch, transparent while the release pulse is high, passes run to the ring's supply switch
+and to the enable (en) of the DAC, bias and buffers.
+
+The slimmer's pick gate selects the rising or the falling pulse (pick_edge) to clock the sampler.
+The injection branch runs through a dummy of the pick gate and a 3-bit coarse delay (delay) of
+switched loads on the full-swing clock, and only then through its own edge detectors, so the pulse
+is formed in the last gate before the switch. The skip input blanks whole injection pulses. It is
+retimed for each edge on the undelayed clock, so a pulse is either passed or blanked and never cut
+short. The release pulse (rel, relb) comes from the same edges without a skip gate, and the ring's
+release latch is clocked even while injection is blanked.
+
+The sampler is a StrongARM with a pmos input pair that reads the I pair through series transmission
+gates. A latch that the picked pulse sets and ckl clears clocks it, and an SR latch holds its
+decision (bb). A 6-bit offset trim (offset) moves the decision zero, and short_inputs ties both
+inputs to a common level near the ring's crossing so that the sampler's own offset can be measured.
+A second StrongARM on the Q pair gives qpol, which tells the logic on which I crossing the ring is
+locked. Dummy pmos devices on the four gate nodes invert while the sampler is idle, so the ring sees
+the same load whether a decision runs or not.
+
+The logic runs on ckl, the forwarded clock divided by 4. A cold start waits 64 ckl cycles for the
+bias and ring to start, then finds the sampler's split trim t0 with the inputs shorted, then the
+band by a binary search, and then the DAC code by successive approximation. Every search step counts
+the ring through the prescaler (ring divided by 8, ckr) in a window of W ckl cycles against 8W, with
+skip held so that the ring runs free.
+
+Tracking then works on two kinds of decisions. Ungated decisions drive the zero loop, which steps
+the offset trim until its decisions split, so the zero sits on the ring's locked phase. The offset
+trim is the fine part of the zero. When the fine zero would pass zero_limit, the coarse part steps
+the slimmer's delay by one and moves the fine zero back by coarse_fine steps. Once the zero has
+settled, the tracking filter raises skip for one ckl cycle at the gating pace, which blanks eight
+injection pulses and lets the ring drift with its own frequency error. Gated decisions are taken in
+pairs, with the trim at the zero plus and minus the probe width d. Two that agree are early or late,
+and two that disagree lie inside the dead zone. Every decision and the applied zero take the sign of
+qpol, so both loops work on either crossing. The DAC code steps by one after four pairs in a row
+agree on its direction during pull-in, and after sixteen once locked. After a step, gated decisions
+are ignored for 16 ckl cycles and until the zero loop has acquired the new phase. A locked code that
+reverses its direction within 1024 ckl cycles of a step is frozen instead, and the dead zone widens
+by margin until sixteen agreeing pairs move the code again.
+
+Lock is qualified by sixteen pairs in a row inside the zone, a settled zero and two count windows of
+128 ckl cycles within 1 of 1024. Once locked, a window is counted after every gap of 512 ckl cycles.
+A window more than 2 off once locked, a DAC code at an end of its range or a lost clock during
+tracking is a loss of lock. It clears locked and sets the sticky lock-lost bit, and the band and DAC
+search runs again when restart_enable is set. Otherwise tracking continues and lock must be
+qualified again. A watchdog on ckr asserts clock_lost and clears locked when ckl stops for 64 ckr
+cycles. A DAC search that ends at code 0 or 511 with the count more than 2 off its target asserts
+cal_fail. The ring keeps running at that code until a lost clock starts the search again with
+restart_enable set.
+
+With from_preset set, start skips the cold start and tracks at once from the band, DAC, t0 and delay
+registers. The cold-start engines are then held in reset, so cal_fail and clock_lost stay low and
+locked follows the tracking filter alone.
 
 Every figure names the run that made it and whether it comes from the schematic or the model.
 Figures not measured yet are left out, and the rows of the specification that they serve stand
@@ -33,13 +90,21 @@ Ports
      - logic clock, forwarded clock divided by 4
    * - rst_n
      - in
-     - asynchronous reset, released synchronously in the logic
+     - asynchronous reset of the logic and of the ckl dividers, released synchronously in the
+       logic
    * - standby
      - in
-     - standby request (not built yet)
-   * - locked, cal_fail, clock_lost
+     - standby request, not built (the logic takes the input and ignores it)
+   * - locked
      - out
-     - status (cal_fail and clock_lost are tied low until calibration and the watchdog are built)
+     - lock status, cleared without a ckl edge when clock_lost rises
+   * - cal_fail
+     - out
+     - DAC search ended at an end of its range, ckl domain
+   * - clock_lost
+     - out
+     - ckl stopped for 64 ckr cycles, driven from the ckr domain and cleared on the second
+       heartbeat edge (ckl divided by 16) after ckl returns
    * - reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]
      - in, out
      - register port in the ckl domain
@@ -47,56 +112,337 @@ Ports
      - supply
      - 0.7 V within 5%
 
+The logic (suwquad_logic) and the analog top (suwquad_analog) are joined by the signals below.
+The analog top takes every bus bit as a port of its own (band_t0 to band_t6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From
+     - Description
+   * - run
+     - logic
+     - ring enable, taken by the release latch
+   * - band_t[6:0]
+     - logic
+     - band code as a thermometer, one element a bit
+   * - dac_u[14:0], dac_b[4:0]
+     - logic
+     - DAC code, 15 unary cells of 32 LSB and 5 binary cells
+   * - pick_edge
+     - logic
+     - pulse that clocks the sampler, 0 rising, 1 falling
+   * - skip
+     - logic
+     - blanks injection pulses, high for one ckl cycle a gating and through the band and DAC
+       search
+   * - delay[2:0]
+     - logic
+     - coarse delay of the injection branch, a higher code is later
+   * - offset[5:0]
+     - logic
+     - sampler offset trim
+   * - short_inputs
+     - logic
+     - ties the sampler inputs to the common level for the t0 search
+   * - gate, prst_n
+     - logic
+     - prescaler gate and reset for the count windows
+   * - det_sel[1:0], chop
+     - logic
+     - detector select and chop, held low until the phase-spacing calibration is built
+   * - skew[4:0], duty_i[4:0], duty_q[4:0]
+     - logic
+     - output trims, skew on the Q buffer only
+   * - ckl
+     - analog
+     - logic clock
+   * - cnt[2:0]
+     - analog
+     - prescaler state, ring divided by 2, 4 and 8 (cnt[2] is ckr)
+   * - bb
+     - analog
+     - sampler decision on the I pair
+   * - qpol
+     - analog
+     - polarity of the Q pair at the sample
+   * - det
+     - analog
+     - detector comparator output, not used yet
+
 Registers
 ---------
+
+Every register is read and written in the ckl domain. A write takes effect at the ckl edge on which
+reg_we is high, and reg_rdata follows reg_addr without a clock edge. Bits that are not listed read
+0, and a write to a read-only address has no effect, except that a write of any value to 0xc clears
+lock_lost.
 
 .. list-table::
    :header-rows: 1
 
    * - Address
-     - Name
+     - Field
+     - Bits
      - Reset
-     - Contents
+     - Access
+     - Description
    * - 0x0
-     - control
+     - start
      - 0
-     - bit 0 start (run the ring and track from the preset codes), bit 1 tracking enable, bit 2
-       pick edge (0 rising, 1 falling)
+     - CONTROL_RESET
+     - rw
+     - run the ring and start, with the cold start or from the presets
+   * - 0x0
+     - track_enable
+     - 1
+     - CONTROL_RESET
+     - rw
+     - pulse gating and code steps
+   * - 0x0
+     - pick_edge
+     - 2
+     - CONTROL_RESET
+     - rw
+     - pulse that clocks the sampler, 0 rising, 1 falling
+   * - 0x0
+     - from_preset
+     - 3
+     - CONTROL_RESET
+     - rw
+     - 1 tracks at once from the preset registers, 0 runs the cold start
    * - 0x1
      - band
+     - 2:0
      - 4
-     - band code [2:0], band 0 fastest
-   * - 0x2, 0x3
-     - dac
-     - 256
-     - preset DAC code [7:0] and [8]
+     - rw
+     - preset band, band 0 fastest
+   * - 0x1
+     - delay_preset
+     - 6:4
+     - 3
+     - rw
+     - coarse delay at the start of the zero loop
+   * - 0x2
+     - dac_preset
+     - 7:0
+     - 0x00
+     - rw
+     - preset DAC code, bits 7:0
+   * - 0x3
+     - dac_preset
+     - 0
+     - 1
+     - rw
+     - preset DAC code, bit 8
    * - 0x4
-     - zero
+     - t0
+     - 5:0
      - 32
-     - sampler offset trim at the tracking zero [5:0]
+     - rw
+     - split trim for a preset start
    * - 0x5
-     - zone
-     - 10
-     - dead-zone half width d in trim steps [3:0], about 3.5 degrees at 4.8 GHz
-   * - 0x6
+     - probe
+     - 3:0
+     - 2
+     - rw
+     - half width d of the dead zone in trim steps
+   * - 0x5
      - margin
-     - 12
-     - extra width w of the release zone while frozen [3:0]
-   * - 0x7 to 0x9
-     - skew, duty_i, duty_q
+     - 7:4
+     - 4
+     - rw
+     - added to d while the code is frozen
+   * - 0x6
+     - pull_period
+     - 3:0
+     - 2
+     - rw
+     - ckl cycles from one gating to the next during pull-in
+   * - 0x6
+     - lock_period
+     - 7:4
+     - 8
+     - rw
+     - ckl cycles from one gating to the next once locked
+   * - 0x7
+     - skew
+     - 4:0
      - 16
-     - output trims, offset binary [4:0]
+     - rw
+     - Q buffer skew trim, offset binary
+   * - 0x8
+     - duty_i
+     - 4:0
+     - 16
+     - rw
+     - I buffer duty trim, offset binary
+   * - 0x9
+     - duty_q
+     - 4:0
+     - 16
+     - rw
+     - Q buffer duty trim, offset binary
+   * - 0xa
+     - zero_limit
+     - 4:0
+     - 31
+     - rw
+     - largest fine zero in trim steps before the coarse delay steps
+   * - 0xa
+     - acquire_reversals
+     - 7:5
+     - 4
+     - rw
+     - reversals at the unit step before the zero counts as settled
+   * - 0xb
+     - coarse_fine
+     - 3:0
+     - 12
+     - rw
+     - trim steps that the fine zero moves back at a coarse step
+   * - 0xb
+     - coarse_blank
+     - 7:4
+     - 4
+     - rw
+     - decisions ignored after a coarse step, in units of 4 ckl cycles
    * - 0xc
-     - status
-     - read only
-     - locked, cal_fail, clock_lost, frozen, end code
-   * - 0xd, 0xe
+     - locked
+     - 0
+     - 0
+     - ro
+     - lock status
+   * - 0xc
+     - cal_fail
+     - 1
+     - 0
+     - ro
+     - DAC search ended at an end of its range
+   * - 0xc
+     - clock_lost
+     - 2
+     - 0
+     - ro
+     - watchdog flag, synchronized to ckl
+   * - 0xc
+     - frozen
+     - 3
+     - 0
+     - ro
+     - code frozen after a reversal
+   * - 0xc
+     - end_code
+     - 4
+     - 0
+     - ro
+     - tracking reached code 0 or 511
+   * - 0xc
+     - zero_settled
+     - 5
+     - 0
+     - ro
+     - zero loop settled
+   * - 0xc
+     - zero_end
+     - 6
+     - 0
+     - ro
+     - fine zero pinned at an end of the coarse range
+   * - 0xc
+     - lock_lost
+     - 7
+     - 0
+     - ro
+     - lock lost since the last write to 0xc (sticky)
+   * - 0xd
      - code
-     - read only
-     - current DAC code [7:0] and [8]
+     - 7:0
+     - 0x00
+     - ro
+     - DAC code in use, bits 7:0
+   * - 0xe
+     - code
+     - 0
+     - 1
+     - ro
+     - DAC code in use, bit 8
+   * - 0xe
+     - delay
+     - 6:4
+     - 3
+     - ro
+     - coarse delay in use
+   * - 0xf
+     - view
+     - 2:0
+     - 0
+     - wo
+     - read-back selection of 0xf
+   * - 0xf
+     - restart_enable
+     - 7
+     - 0
+     - wo
+     - restart the search after a loss of lock, or after a lost clock once the search has
+       failed
+   * - 0xf, view 0
+     - zero
+     - 7:0
+     - 0
+     - ro
+     - fine zero in trim steps, two's complement
+   * - 0xf, view 1
+     - t0
+     - 5:0
+     - 32
+     - ro
+     - t0 in use, found by the cold start or taken from 0x4
+   * - 0xf, view 2
+     - count
+     - 7:0
+     - 0
+     - ro
+     - last count window, bits 7:0
+   * - 0xf, view 3
+     - count
+     - 4:0
+     - 0
+     - ro
+     - last count window, bits 12:8
+   * - 0xf, view 4
+     - band
+     - 2:0
+     - 4
+     - ro
+     - band in use
+   * - 0xf, view 4
+     - phase
+     - 5:3
+     - 0
+     - ro
+     - cold-start phase
+   * - 0xf, view 4
+     - restart_enable
+     - 7
+     - 0
+     - ro
+     - restart_enable as written
 
-The reset values of control, band, dac and zero are parameters of the logic, so that a testbench
-can start tracking from preset codes at reset.
+Views 5 to 7 read 0, and the view field itself cannot be read back. The phase reads 0 while the
+ring starts, 1 while t0 is found, 2 during the band and DAC search, 3 after a failed search, 4
+while tracking and 5 once locked. It stays at 0 in a preset start, because the cold-start engines
+are held in reset.
+
+The reset values of start, track_enable, pick_edge, from_preset, band, delay_preset, dac_preset
+and t0 are parameters of the logic (CONTROL_RESET, BAND_RESET, DELAY_RESET, CODE_RESET and
+T0_RESET), so that a testbench can start tracking from preset codes at reset. The d_cosim wrapper
+(suwquad_cosim) passes them on as integers, and the values in the table are their defaults. The
+reset values of code, delay, band in use and t0 in use follow the same parameters. Five more
+parameters (QPOL_RISING, BB_ABOVE, CODE_FASTER, TRIM_RISING_EARLIER and DELAY_LATER) set the
+polarities of qpol, bb, the DAC code, the offset trim and the coarse delay, so that a loop run can
+flip one without an edit.
 
 Figures
 -------
@@ -118,7 +464,7 @@ Figures
      - schematic, ring search of the loop bench (codes 264 to 266 of band 2)
    * - Slimmer pulse width, rising / falling edge
      - tt 11.5 / 12.7 ps, ff 9.2 / 9.9 ps
-     - schematic, benches/slimmer.sp
+     - schematic, benches/slimmer.py
    * - Receiver duty distortion at 2.4 GHz, 200 mVppd
      - 0.33%
      - schematic, benches/rx.sp at tt
@@ -127,10 +473,10 @@ Figures
      - schematic, benches/div2.sp
    * - Sampler decision zero after the pick pulse, 4.8 GHz
      - tt 26.8 ps, ss 28.1 ps, ff 18.5 ps
-     - schematic, benches/sampler.sp (first cut, before the top level moved it to the I pair)
+     - schematic, benches/sampler.py (first cut, before the top level moved it to the I pair)
    * - Sampler offset trim step and range
      - tt 3.05 mV, +99 / -96 mV
-     - schematic, benches/sampler.sp
+     - schematic, benches/sampler.py
    * - Buffer delay, duty step, skew step at 4.8 GHz
      - tt 62 ps, 0.34%, 0.43 ps
      - schematic, benches/buffer.sp
