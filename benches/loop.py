@@ -52,7 +52,7 @@ vinjb injb 0 {{vdd}}
 * one release pulse sets the latch; a periodic source here ends the run on a tiny step
 vrel rel 0 pwl(0 0 5p 0 10p {{vdd}} 30p {{vdd}} 35p 0)
 vrelb relb 0 pwl(0 {{vdd}} 5p {{vdd}} 10p 0 30p 0 35p {{vdd}})
-xring inj injb rel relb run ri_p ri_n rq_p rq_n vv en vdd 0 ring
+xring inj injb rel relb bt2 run ri_p ri_n rq_p rq_n vv en vdd 0 ring
 xbank ri_p ri_n rq_p rq_n {band_nodes} vdd 0 bank
 xdac vv en vbp {dac_nodes} vdd 0 dac
 xbias vv en vbp vdd 0 bias

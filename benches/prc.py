@@ -1,8 +1,10 @@
 """Phase response of the injection-locked ring to one slimmer pulse."""
 
 import argparse
+import math
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,15 +19,15 @@ import spice  # noqa: E402
 FREQUENCIES = {"4g8": 4.8e9, "3g2": 3.2e9}
 EDGES = ("rise", "fall")
 POSITIONS = 24
-START_NS = 0.3          # first pulse, once the preset ring has reached its own amplitude
-SETTLE_CYCLES = 3       # cycles from the pulse to the first crossing that is compared
+START_NS = 0.15         # first pulse, once the preset ring has shed its start transient
+SETTLE_CYCLES = 4       # cycles from the pulse to the first crossing that is compared
 COMPARED_CYCLES = 2     # cycles of crossings averaged for one shift
+TAIL_CYCLES = 0.6       # run past the last compared crossing, room for a shift
 SPREAD_DEG = 0.3        # shift spread over the compared crossings that counts as recovered
 FREE_NS = 5.0           # free run that settles vv, whose final state presets the pulse runs
+STEP_PS = 2.5           # 3.9 and 6.25 ps steps abort at the release latch at ff
 SOURCE_LINES = ("vinj", "vinjb", "vrel", "vrelb")
-
-
-def pulse_deck(band, code, edge, runs, step_ps=2.0, preset=None):
+def pulse_deck(band, code, edge, runs, step_ps=2.5, preset=None):
     """The ring frequency deck with the slimmer on the pulse inputs and one tran per run.
 
     runs is a list of (edge time in s, stop time in s); a run whose edge lies after its stop
@@ -68,6 +70,8 @@ def pulse_deck(band, code, edge, runs, step_ps=2.0, preset=None):
         body += [f".ic v({node})={value:.6g}" for node, value in sorted(preset.items())]
     body += [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, (edge_time, stop) in enumerate(runs):
+        # a stop on the step grid can end in a step of 1e-24 s, which ngspice aborts on
+        stop = (math.floor(stop / (step_ps * 1e-12)) + 0.5) * step_ps * 1e-12
         start = f" {0.99 * stop:.6e}" if preset is None else " 0"
         body += [
             f"alterparam tedge={edge_time:.6e}",
@@ -222,20 +226,31 @@ def reduce_curve(folder, vdd, runs):
     return 1.0 / periods[-4:].mean(), 360.0 * (fall - rise) / (reference[0][-3] - rise), sorted(curve)
 
 
-def measure_curve(workdir, corner, band, code, frequency, edge, latency_ps=60.0, step_ps=2.0):
+def pulse_runs(period, latency):
+    """(edge time, stop) of the reference and of one pulse per position over a cycle.
+
+    The reference runs a cycle past the last pulse run, so that every compared crossing
+    has a reference crossing after it.
+    """
+    first = max(START_NS * 1e-9, period)    # a rising reference crossing must come first
+    stop_after = (SETTLE_CYCLES + COMPARED_CYCLES + TAIL_CYCLES) * period
+    runs = [(1.0, first + latency + 2 * period + stop_after)]
+    for k in range(POSITIONS):
+        edge_time = first + k * period / POSITIONS
+        runs.append((edge_time, edge_time + latency + stop_after))
+    return runs
+
+
+def measure_curve(workdir, corner, band, code, frequency, edge, latency_ps=60.0, step_ps=None):
+    period = 1.0 / frequency
+    step_ps = step_ps or STEP_PS
     folder = spice.prepare(workdir, corner)
     free = spice.prepare(folder / "free", corner)
     (free / "prc.sp").write_text(pulse_deck(band, code, edge, [(1.0, FREE_NS * 1e-9)], step_ps))
     spice.run(free / "prc.sp", free)
     preset = final_state(free / "state.raw")
 
-    period = 1.0 / frequency
-    first = START_NS * 1e-9
-    stop_after = (SETTLE_CYCLES + COMPARED_CYCLES + 1.5) * period
-    runs = [(1.0, first + latency_ps * 1e-12 + period + stop_after)]
-    for k in range(POSITIONS):
-        edge_time = first + k * period / POSITIONS
-        runs.append((edge_time, edge_time + latency_ps * 1e-12 + stop_after))
+    runs = pulse_runs(period, latency_ps * 1e-12)
     deck = folder / "prc.sp"
     deck.write_text(pulse_deck(band, code, edge, runs, step_ps, preset))
     spice.run(deck, folder)
@@ -250,7 +265,8 @@ def main(argv):
     parser.add_argument("--plot", help="write a PNG of the measured curves")
     parser.add_argument("--setting", action="append", default=[],
                         help="FREQ:BAND:CODE, skips the search and the frequency deck (4g8:2:265)")
-    parser.add_argument("--step-ps", type=float, default=2.0)
+    parser.add_argument("--step-ps", type=float,
+                        help=f"pulse run step (default {STEP_PS})")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     args = parser.parse_args(argv)
     workdir = Path(args.dir or spice.ROOT / "build" / "prc" / args.corner).resolve()
@@ -323,6 +339,8 @@ def main(argv):
         print(f"prc: {error}", file=sys.stderr)
         return 1
     print(f"lock_range_mhz = {min(ranges.values()) / 1e6:.2f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
     if args.plot:
         import matplotlib

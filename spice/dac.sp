@@ -5,26 +5,26 @@
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 vdd vss
 
 * cell currents are set by resistors, which carry no mismatch
-xu0 dac_u0 sum vdd vss dac_cell r=67e3
-xu1 dac_u1 sum vdd vss dac_cell r=67e3
-xu2 dac_u2 sum vdd vss dac_cell r=67e3
-xu3 dac_u3 sum vdd vss dac_cell r=67e3
-xu4 dac_u4 sum vdd vss dac_cell r=67e3
-xu5 dac_u5 sum vdd vss dac_cell r=67e3
-xu6 dac_u6 sum vdd vss dac_cell r=67e3
-xu7 dac_u7 sum vdd vss dac_cell r=67e3
-xu8 dac_u8 sum vdd vss dac_cell r=67e3
-xu9 dac_u9 sum vdd vss dac_cell r=67e3
-xu10 dac_u10 sum vdd vss dac_cell r=67e3
-xu11 dac_u11 sum vdd vss dac_cell r=67e3
-xu12 dac_u12 sum vdd vss dac_cell r=67e3
-xu13 dac_u13 sum vdd vss dac_cell r=67e3
-xu14 dac_u14 sum vdd vss dac_cell r=67e3
-xb4 dac_b4 sum vdd vss dac_cell r=134e3
-xb3 dac_b3 sum vdd vss dac_cell r=268e3
-xb2 dac_b2 sum vdd vss dac_cell r=536e3
-xb1 dac_b1 sum vdd vss dac_cell r=1.072e6
-xb0 dac_b0 sum vdd vss dac_cell r=2.144e6
+xu0 dac_u0 sum vdd vss dac_cell r=57e3
+xu1 dac_u1 sum vdd vss dac_cell r=57e3
+xu2 dac_u2 sum vdd vss dac_cell r=57e3
+xu3 dac_u3 sum vdd vss dac_cell r=57e3
+xu4 dac_u4 sum vdd vss dac_cell r=57e3
+xu5 dac_u5 sum vdd vss dac_cell r=57e3
+xu6 dac_u6 sum vdd vss dac_cell r=57e3
+xu7 dac_u7 sum vdd vss dac_cell r=57e3
+xu8 dac_u8 sum vdd vss dac_cell r=57e3
+xu9 dac_u9 sum vdd vss dac_cell r=57e3
+xu10 dac_u10 sum vdd vss dac_cell r=57e3
+xu11 dac_u11 sum vdd vss dac_cell r=57e3
+xu12 dac_u12 sum vdd vss dac_cell r=57e3
+xu13 dac_u13 sum vdd vss dac_cell r=57e3
+xu14 dac_u14 sum vdd vss dac_cell r=57e3
+xb4 dac_b4 sum vdd vss dac_cell r=114e3
+xb3 dac_b3 sum vdd vss dac_cell r=228e3
+xb2 dac_b2 sum vdd vss dac_cell r=456e3
+xb1 dac_b1 sum vdd vss dac_cell r=912e3
+xb0 dac_b0 sum vdd vss dac_cell r=1.824e6
 
 * release switch, opened with the ring
 Nen_p en_b en vdd vdd pmos_lvt nfin=1    $ static

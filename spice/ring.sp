@@ -1,6 +1,6 @@
 * two-stage pseudo-differential ring, current starved from vv
 
-.subckt ring inj injb rel relb run ri_p ri_n rq_p rq_n vv en vdd vss
+.subckt ring inj injb rel relb boost run ri_p ri_n rq_p rq_n vv en vdd vss
 
 * release latch, transparent while rel is high
 Nl_p1 l_a run vdd vdd pmos_lvt nfin=1      $ min size, static input
@@ -49,6 +49,20 @@ Nd1 rq_p vv d_a vss nmos_lvt nfin=1        $ dummy of Ni1
 Nd2 d_a vss d_b vss nmos_lvt nfin=1        $ dummy of Ni2, held off
 Nd3 d_b vv rq_n vss nmos_lvt nfin=1        $ dummy of Ni3
 
+* second injection stack for the slow bands, matched dummy across Q
+* its tie-on gates come from an inverter pair on vv, so they sit at vv like the first
+* stack's when boost is high and at ground when it is low
+Nb1p b_n boost vv vv pmos_lvt nfin=1       $ min size, switches only with the band
+Nb1n b_n boost vss vss nmos_lvt nfin=1     $ min size
+Nb2p b_on b_n vv vv pmos_lvt nfin=1        $ min size, drives four tie-on gates
+Nb2n b_on b_n vss vss nmos_lvt nfin=1      $ min size
+Nj1 ri_p b_on j_a vss nmos_lvt nfin=1      $ tie-on, min size, doubles the switch in the slow bands
+Nj2 j_a inj j_b vss nmos_lvt nfin=1        $ pulse gate, kept off the ring nodes
+Nj3 j_b b_on ri_n vss nmos_lvt nfin=1      $ tie-on
+Ne1 rq_p b_on e_a vss nmos_lvt nfin=1      $ dummy of Nj1
+Ne2 e_a vss e_b vss nmos_lvt nfin=1        $ dummy of Nj2, held off
+Ne3 e_b b_on rq_n vss nmos_lvt nfin=1      $ dummy of Nj3
+
 * standby clamp, the state after an injection pulse
 Nc ri_p en_b vss vss nmos_lvt nfin=1       $ only holds a stopped ring
 
@@ -67,4 +81,10 @@ Cw9 i_a vss {cwire}
 Cw10 i_b vss {cwire}
 Cw11 d_a vss {cwire}
 Cw12 d_b vss {cwire}
+Cw13 b_n vss {cwire}
+Cw14 b_on vss {cwire}
+Cw15 j_a vss {cwire}
+Cw16 j_b vss {cwire}
+Cw17 e_a vss {cwire}
+Cw18 e_b vss {cwire}
 .ends

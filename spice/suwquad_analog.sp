@@ -17,7 +17,7 @@ xrx ckin_p ckin_n ck vdd vss rx
 xslimmer ck pick_edge skip delay0 delay1 delay2 inj injb rel relb pick vdd vss slimmer
 
 * oscillator
-xring inj injb rel relb run ri_p ri_n rq_p rq_n vv en vdd vss ring
+xring inj injb rel relb band_t2 run ri_p ri_n rq_p rq_n vv en vdd vss ring
 xbank ri_p ri_n rq_p rq_n band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 vdd vss bank
 xdac vv en vbp dac_u0 dac_u1 dac_u2 dac_u3 dac_u4 dac_u5 dac_u6 dac_u7
 + dac_u8 dac_u9 dac_u10 dac_u11 dac_u12 dac_u13 dac_u14

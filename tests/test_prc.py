@@ -129,12 +129,39 @@ def test_deck_keeps_the_ring_loads_and_drives_the_pulse_from_the_slimmer():
     assert "vinj " not in deck and "vrel " not in deck
     assert "pwl(0 {vdd} {tedge} {vdd} {tedge+40p} 0)" in deck
     assert deck.count("\ntran ") == 2
+    assert "\nxring inj injb rel relb bt2 run ri_p ri_n " in deck
+
+
+@pytest.mark.parametrize("period", [208e-12, 312e-12])
+def test_positions_span_a_cycle_and_the_reference_outlasts_them(period):
+    runs = prc.pulse_runs(period, 60e-12)
+    edges = np.array([edge for edge, _ in runs[1:]])
+    assert len(edges) == prc.POSITIONS
+    assert np.diff(edges) == pytest.approx(np.full(prc.POSITIONS - 1, period / prc.POSITIONS))
+    assert edges[0] >= period
+    assert runs[0][0] > runs[0][1]
+    assert runs[0][1] - max(stop for _, stop in runs[1:]) >= period
+    assert all(stop - edge > 5 * period for edge, stop in runs[1:])
+
+
+def test_run_ends_lie_off_the_step_grid():
+    deck = prc.pulse_deck(2, 265, "rise", [(1.0, 1e-9), (0.6e-9, 2e-9)], step_ps=2.5, preset={})
+    assert "\ntran 2.5p 1.001250e-09 0 2.5p uic" in deck
+    assert "\ntran 2.5p 2.001250e-09 0 2.5p uic" in deck
 
 
 def test_deck_without_the_pulse_sources_fails(monkeypatch):
-    monkeypatch.setattr(prc.loop, "ring_deck", lambda band, code: "title\nvinj inj 0 0\n.option method=trap\n")
+    deck = "title\nxring inj injb rel relb bt2 run ri_p\nvbt2 bt2 0 0\nvinj inj 0 0\n.option method=trap\n"
+    monkeypatch.setattr(prc.loop, "ring_deck", lambda band, code: deck)
     with pytest.raises(prc.spice.SimError):
         prc.pulse_deck(2, 265, "rise", [(1.0, 1e-9)])
+
+
+def test_the_ring_deck_drives_boost_from_band_t2():
+    deck = prc.loop.ring_deck(4, 256)
+    assert "\nxring inj injb rel relb bt2 run " in deck
+    assert "\nvbt2 bt2 0 {vdd*1}" in deck
+    assert "\nvbt2 bt2 0 {vdd*0}" in prc.loop.ring_deck(2, 256)
 
 
 RAW = """Title: ring
