@@ -460,7 +460,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="closed-loop lock on transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--stop-ns", type=float, default=140.0)
+    parser.add_argument("--stop-ns", type=float, default=120.0)
     parser.add_argument("--plot", help="write a PNG of the output phase")
     parser.add_argument("--band", type=int, help="skip the ring search")
     parser.add_argument("--code", type=int, help="skip the ring search")

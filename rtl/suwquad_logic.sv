@@ -257,7 +257,9 @@ module suwquad_logic #(
       duty_q <= 5'd16;
       preset_locked <= 1'b0;
     end else begin
-      run <= cold ? cold_run : (state == TRACK);
+      // run follows the preset request at once: a low run for the first cycle would reach the
+      // release latch at the next pulse and stop the ring
+      run <= cold ? cold_run : (start && from_preset);
       band_t <= band_t_next;
       dac_u <= dac_u_next;
       dac_b <= dac_b_next;

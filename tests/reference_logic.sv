@@ -162,7 +162,7 @@ module reference_logic #(
       duty_q <= 5'd16;
       locked <= 1'b0;
     end else begin
-      run <= (state == TRACK);
+      run <= start && from_preset;
       band_t <= band_t_next;
       dac_u <= dac_u_next;
       dac_b <= dac_b_next;

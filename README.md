@@ -3,12 +3,12 @@
 suwquad is the receive-side quadrature clock of a die-to-die link lane. It turns a forwarded clock of 1.6 to 2.4 GHz into four clocks at twice that rate, 90 degrees apart, for the 4:1 samplers of one lane (12.8 to 19.2 Gb/s). A pulse slimmer draws a pulse from both edges of the forwarded clock, and the pulse train injection-locks a two-stage pseudo-differential inverter ring. A band capacitor bank and a 9-bit tuning DAC set the ring's free-running frequency, and a bang-bang tracking loop keeps it on the injection so that the lock range is spent on noise and drift. The design is pre-layout, on the ASAP7 predictive low-threshold FinFET models at 0.7 V.
 
 ```
-ckin_p/n -> rx --ck--+--> slimmer --inj (2f)--> ring (I, Q) --> buffers --> ip in qp qn
-                     |       |                   ^   ^   |           |
-                     |       +--pick--> sampler  |   |   |           +--> detector --> comparator
-                     |                  (I pair) |   |   +--> div2 x3 --> cnt[2:0] (ckr)
-                     +--> div2 --> div2 --> ckl (f/4) --> logic --> band, dac, trims, run
-                                                   bank, dac, bias
+ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers --> ip in qp qn
+                     |   ^   ^    |                 ^  ^   |  |          |
+                     |   |   |    +--pick--> sampler (I: bb, Q: qpol)  |  +--> detector --> comparator
+                     |   |   delay[2:0]       |     |  |   +--> div2 x3 --> cnt[2:0] (ckr)
+                     |   skip                 v     |  band, dac (bank, dac, bias), band_t2 (boost)
+                     +--> div2 --> div2 --> ckl (f/4) --> logic --> run, band, dac, offset, skip, delay
 ```
 
 ## Results
