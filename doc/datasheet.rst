@@ -453,36 +453,48 @@ Figures
    * - Figure
      - Value
      - Source and run
+   * - Lock from preset codes at tt, output within 5 degrees
+     - 4.4 ns from a 76 degree start, code held at 408, parked 0.43 LSB below the injection
+     - schematic, loop bench at tt in the sign-off run (row lock_typical met)
+   * - Lock at ss
+     - not settled at 120 ns (last 32 edges spread over 9.7 degrees)
+     - schematic, loop bench at ss in the sign-off run
+   * - Lock range, the lesser of 3.2 and 4.8 GHz
+     - ss 89.0 MHz, ff 57.8 MHz, ss_wires 101.9 MHz; tt and ff_wires not measured (the bench
+       stopped on an unsteady reference run)
+     - schematic, blocks bench in the sign-off run
    * - Ring, slowest band at code 0 / fastest band at code 511
-     - tt 1.98 / 6.70 GHz, ss 1.96 / 5.43 GHz, ss_wires 1.85 / 4.85 GHz
-     - schematic, ring bench (benches/ring.py) at each corner; ff and ff_wires not measured
+     - tt 2.05 / 7.17 GHz, ss 1.92 / 5.51 GHz, ff 2.06 / 9.16 GHz, ss_wires 1.79 / 4.86 GHz,
+       ff_wires 1.96 / 8.26 GHz
+     - schematic, ring bench in the sign-off run
    * - Least overlap of adjacent bands
-     - tt 48.1%, ss 33.1%, ss_wires 43.2%
-     - schematic, ring bench
+     - tt 67.0%, ss 57.5%, ff 70.6%, ss_wires 55.2%, ff_wires 70.5%
+     - schematic, ring bench in the sign-off run
    * - DAC step near 4.8 GHz, tt
-     - about 2 MHz
-     - schematic, ring search of the loop bench (codes 264 to 266 of band 2)
+     - 1.64 MHz at band 3 code 408
+     - schematic, loop bench at tt (parked code and codes 8 either side)
    * - Slimmer pulse width, rising / falling edge
-     - tt 11.5 / 12.7 ps, ff 9.2 / 9.9 ps
+     - tt 10.6 / 10.6 ps, ss 13.6 / 13.6 ps, ff 8.6 / 8.5 ps, ss_wires 15.8 / 15.7 ps,
+       ff_wires 9.7 / 9.6 ps
+     - schematic, benches/slimmer.py at each corner, bench loads
+   * - Coarse delay, injection centre after the pick centre, codes 0 and 7
+     - tt 3.2 and 40.7 ps, ss 4.9 and 63.3 ps, ff 2.0 and 26.2 ps
      - schematic, benches/slimmer.py
+   * - Sampler decision zero after the pick, 4.8 GHz
+     - tt 17.7 ps, ss 23.8 ps
+     - schematic, benches/sampler.py (ff, ss_wires and ff_wires not run)
+   * - Sampler offset trim step
+     - 2.93 mV at tt (0.33 degree of the I crossing at 4.8 GHz), 2.69 mV at ss
+     - schematic, benches/sampler.py
    * - Receiver duty distortion at 2.4 GHz, 200 mVppd
      - 0.33%
-     - schematic, benches/rx.sp at tt
+     - schematic, benches/rx.sp at tt (first cut, not rerun)
    * - Divider top frequency
-     - tt 36 GHz, ss 28 GHz, ff above 40 GHz
-     - schematic, benches/div2.sp
-   * - Sampler decision zero after the pick pulse, 4.8 GHz
-     - tt 26.8 ps, ss 28.1 ps, ff 18.5 ps
-     - schematic, benches/sampler.py (first cut, before the top level moved it to the I pair)
-   * - Sampler offset trim step and range
-     - tt 3.05 mV, +99 / -96 mV
-     - schematic, benches/sampler.py
+     - ss 28 GHz
+     - schematic, benches/div2.sp at ss with the stacked keeper
    * - Buffer delay, duty step, skew step at 4.8 GHz
      - tt 62 ps, 0.34%, 0.43 ps
-     - schematic, benches/buffer.sp
-   * - Lock from a -112 degree start at tt, output within 5 degrees
-     - 61 ns, but the code still steps at 56 and 96 ns, so lock_typical is not met
-     - schematic, loop bench at tt
+     - schematic, benches/buffer.sp (first cut, not rerun)
 
-The sampler, receiver, divider and buffer figures come from their block benches as run while the
-blocks were designed; CI runs the ring and loop benches only.
+The slimmer, sampler, receiver, divider and buffer figures come from their block benches as run
+while the blocks were designed. CI runs the ring, blocks and loop benches only.
