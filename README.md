@@ -19,7 +19,8 @@ Each figure names the run that made it and whether it comes from the schematic (
 |---|---|---|---|
 | Lock from preset codes, tt (lock_typical, at most 100 ns) | met: 4.4 ns from a 76 degree start, code held at 408 for the whole 120 ns, no slip | schematic | sign-off run, bench loop at tt |
 | Parked code against the injection, tt (parked_error_lsb) | -0.43 LSB (LSB 1.64 MHz at band 3) | schematic | same |
-| Lock at ss | not met: last 32 output edges spread over 9.7 degrees at 120 ns | schematic | sign-off run, bench loop at ss |
+| Lock at ff | 5.2 ns from a 68 degree start, code held at 356, parked_error_lsb -0.04 | schematic | sign-off run, bench loop at ff |
+| Lock at ss | not met: the coarse delay stepped from 3 to 2 at 48 ns, and the last 32 output edges spread over 9.7 degrees at 120 ns | schematic | sign-off run, bench loop at ss |
 | Cost of one time step of the loop deck, tt | 24.3 ms of one core with eight benches running (63,568 steps in 120 ns) | schematic | same as lock_typical |
 | Loop bench at tt (ring search, presets, logic build, probe and 120 ns loop) | 31.4 core-minutes | schematic | same |
 | Lock range, the lesser of 3.2 and 4.8 GHz (lock_range, at least 40 MHz) | ss 89.0, ff 57.8, ss_wires 101.9 MHz; tt and ff_wires stopped on an unsteady reference run | schematic | sign-off run, bench blocks |
