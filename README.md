@@ -20,6 +20,7 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Lock from preset codes, tt (lock_typical, at most 100 ns) | met: 4.4 ns from a 76 degree start, code held at 408 for the whole 120 ns, no slip | schematic | sign-off run, bench loop at tt |
 | Parked code against the injection, tt (parked_error_lsb) | -0.43 LSB (LSB 1.64 MHz at band 3) | schematic | same |
 | Lock at ff | 5.2 ns from a 68 degree start, code held at 356, parked_error_lsb -0.04 | schematic | sign-off run, bench loop at ff |
+| Lock at ss_wires / ff_wires | 9.7 ns (code 454 to 455, parked_error_lsb 1.66) / 4.3 ns (code held at 268, parked_error_lsb -0.32) | schematic | sign-off run, bench loop |
 | Lock at ss | not met: the coarse delay stepped from 3 to 2 at 48 ns, and the last 32 output edges spread over 9.7 degrees at 120 ns | schematic | sign-off run, bench loop at ss |
 | Cost of one time step of the loop deck, tt | 24.3 ms of one core with eight benches running (63,568 steps in 120 ns) | schematic | same as lock_typical |
 | Loop bench at tt (ring search, presets, logic build, probe and 120 ns loop) | 31.4 core-minutes | schematic | same |
@@ -35,7 +36,7 @@ Each figure names the run that made it and whether it comes from the schematic (
 
 ## CI budget
 
-The loop, blocks and ring benches run at every corner, one thread each, eight at a time on an 8-core machine. In the sign-off run the loop bench took 31.4 core-minutes at tt, with its 120 ns run at 24.3 ms a step, the blocks bench 31 to 36 core-minutes a corner, and the ring bench about 10 minutes a corner. Together that is about 380 core-minutes, so a whole `.ci/run` takes about an hour on 8 cores (an estimate from these figures). On a 2-core machine it would take over three hours and exceed CI's two-hour limit, which is listed in `signoff/pending` (ci_budget).
+The loop, blocks and ring benches run at every corner, one thread each, eight at a time on an 8-core machine. In the sign-off run the loop bench took 31.4 core-minutes at tt, with its 120 ns run at 24.3 ms a step, the blocks bench 31 to 36 core-minutes a corner, and the ring bench about 10 minutes a corner. Together that is about 380 core-minutes, the whole `.ci/run` on a clean clone with an empty HOME took 67 minutes of wall time on 8 cores (372 core-minutes), ending SIGNOFF OPEN. On a 2-core machine it would take over three hours and exceed CI's two-hour limit, which is listed in `signoff/pending` (ci_budget).
 
 ## Tools
 
