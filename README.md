@@ -36,7 +36,7 @@ Each figure names the run that made it and whether it comes from the schematic (
 
 ## CI budget
 
-The loop, blocks and ring benches run at every corner, one thread each, eight at a time on an 8-core machine. In the sign-off run the loop bench took 31.4 core-minutes at tt, with its 120 ns run at 24.3 ms a step, the blocks bench 31 to 36 core-minutes a corner, and the ring bench about 10 minutes a corner. Together that is about 380 core-minutes, the whole `.ci/run` on a clean clone with an empty HOME took 67 minutes of wall time on 8 cores (372 core-minutes), ending SIGNOFF OPEN. On a 2-core machine it would take over three hours and exceed CI's two-hour limit, which is listed in `signoff/pending` (ci_budget).
+The loop, blocks and ring benches run at every corner, one thread each, eight at a time on an 8-core machine. In the sign-off run the loop bench took 31.4 core-minutes at tt, with its 120 ns run at 24.3 ms a step, the blocks bench 31 to 36 core-minutes a corner, and the ring bench about 10 minutes a corner. The whole `.ci/run` on a clean clone with an empty HOME took 67 minutes of wall time on 8 cores (372 core-minutes), ending SIGNOFF OPEN. On a 2-core machine it would take over three hours and exceed CI's two-hour limit, which is listed in `signoff/pending` (ci_budget).
 
 ## Tools
 
