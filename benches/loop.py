@@ -266,7 +266,6 @@ def rx_bias(workdir, corner):
     """
     run_dir = spice.prepare(workdir, corner)
     deck = run_dir / "rx.sp"
-    prints = " ".join(f"v(xrx.{node})" for node in RX_NODES)
     deck.write_text(f"""receiver bias with the forwarded clock parked
 .include header.spice
 .include cells.spice
