@@ -1,15 +1,298 @@
-"""Block measurements at one corner: the ring's phase response and lock range."""
+"""Block measurements at one corner, the model's parameter file, and the model's cold start."""
 
+import argparse
+import contextlib
+import io
+import os
+import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import model_fit  # noqa: E402
 import prc  # noqa: E402
+import pulse_table  # noqa: E402
+import sampler_offset  # noqa: E402
+import spice  # noqa: E402
+import tuning  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = spice.ROOT
+TARGET_HZ = 4.8e9
+FORWARDED_MHZ = (1600, 2000, 2400)
+DUTY = 0.48
+HOLD_NS = 10000
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Figures:
+    """Every figure is printed as it is measured and kept for the fit."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.lines = []
+
+    def add(self, name, value, digits=6):
+        line = f"{name} = {value:.{digits}g}"
+        print(line, flush=True)
+        self.lines.append(line)
+        self.path.write_text("\n".join(self.lines) + "\n")
+
+    def echo(self, line):
+        print(line, flush=True)
+        self.lines.append(line)
+        self.path.write_text("\n".join(self.lines) + "\n")
+
+
+def phase_response(workdir, corner, figures):
+    """The phase-response bench in this run folder, one ngspice run at a time.
+
+    Its own core-minute figure is left out, because this bench prints the total.
+    """
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        status = prc.main(["--jobs", "1", "--corner", corner, "--dir", str(workdir)])
+    for line in out.getvalue().splitlines():
+        if not line.startswith("bench_core_minutes"):
+            figures.echo(line)
+    if status != 0:
+        raise BenchError("the phase-response bench failed")
+
+
+def ring_table(workdir, corner, figures):
+    """Every band at codes 0, 256 and 511, then the carries of the band nearest 4.8 GHz."""
+    bands = {}
+    for band in range(8):
+        bands[band] = {code: tuning.ring_run(workdir, band, code, corner)[0] for code in tuning.ENDS}
+        for code, name in zip(tuning.ENDS, ("low", "mid", "high")):
+            figures.add(f"band{band}_{name}_ghz", bands[band][code] / 1e9)
+
+    band = tuning.nearest_band({b: codes[256] for b, codes in bands.items()}, TARGET_HZ)
+    frequencies = dict(bands[band])
+    waves = {}
+    for carry in tuning.CARRIES:
+        for code in (carry - 1, carry):
+            if code not in frequencies:
+                frequencies[code], time, signals = tuning.ring_run(workdir, band, code, corner)
+                waves[code] = (time, signals)
+    steps = tuning.carry_steps(frequencies)
+    figures.add("carry_band", band)
+    figures.add("dac_lsb_low_mhz", (frequencies[256] - frequencies[0]) / 256 / 1e6)
+    figures.add("dac_lsb_high_mhz", (frequencies[511] - frequencies[256]) / 255 / 1e6)
+    for code, step in steps.items():
+        figures.add(f"dac_carry_step_{code}_lsb", step)
+    figures.add("dac_carry_step_max_lsb", max(steps.values()))
+    figures.add("dac_carry_step_min_lsb", min(steps.values()))
+    figures.add("dac_carry_step_lsb", tuning.worst_carry(steps))
+
+    # the carry run nearest 4.8 GHz carries the sampler's replay
+    code = min(waves, key=lambda c: abs(frequencies[c] - TARGET_HZ))
+    return waves[code]
+
+
+def slimmer_figures(workdir, corner, figures):
+    found = pulse_table.measure_table(workdir / "slimmer", corner)
+    for name, value in found.items():
+        figures.add(name, value)
+    return found
+
+
+def sampler_figures(workdir, corner, wave, pick_width_ps, figures):
+    """Zero, slope, trim and offsets with the slimmer's own pick width at this corner."""
+    time, signals = wave
+    sampler_offset.set_pick_width(pick_width_ps * 1e-12)
+    folder = spice.prepare(workdir / "sampler", corner)
+    vdd = spice.corner_value(folder, "vdd")
+    ring, found = sampler_offset.replay(folder / "replay", corner, time, signals, vdd,
+                                        tuning.SETTLE_NS * 1e-9)
+    figures.add("sampler_f_ghz", ring["frequency"] / 1e9)
+    figures.add("sampler_level_v", ring["level"])
+    figures.add("sampler_mv_per_deg", ring["mv_per_deg"])
+    figures.add("sampler_zero_rise_ps", found["replay_zero_rise_ps"])
+    figures.add("sampler_zero_fall_ps", found["replay_zero_fall_ps"])
+
+    # trim step and the offsets over the fixed seeds, at the ring's common level
+    def split(name, code=sampler_offset.CODE, cell="sampler", netlist=""):
+        return sampler_offset.split_mv(folder / name, corner, ring["level"], vdd, code, cell, netlist)
+
+    below, nominal, above = (split(f"code{code}", code) for code in (31, 32, 33))
+    step = (above - below) / 2
+    figures.add("sampler_split_nominal_mv", nominal)
+    figures.add("sampler_trim_step_mv", step)
+    figures.add("sampler_trim_step_deg", step / ring["mv_per_deg"])
+    figures.add("sampler_t0_nominal", sampler_offset.true_zero(nominal, step))
+    figures.echo(f"# sampler mismatch: every FinFET gets its own delvtrand drawn at "
+                 f"{sampler_offset.SIGMA_V * 1e3:g} mV sigma, seeds "
+                 f"{', '.join(str(seed) for seed in sampler_offset.SEEDS)} (numpy default_rng)")
+    offsets = {}
+    for seed in sampler_offset.SEEDS:
+        text, cell = sampler_offset.mismatched(spice.cells_text(), "sampler", f"seed{seed}",
+                                               np.random.default_rng(seed))
+        offsets[seed] = split(f"seed{seed}", cell=cell, netlist=text) - nominal
+        figures.add(f"sampler_offset_seed{seed}_mv", offsets[seed])
+    seed, worst = sampler_offset.worst_offset(offsets)
+    figures.add("sampler_offset_worst_mv", worst)
+    figures.add("sampler_offset_worst_seed", seed)
+    figures.add("sampler_offset_worst_deg", worst / ring["mv_per_deg"])
+    figures.add("sampler_t0_true", sampler_offset.true_zero(nominal + worst, step))
+
+
+def model_sources():
+    """The models in model.mk's order, then the logic without its d_cosim wrapper."""
+    text = (ROOT / "model" / "model.mk").read_text().replace("\\\n", " ")
+    match = re.search(r"^MODEL_SOURCES\s*:=\s*\$\(addprefix\s+\$\(MODEL_ROOT\)/model/,([^)]*)\)",
+                      text, re.M)
+    if not match:
+        raise BenchError("model.mk has no MODEL_SOURCES")
+    models = [ROOT / "model" / name for name in match.group(1).split()]
+    logic = [path for path in loop.rtl_sources() if path.name != "suwquad_cosim.sv"]
+    return models + logic
+
+
+def build_testbench(workdir):
+    bench = ROOT / "tb" / "tb_logic.sv"
+    if not bench.exists():
+        raise BenchError("tb/tb_logic.sv does not exist, so the cold start cannot run")
+    folder = Path(workdir) / "model_tb"
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(path) for path in model_sources() + [bench]]
+    command = ["verilator", "--binary", "--timing", "--assert", "--timescale", "1ps/1fs",
+               "-Wno-fatal", "--top-module", "tb_logic", "-Mdir", str(folder), "-o", "tb_logic"]
+    with open(folder / "build.log", "w") as log:
+        status = subprocess.run(command + sources, stdout=log, stderr=subprocess.STDOUT).returncode
+    binary = folder / "tb_logic"
+    if status != 0 or not binary.exists():
+        raise BenchError(f"the model testbench did not build; see {folder / 'build.log'}")
+    return binary
+
+
+COLD_LINES = {"cold_start_ns": float, "code_changes": int, "static_phase_deg": float}
+
+
+def cold_result(text):
+    """Figures of one cold-start case as tb_logic prints them; any missing one fails.
+
+    A case that never locked prints none of them, and gives {"locked": False}.
+    """
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("- ")]
+    verdict = re.fullmatch(r"case cold: (pass|MISS)(\s.*)?", lines[-1].strip()) if lines else None
+    if not verdict:
+        raise BenchError("the testbench's last line is not the cold case's verdict")
+    if verdict.group(1) == "MISS" and "never locked" in (verdict.group(2) or ""):
+        if any(re.search(rf"^\s*{name}\s*=", text, re.M) for name in COLD_LINES):
+            raise BenchError("a case that never locked printed lock figures")
+        return {"locked": False, "pass": False}
+    found = {"locked": True}
+    for name, kind in COLD_LINES.items():
+        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(values) != 1:
+            raise BenchError(f"the testbench printed {name} {len(values)} times, expected once")
+        try:
+            found[name] = kind(values[0])
+        except ValueError:
+            raise BenchError(f"{name} = {values[0]} is not a number") from None
+        if not np.isfinite(found[name]):
+            raise BenchError(f"{name} = {values[0]} is not finite")
+    found["pass"] = verdict.group(1) == "pass"
+    return found
+
+
+def cold_start(workdir, params, figures):
+    """Every forwarded clock runs and prints what it can before a missing figure fails."""
+    binary = build_testbench(workdir)
+    results, errors = {}, []
+    for mhz in FORWARDED_MHZ:
+        command = [str(binary), "+case=cold", f"+forwarded_mhz={mhz}", f"+duty={DUTY}",
+                   f"+hold_ns={HOLD_NS}", f"+model_params={params}"]
+        run = subprocess.run(command, capture_output=True, text=True, cwd=binary.parent)
+        (binary.parent / f"cold_{mhz}.log").write_text(run.stdout + run.stderr)
+        try:
+            results[mhz] = cold_result(run.stdout)
+        except BenchError as error:
+            errors.append(f"{mhz} MHz: {error}; see {binary.parent / f'cold_{mhz}.log'}")
+            continue
+        figures.add(f"cold_locked_{mhz}", int(results[mhz]["locked"]))
+        if not results[mhz]["locked"]:
+            continue
+        figures.add(f"cold_start_us_{mhz}", results[mhz]["cold_start_ns"] / 1e3)
+        figures.add(f"code_changes_{mhz}", results[mhz]["code_changes"])
+        figures.add(f"static_phase_deg_{mhz}", results[mhz]["static_phase_deg"])
+        figures.add(f"cold_pass_{mhz}", int(results[mhz]["pass"]))
+    if errors:
+        raise BenchError("; ".join(errors))
+    for name, value in cold_summary(results).items():
+        figures.add(name, value)
+
+
+def cold_summary(results):
+    """The worst of every figure over the forwarded clocks.
+
+    A clock that never locked leaves every row without a figure, so the rows fail unjudged
+    rather than on the clocks that did lock.
+    """
+    if not results:
+        raise BenchError("no cold-start results")
+    if not all(r["locked"] for r in results.values()):
+        return {}
+    return {"cold_start_us": max(r["cold_start_ns"] for r in results.values()) / 1e3,
+            "code_changes": max(r["code_changes"] for r in results.values()),
+            "static_phase_deg": max(abs(r["static_phase_deg"]) for r in results.values())}
 
 
 def main(argv):
-    # one ngspice run at a time, because the loop bench runs beside this one in sign-off
-    return prc.main(["--jobs", "1", *argv])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    workdir = Path(args.dir or ROOT / "build" / "blocks" / args.corner).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    figures = Figures(workdir / "figures.txt")
+    params = workdir / "model_params.txt"
+    command = f"python3 benches/blocks.py --corner {args.corner} --dir {args.dir or workdir}"
+
+    # every block is measured even when one fails, and the fit needs them all
+    stages = [("phase response", lambda: phase_response(workdir, args.corner, figures)),
+              ("ring", lambda: measured.update(wave=ring_table(workdir / "ring", args.corner,
+                                                               figures))),
+              ("slimmer", lambda: measured.update(pulses=slimmer_figures(workdir, args.corner,
+                                                                         figures))),
+              ("sampler", lambda: sampler_figures(workdir, args.corner, measured["wave"],
+                                                  measured["pulses"]["pick_width_ps"], figures))]
+    measured = {}
+    failed = []
+    for name, stage in stages:
+        if name == "sampler" and not {"wave", "pulses"} <= set(measured):
+            failed.append(name)
+            print("blocks: sampler: no ring run to replay or no pick width", file=sys.stderr)
+            continue
+        try:
+            stage()
+        except (BenchError, MeasureError, spice.SimError, OSError) as error:
+            failed.append(name)
+            print(f"blocks: {name}: {error}", file=sys.stderr)
+
+    if not failed:
+        try:
+            fitted = model_fit.fit(model_fit.read_figures([figures.path]), workdir, "4g8")
+            model_fit.write(params, fitted, args.corner, "4g8", command)
+            cold_start(workdir, params, figures)
+        except (BenchError, model_fit.FitError, OSError) as error:
+            failed.append("model")
+            print(f"blocks: model: {error}", file=sys.stderr)
+    else:
+        print(f"blocks: no model fit, because {', '.join(failed)} failed", file=sys.stderr)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

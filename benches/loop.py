@@ -8,13 +8,16 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model_fit  # noqa: E402
 import spice  # noqa: E402
+import step_response  # noqa: E402
 
 ROOT = spice.ROOT
 TARGET_HZ = 4.8e9
@@ -31,11 +34,12 @@ def code_lines(code):
     return unary, binary
 
 
-# the ring's supply settles within about 3 ns of a preset start, so periods are counted after it
-SETTLE_NS = 3.5
+# The supply settles within about 3 ns of a preset start, but the frequency keeps falling with a
+# time constant of about 1.1 ns until 8 ns (0.27% at ss), so periods are counted after that.
+SETTLE_NS = 8.0
 
 
-def ring_deck(band, code, stop_ns=6.5, first=1, last=5):
+def ring_deck(band, code, stop_ns=11.0, first=1, last=5):
     unary, binary = code_lines(code)
     sources = [f"vbt{i} bt{i} 0 {{vdd*{1 if band > i else 0}}}" for i in range(7)]
     sources += [f"vu{i} du{i} 0 {{vdd*{bit}}}" for i, bit in enumerate(unary)]
@@ -87,7 +91,7 @@ echo run_done
 """
 
 
-def ring_run(workdir, band, code, stop_ns=6.5, last=5, corner=None):
+def ring_run(workdir, band, code, stop_ns=11.0, last=5, corner=None):
     """Frequency and settled supplies of the free-running ring."""
     folder = Path(workdir) / f"ring_b{band}_c{code}"
     spice.prepare(folder, corner)
@@ -100,7 +104,7 @@ def ring_run(workdir, band, code, stop_ns=6.5, last=5, corner=None):
     return figures
 
 
-def ring_frequency(workdir, band, code, stop_ns=6.5, last=5, corner=None):
+def ring_frequency(workdir, band, code, stop_ns=11.0, last=5, corner=None):
     return ring_run(workdir, band, code, stop_ns, last, corner)["f_hz"]
 
 
@@ -203,9 +207,40 @@ def instance_nodes(ports):
     return " ".join("0" if port == "vss" or port.startswith(HELD_LOW) else port for port in ports)
 
 
-def loop_deck(stop_ns, clock_start_ps, rx_ic, supplies, duty=0.5):
+# forwarded clock levels and edge time
+CLOCK_LOW, CLOCK_HIGH, CLOCK_EDGE = 0.275, 0.425, 40e-12
+
+# Lock is judged up to the phase step, which is placed at the lock row's limit of 100 ns. The
+# period change of 0.2% (9.6 MHz at the ring) stays under half of what the ring holds while
+# pull-in gating blanks every other group of pulses. A level is the mean over WINDOW_CYCLES
+# forwarded cycles, two gating periods of pull-in.
+PHASE_STEP_NS = 100.0
+FREQUENCY_STEP_NS = 115.0
+STOP_NS = 135.0
+PHASE_STEP_SHARE = 1.0 / 16.0
+PERIOD_CHANGE = -0.002
+WINDOW_CYCLES = 16
+
+
+def clock_edges(stop_ns, clock_start_ps, duty=0.5, steps=None):
+    """Edge start times and polarities of the forwarded clock, steps as (phase ns, frequency ns)."""
     period = 1.0 / FORWARDED_HZ
-    high = duty * period - 40e-12
+    phase_at, frequency_at = (None, None) if steps is None else (steps[0] * 1e-9, steps[1] * 1e-9)
+    return step_response.clock_edges(clock_start_ps * 1e-12, stop_ns * 1e-9, period, duty,
+                                     phase_at, PHASE_STEP_SHARE * period, frequency_at,
+                                     PERIOD_CHANGE)
+
+
+def clock_lines(edges):
+    times, rising = edges
+    plus = step_response.pwl_points(times, rising, CLOCK_LOW, CLOCK_HIGH, CLOCK_EDGE)
+    minus = [(t, CLOCK_LOW + CLOCK_HIGH - v) for t, v in plus]
+    return (step_response.pwl_source("vsp", "sp", plus) + "\n"
+            + step_response.pwl_source("vsn", "sn", minus))
+
+
+def loop_deck(stop_ns, clock_start_ps, rx_ic, supplies, duty=0.5, steps=None):
+    clock = clock_lines(clock_edges(stop_ns, clock_start_ps, duty, steps))
     analog = instance_nodes(subckt_ports(ROOT / "spice" / "suwquad_analog.sp", "suwquad_analog"))
     logic = instance_nodes(subckt_ports(ROOT / "benches" / "logic.sp", "logic"))
     probes = ("v(ip) v(in) v(xdut.ri_p) v(xdut.ri_n) v(xdut.rq_p) v(xdut.rq_n) v(xdut.inj) v(xdut.pick) "
@@ -222,8 +257,7 @@ def loop_deck(stop_ns, clock_start_ps, rx_ic, supplies, duty=0.5):
 vdd vdd 0 {{vdd}}
 
 * forwarded clock, 50 ohm a side, 40 ps edges, 300 mVppd
-vsp sp 0 pulse(0.275 0.425 {clock_start_ps:.3f}p 40p 40p {high} {period})
-vsn sn 0 pulse(0.425 0.275 {clock_start_ps:.3f}p 40p 40p {high} {period})
+{clock}
 rsp sp ckin_p 50
 rsn sn ckin_n 50
 
@@ -351,10 +385,21 @@ def dac_code(data, vdd):
     return unary * 32 + bus_value(data, "dac_b", 5, vdd)
 
 
-def evaluate(path, vdd, tolerance=5.0, settle_tail_ns=20.0):
+def read_until(path, names, end=None):
+    """Columns of a loop run, up to a time when one is given."""
+    time_s, data = measure.read_wrdata(path, names)
+    if end is None:
+        return time_s, data
+    if end > time_s[-1]:
+        raise measure.MeasureError(f"{path}: the run ends before {end * 1e9:.4g} ns")
+    keep = time_s < end
+    return time_s[keep], {name: values[keep] for name, values in data.items()}
+
+
+def evaluate(path, vdd, tolerance=5.0, settle_tail_ns=20.0, end=None):
     names = (["ip", "in", "ckin_p", "ckin_n", "locked"]
              + [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)])
-    time_s, data = measure.read_wrdata(path, names)
+    time_s, data = read_until(path, names, end)
 
     # output edges against both edges of the forwarded clock
     edges = measure.crossings(time_s, data["ip"] - data["in"], 0.0, "rise")
@@ -384,11 +429,11 @@ def evaluate(path, vdd, tolerance=5.0, settle_tail_ns=20.0):
     }, (times - start, phase, final, settled - start)
 
 
-def zero_state(path, vdd):
+def zero_state(path, vdd, end=None):
     """Offset trim, coarse delay, qpol and gatings of a loop run, for the log."""
     names = ([f"offset{i}" for i in range(6)] + [f"delay{i}" for i in range(3)]
              + ["skip", "qpol", "bb"])
-    time_s, data = measure.read_wrdata(path, names)
+    time_s, data = read_until(path, names, end)
     offset = bus_value(data, "offset", 6, vdd)
     delay = bus_value(data, "delay", 3, vdd)
     skip = data["skip"] > vdd / 2
@@ -452,24 +497,224 @@ def parked_error(workdir, band, code, corner):
     lsb = (f_high - f_low) / (high - low)
     if lsb <= 0:
         raise spice.SimError(f"band {band}: frequency does not rise with the code near {code}")
-    return (f_code - 2 * FORWARDED_HZ) / lsb, lsb
+    return (f_code - 2 * FORWARDED_HZ) / lsb, lsb, f_code
+
+
+def output_phase(edges, crossings):
+    """Phase of the output's rising edges against both edges of the forwarded clock."""
+    if len(crossings) < 8 or len(edges) < 8:
+        raise measure.MeasureError("too few output or forwarded-clock edges")
+    edges = np.asarray(edges)
+    return measure.edge_phase(edges[edges > crossings[0]], crossings)
+
+
+def step_figures(edges, crossings, steps, stop_ns):
+    """Relock after the phase step and static phase change after the frequency step.
+
+    The relock is timed from the first delayed crossing, and the level before the steps ends at
+    the crossing before it, because an output edge between the two is measured against a
+    stretched half period.
+    """
+    crossings = np.asarray(crossings)
+    times, phase = output_phase(edges, crossings)
+    phase_at, frequency_at, stop = steps[0] * 1e-9, steps[1] * 1e-9, stop_ns * 1e-9
+    period = 1.0 / FORWARDED_HZ
+    delayed = np.flatnonzero(crossings > phase_at + CLOCK_EDGE / 2 + PHASE_STEP_SHARE * period / 2)
+    if len(delayed) == 0 or delayed[0] == 0:
+        raise measure.MeasureError("no forwarded-clock crossing on both sides of the phase step")
+    first, before = crossings[delayed[0]], crossings[delayed[0] - 1]
+    window = WINDOW_CYCLES * period
+    step_deg = -720.0 * PHASE_STEP_SHARE
+    figures = step_response.phase_step(times, phase, before, first, frequency_at, step_deg, window)
+    figures.update(step_response.frequency_step(times, phase, before, frequency_at, stop, window))
+    return figures
+
+
+def run_steps(path, vdd, steps, stop_ns):
+    time_s, data = measure.read_wrdata(path, ["ip", "in", "ckin_p", "ckin_n"])
+    edges = measure.crossings(time_s, data["ip"] - data["in"], 0.0, "rise")
+    reference = measure.crossings(time_s, data["ckin_p"] - data["ckin_n"], 0.0, "both")
+    return step_figures(edges, reference, steps, stop_ns)
+
+
+def lock_state(path, vdd, at, latency_guess):
+    """What the model needs of the transistor run in lock, read over the windows before at."""
+    names = (["ip", "in", "ckin_p", "ckin_n", "xdut.ri_p", "xdut.ri_n", "xdut.inj", "skip", "ckl"]
+             + [f"offset{i}" for i in range(6)] + [f"delay{i}" for i in range(3)]
+             + [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)])
+    time_s, data = read_until(path, names, at)
+    window = WINDOW_CYCLES / FORWARDED_HZ
+    late = time_s >= at - 2 * window
+    if np.count_nonzero(late) < 100:
+        raise measure.MeasureError("too few points in the lock window")
+
+    def rises(trace, edge="rise"):
+        return measure.crossings(time_s[late], trace[late], 0.0, edge)
+
+    clock = data["ckin_p"] - data["ckin_n"]
+    ring = rises(data["xdut.ri_p"] - data["xdut.ri_n"])
+    centres, widths = step_response.pulses(time_s[late], data["xdut.inj"][late], vdd)
+    rise_latency, fall_latency = step_response.injection_latency(
+        rises(clock), rises(clock, "fall"), centres, latency_guess)
+    logic_clock = measure.crossings(time_s[late], data["ckl"][late], vdd / 2, "rise")
+
+    # the trim that the zero sits at is read while the pulses run, between gatings
+    skip = data["skip"] > vdd / 2
+    ungated = np.flatnonzero(~skip)
+    if len(ungated) == 0:
+        raise measure.MeasureError("skip never low before the step")
+    last = ungated[-1]
+    half = 0.5 / FORWARDED_HZ
+    all_centres, _ = step_response.pulses(time_s, data["xdut.inj"], vdd)
+    return {
+        "code": int(dac_code(data, vdd)[-1]),
+        "t0": int(bus_value(data, "offset", 6, vdd)[last]),
+        "delay": int(bus_value(data, "delay", 3, vdd)[-1]),
+        "lock_deg": step_response.pulse_position(ring, centres),
+        "rise_latency": rise_latency,
+        "fall_latency": fall_latency,
+        "pulse_width": float(np.mean(widths)),
+        "logic_delay": step_response.following_delay(rises(clock), logic_clock),
+        "output_delay": step_response.output_delay(ring, rises(data["ip"] - data["in"])),
+        "gating": step_response.gating_phase(all_centres, at, 4 * window, half),
+    }
+
+
+COARSE_STEP_PS = 2.5
+
+# the model's own defaults for what this bench does not measure, since the parameter file
+# must carry every entry
+SAMPLER_DEFAULTS = {"carry_step_lsb": 1.0, "decision_ps": 15.0, "amplitude_v": 0.5,
+                    "trim_step_v": 3.05e-3, "t0_true": 32.0}
+
+
+def default_band(band):
+    low = 5.0 / 1.19 ** band
+    return [low, low * (1.0 + 0.29 * 256.0 / 511.0), low * 1.29]
+
+
+def model_params(path, state, band, frequency, slope, tables, title):
+    """Parameter file of the model at this run's corner, band and code.
+
+    The band's table is the line through the parked code's measured frequency at the measured
+    slope, and the other bands keep the model's default tables. The responses are the ring's
+    own at the preset code. The injection and output delays are those of the transistor run,
+    so a period change moves both runs' phase alike.
+    """
+    entries = {f"frequency_band{b}_ghz": default_band(b) for b in range(8)}
+    entries[f"frequency_band{band}_ghz"] = np.array(
+        step_response.line_through(frequency, slope, state["code"])) / 1e9
+    for edge, table in tables.items():
+        positions, shifts = model_fit.response(table)
+        entries[f"response_{edge}_position_deg"] = positions
+        entries[f"response_{edge}_shift_deg"] = shifts
+    # The receiver's delay puts ckl, and with it skip, where the transistor run has them, so
+    # that gating blanks the same pulses. The rest of the injection latency is the pick's.
+    coarse = COARSE_STEP_PS * np.arange(8)
+    divider = model_fit.NOMINAL["div2_delay_ps"]
+    rx_delay = state["logic_delay"] * 1e12 - 2 * divider
+    pick_latency = state["rise_latency"] * 1e12 - rx_delay - coarse[state["delay"]]
+    entries.update({
+        "pulse_width_ps": state["pulse_width"] * 1e12,
+        "pick_latency_ps": pick_latency,
+        "rx_delay_ps": rx_delay,
+        "div2_delay_ps": divider,
+        "injection_rise_ps": coarse,
+        "injection_fall_ps": coarse + (state["fall_latency"] - state["rise_latency"]) * 1e12,
+        "buffer_delay_ps": state["output_delay"] * 1e12,
+    })
+    if rx_delay <= 0 or pick_latency <= entries["pulse_width_ps"] / 2:
+        raise step_response.ModelError(f"ckl {state['logic_delay'] * 1e12:.1f} ps and the pulses "
+                                       f"{state['rise_latency'] * 1e12:.1f} ps after the clock "
+                                       "leave no receiver or pick delay")
+    # the sampler's split sits at the run's zero trim, with the ring at the run's locked position
+    # at the decision
+    ahead = (SAMPLER_DEFAULTS["decision_ps"] - entries["pulse_width_ps"] / 2
+             - coarse[state["delay"]]) * 1e-12
+    decision_deg = state["lock_deg"] + 360.0 * frequency * ahead
+    swing = SAMPLER_DEFAULTS["amplitude_v"] * math.sin(math.radians(decision_deg))
+    entries["t0_true"] = state["t0"] - swing / SAMPLER_DEFAULTS["trim_step_v"]
+    nominal = {name: value for name, value in SAMPLER_DEFAULTS.items() if name not in entries}
+    nominal.update({name: value for name, value in model_fit.NOMINAL.items()
+                    if name not in entries})
+    step_response.write_params(path, entries, title, nominal)
+
+
+def response_table(folder, corner, band, code, frequency, edge):
+    """The ring's phase response to one pulse, in the phase-response bench's table format."""
+    import prc
+    curve = prc.measure_curve(folder, corner, band, code, frequency, edge)[-1]
+    table = Path(folder) / "prc_table.txt"
+    lines = ["position_deg shift_deg pulse_ps"]
+    lines += [f"{position:.2f} {shift:.4f} {width * 1e12:.2f}" for position, shift, width in curve]
+    table.write_text("\n".join(lines) + "\n")
+    return table
+
+
+def side_runs(workdir, corner, band, code, frequency):
+    """The model's build and the ring's responses, one ngspice run at a time beside the loop run."""
+    binary = step_response.build_model(workdir / "build")
+    tables = {edge: response_table(workdir / f"4g8_{edge}", corner, band, code, frequency, edge)
+              for edge in ("rise", "fall")}
+    return binary, tables
+
+
+def model_steps(binary, folder, edges, state, band, params, steps, stop_ns):
+    """The model on the transistor run's clock, its gating moved onto the transistor run's."""
+    crossings = edges[0] + CLOCK_EDGE / 2
+    settings = {"band": band, "code": state["code"], "t0": state["t0"], "delay": state["delay"],
+                "lock_deg": f"{state['lock_deg']:.4f}", "start_cycles": 0}
+    at = steps[0] * 1e-9
+    span = 4 * WINDOW_CYCLES / FORWARDED_HZ
+    half = 0.5 / FORWARDED_HZ
+    trace = step_response.run_model(binary, folder / "first", crossings, settings, params,
+                                     stop_ns * 1e-9)
+    gating = step_response.gating_phase(trace["kick"][:, 0], at, span, half)
+    shift = 0
+    if gating is not None and state["gating"] is not None:
+        shift = step_response.start_shift(state["gating"][0], gating[0], 2 * half, gating[1])
+    if shift:
+        settings["start_cycles"] = shift
+        trace = step_response.run_model(binary, folder / "aligned", crossings, settings, params,
+                                         stop_ns * 1e-9)
+        gating = step_response.gating_phase(trace["kick"][:, 0], at, span, half)
+    figures = step_figures(trace["ip"][:, 0], crossings, steps, stop_ns)
+    code, offset, delay, locked = step_response.state_at(trace["state"], at)
+    extra = {"start_cycles": shift, "gated": int(gating is not None), "code_at_step": code,
+             "offset_at_step": offset, "delay_at_step": delay, "locked_at_step": locked,
+             "code_end": step_response.state_at(trace["state"], stop_ns * 1e-9)[0]}
+    if gating is not None and state["gating"] is not None:
+        extra["gating_offset_ps"] = 1e12 * step_response.gating_offset(
+            state["gating"][0], gating[0], gating[1])
+    return figures, extra
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description="closed-loop lock on transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--stop-ns", type=float, default=120.0)
+    parser.add_argument("--stop-ns", type=float, default=STOP_NS)
+    parser.add_argument("--phase-step-ns", type=float, default=PHASE_STEP_NS,
+                        help="phase step of the forwarded clock; lock is judged before it")
+    parser.add_argument("--frequency-step-ns", type=float, default=FREQUENCY_STEP_NS)
     parser.add_argument("--plot", help="write a PNG of the output phase")
     parser.add_argument("--band", type=int, help="skip the ring search")
     parser.add_argument("--code", type=int, help="skip the ring search")
     parser.add_argument("--t0", type=int, default=32, help="split code of the sampler's trim")
     parser.add_argument("--delay", type=int, default=3, help="coarse delay at reset")
     args = parser.parse_args(argv)
+    steps = (args.phase_step_ns, args.frequency_step_ns)
+    window_ns = WINDOW_CYCLES / FORWARDED_HZ * 1e9
+    if not (2 * window_ns <= steps[0] and steps[0] + 2 * window_ns <= steps[1]
+            and steps[1] + 2 * window_ns <= args.stop_ns):
+        print(f"loop: steps at {steps[0]} and {steps[1]} ns and the stop at {args.stop_ns} ns "
+              f"must lie two windows of {window_ns:.3g} ns apart", file=sys.stderr)
+        return 2
 
     workdir = Path(args.dir or ROOT / "build" / "loop" / args.corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     started = time.time()
+    side = ThreadPoolExecutor(max_workers=1)
     try:
         check_tools(args.plot)
         if args.band is None or args.code is None:
@@ -485,6 +730,10 @@ def main(argv):
         print(f"preset_t0 = {args.t0}")
         print(f"preset_delay = {args.delay}")
 
+        # the model's build and the ring's responses, beside the runs below
+        side_job = side.submit(side_runs, workdir / "model", args.corner, band, code,
+                               preset["f_hz"])
+
         library = build_logic(workdir, band, code, args.t0, args.delay)
         glue = logic_glue(library)
         rx_ic = bias_lines(rx_bias(workdir / "rx", args.corner))
@@ -499,22 +748,28 @@ def main(argv):
         run_dir = spice.prepare(workdir / "loop", args.corner)
         lay_top(run_dir, glue)
         deck = run_dir / "loop.sp"
-        deck.write_text(loop_deck(args.stop_ns, clock_start_ps, rx_ic, supplies))
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        deck.write_text(loop_deck(args.stop_ns, clock_start_ps, rx_ic, supplies, steps=steps))
         text = spice.run(deck, run_dir)
-        loop_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - usage
+
+        # ngspice's own analysis time, because the side runs end during this one and the
+        # children's rusage would count them too
         stats = {line.split("=")[0].strip(): line.split("=")[1].strip()
                  for line in text.splitlines() if "=" in line and "Transient" in line}
         points = float(stats.get("Transient timepoints", "nan"))
+        loop_cpu = float(stats.get("Transient analysis time", "nan"))
 
         vdd = spice.corner_value(run_dir, "vdd")
-        figures, trace = evaluate(run_dir / "loop.txt", vdd)
-        figures.update(zero_state(run_dir / "loop.txt", vdd))
-        error_lsb, lsb = parked_error(workdir / "parked", band, figures["code_end"], args.corner)
+        path = run_dir / "loop.txt"
+        phase_at = steps[0] * 1e-9
+        figures, trace = evaluate(path, vdd, end=phase_at)
+        figures.update(zero_state(path, vdd, end=phase_at))
+        error_lsb, lsb, f_code = parked_error(workdir / "parked", band, figures["code_end"],
+                                              args.corner)
         figures["parked_error_lsb"] = float(error_lsb)
         figures["lsb_mhz"] = lsb / 1e6
     except (spice.SimError, measure.MeasureError, subprocess.SubprocessError) as error:
         print(f"loop: {error}", file=sys.stderr)
+        side.shutdown(cancel_futures=True)
         return 1
 
     for name, value in figures.items():
@@ -523,6 +778,14 @@ def main(argv):
     print(f"loop_step_ms = {1e3 * loop_cpu / points:.4g}")
     print(f"loop_run_core_minutes = {loop_cpu / 60:.3g}")
     print(f"loop_core_minutes = {(time.time() - started) / 60:.3g}")
+
+    # A step comparison that cannot finish prints no error figure, so its two rows fail
+    # unjudged while the lock figures above still reach sign-off.
+    compared = step_comparison(args, side, side_job, workdir, run_dir, vdd, steps, band, lsb,
+                               f_code, latency_ps, clock_start_ps)
+
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    print(f"bench_core_minutes = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.3g}")
 
     if args.plot:
         from plot_lock import plot_lock
@@ -533,7 +796,54 @@ def main(argv):
     if failed:
         print("loop: the code was still moving at the end of the run or a cycle slipped",
               file=sys.stderr)
+    if not compared:
+        print("loop: no step comparison, so model_phase_step and model_frequency_step have no "
+              "figure", file=sys.stderr)
     return 1 if failed else 0
+
+
+def step_comparison(args, side, side_job, workdir, run_dir, vdd, steps, band, lsb, f_code,
+                    latency_ps, clock_start_ps):
+    """Steps on transistors, then the model from the same lock on the same clock."""
+    path = run_dir / "loop.txt"
+    phase_at = steps[0] * 1e-9
+    try:
+        transistors = run_steps(path, vdd, steps, args.stop_ns)
+        state = lock_state(path, vdd, phase_at, latency_ps * 1e-12 - CLOCK_EDGE / 2)
+        binary, tables = side_job.result()
+        params = workdir / "model" / "model_params.txt"
+        model_params(params, state, band, f_code, lsb, tables,
+                     f"suwquad model for the step comparison, {args.corner}, from {run_dir}")
+        edges = clock_edges(args.stop_ns + 1.0, clock_start_ps, steps=steps)
+        model, extra = model_steps(binary, workdir / "model", edges, state, band, params, steps,
+                                   args.stop_ns)
+        phase_error = step_response.error_pct(model["tau_ns"], transistors["tau_ns"])
+        frequency_error = step_response.error_pct(model["shift_deg"], transistors["shift_deg"])
+    except (spice.SimError, measure.MeasureError, step_response.ModelError, model_fit.FitError,
+            subprocess.SubprocessError, OSError) as error:
+        print(f"loop: step comparison: {error}", file=sys.stderr)
+        return False
+    finally:
+        side.shutdown(cancel_futures=True)
+
+    print(f"phase_step_deg = {720.0 * PHASE_STEP_SHARE:.4g}")
+    print(f"frequency_step_pct = {-100.0 * PERIOD_CHANGE:.4g}")
+    print(f"step_lock_position_deg = {state['lock_deg']:.2f}")
+    print(f"step_rise_latency_ps = {state['rise_latency'] * 1e12:.2f}")
+    print(f"step_fall_latency_ps = {state['fall_latency'] * 1e12:.2f}")
+    print(f"step_output_delay_ps = {state['output_delay'] * 1e12:.2f}")
+    print(f"step_pulse_width_ps = {state['pulse_width'] * 1e12:.2f}")
+    print(f"step_zero_trim = {state['t0']}")
+    print(f"step_gated = {int(state['gating'] is not None)}")
+    for name, value in extra.items():
+        print(f"model_{name} = {value:.4g}" if isinstance(value, float) else f"model_{name} = {value}")
+    for prefix, found in (("", transistors), ("model_", model)):
+        for name, value in found.items():
+            step = "phase_step" if name in ("tau_ns", "t63_ns", "overshoot_pct") else "frequency_step"
+            print(f"{prefix}{step}_{name} = {value:.4g}")
+    print(f"phase_step_error_pct = {phase_error:.4g}")
+    print(f"frequency_step_error_pct = {frequency_error:.4g}")
+    return True
 
 
 if __name__ == "__main__":

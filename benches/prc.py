@@ -19,11 +19,12 @@ import spice  # noqa: E402
 FREQUENCIES = {"4g8": 4.8e9, "3g2": 3.2e9}
 EDGES = ("rise", "fall")
 POSITIONS = 24
-START_NS = 0.15         # first pulse, once the preset ring has shed its start transient
+START_CYCLES = 2        # first pulse, once the preset ring has shed its start transient
 SETTLE_CYCLES = 4       # cycles from the pulse to the first crossing that is compared
 COMPARED_CYCLES = 2     # cycles of crossings averaged for one shift
 TAIL_CYCLES = 0.6       # run past the last compared crossing, room for a shift
 SPREAD_DEG = 0.3        # shift spread over the compared crossings that counts as recovered
+STEADY = 0.05           # reference period spread over the pulsed window, of its mean
 FREE_NS = 5.0           # free run that settles vv, whose final state presets the pulse runs
 STEP_PS = 2.5           # 3.9 and 6.25 ps steps abort at the release latch at ff
 SOURCE_LINES = ("vinj", "vinjb", "vrel", "vrelb")
@@ -200,8 +201,21 @@ def reduce_curve(folder, vdd, runs):
     reference = (measure.crossings(time, vi, 0.0, "rise"), measure.crossings(time, vi, 0.0, "fall"))
     if np.any(data["inj"] > vdd / 2):
         raise measure.MeasureError("the reference run carries a pulse")
-    periods = np.diff(reference[0])[reference[0][1:] > START_NS * 1e-9]
-    if len(periods) < 4 or np.ptp(periods) > 0.05 * periods.mean():
+    if len(runs) < 2:
+        raise measure.MeasureError("no pulse runs to compare with the reference")
+
+    # pulse positions and shifts are read in the reference's own cycles, so it must hold
+    # its period from a cycle before the first pulse to the end. A slow drift shared with
+    # the pulse runs cancels in the shift, but a ring that stalls, skips or is still
+    # starting does not. The first cycle is left out because the preset cannot set the
+    # devices' internal nodes, which start from zero and shorten that cycle by up to 12%.
+    rises = reference[0]
+    if len(rises) < 3:
+        raise measure.MeasureError("the reference ring does not run")
+    first_edge = min(edge for edge, _ in runs[1:])
+    window = rises[rises >= first_edge - np.median(np.diff(rises))]
+    periods = np.diff(window)
+    if len(periods) < 4 or np.ptp(periods) > STEADY * periods.mean():
         raise measure.MeasureError("the reference ring does not run at a steady period")
 
     curve = []
@@ -232,13 +246,65 @@ def pulse_runs(period, latency):
     The reference runs a cycle past the last pulse run, so that every compared crossing
     has a reference crossing after it.
     """
-    first = max(START_NS * 1e-9, period)    # a rising reference crossing must come first
+    first = START_CYCLES * period
     stop_after = (SETTLE_CYCLES + COMPARED_CYCLES + TAIL_CYCLES) * period
     runs = [(1.0, first + latency + 2 * period + stop_after)]
     for k in range(POSITIONS):
         edge_time = first + k * period / POSITIONS
         runs.append((edge_time, edge_time + latency + stop_after))
     return runs
+
+
+def read_table(path):
+    """Rows of (position, shift, pulse width in s) of a prc_table.txt file."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0] != ["position_deg", "shift_deg", "pulse_ps"]:
+        raise measure.MeasureError(f"{path}: not a phase response table")
+    curve = []
+    for number, row in enumerate(lines[1:], start=1):
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise measure.MeasureError(f"{path}: row {number} is not numeric") from None
+        if len(values) != 3 or not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"{path}: row {number} does not hold three finite values")
+        curve.append((values[0], values[1], values[2] * 1e-12))
+    if len(curve) < 4:
+        raise measure.MeasureError(f"{path}: {len(curve)} rows, a curve needs four or more")
+    return curve
+
+
+def plot_corners(folders, path):
+    """Phase response of each (corner, run folder) pair, one panel per frequency."""
+    curves = {(corner, name, edge): read_table(Path(folder) / f"{name}_{edge}" / "prc_table.txt")
+              for corner, folder in folders for name in FREQUENCIES for edge in EDGES}
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(1, len(FREQUENCIES), figsize=(9, 4.2), dpi=100, sharey=True)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for panel, name in zip(axes, FREQUENCIES):
+        for colour, (corner, _) in zip(colours, folders):
+            for edge, style in zip(EDGES, ("-", "--")):
+                curve = curves[(corner, name, edge)]
+                panel.plot([p[0] for p in curve], [p[1] for p in curve], style, color=colour,
+                           marker=".", markersize=4, label=f"{corner}, {edge} clock edge")
+        panel.axhline(0.0, color="0.6", linewidth=0.8)
+        panel.set_xlim(0, 360)
+        panel.set_xticks(range(0, 361, 90))
+        panel.set_xlabel("pulse position after the rising I crossing (degrees)")
+        panel.set_title(f"{FREQUENCIES[name] / 1e9:.1f} GHz", fontsize=10)
+    axes[0].set_ylabel("phase shift (degrees)")
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=8, loc="lower center", ncol=len(folders) * len(EDGES) // 2,
+                  frameon=False)
+    figure.suptitle("ring phase response to one slimmer pulse, schematic", fontsize=11)
+    figure.tight_layout(rect=(0, 0.12 if len(folders) > 1 else 0.08, 1, 1))
+    figure.savefig(path)
 
 
 def measure_curve(workdir, corner, band, code, frequency, edge, latency_ps=60.0, step_ps=None):
@@ -263,6 +329,8 @@ def main(argv):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="write a PNG of the measured curves")
+    parser.add_argument("--compare", action="append", default=[], metavar="CORNER=DIR",
+                        help="plot the tables of earlier runs instead of simulating (needs --plot)")
     parser.add_argument("--setting", action="append", default=[],
                         help="FREQ:BAND:CODE, skips the search and the frequency deck (4g8:2:265)")
     parser.add_argument("--step-ps", type=float,
@@ -270,6 +338,18 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     args = parser.parse_args(argv)
     workdir = Path(args.dir or spice.ROOT / "build" / "prc" / args.corner).resolve()
+
+    if args.compare:
+        folders = [item.split("=", 1) for item in args.compare]
+        if not args.plot or any(len(pair) != 2 or not all(pair) for pair in folders):
+            print("prc: --compare takes CORNER=DIR and needs --plot", file=sys.stderr)
+            return 2
+        try:
+            plot_corners(folders, args.plot)
+        except measure.MeasureError as error:
+            print(f"prc: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     given = {}
     for item in args.setting:
@@ -343,23 +423,7 @@ def main(argv):
     print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
     if args.plot:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-        figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-        for name in FREQUENCIES:
-            for edge in EDGES:
-                curve = curves[(name, edge)][3]
-                axes.plot([p[0] for p in curve], [p[1] for p in curve], marker=".",
-                          label=f"{name.replace('g', '.')} GHz, {edge} clock edge")
-        axes.axhline(0.0, color="0.6", linewidth=0.8)
-        axes.set_xlim(0, 360)
-        axes.set_xlabel("pulse position after the rising I crossing (degrees)")
-        axes.set_ylabel("phase shift (degrees)")
-        axes.set_title(f"ring phase response, {args.corner}, schematic")
-        axes.legend(fontsize=7, loc="lower right")
-        figure.tight_layout()
-        figure.savefig(args.plot)
+        plot_corners([(args.corner, workdir)], args.plot)
     return 0
 
 

@@ -37,9 +37,9 @@ def main(argv):
     workdir = Path(args.dir or spice.ROOT / "build" / "ring" / args.corner).resolve()
 
     try:
-        # the slowest band runs near 2 GHz, so every run counts seven of its cycles after the supply has settled
-        bands = {band: (loop.ring_frequency(workdir, band, 0, 9.0, 8, args.corner),
-                        loop.ring_frequency(workdir, band, 511, 9.0, 8, args.corner)) for band in range(8)}
+        # the slowest band runs near 1.9 GHz, so every run counts seven of its cycles after the ring has settled
+        bands = {band: (loop.ring_frequency(workdir, band, 0, 13.0, 8, args.corner),
+                        loop.ring_frequency(workdir, band, 511, 13.0, 8, args.corner)) for band in range(8)}
         shares = overlaps(bands)
     except (spice.SimError, ValueError) as error:
         print(f"ring: {error}", file=sys.stderr)

@@ -39,8 +39,12 @@ skip held so that the ring runs free.
 
 Tracking then works on two kinds of decisions. Ungated decisions drive the zero loop, which steps
 the offset trim until its decisions split, so the zero sits on the ring's locked phase. The offset
-trim is the fine part of the zero. When the fine zero would pass zero_limit, the coarse part steps
-the slimmer's delay by one and moves the fine zero back by coarse_fine steps. Once the zero has
+trim is the fine part of the zero. The zero starts with a step of 4 trim steps, which doubles up to
+8 on the third move in one direction until the first reversal, and halves at every reversal after
+that. When the fine zero would pass zero_limit, it is held there for one decision, and then the
+coarse part steps the slimmer's delay by one, moves the fine zero back by coarse_fine steps and
+acquires again with a step of 8 after coarse_blank decisions. A coarse step is worth 20 to 36 trim
+steps depending on the corner, so coarse_fine is only the first guess. Once the zero has
 settled, the tracking filter raises skip for one ckl cycle at the gating pace, which blanks eight
 injection pulses and lets the ring drift with its own frequency error. Gated decisions are taken in
 pairs, with the trim at the zero plus and minus the probe width d. Two that agree are early or late,
@@ -305,7 +309,7 @@ lock_lost.
    * - 0xb
      - coarse_blank
      - 7:4
-     - 4
+     - 1
      - rw
      - decisions ignored after a coarse step, in units of 4 ckl cycles
    * - 0xc

@@ -176,9 +176,9 @@ now covers it follow. Figures are schematic unless marked model.
      - A stack of three minimum-length nmos devices across the I pair, the pulse-gated device in
        the middle and tie-on devices at vv next to the ring nodes, a matched dummy across Q, and
        qpol from a second StrongARM on the Q pair.
-     - Bench blocks (benches/prc.py): one stable zero per half cycle at tt, ss and ff, rising
-       and falling pulses within 0.2 degree. The lock range at 3.2 GHz is short of the 40 MHz
-       row at tt and ff (signoff/pending, lock_range).
+     - Bench blocks (benches/prc.py): four zeros a cycle at tt, ss, ff and ff_wires, rising and
+       falling pulses within 3 MHz of lock range, lock_range_mhz 72.8 (tt), 88.1 (ss), 60.1 (ff)
+       and 77.2 (ff_wires) in the bench's own runs, and every corner in the sign-off run.
    * - R12
      - Tracking servoed the ring to the edge of its lock range, because the sampler's zero sat
        wherever its aperture put it.
@@ -186,7 +186,9 @@ now covers it follow. Figures are schematic unless marked model.
      - Pulse gating (skip), a zero loop on ungated decisions, the gated ternary filter, qpol
        signs and a pmos-input sampler. The six-inverter delay is gone.
      - Loop bench (lock_ns and parked_error_lsb at every corner), tests/test_track.sv and
-       tests/test_zero.sv, the model's closed-loop testbench (tb/tb_loop.sv).
+       tests/test_zero.sv, the model's closed-loop testbench (tb/tb_loop.sv) and the logic bench
+       (tb/tb_logic.sv). The model's loop misses cold starts with the injection measured at tt
+       (signoff/pending, logic_bench and cold_start).
    * - R13
      - The slimmer bench's window closed before the pulse at ss, and the pulse was widened after
        it was formed.
@@ -230,8 +232,10 @@ now covers it follow. Figures are schematic unless marked model.
      - A 3-bit coarse delay on the full-swing clock ahead of the injection's edge detectors
        (3.2 to 40.7 ps after the pick at tt), stepped by the zero loop at the end of the fine
        range.
-     - Slimmer bench coarse table at every corner, sampler bench decision zero (18 ps at tt,
-       24 ps at ss against a 15 ps target), loop bench.
+     - Slimmer bench coarse table at every corner, the blocks bench's decision zero with the
+       slimmer's own pick (12.7 ps at tt, 16.2 ps at ss against a 15 ps target), loop bench. The
+       zero loop's step grows during acquisition, because a coarse step is worth 20 to 36 trim
+       steps (tests/test_zero.sv).
    * - R19
      - The static-phase budget used the whole lock range and left out the gating.
      - serious

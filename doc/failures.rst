@@ -298,3 +298,78 @@ Coarse delay hunting in the first repaired loop
   ran to the other limit and the delay stepped back (lock_ns 125 ns). The fine limit is now 31
   steps, which spans a whole coarse step.
 
+
+Pulses in the preset's start transient
+  The phase-response bench stopped at tt and ff_wires because its reference run did not hold a
+  steady period. The first cycle after a preset start is 6 to 12% short, because the devices'
+  internal nodes cannot be preset and start from zero under uic, and the first pulses at 3.2 GHz
+  fell in that cycle. The first pulse now comes two ring cycles in, and the steadiness check covers
+  the periods from one cycle before it. The 5 ns free run was already settled (312.62 ps at 5 ns
+  against 312.66 ps at 9 ns at tt), so it was kept.
+
+Zero loop too slow at ss
+  A step of 4 trim steps halving to 1, one step a decision, walked about 40 trim steps in 36 ns at
+  ss and then ignored 16 decisions after its coarse step, so gating began only at 115 ns. The step
+  now grows to 8 until the first reversal, the zero holds at its limit for one decision before a
+  coarse step, acquisition restarts at 8 after it, and the blank is 4 decisions (register 0xb reads
+  0x1c after reset).
+
+Growing step while following a code step
+  The ungated decisions after each gating still carry part of its drift, and a step that could grow
+  turned that into swings of 8 trim steps, so the zero never settled after a code step. The step
+  never grows once the zero has settled.
+
+Growing step with late decisions
+  At ss_wires the decisions arrive two samples after the trim that caused them, so a zero on the
+  crossing moved three times in a row at the unit step, the step grew, and reversals at the unit
+  step were never counted (no gating in 120 ns). The step grows only before the first reversal, and
+  a unit test feeds decisions two samples late.
+
+Ring frequency read before it settles
+  The ring decks count periods from 3.5 ns, but the ring's frequency keeps falling for about 8 ns
+  after a preset start (1.1 ns time constant, 0.27% at ss) although vv has settled. The loop bench's
+  preset at ss (band 1, code 331) was therefore 6.8 LSB slow, which took the zero through a coarse
+  step and left tracking too little time. From code 338, which the settled ring puts within 0.4 LSB,
+  the ss loop locked in 9.0 ns with no coarse step. parked_error_lsb uses the same window.
+
+DAC carries that go backwards
+  The blocks bench measured every unary carry of the band nearest 4.8 GHz as a step down, -3.7 LSB
+  at code 31 to 32 at tt and -5.0 LSB at ss, and an LSB of about 7.5 MHz near code 31 against
+  1.9 MHz in the upper half. The one-fin switch is a much larger share of a 57 kOhm unary cell than
+  of the binary cells. Switches sized with their cell's weight, or current cells, are needed before
+  the tracking's dead zone can hold a carry.
+
+Sampler zero search open at ss
+  With the sampler bench's 10 ps pick, the decision never changed at ss and the search ran to both
+  ends. The slimmer's own pick is 18 ps wide at tt and 23.5 ps at ss. The replay and offset decks of
+  the blocks bench use the measured pick width, which moved the zero at tt from 17.8 to 12.7 ps.
+
+Model deciding half a pulse early
+  The blocks bench measures the sampler's zero from the pick's centre, but the sampler model decides
+  a set time after the pick's rising edge, so the model sampled about 5 ps early. The fit now adds
+  half the model's pulse to the measured zero.
+
+Model loop with the measured injection
+  With the phase response measured at tt (144 MHz lock range at 4.8 GHz, about 2.5 times the plan's
+  aim), the model's cold start never locks at 1.6, 2.0 or 2.4 GHz with 48% duty, and the code parks
+  5 to 10 LSB off. The same loop passes with the response scaled to 0.2, so the gated decisions do
+  not see enough free-running drift against an injection this strong. This is open in the logic.
+
+Testbench reset without a falling edge
+  A model testbench that started with rst_n low gave the logic no falling edge in Verilator, so its
+  asynchronous reset never fired, zero_limit read 0 and the coarse delay stepped at every decision.
+  The testbenches start rst_n high and then drop it.
+
+Unknown in a wide concatenation
+  Icarus reported an unknown in the reset test's 227-bit concatenation of outputs although no bit
+  was x or z. Each output vector is now checked on its own.
+
+Phase-step level across the delayed edge
+  The crossing pair that spans the phase step reads a stretched half period, which pulled the level
+  before the step and cut the measured time constant by 10% on a synthetic trace. The level now
+  ends at the last undelayed crossing.
+
+Model gating out of step with the transistors
+  Started one ckl cycle off, the model's gated windows fell one cycle away from the transistor run's,
+  and its relock time constant read 2.81 against 3.22 ns. The model run is made twice, and the second
+  start is shifted by whole forwarded cycles so that its gaps land where the transistors' do.

@@ -101,7 +101,7 @@ module suwquad_regs #(
       zero_limit <= 5'd31;
       acquire_reversals <= 3'd4;
       coarse_fine <= 4'd12;
-      coarse_blank_fours <= 4'd4;
+      coarse_blank_fours <= 4'd1;
       skew <= 5'd16;
       duty_i <= 5'd16;
       duty_q <= 5'd16;

@@ -28,6 +28,8 @@ module suwquad_zero #(
 
   logic [1:0] shift, shift_next;
   logic       moved, moved_next;
+  logic       repeated, repeated_next;
+  logic       reversed, reversed_next;
   logic       last_late, last_late_next;
   logic [2:0] reversals, reversals_next;
   logic [5:0] blank, blank_next;
@@ -35,12 +37,17 @@ module suwquad_zero #(
   logic       settled_next, following_next, pinned_next, zero_end_next;
 
   // acquisition step and target
-  logic              reversal;
+  // Until the first reversal after a restart or a coarse step, the step doubles on the third move
+  // in a row, so a far crossing is reached in a few samples. After that it only halves. Decisions
+  // can lag the trim by two samples, which makes a zero at step 1 on the crossing move three times
+  // in a row, so a step allowed to grow there never settled.
+  logic              reversal, grow;
   logic [1:0]        shift_taken;
   logic signed [7:0] step, target, limit;
 
   assign reversal = moved && (late != last_late);
-  assign shift_taken = (reversal && shift != 2'd0) ? shift - 2'd1 : shift;
+  assign grow = moved && !reversal && repeated && !reversed && shift != 2'd3 && !settled;
+  assign shift_taken = (reversal && shift != 2'd0) ? shift - 2'd1 : grow ? shift + 2'd1 : shift;
   assign step = 8'sd1 <<< shift_taken;
   assign target = late ? 8'(zero) + step : 8'(zero) - step;
   assign limit = 8'(signed'({1'b0, zero_limit}));
@@ -48,6 +55,8 @@ module suwquad_zero #(
   always_comb begin
     shift_next = shift;
     moved_next = moved;
+    repeated_next = repeated;
+    reversed_next = reversed;
     last_late_next = last_late;
     reversals_next = reversals;
     blank_next = (blank == '0) ? blank : blank - 6'd1;
@@ -62,6 +71,8 @@ module suwquad_zero #(
       zero_next = '0;
       shift_next = 2'd2;
       moved_next = 1'b0;
+      repeated_next = 1'b0;
+      reversed_next = 1'b0;
       reversals_next = '0;
       blank_next = '0;
       delay_next = delay_preset;
@@ -74,12 +85,15 @@ module suwquad_zero #(
       // blank lets a step of 1 follow, so the zero acquires again while settled holds.
       shift_next = 2'd2;
       moved_next = 1'b0;
+      repeated_next = 1'b0;
       reversals_next = '0;
       following_next = 1'b1;
     end else if (sample && blank == '0) begin
       moved_next = 1'b1;
       last_late_next = late;
       shift_next = shift_taken;
+      repeated_next = moved && !reversal && !grow;
+      reversed_next = reversed || reversal;
       pinned_next = 1'b0;
       if (reversal && shift == 2'd0 && reversals < acquire_reversals)
         reversals_next = reversals + 3'd1;
@@ -88,8 +102,10 @@ module suwquad_zero #(
         following_next = 1'b0;
       end
 
-      // fine zero, or a coarse step when the trim runs out
-      if (target > limit) begin
+      // fine zero, held at the end of the trim for one decision, then a coarse step
+      if (target > limit && 8'(zero) != limit) begin
+        zero_next = 6'(limit);
+      end else if (target > limit) begin
         if (delay == EARLIEST) begin
           zero_next = 6'(limit);
           pinned_next = 1'b1;
@@ -99,6 +115,8 @@ module suwquad_zero #(
           zero_next = zero - 6'(signed'({1'b0, coarse_fine}));
           delay_next = DELAY_LATER ? delay - 3'd1 : delay + 3'd1;
         end
+      end else if (target < -limit && 8'(zero) != -limit) begin
+        zero_next = 6'(-limit);
       end else if (target < -limit) begin
         if (delay == LATEST) begin
           zero_next = 6'(-limit);
@@ -113,11 +131,14 @@ module suwquad_zero #(
         zero_next = 6'(target);
       end
 
-      // acquisition restarts once the ring has relocked at the new delay
+      // The coarse step's worth in trim steps changes with the corner, so coarse_fine is only a
+      // first guess and acquisition restarts with a step of 8 once the ring has relocked.
       if (delay_next != delay) begin
         blank_next = coarse_blank;
-        shift_next = 2'd2;
+        shift_next = 2'd3;
         moved_next = 1'b0;
+        repeated_next = 1'b0;
+        reversed_next = 1'b0;
         reversals_next = '0;
         settled_next = 1'b0;
         following_next = 1'b0;
@@ -130,6 +151,8 @@ module suwquad_zero #(
       zero <= '0;
       shift <= 2'd2;
       moved <= 1'b0;
+      repeated <= 1'b0;
+      reversed <= 1'b0;
       last_late <= 1'b0;
       reversals <= '0;
       blank <= '0;
@@ -142,6 +165,8 @@ module suwquad_zero #(
       zero <= zero_next;
       shift <= shift_next;
       moved <= moved_next;
+      repeated <= repeated_next;
+      reversed <= reversed_next;
       last_late <= last_late_next;
       reversals <= reversals_next;
       blank <= blank_next;

@@ -15,18 +15,19 @@ BENCH = ROOT / "build" / "model" / "tb_model_ring" / "tb_model_ring"
 
 
 def bench_outputs(zero_rise=14.0, zero_fall=18.0):
-    """Figures as the ring, dac, slimmer and sampler benches print them."""
+    """Figures as the blocks bench prints them."""
     ring = []
     for band in range(8):
         low = 5.0 / 1.19 ** band
         ring += [f"band{band}_low_ghz = {low:.6f}", f"band{band}_mid_ghz = {low * 1.145:.6f}",
                  f"band{band}_high_ghz = {low * 1.29:.6f}"]
-    dac = ["seed 0: lsb 2.1 nA, largest unary step 1.02 LSB", "dac_carry_step_lsb = 1.2"]
-    slimmer = ["width_rise_ps = 11.0", "width_fall_ps = 13.0", "inj_minus_pick_fall_code0_ps = 1.5"]
+    dac = ["carry_band = 2", "dac_carry_step_lsb = 1.2"]
+    slimmer = ["width_rise_ps = 11.0", "width_fall_ps = 13.0", "pick_latency_ps = 38.5"]
     slimmer += [f"inj_minus_pick_code{code}_ps = {0.5 + 2.5 * code:.2f}" for code in range(8)]
-    sampler = [f"zero_rise_ps_4800 = {zero_rise}", f"zero_fall_ps_4800 = {zero_fall}",
-               "mv_per_deg_4800 = 8.72665", "trim_step_mv_4800 = 3.1", "t0_code_4800 = 30",
-               "zero_rise_ps_3200 = 40.0"]
+    slimmer += [f"inj_minus_pick_fall_code{code}_ps = {1.5 + 2.6 * code:.2f}" for code in range(8)]
+    sampler = [f"sampler_zero_rise_ps = {zero_rise}", f"sampler_zero_fall_ps = {zero_fall}",
+               "sampler_mv_per_deg = 8.72665", "sampler_trim_step_mv = 3.1",
+               "sampler_t0_true = 30.4", "sampler_offset_worst_mv = -4.2"]
     return "\n".join(ring + dac + slimmer + sampler) + "\n"
 
 
@@ -59,15 +60,17 @@ def test_known_figures_give_known_parameters(tmp_path):
     assert params["frequency_band2_ghz"] == pytest.approx(band2, rel=1e-5)
     assert params["carry_step_lsb"] == [1.2]
     assert params["pulse_width_ps"] == [12.0]
+    assert params["pick_latency_ps"] == [38.5]
     assert params["injection_rise_ps"][3] == pytest.approx(8.0)
     assert params["injection_fall_ps"][0] == pytest.approx(1.5)
-    assert params["injection_fall_ps"][7] == pytest.approx(1.5 + 17.5)
+    assert params["injection_fall_ps"][7] == pytest.approx(1.5 + 2.6 * 7)
 
-    # 8.72665 mV a degree is a 0.5 V sine, and the 4.8 GHz figures are the ones taken
+    # 8.72665 mV a degree is a 0.5 V sine; the decision is the mean zero after the pick's centre
+    # plus half the 12 ps pulse, because the model decides after the pick's rising edge
     assert params["amplitude_v"][0] == pytest.approx(0.5, rel=1e-5)
-    assert params["decision_ps"] == [16.0]
+    assert params["decision_ps"] == [22.0]
     assert params["trim_step_v"][0] == pytest.approx(3.1e-3)
-    assert params["t0_true"] == [30.0]
+    assert params["t0_true"] == [30.4]
 
     # rising and falling responses stay apart
     rise = params["response_rise_shift_deg"]
@@ -79,7 +82,7 @@ def test_known_figures_give_known_parameters(tmp_path):
 @pytest.mark.parametrize("zeros", [(14.0, 18.0), (18.0, 14.0)])
 def test_the_decision_is_the_mean_of_both_zeros_in_either_order(tmp_path, zeros):
     params = fit(figures_from(tmp_path, bench_outputs(*zeros)), prc_tables(tmp_path / "prc"), "4g8")
-    assert params["decision_ps"] == [16.0]
+    assert params["decision_ps"] == [22.0]
 
 
 def test_response_points_are_sorted_by_position(tmp_path):
@@ -94,8 +97,12 @@ def test_response_points_are_sorted_by_position(tmp_path):
 @pytest.mark.parametrize("change, message", [
     (("band3_mid_ghz", "band3_middle_ghz"), "missing figure band3_mid_ghz"),
     (("dac_carry_step_lsb = 1.2", "dac_carry_step_lsb = x1.2"), "not a list of numbers"),
-    (("mv_per_deg_4800 = 8.72665", "mv_per_deg_4800 = -8.7"), "must be positive"),
-    (("t0_code_4800 = 30", "t0_code_4800 = 30\nt0_code_4800 = 31"), "given twice"),
+    (("sampler_mv_per_deg = 8.72665", "sampler_mv_per_deg = -8.7"), "must be positive"),
+    (("sampler_trim_step_mv = 3.1", "sampler_trim_step_mv = 0"), "must be positive"),
+    (("sampler_t0_true = 30.4", "sampler_t0_true = 30.4\nsampler_t0_true = 31"), "given twice"),
+    (("inj_minus_pick_fall_code5_ps", "inj_minus_pick_fall_code_5_ps"),
+     "missing figure inj_minus_pick_fall_code5_ps"),
+    (("pick_latency_ps = 38.5", "pick_latency_ps = 38.5 39"), "pick_latency_ps has 2 values"),
 ])
 def test_a_missing_or_garbled_figure_fails(tmp_path, change, message):
     text = bench_outputs()
@@ -154,3 +161,17 @@ def test_the_model_bench_runs_on_a_fitted_file(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     match = re.search(r"(\d+) passed, 0 failed", result.stdout)
     assert match and int(match.group(1)) > 0
+
+
+def test_the_file_names_the_command_that_made_it_on_its_first_line(tmp_path):
+    figures = tmp_path / "figures.txt"
+    figures.write_text(bench_outputs())
+    out = tmp_path / "params.txt"
+    assert main(["--figures", str(figures), "--prc-dir", str(prc_tables(tmp_path / "prc")),
+                 "--corner", "ss", "--out", str(out), "--command",
+                 "python3 benches/blocks.py --corner ss --dir build/blocks/ss"]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0] == "# generated by python3 benches/blocks.py --corner ss --dir build/blocks/ss"
+    assert lines[1].startswith("# suwquad model at ss")
+    assert "pick_latency_ps = 38.5" in lines
+    assert sum(line.startswith("pick_latency_ps") for line in lines) == 1

@@ -138,7 +138,7 @@ def test_positions_span_a_cycle_and_the_reference_outlasts_them(period):
     edges = np.array([edge for edge, _ in runs[1:]])
     assert len(edges) == prc.POSITIONS
     assert np.diff(edges) == pytest.approx(np.full(prc.POSITIONS - 1, period / prc.POSITIONS))
-    assert edges[0] >= period
+    assert edges[0] == pytest.approx(prc.START_CYCLES * period)
     assert runs[0][0] > runs[0][1]
     assert runs[0][1] - max(stop for _, stop in runs[1:]) >= period
     assert all(stop - edge > 5 * period for edge, stop in runs[1:])
@@ -201,3 +201,138 @@ def test_truncated_raw_file_fails(tmp_path):
     (tmp_path / "state.raw").write_text(RAW[:-8])
     with pytest.raises(measure.MeasureError):
         prc.final_state(tmp_path / "state.raw")
+
+
+LATENCY = 60e-12
+
+
+def write_run(path, rises, stop, centre=None, step=0.5e-12):
+    """A wrdata file of a ring whose rising I crossings are rises, with one inj pulse at centre."""
+    time = np.arange(1, int(stop / step)) * step
+    phase = np.interp(time, rises, 2 * np.pi * np.arange(len(rises)))
+    vi = 0.2 * np.sin(phase)
+    inj = np.zeros_like(time)
+    if centre is not None:
+        inj[np.abs(time - centre) < 10e-12] = 0.7
+    rows = ["time v(ri_p) v(ri_n) v(inj) v(vv)"]
+    rows += [f"{t:.6e} {0.35 + v:.6f} {0.35 - v:.6f} {i:.3f} 0.5" for t, v, i in zip(time, vi, inj)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def reference_rises(periods):
+    """Rising crossings from 20 ps on, with the given periods, then steady at the last one."""
+    periods = list(periods) + [periods[-1]] * 20
+    return np.concatenate([[20e-12 - periods[0], 20e-12], 20e-12 + np.cumsum(periods)])
+
+
+def lay_runs(folder, rises, advances, first=None):
+    """The reference and one pulse run per advance at the bench's first pulse positions."""
+    period = rises[-1] - rises[-2]
+    runs = prc.pulse_runs(period, LATENCY)[:len(advances) + 1]
+    if first is not None:
+        runs = [runs[0]] + [(first + edge - runs[1][0], stop) for edge, stop in runs[1:]]
+    write_run(folder / "run00.txt", rises, runs[0][1])
+    for index, ((edge, stop), advance) in enumerate(zip(runs[1:], advances), start=1):
+        centre = edge + LATENCY
+        write_run(folder / f"run{index:02d}.txt", np.where(rises > centre, rises - advance, rises),
+                  stop, centre)
+    return runs
+
+
+def test_shifts_and_positions_of_known_pulse_runs(tmp_path):
+    period = 312e-12
+    rises = reference_rises([0.88 * period, period])
+    advances = [2e-12, -3e-12, 1e-12]
+    runs = lay_runs(tmp_path, rises, advances)
+    frequency, fall_phase, curve = prc.reduce_curve(tmp_path, 0.7, runs)
+    assert frequency == pytest.approx(1 / period, rel=1e-3)
+    assert fall_phase == pytest.approx(180.0, abs=1.0)
+    for (position, shift, width), (edge, _), advance in zip(curve, runs[1:], advances):
+        previous = rises[rises <= edge + LATENCY][-1]
+        assert position == pytest.approx(360 * (edge + LATENCY - previous) / period, abs=0.5)
+        assert shift == pytest.approx(360 * advance / period, abs=0.05)
+        assert width == pytest.approx(20e-12, abs=1e-12)
+
+
+def test_a_short_first_cycle_before_the_window_is_accepted(tmp_path):
+    period = 208e-12
+    rises = reference_rises([0.85 * period, 0.99 * period, period])
+    runs = lay_runs(tmp_path, rises, [1e-12, 1e-12, 1e-12, 1e-12])
+    prc.reduce_curve(tmp_path, 0.7, runs)
+
+
+def test_a_drift_shared_with_the_pulse_runs_cancels(tmp_path):
+    period = 312e-12
+    rises = reference_rises(period * np.array([0.88, 0.984, 0.99, 0.994, 0.997, 0.999, 1.0]))
+    runs = lay_runs(tmp_path, rises, [3e-12, -3e-12])
+    _, _, curve = prc.reduce_curve(tmp_path, 0.7, runs)
+    assert [shift for _, shift, _ in curve] == pytest.approx([3.46, -3.46], abs=0.05)
+
+
+def test_a_short_cycle_inside_the_window_fails(tmp_path):
+    period = 312e-12
+    rises = reference_rises([0.88 * period, period])
+    runs = lay_runs(tmp_path, rises, [1e-12, 1e-12, 1e-12, 1e-12], first=period / 2)
+    with pytest.raises(measure.MeasureError, match="steady period"):
+        prc.reduce_curve(tmp_path, 0.7, runs)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_a_drifting_reference_fails_either_way(tmp_path, sense):
+    period = 312e-12
+    rises = reference_rises(period * (1 + sense * 0.015 * np.arange(8)))
+    runs = lay_runs(tmp_path, rises, [1e-12, 1e-12, 1e-12, 1e-12])
+    with pytest.raises(measure.MeasureError, match="steady period"):
+        prc.reduce_curve(tmp_path, 0.7, runs)
+
+
+def test_a_reference_without_pulse_runs_fails(tmp_path):
+    rises = reference_rises([312e-12])
+    runs = lay_runs(tmp_path, rises, [])
+    with pytest.raises(measure.MeasureError):
+        prc.reduce_curve(tmp_path, 0.7, runs)
+
+
+TABLE = "position_deg shift_deg pulse_ps\n" + "".join(
+    f"{15.0 * k + 3:.2f} {4 * np.sin(np.radians(2 * (15.0 * k + 3))):.4f} 21.50\n" for k in range(24))
+
+
+def test_a_table_reads_back_in_seconds(tmp_path):
+    (tmp_path / "prc_table.txt").write_text(TABLE)
+    curve = prc.read_table(tmp_path / "prc_table.txt")
+    assert len(curve) == 24
+    assert curve[1][0] == pytest.approx(18.0)
+    assert curve[1][1] == pytest.approx(4 * np.sin(np.radians(36)), abs=1e-4)
+    assert curve[1][2] == pytest.approx(21.5e-12)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    TABLE.replace("position_deg", "position"),
+    TABLE.replace("21.50\n", "x\n", 1),
+    TABLE.replace(" 21.50\n", "\n", 1),
+    TABLE.replace("21.50\n", "nan\n", 1),
+    "\n".join(TABLE.splitlines()[:3]) + "\n",
+])
+def test_a_garbled_table_fails(tmp_path, text):
+    (tmp_path / "prc_table.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        prc.read_table(tmp_path / "prc_table.txt")
+
+
+def test_plotting_a_folder_without_tables_fails(tmp_path):
+    for name in prc.FREQUENCIES:
+        for edge in prc.EDGES:
+            (tmp_path / "tt" / f"{name}_{edge}").mkdir(parents=True)
+            (tmp_path / "tt" / f"{name}_{edge}" / "prc_table.txt").write_text(TABLE)
+    prc.plot_corners([("tt", tmp_path / "tt")], tmp_path / "tt.png")
+    assert (tmp_path / "tt.png").stat().st_size > 0
+    with pytest.raises(measure.MeasureError):
+        prc.plot_corners([("tt", tmp_path / "tt"), ("ss", tmp_path / "ss")], tmp_path / "both.png")
+    assert not (tmp_path / "both.png").exists()
+
+
+@pytest.mark.parametrize("argv", [["--compare", "tt=build"], ["--compare", "tt", "--plot", "x.png"],
+                                  ["--compare", "=build", "--plot", "x.png"]])
+def test_compare_needs_a_plot_and_named_folders(argv):
+    assert prc.main(argv) == 2

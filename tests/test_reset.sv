@@ -70,7 +70,10 @@ module test_reset;
     logic [84:0] outputs;
     outputs = {reg_rdata, run, band_t, dac_u, dac_b, pick_edge, skip, delay, offset, short_inputs, gate,
                prst_n, det_sel, chop, skew, duty_i, duty_q, locked, cal_fail, clock_lost};
-    if ($isunknown({outputs, preset_rdata, preset_outputs, cold_rdata, cold_outputs})) begin
+    // Each vector is checked on its own, because Icarus 13 reported an unknown in their
+    // concatenation while no bit of it was x or z.
+    if ($isunknown(outputs) || $isunknown(preset_rdata) || $isunknown(preset_outputs)
+        || $isunknown(cold_rdata) || $isunknown(cold_outputs)) begin
       failed++;
       $display("FAIL unknown output %s: %b", when, outputs);
     end else begin
@@ -80,7 +83,7 @@ module test_reset;
 
   // register reads after reset, and after writing ff to each writable address
   logic [7:0] reset_values[16] = '{8'h00, 8'h34, 8'h00, 8'h01, 8'h20, 8'h42, 8'h82, 8'h10,
-                                   8'h10, 8'h10, 8'h9f, 8'h4c, 8'h00, 8'h00, 8'h31, 8'h00};
+                                   8'h10, 8'h10, 8'h9f, 8'h1c, 8'h00, 8'h00, 8'h31, 8'h00};
   logic [7:0] written[12] = '{8'h0f, 8'h77, 8'hff, 8'h01, 8'h3f, 8'hff, 8'hff, 8'h1f, 8'h1f,
                               8'h1f, 8'hff, 8'hff};
 
