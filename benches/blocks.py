@@ -134,8 +134,8 @@ def sampler_figures(workdir, corner, wave, pick_width_ps, figures):
                  f"{', '.join(str(seed) for seed in sampler_offset.SEEDS)} (numpy default_rng)")
     offsets = {}
     for seed in sampler_offset.SEEDS:
-        text, cell = sampler_offset.mismatched(spice.cells_text(), "sampler", f"seed{seed}",
-                                               np.random.default_rng(seed))
+        text, cell = sampler_offset.mismatched(sampler_offset.inline_includes(spice.cells_text()),
+                                               "sampler", f"seed{seed}", np.random.default_rng(seed))
         offsets[seed] = split(f"seed{seed}", cell=cell, netlist=text) - nominal
         figures.add(f"sampler_offset_seed{seed}_mv", offsets[seed])
     seed, worst = sampler_offset.worst_offset(offsets)

@@ -49,6 +49,27 @@ def subckt_blocks(text):
     return blocks
 
 
+def inline_includes(text, depth=0):
+    """The netlist with every .include line replaced by the file's own text.
+
+    Signoff gives a bench its cells as .include lines, and the mismatch copies need the
+    subcircuits themselves.
+    """
+    if depth > 8:
+        raise MeasureError("includes nested more than 8 deep")
+    lines = []
+    for line in text.splitlines():
+        words = line.split(maxsplit=1)
+        if words[:1] and words[0].lower() in (".include", ".inc") and len(words) == 2:
+            path = Path(words[1].strip().strip("\"'"))
+            if not path.is_file():
+                raise MeasureError(f"included netlist {path} does not exist")
+            lines.append(inline_includes(path.read_text(), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def strip_comment(line):
     return re.split(r"\s[;$]", line, maxsplit=1)[0].rstrip()
 

@@ -458,25 +458,32 @@ Figures
      - Value
      - Source and run
    * - Lock from preset codes at tt, output within 5 degrees
-     - 4.4 ns from a 76 degree start, code held at 408, parked 0.43 LSB below the injection
+     - 8.4 ns from a 77 degree start, band 2 code 153 held, parked 0.10 LSB below the injection
      - schematic, loop bench at tt in the sign-off run (row lock_typical met)
-   * - Lock at ss
-     - not settled at 120 ns (last 32 edges spread over 9.7 degrees)
-     - schematic, loop bench at ss in the sign-off run
+   * - Lock at ss, ff, ss_wires and ff_wires
+     - ss 9.0 ns (code 338 held, parked 0.33 LSB below), ff 5.2 ns (code 356 held, 0.18 LSB
+       below), ss_wires 13.5 ns (code 460
+       held, 0.50 LSB above), ff_wires 4.3 ns (code 268 held, 0.44 LSB below)
+     - schematic, loop bench in the sign-off run
+   * - Model against transistors, 45 degree phase step and 0.2% frequency step
+     - relock time constant within 4.3% at tt, 1.0% at ss, 6.6% at ss_wires, 21.9% at ff and
+       23.1% at ff_wires, static phase change within 1.4 to 15.5% at every corner
+     - schematic and model, loop bench in the sign-off run
    * - Lock range, the lesser of 3.2 and 4.8 GHz
-     - ss 89.0 MHz, ff 57.8 MHz, ss_wires 101.9 MHz; tt and ff_wires not measured (the bench
-       stopped on an unsteady reference run)
-     - schematic, blocks bench in the sign-off run
+     - tt 72.1 MHz, ss 88.3 MHz, ff 60.1 MHz, ss_wires 101.6 MHz, ff_wires 77.2 MHz
+     - schematic, printed by the blocks bench in the sign-off run, which then stopped at the
+       sampler, so sign-off judged none of them
    * - Ring, slowest band at code 0 / fastest band at code 511
-     - tt 2.05 / 7.17 GHz, ss 1.92 / 5.51 GHz, ff 2.06 / 9.16 GHz, ss_wires 1.79 / 4.86 GHz,
-       ff_wires 1.96 / 8.26 GHz
+     - tt 2.04 / 7.17 GHz, ss 1.91 / 5.50 GHz, ff 2.06 / 9.16 GHz, ss_wires 1.77 / 4.85 GHz,
+       ff_wires 1.96 / 8.25 GHz
      - schematic, ring bench in the sign-off run
    * - Least overlap of adjacent bands
-     - tt 67.0%, ss 57.5%, ff 70.6%, ss_wires 55.2%, ff_wires 70.5%
+     - tt 67.2%, ss 59.0%, ff 70.6%, ss_wires 57.3%, ff_wires 70.5%
      - schematic, ring bench in the sign-off run
-   * - DAC step near 4.8 GHz, tt
-     - 1.64 MHz at band 3 code 408
-     - schematic, loop bench at tt (parked code and codes 8 either side)
+   * - Largest DAC carry step, band nearest 4.8 GHz
+     - -3.8 LSB at code 31 to 32 at tt, -5.2 LSB at ss (the frequency falls at every unary
+       carry)
+     - schematic, blocks bench in the sign-off run
    * - Slimmer pulse width, rising / falling edge
      - tt 10.6 / 10.6 ps, ss 13.6 / 13.6 ps, ff 8.6 / 8.5 ps, ss_wires 15.8 / 15.7 ps,
        ff_wires 9.7 / 9.6 ps
@@ -484,9 +491,9 @@ Figures
    * - Coarse delay, injection centre after the pick centre, codes 0 and 7
      - tt 3.2 and 40.7 ps, ss 4.9 and 63.3 ps, ff 2.0 and 26.2 ps
      - schematic, benches/slimmer.py
-   * - Sampler decision zero after the pick, 4.8 GHz
-     - tt 17.7 ps, ss 23.8 ps
-     - schematic, benches/sampler.py (ff, ss_wires and ff_wires not run)
+   * - Sampler decision zero after the pick, 4.8 GHz, with the slimmer's own pick
+     - tt 12.7 ps, ss 16.2 ps
+     - schematic, blocks bench in the sign-off run
    * - Sampler offset trim step
      - 2.93 mV at tt (0.33 degree of the I crossing at 4.8 GHz), 2.69 mV at ss
      - schematic, benches/sampler.py
@@ -501,4 +508,4 @@ Figures
      - schematic, benches/buffer.sp (first cut, not rerun)
 
 The slimmer, sampler, receiver, divider and buffer figures come from their block benches as run
-while the blocks were designed. CI runs the ring, blocks and loop benches only.
+while the blocks were designed. CI runs the ring, blocks, loop and logic benches only.

@@ -178,7 +178,9 @@ now covers it follow. Figures are schematic unless marked model.
        qpol from a second StrongARM on the Q pair.
      - Bench blocks (benches/prc.py): four zeros a cycle at tt, ss, ff and ff_wires, rising and
        falling pulses within 3 MHz of lock range, lock_range_mhz 72.8 (tt), 88.1 (ss), 60.1 (ff)
-       and 77.2 (ff_wires) in the bench's own runs, and every corner in the sign-off run.
+       and 77.2 (ff_wires) in the bench's own runs, and 60.1 to 101.6 MHz printed at every corner
+       in the sign-off run, where the bench then stopped at the sampler (signoff/pending,
+       lock_range).
    * - R12
      - Tracking servoed the ring to the edge of its lock range, because the sampler's zero sat
        wherever its aperture put it.

@@ -373,3 +373,9 @@ Model gating out of step with the transistors
   Started one ckl cycle off, the model's gated windows fell one cycle away from the transistor run's,
   and its relock time constant read 2.81 against 3.22 ns. The model run is made twice, and the second
   start is shifted by whole forwarded cycles so that its gaps land where the transistors' do.
+
+Mismatch copies from included cells
+  In the sign-off run the blocks bench stopped at the sampler at every corner with "no subcircuit
+  sampler", because sign-off gives a bench its cells as .include lines, and the seed copies were
+  made from that text. The included files are now read in before the copies are made, and a test
+  covers a netlist of includes.

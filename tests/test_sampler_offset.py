@@ -122,3 +122,19 @@ def test_the_pick_takes_the_slimmers_width_at_half_supply(monkeypatch):
     assert times[3] + 2e-12 == pytest.approx(1e-9 + 9e-12)
     with pytest.raises(MeasureError, match="cannot be drawn"):
         sampler_offset.set_pick_width(6e-12)
+
+
+def test_included_cells_are_inlined_for_the_mismatch_copies(tmp_path):
+    inner = tmp_path / "pair.sp"
+    inner.write_text(NETLIST)
+    outer = tmp_path / "cells.sp"
+    outer.write_text(f'* cells\n.include "{inner}"\n')
+    text = sampler_offset.inline_includes(f".include {outer}\n* tail\n")
+    assert ".subckt pair" in text and "* tail" in text and ".include" not in text
+    copy, name = sampler_offset.mismatched(text, "pair", "s", np.random.default_rng(1))
+    assert name == "pair_s" and "delvtrand=" in copy
+
+
+def test_a_missing_include_fails(tmp_path):
+    with pytest.raises(MeasureError, match="does not exist"):
+        sampler_offset.inline_includes(f'.include "{tmp_path / "gone.sp"}"\n')
