@@ -644,11 +644,7 @@ def response_table(folder, corner, band, code, frequency, edge):
     """The ring's phase response to one pulse, in the phase-response bench's table format."""
     import prc
     curve = prc.measure_curve(folder, corner, band, code, frequency, edge)[-1]
-    table = Path(folder) / "prc_table.txt"
-    lines = ["position_deg shift_deg pulse_ps"]
-    lines += [f"{position:.2f} {shift:.4f} {width * 1e12:.2f}" for position, shift, width in curve]
-    table.write_text("\n".join(lines) + "\n")
-    return table
+    return prc.write_table(Path(folder) / "prc_table.txt", curve)
 
 
 def side_runs(workdir, corner, band, code, frequency):

@@ -255,6 +255,14 @@ def pulse_runs(period, latency):
     return runs
 
 
+def write_table(path, curve):
+    """A prc_table.txt file from rows of (position, shift, pulse width in s)."""
+    lines = ["position_deg shift_deg pulse_ps"]
+    lines += [f"{position:.2f} {shift:.4f} {width * 1e12:.2f}" for position, shift, width in curve]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
 def read_table(path):
     """Rows of (position, shift, pulse width in s) of a prc_table.txt file."""
     path = Path(path)
@@ -395,11 +403,9 @@ def main(argv):
                 print(f"f_run_{name}_{edge}_ghz = {measured / 1e9:.4f}")
                 positions = [point[0] for point in curve]
                 shifts = [point[1] for point in curve]
-                table = ["position_deg shift_deg pulse_ps"]
-                for index, (position, shift, width) in enumerate(curve):
+                for index, (_, shift, _) in enumerate(curve):
                     print(f"prc_{name}_{edge}_{index:02d} = {shift:.4f}")
-                    table.append(f"{position:.2f} {shift:.4f} {width * 1e12:.2f}")
-                (workdir / f"{name}_{edge}" / "prc_table.txt").write_text("\n".join(table) + "\n")
+                write_table(workdir / f"{name}_{edge}" / "prc_table.txt", curve)
                 per_edge.append(lock_range(measured, shifts))
                 rise_zero, rise_slope = stable_zero(positions, shifts, 0.0)
                 fall_zero, fall_slope = stable_zero(positions, shifts, fall_phase)

@@ -336,3 +336,11 @@ def test_plotting_a_folder_without_tables_fails(tmp_path):
                                   ["--compare", "=build", "--plot", "x.png"]])
 def test_compare_needs_a_plot_and_named_folders(argv):
     assert prc.main(argv) == 2
+
+
+def test_a_written_table_reads_back(tmp_path):
+    curve = [(15.0 * k, 1.25 - k, (10.0 + k) * 1e-12) for k in range(4)]
+    path = prc.write_table(tmp_path / "prc_table.txt", curve)
+    assert path.read_text().splitlines()[:2] == ["position_deg shift_deg pulse_ps", "0.00 1.2500 10.00"]
+    rows = prc.read_table(path)
+    assert [row[1] for row in rows] == pytest.approx([1.25, 0.25, -0.75, -1.75])
