@@ -119,13 +119,17 @@ def sampler_figures(workdir, corner, wave, pick_width_ps, figures):
     figures.add("sampler_zero_rise_ps", found["replay_zero_rise_ps"])
     figures.add("sampler_zero_fall_ps", found["replay_zero_fall_ps"])
 
-    # trim step and the offsets over the fixed seeds, at the ring's common level
+    # trim step and the offsets over the fixed seeds at the ring's common level, every split the
+    # mean of the one after a 0 and the one after a 1 in bb
     def split(name, code=sampler_offset.CODE, cell="sampler", netlist=""):
-        return sampler_offset.split_mv(folder / name, corner, ring["level"], vdd, code, cell, netlist)
+        return sampler_offset.split_both_ways(folder / name, corner, ring["level"], vdd, code, cell,
+                                              netlist)
 
-    below, nominal, above = (split(f"code{code}", code) for code in (31, 32, 33))
+    (below, _), (nominal, hysteresis), (above, _) = (split(f"code{code}", code)
+                                                     for code in (31, 32, 33))
     step = (above - below) / 2
     figures.add("sampler_split_nominal_mv", nominal)
+    figures.add("sampler_hysteresis_mv", hysteresis)
     figures.add("sampler_trim_step_mv", step)
     figures.add("sampler_trim_step_deg", step / ring["mv_per_deg"])
     figures.add("sampler_t0_nominal", sampler_offset.true_zero(nominal, step))
@@ -136,7 +140,7 @@ def sampler_figures(workdir, corner, wave, pick_width_ps, figures):
     for seed in sampler_offset.SEEDS:
         text, cell = sampler_offset.mismatched(sampler_offset.inline_includes(spice.cells_text()),
                                                "sampler", f"seed{seed}", np.random.default_rng(seed))
-        offsets[seed] = split(f"seed{seed}", cell=cell, netlist=text) - nominal
+        offsets[seed] = split(f"seed{seed}", cell=cell, netlist=text)[0] - nominal
         figures.add(f"sampler_offset_seed{seed}_mv", offsets[seed])
     seed, worst = sampler_offset.worst_offset(offsets)
     figures.add("sampler_offset_worst_mv", worst)

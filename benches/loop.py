@@ -216,7 +216,7 @@ CLOCK_LOW, CLOCK_HIGH, CLOCK_EDGE = 0.275, 0.425, 40e-12
 # forwarded cycles, two gating periods of pull-in.
 PHASE_STEP_NS = 100.0
 FREQUENCY_STEP_NS = 115.0
-STOP_NS = 135.0
+STOP_NS = 145.0
 PHASE_STEP_SHARE = 1.0 / 16.0
 PERIOD_CHANGE = -0.002
 WINDOW_CYCLES = 16
@@ -490,10 +490,19 @@ def probe_start(workdir, corner, rx_ic, supplies):
 
 def parked_error(workdir, band, code, corner):
     """Free-running frequency of the parked code against the injection, in LSB of the local slope."""
-    low, high = max(code - 8, 0), min(code + 8, 511)
+    low, high = parked_neighbours(code)
     f_code = ring_frequency(workdir, band, code, corner=corner)
     f_low = ring_frequency(workdir, band, low, corner=corner)
     f_high = ring_frequency(workdir, band, high, corner=corner)
+    return parked_slope(band, code, f_low, f_code, f_high)
+
+
+def parked_neighbours(code):
+    return max(code - 8, 0), min(code + 8, 511)
+
+
+def parked_slope(band, code, f_low, f_code, f_high):
+    low, high = parked_neighbours(code)
     lsb = (f_high - f_low) / (high - low)
     if lsb <= 0:
         raise spice.SimError(f"band {band}: frequency does not rise with the code near {code}")
@@ -508,12 +517,14 @@ def output_phase(edges, crossings):
     return measure.edge_phase(edges[edges > crossings[0]], crossings)
 
 
-def step_figures(edges, crossings, steps, stop_ns):
+def step_figures(edges, crossings, steps, stop_ns, gatings):
     """Relock after the phase step and static phase change after the frequency step.
 
     The relock is timed from the first delayed crossing, and the level before the steps ends at
     the crossing before it, because an output edge between the two is measured against a
-    stretched half period.
+    stretched half period. gatings are the run's own gating starts. Their median spacing from
+    as long before the phase step as the steps last sets the whole periods that every level is
+    averaged over.
     """
     crossings = np.asarray(crossings)
     times, phase = output_phase(edges, crossings)
@@ -524,17 +535,76 @@ def step_figures(edges, crossings, steps, stop_ns):
         raise measure.MeasureError("no forwarded-clock crossing on both sides of the phase step")
     first, before = crossings[delayed[0]], crossings[delayed[0] - 1]
     window = WINDOW_CYCLES * period
+    gating = step_response.gating_period(gatings, 2 * phase_at - stop, stop)
     step_deg = -720.0 * PHASE_STEP_SHARE
-    figures = step_response.phase_step(times, phase, before, first, frequency_at, step_deg, window)
-    figures.update(step_response.frequency_step(times, phase, before, frequency_at, stop, window))
+    figures = step_response.phase_step(times, phase, before, first, frequency_at, step_deg, window,
+                                       gating)
+    figures.update(step_response.frequency_step(times, phase, before, frequency_at, stop, window,
+                                                period=gating))
+    if gating is not None:
+        figures["gating_period_ns"] = gating * 1e9
     return figures
 
 
 def run_steps(path, vdd, steps, stop_ns):
-    time_s, data = measure.read_wrdata(path, ["ip", "in", "ckin_p", "ckin_n"])
+    time_s, data = measure.read_wrdata(path, ["ip", "in", "ckin_p", "ckin_n", "skip"])
     edges = measure.crossings(time_s, data["ip"] - data["in"], 0.0, "rise")
     reference = measure.crossings(time_s, data["ckin_p"] - data["ckin_n"], 0.0, "both")
-    return step_figures(edges, reference, steps, stop_ns)
+    gatings = step_response.skip_rises(time_s, data["skip"], vdd / 2)
+    return step_figures(edges, reference, steps, stop_ns, gatings)
+
+
+# The receiver and the slimmer take well under half a forwarded period, so each pulse belongs
+# to the latest clock crossing before it. The probe's first-pulse latency is no guide here,
+# because the clock's first edge makes no pulse and the probe's first pulse follows the second.
+PAIRING_GUESS = 0.25 / FORWARDED_HZ
+
+
+def check_pairing(path, vdd, steps, guess):
+    """Fail when a pulse around the phase step does not follow its paired crossing in time.
+
+    A pairing one edge off holds until the step, and then leaves the pulses between the first
+    delayed crossing and its own pulse a whole step off their latency.
+    """
+    at = steps[0] * 1e-9
+    time_s, data = read_until(path, ["ckin_p", "ckin_n", "xdut.inj"], steps[1] * 1e-9)
+    near = time_s >= at - WINDOW_CYCLES / FORWARDED_HZ
+    crossings = measure.crossings(time_s[near], (data["ckin_p"] - data["ckin_n"])[near], 0.0, "both")
+    centres, _ = step_response.pulses(time_s[near], data["xdut.inj"][near], vdd)
+    latencies = step_response.paired_latencies(crossings, centres, guess)
+    spread = float(np.ptp(latencies))
+    if spread > PHASE_STEP_SHARE / FORWARDED_HZ / 2:
+        raise measure.MeasureError(f"pulse latencies spread over {spread * 1e12:.1f} ps across the "
+                                   "phase step, so pulses are paired with the wrong clock edge")
+
+
+def ungated_sample(time_s, skip, logic_clock):
+    """Index of a sample at which the trim shows the zero itself, not a gated split.
+
+    The split can stand until the logic clock's edge after skip falls, half a cycle later, and
+    a bus that changes as skip rises can show the next split a time step early. The sample is
+    therefore taken in the middle of the last stretch that runs from half a logic cycle after
+    skip falls to skip's next rise, and a stretch shorter than a quarter cycle is passed over.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    skip = np.asarray(skip, dtype=bool)
+    if time_s.shape != skip.shape or len(time_s) < 2:
+        raise measure.MeasureError(f"{time_s.shape} times against {skip.shape} skip samples")
+    if len(logic_clock) < 2:
+        raise measure.MeasureError("fewer than two logic clock edges")
+    cycle = float(np.median(np.diff(logic_clock)))
+    if not cycle > 0:
+        raise measure.MeasureError(f"logic clock period {cycle}")
+    falls = time_s[1:][skip[:-1] & ~skip[1:]] + cycle / 2
+    rises = time_s[1:][~skip[:-1] & skip[1:]]
+    if not skip[0]:
+        falls = np.concatenate([[time_s[0]], falls])
+    ends = [rises[rises > start][0] if np.any(rises > start) else time_s[-1] for start in falls]
+    stretches = [(start, end) for start, end in zip(falls, ends) if end - start >= cycle / 4]
+    if not stretches:
+        raise measure.MeasureError("no stretch clear of gating before the step")
+    start, end = stretches[-1]
+    return int(np.searchsorted(time_s, (start + end) / 2))
 
 
 def lock_state(path, vdd, at, latency_guess):
@@ -558,18 +628,13 @@ def lock_state(path, vdd, at, latency_guess):
         rises(clock), rises(clock, "fall"), centres, latency_guess)
     logic_clock = measure.crossings(time_s[late], data["ckl"][late], vdd / 2, "rise")
 
-    # the trim that the zero sits at is read while the pulses run, between gatings
-    skip = data["skip"] > vdd / 2
-    ungated = np.flatnonzero(~skip)
-    if len(ungated) == 0:
-        raise measure.MeasureError("skip never low before the step")
-    last = ungated[-1]
+    last = ungated_sample(time_s, data["skip"] > vdd / 2, logic_clock)
     half = 0.5 / FORWARDED_HZ
     all_centres, _ = step_response.pulses(time_s, data["xdut.inj"], vdd)
     return {
         "code": int(dac_code(data, vdd)[-1]),
         "t0": int(bus_value(data, "offset", 6, vdd)[last]),
-        "delay": int(bus_value(data, "delay", 3, vdd)[-1]),
+        "delay": int(bus_value(data, "delay", 3, vdd)[last]),
         "lock_deg": step_response.pulse_position(ring, centres),
         "rise_latency": rise_latency,
         "fall_latency": fall_latency,
@@ -579,8 +644,6 @@ def lock_state(path, vdd, at, latency_guess):
         "gating": step_response.gating_phase(all_centres, at, 4 * window, half),
     }
 
-
-COARSE_STEP_PS = 2.5
 
 # the model's own defaults for what this bench does not measure, since the parameter file
 # must carry every entry
@@ -593,13 +656,14 @@ def default_band(band):
     return [low, low * (1.0 + 0.29 * 256.0 / 511.0), low * 1.29]
 
 
-def model_params(path, state, band, frequency, slope, tables, title):
+def model_params(path, state, band, frequency, slope, tables, injection, title):
     """Parameter file of the model at this run's corner, band and code.
 
     The band's table is the line through the parked code's measured frequency at the measured
     slope, and the other bands keep the model's default tables. The responses are the ring's
     own at the preset code. The injection and output delays are those of the transistor run,
-    so a period change moves both runs' phase alike.
+    so a period change moves both runs' phase alike. injection holds the slimmer's injection
+    centres after the pick for the eight coarse codes, measured at the run's corner.
     """
     entries = {f"frequency_band{b}_ghz": default_band(b) for b in range(8)}
     entries[f"frequency_band{band}_ghz"] = np.array(
@@ -610,7 +674,9 @@ def model_params(path, state, band, frequency, slope, tables, title):
         entries[f"response_{edge}_shift_deg"] = shifts
     # The receiver's delay puts ckl, and with it skip, where the transistor run has them, so
     # that gating blanks the same pulses. The rest of the injection latency is the pick's.
-    coarse = COARSE_STEP_PS * np.arange(8)
+    coarse = np.asarray(injection, dtype=float)
+    if coarse.shape != (8,) or np.any(np.diff(coarse) <= 0):
+        raise step_response.ModelError(f"injection positions {coarse} do not rise over eight codes")
     divider = model_fit.NOMINAL["div2_delay_ps"]
     rx_delay = state["logic_delay"] * 1e12 - 2 * divider
     pick_latency = state["rise_latency"] * 1e12 - rx_delay - coarse[state["delay"]]
@@ -634,6 +700,10 @@ def model_params(path, state, band, frequency, slope, tables, title):
     decision_deg = state["lock_deg"] + 360.0 * frequency * ahead
     swing = SAMPLER_DEFAULTS["amplitude_v"] * math.sin(math.radians(decision_deg))
     entries["t0_true"] = state["t0"] - swing / SAMPLER_DEFAULTS["trim_step_v"]
+
+    # The transistor run's transient carries no noise, and sampler noise alone can tip a
+    # tracking decision that the transistors leave in the dead zone.
+    entries["noise_v"] = 0.0
     nominal = {name: value for name, value in SAMPLER_DEFAULTS.items() if name not in entries}
     nominal.update({name: value for name, value in model_fit.NOMINAL.items()
                     if name not in entries})
@@ -647,12 +717,48 @@ def response_table(folder, corner, band, code, frequency, edge):
     return prc.write_table(Path(folder) / "prc_table.txt", curve)
 
 
+def injection_positions(figures):
+    """Injection centres after the pick for the eight coarse codes, from pulse table figures."""
+    names = [f"inj_minus_pick_code{code}_ps" for code in range(8)]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} in the pulse table")
+    values = np.array([figures[name] for name in names], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise measure.MeasureError(f"injection positions {np.round(values, 2)} ps do not rise "
+                                   "with the coarse code")
+    return values
+
+
+def slimmer_positions(folder, corner):
+    import pulse_table
+    return injection_positions(pulse_table.measure_table(folder, corner))
+
+
+def kept_positions(kept, folder, corner):
+    """Injection positions of a kept bench folder, measured again if it holds no pulse table.
+
+    A new measurement takes the kept run's own header and cells.
+    """
+    import pulse_table
+    import slimmer
+    table = kept / "model" / "pulses"
+    if (table / "pulses.txt").is_file():
+        vdd = spice.corner_value(table, "vdd")
+        return injection_positions(pulse_table.table_figures(*slimmer.read(table / "pulses.txt"),
+                                                             vdd))
+    os.environ["SIGNOFF_HEADER"] = str(kept / "loop" / "header.spice")
+    os.environ["SIGNOFF_NETLIST"] = str(kept / "loop" / "cells.spice")
+    return slimmer_positions(folder, corner)
+
+
 def side_runs(workdir, corner, band, code, frequency):
-    """The model's build and the ring's responses, one ngspice run at a time beside the loop run."""
+    """The model's build, the ring's responses and the slimmer's injection positions, one
+    ngspice run at a time beside the loop run."""
     binary = step_response.build_model(workdir / "build")
     tables = {edge: response_table(workdir / f"4g8_{edge}", corner, band, code, frequency, edge)
               for edge in ("rise", "fall")}
-    return binary, tables
+    return binary, tables, slimmer_positions(workdir / "pulses", corner)
 
 
 def model_steps(binary, folder, edges, state, band, params, steps, stop_ns):
@@ -674,7 +780,8 @@ def model_steps(binary, folder, edges, state, band, params, steps, stop_ns):
         trace = step_response.run_model(binary, folder / "aligned", crossings, settings, params,
                                          stop_ns * 1e-9)
         gating = step_response.gating_phase(trace["kick"][:, 0], at, span, half)
-    figures = step_figures(trace["ip"][:, 0], crossings, steps, stop_ns)
+    figures = step_figures(trace["ip"][:, 0], crossings, steps, stop_ns,
+                           step_response.trace_rises(trace["skip"]))
     code, offset, delay, locked = step_response.state_at(trace["state"], at)
     extra = {"start_cycles": shift, "gated": int(gating is not None), "code_at_step": code,
              "offset_at_step": offset, "delay_at_step": delay, "locked_at_step": locked,
@@ -698,6 +805,10 @@ def main(argv):
     parser.add_argument("--code", type=int, help="skip the ring search")
     parser.add_argument("--t0", type=int, default=32, help="split code of the sampler's trim")
     parser.add_argument("--delay", type=int, default=3, help="coarse delay at reset")
+    parser.add_argument("--kept", help="a kept bench folder: run only the model side of the step "
+                        "comparison against its transistor run, at its corner")
+    parser.add_argument("--logic", help="folder with rtl.mk and the logic's sources for the model "
+                        "(default rtl)")
     args = parser.parse_args(argv)
     steps = (args.phase_step_ns, args.frequency_step_ns)
     window_ns = WINDOW_CYCLES / FORWARDED_HZ * 1e9
@@ -709,6 +820,9 @@ def main(argv):
 
     workdir = Path(args.dir or ROOT / "build" / "loop" / args.corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    if args.kept:
+        return 0 if kept_comparison(args.kept, workdir, steps, args.stop_ns, args.logic) else 1
+
     started = time.time()
     side = ThreadPoolExecutor(max_workers=1)
     try:
@@ -777,8 +891,11 @@ def main(argv):
 
     # A step comparison that cannot finish prints no error figure, so its two rows fail
     # unjudged while the lock figures above still reach sign-off.
-    compared = step_comparison(args, side, side_job, workdir, run_dir, vdd, steps, band, lsb,
-                               f_code, latency_ps, clock_start_ps)
+    try:
+        compared = step_comparison(args.corner, side_job.result, workdir / "model", run_dir, vdd,
+                                   steps, args.stop_ns, band, lsb, f_code, clock_start_ps)
+    finally:
+        side.shutdown(cancel_futures=True)
 
     used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
     print(f"bench_core_minutes = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.3g}")
@@ -798,29 +915,31 @@ def main(argv):
     return 1 if failed else 0
 
 
-def step_comparison(args, side, side_job, workdir, run_dir, vdd, steps, band, lsb, f_code,
-                    latency_ps, clock_start_ps):
-    """Steps on transistors, then the model from the same lock on the same clock."""
+def step_comparison(corner, side_result, folder, run_dir, vdd, steps, stop_ns, band, lsb, f_code,
+                    clock_start_ps):
+    """Steps on transistors, then the model from the same lock on the same clock.
+
+    side_result gives the model's binary, the ring's response tables and the slimmer's
+    injection positions.
+    """
     path = run_dir / "loop.txt"
     phase_at = steps[0] * 1e-9
     try:
-        transistors = run_steps(path, vdd, steps, args.stop_ns)
-        state = lock_state(path, vdd, phase_at, latency_ps * 1e-12 - CLOCK_EDGE / 2)
-        binary, tables = side_job.result()
-        params = workdir / "model" / "model_params.txt"
-        model_params(params, state, band, f_code, lsb, tables,
-                     f"suwquad model for the step comparison, {args.corner}, from {run_dir}")
-        edges = clock_edges(args.stop_ns + 1.0, clock_start_ps, steps=steps)
-        model, extra = model_steps(binary, workdir / "model", edges, state, band, params, steps,
-                                   args.stop_ns)
+        transistors = run_steps(path, vdd, steps, stop_ns)
+        state = lock_state(path, vdd, phase_at, PAIRING_GUESS)
+        check_pairing(path, vdd, steps, PAIRING_GUESS)
+        binary, tables, injection = side_result()
+        params = folder / "model_params.txt"
+        model_params(params, state, band, f_code, lsb, tables, injection,
+                     f"suwquad model for the step comparison, {corner}, from {run_dir}")
+        edges = clock_edges(stop_ns + 1.0, clock_start_ps, steps=steps)
+        model, extra = model_steps(binary, folder, edges, state, band, params, steps, stop_ns)
         phase_error = step_response.error_pct(model["tau_ns"], transistors["tau_ns"])
         frequency_error = step_response.error_pct(model["shift_deg"], transistors["shift_deg"])
     except (spice.SimError, measure.MeasureError, step_response.ModelError, model_fit.FitError,
             subprocess.SubprocessError, OSError) as error:
         print(f"loop: step comparison: {error}", file=sys.stderr)
         return False
-    finally:
-        side.shutdown(cancel_futures=True)
 
     print(f"phase_step_deg = {720.0 * PHASE_STEP_SHARE:.4g}")
     print(f"frequency_step_pct = {-100.0 * PERIOD_CHANGE:.4g}")
@@ -835,11 +954,109 @@ def step_comparison(args, side, side_job, workdir, run_dir, vdd, steps, band, ls
         print(f"model_{name} = {value:.4g}" if isinstance(value, float) else f"model_{name} = {value}")
     for prefix, found in (("", transistors), ("model_", model)):
         for name, value in found.items():
+            if name == "gating_period_ns":
+                print(f"{prefix}step_gating_period_ns = {value:.4g}")
+                continue
             step = "phase_step" if name in ("tau_ns", "t63_ns", "overshoot_pct") else "frequency_step"
             print(f"{prefix}{step}_{name} = {value:.4g}")
     print(f"phase_step_error_pct = {phase_error:.4g}")
     print(f"frequency_step_error_pct = {frequency_error:.4g}")
     return True
+
+
+# kept transistor runs
+
+def kept_corner(run_dir):
+    """Corner name on the first line of a run folder's header."""
+    lines = (Path(run_dir) / "header.spice").read_text().splitlines()
+    if not lines or not lines[0].startswith("* ") or len(lines[0].split()) != 2:
+        raise spice.SimError(f"{run_dir}/header.spice does not start with a corner name")
+    return lines[0].split()[1]
+
+
+def kept_setting(folder):
+    """Band and code of the one ring_b<band>_c<code> run in a folder."""
+    found = [re.fullmatch(r"ring_b(\d)_c(\d+)", path.name) for path in Path(folder).glob("ring_b*")]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise spice.SimError(f"{folder}: {len(found)} ring runs, expected one")
+    return int(found[0].group(1)), int(found[0].group(2))
+
+
+def kept_frequency(folder, band, code):
+    log = Path(folder) / f"ring_b{band}_c{code}" / "ring.log"
+    if not log.is_file():
+        raise spice.SimError(f"{log}: no such file")
+    text = log.read_text(errors="replace")
+    figures = spice.figures(text)
+    if "run_done" not in text or figures.get("f_hz", 0.0) <= 0:
+        raise spice.SimError(f"{log}: no frequency")
+    return figures["f_hz"]
+
+
+def kept_clock_start(deck, stop_ns, steps):
+    """Start of the first forwarded-clock edge of a kept loop deck, in ps.
+
+    The clock is drawn again from that start, and every breakpoint of the deck's own source
+    must match it.
+    """
+    text = Path(deck).read_text()
+    match = re.search(r"^vsp sp 0 pwl\(\n((?:\+ .*\n)+)", text, re.M)
+    if not match:
+        raise spice.SimError(f"{deck}: no forwarded-clock source")
+    words = match.group(1).replace("+", " ").replace(")", " ").split()
+    try:
+        times = np.array([float(word.removesuffix("p")) for word in words[0::2]])
+    except ValueError:
+        raise spice.SimError(f"{deck}: the clock source holds a non-number") from None
+    if len(times) < 3:
+        raise spice.SimError(f"{deck}: the clock source has no edge")
+    start = times[1]
+    drawn = step_response.pwl_points(*clock_edges(stop_ns, start, steps=steps), CLOCK_LOW,
+                                     CLOCK_HIGH, CLOCK_EDGE)
+    drawn = np.array([t for t, _ in drawn]) * 1e12
+    if len(drawn) != len(times) or np.max(np.abs(drawn - times)) > 1e-3:
+        raise spice.SimError(f"{deck}: its clock is not the one drawn from {start:.4f} ps with "
+                             f"steps at {steps[0]} and {steps[1]} ns and a stop at {stop_ns} ns")
+    return start
+
+
+def kept_comparison(kept, workdir, steps, stop_ns, logic):
+    """The model side of the step comparison, from a kept loop bench folder.
+
+    The transistor run, the parked ring runs and the ring's response tables are read as the
+    bench left them. The model is built and run, and the slimmer's pulse table is measured
+    when the folder has none.
+    """
+    kept = Path(kept).resolve()
+    run_dir = kept / "loop"
+    try:
+        corner = kept_corner(run_dir)
+        vdd = spice.corner_value(run_dir, "vdd")
+        band, _ = kept_setting(kept / "preset")
+        _, data = read_until(run_dir / "loop.txt",
+                             [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)],
+                             steps[0] * 1e-9)
+        code = int(dac_code(data, vdd)[-1])
+        low, high = parked_neighbours(code)
+        frequencies = [kept_frequency(kept / "parked", band, c) for c in (low, code, high)]
+        _, lsb, f_code = parked_slope(band, code, *frequencies)
+        clock_start_ps = kept_clock_start(run_dir / "loop.sp", stop_ns, steps)
+    except (spice.SimError, measure.MeasureError, OSError) as error:
+        print(f"loop: kept run: {error}", file=sys.stderr)
+        return False
+    print(f"preset_band = {band}")
+    print(f"code_end = {code}")
+    print(f"lsb_mhz = {lsb / 1e6:.6g}")
+    print(f"clock_start_ps = {clock_start_ps:.2f}")
+
+    def side_result():
+        binary = step_response.build_model(workdir / "build", logic)
+        tables = {edge: kept / "model" / f"4g8_{edge}" / "prc_table.txt" for edge in ("rise", "fall")}
+        return binary, tables, kept_positions(kept, workdir / "pulses", corner)
+
+    return step_comparison(corner, side_result, workdir, run_dir, vdd, steps, stop_ns, band, lsb,
+                           f_code, clock_start_ps)
 
 
 if __name__ == "__main__":

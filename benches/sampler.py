@@ -228,7 +228,7 @@ def build_replay(window, ckl_period, vcm, vdd, guesses, dc_tests=True):
     for end, want in ((0, 1), (63, 0)):
         set_code(str(end))
         decide()
-        lines += [f"  if bit != {want}", f'    echo "t0_outside = {end}"', "  end"]
+        lines += [f"  if bit ne {want}", f'    echo "t0_outside = {end}"', "  end"]
     lines += ['echo "t0_code = $&high"', "alter vsh dc = 0"]
 
     # resolve time at 40 mV, three decisions in one run so that bb starts from the other state

@@ -14,11 +14,17 @@ NS = 1e-9
 SEEDS = (1, 2, 3, 4, 5)
 SIGMA_V = 0.012
 RANGE_V = 0.12
-STEPS = 10
+STEPS = 12
 CODE = 32
 # a short ckl cycle of the offset deck; the decision is read 0.3 ns after the pick
 CKL_PERIOD = 0.9 * NS
-PICK_AT = 0.22 * NS
+FIRST_FALL = 0.1 * NS
+PICK_AT = FIRST_FALL + 0.12 * NS
+
+# reset state held while the operating point is solved: the clock latch cleared, the cores'
+# clock high and the q output latch at 1, as its fixed inputs decide
+RESET_STATE = {"xdut.q": "0", "xdut.hold_n": "{vdd}", "xdut.clk": "0", "xdut.clk_n": "{vdd}",
+               "xdut.idle": "{vdd}", "qpol": "{vdd}", "xdut.xlatch_q.out_n": "0"}
 
 
 def set_pick_width(width):
@@ -118,55 +124,90 @@ def mismatched(text, name, suffix, rng, sigma=SIGMA_V):
 
 # offset at one trim code, input difference bisected
 
-def offset_deck(vcm, vdd, cell="sampler", netlist="", code=CODE):
-    read = 0.1 * NS + CKL_PERIOD / 2 - 20 * PS
+def offset_deck(vcm, vdd, cell="sampler", netlist="", code=CODE, previous=1):
+    """The bisection deck, with bb holding the previous decision when each one starts."""
+    if previous not in (0, 1):
+        raise MeasureError(f"previous decision {previous!r}, it must be 0 or 1")
+    read = FIRST_FALL + CKL_PERIOD / 2 - 20 * PS
     dut = sampler.DUT.replace("xsampler", "xdut").rsplit(" sampler", 1)[0] + f" {cell}"
     lines = [f"sampler split at trim code {code}", ".include header.spice", ".include cells.spice",
              netlist, "vdd vdd 0 {vdd}",
              f"vd_ip ri_p 0 dc {vcm:.6g}", f"vd_in ri_n 0 dc {vcm:.6g}",
              f"vd_qp rq_p 0 dc {vcm + 0.1:.6g}", f"vd_qn rq_n 0 dc {vcm - 0.1:.6g}",
-             sampler.ckl_source(CKL_PERIOD, 0.1 * NS), "vsh short_inputs 0 0"]
+             sampler.ckl_source(CKL_PERIOD, FIRST_FALL), "vsh short_inputs 0 0"]
     lines += [f"voff{i} offset{i} 0 {{vdd*{bit}}}" for i, bit in enumerate(sampler.code_bits(code))]
     lines += [f"vpick pick 0 pwl({sampler.pick_points([PICK_AT])})", dut, "cbb bb 0 1f",
-              "cqpol qpol 0 1f", ".option method=trap", ".control", f"let vsup = {vdd}",
-              "let errors = 0"]
+              "cqpol qpol 0 1f"]
+    state = dict(RESET_STATE, **{"bb": ("0", "{vdd}")[previous],
+                                 "xdut.xlatch_i.out_n": ("{vdd}", "0")[previous]})
+    lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in state.items()))
 
-    # results leave the tran plot through a shell variable, because destroy all drops it
+    # left free, the latches give the operating point metastable solutions, and at ff Newton,
+    # gmin and source stepping all fail on some inputs. Should they fail even with the .ic
+    # above, a 100 ns reset in 10 ps steps stands in for the operating point, because the
+    # default transient op takes 100 ns steps and cannot follow this circuit.
+    lines += [".option method=trap", ".control", "optran 1 1 1 10p 100n 0", f"let vsup = {vdd}",
+              "let errors = 0", "let missing = 0"]
+
+    # results leave the tran plot through shell variables, because destroy all drops it
     def decide(difference):
-        return [f"  let vp = {vcm} + ({difference})/2", f"  let vn = {vcm} - ({difference})/2",
-                "  alter vd_ip dc = $&vp", "  alter vd_in dc = $&vn",
-                f"  tran 2p {read + 5 * PS:.6e} 0 2p", f"  meas tran level find v(bb) at={read:.6e}",
-                '  set level_value = "$&level"', "  destroy all", "  let level = $level_value",
-                "  if abs(level - vsup/2) lt 0.3*vsup", "    let errors = errors + 1", "  end",
-                "  let bit = level gt vsup/2"]
+        lines.extend([f"  let vp = {vcm} + ({difference})/2", f"  let vn = {vcm} - ({difference})/2",
+                      "  alter vd_ip dc = $&vp", "  alter vd_in dc = $&vn",
+                      f"  tran 2p {read + 5 * PS:.6e} 0 2p"])
+        # mid-supply stand-ins, so a failed run or measure reads as no decision
+        for name, node in (("level", "bb"), ("above", "xdut.above_i"), ("below", "xdut.below_i")):
+            lines.extend([f"  let {name} = vsup/2", f"  meas tran {name} find v({node}) at={read:.6e}",
+                          f'  set {name}_value = "$&{name}"'])
+        lines.extend(["  destroy all", "  let level = $level_value", "  let above = $above_value",
+                      "  let below = $below_value",
+                      "  if abs(above - below) lt 0.6*vsup", "    let missing = missing + 1", "  end",
+                      "  if abs(level - vsup/2) lt 0.3*vsup", "    let errors = errors + 1", "  end",
+                      "  let bit = level gt vsup/2",
+                      "  if bit ne (above gt below)", "    let errors = errors + 1", "  end"])
 
     # both ends first, so a sampler that never decides cannot pass as a bracket
     for difference, want in ((-RANGE_V, 0), (RANGE_V, 1)):
-        lines += decide(f"{difference}")
-        lines += [f"if bit != {want}", "  let errors = errors + 1", "end"]
+        decide(f"{difference}")
+        lines += [f"if bit ne {want}", "  let errors = errors + 1", "end"]
     lines += [f"let low = {-RANGE_V}", f"let high = {RANGE_V}", "let n = 0", f"while n lt {STEPS}",
               "  let mid = (low + high)/2"]
-    lines += decide("mid")
+    decide("mid")
     lines += ["  if bit = 1", "    let high = mid", "  else", "    let low = mid", "  end",
               "  let n = n + 1", "end", "let split_mv = (low + high)/2*1000",
-              'echo "split_mv = $&split_mv"', 'echo "split_errors = $&errors"', "echo run_done",
-              ".endc", ".end"]
+              'echo "split_mv = $&split_mv"', 'echo "split_errors = $&errors"',
+              'echo "split_missing = $&missing"', "echo run_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def split_mv(folder, corner, vcm, vdd, code=CODE, cell="sampler", netlist=""):
-    """Input difference at which the decisions split, at one trim code."""
+def split_mv(folder, corner, vcm, vdd, code=CODE, cell="sampler", netlist="", previous=1):
+    """Input difference at which the decisions split, at one trim code and one previous decision."""
     folder = spice.prepare(folder, corner)
-    (folder / "offset.sp").write_text(offset_deck(vcm, vdd, cell, netlist, code))
+    (folder / "offset.sp").write_text(offset_deck(vcm, vdd, cell, netlist, code, previous))
     found = spice.figures(spice.run(folder / "offset.sp", folder))
+    if found.get("split_missing") != 0:
+        count = f"{found['split_missing']:g}" if "split_missing" in found else "no count of"
+        raise MeasureError(f"{folder}: {count} decisions missing, the core outputs not apart "
+                           "at the read")
     if found.get("split_errors") != 0:
-        raise MeasureError(f"{folder}: {found.get('split_errors', 'no count of')} decisions "
-                           "at no logic level or the wrong way at the ends")
+        count = f"{found['split_errors']:g}" if "split_errors" in found else "no count of"
+        raise MeasureError(f"{folder}: {count} decisions at no logic level, against the core "
+                           "outputs or the wrong way at the ends")
     if "split_mv" not in found:
         raise MeasureError(f"{folder}: no split")
     if abs(found["split_mv"]) > 0.99e3 * RANGE_V:
         raise MeasureError(f"{folder}: split at the end of the {RANGE_V * 1e3:.0f} mV range")
     return found["split_mv"]
+
+
+def split_both_ways(folder, corner, vcm, vdd, code=CODE, cell="sampler", netlist=""):
+    """The split after a 0 and after a 1 in bb, as (their mean, after 1 minus after 0).
+
+    The split moves by up to half a millivolt with the decision that bb still holds, so both are
+    measured, and their mean is the threshold of a loop that dithers.
+    """
+    after = {previous: split_mv(Path(folder) / f"after{previous}", corner, vcm, vdd, code, cell,
+                                netlist, previous) for previous in (0, 1)}
+    return (after[0] + after[1]) / 2, after[1] - after[0]
 
 
 def worst_offset(offsets):

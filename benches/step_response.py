@@ -78,14 +78,62 @@ def level(times, phase, start, stop):
     return float(_window(times, phase, start, stop)[1].mean())
 
 
-def phase_step(times, phase, baseline, at, until, step_deg, window):
+def skip_rises(time_s, skip, threshold):
+    """Times at which skip rises through threshold, each the start of a gating."""
+    return measure.crossings(time_s, skip, threshold, "rise")
+
+
+def trace_rises(rows):
+    """Gating starts from the skip lines of a model trace (time, value)."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.size == 0:
+        return np.array([])
+    if rows.ndim != 2 or rows.shape[1] != 2 or not np.all(np.isin(rows[:, 1], (0.0, 1.0))):
+        raise measure.MeasureError("skip lines hold something other than a time and 0 or 1")
+    high = rows[:, 1] == 1.0
+    low_before = np.concatenate([[True], ~high[:-1]])
+    return rows[high & low_before, 0]
+
+
+def gating_period(starts, start, stop):
+    """Median spacing of the gatings that start between start and stop.
+
+    None when fewer than two start there, because the phase then carries no gating ripple to
+    average out.
+    """
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or not np.all(np.isfinite(starts)) or np.any(np.diff(starts) <= 0):
+        raise measure.MeasureError("gating starts are not a rising list of times")
+    inside = starts[(starts >= start) & (starts < stop)]
+    if len(inside) < 2:
+        return None
+    return float(np.median(np.diff(inside)))
+
+
+def whole_periods(span, period):
+    """The shortest whole number of gating periods that covers span, or span without gating.
+
+    A mean over any whole number of periods, wherever it starts, takes out a periodic ripple.
+    A measured period can come out a time step short, so a span up to 2% over a whole number of
+    periods still takes that number.
+    """
+    if period is None:
+        return span
+    if not period > 0:
+        raise ValueError(f"gating period {period}")
+    return max(1, math.ceil(span / period - 0.02)) * period
+
+
+def phase_step(times, phase, baseline, at, until, step_deg, window, period=None):
     """Relock after a phase step of the reference at time at, judged up to until.
 
     step_deg is the jump that the step puts on the measured phase before the ring moves. The
     remaining fraction r is the phase against its level over the window that ends at baseline,
     divided by step_deg. tau is the area under r (for an exponential relock, its time
     constant), t63 the first time r falls to 1/e, and overshoot the largest excursion past
-    the old level, in % of the step.
+    the old level, in % of the step. With a gating period, the windows are stretched to whole
+    periods and the area ends a whole number of periods after at, so gating ripple adds nothing
+    to either.
     """
     times = np.asarray(times, dtype=float)
     phase = np.asarray(phase, dtype=float)
@@ -95,6 +143,7 @@ def phase_step(times, phase, baseline, at, until, step_deg, window):
         raise ValueError(f"step of {step_deg} degrees")
     if not baseline <= at < until:
         raise ValueError(f"baseline {baseline}, step {at} and end {until} out of order")
+    window = whole_periods(window, period)
     before = level(times, phase, baseline - window, baseline)
     t, p = _window(times, phase, at, until)
     if measure.slipped(p):
@@ -111,7 +160,16 @@ def phase_step(times, phase, baseline, at, until, step_deg, window):
                                    "of the window: no relock")
 
     # the phase holds its step from the step itself to the first edge
-    area = remaining[0] * (t[0] - at) + np.trapezoid(remaining, t)
+    t_area, r_area = t, remaining
+    if period is not None:
+        end = at + math.floor((until - at) / period) * period
+        if end <= t[0]:
+            raise measure.MeasureError(f"no whole gating period of {period * 1e9:.3g} ns between "
+                                       "the phase step and the end of its window")
+        inside = t < end
+        t_area = np.append(t[inside], end)
+        r_area = np.append(remaining[inside], np.interp(end, t, remaining))
+    area = remaining[0] * (t[0] - at) + np.trapezoid(r_area, t_area)
     below = np.flatnonzero(remaining <= 1 / math.e)
     if len(below) == 0 or below[0] == 0:
         raise measure.MeasureError("the relock never crosses 1/e of the step")
@@ -132,40 +190,52 @@ def running_mean(times, values, span):
     return times[inside], (sums[high] - sums[low])[inside] / (high - low)[inside]
 
 
-def frequency_step(times, phase, baseline, at, until, window, settle_share=0.2):
+def frequency_step(times, phase, baseline, at, until, window, settle_share=0.2, period=None):
     """Static phase change after a frequency step at time at, and the time to settle.
 
     baseline is the end of a settled window before any step. The change is the mean phase
-    over the last window before until less that over the window before baseline. Settling is
-    the time after at when the running mean over half a window last leaves a band of
-    settle_share of the change around the final level. The mean takes out the ripple of
-    gating, whose period is half a window. Settling must come before the final window, whose
-    halves must agree within half that band.
+    over the final window before until less that over the window before baseline. Settling is
+    the time after at when the running mean over half the final window last leaves a band of
+    settle_share of the change around the final level. Settling must come before the final
+    window, whose halves must agree within half that band. Without a gating period the final
+    window is window long. With one, each half of it is the fewest whole gating periods that
+    cover half a window, so the means and the running mean carry no gating ripple.
     """
     times = np.asarray(times, dtype=float)
     phase = np.asarray(phase, dtype=float)
     if len(times) != len(phase):
         raise ValueError(f"{len(times)} times against {len(phase)} phases")
-    before = level(times, phase, baseline - window, baseline)
-    final = level(times, phase, until - window, until)
+    half = whole_periods(window / 2, period)
+    before = level(times, phase, baseline - whole_periods(window, period), baseline)
+    if until - 2 * half <= at:
+        raise measure.MeasureError(f"the final window of {2 * half * 1e9:.3g} ns does not fit "
+                                   "after the frequency step")
+    final = level(times, phase, until - 2 * half, until)
     t, p = _window(times, phase, at, until)
     if measure.slipped(p):
         raise measure.MeasureError("a cycle slipped after the frequency step")
     change = final - before
     band = settle_share * abs(change)
-    halves = _window(times, phase, until - window, until - window / 2)[1].mean(), \
-        _window(times, phase, until - window / 2, until)[1].mean()
+    halves = _window(times, phase, until - 2 * half, until - half)[1].mean(), \
+        _window(times, phase, until - half, until)[1].mean()
     if abs(halves[1] - halves[0]) > band / 2:
         raise measure.MeasureError(f"the phase still moves by {halves[1] - halves[0]:.3g} degrees "
-                                   "over the final window")
-    t, p = running_mean(t, p, window / 2)
+                                   f"over the final window of {2 * half * 1e9:.3g} ns")
+    t, p = running_mean(t, p, half)
+    if len(t) == 0:
+        raise measure.MeasureError("no running mean fits between the frequency step and the end")
     outside = np.flatnonzero(np.abs(p - final) > band)
     if len(outside) == 0:
+        # the first running mean comes half a span after the step and may already lie late
+        if t[0] >= until - 2 * half:
+            raise measure.MeasureError(f"the phase has not settled before the final window of "
+                                       f"{2 * half * 1e9:.3g} ns")
         settle = t[0] - at
     else:
         i = outside[-1]
-        if i + 1 >= len(t) or t[i + 1] >= until - window:
-            raise measure.MeasureError("the phase has not settled before the final window")
+        if i + 1 >= len(t) or t[i + 1] >= until - 2 * half:
+            raise measure.MeasureError(f"the phase has not settled before the final window of "
+                                       f"{2 * half * 1e9:.3g} ns")
         edge = np.sign(p[i] - final) * band
         fraction = (p[i] - final - edge) / (p[i] - p[i + 1])
         settle = t[i] + fraction * (t[i + 1] - t[i]) - at
@@ -186,11 +256,23 @@ def injection_latency(rises, falls, centres, guess):
 
     Each pulse centre is paired with the crossing nearest to centre - guess.
     """
-    rises, falls, centres = (np.asarray(x, dtype=float) for x in (rises, falls, centres))
-    if len(rises) < 2 or len(falls) < 2 or len(centres) < 4:
+    rises, falls = (np.asarray(x, dtype=float) for x in (rises, falls))
+    if len(rises) < 2 or len(falls) < 2:
         raise measure.MeasureError("too few crossings or pulses for the injection latency")
     crossings = np.concatenate([rises, falls])
     rising = np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])
+    latency, nearest = _pairs(crossings, centres, guess)
+    up = rising[nearest]
+    if not up.any() or up.all():
+        raise measure.MeasureError("pulses from only one edge of the reference")
+    return float(latency[up].mean()), float(latency[~up].mean())
+
+
+def _pairs(crossings, centres, guess):
+    crossings = np.asarray(crossings, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    if len(crossings) < 4 or len(centres) < 4:
+        raise measure.MeasureError("too few crossings or pulses for the injection latency")
     spacing = np.median(np.diff(np.sort(crossings)))
 
     # a pulse whose crossing falls before the first one read is left out
@@ -203,10 +285,12 @@ def injection_latency(rises, falls, centres, guess):
     latency = centres - crossings[nearest]
     if np.any(np.abs(latency - guess) > spacing / 2):
         raise measure.MeasureError("a pulse lies over half a period from its guessed latency")
-    up = rising[nearest]
-    if not up.any() or up.all():
-        raise measure.MeasureError("pulses from only one edge of the reference")
-    return float(latency[up].mean()), float(latency[~up].mean())
+    return latency, nearest
+
+
+def paired_latencies(crossings, centres, guess):
+    """Time from each pulse back to the reference crossing nearest centre - guess."""
+    return _pairs(np.sort(np.asarray(crossings, dtype=float)), centres, guess)[0]
 
 
 def following_delay(edges, marks):
@@ -297,6 +381,8 @@ def gating_offset(transistor_phase, model_phase, gating_period):
 
 def make_sources(makefile, variable, folder):
     """The files that a makefile's `VARIABLE := $(addprefix ...,names)` lists."""
+    if not Path(makefile).is_file():
+        raise ModelError(f"{makefile}: no such file")
     text = Path(makefile).read_text().replace("\\\n", " ")
     match = re.search(rf"^{variable}\s*:=\s*\$\(addprefix\s+[^,]*,([^)]*)\)", text, re.M)
     if not match:
@@ -304,14 +390,16 @@ def make_sources(makefile, variable, folder):
     return [Path(folder) / name for name in match.group(1).split()]
 
 
-def model_sources():
+def model_sources(logic_folder=None):
+    """The models, the logic from a folder that holds rtl.mk and its sources, and tb_step."""
+    logic_folder = Path(logic_folder or ROOT / "rtl")
     model = make_sources(ROOT / "model" / "model.mk", "MODEL_SOURCES", ROOT / "model")
-    logic = make_sources(ROOT / "rtl" / "rtl.mk", "RTL_SOURCES", ROOT / "rtl")
+    logic = make_sources(logic_folder / "rtl.mk", "RTL_SOURCES", logic_folder)
     logic = [path for path in logic if path.name != "suwquad_cosim.sv"]
     return model + logic + [ROOT / "tb" / "tb_step.sv"]
 
 
-def build_model(folder):
+def build_model(folder, logic_folder=None):
     """tb_step with the models and the logic, built into its own folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -319,7 +407,7 @@ def build_model(folder):
     binary.unlink(missing_ok=True)
     args = ["verilator", "--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-Wno-fatal",
             "--build-jobs", "1", "--top-module", "tb_step", "-Mdir", str(folder), "-o", "tb_step"]
-    args += [str(path) for path in model_sources()]
+    args += [str(path) for path in model_sources(logic_folder)]
     with open(folder / "build.log", "w") as log:
         subprocess.run(args, stdout=log, stderr=subprocess.STDOUT, check=False)
     if not binary.exists():

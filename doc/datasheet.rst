@@ -205,11 +205,13 @@ lock_lost.
      - rw
      - pulse gating and code steps
    * - 0x0
-     - pick_edge
+     - pick_rising
      - 2
      - CONTROL_RESET
      - rw
-     - pulse that clocks the sampler, 0 rising, 1 falling
+     - pulse that clocks the sampler, 0 falling (pick_edge high), 1 rising. A gated decision on
+       the rising pulse follows 3 blanked rising and 4 blanked falling pulses, which biases it at
+       48% duty.
    * - 0x0
      - from_preset
      - 3
@@ -249,7 +251,7 @@ lock_lost.
    * - 0x5
      - probe
      - 3:0
-     - 2
+     - 5
      - rw
      - half width d of the dead zone in trim steps
    * - 0x5
@@ -261,7 +263,7 @@ lock_lost.
    * - 0x6
      - pull_period
      - 3:0
-     - 2
+     - 5
      - rw
      - ckl cycles from one gating to the next during pull-in
    * - 0x6
@@ -276,12 +278,24 @@ lock_lost.
      - 16
      - rw
      - Q buffer skew trim, offset binary
+   * - 0x7
+     - gate_cycles
+     - 7:5
+     - 1
+     - rw
+     - ckl cycles blanked a gating, 8 pulses each (0 acts as 1)
    * - 0x8
      - duty_i
      - 4:0
      - 16
      - rw
      - I buffer duty trim, offset binary
+   * - 0x8
+     - relock
+     - 7:5
+     - 3
+     - rw
+     - ungated decisions after each gating that the zero loop does not take
    * - 0x9
      - duty_q
      - 4:0
@@ -458,32 +472,32 @@ Figures
      - Value
      - Source and run
    * - Lock from preset codes at tt, output within 5 degrees
-     - 8.4 ns from a 77 degree start, band 2 code 153 held, parked 0.10 LSB below the injection
-     - schematic, loop bench at tt in the sign-off run (row lock_typical met)
+     - 8.0 ns, band 2 code 172 held, parked 0.39 LSB above the injection
+     - schematic, loop bench at tt in the sign-off run of afef9ec (row lock_typical met)
    * - Lock at ss, ff, ss_wires and ff_wires
-     - ss 9.0 ns (code 338 held, parked 0.33 LSB below), ff 5.2 ns (code 356 held, 0.18 LSB
-       below), ss_wires 13.5 ns (code 460
-       held, 0.50 LSB above), ff_wires 4.3 ns (code 268 held, 0.44 LSB below)
-     - schematic, loop bench in the sign-off run
+     - ss 18.1 ns (code 289 held, parked 0.52 LSB below), ss_wires 11.8 ns (code 363 held, 0.39
+       LSB below), ff_wires 4.3 ns (code 292 held, 0.24 LSB below); ff locked in 4.3 ns but
+       stepped its code from 199 to 198 at 88.1 ns, before the phase step (a miss)
+     - schematic, loop bench in the sign-off run of afef9ec
    * - Model against transistors, 45 degree phase step and 0.2% frequency step
-     - relock time constant within 4.3% at tt, 1.0% at ss, 6.6% at ss_wires, 21.9% at ff and
-       23.1% at ff_wires, static phase change within 1.4 to 15.5% at every corner
-     - schematic and model, loop bench in the sign-off run
+     - relock time constant within 14.5% at tt, 4.4% at ss, 2.0% at ss_wires and 7.1% at
+       ff_wires; static phase change 31.6% off at tt (a miss), within 8.0% at ss, 4.1% at
+       ss_wires and 8.2% at ff_wires; ff not judged
+     - schematic and model, loop bench in the sign-off run of afef9ec
    * - Lock range, the lesser of 3.2 and 4.8 GHz
-     - tt 72.1 MHz, ss 88.3 MHz, ff 60.1 MHz, ss_wires 101.6 MHz, ff_wires 77.2 MHz
-     - schematic, printed by the blocks bench in the sign-off run, which then stopped at the
-       sampler, so sign-off judged none of them
+     - tt 71.3 MHz, ss 83.4 MHz, ff 60.0 MHz, ss_wires 101.5 MHz, ff_wires 76.5 MHz
+     - schematic, blocks bench in the sign-off run of afef9ec (row lock_range met)
    * - Ring, slowest band at code 0 / fastest band at code 511
-     - tt 2.04 / 7.17 GHz, ss 1.91 / 5.50 GHz, ff 2.06 / 9.16 GHz, ss_wires 1.77 / 4.85 GHz,
-       ff_wires 1.96 / 8.25 GHz
-     - schematic, ring bench in the sign-off run
+     - tt 2.04 / 7.34 GHz, ss 1.95 / 5.72 GHz, ff 2.06 / 9.26 GHz, ss_wires 1.81 / 5.04 GHz,
+       ff_wires 1.96 / 8.34 GHz
+     - schematic, ring bench in the sign-off run of afef9ec
    * - Least overlap of adjacent bands
-     - tt 67.2%, ss 59.0%, ff 70.6%, ss_wires 57.3%, ff_wires 70.5%
-     - schematic, ring bench in the sign-off run
+     - tt 69.6%, ss 62.0%, ff 71.4%, ss_wires 60.5%, ff_wires 71.4%
+     - schematic, ring bench in the sign-off run of afef9ec
    * - Largest DAC carry step, band nearest 4.8 GHz
-     - -3.8 LSB at code 31 to 32 at tt, -5.2 LSB at ss (the frequency falls at every unary
-       carry)
-     - schematic, blocks bench in the sign-off run
+     - 0.73 to 1.26 LSB at tt, 0.71 to 1.31 LSB at ss, 0.77 to 1.22 LSB at ff (against the
+       mean LSB of the carry's half of the range; every carry steps up)
+     - schematic, blocks bench in the sign-off run of afef9ec
    * - Slimmer pulse width, rising / falling edge
      - tt 10.6 / 10.6 ps, ss 13.6 / 13.6 ps, ff 8.6 / 8.5 ps, ss_wires 15.8 / 15.7 ps,
        ff_wires 9.7 / 9.6 ps

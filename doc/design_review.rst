@@ -141,7 +141,9 @@ what was run on each.
        step exceeds the dead zone.
      - Cell currents are set by ideal resistors, which carry no mismatch, and the FinFETs are
        only switches.
-     - Built in spice/dac.sp. The carry step over fixed mismatch seeds is not measured yet.
+     - Built in spice/dac.sp. The step at code 31 to 32 at tt over five delvtrand seeds (12 mV)
+       was 1.24 to 1.28 LSB, from the project's ring deck driven outside the benches. No bench
+       measures it over seeds yet.
    * - S5
      - A held virtual supply voltage stored on a capacitor leaks away during a long standby.
      - To be generated continuously from the held codes with a static replica load.
@@ -189,8 +191,10 @@ now covers it follow. Figures are schematic unless marked model.
        signs and a pmos-input sampler. The six-inverter delay is gone.
      - Loop bench (lock_ns and parked_error_lsb at every corner), tests/test_track.sv and
        tests/test_zero.sv, the model's closed-loop testbench (tb/tb_loop.sv) and the logic bench
-       (tb/tb_logic.sv). The model's loop misses cold starts with the injection measured at tt
-       (signoff/pending, logic_bench and cold_start).
+       (tb/tb_logic.sv). In the sign-off run of afef9ec the model's cold start locks within
+       2.6 us at every corner with the parameters fitted there, and the transistor loop holds
+       its code at tt, ss, ss_wires and ff_wires but steps once at ff (signoff/pending, lock,
+       code_hold and logic_bench).
    * - R13
      - The slimmer bench's window closed before the pulse at ss, and the pulse was widened after
        it was formed.
@@ -212,7 +216,11 @@ now covers it follow. Figures are schematic unless marked model.
      - moderate
      - pmos current cells mirrored from the bias reference were designed and measured (largest
        carry step 0.26 LSB over five seeds at tt), but they quadrupled the cost of a ring run
-       and lost coverage at ss_wires, so the resistor cells stay for now.
+       and lost coverage at ss_wires, so the resistor cells stay. Their switches now sit at vdd
+       with fins in proportion to the cell's weight, and the release switch has 32 fins, so the
+       carries no longer step down (the step at code 31 to 32 is 0.99 of its neighbours at tt).
+       The largest step is 1.26 LSB at tt and 1.32 LSB at ss against the mean LSB of the lower
+       half, from the resistor cells' curvature.
      - Not built in the product: signoff/pending, dac_current_cells.
    * - R16
      - Devices longer than twice the minimum length cannot be drawn in a FinFET kit.
@@ -242,8 +250,10 @@ now covers it follow. Figures are schematic unless marked model.
      - The static-phase budget used the whole lock range and left out the gating.
      - serious
      - Zone and pacing as the plan gives them, checked by the model.
-     - Model testbench (tb/tb_loop.sv): static phase 0.2 to 3.2 degrees at 50% duty. The 48%
-       duty case misses (signoff/pending, model_loop_cases).
+     - Model testbench (tb/tb_loop.sv, `make model-loop-misses`): 25 of 25 checks pass with
+       the repaired gating, static phase 0.2 to 3.2 degrees, the 48% duty case included. The
+       gated decision sees eight free-running ring cycles, the zero loop withholds three
+       ungated decisions after every gating, and the falling pick balances the blanked pulses.
    * - R20
      - Gating during pull-in halves the injection, and a search that ends far away slips.
      - serious

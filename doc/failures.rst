@@ -334,10 +334,21 @@ Ring frequency read before it settles
 
 DAC carries that go backwards
   The blocks bench measured every unary carry of the band nearest 4.8 GHz as a step down, -3.7 LSB
-  at code 31 to 32 at tt and -5.0 LSB at ss, and an LSB of about 7.5 MHz near code 31 against
-  1.9 MHz in the upper half. The one-fin switch is a much larger share of a 57 kOhm unary cell than
-  of the binary cells. Switches sized with their cell's weight, or current cells, are needed before
-  the tracking's dead zone can hold a carry.
+  at code 31 to 32 at tt and -5.0 LSB at ss. Each switch sat at the lower end of its cell's
+  resistor, so its gate saw only about 0.46 V, and the on resistance of a one-fin switch was about
+  15% of a 57 kOhm unary cell but under 1% of a binary cell. The switches now sit at vdd and their
+  fins follow the cell's weight (16 for a unary cell down to one for the two smallest binary cells),
+  so the on resistance is the same small share of every cell. The step at code 31 to 32 is now 0.99
+  of its neighbouring steps at tt.
+
+DAC step shrinking with the code
+  The release switch of four fins between the DAC's sum and vv dropped about 0.1 V at full scale,
+  which made the DAC's step 2.6 times smaller at the top of its range than at the bottom. It now has
+  32 fins and every cell resistor is 1.5 times larger, which keeps the full-scale current. The step
+  near code 32 is still 1.26 times the mean LSB of the lower half at tt and 1.32 at ss, because the
+  resistor cells lose headroom as vv rises (0.45 to 0.53 V over the codes at tt) and the ring's
+  frequency rises less than its current. Current cells would remove it (see Current-steering DAC
+  cells).
 
 Sampler zero search open at ss
   With the sampler bench's 10 ps pick, the decision never changed at ss and the search ran to both
@@ -351,9 +362,18 @@ Model deciding half a pulse early
 
 Model loop with the measured injection
   With the phase response measured at tt (144 MHz lock range at 4.8 GHz, about 2.5 times the plan's
-  aim), the model's cold start never locks at 1.6, 2.0 or 2.4 GHz with 48% duty, and the code parks
-  5 to 10 LSB off. The same loop passes with the response scaled to 0.2, so the gated decisions do
-  not see enough free-running drift against an injection this strong. This is open in the logic.
+  aim), the model's cold start never locked at 1.6, 2.0 or 2.4 GHz with 48% duty. skip rose with
+  ckl, but the sampler decides on the first pick after ckl falls, so the gated decision saw only three
+  blanked pulses, and the next ungated decision came three pulses after the injection resumed and
+  still carried more of the drift than the gated one. The zero loop followed it, and at code 275
+  (5.8 LSB fast) gated minus zero read -1.35 degrees, the wrong sign. skip now comes from a flip-flop
+  on the falling ckl edge and closes at the gated decision, which sees seven blanked pulses, and the
+  zero loop withholds the first ungated decisions after every gating (relock, 3).
+
+Hunting in pull-in
+  Where one DAC step moves the gated phase further than the whole dead zone (3.5 degrees in the lower
+  half of band 2 at tt), the code stepped back and forth during pull-in and never qualified, because
+  only a locked code froze on a reversal. A reversal now freezes the code in pull-in too.
 
 Testbench reset without a falling edge
   A model testbench that started with rst_n low gave the logic no falling edge in Verilator, so its
@@ -379,3 +399,64 @@ Mismatch copies from included cells
   sampler", because sign-off gives a bench its cells as .include lines, and the seed copies were
   made from that text. The included files are now read in before the copies are made, and a test
   covers a netlist of includes.
+
+Step comparison paired with the wrong clock edge
+  The comparison took the pulse's latency from the probe run's first pulse, which follows the clock's
+  second edge, so the model's pick latency read 237 ps at ff instead of about 27 ps and its gated
+  windows fell one pulse away from the transistors'. Each pulse is now paired with the latest clock
+  crossing before it, and the latencies around the phase step are checked. The phase-step error at
+  ff fell from 21.9% to 12.0% on the kept sign-off run.
+
+Assumed coarse delay step in the comparison
+  The comparison's model placed the injection 2.5 ps a coarse code later, against 2.9 to 4.0 ps
+  measured at ff and 4.2 to 6.2 ps at tt, which moved the model's decision point, and at ff_wires the
+  model stepped its code while the transistors held theirs. The slimmer's pulse table is now measured
+  beside the loop run at the same corner.
+
+
+Sampler offset deck without an operating point at ff
+  Every decision of the offset deck solved a fresh operating point, and the sampler's output latches
+  are free during reset, so the solver could park bb at a metastable 0.33 V. At ff a few inputs
+  defeated gmin and source stepping, and the transient fallback failed at the latch node la_m, which
+  stopped the blocks bench at ff and ff_wires. Each solve now starts from the reset state given by
+  .ic lines, with bb at a stated previous decision, and a 10 ps transient fallback stands behind it.
+
+Not-equal in an ngspice control block
+  The end checks of the offset deck and of the sampler bench's t0 search were written with !=, which
+  an ngspice control block does not read as not-equal, so they never fired. They use ne.
+
+Sampler split that depends on the last decision
+  The split moves by 0.1 to 0.4 mV with the state that bb holds from the previous decision (0.12 mV
+  at tt and 0.29 mV at ss at code 32), and the old deck left that state to the operating point. Each
+  split is now the mean of a search after a 0 and one after a 1, and the difference is printed as
+  sampler_hysteresis_mv.
+
+Odd blanked set before a rising-pick decision
+  ckl and skip change just after a rising forwarded edge, so a gated window blanks pulses from a
+  falling edge to a rising one. With the sampler on the rising pick, the seven pulses before the
+  gated decision held four falling and three rising ones, and at 48% duty the gated phase missed one
+  net falling kick (-1.0 degree, the code parked 0.8 LSB fast at 2.0 GHz). The sampler now takes the
+  falling pick by default, which puts four of each before the decision.
+
+Dead zone narrower than one DAC step
+  The lower half of each band has an LSB about 1.7 times that of the upper half (4.3 MHz at band 2
+  code 172 at tt), which moves the gated phase by about 2.6 degrees. With a probe of 3 or 4 trim
+  steps the whole zone was 1.9 or 2.6 degrees, so the transistor loop at tt stepped its preset code
+  once at 99.8 ns, inside the last 20 ns before the phase step. The probe resets to 5 (a zone of 3.2
+  degrees), and the tt and ss loops held their codes.
+
+Step figures with the slower gating
+  Gating once locked now recurs every 8.3 ns, and the step measurements averaged over windows sized
+  for 3.3 ns, so a gating bump stayed in the final window and the settle check failed. Every level is
+  now averaged over whole gating periods measured from the run's own skip, and the run stops at
+  145 ns instead of 135 ns so that the final window after the frequency step fits.
+
+Preset code stepped at ff with the falling pick
+  In the sign-off run of afef9ec the loop at ff locked in 4.3 ns and then stepped its preset code
+  from 199 (+0.17 LSB) to 198 (-0.83 LSB) at 88.1 ns, so the row lock missed at ff. A bench run
+  with the rising pick and a probe of 4 had held 199. The gated decisions at ff read about one LSB
+  more drift than the code's own error, which the model does not show. Open.
+
+Model stiffer after a frequency step
+  With the repaired gating the model's static phase change after the 0.2% frequency step is 10.3
+  degrees against 15.1 on transistors at tt (31.6%), where the old gating agreed within 6.8%. Open.

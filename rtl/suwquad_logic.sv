@@ -68,6 +68,7 @@ module suwquad_logic #(
   logic [8:0]        dac_preset, code;
   logic [5:0]        t0, track_offset;
   logic [3:0]        probe, margin, pull_period, lock_period, coarse_fine;
+  logic [2:0]        gate_cycles, relock;
   logic [4:0]        zero_limit;
   logic [5:0]        coarse_blank;
   logic [2:0]        acquire_reversals;
@@ -89,8 +90,8 @@ module suwquad_logic #(
     .clk(ckl), .rst_n(reset_n),
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .start, .track_enable, .pick_edge(pick), .from_preset, .band, .delay_preset, .dac_preset,
-    .t0, .probe, .margin, .pull_period, .lock_period, .zero_limit, .acquire_reversals,
-    .coarse_fine, .coarse_blank,
+    .t0, .probe, .margin, .pull_period, .lock_period, .gate_cycles, .relock, .zero_limit,
+    .acquire_reversals, .coarse_fine, .coarse_blank,
     .skew(skew_reg), .duty_i(duty_i_reg), .duty_q(duty_q_reg), .restart_enable,
     .locked(status_locked), .cal_fail, .clock_lost(lost_sync[1]), .lock_lost, .frozen, .end_code,
     .zero_settled(settled), .zero_end, .dac_code(code_in_use), .zero, .delay(zero_delay),
@@ -219,7 +220,8 @@ module suwquad_logic #(
     .clk(ckl), .rst_n(reset_n),
     .load(track_load), .preset(track_preset), .run(track_run), .enable(track_enable),
     .settled(zero_ready), .following, .bb, .qpol, .t0(t0_in_use), .zero_next, .probe, .margin,
-    .pull_period, .lock_period, .zero_sample, .zero_late, .code_step, .skip(track_skip),
+    .pull_period, .lock_period, .gate_cycles, .relock, .zero_sample, .zero_late, .code_step,
+    .skip(track_skip),
     .offset(track_offset), .code, .locked(track_locked), .frozen, .end_code
   );
 
@@ -251,7 +253,7 @@ module suwquad_logic #(
       band_t <= band_t_reset;
       dac_u <= dac_u_reset;
       dac_b <= dac_b_reset;
-      pick_edge <= 1'b0;
+      pick_edge <= !CONTROL_RESET[2];
       skew <= 5'd16;
       duty_i <= 5'd16;
       duty_q <= 5'd16;

@@ -24,6 +24,8 @@ module suwquad_regs #(
   output logic [3:0] margin,
   output logic [3:0] pull_period,
   output logic [3:0] lock_period,
+  output logic [2:0] gate_cycles,
+  output logic [2:0] relock,
   output logic [4:0] zero_limit,
   output logic [2:0] acquire_reversals,
   output logic [3:0] coarse_fine,
@@ -81,7 +83,10 @@ module suwquad_regs #(
 
   assign start = control[0];
   assign track_enable = control[1];
-  assign pick_edge = control[2];
+  // Bit 2 selects the rising pick when set. ckl and skip move just after rising forwarded-clock
+  // edges, so only the falling pick takes the gated decision after a blanked set of 4 rising and 4
+  // falling pulses, clear of every race with ckl.
+  assign pick_edge = !control[2];
   assign from_preset = control[3];
 
   // the coarse blank is written in units of 4 cycles
@@ -94,10 +99,12 @@ module suwquad_regs #(
       delay_preset <= DELAY_RESET;
       dac_preset <= CODE_RESET;
       t0 <= T0_RESET;
-      probe <= 4'd2;
+      probe <= 4'd5;
       margin <= 4'd4;
-      pull_period <= 4'd2;
+      pull_period <= 4'd5;
       lock_period <= 4'd8;
+      gate_cycles <= 3'd1;
+      relock <= 3'd3;
       zero_limit <= 5'd31;
       acquire_reversals <= 3'd4;
       coarse_fine <= 4'd12;
@@ -116,8 +123,8 @@ module suwquad_regs #(
         T0: t0 <= wdata[5:0];
         PROBE: {margin, probe} <= wdata;
         PACING: {lock_period, pull_period} <= wdata;
-        SKEW: skew <= wdata[4:0];
-        DUTY_I: duty_i <= wdata[4:0];
+        SKEW: {gate_cycles, skew} <= wdata;
+        DUTY_I: {relock, duty_i} <= wdata;
         DUTY_Q: duty_q <= wdata[4:0];
         ZERO_LIMIT: {acquire_reversals, zero_limit} <= wdata;
         COARSE: {coarse_blank_fours, coarse_fine} <= wdata;
@@ -146,8 +153,8 @@ module suwquad_regs #(
       T0: rdata = {2'd0, t0};
       PROBE: rdata = {margin, probe};
       PACING: rdata = {lock_period, pull_period};
-      SKEW: rdata = {3'd0, skew};
-      DUTY_I: rdata = {3'd0, duty_i};
+      SKEW: rdata = {gate_cycles, skew};
+      DUTY_I: rdata = {relock, duty_i};
       DUTY_Q: rdata = {3'd0, duty_q};
       ZERO_LIMIT: rdata = {acquire_reversals, zero_limit};
       COARSE: rdata = {coarse_blank_fours, coarse_fine};

@@ -28,6 +28,8 @@ module suwquad_track #(
   input  logic [3:0]        margin,
   input  logic [3:0]        pull_period,
   input  logic [3:0]        lock_period,
+  input  logic [2:0]        gate_cycles,
+  input  logic [2:0]        relock,
   output logic              zero_sample,
   output logic              zero_late,
   output logic              code_step,
@@ -48,8 +50,10 @@ module suwquad_track #(
 
   // pacing
   logic       tracking;
-  logic [3:0] count, count_next, period;
-  logic       skip_next, probe_high_next, flight_next, rising_next;
+  logic [3:0] countdown, countdown_next, period, span, reload;
+  logic       gated, gated_next, window, skipped;
+  logic [3:0] since_skip, since_skip_next;
+  logic       probe_high_next, flight_next, rising_next;
 
   // filter state
   logic                  first_valid, first_valid_next;
@@ -72,10 +76,14 @@ module suwquad_track #(
   assign rising_now = (qpol == QPOL_RISING);
   assign usable = flight && (rising_now == rising);
   assign late = ((bb == BB_ABOVE) != rising_now);
-  assign zero_sample = usable && !skip;
+
+  // The zero loop takes only ungated decisions made more than relock cycles after the last
+  // gating. One taken sooner still carries part of the gated drift, and a zero that followed it
+  // would cancel the pairs' measure of the frequency error.
+  assign zero_sample = usable && !skipped && (since_skip > {1'b0, relock});
   assign zero_late = late;
   assign tracking = run && enable && settled && !load;
-  assign gated_sample = tracking && usable && skip && (blank == '0) && !following;
+  assign gated_sample = tracking && usable && gated && skipped && (blank == '0) && !following;
 
   // pair classification
   logic       pair_done, agree, up, same_run, request, reversal;
@@ -87,8 +95,9 @@ module suwquad_track #(
   assign same_run = (run_count != '0) && (run_up == up);
   assign needed = frozen ? 5'(RELEASE_PAIRS) : locked ? 5'(HOLD_PAIRS) : 5'(PULL_PAIRS);
   assign request = pair_done && agree && (same_run ? run_count + 5'd1 : 5'd1) >= needed;
-  assign reversal = locked && stepped && (last_up != up)
-                    && (since_step < SINCE_BITS'(REVERSAL_CYCLES));
+  // A reversal freezes the code in pull-in too, because where one step is wider than the zone the
+  // code would otherwise hunt and never qualify for lock.
+  assign reversal = stepped && (last_up != up) && (since_step < SINCE_BITS'(REVERSAL_CYCLES));
 
   always_comb begin
     first_valid_next = first_valid;
@@ -121,7 +130,7 @@ module suwquad_track #(
       run_count_next = '0;
       inside_count_next = '0;
     end else begin
-      if (skip && !gated_sample)
+      if (gated && !gated_sample)
         first_valid_next = 1'b0;
       if (gated_sample) begin
         first_valid_next = probe_high;
@@ -166,22 +175,31 @@ module suwquad_track #(
   end
 
   // pulse gating
+  // skip is a falling-edge flop. It opens gate_cycles cycles before the gated cycle and closes at
+  // the gated cycle's own falling edge, just after the sampler has taken the gated decision, so
+  // that the decision sees all 8 x gate_cycles blanked pulses. Raised at the rising edge, a
+  // window of one cycle would leave 3 blanked pulses before the decision and 5 after it, ahead of
+  // the next ungated one. Decisions taken inside a longer window see part of it and go nowhere.
   assign period = locked_next ? lock_period : pull_period;
+  assign span = (gate_cycles == '0) ? 4'd1 : {1'b0, gate_cycles};
+  assign reload = (period > span) ? period - 4'd1 : span;
+  assign window = tracking && (countdown != '0) && (countdown <= span);
 
   always_comb begin
-    count_next = '0;
-    skip_next = 1'b0;
+    countdown_next = reload;
     probe_high_next = 1'b0;
     if (tracking) begin
       probe_high_next = probe_high;
-      if (count + 4'd1 >= period) begin
-        skip_next = 1'b1;
-        probe_high_next = !probe_high;
-      end else begin
-        count_next = count + 4'd1;
-      end
+      if (countdown != '0)
+        countdown_next = countdown - 4'd1;
     end
+    gated_next = tracking && (countdown_next == '0);
+    if (gated_next)
+      probe_high_next = !probe_high;
   end
+
+  // cycles since the last decision that followed skipped pulses
+  assign since_skip_next = skipped ? 4'd1 : (since_skip == 4'd15) ? since_skip : since_skip + 4'd1;
 
   assign flight_next = run && !load;
   assign rising_next = rising_now;
@@ -195,7 +213,7 @@ module suwquad_track #(
   always_comb begin
     width = frozen_next ? {1'b0, probe} + {1'b0, margin} : {1'b0, probe};
     applied = 8'(zero_next);
-    if (skip_next)
+    if (gated_next)
       applied = probe_high_next ? applied + 8'(signed'({1'b0, width}))
                                 : applied - 8'(signed'({1'b0, width}));
     trim = (rising_next == TRIM_RISING_EARLIER) ? 9'(signed'({1'b0, t0})) - 9'(applied)
@@ -208,13 +226,22 @@ module suwquad_track #(
       offset_next = trim[5:0];
   end
 
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      skip <= 1'b0;
+    else
+      skip <= window;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       flight <= 1'b0;
       rising <= 1'b1;
       probe_high <= 1'b0;
-      count <= '0;
-      skip <= 1'b0;
+      countdown <= '0;
+      gated <= 1'b0;
+      skipped <= 1'b0;
+      since_skip <= 4'd15;
       offset <= T0_RESET;
       first_valid <= 1'b0;
       first_late <= 1'b0;
@@ -234,8 +261,10 @@ module suwquad_track #(
       flight <= flight_next;
       rising <= rising_next;
       probe_high <= probe_high_next;
-      count <= count_next;
-      skip <= skip_next;
+      countdown <= countdown_next;
+      gated <= gated_next;
+      skipped <= skip;
+      since_skip <= since_skip_next;
       offset <= offset_next;
       first_valid <= first_valid_next;
       first_late <= first_late_next;

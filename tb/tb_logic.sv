@@ -186,6 +186,70 @@ module tb_logic;
                 logic_top.cal_busy, logic_top.settled, locked, reg_rdata,
                 dut.ring.last_position);
 
+  // +decisions=PATH writes one line per sampler decision: the ring's phase at the decision and
+  // the phase it would hold there locked at the present code, both in degrees from the crossing
+  // and positive later, the trim's threshold in the same terms, and how the logic took it
+  int    decision_file = 0;
+  string decision_path;
+  int    blanked_pulses = 0;
+
+  initial
+    if ($value$plusargs("decisions=%s", decision_path)) begin
+      decision_file = $fopen(decision_path, "w");
+      $fdisplay(decision_file,
+                "time_ns code blanked free_cycles phase_deg locked_deg error_deg threshold_deg zero offset bb qpol gated zero_sample");
+    end
+
+  // a pulse that skip blanked still raises rel, and inj stays low
+  always @(posedge dut.slimmer.rel) begin
+    #(dut.slimmer.pulse_width_ps / 4.0);
+    if (!dut.slimmer.inj)
+      blanked_pulses++;
+  end
+
+  always @(dut.ring.kicked)
+    blanked_pulses = 0;
+
+  // The ring's phase at the picked pulse once locked, from the kick map at the present frequency,
+  // duty and coarse delay, started near the given phase in cycles.
+  function automatic real locked_decision(real start);
+    real f, rise_ps, fall_ps, x, picked, before_ps;
+    f = dut.ring.frequency * 1.0e-3;
+    rise_ps = dut.slimmer.injection_ps[0][delay];
+    fall_ps = dut.slimmer.injection_ps[1][delay];
+    x = start;
+    for (int n = 0; n < 2000; n++) begin
+      x = x + dut.ring.response(0, 360.0 * x) / 360.0 + f * (duty * period_ps + fall_ps - rise_ps);
+      x = x + dut.ring.response(1, 360.0 * x) / 360.0
+          + f * ((1.0 - duty) * period_ps + rise_ps - fall_ps);
+      x = x - $floor(x);
+    end
+    picked = pick_edge ? x + dut.ring.response(0, 360.0 * x) / 360.0
+                         + f * (duty * period_ps + fall_ps - rise_ps) : x;
+    before_ps = (pick_edge ? fall_ps : rise_ps) + dut.slimmer.pulse_width_ps / 2.0
+                - dut.sampler.decision_ps;
+    if (before_ps < 0.0)
+      picked = picked + dut.ring.response(pick_edge ? 1 : 0, 360.0 * picked) / 360.0;
+    return 360.0 * (picked - f * before_ps);
+  endfunction
+
+  always @(dut.sampler.decided)
+    if (decision_file != 0) begin
+      automatic real position = 360.0 * dut.sampler.last_phase;
+      automatic real crossing_deg = (magnitude(wrap(position)) < 90.0) ? 0.0 : 180.0;
+      automatic real ratio = dut.sampler.last_threshold_v / dut.sampler.amplitude_v;
+      automatic real threshold = 180.0 / 3.14159265358979 * $asin((ratio > 1.0) ? 1.0
+                                                                  : (ratio < -1.0) ? -1.0 : ratio);
+      automatic real held = wrap(locked_decision(dut.sampler.last_phase) - crossing_deg);
+      $fdisplay(decision_file, "%.3f %0d %0d %.2f %.3f %.3f %.3f %.3f %0d %0d %b %b %b %b",
+                $realtime / 1.0e3, code, blanked_pulses,
+                ($realtime - dut.ring.last_kick_ps) * dut.ring.frequency * 1.0e-3,
+                wrap(position - crossing_deg), held, wrap(position - crossing_deg - held),
+                (crossing_deg == 0.0) ? threshold : -threshold, logic_top.zero, offset, bb, qpol,
+                logic_top.track.gated && logic_top.track.skipped,
+                logic_top.track.zero_sample);
+    end
+
   // stimulus
   task automatic set_clock(real forwarded_mhz);
     period_ps = 1.0e6 / forwarded_mhz;

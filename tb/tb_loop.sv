@@ -130,13 +130,14 @@ module tb_loop #(
       $fdisplay(trace_file, "%.3f %0d %0d %0d %0d %b %b %b %b %b %.3f", $realtime / 1.0e3, case_index,
                 code, delay, offset, skip, bb, qpol, reg_rdata[5], locked, dut.ring.last_position);
 
-  // free run before each decision, in ring cycles since the last kick
+  // Free run before each decision, in ring cycles since the last kick. skip has closed by the
+  // time the gated decision is taken, so the logic's own record of it is used.
   int  gated_count, ungated_count;
   real gated_cycles, ungated_cycles;
 
   always @(dut.sampler.decided)
     if (holding) begin
-      if (skip) begin
+      if (logic_top.track.gated && logic_top.track.skipped) begin
         gated_cycles += ($realtime - dut.ring.last_kick_ps) * dut.ring.frequency * 1.0e-3;
         gated_count++;
       end else begin

@@ -70,6 +70,7 @@ module reference_logic #(
   logic [8:0]        dac_preset, code;
   logic [5:0]        t0, track_offset;
   logic [3:0]        probe, margin, pull_period, lock_period, coarse_fine;
+  logic [2:0]        gate_cycles, relock;
   logic [4:0]        zero_limit;
   logic [5:0]        coarse_blank;
   logic [2:0]        acquire_reversals;
@@ -85,8 +86,8 @@ module reference_logic #(
     .clk(ckl), .rst_n(reset_n),
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .start, .track_enable, .pick_edge(pick), .from_preset, .band, .delay_preset, .dac_preset,
-    .t0, .probe, .margin, .pull_period, .lock_period, .zero_limit, .acquire_reversals,
-    .coarse_fine, .coarse_blank,
+    .t0, .probe, .margin, .pull_period, .lock_period, .gate_cycles, .relock, .zero_limit,
+    .acquire_reversals, .coarse_fine, .coarse_blank,
     .skew(skew_reg), .duty_i(duty_i_reg), .duty_q(duty_q_reg),
     .locked(track_locked), .cal_fail(1'b0), .clock_lost(1'b0), .frozen, .end_code,
     .zero_settled(settled), .zero_end, .dac_code(code), .zero, .delay(zero_delay)
@@ -127,7 +128,8 @@ module reference_logic #(
     .clk(ckl), .rst_n(reset_n),
     .load(state == IDLE), .preset(dac_preset), .run(state == TRACK), .enable(track_enable),
     .settled(zero_ready), .following, .bb, .qpol, .t0, .zero_next, .probe, .margin,
-    .pull_period, .lock_period, .zero_sample, .zero_late, .code_step, .skip,
+    .pull_period, .lock_period, .gate_cycles, .relock, .zero_sample, .zero_late, .code_step,
+    .skip,
     .offset(track_offset), .code, .locked(track_locked), .frozen, .end_code
   );
 
@@ -156,7 +158,7 @@ module reference_logic #(
       band_t <= band_t_reset;
       dac_u <= dac_u_reset;
       dac_b <= dac_b_reset;
-      pick_edge <= 1'b0;
+      pick_edge <= !CONTROL_RESET[2];
       skew <= 5'd16;
       duty_i <= 5'd16;
       duty_q <= 5'd16;
@@ -216,6 +218,8 @@ module reference_regs #(
   output logic [3:0] margin,
   output logic [3:0] pull_period,
   output logic [3:0] lock_period,
+  output logic [2:0] gate_cycles,
+  output logic [2:0] relock,
   output logic [4:0] zero_limit,
   output logic [2:0] acquire_reversals,
   output logic [3:0] coarse_fine,
@@ -258,7 +262,7 @@ module reference_regs #(
 
   assign start = control[0];
   assign track_enable = control[1];
-  assign pick_edge = control[2];
+  assign pick_edge = !control[2];
   assign from_preset = control[3];
 
   // the coarse blank is written in units of 4 cycles
@@ -271,10 +275,12 @@ module reference_regs #(
       delay_preset <= DELAY_RESET;
       dac_preset <= CODE_RESET;
       t0 <= T0_RESET;
-      probe <= 4'd2;
+      probe <= 4'd5;
       margin <= 4'd4;
-      pull_period <= 4'd2;
+      pull_period <= 4'd5;
       lock_period <= 4'd8;
+      gate_cycles <= 3'd1;
+      relock <= 3'd3;
       zero_limit <= 5'd31;
       acquire_reversals <= 3'd4;
       coarse_fine <= 4'd12;
@@ -291,8 +297,8 @@ module reference_regs #(
         T0: t0 <= wdata[5:0];
         PROBE: {margin, probe} <= wdata;
         PACING: {lock_period, pull_period} <= wdata;
-        SKEW: skew <= wdata[4:0];
-        DUTY_I: duty_i <= wdata[4:0];
+        SKEW: {gate_cycles, skew} <= wdata;
+        DUTY_I: {relock, duty_i} <= wdata;
         DUTY_Q: duty_q <= wdata[4:0];
         ZERO_LIMIT: {acquire_reversals, zero_limit} <= wdata;
         COARSE: {coarse_blank_fours, coarse_fine} <= wdata;
@@ -310,8 +316,8 @@ module reference_regs #(
       T0: rdata = {2'd0, t0};
       PROBE: rdata = {margin, probe};
       PACING: rdata = {lock_period, pull_period};
-      SKEW: rdata = {3'd0, skew};
-      DUTY_I: rdata = {3'd0, duty_i};
+      SKEW: rdata = {gate_cycles, skew};
+      DUTY_I: rdata = {relock, duty_i};
       DUTY_Q: rdata = {3'd0, duty_q};
       ZERO_LIMIT: rdata = {acquire_reversals, zero_limit};
       COARSE: rdata = {coarse_blank_fours, coarse_fine};

@@ -155,6 +155,7 @@ import step_response  # noqa: E402
 
 PERIOD = 1 / FORWARDED
 DELAY = loop.PHASE_STEP_SHARE * PERIOD
+NO_GATING = np.array([])
 
 
 def test_clock_edges_delay_every_edge_after_the_phase_step_and_scale_after_the_frequency_step():
@@ -184,11 +185,11 @@ def test_pwl_ramps_each_edge_and_refuses_overlaps():
         step_response.pwl_points([1 * NS, 1.02 * NS], [True, False], 0.275, 0.425, 40 * PS)
 
 
-def stepped_run(tau, shift_deg, settle_tau=2 * NS, offset_deg=-110.0):
+def stepped_run(tau, shift_deg, settle_tau=2 * NS, offset_deg=-110.0, stop_ns=loop.STOP_NS):
     """Output edges that relock with tau after the phase step and move by shift_deg after the
     frequency step, against the bench's own stepped clock."""
     steps = (loop.PHASE_STEP_NS, loop.FREQUENCY_STEP_NS)
-    times, _ = loop.clock_edges(loop.STOP_NS + 1, 933.0, steps=steps)
+    times, _ = loop.clock_edges(stop_ns + 1, 933.0, steps=steps)
     crossings = times + loop.CLOCK_EDGE / 2
     first = crossings[crossings > steps[0] * NS + 30 * PS][0]
     half = PERIOD / 2
@@ -199,13 +200,13 @@ def stepped_run(tau, shift_deg, settle_tau=2 * NS, offset_deg=-110.0):
     lag += np.where(crossings >= steps[1] * NS,
                     shift_deg / 360 * half * (1 - np.exp(-since / settle_tau)), 0.0)
     edges = crossings + delay + lag
-    return edges[edges < loop.STOP_NS * NS], crossings, steps
+    return edges[edges < stop_ns * NS], crossings, steps
 
 
 @pytest.mark.parametrize("tau, shift", [(3 * NS, 12.0), (1.5 * NS, -20.0)])
 def test_step_figures_of_a_known_relock_and_static_shift(tau, shift):
     edges, crossings, steps = stepped_run(tau, shift)
-    figures = loop.step_figures(edges, crossings, steps, loop.STOP_NS)
+    figures = loop.step_figures(edges, crossings, steps, loop.STOP_NS, NO_GATING)
     assert figures["tau_ns"] == pytest.approx(tau / NS, rel=0.05)
     assert figures["t63_ns"] == pytest.approx(tau / NS, rel=0.08)
     assert figures["overshoot_pct"] < 1.0
@@ -223,7 +224,7 @@ def test_gating_ripple_does_not_hide_the_settling():
     after = edges >= steps[1] * NS
     saw = 6.0 * np.abs(((edges - steps[1] * NS) / gating) % 1 - 0.5)
     edges = edges + np.where(after, (saw - 1.5) / 360 * PERIOD / 2, 0.0)
-    figures = loop.step_figures(edges, crossings, steps, loop.STOP_NS)
+    figures = loop.step_figures(edges, crossings, steps, loop.STOP_NS, NO_GATING)
     fixed = 250.0 * (1 / (1 + loop.PERIOD_CHANGE) - 1)
     assert figures["shift_deg"] == pytest.approx(12.0 + fixed, abs=0.1)
     assert figures["settle_ns"] == pytest.approx(2 * np.log(5), abs=0.4)
@@ -261,21 +262,153 @@ def test_phase_step_with_the_wrong_sign_or_no_relock_fails():
                                  window)
     edges, crossings, steps = stepped_run(30 * NS, 12.0)
     with pytest.raises(MeasureError):
-        loop.step_figures(edges, crossings, steps, loop.STOP_NS)
+        loop.step_figures(edges, crossings, steps, loop.STOP_NS, NO_GATING)
 
 
 def test_step_figures_without_edges_after_a_step_fail():
     edges, crossings, steps = stepped_run(3 * NS, 12.0)
     with pytest.raises(MeasureError):
-        loop.step_figures(edges[edges < 104 * NS], crossings, steps, loop.STOP_NS)
+        loop.step_figures(edges[edges < 104 * NS], crossings, steps, loop.STOP_NS, NO_GATING)
     with pytest.raises(MeasureError):
-        loop.step_figures(edges, crossings[crossings < 99 * NS], steps, loop.STOP_NS)
+        loop.step_figures(edges, crossings[crossings < 99 * NS], steps, loop.STOP_NS, NO_GATING)
 
 
 def test_frequency_step_that_has_not_settled_fails():
-    edges, crossings, steps = stepped_run(3 * NS, 12.0, settle_tau=30 * NS)
+    edges, crossings, steps = stepped_run(3 * NS, 12.0, settle_tau=30 * NS, stop_ns=135.0)
     with pytest.raises(MeasureError):
-        loop.step_figures(edges, crossings, steps, loop.STOP_NS)
+        loop.step_figures(edges, crossings, steps, 135.0, NO_GATING)
+
+
+def gated_run(tau, shift, period, stop_ns=loop.STOP_NS, settle_tau=2 * NS):
+    """A stepped run whose phase also jumps by 5 degrees at each gating and drifts back over
+    2 ns, the gatings starting every period from an odd time."""
+    edges, crossings, steps = stepped_run(tau, shift, settle_tau=settle_tau, stop_ns=stop_ns)
+    starts = np.arange(1.37 * NS, stop_ns * NS, period)
+    k = np.searchsorted(starts, edges, side="right") - 1
+    since = np.where(k >= 0, edges - starts[np.maximum(k, 0)], np.inf)
+    bump = 5.0 * np.clip(1 - since / (2 * NS), 0, 1)
+    return edges + bump / 360 * PERIOD / 2, crossings, steps, starts
+
+
+def smoothed_settle(settle_tau, span, share=0.2):
+    """Settle time of an exponential approach seen through a running mean over span."""
+    return span / 2 + settle_tau * np.log(settle_tau * (1 - np.exp(-span / settle_tau))
+                                          / (share * span))
+
+
+# the logic paces gating in whole forwarded cycles
+@pytest.mark.parametrize("tau, shift, period", [(3 * NS, 12.0, 15 * PERIOD),
+                                                (1.5 * NS, -20.0, 11 * PERIOD)])
+def test_gating_bumps_at_an_unknown_period_leave_the_step_figures(tau, shift, period):
+    edges, crossings, steps, starts = gated_run(tau, shift, period)
+    figures = loop.step_figures(edges, crossings, steps, loop.STOP_NS, starts)
+    assert figures["gating_period_ns"] == pytest.approx(period / NS, rel=1e-6)
+    assert figures["tau_ns"] == pytest.approx(tau / NS, rel=0.05)
+    fixed = 250.0 * (1 / (1 + loop.PERIOD_CHANGE) - 1)
+    assert figures["shift_deg"] == pytest.approx(shift + fixed, abs=0.1)
+    assert figures["settle_ns"] == pytest.approx(smoothed_settle(2 * NS, period) / NS, abs=0.3)
+
+
+def test_gating_bumps_fail_the_settle_check_when_the_period_is_ignored():
+    edges, crossings, steps, starts = gated_run(3 * NS, 12.0, 15 * PERIOD)
+    with pytest.raises(MeasureError, match="still moves"):
+        loop.step_figures(edges, crossings, steps, loop.STOP_NS, NO_GATING)
+
+
+def test_a_frequency_step_needs_two_whole_gating_periods_after_it_settles():
+    period = 20 / FORWARDED
+    edges, crossings, steps, starts = gated_run(3 * NS, 12.0, period, stop_ns=135.0)
+    with pytest.raises(MeasureError, match="final window"):
+        loop.step_figures(edges, crossings, steps, 135.0, starts)
+    edges, crossings, steps, starts = gated_run(3 * NS, 12.0, period, stop_ns=145.0)
+    figures = loop.step_figures(edges, crossings, steps, 145.0, starts)
+    assert figures["settle_ns"] == pytest.approx(smoothed_settle(2 * NS, period) / NS, abs=0.3)
+
+
+def test_gating_starts_that_are_garbled_fail():
+    edges, crossings, steps, starts = gated_run(3 * NS, 12.0, 15 * PERIOD)
+    for bad in (starts[::-1], np.append(starts, np.nan), starts.reshape(-1, 1)[:4]):
+        with pytest.raises(MeasureError):
+            loop.step_figures(edges, crossings, steps, loop.STOP_NS, bad)
+    with pytest.raises(ValueError):
+        step_response.whole_periods(5 * NS, -1 * NS)
+
+
+def test_whole_periods_cover_the_span():
+    assert step_response.whole_periods(6.67 * NS, None) == 6.67 * NS
+    assert step_response.whole_periods(6.67 * NS, 8.33 * NS) == pytest.approx(8.33 * NS)
+    assert step_response.whole_periods(6.67 * NS, 3.335 * NS) == pytest.approx(6.67 * NS)
+    assert step_response.whole_periods(6.67 * NS, 3.3 * NS) == pytest.approx(9.9 * NS)
+    assert step_response.whole_periods(6.6667 * NS, 3.3332 * NS) == pytest.approx(6.6664 * NS)
+    assert step_response.whole_periods(1 * NS, 8.33 * NS) == pytest.approx(8.33 * NS)
+
+
+def test_gating_starts_from_skip():
+    t = np.arange(0, 20 * NS, 10 * PS)
+    skip = np.where((t % (8.33 * NS)) < 1.67 * NS, VDD, 0.0)
+    skip[t < 2 * NS] = 0.0
+    rises = step_response.skip_rises(t, skip, VDD / 2)
+    assert np.allclose(rises, [8.33 * NS, 16.66 * NS], atol=10 * PS)
+    assert step_response.gating_period(rises, 0, 20 * NS) == pytest.approx(8.33 * NS, abs=20 * PS)
+    assert step_response.gating_period(rises[:1], 0, 20 * NS) is None
+
+
+def test_gating_starts_from_a_model_trace():
+    rows = [(1e-9, 0), (2e-9, 1), (3e-9, 0), (4e-9, 1), (4.5e-9, 1), (6e-9, 0), (7e-9, 1)]
+    assert np.allclose(step_response.trace_rises(rows), [2e-9, 4e-9, 7e-9])
+    assert len(step_response.trace_rises(np.array([]))) == 0
+    with pytest.raises(MeasureError):
+        step_response.trace_rises([(1e-9, 2)])
+    with pytest.raises(MeasureError):
+        step_response.trace_rises([(1e-9, 1, 0)])
+
+
+def gated_trim(end_ns):
+    """skip, logic clock and trim up to end_ns: the zero is 40, then 41 after the first gating
+    and 40 after the second, and the split (44, then 36) stands from half a logic cycle after
+    skip opens to half a cycle after it closes."""
+    cycle = 1.667 * NS
+    t = np.arange(0, end_ns * NS, 10 * PS)
+    skip = ((t >= 10 * NS) & (t < 10 * NS + cycle)) | ((t >= 18.33 * NS) & (t < 18.33 * NS + cycle))
+    trim = np.full(t.shape, 40)
+    for opens, split, after in ((10 * NS, 44, 41), (18.33 * NS, 36, 40)):
+        trim[t >= opens + cycle / 2] = split
+        trim[t >= opens + 1.5 * cycle] = after
+    clock = np.arange(0.2 * NS, end_ns * NS, cycle)
+    return t, skip, clock, trim
+
+
+@pytest.mark.parametrize("end_ns, zero", [(12.2, 40), (12.4, 40), (12.6, 40), (15.0, 41),
+                                          (20.6, 41), (21.0, 41), (25.0, 40)])
+def test_the_zero_is_read_clear_of_every_gated_split(end_ns, zero):
+    t, skip, clock, trim = gated_trim(end_ns)
+    i = loop.ungated_sample(t, skip, clock)
+    assert trim[i] == zero
+    assert not skip[i]
+
+
+def test_the_zero_is_read_between_gatings_that_leave_one_logic_cycle():
+    cycle = 1.667 * NS
+    t = np.arange(0, 28 * NS, 2 * PS)
+    k = np.floor(t / cycle).astype(int)
+    skip = (k >= 4) & (k % 2 == 0)
+    # the split, and the zero after it, change as skip does, and the bus shows each a step early
+    trim = np.where(skip, 50 + k % 3, 30 + k)
+    trim[k < 4] = 30
+    trim[:-1] = np.where(np.diff(skip.astype(int)) != 0, trim[1:], trim[:-1])
+    i = loop.ungated_sample(t, skip, np.arange(0, 28 * NS, cycle))
+    assert not skip[i]
+    assert trim[i] == 30 + k[-1] - (1 if k[-1] % 2 == 0 else 0)
+
+
+def test_the_zero_read_fails_without_an_ungated_sample_or_a_clock():
+    t, skip, clock, trim = gated_trim(15.0)
+    with pytest.raises(MeasureError):
+        loop.ungated_sample(t, np.ones_like(skip), clock)
+    with pytest.raises(MeasureError):
+        loop.ungated_sample(t, skip, clock[:1])
+    with pytest.raises(MeasureError):
+        loop.ungated_sample(t[:-1], skip, clock)
 
 
 def test_step_response_rejects_garbled_traces():
@@ -443,3 +576,188 @@ def test_model_run_passes_the_settings_and_reads_its_trace(tmp_path):
     args = (tmp_path / "run" / "args.txt").read_text().split()
     assert "+band=3" in args and "+code=408" in args and "+stop_ns=5.0000" in args
     assert (tmp_path / "run" / "crossings.txt").read_text().split() == ["1000.0000", "2000.0000"]
+
+
+# pairing of pulses with their own clock edge
+
+def clock_and_pulses(latency, start=85 * NS, stop=116 * NS):
+    """Clock crossings with the bench's steps and pulses a fixed latency after each crossing."""
+    steps = (loop.PHASE_STEP_NS, loop.FREQUENCY_STEP_NS)
+    times, rising = loop.clock_edges(stop / NS, 933.0, steps=steps)
+    crossings = times + loop.CLOCK_EDGE / 2
+    keep = (crossings > start) & (crossings < stop - 2 * PERIOD)
+    return crossings[keep], rising[keep], crossings[keep] + latency, steps
+
+
+def write_pulse_run(path, crossings, rising, centres, start=85 * NS, stop=116 * NS,
+                    width=10 * PS):
+    time = np.arange(start, stop, 1 * PS)
+    last = np.searchsorted(crossings, time) - 1
+    high = np.where(last >= 0, rising[np.clip(last, 0, None)], ~rising[0])
+    clock = np.where(high, 1.0, -1.0)
+    inj = np.zeros_like(time)
+    for centre in centres:
+        inj[np.abs(time - centre) < width / 2] = VDD
+    columns = {"v(ckin_p)": 0.35 + 0.075 * clock, "v(ckin_n)": 0.35 - 0.075 * clock,
+               "v(xdut.inj)": inj}
+    np.savetxt(path, np.column_stack([time, *columns.values()]),
+               header="time " + " ".join(columns), comments=" ", fmt="%.9e")
+    return path
+
+
+def test_each_pulse_pairs_with_the_latest_crossing_before_it():
+    crossings, rising, _, _ = clock_and_pulses(0.0)
+    centres = np.sort(np.concatenate([crossings[rising] + 63 * PS, crossings[~rising] + 66 * PS]))
+    rise, fall = step_response.injection_latency(crossings[rising], crossings[~rising], centres,
+                                                 loop.PAIRING_GUESS)
+    assert rise == pytest.approx(63 * PS, abs=1e-15)
+    assert fall == pytest.approx(66 * PS, abs=1e-15)
+    # a guess a half period long pairs every pulse with the crossing before its own
+    swapped = step_response.injection_latency(crossings[rising], crossings[~rising], centres,
+                                              63 * PS + PERIOD / 2)
+    assert swapped[0] == pytest.approx(66 * PS + PERIOD / 2, abs=0.01 * PS)
+
+
+def test_paired_latencies_of_a_known_train():
+    crossings = 1 * NS + PERIOD / 2 * np.arange(20)
+    centres = crossings[3:15] + 70 * PS
+    found = step_response.paired_latencies(crossings[::-1], centres, loop.PAIRING_GUESS)
+    assert np.allclose(found, 70 * PS, atol=1e-15)
+    with pytest.raises(MeasureError):
+        step_response.paired_latencies(crossings[:3], centres, loop.PAIRING_GUESS)
+
+
+def test_pairing_check_passes_its_own_edge_and_fails_the_edge_before(tmp_path):
+    crossings, rising, centres, steps = clock_and_pulses(65 * PS)
+    path = write_pulse_run(tmp_path / "own.txt", crossings, rising, centres)
+    loop.check_pairing(path, VDD, steps, loop.PAIRING_GUESS)
+    # pulses that follow the crossing before the latest one, as the slimmer never makes them
+    late = write_pulse_run(tmp_path / "late.txt", crossings, rising, crossings[:-1] + 273 * PS)
+    with pytest.raises(MeasureError):
+        loop.check_pairing(late, VDD, steps, loop.PAIRING_GUESS)
+    with pytest.raises(MeasureError):
+        loop.check_pairing(tmp_path / "missing.txt", VDD, steps, loop.PAIRING_GUESS)
+
+
+# the comparison's parameter file
+
+def test_injection_positions_from_the_pulse_table():
+    figures = {f"inj_minus_pick_code{code}_ps": 2.0 + 3.5 * code for code in range(8)}
+    assert np.allclose(loop.injection_positions(figures), 2.0 + 3.5 * np.arange(8))
+    with pytest.raises(MeasureError):
+        loop.injection_positions({k: v for k, v in figures.items() if "code7" not in k})
+    figures["inj_minus_pick_code4_ps"] = 1.0
+    with pytest.raises(MeasureError):
+        loop.injection_positions(figures)
+
+
+def read_params(path):
+    return {line.split("=")[0].strip(): [float(x) for x in line.split("=")[1].split()]
+            for line in path.read_text().splitlines() if "=" in line and not line.startswith("#")}
+
+
+def lock(rise=64 * PS, fall=66 * PS, delay=3):
+    return {"code": 300, "t0": 36, "delay": delay, "lock_deg": 8.0, "rise_latency": rise,
+            "fall_latency": fall, "pulse_width": 10 * PS, "logic_delay": 60 * PS,
+            "output_delay": 50 * PS, "gating": None}
+
+
+def response_tables(tmp_path):
+    tables = {}
+    for edge in ("rise", "fall"):
+        tables[edge] = tmp_path / f"{edge}.txt"
+        rows = [f"{15.0 * i:.2f} {-4.0 * np.sin(np.radians(30.0 * i)):.4f} 10.0" for i in range(24)]
+        tables[edge].write_text("position_deg shift_deg pulse_ps\n" + "\n".join(rows) + "\n")
+    return tables
+
+
+@pytest.mark.parametrize("rise, fall", [(64 * PS, 66 * PS), (66 * PS, 64 * PS)])
+def test_model_params_put_the_pick_a_measured_position_before_the_injection(tmp_path, rise, fall):
+    injection = 2.0 + 3.0 * np.arange(8)
+    path = tmp_path / "params.txt"
+    loop.model_params(path, lock(rise, fall), 4, 4.8e9, 2.5e6, response_tables(tmp_path), injection,
+                      "test")
+    found = read_params(path)
+    rx = 60.0 - 2 * 15.0
+    assert found["rx_delay_ps"] == pytest.approx([rx])
+    assert found["pick_latency_ps"] == pytest.approx([rise / PS - rx - 11.0])
+    assert found["injection_rise_ps"] == pytest.approx(list(injection))
+    assert found["injection_fall_ps"] == pytest.approx(list(injection + (fall - rise) / PS))
+    assert found["noise_v"] == [0.0]
+    with pytest.raises(step_response.ModelError):
+        loop.model_params(path, lock(), 4, 4.8e9, 2.5e6, response_tables(tmp_path), injection[::-1],
+                          "test")
+    with pytest.raises(step_response.ModelError):
+        loop.model_params(path, lock(), 4, 4.8e9, 2.5e6, response_tables(tmp_path), injection[:7],
+                          "test")
+
+
+# kept runs
+
+def test_parked_slope_and_error():
+    error, lsb, f_code = loop.parked_slope(4, 300, 4.78e9, 4.7976e9, 4.82e9)
+    assert lsb == pytest.approx(2.5e6)
+    assert error == pytest.approx(-2.4e6 / 2.5e6)
+    assert f_code == 4.7976e9
+    assert loop.parked_neighbours(3) == (0, 11)
+    with pytest.raises(Exception):
+        loop.parked_slope(4, 300, 4.82e9, 4.8e9, 4.78e9)
+
+
+def test_kept_clock_start_reads_the_deck_and_refuses_another_clock(tmp_path):
+    steps = (loop.PHASE_STEP_NS, loop.FREQUENCY_STEP_NS)
+    deck = tmp_path / "loop.sp"
+    deck.write_text("title\n" + loop.clock_lines(loop.clock_edges(loop.STOP_NS, 951.2345, steps=steps))
+                    + "\nrsp sp ckin_p 50\n")
+    assert loop.kept_clock_start(deck, loop.STOP_NS, steps) == pytest.approx(951.2345)
+    with pytest.raises(loop.spice.SimError):
+        loop.kept_clock_start(deck, loop.STOP_NS, (steps[0] + 1, steps[1]))
+    with pytest.raises(loop.spice.SimError):
+        loop.kept_clock_start(deck, loop.STOP_NS - 5, steps)
+    deck.write_text("title\nvsp sp 0 pwl(\n+ 0.0000p 0.275 x 0.275)\n")
+    with pytest.raises(loop.spice.SimError):
+        loop.kept_clock_start(deck, loop.STOP_NS, steps)
+
+
+def test_kept_folder_readers(tmp_path):
+    (tmp_path / "loop").mkdir()
+    (tmp_path / "loop" / "header.spice").write_text("* ff_wires\n.param vdd=0.735\n")
+    assert loop.kept_corner(tmp_path / "loop") == "ff_wires"
+    ring = tmp_path / "parked" / "ring_b3_c268"
+    ring.mkdir(parents=True)
+    (ring / "ring.log").write_text("f_hz = 4.79842E+09\nrun_done\n")
+    assert loop.kept_frequency(tmp_path / "parked", 3, 268) == pytest.approx(4.79842e9)
+    assert loop.kept_setting(tmp_path / "parked") == (3, 268)
+    (ring / "ring.log").write_text("f_hz = 4.79842E+09\n")
+    with pytest.raises(loop.spice.SimError):
+        loop.kept_frequency(tmp_path / "parked", 3, 268)
+    with pytest.raises(loop.spice.SimError):
+        loop.kept_frequency(tmp_path / "parked", 3, 276)
+    (tmp_path / "parked" / "ring_b3_c276").mkdir()
+    with pytest.raises(loop.spice.SimError):
+        loop.kept_setting(tmp_path / "parked")
+    (tmp_path / "loop" / "header.spice").write_text(".param vdd=0.735\n")
+    with pytest.raises(loop.spice.SimError):
+        loop.kept_corner(tmp_path / "loop")
+
+
+def test_a_missing_kept_run_fails(tmp_path, capsys):
+    assert loop.main(["--kept", str(tmp_path / "nothing"), "--dir", str(tmp_path / "out")]) == 1
+    assert "kept run" in capsys.readouterr().err
+
+
+def test_model_sources_take_the_logic_from_a_given_folder(tmp_path):
+    (tmp_path / "rtl.mk").write_text("RTL_SOURCES := $(addprefix $(RTL_ROOT)/rtl/,a.sv \\\n"
+                                     "\tsuwquad_cosim.sv b.sv)\n")
+    sources = step_response.model_sources(tmp_path)
+    assert sources[-1].name == "tb_step.sv"
+    logic = [path for path in sources if path.parent == tmp_path]
+    assert [path.name for path in logic] == ["a.sv", "b.sv"]
+    with pytest.raises(step_response.ModelError):
+        step_response.model_sources(tmp_path / "missing")
+
+
+def test_step_figures_of_a_run_without_skip_fail(tmp_path):
+    path = write_run(tmp_path / "run.txt", 2 * NS, lambda t: 0 * t, [(0, 256)])
+    with pytest.raises(MeasureError):
+        loop.run_steps(path, VDD, (1.0, 1.5), 2.0)

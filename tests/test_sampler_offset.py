@@ -103,11 +103,123 @@ def test_the_offset_deck_checks_both_ends_before_it_bisects():
     text = sampler_offset.offset_deck(0.2, 0.7, "sampler_seed1", ".subckt sampler_seed1\n.ends", 33)
     assert text.count("  tran 2p ") == 3
     assert f"while n lt {sampler_offset.STEPS}" in text
-    assert "if bit != 0" in text and "if bit != 1" in text
+    lines = text.splitlines()
+    ends = [line for line in lines if line.startswith("  let vp = ")][:2]
+    assert ends == ["  let vp = 0.2 + (-0.12)/2", "  let vp = 0.2 + (0.12)/2"]
+    assert [line for line in lines if line.startswith("if bit ne ")] == ["if bit ne 0", "if bit ne 1"]
+
+    # a decision of 1 means the split lies below the tried difference
+    after = lines.index("  if bit = 1")
+    assert lines[after + 1:after + 4] == ["    let high = mid", "  else", "    let low = mid"]
     assert re.search(r"^xdut .* sampler_seed1$", text, re.M)
     bits = [line.split()[3] for line in text.splitlines() if line.startswith("voff")]
     assert bits == ["{vdd*1}", "{vdd*0}", "{vdd*0}", "{vdd*0}", "{vdd*0}", "{vdd*1}"]
     assert "echo run_done" in text
+
+
+def test_the_deck_has_no_inequality_that_ngspice_reads_as_false():
+    # ngspice reads != in a control block as a vector named ! and the comparison as false
+    text = sampler_offset.offset_deck(0.2, 0.7)
+    control = text.split(".control", 1)[1]
+    assert "!=" not in control
+
+
+def held_state(text):
+    ic = [line for line in text.splitlines() if line.startswith(".ic ")]
+    assert len(ic) == 1
+    return dict(item[2:].split(")=") for item in ic[0].split()[1:])
+
+
+def test_the_operating_point_is_solved_in_the_reset_state():
+    text = sampler_offset.offset_deck(0.2, 0.7)
+    held = held_state(text)
+    assert held["xdut.q"] == "0" and held["xdut.hold_n"] == "{vdd}"
+    assert held["xdut.clk"] == "0" and held["xdut.clk_n"] == "{vdd}"
+    assert held["qpol"] == "{vdd}" and held["xdut.xlatch_q.out_n"] == "0"
+
+    # ckl is high when the operating point is solved, so the clock latch is cleared
+    assert re.search(r"^vckl ckl 0 pulse\(\{vdd\} 0 1\.0+e-10 ", text, re.M)
+
+    # no decision skips the operating point, and its fallback steps finer than the circuit's edges
+    trans = [line.split() for line in text.splitlines() if line.startswith("  tran ")]
+    assert len(trans) == 3 and not any("uic" in words for words in trans)
+    control = text.split(".control\n", 1)[1].splitlines()
+    assert control[0] == "optran 1 1 1 10p 100n 0"
+
+
+def test_bb_starts_from_the_previous_decision():
+    after_zero = held_state(sampler_offset.offset_deck(0.2, 0.7, previous=0))
+    after_one = held_state(sampler_offset.offset_deck(0.2, 0.7, previous=1))
+    assert after_zero["bb"] == "0" and after_zero["xdut.xlatch_i.out_n"] == "{vdd}"
+    assert after_one["bb"] == "{vdd}" and after_one["xdut.xlatch_i.out_n"] == "0"
+    assert held_state(sampler_offset.offset_deck(0.2, 0.7)) == after_one
+    with pytest.raises(MeasureError, match="previous decision"):
+        sampler_offset.offset_deck(0.2, 0.7, previous=2)
+
+
+@pytest.mark.parametrize("after_zero, after_one", [(2.0, 2.5), (2.5, 2.0)])
+def test_both_ways_gives_the_mean_and_the_hysteresis(monkeypatch, tmp_path, after_zero, after_one):
+    def run(deck, folder):
+        previous = 1 if held_state(Path(deck).read_text())["bb"] == "{vdd}" else 0
+        split = (after_zero, after_one)[previous]
+        return f"split_mv = {split}\nsplit_errors = 0\nsplit_missing = 0\nrun_done\n"
+
+    monkeypatch.setattr(sampler_offset.spice, "run", run)
+    mean, hysteresis = sampler_offset.split_both_ways(tmp_path, "tt", 0.2, 0.7)
+    assert mean == pytest.approx(2.25)
+    assert hysteresis == pytest.approx(after_one - after_zero)
+    assert (tmp_path / "after0" / "offset.sp").exists() and (tmp_path / "after1" / "offset.sp").exists()
+
+
+def test_the_decision_is_read_after_the_pick_and_before_ckl_rises():
+    text = sampler_offset.offset_deck(0.2, 0.7)
+    reads = [float(value) for value in re.findall(r"find v\(\S+\) at=(\S+)", text)]
+    assert len(reads) == 9 and reads == pytest.approx([0.53e-9] * 9)
+    stop = float(re.search(r"^  tran 2p (\S+) ", text, re.M).group(1))
+    assert stop == pytest.approx(0.535e-9)
+    pick = re.search(r"^vpick pick 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    assert float(pick[4]) < 0.22e-9 < float(pick[6])
+    ckl = re.search(r"^vckl ckl 0 pulse\((.*)\)$", text, re.M).group(1).split()
+    assert ckl[3] == "15p"
+    rises_at = float(ckl[2]) + 15e-12 + float(ckl[5])
+    assert rises_at == pytest.approx(0.55e-9)
+
+
+def test_a_failed_measure_reads_as_no_decision():
+    lines = sampler_offset.offset_deck(0.2, 0.7).splitlines()
+    for name in ("level", "above", "below"):
+        measures = [i for i, line in enumerate(lines) if line.startswith(f"  meas tran {name} ")]
+        assert len(measures) == 3
+        assert all(lines[i - 1] == f"  let {name} = vsup/2" for i in measures)
+    assert "  if abs(above - below) lt 0.6*vsup" in lines
+    assert "  if bit ne (above gt below)" in lines
+
+
+def fake_log(monkeypatch, text):
+    monkeypatch.setattr(sampler_offset.spice, "run", lambda deck, folder: text + "run_done\n")
+
+
+def test_the_split_is_read_from_the_log(monkeypatch, tmp_path):
+    fake_log(monkeypatch, "split_mv = -2.5\nsplit_errors = 0\nsplit_missing = 0\n")
+    assert sampler_offset.split_mv(tmp_path, "tt", 0.2, 0.7) == pytest.approx(-2.5)
+    fake_log(monkeypatch, "split_mv = 3.75\nsplit_errors = 0\nsplit_missing = 0\n")
+    assert sampler_offset.split_mv(tmp_path, "tt", 0.2, 0.7) == pytest.approx(3.75)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("split_mv = 1.0\nsplit_errors = 0\nsplit_missing = 2\n", "2 decisions missing"),
+    ("split_mv = 1.0\nsplit_errors = 0\n", "no count of decisions missing"),
+    ("split_mv = 1.0\nsplit_errors = 1\nsplit_missing = 0\n", "1 decisions at no logic level"),
+    ("split_mv = 1.0\nsplit_missing = 0\n", "no count of decisions"),
+    ("split_errors = 0\nsplit_missing = 0\n", "no split"),
+    ("split_mv = 119.8\nsplit_errors = 0\nsplit_missing = 0\n", "end of the 120 mV range"),
+    ("split_mv = -119.8\nsplit_errors = 0\nsplit_missing = 0\n", "end of the 120 mV range"),
+    ("split_mv = garbled\nsplit_errors = 0\nsplit_missing = 0\n", "no split"),
+])
+def test_a_missing_or_bad_split_fails(monkeypatch, tmp_path, log, message):
+    fake_log(monkeypatch, log)
+    with pytest.raises(MeasureError, match=message):
+        sampler_offset.split_mv(tmp_path, "tt", 0.2, 0.7)
 
 
 def test_the_pick_takes_the_slimmers_width_at_half_supply(monkeypatch):

@@ -10,14 +10,16 @@ module test_track;
   logic              enable = 1'b1;
   logic              settled = 1'b0;
   logic              following = 1'b0;
-  logic              bb;
+  logic              bb = 1'b0;
   logic              qpol = 1'b0;
   logic [5:0]        t0 = 6'd32;
   logic signed [5:0] zero_next = 6'sd5;
   logic [3:0]        probe = 4'd2;
   logic [3:0]        margin = 4'd4;
-  logic [3:0]        pull_period = 4'd2;
+  logic [3:0]        pull_period = 4'd5;
   logic [3:0]        lock_period = 4'd8;
+  logic [2:0]        gate_cycles = 3'd1;
+  logic [2:0]        relock = 3'd3;
 
   logic       zero_sample, zero_late, code_step, skip, locked, frozen, end_code;
   logic [5:0] offset;
@@ -25,14 +27,24 @@ module test_track;
 
   suwquad_track dut (
     .clk, .rst_n, .load, .preset, .run, .enable, .settled, .following, .bb, .qpol, .t0,
-    .zero_next, .probe, .margin, .pull_period, .lock_period, .zero_sample, .zero_late,
-    .code_step, .skip, .offset, .code, .locked, .frozen, .end_code
+    .zero_next, .probe, .margin, .pull_period, .lock_period, .gate_cycles, .relock,
+    .zero_sample, .zero_late, .code_step, .skip, .offset, .code, .locked, .frozen, .end_code
   );
 
   always #1 clk = ~clk;
 
-  // The ring crosses lag fine steps late, and a gated cycle adds gain steps for each code below
-  // center. Each decision uses the trim and gating set at the opening edge of its cycle.
+  // skip as the decision of the present cycle saw it, high if the pulses before it were blanked,
+  // and as the one before saw it
+  logic blanked = 1'b0;
+  logic blanked_before = 1'b0;
+
+  always @(posedge clk) begin
+    blanked <= skip;
+    blanked_before <= blanked;
+  end
+
+  // The ring crosses lag fine steps late, and a blanked cycle adds gain steps for each code below
+  // center. Each decision is taken at the falling edge with the trim of its cycle.
   bit  forced_mode = 1'b0;
   bit  forced_late = 1'b0;
   real lag = 5.5;
@@ -45,14 +57,19 @@ module test_track;
 
   assign rising = (qpol == 1'b0);
   assign applied = rising ? real'(t0) - real'(offset) : real'(offset) - real'(t0);
-  assign crossing = lag + (skip ? gain * (center - real'(code)) : 0.0);
-  assign ring_late = forced_mode ? forced_late : crossing > applied;
-  assign bb = rising ? !ring_late : ring_late;
 
-  // code changes and gatings
+  always @(negedge clk) begin
+    crossing = lag + (blanked ? gain * (center - real'(code)) : 0.0);
+    ring_late = forced_mode ? forced_late : crossing > applied;
+    bb <= rising ? !ring_late : ring_late;
+  end
+
+  // code changes and gatings, and skip edges, which must all come at falling edges
   int changes = 0;
   int gatings = 0;
   int step_pulses = 0;
+  int skip_rises = 0;
+  int skip_rising_edges = 0;
   logic [8:0] previous = 9'd256;
   bit step_late = 1'b0;
 
@@ -64,8 +81,15 @@ module test_track;
     if (code_step != (code != previous) && !load && run)
       step_late = 1'b1;
     previous = code;
-    if (skip)
+    if (blanked)
       gatings++;
+  end
+
+  always @(skip) begin
+    if (clk)
+      skip_rising_edges++;
+    if (skip)
+      skip_rises++;
   end
 
   int passed = 0;
@@ -109,31 +133,39 @@ module test_track;
     end
   endtask
 
-  // trims seen over n cycles, split by gating and probe
-  int ungated_low, ungated_high, gated_low, gated_high, stray_samples, missed_samples;
+  // Trims seen over n decisions, split by what came before each. A gated decision follows a
+  // whole window with its trim at z +- d, and a blanked one with the trim at z saw only part of
+  // a window. Withheld decisions are ungated ones kept from the zero loop.
+  int ungated_low, ungated_high, gated_low, gated_high, stray_samples, withheld, partial,
+      partial_samples;
 
-  task automatic watch(input int n);
+  task automatic watch(input int n, input int ungated_trim = -1);
     ungated_low = 99;
     ungated_high = -1;
     gated_low = 99;
     gated_high = -1;
     stray_samples = 0;
-    missed_samples = 0;
+    withheld = 0;
+    partial = 0;
+    partial_samples = 0;
     repeat (n) begin
       @(negedge clk);
-      if (skip) begin
+      if (blanked && int'(offset) == ungated_trim) begin
+        partial++;
+        if (zero_sample) partial_samples++;
+      end else if (blanked) begin
         gated_low = (int'(offset) < gated_low) ? int'(offset) : gated_low;
         gated_high = (int'(offset) > gated_high) ? int'(offset) : gated_high;
         if (zero_sample) stray_samples++;
       end else begin
         ungated_low = (int'(offset) < ungated_low) ? int'(offset) : ungated_low;
         ungated_high = (int'(offset) > ungated_high) ? int'(offset) : ungated_high;
-        if (!zero_sample) missed_samples++;
+        if (!zero_sample) withheld++;
       end
     end
   endtask
 
-  int waited, first, second;
+  int waited, first, second, rises;
   bit alternating;
 
   initial begin
@@ -147,40 +179,76 @@ module test_track;
     center = 260.5;
     start(256, 1'b0);
     watch(60);
-    check("no gating before the zero settles", gatings == 0 && gated_high == -1);
+    check("no gating before the zero settles", gatings == 0 && gated_high == -1 && !skip);
     check("ungated trim is t0 - z on a rising crossing", ungated_low == 27 && ungated_high == 27);
-    check("every ungated decision goes to the zero loop", missed_samples == 0);
+    check("every ungated decision goes to the zero loop", withheld == 0);
     check("no tracking before the zero settles", changes == 0 && code == 9'd256);
 
-    // pull-in gating: every other decision, probes t0 - (z + d) then t0 - (z - d)
+    // pull-in gating: one decision in five, probes t0 - (z + d) then t0 - (z - d)
     settled = 1'b1;
     gain = 0.0;
-    cycles(4);
+    cycles(6);
     gatings = 0;
+    skip_rising_edges = 0;
     watch(40);
-    check("every second decision gated in pull-in", gatings == 20);
+    check("every fifth decision gated in pull-in", gatings == 8);
     check("gated trims at z + d and z - d", gated_low == 25 && gated_high == 29);
     check("ungated trim stays at t0 - z", ungated_low == 27 && ungated_high == 27);
-    check("gated decisions never reach the zero loop", stray_samples == 0 && missed_samples == 0);
+    check("gated decisions never reach the zero loop", stray_samples == 0);
+    check("the three decisions after each gating are kept from the zero loop",
+          withheld == 3 * gatings);
+    check("skip moves only at falling edges", skip_rising_edges == 0);
     alternating = 1'b1;
     for (int i = 0; i < 8; i++) begin
-      @(negedge clk iff skip);
+      @(negedge clk iff blanked);
       first = int'(offset);
-      @(negedge clk iff skip);
+      @(negedge clk iff blanked);
       second = int'(offset);
       if (first == second) alternating = 1'b0;
     end
     check("probes alternate between gatings", alternating);
+
+    // The window opens at the falling edge a cycle before the gated decision and closes at the
+    // falling edge that takes it.
+    @(negedge clk iff (blanked && offset != 6'd27));
+    #0.1;
+    check("skip high through the cycle before the gated decision, low after it",
+          !blanked_before && !skip);
+
+    // with no relock allowance every ungated decision feeds the zero loop
+    relock = 3'd0;
+    start(256, 1'b1);
+    cycles(6);
+    gatings = 0;
+    watch(40);
+    check("no relock allowance: no ungated decision withheld",
+          withheld == 0 && stray_samples == 0 && gatings == 8);
+
+    // two cycles of blanking: 16 pulses, and the decision inside the window goes nowhere
+    relock = 3'd3;
+    gate_cycles = 3'd2;
+    start(256, 1'b1);
+    cycles(6);
+    gatings = 0;
+    rises = skip_rises;
+    watch(40, 27);
+    check("two-cycle windows: one window a gating", skip_rises - rises == 8 && gatings == 16);
+    check("two-cycle windows: gated trims at z + d and z - d", gated_low == 25 && gated_high == 29);
+    check("two-cycle windows: the decision inside a window is dropped",
+          partial == 8 && partial_samples == 0 && stray_samples == 0);
+    check("two-cycle windows: the three decisions after a gating kept from the zero loop",
+          withheld == 24);
+    gate_cycles = 3'd1;
 
     // slow ring: both late, the code steps up after 4 pairs and then every blank plus 4 pairs
     gain = 2.5;
     center = 260.5;
     start(256, 1'b1);
     until_change(100, waited);
-    check("first pull-in step after 4 pairs", code == 9'd257 && waited >= 16 && waited <= 18);
+    check("first pull-in step after 4 pairs", code == 9'd257 && waited >= 40 && waited <= 42);
     until_change(100, waited);
-    check("next step after the blank and 4 pairs", code == 9'd258 && waited >= 32 && waited <= 34);
-    cycles(200);
+    check("next step after the blank and 4 pairs", code == 9'd258 && waited >= 50 && waited <= 60);
+    cycles(400);
     check("slow ring pulled up to the zone", code == 9'd260 && !frozen);
     check("code_step pulses with every step", step_pulses == 4 && changes == 4 && !step_late);
 
@@ -188,25 +256,25 @@ module test_track;
     start(256, 1'b1);
     following = 1'b1;
     cycles(100);
-    check("no step while the zero follows", code == 9'd256 && gatings >= 48);
+    check("no step while the zero follows", code == 9'd256 && gatings >= 19);
     following = 1'b0;
     until_change(100, waited);
-    check("step after 4 pairs once the zero has followed", code == 9'd257 && waited >= 16
-          && waited <= 18);
+    check("step after 4 pairs once the zero has followed", code == 9'd257 && waited >= 36
+          && waited <= 42);
 
     // fast ring: both early, the code steps down
     center = 251.5;
     start(256, 1'b1);
-    cycles(200);
+    cycles(400);
     check("fast ring pulled down to the zone", code == 9'd252);
 
     // split pairs: the code holds and locked is set after 16 pairs
     center = 256.5;
     gain = 2.5;
     start(256, 1'b1);
-    cycles(60);
+    cycles(150);
     check("not locked before 16 pairs", !locked);
-    cycles(8);
+    cycles(20);
     check("locked after 16 pairs", locked);
     gatings = 0;
     cycles(800);
@@ -222,7 +290,7 @@ module test_track;
     center = 256.5;
     gain = 2.5;
     start(256, 1'b1);
-    cycles(100);
+    cycles(200);
     check("locked before the wide step", locked && code == 9'd256);
     gain = 6.0;
     center = 256.4;
@@ -241,25 +309,28 @@ module test_track;
     until_change(1000, waited);
     check("released by 16 wide pairs", !frozen && code == 9'd256 && waited >= 240 && waited <= 272);
 
-    // the same wide step during pull-in hunts and never freezes
+    // The same wide step during pull-in freezes at its first reversal, because a zone narrower
+    // than the step would otherwise hunt and never qualify, and the wider frozen zone then locks.
     center = 256.4;
     start(256, 1'b1);
     cycles(400);
-    check("pull-in reversal does not freeze", !frozen && !locked && changes >= 4);
+    check("pull-in reversal freezes", frozen && code == 9'd257 && changes == 1);
+    cycles(300);
+    check("frozen in pull-in, then locked", frozen && locked && code == 9'd257 && changes == 1);
     gain = 2.5;
 
     // end codes saturate and flag
     forced_mode = 1'b1;
     forced_late = 1'b1;
     start(509, 1'b1);
-    cycles(60);
+    cycles(150);
     check("reaches 511", code == 9'd511 && end_code);
     cycles(500);
     check("saturates at 511", code == 9'd511);
     forced_late = 1'b0;
     start(2, 1'b1);
     check("end flag cleared by load", !end_code);
-    cycles(60);
+    cycles(150);
     check("reaches 0", code == 9'd0 && end_code);
     cycles(500);
     check("saturates at 0", code == 9'd0);
@@ -269,19 +340,19 @@ module test_track;
     qpol = 1'b1;
     center = 258.5;
     start(256, 1'b1);
-    watch(8);
+    watch(16);
     check("falling crossing trims at t0 + z and t0 + z +- d",
           ungated_low == 37 && ungated_high == 37 && gated_low == 35 && gated_high == 39);
-    cycles(100);
+    cycles(250);
     check("slow ring on a falling crossing pulled up", code == 9'd258);
     center = 253.5;
     start(256, 1'b1);
-    cycles(100);
+    cycles(250);
     check("fast ring on a falling crossing pulled down", code == 9'd254);
 
     // a change of crossing drops the decision in flight and mirrors the next trim
     settled = 1'b0;
-    cycles(4);
+    cycles(8);
     check("falling trim before the change", offset == 6'd37 && zero_sample);
     qpol = 1'b0;
     #0.5;
@@ -293,12 +364,12 @@ module test_track;
     zero_next = -6'sd4;
     t0 = 6'd62;
     start(256, 1'b1);
-    watch(8);
+    watch(16);
     check("trim clamped at 63", ungated_high == 63 && gated_low == 63 && gated_high == 63);
     qpol = 1'b1;
     t0 = 6'd3;
     start(256, 1'b1);
-    watch(8);
+    watch(16);
     check("trim clamped at 0", ungated_low == 0 && gated_low == 0 && gated_high == 1);
     qpol = 1'b0;
     t0 = 6'd32;
@@ -309,17 +380,18 @@ module test_track;
     start(256, 1'b1);
     cycles(10);
     settled = 1'b0;
-    @(negedge clk);
+    cycles(2);
     gatings = 0;
     changes = 0;
     cycles(100);
-    check("no gating or steps while the zero reacquires", gatings == 0 && changes == 0);
+    check("no gating or steps while the zero reacquires", gatings == 0 && changes == 0 && !skip);
 
     // tracking disabled: the zero loop is fed, nothing is gated
     enable = 1'b0;
     start(256, 1'b1);
+    cycles(8);
     watch(100);
-    check("disabled: no gating, no steps", gatings == 0 && changes == 0 && missed_samples == 0);
+    check("disabled: no gating, no steps", gatings == 0 && changes == 0 && withheld == 0);
     enable = 1'b1;
 
     $display("%0d passed, %0d failed", passed, failed);
@@ -368,6 +440,9 @@ module loop_case #(
   logic [14:0] dac_u;
   logic [4:0]  dac_b;
   logic [7:0]  reg_rdata;
+  logic [3:0]  reg_addr = 4'hc;
+  logic [7:0]  reg_wdata = 8'd0;
+  logic        reg_we = 1'b0;
 
   // a flipped start turns every analog polarity round, in the ring model and in the logic
   localparam int SENSE = FLIPPED ? -1 : 1;
@@ -378,7 +453,7 @@ module loop_case #(
     .TRIM_RISING_EARLIER(!FLIPPED), .DELAY_LATER(!FLIPPED)
   ) dut (
     .ckl, .cnt(3'd0), .bb, .qpol, .det(1'b0), .rst_n, .standby(1'b0),
-    .reg_addr(4'hc), .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata,
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .run, .band_t(), .dac_u, .dac_b, .pick_edge(), .skip, .delay, .offset, .short_inputs(),
     .gate(), .prst_n(), .det_sel(), .chop(), .skew(), .duty_i(), .duty_q(), .locked,
     .cal_fail(), .clock_lost()
@@ -423,7 +498,17 @@ module loop_case #(
     done = 1'b0;
     pass = 1'b0;
     @(posedge rst_n);
+
+    // This ring's LSB drifts the gated phase 1.4 degrees, the plan's figure, and the reset d is
+    // sized for the steeper lower half of the transistor DAC. d is set to 3 steps (1.05 degrees)
+    // for it, after the two cycles that the reset synchroniser takes.
+    repeat (3) @(negedge ckl);
+    reg_addr = 4'h5;
+    reg_wdata = 8'h43;
+    reg_we = 1'b1;
     @(negedge ckl);
+    reg_we = 1'b0;
+    reg_addr = 4'hc;
     delay_start = delay;
     last_delay = delay;
     while (cycle < LIMIT_CYCLES && (locked_at < 0 || cycle < locked_at + HOLD_CYCLES)) begin

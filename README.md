@@ -13,32 +13,30 @@ ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers -->
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit e3b4c4a, whose cells, logic and benches are those of this commit. Bench runs are the same commands run alone at one corner. Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
+Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit afef9ec, whose cells, logic and benches are those of this commit. Bench runs are the same commands run alone at one corner. Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| Lock from preset codes, tt (lock_typical, at most 100 ns) | met: 8.4 ns from a 77 degree start, band 2 code 153 held, no slip, parked_error_lsb -0.10 | schematic | sign-off run, bench loop at tt |
-| Lock at ss and ff (lock, at most 100 ns) | ss 9.0 ns from 92 degrees (band 1 code 338 held, parked_error_lsb -0.33), ff 5.2 ns from 68 degrees (code 356 held, -0.18) | schematic | sign-off run, bench loop |
-| Lock at ss_wires and ff_wires | ss_wires 13.5 ns from 69 degrees (band 0 code 460 held, parked_error_lsb 0.50), ff_wires 4.3 ns (code 268 held, -0.44); row lock met at every corner | schematic | sign-off run, bench loop |
-| Cost of one time step of the loop deck, tt | 27.3 ms of one core with eight benches running (71,523 steps in 135 ns) | schematic | sign-off run, bench loop at tt |
-| Loop bench at tt (ring search, presets, logic build, probe, the 135 ns run, the phase response and model run beside it) | 45.2 core-minutes, 38.6 minutes of wall time | schematic | same |
-| Lock range, the lesser of 3.2 and 4.8 GHz (lock_range, at least 40 MHz) | tt 72.1, ss 88.3, ff 60.1, ss_wires 101.6, ff_wires 77.2 MHz as printed; sign-off judged none, because the bench then stopped at the sampler (see `signoff/pending`) | schematic | sign-off run, bench blocks |
-| Model against transistors after a 45 degree phase step (model_phase_step, within 20%) | tt 4.3% (relock time constant 5.63 ns on transistors, 5.39 ns in the model), ss 1.0%, ss_wires 6.6%; ff 21.9% and ff_wires 23.1% miss | schematic and model | sign-off run, bench loop |
-| Model against transistors after a 0.2% frequency step (model_frequency_step, within 20%) | met: tt 6.8% (static phase change 16.6 against 17.8 degrees), ss 3.6%, ff 15.5%, ss_wires 1.4%, ff_wires 12.0% | schematic and model | sign-off run, bench loop |
-| Ring coverage, slowest band at code 0 / fastest band at code 511 | tt 2.04 / 7.17, ss 1.91 / 5.50, ff 2.06 / 9.16, ss_wires 1.77 / 4.85, ff_wires 1.96 / 8.25 GHz | schematic | sign-off run, bench ring |
-| Least overlap of adjacent bands | tt 67.2%, ss 59.0%, ff 70.6%, ss_wires 57.3%, ff_wires 70.5% | schematic | same |
-| Largest DAC carry step, band nearest 4.8 GHz | -3.7 LSB at tt, -5.0 LSB at ss and ss_wires (the carries step the wrong way, see `signoff/pending`) | schematic | bench blocks |
-| Injection pulse width, rising / falling edge | tt 10.6 / 10.6 ps, ss 13.6 / 13.7 ps | schematic | bench blocks |
-| Sampler decision zero after its pick, 4.8 GHz, with the slimmer's pick | 12.7 ps at tt, 16.2 ps at ss (target 15 ps at ss) | schematic | bench blocks |
-| Cold start, code hold and static phase with the parameters fitted at the corner | no figure in the sign-off run, whose blocks bench stopped at the sampler's mismatch copies (fixed after it). Bench runs at tt: no lock within 20 us at 1.6, 2.0 or 2.4 GHz with 48% duty. At ss: 1.98 us at 1.6 GHz with no code change in the hold and -0.21 degrees, no lock at 2.0 GHz, 3 code changes at 2.4 GHz | model | bench blocks at tt and ss |
-| Logic bench, 17 cases around the model with the tt parameters and the Icarus reset test | 7 of 18 items missed (failures 7): the cold starts at 48% duty never lock, and five other cases change their code in the hold; reset_unknowns 0 (logic_unknowns met) | model, RTL | sign-off run, bench logic |
-| Model closed loop from preset codes (tb/tb_loop.sv, default parameters) | 19 passed, 6 failed (the misses are listed) | model | `make model-loop-misses` |
+| Lock from preset codes, tt (lock_typical, at most 100 ns) | met: 8.0 ns, band 2 code 172 held, no slip, parked_error_lsb 0.39 (lock_ns at the other corners in the next row) | schematic | sign-off run, bench loop at tt |
+| Lock at the other corners (lock, at most 100 ns, code held in the last 20 ns before the phase step) | ss 18.1 ns (band 1 code 289 held, parked_error_lsb -0.52), ss_wires 11.8 ns (band 0 code 363 held, -0.39), ff_wires 4.3 ns (band 3 code 292 held, -0.24); ff locked in 4.3 ns but stepped its code from 199 to 198 at 88.1 ns (parked_error_lsb -0.83), a miss | schematic | sign-off run, bench loop |
+| Loop bench at tt (ring search, presets, logic build, probe, the 145 ns run, the phase response, slimmer table and model run beside it) | 51.5 core-minutes, 28.9 ms a step (76,796 steps) with eight benches running | schematic | sign-off run, bench loop at tt |
+| Lock range, the lesser of 3.2 and 4.8 GHz (lock_range, at least 40 MHz) | met: tt 71.3, ss 83.4, ff 60.0, ss_wires 101.5, ff_wires 76.5 MHz | schematic | sign-off run, bench blocks |
+| Model against transistors after a 45 degree phase step (model_phase_step, within 20%) | tt 14.5% (relock time constant 2.40 ns on transistors, 2.75 ns in the model), ss 4.4%, ff 2.1%, ss_wires 2.0%, ff_wires 7.1%; the ff run printed 2.1%, not judged because its code moved | schematic and model | sign-off run, bench loop |
+| Model against transistors after a 0.2% frequency step (model_frequency_step, within 20%) | tt 31.6% misses (static phase change 15.1 degrees on transistors, 10.3 in the model), ss 8.0%, ff 5.7%, ss_wires 4.1%, ff_wires 8.2%; the ff run printed 5.7%, not judged | schematic and model | sign-off run, bench loop |
+| Ring coverage, slowest band at code 0 / fastest band at code 511 | tt 2.04 / 7.34, ss 1.95 / 5.72, ff 2.06 / 9.26, ss_wires 1.81 / 5.04, ff_wires 1.96 / 8.34 GHz | schematic | sign-off run, bench ring |
+| Least overlap of adjacent bands | tt 69.6%, ss 62.0%, ff 71.4%, ss_wires 60.5%, ff_wires 71.4% | schematic | same |
+| DAC step at the unary carries, band nearest 4.8 GHz, against the mean LSB of its half | 0.73 to 1.26 LSB at tt, 0.71 to 1.31 LSB at ss, 0.77 to 1.22 LSB at ff; every carry steps up | schematic | sign-off run, bench blocks |
+| Injection pulse width at 4.8 GHz, rising / falling edge | tt 11.3 / 11.4 ps, ss 14.7 / 14.5 ps, ff 9.2 / 8.9 ps, ss_wires 17.0 / 16.6 ps, ff_wires 10.3 / 10.1 ps | schematic | sign-off run, bench blocks |
+| Sampler decision zero after its pick, 4.8 GHz; worst offset over five seeds | 12.7 ps and 49.4 mV at tt, 16.2 ps and 57.2 mV at ss (target 15 ps at ss) | schematic | sign-off run, bench blocks |
+| Cold start at 1.6, 2.0 and 2.4 GHz with 48% duty, with the parameters fitted at the corner (cold_start, at most 5 us; code_hold, no change in 10 us; static_phase, at most 5 degrees) | tt 1.98 us, one code change at 2.0 GHz, 2.39 degrees; ss 2.57 us, no change, 3.20 degrees; ff 1.98 us, no change, 2.56 degrees; ss_wires 2.12 us, no change, 2.03 degrees; ff_wires 1.98 us, no change, 0.65 degrees; cold_start and static_phase met at every corner | model | sign-off run, bench blocks |
+| Logic bench, 17 cases around the model with the tt parameters and the Icarus reset test | 4 of 18 items missed (failures 4): the 2.0 GHz cold starts change their code once in the hold, reset during calibration likewise, and the zero never settles for a 7.2 GHz target at the top of band 0; reset_unknowns 0 (logic_unknowns met) | model, RTL | sign-off run, bench logic |
+| Model closed loop from preset codes (tb/tb_loop.sv, default parameters) | 25 passed, 0 failed | model | `make model-loop-misses` |
 
-`doc/lock_tt.png` shows the output phase of a tt loop run, `doc/ring_tt.png` the ring's tuning at tt (`python3 benches/ring.py --corner tt --plot doc/ring_tt.png`) and `doc/prc.png` the measured phase response at tt, ss and ff (`python3 benches/prc.py --compare tt=DIR --compare ss=DIR --compare ff=DIR --plot doc/prc.png` on the run folders of the prc bench).
+`doc/lock_tt.png` shows the output phase of a tt loop run (`make loop`, made before this commit's tracking and DAC repairs and not yet redrawn), `doc/ring_tt.png` the ring's tuning at tt (also before the DAC repair) (`python3 benches/ring.py --corner tt --plot doc/ring_tt.png`) and `doc/prc.png` the measured phase response at tt, ss and ff (`python3 benches/prc.py --compare tt=DIR --compare ss=DIR --compare ff=DIR --plot doc/prc.png` on the run folders of the prc bench).
 
 ## CI budget
 
-The loop, blocks and ring benches run at every corner and the logic bench once, one thread each, eight at a time on an 8-core machine. In the sign-off run the loop bench took 45 to 48 core-minutes a corner (its 135 ns run at 22 to 28 ms a step, with the phase response for the model run beside it), the blocks bench about 55 core-minutes a corner and the ring bench about 14. The whole `.ci/run` on a clean clone with an empty HOME took 93 minutes of wall time on 8 cores (587 core-minutes), ending SIGNOFF OPEN. That is inside CI's two-hour limit on 8 cores, but not on a 2-core machine, which is listed in `signoff/pending` (ci_budget).
+The loop, blocks and ring benches run at every corner and the logic bench once, one thread each, eight at a time on an 8-core machine. In the sign-off run the loop bench took 52 to 56 core-minutes a corner (its 145 ns run at about 29 ms a step, with the phase response, the slimmer's pulse table and the model run beside it) and the blocks bench 59 to 67. The whole `.ci/run` on a clean clone with an empty HOME took 103 minutes of wall time on 8 cores, ending SIGNOFF FAIL because the rows lock and model_frequency_step, which had been met, missed and were not yet listed; they are listed in `signoff/pending` since. That is inside CI's two-hour limit on 8 cores, but not on a 2-core machine, which is listed in `signoff/pending` (ci_budget).
 
 ## Tools
 
