@@ -445,18 +445,68 @@ Dead zone narrower than one DAC step
   once at 99.8 ns, inside the last 20 ns before the phase step. The probe resets to 5 (a zone of 3.2
   degrees), and the tt and ss loops held their codes.
 
+  With a probe of 5 the model's 2.0 GHz cold starts and its reset during calibration still change
+  their code once in the 10 us hold (logic bench, tt parameters). A probe of 6 (a zone of 3.8
+  degrees at tt) was tried. All three then held their code, and so did the transistor loops at tt,
+  ss, ss_wires and ff_wires up to the phase step (loop bench runs), but with the parameters fitted
+  at ss the 1.6 and 2.0 GHz cold starts changed their code once in the hold, and at ss_wires the
+  2.0 GHz cold start took 5.28 us, over the 5 us of the row cold_start, with its code parked
+  1.8 LSB off where the upper half of the band's smaller LSB widens the zone to about 2.6 LSB
+  (blocks bench runs at ss and ss_wires, model). The probe stays at 5.
+
 Step figures with the slower gating
   Gating once locked now recurs every 8.3 ns, and the step measurements averaged over windows sized
   for 3.3 ns, so a gating bump stayed in the final window and the settle check failed. Every level is
   now averaged over whole gating periods measured from the run's own skip, and the run stops at
-  145 ns instead of 135 ns so that the final window after the frequency step fits.
+  145 ns instead of 135 ns so that the final window after the frequency step fits (175 ns since the
+  phase step moved to 130 ns, below).
 
 Preset code stepped at ff with the falling pick
   In the sign-off run of afef9ec the loop at ff locked in 4.3 ns and then stepped its preset code
   from 199 (+0.17 LSB) to 198 (-0.83 LSB) at 88.1 ns, so the row lock missed at ff. A bench run
   with the rising pick and a probe of 4 had held 199. The gated decisions at ff read about one LSB
-  more drift than the code's own error, which the model does not show. Open.
+  more drift than the code's own error, which the model does not show.
+
+  A bench run with a probe of 6 stepped at the same 88.1 ns, because every gated decision from 28 ns
+  on read the same way at both probes, 6 trim steps (about 1.7 degrees) either side of the zero. In
+  that run the ring's I crossing moved 1.6 degrees over the 8 blanked pulses of a gating (ring
+  phase against the forwarded clock, from the run's waveforms), where its parked error of +0.17 LSB
+  (4.74 MHz an LSB) gives 0.5 degrees, and the pick's own timing was the same within 0.01 ps in
+  gated and ungated cycles. After the step the code held 198 to the end of the run.
+
+  The tt bench run with a probe of 6 shows the same over-read. Every gated decision from 41 ns on
+  read late at both probes, and the fourth agreeing pair stepped the code from 172 to 171 at about
+  101 ns, just after the phase step. Four agreeing pairs at the pull-in pace take about 67 ns once the zero has settled,
+  so a single code step can land after 80 ns, inside the last 20 ns before a phase step at 100 ns,
+  even when the code then holds. The phase step now comes at 130 ns (frequency step at 145 ns,
+  stop at 175 ns), and a bench run at ff with a probe of 6 then held 198 from 88.1 ns to the phase step, a
+  lock in 4.3 ns with a parked error of -0.83 LSB. Its gated decisions read beyond both a probe of
+  5 and one of 6, so its code steps come at the same times with either. The over-read itself is open
+  under "Model stiffer after a frequency step".
 
 Model stiffer after a frequency step
   With the repaired gating the model's static phase change after the 0.2% frequency step is 10.3
-  degrees against 15.1 on transistors at tt (31.6%), where the old gating agreed within 6.8%. Open.
+  degrees against 15.1 on transistors at tt (31.6%), where the old gating agreed within 6.8%.
+
+  The two runs do not hold the same code through the frequency step. The transistor loop at tt
+  stepped its code from 172 to 171 at about 102 ns, just after the phase step, and the model kept
+  172. Before the steps the transistor ring's phase moves 0.27 degrees a cycle while gated, against
+  0.125 in the model, whose ring runs at the ring deck's frequency (parked error +0.39 LSB), so the
+  transistor loop's tracking pairs already leaned towards a lower code. After the frequency step
+  the gated drift is 0.79 degrees a cycle on transistors and 0.60 in the model. The transistor
+  ring's change of 1.06 degrees a cycle (14.1 MHz) is the 9.6 MHz step of twice the forwarded clock
+  plus the one-LSB code step (4.3 MHz), so the figure's miss comes from the code step, and the code
+  step from about 0.45 LSB (1.9 MHz) of gated drift that the model's ring lacks. The extra drift is
+  not in the ring deck's frequency, whose sampler is never clocked, nor in the single-pulse phase
+  response, which settles within 0.02 degrees near the lock point. The sampler's decision load and
+  kickback, which go on every cycle while the injection is blanked, are the next candidate, and
+  their effect on the ring is not measured yet (loop bench run at tt with a probe of 6, model and
+  schematic). Open.
+
+Zero loop hunting at the top of band 0
+  In the logic bench's target at the top of band 0 (a 7.2 GHz ring, model with the tt parameters)
+  the zero loop moves between coarse delays 2 and 3 and never settles. The model's sampler offset
+  sets t0 to 15, so the offset trim clamps 15 steps from t0 on one side, and at 7.2 GHz a coarse
+  step of about 5 ps is about 40 trim steps (the ring's slope there is 23 mV/ps against 2.9 mV a
+  trim step), so neither delay brings the crossing inside the trim. Holding the zero inside the
+  trim's room about t0 was tried in the model and still hunted, and was not kept. Open.

@@ -268,15 +268,18 @@ def test_phase_step_with_the_wrong_sign_or_no_relock_fails():
 def test_step_figures_without_edges_after_a_step_fail():
     edges, crossings, steps = stepped_run(3 * NS, 12.0)
     with pytest.raises(MeasureError):
-        loop.step_figures(edges[edges < 104 * NS], crossings, steps, loop.STOP_NS, NO_GATING)
+        loop.step_figures(edges[edges < (steps[0] + 4) * NS], crossings, steps, loop.STOP_NS,
+                          NO_GATING)
     with pytest.raises(MeasureError):
-        loop.step_figures(edges, crossings[crossings < 99 * NS], steps, loop.STOP_NS, NO_GATING)
+        loop.step_figures(edges, crossings[crossings < (steps[0] - 1) * NS], steps, loop.STOP_NS,
+                          NO_GATING)
 
 
 def test_frequency_step_that_has_not_settled_fails():
-    edges, crossings, steps = stepped_run(3 * NS, 12.0, settle_tau=30 * NS, stop_ns=135.0)
+    stop_ns = loop.FREQUENCY_STEP_NS + 20.0
+    edges, crossings, steps = stepped_run(3 * NS, 12.0, settle_tau=30 * NS, stop_ns=stop_ns)
     with pytest.raises(MeasureError):
-        loop.step_figures(edges, crossings, steps, 135.0, NO_GATING)
+        loop.step_figures(edges, crossings, steps, stop_ns, NO_GATING)
 
 
 def gated_run(tau, shift, period, stop_ns=loop.STOP_NS, settle_tau=2 * NS):
@@ -317,11 +320,12 @@ def test_gating_bumps_fail_the_settle_check_when_the_period_is_ignored():
 
 def test_a_frequency_step_needs_two_whole_gating_periods_after_it_settles():
     period = 20 / FORWARDED
-    edges, crossings, steps, starts = gated_run(3 * NS, 12.0, period, stop_ns=135.0)
+    short, full = loop.FREQUENCY_STEP_NS + 20.0, loop.FREQUENCY_STEP_NS + 30.0
+    edges, crossings, steps, starts = gated_run(3 * NS, 12.0, period, stop_ns=short)
     with pytest.raises(MeasureError, match="final window"):
-        loop.step_figures(edges, crossings, steps, 135.0, starts)
-    edges, crossings, steps, starts = gated_run(3 * NS, 12.0, period, stop_ns=145.0)
-    figures = loop.step_figures(edges, crossings, steps, 145.0, starts)
+        loop.step_figures(edges, crossings, steps, short, starts)
+    edges, crossings, steps, starts = gated_run(3 * NS, 12.0, period, stop_ns=full)
+    figures = loop.step_figures(edges, crossings, steps, full, starts)
     assert figures["settle_ns"] == pytest.approx(smoothed_settle(2 * NS, period) / NS, abs=0.3)
 
 
@@ -580,7 +584,11 @@ def test_model_run_passes_the_settings_and_reads_its_trace(tmp_path):
 
 # pairing of pulses with their own clock edge
 
-def clock_and_pulses(latency, start=85 * NS, stop=116 * NS):
+# from 15 ns before the phase step to just after the frequency step
+SPAN = ((loop.PHASE_STEP_NS - 15) * NS, (loop.FREQUENCY_STEP_NS + 1) * NS)
+
+
+def clock_and_pulses(latency, start=SPAN[0], stop=SPAN[1]):
     """Clock crossings with the bench's steps and pulses a fixed latency after each crossing."""
     steps = (loop.PHASE_STEP_NS, loop.FREQUENCY_STEP_NS)
     times, rising = loop.clock_edges(stop / NS, 933.0, steps=steps)
@@ -589,7 +597,7 @@ def clock_and_pulses(latency, start=85 * NS, stop=116 * NS):
     return crossings[keep], rising[keep], crossings[keep] + latency, steps
 
 
-def write_pulse_run(path, crossings, rising, centres, start=85 * NS, stop=116 * NS,
+def write_pulse_run(path, crossings, rising, centres, start=SPAN[0], stop=SPAN[1],
                     width=10 * PS):
     time = np.arange(start, stop, 1 * PS)
     last = np.searchsorted(crossings, time) - 1
