@@ -449,9 +449,14 @@ def zero_state(path, vdd, end=None):
     }
 
 
-def check_tools(plot):
+def check_tools(plot, workdir):
     """Everything the bench needs, before any simulation."""
     import shutil
+    # ngspice lowercases the deck, the d_cosim library's path in it too, so a run folder with a
+    # capital letter in its path would fail only at the first loop run, minutes in
+    if str(workdir) != str(workdir).lower():
+        raise spice.SimError(f"run folder {workdir}: ngspice lowercases the d_cosim library's "
+                             "path, so the folder's path must have no capital letter")
     missing = [tool for tool in ("ngspice", "verilator") if shutil.which(tool) is None]
     if not spice.OSDI.exists():
         missing.append(str(spice.OSDI))
@@ -828,7 +833,7 @@ def main(argv):
     started = time.time()
     side = ThreadPoolExecutor(max_workers=1)
     try:
-        check_tools(args.plot)
+        check_tools(args.plot, workdir)
         if args.band is None or args.code is None:
             band, code, mids, _ = nearest_setting(workdir / "ring", corner=args.corner)
             for b, f in mids.items():

@@ -510,3 +510,9 @@ Zero loop hunting at the top of band 0
   step of about 5 ps is about 40 trim steps (the ring's slope there is 23 mV/ps against 2.9 mV a
   trim step), so neither delay brings the crossing inside the trim. Holding the zero inside the
   trim's room about t0 was tried in the model and still hunted, and was not kept. Open.
+
+Loop bench in a folder with a capital letter
+  A loop bench started with ``--dir`` in a folder whose path had a capital letter ran its ring
+  search and logic build and then failed at the first loop run: ngspice lowercases the deck, the
+  d_cosim library's path with it, and then cannot load the library. The bench now refuses such a
+  folder before any simulation (tests/test_loop.py).

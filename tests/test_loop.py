@@ -769,3 +769,16 @@ def test_step_figures_of_a_run_without_skip_fail(tmp_path):
     path = write_run(tmp_path / "run.txt", 2 * NS, lambda t: 0 * t, [(0, 256)])
     with pytest.raises(MeasureError):
         loop.run_steps(path, VDD, (1.0, 1.5), 2.0)
+
+
+def test_a_run_folder_with_a_capital_letter_fails_before_any_simulation(tmp_path):
+    with pytest.raises(loop.spice.SimError, match="capital"):
+        loop.check_tools(False, tmp_path / "Loop")
+
+
+def test_a_lowercase_run_folder_passes_the_folder_check(tmp_path):
+    folder = Path("/tmp/loop_run")
+    try:
+        loop.check_tools(False, folder)
+    except loop.spice.SimError as error:
+        assert "capital" not in str(error)
