@@ -29,8 +29,8 @@ DUTY = 0.48
 HOLD_NS = 10000
 
 # The loop bench's transistor run is the longest single run in a sign-off run, so this bench runs
-# its stages side by side at a lower priority and takes the cores that the loop runs leave idle.
-NICE = 5
+# its stages side by side at a far lower priority and takes the cores that the loop runs leave idle.
+NICE = 10
 
 
 class BenchError(RuntimeError):
