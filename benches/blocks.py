@@ -1,13 +1,13 @@
 """Block measurements at one corner, the model's parameter file, and the model's cold start."""
 
 import argparse
+import contextlib
+import io
 import os
 import re
 import resource
 import subprocess
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,10 +28,6 @@ FORWARDED_MHZ = (1600, 2000, 2400)
 DUTY = 0.48
 HOLD_NS = 10000
 
-# The loop bench's transistor run is the longest single run in a sign-off run, so this bench runs
-# its stages side by side at a far lower priority and takes the cores that the loop runs leave idle.
-NICE = 10
-
 
 class BenchError(RuntimeError):
     pass
@@ -43,33 +39,32 @@ class Figures:
     def __init__(self, path):
         self.path = Path(path)
         self.lines = []
-        self.lock = threading.Lock()
 
     def add(self, name, value, digits=6):
-        self.echo(f"{name} = {value:.{digits}g}")
+        line = f"{name} = {value:.{digits}g}"
+        print(line, flush=True)
+        self.lines.append(line)
+        self.path.write_text("\n".join(self.lines) + "\n")
 
     def echo(self, line):
-        with self.lock:
-            print(line, flush=True)
-            self.lines.append(line)
-            self.path.write_text("\n".join(self.lines) + "\n")
+        print(line, flush=True)
+        self.lines.append(line)
+        self.path.write_text("\n".join(self.lines) + "\n")
 
 
 def phase_response(workdir, corner, figures):
-    """The phase-response bench in this run folder, two ngspice runs at a time.
+    """The phase-response bench in this run folder, one ngspice run at a time.
 
-    It runs as its own process, so that its output cannot mix with the other stages'. Its own
-    core-minute figure is left out, because this bench prints the total.
+    Its own core-minute figure is left out, because this bench prints the total.
     """
-    command = [sys.executable, str(Path(prc.__file__)), "--jobs", "2", "--corner", corner,
-               "--dir", str(workdir)]
-    run = subprocess.run(command, capture_output=True, text=True)
-    (Path(workdir) / "prc_bench.log").write_text(run.stdout + run.stderr)
-    for line in run.stdout.splitlines():
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        status = prc.main(["--jobs", "1", "--corner", corner, "--dir", str(workdir)])
+    for line in out.getvalue().splitlines():
         if not line.startswith("bench_core_minutes"):
             figures.echo(line)
-    if run.returncode != 0:
-        raise BenchError(f"the phase-response bench failed: {run.stderr.strip()[-300:]}")
+    if status != 0:
+        raise BenchError("the phase-response bench failed")
 
 
 def ring_table(workdir, corner, figures):
@@ -217,17 +212,11 @@ def cold_result(text):
 def cold_start(workdir, params, figures):
     """Every forwarded clock runs and prints what it can before a missing figure fails."""
     binary = build_testbench(workdir)
-
-    def simulate(mhz):
-        command = [str(binary), "+case=cold", f"+forwarded_mhz={mhz}", f"+duty={DUTY}",
-                   f"+hold_ns={HOLD_NS}", f"+model_params={params}"]
-        return subprocess.run(command, capture_output=True, text=True, cwd=binary.parent)
-
-    with ThreadPoolExecutor(max_workers=len(FORWARDED_MHZ)) as pool:
-        runs = dict(zip(FORWARDED_MHZ, pool.map(simulate, FORWARDED_MHZ)))
     results, errors = {}, []
     for mhz in FORWARDED_MHZ:
-        run = runs[mhz]
+        command = [str(binary), "+case=cold", f"+forwarded_mhz={mhz}", f"+duty={DUTY}",
+                   f"+hold_ns={HOLD_NS}", f"+model_params={params}"]
+        run = subprocess.run(command, capture_output=True, text=True, cwd=binary.parent)
         (binary.parent / f"cold_{mhz}.log").write_text(run.stdout + run.stderr)
         try:
             results[mhz] = cold_result(run.stdout)
@@ -273,36 +262,26 @@ def main(argv):
     params = workdir / "model_params.txt"
     command = f"python3 benches/blocks.py --corner {args.corner} --dir {args.dir or workdir}"
 
-    os.nice(NICE)
-
     # every block is measured even when one fails, and the fit needs them all
-    # The first three stages share no run folder. The sampler replays a ring run and takes the
-    # slimmer's pick width, so it follows them.
     stages = [("phase response", lambda: phase_response(workdir, args.corner, figures)),
               ("ring", lambda: measured.update(wave=ring_table(workdir / "ring", args.corner,
                                                                figures))),
               ("slimmer", lambda: measured.update(pulses=slimmer_figures(workdir, args.corner,
-                                                                         figures)))]
+                                                                         figures))),
+              ("sampler", lambda: sampler_figures(workdir, args.corner, measured["wave"],
+                                                  measured["pulses"]["pick_width_ps"], figures))]
     measured = {}
     failed = []
-
-    def attempt(name, stage):
+    for name, stage in stages:
+        if name == "sampler" and not {"wave", "pulses"} <= set(measured):
+            failed.append(name)
+            print("blocks: sampler: no ring run to replay or no pick width", file=sys.stderr)
+            continue
         try:
             stage()
         except (BenchError, MeasureError, spice.SimError, OSError) as error:
             failed.append(name)
             print(f"blocks: {name}: {error}", file=sys.stderr)
-
-    with ThreadPoolExecutor(max_workers=len(stages)) as pool:
-        for job in [pool.submit(attempt, name, stage) for name, stage in stages]:
-            job.result()
-
-    if {"wave", "pulses"} <= set(measured):
-        attempt("sampler", lambda: sampler_figures(workdir, args.corner, measured["wave"],
-                                                   measured["pulses"]["pick_width_ps"], figures))
-    else:
-        failed.append("sampler")
-        print("blocks: sampler: no ring run to replay or no pick width", file=sys.stderr)
 
     if not failed:
         try:

@@ -210,15 +210,13 @@ def instance_nodes(ports):
 # forwarded clock levels and edge time
 CLOCK_LOW, CLOCK_HIGH, CLOCK_EDGE = 0.275, 0.425, 40e-12
 
-# Lock is judged up to the phase step. Gated tracking takes four agreeing pairs, about 67 ns of
-# pull-in gating, for one code step, so a step that the zero loop's settling delays to near
-# 100 ns still leaves the code 20 ns to hold before the phase step at 130 ns. The period change
-# of 0.2% (9.6 MHz at the ring) stays under half of what the ring holds while pull-in gating
-# blanks every other group of pulses. A level is the mean over WINDOW_CYCLES forwarded cycles,
-# two gating periods of pull-in.
-PHASE_STEP_NS = 130.0
-FREQUENCY_STEP_NS = 145.0
-STOP_NS = 175.0
+# Lock is judged up to the phase step, which is placed at the lock row's limit of 100 ns. The
+# period change of 0.2% (9.6 MHz at the ring) stays under half of what the ring holds while
+# pull-in gating blanks every other group of pulses. A level is the mean over WINDOW_CYCLES
+# forwarded cycles, two gating periods of pull-in.
+PHASE_STEP_NS = 100.0
+FREQUENCY_STEP_NS = 115.0
+STOP_NS = 145.0
 PHASE_STEP_SHARE = 1.0 / 16.0
 PERIOD_CHANGE = -0.002
 WINDOW_CYCLES = 16
