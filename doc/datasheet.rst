@@ -484,6 +484,13 @@ Figures
        ff_wires; static phase change 31.6% off at tt (a miss), within 8.0% at ss, 4.1% at
        ss_wires and 8.2% at ff_wires; ff not judged
      - schematic and model, loop bench in the sign-off run of afef9ec
+   * - Lock and model comparisons with the phase step at 130 ns
+     - lock at tt 98.9 ns (code 172 stepped to 171 at 101.5 ns and held, 0.61 LSB below), ss
+       18.1 ns, ff 4.3 ns (code 199 stepped to 198 at 88.1 ns and held), ss_wires 11.9 ns,
+       ff_wires 4.3 ns; relock time constant within 13.0% and static phase change within 7.8% at
+       every corner
+     - schematic and model, loop bench runs with ``--phase-step-ns 130 --frequency-step-ns 145
+       --stop-ns 175`` on the cells, logic and benches of e85c273 (not run in CI)
    * - Lock range, the lesser of 3.2 and 4.8 GHz
      - tt 71.3 MHz, ss 83.4 MHz, ff 60.0 MHz, ss_wires 101.5 MHz, ff_wires 76.5 MHz
      - schematic, blocks bench in the sign-off run of afef9ec (row lock_range met)

@@ -458,8 +458,8 @@ Step figures with the slower gating
   Gating once locked now recurs every 8.3 ns, and the step measurements averaged over windows sized
   for 3.3 ns, so a gating bump stayed in the final window and the settle check failed. Every level is
   now averaged over whole gating periods measured from the run's own skip, and the run stops at
-  145 ns instead of 135 ns so that the final window after the frequency step fits (175 ns since the
-  phase step moved to 130 ns, below).
+  145 ns instead of 135 ns so that the final window after the frequency step fits (175 ns with the
+  bench option of a phase step at 130 ns, below).
 
 Preset code stepped at ff with the falling pick
   In the sign-off run of afef9ec the loop at ff locked in 4.3 ns and then stepped its preset code
@@ -478,30 +478,43 @@ Preset code stepped at ff with the falling pick
   read late at both probes, and the fourth agreeing pair stepped the code from 172 to 171 at about
   101 ns, just after the phase step. Four agreeing pairs at the pull-in pace take about 67 ns once the zero has settled,
   so a single code step can land after 80 ns, inside the last 20 ns before a phase step at 100 ns,
-  even when the code then holds. The phase step now comes at 130 ns (frequency step at 145 ns,
-  stop at 175 ns), and a bench run at ff with a probe of 6 then held 198 from 88.1 ns to the phase step, a
-  lock in 4.3 ns with a parked error of -0.83 LSB. Its gated decisions read beyond both a probe of
-  5 and one of 6, so its code steps come at the same times with either. The over-read itself is open
-  under "Model stiffer after a frequency step".
+  even when the code then holds. With the phase step at 130 ns (frequency step at 145 ns, stop at
+  175 ns, options of the loop bench; the sign-off run keeps 100 ns, see "Sign-off run over two
+  hours with the longer loop run") a bench run at ff with a probe of 6 held 198 from 88.1 ns to the
+  phase step, a lock in 4.3 ns with a parked error of -0.83 LSB. Its gated decisions read beyond
+  both a probe of 5 and one of 6, so its code steps come at the same times with either. With a
+  probe of 5 and the 130 ns step the loop bench at ff holds 198 from 88.1 ns to the phase step, and
+  the tt run steps 172 to 171 at 101.5 ns and holds it for 28.5 ns. The tt output stays within 6 degrees of its final phase from
+  about 20 ns, and the code step moves it the last 4 degrees, so its 5 degree lock time reads
+  98.9 ns, just inside the 100 ns of lock_typical. The row lock stays listed for the sign-off
+  run's miss at ff, and the over-read is followed under "Model stiffer after a frequency step".
 
 Model stiffer after a frequency step
-  With the repaired gating the model's static phase change after the 0.2% frequency step is 10.3
-  degrees against 15.1 on transistors at tt (31.6%), where the old gating agreed within 6.8%.
+  With the repaired gating and the phase step at 100 ns the model's static phase change after the
+  0.2% frequency step was 10.3 degrees against 15.1 on transistors at tt (31.6%), where the old
+  gating agreed within 6.8%.
 
-  The two runs do not hold the same code through the frequency step. The transistor loop at tt
-  stepped its code from 172 to 171 at about 102 ns, just after the phase step, and the model kept
+  The two runs did not hold the same code through the frequency step. The transistor loop at tt
+  stepped its code from 172 to 171 at about 101 ns, just after the phase step, and the model kept
   172. Before the steps the transistor ring's phase moves 0.27 degrees a cycle while gated, against
   0.125 in the model, whose ring runs at the ring deck's frequency (parked error +0.39 LSB), so the
-  transistor loop's tracking pairs already leaned towards a lower code. After the frequency step
-  the gated drift is 0.79 degrees a cycle on transistors and 0.60 in the model. The transistor
-  ring's change of 1.06 degrees a cycle (14.1 MHz) is the 9.6 MHz step of twice the forwarded clock
-  plus the one-LSB code step (4.3 MHz), so the figure's miss comes from the code step, and the code
-  step from about 0.45 LSB (1.9 MHz) of gated drift that the model's ring lacks. The extra drift is
-  not in the ring deck's frequency, whose sampler is never clocked, nor in the single-pulse phase
-  response, which settles within 0.02 degrees near the lock point. The sampler's decision load and
-  kickback, which go on every cycle while the injection is blanked, are the next candidate, and
-  their effect on the ring is not measured yet (loop bench run at tt with a probe of 6, model and
-  schematic). Open.
+  transistor loop's tracking pairs already leaned towards a lower code. The transistor ring's
+  change of 1.06 degrees a cycle (14.1 MHz) after the frequency step is the 9.6 MHz step of twice
+  the forwarded clock plus the one-LSB code step (4.3 MHz), so the figure's miss came from the code
+  step, and the code step from about 0.45 LSB (1.9 MHz) of gated drift that the model's ring lacks.
+
+  With the phase step at 130 ns both runs step to 171 before it and hold it through both steps,
+  and the figures agree within 2.2% at tt and within 7.8% at every other corner (loop bench runs
+  at each corner, schematic and model). The extra drift itself stays. It is not in the ring deck's
+  frequency, whose sampler is never clocked, nor in the single-pulse phase response. Clocking the
+  sampler from the slimmer's own pick, with no injection pulse, raises the free-running ring at tt
+  (band 2 code 172) by 0.58 MHz with the pick centre 16 ps before the I crossing and by 1.9 to
+  2.2 MHz with it 7 to 3 ps before (ring decks with the sampler clocked and unclocked, 128 cycles
+  each, schematic). In the tt loop run the pick centre sits 14.3 ps before the crossing in gated
+  and ungated cycles alike (loop bench run at tt with the 130 ns step, its waveforms), so the
+  sampler's kickback gives about 0.7 MHz (0.16 LSB), a third of the extra drift, and the model does
+  not carry it yet. The sign-off run keeps the 100 ns step and its 31.6% miss at tt
+  (model_frequency_step). Open.
 
 Zero loop hunting at the top of band 0
   In the logic bench's target at the top of band 0 (a 7.2 GHz ring, model with the tt parameters)
@@ -516,3 +529,18 @@ Loop bench in a folder with a capital letter
   search and logic build and then failed at the first loop run: ngspice lowercases the deck, the
   d_cosim library's path with it, and then cannot load the library. The bench now refuses such a
   folder before any simulation (tests/test_loop.py).
+
+Sign-off run over two hours with the longer loop run
+  With the phase step moved to 130 ns and the loop run stretched to 175 ns, each loop bench took 71
+  to 75 core-minutes, and a sign-off run on 8 cores was on course for about 130 minutes. signoff
+  starts the benches in the order of the specification's rows with one slot a core, so the five ring
+  runs and the five blocks runs took the first slots, and two of the loop runs, the longest single
+  runs, started only when a blocks run ended. Starting every bench and corner at once (``-j 16``)
+  with the blocks bench at nice 10 was tried next: the loop runs still crept at about 2 ns of
+  simulated time a minute among 24 busy processes, and the starved blocks runs were left with most
+  of their work, so that run too was on course for over two hours, and both were stopped. The
+  sign-off run keeps the phase step at 100 ns, the blocks bench's stages one after another and one
+  slot a core, as in the 103-minute sign-off run of afef9ec. The 130 ns step stays a bench option
+  (``--phase-step-ns 130 --frequency-step-ns 145 --stop-ns 175``), and the rows that it meets stay
+  listed until the work of a sign-off run is cut, for example by sharing the ring runs that the
+  ring, blocks and loop benches each repeat.

@@ -20,6 +20,7 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Lock from preset codes, tt (lock_typical, at most 100 ns) | met: 8.0 ns, band 2 code 172 held, no slip, parked_error_lsb 0.39 (lock_ns at the other corners in the next row) | schematic | sign-off run, bench loop at tt |
 | Lock at the other corners (lock, at most 100 ns, code held in the last 20 ns before the phase step) | ss 18.1 ns (band 1 code 289 held, parked_error_lsb -0.52), ss_wires 11.8 ns (band 0 code 363 held, -0.39), ff_wires 4.3 ns (band 3 code 292 held, -0.24); ff locked in 4.3 ns but stepped its code from 199 to 198 at 88.1 ns (parked_error_lsb -0.83), a miss | schematic | sign-off run, bench loop |
 | Loop bench at tt (ring search, presets, logic build, probe, the 145 ns run, the phase response, slimmer table and model run beside it) | 51.5 core-minutes, 28.9 ms a step (76,796 steps) with eight benches running | schematic | sign-off run, bench loop at tt |
+| Loop bench with the phase step at 130 ns (`--phase-step-ns 130 --frequency-step-ns 145 --stop-ns 175`), not run in CI | lock met at every corner: tt 98.9 ns (code 172 stepped to 171 at 101.5 ns and held 28.5 ns, parked_error_lsb -0.61), ss 18.1 ns (289 held, -0.52), ff 4.3 ns (199 stepped to 198 at 88.1 ns and held 42 ns, -0.83), ss_wires 11.9 ns (363 held, -0.39), ff_wires 4.3 ns (292 held, -0.24); model_phase_step within 1.0, 1.9, 7.2, 0.8 and 13.0% and model_frequency_step within 2.2, 7.8, 0.2, 4.9 and 7.7% (tt, ss, ff, ss_wires, ff_wires); 71 to 75 core-minutes a corner | schematic and model | loop bench runs at each corner on the cells, logic and benches of e85c273 |
 | Lock range, the lesser of 3.2 and 4.8 GHz (lock_range, at least 40 MHz) | met: tt 71.3, ss 83.4, ff 60.0, ss_wires 101.5, ff_wires 76.5 MHz | schematic | sign-off run, bench blocks |
 | Model against transistors after a 45 degree phase step (model_phase_step, within 20%) | tt 14.5% (relock time constant 2.40 ns on transistors, 2.75 ns in the model), ss 4.4%, ff 2.1%, ss_wires 2.0%, ff_wires 7.1%; the ff run printed 2.1%, not judged because its code moved | schematic and model | sign-off run, bench loop |
 | Model against transistors after a 0.2% frequency step (model_frequency_step, within 20%) | tt 31.6% misses (static phase change 15.1 degrees on transistors, 10.3 in the model), ss 8.0%, ff 5.7%, ss_wires 4.1%, ff_wires 8.2%; the ff run printed 5.7%, not judged | schematic and model | sign-off run, bench loop |
@@ -32,11 +33,11 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Logic bench, 17 cases around the model with the tt parameters and the Icarus reset test | 4 of 18 items missed (failures 4): the 2.0 GHz cold starts change their code once in the hold, reset during calibration likewise, and the zero never settles for a 7.2 GHz target at the top of band 0; reset_unknowns 0 (logic_unknowns met) | model, RTL | sign-off run, bench logic |
 | Model closed loop from preset codes (tb/tb_loop.sv, default parameters) | 25 passed, 0 failed | model | `make model-loop-misses` |
 
-`doc/lock_tt.png` shows the output phase of a tt loop run (`make loop`, made before this commit's tracking and DAC repairs and not yet redrawn), `doc/ring_tt.png` the ring's tuning at tt (also before the DAC repair) (`python3 benches/ring.py --corner tt --plot doc/ring_tt.png`) and `doc/prc.png` the measured phase response at tt, ss and ff (`python3 benches/prc.py --compare tt=DIR --compare ss=DIR --compare ff=DIR --plot doc/prc.png` on the run folders of the prc bench).
+`doc/lock_tt.png` shows the output phase of the tt loop run with the phase step at 130 ns, up to the step (from that run's waveforms with `benches/plot_lock.py`), `doc/ring_tt.png` the ring's tuning at tt (drawn before the DAC repair) (`python3 benches/ring.py --corner tt --plot doc/ring_tt.png`) and `doc/prc.png` the measured phase response at tt, ss and ff (`python3 benches/prc.py --compare tt=DIR --compare ss=DIR --compare ff=DIR --plot doc/prc.png` on the run folders of the prc bench).
 
 ## CI budget
 
-The loop, blocks and ring benches run at every corner and the logic bench once, one thread each, eight at a time on an 8-core machine. In the sign-off run the loop bench took 52 to 56 core-minutes a corner (its 145 ns run at about 29 ms a step, with the phase response, the slimmer's pulse table and the model run beside it) and the blocks bench 59 to 67. The whole `.ci/run` on a clean clone with an empty HOME took 103 minutes of wall time on 8 cores, ending SIGNOFF FAIL because the rows lock and model_frequency_step, which had been met, missed and were not yet listed; they are listed in `signoff/pending` since. That is inside CI's two-hour limit on 8 cores, but not on a 2-core machine, which is listed in `signoff/pending` (ci_budget).
+The loop, blocks and ring benches run at every corner and the logic bench once, one thread each, eight at a time on an 8-core machine. In the sign-off run the loop bench took 52 to 56 core-minutes a corner (its 145 ns run at about 29 ms a step, with the phase response, the slimmer's pulse table and the model run beside it) and the blocks bench 59 to 67. The whole `.ci/run` on a clean clone with an empty HOME took 103 minutes of wall time on 8 cores, ending SIGNOFF FAIL because the rows lock and model_frequency_step, which had been met, missed and were not yet listed; they are listed in `signoff/pending` since. That is inside CI's two-hour limit on 8 cores, but not on a 2-core machine, which is listed in `signoff/pending` (ci_budget). The loop run with the phase step at 130 ns, which meets the rows lock and the two model comparisons (table above), takes 71 to 75 core-minutes a corner; two sign-off runs with it, one with one slot a core and one with every bench started at once and the blocks bench at nice 10, were both on course for over two hours and were stopped, so the sign-off run keeps the 100 ns step until the ring runs that the ring, blocks and loop benches each repeat are shared.
 
 ## Tools
 
