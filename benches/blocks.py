@@ -1,13 +1,13 @@
 """Block measurements at one corner, the model's parameter file, and the model's cold start."""
 
 import argparse
-import contextlib
-import io
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +29,7 @@ DUTY = 0.48
 HOLD_NS = 10000
 
 
+
 class BenchError(RuntimeError):
     pass
 
@@ -39,32 +40,33 @@ class Figures:
     def __init__(self, path):
         self.path = Path(path)
         self.lines = []
+        self.lock = threading.Lock()
 
     def add(self, name, value, digits=6):
-        line = f"{name} = {value:.{digits}g}"
-        print(line, flush=True)
-        self.lines.append(line)
-        self.path.write_text("\n".join(self.lines) + "\n")
+        self.echo(f"{name} = {value:.{digits}g}")
 
     def echo(self, line):
-        print(line, flush=True)
-        self.lines.append(line)
-        self.path.write_text("\n".join(self.lines) + "\n")
+        with self.lock:
+            print(line, flush=True)
+            self.lines.append(line)
+            self.path.write_text("\n".join(self.lines) + "\n")
 
 
 def phase_response(workdir, corner, figures):
-    """The phase-response bench in this run folder, one ngspice run at a time.
+    """The phase-response bench in this run folder, two ngspice runs at a time.
 
-    Its own core-minute figure is left out, because this bench prints the total.
+    It runs as its own process, so that its output cannot mix with the other stages'. Its own
+    core-minute figure is left out, because this bench prints the total.
     """
-    out = io.StringIO()
-    with contextlib.redirect_stdout(out):
-        status = prc.main(["--jobs", "1", "--corner", corner, "--dir", str(workdir)])
-    for line in out.getvalue().splitlines():
+    command = [sys.executable, str(Path(prc.__file__)), "--jobs", "2", "--corner", corner,
+               "--dir", str(workdir)]
+    run = subprocess.run(command, capture_output=True, text=True)
+    (Path(workdir) / "prc_bench.log").write_text(run.stdout + run.stderr)
+    for line in run.stdout.splitlines():
         if not line.startswith("bench_core_minutes"):
             figures.echo(line)
-    if status != 0:
-        raise BenchError("the phase-response bench failed")
+    if run.returncode != 0:
+        raise BenchError(f"the phase-response bench failed: {run.stderr.strip()[-300:]}")
 
 
 def ring_table(workdir, corner, figures):
@@ -212,11 +214,17 @@ def cold_result(text):
 def cold_start(workdir, params, figures):
     """Every forwarded clock runs and prints what it can before a missing figure fails."""
     binary = build_testbench(workdir)
-    results, errors = {}, []
-    for mhz in FORWARDED_MHZ:
+
+    def simulate(mhz):
         command = [str(binary), "+case=cold", f"+forwarded_mhz={mhz}", f"+duty={DUTY}",
                    f"+hold_ns={HOLD_NS}", f"+model_params={params}"]
-        run = subprocess.run(command, capture_output=True, text=True, cwd=binary.parent)
+        return subprocess.run(command, capture_output=True, text=True, cwd=binary.parent)
+
+    with ThreadPoolExecutor(max_workers=len(FORWARDED_MHZ)) as pool:
+        runs = dict(zip(FORWARDED_MHZ, pool.map(simulate, FORWARDED_MHZ)))
+    results, errors = {}, []
+    for mhz in FORWARDED_MHZ:
+        run = runs[mhz]
         (binary.parent / f"cold_{mhz}.log").write_text(run.stdout + run.stderr)
         try:
             results[mhz] = cold_result(run.stdout)
@@ -263,25 +271,33 @@ def main(argv):
     command = f"python3 benches/blocks.py --corner {args.corner} --dir {args.dir or workdir}"
 
     # every block is measured even when one fails, and the fit needs them all
+    # The first three stages share no run folder. The sampler replays a ring run and takes the
+    # slimmer's pick width, so it follows them.
     stages = [("phase response", lambda: phase_response(workdir, args.corner, figures)),
               ("ring", lambda: measured.update(wave=ring_table(workdir / "ring", args.corner,
                                                                figures))),
               ("slimmer", lambda: measured.update(pulses=slimmer_figures(workdir, args.corner,
-                                                                         figures))),
-              ("sampler", lambda: sampler_figures(workdir, args.corner, measured["wave"],
-                                                  measured["pulses"]["pick_width_ps"], figures))]
+                                                                         figures)))]
     measured = {}
     failed = []
-    for name, stage in stages:
-        if name == "sampler" and not {"wave", "pulses"} <= set(measured):
-            failed.append(name)
-            print("blocks: sampler: no ring run to replay or no pick width", file=sys.stderr)
-            continue
+
+    def attempt(name, stage):
         try:
             stage()
         except (BenchError, MeasureError, spice.SimError, OSError) as error:
             failed.append(name)
             print(f"blocks: {name}: {error}", file=sys.stderr)
+
+    with ThreadPoolExecutor(max_workers=len(stages)) as pool:
+        for job in [pool.submit(attempt, name, stage) for name, stage in stages]:
+            job.result()
+
+    if {"wave", "pulses"} <= set(measured):
+        attempt("sampler", lambda: sampler_figures(workdir, args.corner, measured["wave"],
+                                                   measured["pulses"]["pick_width_ps"], figures))
+    else:
+        failed.append("sampler")
+        print("blocks: sampler: no ring run to replay or no pick width", file=sys.stderr)
 
     if not failed:
         try:

@@ -539,8 +539,12 @@ Sign-off run over two hours with the longer loop run
   with the blocks bench at nice 10 was tried next: the loop runs still crept at about 2 ns of
   simulated time a minute among 24 busy processes, and the starved blocks runs were left with most
   of their work, so that run too was on course for over two hours, and both were stopped. The
-  sign-off run keeps the phase step at 100 ns, the blocks bench's stages one after another and one
-  slot a core, as in the 103-minute sign-off run of afef9ec. The 130 ns step stays a bench option
+  sign-off run went back to the phase step at 100 ns, one slot a core and the blocks bench's stages
+  one after another, as in the 103-minute sign-off run of afef9ec. That run too was on course for
+  about two hours on this machine: the blocks runs at tt, ss and ff were still running after 41
+  minutes, holding the slots that the loop runs at ss_wires and ff_wires wait for. The blocks bench
+  now runs its stages side by side at normal priority, so that its runs free their slots sooner. No
+  whole sign-off run has been made with it yet. The 130 ns step stays a bench option
   (``--phase-step-ns 130 --frequency-step-ns 145 --stop-ns 175``), and the rows that it meets stay
   listed until the work of a sign-off run is cut, for example by sharing the ring runs that the
   ring, blocks and loop benches each repeat.
