@@ -1,6 +1,11 @@
 PYTHON ?= python3
 CORNER ?= tt
 
+# every bench and corner of the sign-off run at once: signoff starts benches in the order of the
+# specification's rows, one slot a core, so two of the loop runs, the longest single runs, would
+# wait for a blocks run to end; the blocks bench lowers its own priority instead
+SIGNOFF_JOBS ?= 16
+
 include rtl/rtl.mk
 include rtl/engines.mk
 include model/model.mk
@@ -15,12 +20,12 @@ loop:
 # the closed loop around the model keeps its failing cases as listed misses (signoff/pending)
 test: logic-test engines-test model-lint model-ring-test model-loop-misses
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/suwquad.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/suwquad.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 signoff:
-	signoff run signoff/suwquad.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/suwquad.toml
 
 clean:
 	rm -rf build

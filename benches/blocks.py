@@ -28,6 +28,9 @@ FORWARDED_MHZ = (1600, 2000, 2400)
 DUTY = 0.48
 HOLD_NS = 10000
 
+# the loop bench's transistor run is the longest single run of a sign-off run, so this bench takes
+# the cores that the loop runs leave idle
+NICE = 5
 
 
 class BenchError(RuntimeError):
@@ -269,6 +272,8 @@ def main(argv):
     figures = Figures(workdir / "figures.txt")
     params = workdir / "model_params.txt"
     command = f"python3 benches/blocks.py --corner {args.corner} --dir {args.dir or workdir}"
+
+    os.nice(NICE)
 
     # every block is measured even when one fails, and the fit needs them all
     # The first three stages share no run folder. The sampler replays a ring run and takes the

@@ -542,9 +542,12 @@ Sign-off run over two hours with the longer loop run
   sign-off run went back to the phase step at 100 ns, one slot a core and the blocks bench's stages
   one after another, as in the 103-minute sign-off run of afef9ec. That run too was on course for
   about two hours on this machine: the blocks runs at tt, ss and ff were still running after 41
-  minutes, holding the slots that the loop runs at ss_wires and ff_wires wait for. The blocks bench
-  now runs its stages side by side at normal priority, so that its runs free their slots sooner. No
-  whole sign-off run has been made with it yet. The 130 ns step stays a bench option
+  minutes, holding the slots that the loop runs at ss_wires and ff_wires wait for. With the blocks
+  stages side by side at normal priority the blocks runs at tt, ss and ff were still running after
+  32 minutes, and the ring runs took 32 minutes. The sign-off run now starts every bench and corner
+  at once (``-j 16``) with the 145 ns loop run, and the blocks bench runs its stages side by side at
+  nice 5, so the loop runs start at once and the blocks runs take the cores they leave. No whole
+  sign-off run has been made this way yet. The 130 ns step stays a bench option
   (``--phase-step-ns 130 --frequency-step-ns 145 --stop-ns 175``), and the rows that it meets stay
   listed until the work of a sign-off run is cut, for example by sharing the ring runs that the
   ring, blocks and loop benches each repeat.

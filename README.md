@@ -37,7 +37,7 @@ Each figure names the run that made it and whether it comes from the schematic (
 
 ## CI budget
 
-The loop, blocks and ring benches run at every corner and the logic bench once, eight at a time on an 8-core machine, each ngspice run on one thread. In the sign-off run the loop bench took 52 to 56 core-minutes a corner (its 145 ns run at about 29 ms a step, with the phase response, the slimmer's pulse table and the model run beside it) and the blocks bench 59 to 67. The whole `.ci/run` on a clean clone with an empty HOME took 103 minutes of wall time on 8 cores, ending SIGNOFF FAIL because the rows lock and model_frequency_step, which had been met, missed and were not yet listed; they are listed in `signoff/pending` since. That is inside CI's two-hour limit on 8 cores, but not on a 2-core machine, which is listed in `signoff/pending` (ci_budget). The loop run with the phase step at 130 ns, which meets the rows lock and the two model comparisons (table above), takes 71 to 75 core-minutes a corner; two sign-off runs with it, one with one slot a core and one with every bench started at once and the blocks bench at nice 10, were both on course for over two hours and were stopped, so the sign-off run keeps the 100 ns step until the ring runs that the ring, blocks and loop benches each repeat are shared. A third sign-off run, with the 100 ns step and the blocks bench's stages one after another as in afef9ec, was also on course for about two hours on this machine, because the blocks runs at tt, ss and ff held for over 41 minutes the slots that two loop runs wait for. The blocks bench now runs its phase response, ring table and slimmer side by side, so that its runs free their slots sooner; no whole sign-off run has been made with this yet, and the figures above are those of afef9ec's sign-off run, whose cells, logic and benches compute the same figures.
+The loop, blocks and ring benches run at every corner and the logic bench once, each ngspice run on one thread. In the sign-off run the loop bench took 52 to 56 core-minutes a corner (its 145 ns run at about 29 ms a step, with the phase response, the slimmer's pulse table and the model run beside it) and the blocks bench 59 to 67. The whole `.ci/run` on a clean clone with an empty HOME took 103 minutes of wall time on 8 cores, ending SIGNOFF FAIL because the rows lock and model_frequency_step, which had been met, missed and were not yet listed; they are listed in `signoff/pending` since. That is inside CI's two-hour limit on 8 cores, but not on a 2-core machine, which is listed in `signoff/pending` (ci_budget). The loop run with the phase step at 130 ns, which meets the rows lock and the two model comparisons (table above), takes 71 to 75 core-minutes a corner; two sign-off runs with it, one with one slot a core and one with every bench started at once and the blocks bench at nice 10, were both on course for over two hours and were stopped, so the sign-off run keeps the 100 ns step until the ring runs that the ring, blocks and loop benches each repeat are shared. A third sign-off run, with the 100 ns step and the blocks bench's stages one after another as in afef9ec, was also on course for about two hours on this machine, because the blocks runs at tt, ss and ff held for over 41 minutes the slots that two loop runs wait for. The sign-off run now starts every bench and corner at once (`make test` passes `-j 16` to signoff), so the five loop runs start at once, and the blocks bench runs its phase response, ring table and slimmer side by side at nice 5 on the cores that the loop runs leave; no whole sign-off run has been made this way yet, and the figures above are those of afef9ec's sign-off run, whose cells, logic and benches compute the same figures.
 
 ## Tools
 
