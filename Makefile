@@ -6,26 +6,58 @@ CORNER ?= tt
 # wait for a blocks run to end; the blocks bench lowers its own priority instead
 SIGNOFF_JOBS ?= 16
 
+DECKS := rx div2 buffer comparator detector
+DECK_DIR ?= build/decks
+
 include rtl/rtl.mk
 include rtl/engines.mk
 include model/model.mk
 
-.PHONY: loop ring test signoff clean model-loop-misses
+.PHONY: setup loop ring test signoff-start unit-tests signoff margins decks clean model-loop-misses
+
+# what the Python benches and tests import, as .ci/run installs it
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib numpy
 
 # closed loop on transistors at one corner, with a plot of the output phase
-loop:
+loop: setup
 	$(PYTHON) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER) --plot doc/lock_$(CORNER).png
 
-# tests of the measurement scripts, the logic and the model, then the whole sign-off
-# the closed loop around the model keeps its failing cases as listed misses (signoff/pending)
-test: logic-test engines-test model-lint model-ring-test model-loop-misses
-	$(PYTHON) -m pytest -q tests
-	signoff run -j $(SIGNOFF_JOBS) signoff/suwquad.toml
+# The whole sign-off, with the tests of the measurement scripts, the logic and the model beside
+# it. The sign-off starts first because its loop runs are the longest path of a test, and its
+# output is printed when it ends. Either failing fails the target.
+test: setup signoff-start unit-tests
+	while [ ! -f build/signoff_run.status ]; do sleep 5; done
+	cat build/signoff_run.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	exit $$(cat build/signoff_run.status)
+
+signoff-start:
+	mkdir -p build
+	rm -f build/signoff_run.status
+	(signoff run -j $(SIGNOFF_JOBS) signoff/suwquad.toml > build/signoff_run.log 2>&1; \
+	  echo $$? > build/signoff_run.status) &
+
+# the closed loop around the model keeps its failing cases as listed misses (signoff/pending)
+unit-tests: logic-test engines-test model-lint model-ring-test model-loop-misses
+	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run -j $(SIGNOFF_JOBS) signoff/suwquad.toml
+
+# margin table of the doubled wire loads, from their own run outside CI and the last sign-off run
+# The table is written whatever the verdict, and make then exits with the run's own status.
+margins: setup
+	signoff run -j $(SIGNOFF_JOBS) margins/suwquad_wires.toml; status=$$?; \
+	  $(PYTHON) benches/margins.py build/signoff/suwquad/report.json \
+	    build/signoff/suwquad_wires/report.json && exit $$status
+
+# block decks at one corner, not run in CI
+decks: $(addprefix deck-,$(DECKS))
+
+deck-%:
+	$(PYTHON) benches/spice.py benches/$*.sp --corner $(CORNER) --dir $(DECK_DIR)/$*/$(CORNER)
 
 clean:
 	rm -rf build

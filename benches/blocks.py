@@ -17,6 +17,7 @@ import loop  # noqa: E402
 import model_fit  # noqa: E402
 import prc  # noqa: E402
 import pulse_table  # noqa: E402
+import ringdeck  # noqa: E402
 import sampler_offset  # noqa: E402
 import spice  # noqa: E402
 import tuning  # noqa: E402
@@ -31,6 +32,7 @@ HOLD_NS = 10000
 # the loop bench's transistor run is the longest single run of a sign-off run, so this bench takes
 # the cores that the loop runs leave idle
 NICE = 5
+REPLAY_START_NS = 0.45
 
 
 class BenchError(RuntimeError):
@@ -55,39 +57,37 @@ class Figures:
             self.path.write_text("\n".join(self.lines) + "\n")
 
 
-def phase_response(workdir, corner, figures):
-    """The phase-response bench in this run folder, two ngspice runs at a time.
+def phase_response(ring, workdir, figures):
+    """The ring's response to one pulse at 4.8 and 3.2 GHz, both clock edges.
 
-    It runs as its own process, so that its output cannot mix with the other stages'. Its own
-    core-minute figure is left out, because this bench prints the total.
+    The settings are found on the ring table's runs, so only the codes of the search are new.
     """
-    command = [sys.executable, str(Path(prc.__file__)), "--jobs", "2", "--corner", corner,
-               "--dir", str(workdir)]
-    run = subprocess.run(command, capture_output=True, text=True)
-    (Path(workdir) / "prc_bench.log").write_text(run.stdout + run.stderr)
-    for line in run.stdout.splitlines():
-        if not line.startswith("bench_core_minutes"):
-            figures.echo(line)
-    if run.returncode != 0:
-        raise BenchError(f"the phase-response bench failed: {run.stderr.strip()[-300:]}")
+    settings = {name: ringdeck.nearest_setting(ring, frequency)[:2]
+                for name, frequency in prc.FREQUENCIES.items()}
+    for line in prc.report(prc.curves(ring, settings, workdir=workdir, jobs=2)):
+        figures.echo(line)
 
 
-def ring_table(workdir, corner, figures):
-    """Every band at codes 0, 256 and 511, then the carries of the band nearest 4.8 GHz."""
-    bands = {}
+def ring_table(ring, figures):
+    """Every band at codes 256, 0 and 511, then the carries of the band nearest 4.8 GHz.
+
+    Each code runs through every band before the next code, so each run starts from the same
+    code in the band before. Returns the run of the carry code nearest 4.8 GHz, which the
+    sampler replays.
+    """
+    bands = {band: {} for band in range(8)}
+    for code in (256, 0, 511):
+        for band in range(8):
+            bands[band][code] = ring.frequency(band, code)
     for band in range(8):
-        bands[band] = {code: tuning.ring_run(workdir, band, code, corner)[0] for code in tuning.ENDS}
         for code, name in zip(tuning.ENDS, ("low", "mid", "high")):
             figures.add(f"band{band}_{name}_ghz", bands[band][code] / 1e9)
 
     band = tuning.nearest_band({b: codes[256] for b, codes in bands.items()}, TARGET_HZ)
     frequencies = dict(bands[band])
-    waves = {}
-    for carry in tuning.CARRIES:
-        for code in (carry - 1, carry):
-            if code not in frequencies:
-                frequencies[code], time, signals = tuning.ring_run(workdir, band, code, corner)
-                waves[code] = (time, signals)
+    carries = [code for carry in tuning.CARRIES for code in (carry - 1, carry)]
+    for code in carries:
+        frequencies[code] = ring.frequency(band, code)
     steps = tuning.carry_steps(frequencies)
     figures.add("carry_band", band)
     figures.add("dac_lsb_low_mhz", (frequencies[256] - frequencies[0]) / 256 / 1e6)
@@ -97,10 +97,8 @@ def ring_table(workdir, corner, figures):
     figures.add("dac_carry_step_max_lsb", max(steps.values()))
     figures.add("dac_carry_step_min_lsb", min(steps.values()))
     figures.add("dac_carry_step_lsb", tuning.worst_carry(steps))
-
-    # the carry run nearest 4.8 GHz carries the sampler's replay
-    code = min(waves, key=lambda c: abs(frequencies[c] - TARGET_HZ))
-    return waves[code]
+    return ring.run(band, min(carries, key=lambda code: abs(frequencies[code] - TARGET_HZ)),
+                    wave=True)
 
 
 def slimmer_figures(workdir, corner, figures):
@@ -112,12 +110,12 @@ def slimmer_figures(workdir, corner, figures):
 
 def sampler_figures(workdir, corner, wave, pick_width_ps, figures):
     """Zero, slope, trim and offsets with the slimmer's own pick width at this corner."""
-    time, signals = wave
     sampler_offset.set_pick_width(pick_width_ps * 1e-12)
     folder = spice.prepare(workdir / "sampler", corner)
     vdd = spice.corner_value(folder, "vdd")
-    ring, found = sampler_offset.replay(folder / "replay", corner, time, signals, vdd,
-                                        tuning.SETTLE_NS * 1e-9)
+    # the run starts settled; the replay's window opens 0.4 ns before its first crossing
+    ring, found = sampler_offset.replay(folder / "replay", corner, wave.time, wave.signals, vdd,
+                                        REPLAY_START_NS * 1e-9)
     figures.add("sampler_f_ghz", ring["frequency"] / 1e9)
     figures.add("sampler_level_v", ring["level"])
     figures.add("sampler_mv_per_deg", ring["mv_per_deg"])
@@ -275,34 +273,49 @@ def main(argv):
 
     os.nice(NICE)
 
-    # every block is measured even when one fails, and the fit needs them all
-    # The first three stages share no run folder. The sampler replays a ring run and takes the
-    # slimmer's pick width, so it follows them.
-    stages = [("phase response", lambda: phase_response(workdir, args.corner, figures)),
-              ("ring", lambda: measured.update(wave=ring_table(workdir / "ring", args.corner,
-                                                               figures))),
-              ("slimmer", lambda: measured.update(pulses=slimmer_figures(workdir, args.corner,
-                                                                         figures)))]
+    # Every block is measured even when one fails, and the fit needs them all. The phase
+    # response starts from the ring table's settled runs, so it follows the table in the same
+    # thread. The slimmer runs beside the table, and the sampler, which replays a ring run with
+    # the slimmer's pick width, follows both.
+    ring = ringdeck.Ring(workdir / "ring", args.corner)
     measured = {}
     failed = []
 
     def attempt(name, stage):
         try:
             stage()
+            return True
         except (BenchError, MeasureError, spice.SimError, OSError) as error:
             failed.append(name)
             print(f"blocks: {name}: {error}", file=sys.stderr)
+            return False
 
-    with ThreadPoolExecutor(max_workers=len(stages)) as pool:
-        for job in [pool.submit(attempt, name, stage) for name, stage in stages]:
+    table_done = threading.Event()
+
+    def ring_stages():
+        table = attempt("ring", lambda: measured.update(wave=ring_table(ring, figures)))
+        table_done.set()
+        if table:
+            attempt("phase response", lambda: phase_response(ring, workdir, figures))
+        else:
+            failed.append("phase response")
+            print("blocks: phase response: no ring table to start from", file=sys.stderr)
+
+    def pulse_stages():
+        attempt("slimmer", lambda: measured.update(pulses=slimmer_figures(workdir, args.corner,
+                                                                          figures)))
+        table_done.wait()
+        if {"wave", "pulses"} <= set(measured):
+            attempt("sampler", lambda: sampler_figures(workdir, args.corner, measured["wave"],
+                                                       measured["pulses"]["pick_width_ps"],
+                                                       figures))
+        else:
+            failed.append("sampler")
+            print("blocks: sampler: no ring run to replay or no pick width", file=sys.stderr)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for job in [pool.submit(ring_stages), pool.submit(pulse_stages)]:
             job.result()
-
-    if {"wave", "pulses"} <= set(measured):
-        attempt("sampler", lambda: sampler_figures(workdir, args.corner, measured["wave"],
-                                                   measured["pulses"]["pick_width_ps"], figures))
-    else:
-        failed.append("sampler")
-        print("blocks: sampler: no ring run to replay or no pick width", file=sys.stderr)
 
     if not failed:
         try:
@@ -315,6 +328,7 @@ def main(argv):
     else:
         print(f"blocks: no model fit, because {', '.join(failed)} failed", file=sys.stderr)
 
+    print(f"ring_runs = {sum(run.runs for run in ring.done.values())}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     return 1 if failed else 0

@@ -34,29 +34,45 @@ vduty4 duty4 0 {vdd*bit(duty, 4)}
 xbuffer a_p a_n y_p y_n en skew0 skew1 skew2 skew3 skew4
 + duty0 duty1 duty2 duty3 duty4 vdd vss buffer
 
-* loads: pad wiring, prescaler clock input, detector input
+* loads as on ip and in: pad wiring on both, and on y_p the prescaler's first divider and the
+* detector's input branch (the detector takes no input from in)
 cload_p y_p vss {10f*cscale}
 cload_n y_n vss {10f*cscale}
-Ndiv_p div y_p vddl vddl pmos_lvt nfin=2
-Ndiv_n div y_p vss vss nmos_lvt nfin=2
-Ndet_pp det_p y_p vddl vddl pmos_lvt nfin=2
-Ndet_pn det_p y_p vss vss nmos_lvt nfin=2
-Ndet_np det_n y_n vddl vddl pmos_lvt nfin=2
-Ndet_nn det_n y_n vss vss nmos_lvt nfin=2
-cw_div div vss {cwire}
-cw_det_p det_p vss {cwire}
-cw_det_n det_n vss {cwire}
+xprescaler y_p vddl vddl cnt0 cnt0_n vddl vss div2
+cw_cnt0 cnt0 vss {cwire}
+cw_cnt0_n cnt0_n vss {cwire}
 
+* detector input branch with det_sel0 low, as in its cell: the pass gate from ip, the one from qp
+* held off, and the two inverters behind them
+Ndet_in_n det_x vddl y_p vss nmos_lvt nfin=2
+Ndet_in_p det_x vss y_p vddl pmos_lvt nfin=2
+Ndet_off_n det_x vss vss vss nmos_lvt nfin=2
+Ndet_off_p det_x vddl vss vddl pmos_lvt nfin=2
+Ndet_i_p det_x_n det_x vddl vddl pmos_lvt nfin=2
+Ndet_i_n det_x_n det_x vss vss nmos_lvt nfin=2
+Ndet_o_p det_x_t det_x_n vddl vddl pmos_lvt nfin=4
+Ndet_o_n det_x_t det_x_n vss vss nmos_lvt nfin=4
+cw_det_x det_x vss {cwire}
+cw_det_x_n det_x_n vss {cwire}
+cw_det_x_t det_x_t vss {cwire}
+
+* Every run starts from zero (uic), because the operating point failed on the inner nodes of the
+* skew trim's gate capacitors at some codes and corners. The inputs' self-bias starts at
+* mid-supply and settles with a time constant near 0.8 ns at tt (duty within 0.01% of the
+* settled value after 7 ns), so every case is read from 7 ns.
+.ic v(xbuffer.xpath_p.sense)={vdd/2} v(xbuffer.xpath_n.sense)={vdd/2}
 .option method=trap
 .tran 1p 8n 0 2p
 
 .control
 set wr_singlescale
-let first = 5n
+let first = 7n
 compose freqs values 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 3.2g
 compose skews values 16 0 15 17 31 16 16 16 16 16
 compose duties values 16 16 16 16 16 0 15 17 31 16
 let cases = length(freqs)
+let delays = vector(cases)
+let duty_pcts = vector(cases)
 let index = 0
 while index < cases
   let f = freqs[index]
@@ -68,7 +84,7 @@ while index < cases
   reset
   let period = 1/f
   let stop = first + 9.5*period
-  tran 1p $&stop 0 2p
+  tran 1p $&stop 0 2p uic
   let mid = v(vdd)[0]/2
   let high_p = 0
   let high_n = 0
@@ -103,18 +119,28 @@ while index < cases
   let lp = lag_p*1e12
   let ln = lag_n*1e12
   let fg = f/1e9
+  let delays[index] = delay
+  let duty_pcts[index] = duty_p
   echo "case $&index: $&fg GHz skew $&s duty $&d"
-  echo "delay_ps = $&delay"
-  echo "delay_p_ps = $&lp"
-  echo "delay_n_ps = $&ln"
-  echo "duty_p_pct = $&duty_p"
-  echo "duty_n_pct = $&duty_n"
-  echo "current_ua = $&current"
+  echo "delay_ps_$&index = $&delay"
+  echo "delay_p_ps_$&index = $&lp"
+  echo "delay_n_ps_$&index = $&ln"
+  echo "duty_p_pct_$&index = $&duty_p"
+  echo "duty_n_pct_$&index = $&duty_n"
+  echo "current_ua_$&index = $&current"
   let index = index + 1
 end
+
+* at 4.8 GHz: mid-scale codes, and one code either side of mid-scale (cases 2, 3, 6 and 7)
+let delay_mid = delays[0]
+let skew_step = (delays[3] - delays[2])/2
+let duty_step = (duty_pcts[7] - duty_pcts[6])/2
+echo "delay_ps = $&delay_mid"
+echo "skew_step_ps = $&skew_step"
+echo "duty_step_pct = $&duty_step"
 * standby, then wake and settle
 setplot const
-let wake = 4n
+let wake = 12n
 let cycles = 40
 alterparam freq = 4.8g
 alterparam skew = 16
@@ -124,11 +150,12 @@ alterparam wake = $&wake
 reset
 let period = 1/4.8g
 let stop = wake + (cycles + 1.5)*period
-tran 1p $&stop 0 2p
+tran 1p $&stop 0 2p uic
 let mid = v(vdd)[0]/2
-meas tran idle avg i(vsupply) from=1n to=$&wake
-meas tran idle_p max v(y_p) from=1n to=$&wake
-meas tran idle_n max v(y_n) from=1n to=$&wake
+* in standby the self-bias has no gain, and the idle current settles to 0.2% by 8 ns
+meas tran idle avg i(vsupply) from=8n to=$&wake
+meas tran idle_p max v(y_p) from=8n to=$&wake
+meas tran idle_n max v(y_n) from=8n to=$&wake
 let lags = vector(cycles)
 let starts = vector(cycles)
 let cycle = 2
@@ -169,7 +196,7 @@ alterparam wake = 1
 reset
 let period = 1/fast
 let stop = first + (periods + 0.5)*period
-tran 0.5p $&stop 0 2p
+tran 0.5p $&stop 0 2p uic
 let mid = v(vdd)[0]/2
 let last = first + periods*period
 let points = length(time)

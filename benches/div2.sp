@@ -6,6 +6,7 @@ div2 testbench
 .param per={1/fin}
 .param late=0
 .param hold=5n
+.param release=0.45n
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -16,7 +17,7 @@ Xs1 src s1 vdd vss bench_inverter
 Xs2 s1 ck vdd vss bench_inverter_x2
 
 * controls behind inverters, reset released while ck is high, enable dropped as ck falls
-Vrst rst_src 0 pwl(0 {vdd} 0.45n {vdd} 0.47n 0)
+Vrst rst_src 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
 Xr rst_src rst_n vdd vss bench_inverter
 Ven en_src 0 pwl(0 0 {late+2.02n} 0 {late+2.04n} {vdd} {late+hold+2.02n} {vdd} {late+hold+2.04n} 0
 + {late+hold+3.27n} 0 {late+hold+3.29n} {vdd} {late+2*hold+3.27n} {vdd} {late+2*hold+3.29n} 0)
@@ -41,12 +42,11 @@ Nn y a vss vss nmos_lvt nfin=4
 
 .option method=trap
 .control
-op
-let op_q_mv = 1000*v(q)
-echo "op_q_mv = $&op_q_mv"
+* Every run starts from zero (uic) with reset asserted, because the operating point diverges at
+* ff and -40 C.
 
 * reset, enable and hold at 4 GHz
-tran 0.5p 15n 0 1p
+tran 1p 15n 0 2p uic
 let half = 0.5*v(vdd)[0]
 meas tran q_reset_max max v(q) from=0.2n to=0.45n
 meas tran q_first trig v(rst_n) val=$&half rise=1 targ v(q) val=$&half rise=1
@@ -73,28 +73,29 @@ echo "resume_ps = $&resume_ps"
 
 
 * one long hold with the clock running
-alterparam hold = 100n
+* a 3 ps step holds the levels to 0.1 mV of a 2 ps run, and 5 ps stops at the first edge
+alterparam hold = 60n
 reset
-tran 1p 104n 0 2p
+tran 1p 64n 0 3p uic
 let half = 0.5*v(vdd)[0]
-meas tran q_long_max max v(q) from=2.3n to=102n
-meas tran q_long_min min v(q) from=2.3n to=102n
-meas tran q2_long_max max v(q2) from=2.3n to=102n
-meas tran q2_long_min min v(q2) from=2.3n to=102n
-meas tran t_long_resume trig at=102.3n targ v(q) val=$&half td=102.3n cross=1
+meas tran q_long_max max v(q) from=2.3n to=62n
+meas tran q_long_min min v(q) from=2.3n to=62n
+meas tran q2_long_max max v(q2) from=2.3n to=62n
+meas tran q2_long_min min v(q2) from=2.3n to=62n
+meas tran t_long_resume trig at=62.3n targ v(q) val=$&half td=62.3n cross=1
 let long_droop = max(q_long_max-q_long_min, q2_long_max-q2_long_min)
 let long_hold_droop_mv = 1000*long_droop
 let long_resume_ps = 1e12*t_long_resume
-echo "held levels q, q2 over 100 ns: $&q_long_max $&q2_long_max"
+echo "held levels q, q2 over 60 ns: $&q_long_max $&q2_long_max"
 echo "long_hold_droop_mv = $&long_hold_droop_mv"
 echo "long_resume_ps = $&long_resume_ps"
 
-* coarse step from initial conditions, as the loop deck runs
-alterparam hold = 5n
+* coarse step from initial conditions, as the loop deck runs, read after the second hold
+alterparam hold = 1n
 reset
-tran 2p 15n uic
-meas tran q_coarse_edges_max max v(q2) from=13.5n to=15n
-meas tran q_coarse_edges_min min v(q2) from=13.5n to=15n
+tran 2p 7.02n uic
+meas tran q_coarse_edges_max max v(q2) from=5.5n to=7n
+meas tran q_coarse_edges_min min v(q2) from=5.5n to=7n
 let coarse_swing_mv = 1000*(q_coarse_edges_max - q_coarse_edges_min)
 echo "coarse_q2_swing_mv = $&coarse_swing_mv"
 
@@ -102,14 +103,20 @@ echo "coarse_q2_swing_mv = $&coarse_swing_mv"
 set fmax = 0
 alterparam late = 1u
 set failed = 0
-foreach f 1.6e9 2.4e9 8e9 12e9 16e9 20e9 24e9 28e9 32e9 36e9 40e9
+* reset released after 4 cycles, 12 cycles counted after 8 more, at least 60 steps a cycle, up
+* to the first frequency that fails
+foreach f 1.6e9 2.4e9 8e9 12e9 16e9 20e9 24e9 28e9 32e9 36e9 40e9 44e9 48e9 52e9 56e9 60e9 64e9
+  let release = 4/$f
   alterparam fin = $f
+  alterparam release = $&release
   reset
-  let tstop = 40/$f
-  let tsettle = 18/$f
+  let tsettle = 12/$f
+  let tstop = 24/$f
+  let tmax = min(2e-12, 1/(60*$f))
   set tstop = "$&tstop"
   set tsettle = "$&tsettle"
-  tran 0.2p $tstop 0 0.5p
+  set tmax = "$&tmax"
+  tran 0.2p $tstop 0 $tmax uic
   let half = 0.5*v(vdd)[0]
   let n = length(time)
   let late_q = (v(q) gt half) * (time gt $tsettle)
@@ -123,12 +130,14 @@ foreach f 1.6e9 2.4e9 8e9 12e9 16e9 20e9 24e9 28e9 32e9 36e9 40e9
   echo "fin $f: $&ck_edges clock edges, $&q_edges output edges, q from $&qmin to $&qmax"
   let ok = abs(2*q_edges - ck_edges) lt 1.5 & qmax gt 0.9*2*half & qmin lt 0.1*2*half
   if ok
-    if $failed = 0
-      set fmax = $f
-    end
+    set fmax = $f
   else
     set failed = 1
+    break
   end
+end
+if $failed = 0
+  echo "no frequency of the sweep failed, so fmax_ghz is only a lower bound"
 end
 let fmax_ghz = $fmax/1e9
 echo "fmax_ghz = $&fmax_ghz"

@@ -16,135 +16,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model_fit  # noqa: E402
+import ringdeck  # noqa: E402
 import spice  # noqa: E402
 import step_response  # noqa: E402
 
 ROOT = spice.ROOT
 TARGET_HZ = 4.8e9
 FORWARDED_HZ = TARGET_HZ / 2
-
-# preset state of the ring at t = 0, a quarter cycle from the state the injection holds it in
-RING_START = {"ri_p": 0.0, "ri_n": "vv0", "rq_p": "vv0", "rq_n": 0.0}
-
-
-def code_lines(code):
-    """Thermometer MSBs and binary LSBs of a 9-bit code, as the logic decodes them."""
-    unary = [1 if (code >> 5) > i else 0 for i in range(15)]
-    binary = [(code >> i) & 1 for i in range(5)]
-    return unary, binary
-
-
-# The supply settles within about 3 ns of a preset start, but the frequency keeps falling with a
-# time constant of about 1.1 ns until 8 ns (0.27% at ss), so periods are counted after that.
-SETTLE_NS = 8.0
-
-
-def ring_deck(band, code, stop_ns=11.0, first=1, last=5):
-    unary, binary = code_lines(code)
-    sources = [f"vbt{i} bt{i} 0 {{vdd*{1 if band > i else 0}}}" for i in range(7)]
-    sources += [f"vu{i} du{i} 0 {{vdd*{bit}}}" for i, bit in enumerate(unary)]
-    sources += [f"vb{i} db{i} 0 {{vdd*{bit}}}" for i, bit in enumerate(binary)]
-    dac_nodes = " ".join([f"du{i}" for i in range(15)] + [f"db{i}" for i in range(5)])
-    band_nodes = " ".join(f"bt{i}" for i in range(7))
-    return f"""ring frequency at band {band} code {code}
-.include header.spice
-.include cells.spice
-vdd vdd 0 {{vdd}}
-vrun run 0 {{vdd}}
-vinj inj 0 0
-vinjb injb 0 {{vdd}}
-* one release pulse sets the latch; a periodic source here ends the run on a tiny step
-vrel rel 0 pwl(0 0 5p 0 10p {{vdd}} 30p {{vdd}} 35p 0)
-vrelb relb 0 pwl(0 {{vdd}} 5p {{vdd}} 10p 0 30p 0 35p {{vdd}})
-xring inj injb rel relb bt2 run ri_p ri_n rq_p rq_n vv en vdd 0 ring
-xbank ri_p ri_n rq_p rq_n {band_nodes} vdd 0 bank
-xdac vv en vbp {dac_nodes} vdd 0 dac
-xbias vv en vbp vdd 0 bias
-xbuf_i ri_p ri_n ip in en 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer
-xbuf_q rq_p rq_n qp qn en 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer
-xsampler ri_p ri_n rq_p rq_n 0 0 0 0 0 0 0 0 vdd bb qpol vdd 0 sampler
-xdiv ip 0 vdd c0 c0n vdd 0 div2
-cip ip 0 10f
-cin in 0 10f
-cqp qp 0 10f
-cqn qn 0 10f
-{chr(10).join(sources)}
-.ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)={{vdd}} v(xring.en_b)=0 v(xring.l_x)=0
-.ic v(vv)=0.46 v(xring.vr)=0.46
-* a 2 ps step ended some of these runs on a vanishing step exactly at the stop time
-.option method=trap
-.tran 2.5p {stop_ns}n uic
-.control
-run
-let vi = v(ri_p) - v(ri_n)
-meas tran t1 when vi=0 rise={first} td={SETTLE_NS}n
-meas tran t2 when vi=0 rise={last} td={SETTLE_NS}n
-let f = {last - first}/(t2 - t1)
-echo "f_hz = $&f"
-meas tran vv_settled avg v(vv) from={SETTLE_NS}n to={stop_ns}n
-meas tran vr_settled avg v(xring.vr) from={SETTLE_NS}n to={stop_ns}n
-echo "vv_settled = $&vv_settled"
-echo "vr_settled = $&vr_settled"
-echo run_done
-.endc
-.end
-"""
-
-
-def ring_run(workdir, band, code, stop_ns=11.0, last=5, corner=None):
-    """Frequency and settled supplies of the free-running ring."""
-    folder = Path(workdir) / f"ring_b{band}_c{code}"
-    spice.prepare(folder, corner)
-    deck = folder / "ring.sp"
-    deck.write_text(ring_deck(band, code, stop_ns, last=last))
-    figures = spice.figures(spice.run(deck, folder))
-    missing = [name for name in ("f_hz", "vv_settled", "vr_settled") if name not in figures]
-    if missing or figures["f_hz"] <= 0:
-        raise spice.SimError(f"ring at band {band} code {code}: no {', '.join(missing) or 'frequency'}")
-    return figures
-
-
-def ring_frequency(workdir, band, code, stop_ns=11.0, last=5, corner=None):
-    return ring_run(workdir, band, code, stop_ns, last, corner)["f_hz"]
-
-
-def nearest_setting(workdir, target=TARGET_HZ, tries=4, corner=None):
-    """The band whose mid-scale frequency is nearest the target, then the code nearest it.
-
-    Band frequency falls with the band number, so the search walks from the middle band.
-    """
-    mids = {}
-    band = 3
-    while True:
-        mids[band] = ring_frequency(workdir, band, 256, corner=corner)
-        step = 1 if mids[band] > target else -1
-        neighbour = band + step
-        if not 0 <= neighbour <= 7:
-            break
-        if neighbour in mids:
-            break
-        mids[neighbour] = ring_frequency(workdir, neighbour, 256, corner=corner)
-        if (mids[neighbour] > target) != (mids[band] > target):
-            break
-        band = neighbour
-    band = min(mids, key=lambda b: abs(math.log(mids[b] / target)))
-
-    # secant on the code, starting from a 30% span over the full scale
-    known = {256: mids[band]}
-    code = int(round(256 + (target / mids[band] - 1) / 0.3 * 511))
-    for _ in range(tries):
-        code = min(max(code, 0), 511)
-        if code in known:
-            break
-        known[code] = ring_frequency(workdir, band, code, corner=corner)
-        points = sorted(known.items(), key=lambda item: abs(item[1] - target))[:2]
-        (c1, f1), (c2, f2) = points
-        if f1 == f2:
-            break
-        code = int(round(c1 + (target - f1) * (c2 - c1) / (f2 - f1)))
-    code = min(known, key=lambda c: abs(known[c] - target))
-    return band, code, mids, known
-
 
 def rtl_sources(makefile=ROOT / "rtl" / "rtl.mk"):
     """The logic's sources in the order rtl.mk gives them."""
@@ -210,13 +88,15 @@ def instance_nodes(ports):
 # forwarded clock levels and edge time
 CLOCK_LOW, CLOCK_HIGH, CLOCK_EDGE = 0.275, 0.425, 40e-12
 
-# Lock is judged up to the phase step, which is placed at the lock row's limit of 100 ns. The
-# period change of 0.2% (9.6 MHz at the ring) stays under half of what the ring holds while
-# pull-in gating blanks every other group of pulses. A level is the mean over WINDOW_CYCLES
-# forwarded cycles, two gating periods of pull-in.
-PHASE_STEP_NS = 100.0
-FREQUENCY_STEP_NS = 115.0
-STOP_NS = 145.0
+# Lock is judged up to the phase step, with the code held over its last 20 ns. The slowest lock
+# at a sign-off corner takes 18 ns (ss, after a coarse delay step at 16.5 ns), so the step at
+# 45 ns leaves that hold and a level before the step. The period change of 0.2% (9.6 MHz at the ring) stays under half of
+# what the ring holds while pull-in gating blanks every other group of pulses. A level is the
+# mean over WINDOW_CYCLES forwarded cycles, two gating periods of pull-in, and the run ends when
+# the static phase after the frequency step has settled and been averaged.
+PHASE_STEP_NS = 45.0
+FREQUENCY_STEP_NS = 60.0
+STOP_NS = 90.0
 PHASE_STEP_SHARE = 1.0 / 16.0
 PERIOD_CHANGE = -0.002
 WINDOW_CYCLES = 16
@@ -493,13 +373,11 @@ def probe_start(workdir, corner, rx_ic, supplies):
     return start * 1e12, latency * 1e12, period
 
 
-def parked_error(workdir, band, code, corner):
+def parked_error(ring, band, code):
     """Free-running frequency of the parked code against the injection, in LSB of the local slope."""
     low, high = parked_neighbours(code)
-    f_code = ring_frequency(workdir, band, code, corner=corner)
-    f_low = ring_frequency(workdir, band, low, corner=corner)
-    f_high = ring_frequency(workdir, band, high, corner=corner)
-    return parked_slope(band, code, f_low, f_code, f_high)
+    return parked_slope(band, code, ring.frequency(band, low), ring.run(band, code, strict=True).f_hz,
+                        ring.frequency(band, high))
 
 
 def parked_neighbours(code):
@@ -715,10 +593,10 @@ def model_params(path, state, band, frequency, slope, tables, injection, title):
     step_response.write_params(path, entries, title, nominal)
 
 
-def response_table(folder, corner, band, code, frequency, edge):
-    """The ring's phase response to one pulse, in the phase-response bench's table format."""
+def response_table(folder, ring, band, code, edge):
+    """The ring's phase response to one pulse at the preset, in the phase-response table format."""
     import prc
-    curve = prc.measure_curve(folder, corner, band, code, frequency, edge)[-1]
+    curve = prc.curve(folder, ring, band, code, edge)
     return prc.write_table(Path(folder) / "prc_table.txt", curve)
 
 
@@ -757,11 +635,12 @@ def kept_positions(kept, folder, corner):
     return slimmer_positions(folder, corner)
 
 
-def side_runs(workdir, corner, band, code, frequency):
+def side_runs(workdir, corner, ring, band, code):
     """The model's build, the ring's responses and the slimmer's injection positions, one
-    ngspice run at a time beside the loop run."""
+    ngspice run at a time beside the loop run. The responses start from the preset's settled
+    run, which the ring already holds, so this thread runs no ring setting of its own."""
     binary = step_response.build_model(workdir / "build")
-    tables = {edge: response_table(workdir / f"4g8_{edge}", corner, band, code, frequency, edge)
+    tables = {edge: response_table(workdir / f"4g8_{edge}", ring, band, code, edge)
               for edge in ("rise", "fall")}
     return binary, tables, slimmer_positions(workdir / "pulses", corner)
 
@@ -832,27 +711,29 @@ def main(argv):
     side = ThreadPoolExecutor(max_workers=1)
     try:
         check_tools(args.plot, workdir)
+        ring = ringdeck.Ring(workdir / "ring", args.corner)
         if args.band is None or args.code is None:
-            band, code, mids, _ = nearest_setting(workdir / "ring", corner=args.corner)
+            band, code, mids = ringdeck.nearest_setting(ring, TARGET_HZ)
             for b, f in mids.items():
                 print(f"ring_mid_band{b}_ghz = {f / 1e9:.4f}")
         else:
             band, code = args.band, args.code
-        preset = ring_run(workdir / "preset", band, code, corner=args.corner)
-        print(f"ring_preset_ghz = {preset['f_hz'] / 1e9:.4f}")
+        # the loop deck's supplies and the phase response start from this run
+        preset = ring.run(band, code, strict=True)
+        (workdir / "preset.txt").write_text(f"band = {band}\ncode = {code}\n")
+        print(f"ring_preset_ghz = {preset.f_hz / 1e9:.4f}")
         print(f"preset_band = {band}")
         print(f"preset_code = {code}")
         print(f"preset_t0 = {args.t0}")
         print(f"preset_delay = {args.delay}")
 
         # the model's build and the ring's responses, beside the runs below
-        side_job = side.submit(side_runs, workdir / "model", args.corner, band, code,
-                               preset["f_hz"])
+        side_job = side.submit(side_runs, workdir / "model", args.corner, ring, band, code)
 
         library = build_logic(workdir, band, code, args.t0, args.delay)
         glue = logic_glue(library)
         rx_ic = bias_lines(rx_bias(workdir / "rx", args.corner))
-        supplies = (preset["vv_settled"], preset["vr_settled"])
+        supplies = (preset.vv, preset.vr)
         probe_dir = spice.prepare(workdir / "probe", args.corner)
         lay_top(probe_dir, glue)
         clock_start_ps, latency_ps, period = probe_start(probe_dir, args.corner, rx_ic, supplies)
@@ -878,8 +759,8 @@ def main(argv):
         phase_at = steps[0] * 1e-9
         figures, trace = evaluate(path, vdd, end=phase_at)
         figures.update(zero_state(path, vdd, end=phase_at))
-        error_lsb, lsb, f_code = parked_error(workdir / "parked", band, figures["code_end"],
-                                              args.corner)
+        error_lsb, lsb, f_code = parked_error(ring, band, figures["code_end"])
+        print(f"ring_runs = {sum(run.runs for run in ring.done.values())}")
         figures["parked_error_lsb"] = float(error_lsb)
         figures["lsb_mhz"] = lsb / 1e6
     except (spice.SimError, measure.MeasureError, subprocess.SubprocessError) as error:
@@ -980,23 +861,25 @@ def kept_corner(run_dir):
 
 
 def kept_setting(folder):
-    """Band and code of the one ring_b<band>_c<code> run in a folder."""
-    found = [re.fullmatch(r"ring_b(\d)_c(\d+)", path.name) for path in Path(folder).glob("ring_b*")]
-    found = [match for match in found if match]
-    if len(found) != 1:
-        raise spice.SimError(f"{folder}: {len(found)} ring runs, expected one")
-    return int(found[0].group(1)), int(found[0].group(2))
+    """Band and code of a kept bench folder's preset."""
+    path = Path(folder) / "preset.txt"
+    if not path.is_file():
+        raise spice.SimError(f"{path}: no such file")
+    found = spice.figures(path.read_text(errors="replace"))
+    if set(found) != {"band", "code"}:
+        raise spice.SimError(f"{path}: expected a band and a code")
+    return int(found["band"]), int(found["code"])
 
 
 def kept_frequency(folder, band, code):
-    log = Path(folder) / f"ring_b{band}_c{code}" / "ring.log"
-    if not log.is_file():
-        raise spice.SimError(f"{log}: no such file")
-    text = log.read_text(errors="replace")
-    figures = spice.figures(text)
-    if "run_done" not in text or figures.get("f_hz", 0.0) <= 0:
-        raise spice.SimError(f"{log}: no frequency")
-    return figures["f_hz"]
+    """Settled frequency of a kept ring run."""
+    path = Path(folder) / f"ring_b{band}_c{code}" / "settled.txt"
+    if not path.is_file():
+        raise spice.SimError(f"{path}: no such file")
+    found = spice.figures(path.read_text(errors="replace"))
+    if found.get("f_hz", 0.0) <= 0:
+        raise spice.SimError(f"{path}: no frequency")
+    return found["f_hz"]
 
 
 def kept_clock_start(deck, stop_ns, steps):
@@ -1038,13 +921,13 @@ def kept_comparison(kept, workdir, steps, stop_ns, logic):
     try:
         corner = kept_corner(run_dir)
         vdd = spice.corner_value(run_dir, "vdd")
-        band, _ = kept_setting(kept / "preset")
+        band, _ = kept_setting(kept)
         _, data = read_until(run_dir / "loop.txt",
                              [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)],
                              steps[0] * 1e-9)
         code = int(dac_code(data, vdd)[-1])
         low, high = parked_neighbours(code)
-        frequencies = [kept_frequency(kept / "parked", band, c) for c in (low, code, high)]
+        frequencies = [kept_frequency(kept / "ring", band, c) for c in (low, code, high)]
         _, lsb, f_code = parked_slope(band, code, *frequencies)
         clock_start_ps = kept_clock_start(run_dir / "loop.sp", stop_ns, steps)
     except (spice.SimError, measure.MeasureError, OSError) as error:

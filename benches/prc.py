@@ -1,157 +1,440 @@
-"""Phase response of the injection-locked ring to one slimmer pulse."""
+"""Phase response of the injection-locked ring to slimmer pulses, one run per clock edge."""
 
 import argparse
-import math
 import os
 import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
 import measure  # noqa: E402
+import ringdeck  # noqa: E402
 import spice  # noqa: E402
 
 FREQUENCIES = {"4g8": 4.8e9, "3g2": 3.2e9}
 EDGES = ("rise", "fall")
 POSITIONS = 24
-START_CYCLES = 2        # first pulse, once the preset ring has shed its start transient
-SETTLE_CYCLES = 4       # cycles from the pulse to the first crossing that is compared
+LEAD_CYCLES = 2         # free-running cycles before the first pulse
 COMPARED_CYCLES = 2     # cycles of crossings averaged for one shift
-TAIL_CYCLES = 0.6       # run past the last compared crossing, room for a shift
 SPREAD_DEG = 0.3        # shift spread over the compared crossings that counts as recovered
-STEADY = 0.05           # reference period spread over the pulsed window, of its mean
-FREE_NS = 5.0           # free run that settles vv, whose final state presets the pulse runs
-STEP_PS = 2.5           # 3.9 and 6.25 ps steps abort at the release latch at ff
-SOURCE_LINES = ("vinj", "vinjb", "vrel", "vrelb")
-def pulse_deck(band, code, edge, runs, step_ps=2.5, preset=None):
-    """The ring frequency deck with the slimmer on the pulse inputs and one tran per run.
+# With pulses 12 cycles apart (tt, 3.2 and 4.8 GHz, both edges) the compared crossings of every
+# pulse spread over 0.3 degree or less from 2.8 cycles after it on. Three settling cycles left a
+# spread of 0.22 degree at tt, so four leave room at the other corners.
+SETTLE_CYCLES = 4
+# Successive pulses lie SPACING_CYCLES and POSITION_STEP 24ths of a cycle apart. A step of 5,
+# prime to 24, still visits every position once, and it leaves over 60 degrees between the last
+# compared crossing of one pulse and the start of the next.
+SPACING_CYCLES = SETTLE_CYCLES + COMPARED_CYCLES
+POSITION_STEP = 5
+# Every later pulse's compared crossings carry the slow end of the recovery from the pulse before
+# it, about 0.3 degree at 4.8 GHz, but the first pulse's do not. The first pulse is therefore
+# placed near an extreme of the response, away from the zeros whose slopes are read.
+FIRST_POSITION_DEG = 52.5
+TAIL_CYCLES = 0.5       # run past the last compared crossing
+LATENCY_PS = 75.0       # clock source edge to pulse centre, for the plan only
+CLOCK_SLEW_PS = 40.0
+SKIP_SLEW_PS = 20.0
+STEP_PS = ringdeck.STEP_PS
+# a slimmer started from zero with its clock held has settled well within this
+REST_NS = 1.5
+PROBES = ("ri_p", "ri_n", "inj", "ck")
+# the slimmer drives these ring inputs, so its own rest state sets them
+DRIVEN = ("inj", "injb", "rel", "relb")
+SOURCES = ("vdd", "ck_src", "skip")
+CLOCK = """* forwarded clock through two bench inverters
+{clock}
+Nb1p ck_a ck_src vdd vdd pmos_lvt nfin=3
+Nb1n ck_a ck_src 0 0 nmos_lvt nfin=3
+Nb2p ck ck_a vdd vdd pmos_lvt nfin=8
+Nb2n ck ck_a 0 0 nmos_lvt nfin=8
+{skip}
+xslimmer ck 0 skip 0 0 0 inj injb rel relb pick vdd 0 slimmer"""
 
-    runs is a list of (edge time in s, stop time in s); a run whose edge lies after its stop
-    is the reference without a pulse. preset maps node names to start voltages and replaces
-    the deck's own .ic lines. Without it, the one run is a free run whose final state is
-    written to state.raw.
-    """
-    text = loop.ring_deck(band, code)
-    lines = text.splitlines()
-    found = [line.split()[0] for line in lines if line.split()[:1] and line.split()[0] in SOURCE_LINES]
-    if sorted(found) != sorted(SOURCE_LINES):
-        raise spice.SimError(f"ring deck has pulse sources {found}, expected {SOURCE_LINES}")
-    if not any(line.startswith(".ic ") for line in lines):
-        raise spice.SimError("ring deck has no .ic line")
-    lines = [line for line in lines if not (line.split()[:1] and line.split()[0] in SOURCE_LINES)]
-    if preset is not None:
-        lines = [line for line in lines if not line.startswith(".ic ")]
-    tail = next(i for i, line in enumerate(lines) if line.startswith(".option method"))
+
+@dataclass
+class Plan:
+    centres: np.ndarray
+    pulsed: np.ndarray
+    blanked: np.ndarray
+    stop: float
+
+
+@dataclass
+class Response:
+    band: int
+    code: int
+    edge: str
+    f_hz: float
+    vv: float
+    f_run_hz: float
+    fall_phase: float
+    points: list
+    spreads: np.ndarray = field(repr=False)
+    recovery: np.ndarray = field(repr=False)
+
+
+def next_rise(time, vi, period):
+    """The first rising crossing after the end of a run, continued at the given period, in the
+    time of a run that starts where this one ended."""
+    rises = measure.crossings(time, vi, 0.0, "rise")
+    if len(rises) == 0 or period <= 0:
+        raise measure.MeasureError("the settled run has no rising I crossing to continue")
+    return float(rises[-1] - time[-1] + period * np.floor((time[-1] - rises[-1]) / period + 1))
+
+
+def plan(first_rise, period, spacing=SPACING_CYCLES, count=POSITIONS, step=POSITION_STEP,
+         latency=LATENCY_PS * 1e-12):
+    """Pulse centres, pulsed and blanked clock edges, and the stop of one run."""
+    if np.gcd(step, count) != 1:
+        raise ValueError(f"a step of {step} does not visit all {count} positions")
+    index = np.arange(count)
+    centres = first_rise + (LEAD_CYCLES + FIRST_POSITION_DEG / 360
+                            + index * (spacing + step / count)) * period
+    pulsed = centres - latency
+    return Plan(centres, pulsed, pulsed + period,
+                float(centres[-1] + (SETTLE_CYCLES + COMPARED_CYCLES + TAIL_CYCLES) * period))
+
+
+def pwl(name, node, points):
+    """A pwl source over (time, level) points, one point a line."""
+    lines = [f"{name} {node} 0 pwl(0 {points[0][1]}"]
+    lines += [f"+ {time:.6e} {level}" for time, level in points[1:]]
+    return "\n".join(lines) + ")"
+
+
+def stimulus(edge, pulses, period):
+    """Clock, skip and slimmer. Every pulse is a pulsed edge followed a cycle later by an edge of
+    the other polarity, which skip blanks."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, not {edge}")
     low, high = ("0", "{vdd}") if edge == "rise" else ("{vdd}", "0")
+    slew, skip_slew = CLOCK_SLEW_PS * 1e-12, SKIP_SLEW_PS * 1e-12
+    clock, skip = [(0.0, low)], [(0.0, "0")]
+    for on, off in zip(pulses.pulsed, pulses.blanked):
+        clock += [(on, low), (on + slew, high), (off, high), (off + slew, low)]
 
-    body = lines[:tail] + [
-        "",
-        "* forwarded clock, one edge, through two bench inverters",
-        ".param tedge=1",
-        f"vck ck_src 0 pwl(0 {low} {{tedge}} {low} {{tedge+40p}} {high})",
-        "Nb1p ck_a ck_src vdd vdd pmos_lvt nfin=3",
-        "Nb1n ck_a ck_src 0 0 nmos_lvt nfin=3",
-        "Nb2p ck ck_a vdd vdd pmos_lvt nfin=8",
-        "Nb2n ck ck_a 0 0 nmos_lvt nfin=8",
-        "xslimmer ck 0 0 0 0 0 inj injb rel relb pick vdd 0 slimmer",
-        "",
-        "* every run starts with uic, because the operating point of the whole deck with the",
-        "* slimmer does not converge; the free run settles the supply and the pulse runs start",
-        "* from its final state",
-    ]
-    if preset is None:
-        if len(runs) != 1:
-            raise ValueError("the free run takes exactly one run")
-    else:
-        body += [f".ic v({node})={value:.6g}" for node, value in sorted(preset.items())]
-    body += [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (edge_time, stop) in enumerate(runs):
-        # a stop on the step grid can end in a step of 1e-24 s, which ngspice aborts on
-        stop = (math.floor(stop / (step_ps * 1e-12)) + 0.5) * step_ps * 1e-12
-        start = f" {0.99 * stop:.6e}" if preset is None else " 0"
-        body += [
-            f"alterparam tedge={edge_time:.6e}",
-            "reset",
-            f"tran {step_ps}p {stop:.6e}{start} {step_ps}p uic",
-            f"wrdata run{index:02d}.txt v(ri_p) v(ri_n) v(inj) v(vv)",
-        ]
-        if preset is None:
-            body += ["set filetype=ascii", "write state.raw"]
-        body.append("destroy all")
-    body += ["echo run_done", ".endc", ".end", ""]
-    return "\n".join(body)
+        # skip moves half a cycle from each edge, because the slimmer retimes it for the rising
+        # edge while the clock is low and for the falling edge while it is high
+        skip += [(on + period / 2, "0"), (on + period / 2 + skip_slew, "{vdd}"),
+                 (off + period / 2, "{vdd}"), (off + period / 2 + skip_slew, "0")]
+    return CLOCK.format(clock=pwl("vck", "ck_src", clock), skip=pwl("vskip", "skip", skip))
 
 
-def final_state(path):
-    """Node voltages at the last point of an ascii raw file, device-internal nodes left out."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: no such file")
-    text = path.read_text(errors="replace")
-    head, _, values = text.partition("Values:")
-    match = re.search(r"^No\. Variables:\s*(\d+)", head, re.M)
-    if not match or "Variables:" not in head:
-        raise measure.MeasureError(f"{path}: not an ascii raw file")
-    count = int(match.group(1))
-    variables = head.split("Variables:")[-1].split("\n")[1:count + 1]
-    names = [line.split()[1] for line in variables]
-    kinds = [line.split()[2] for line in variables]
-    numbers = values.split()
-    if len(numbers) < count + 1:
-        raise measure.MeasureError(f"{path}: no values")
-    block = count + 1
-    if len(numbers) % block:
-        raise measure.MeasureError(f"{path}: truncated values")
-    last = numbers[-block:]
-    state = {}
-    for name, kind, value in zip(names, kinds, last[1:]):
-        if kind == "voltage" and "#" not in name:
-            state[name.removeprefix("v(").removesuffix(")")] = float(value)
-    if not {"ri_p", "ri_n", "vv"} <= set(state):
-        raise measure.MeasureError(f"{path}: ring nodes missing")
-    return state
+def rest_deck(edge, transient=False):
+    """The slimmer alone with the clock at rest before a pulsed edge.
 
-
-def pulse_centre(time, inj, vdd):
-    """Midpoint of the one inj pulse between its half-swing crossings."""
-    rises = measure.crossings(time, inj, vdd / 2, "rise")
-    falls = measure.crossings(time, inj, vdd / 2, "fall")
-    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
-        raise measure.MeasureError(f"expected one inj pulse, found {len(rises)} rising and "
-                                   f"{len(falls)} falling edges")
-    return 0.5 * (rises[0] + falls[0]), falls[0] - rises[0]
-
-
-def phase_shift(reference, crossed, start, count):
-    """Mean advance in degrees of crossings after start against the reference crossings.
-
-    reference and crossed are (rising times, falling times). The first count crossings of
-    each polarity after start are compared with the nearest reference crossing of the same
-    polarity, in degrees of the reference cycle that follows it. Returns (mean, spread).
+    The transient form starts from zero and writes its final state, for a corner where the
+    operating point fails.
     """
-    shifts = []
-    for ref_times, times in zip(reference, crossed):
-        ref_times = np.asarray(ref_times, dtype=float)
-        times = np.asarray(times, dtype=float)
-        times = times[times >= start][:count]
-        if len(times) < count or len(ref_times) < 2:
-            raise measure.MeasureError(f"{len(times)} crossings after the pulse, need {count}")
-        nearest = np.abs(ref_times[None, :] - times[:, None]).argmin(axis=1)
-        nearest = np.minimum(nearest, len(ref_times) - 2)
-        period = ref_times[nearest + 1] - ref_times[nearest]
-        if np.any(period <= 0):
-            raise measure.MeasureError("reference crossings out of order")
-        shift = ref_times[nearest] - times
-        if np.any(np.abs(shift) > period / 4):
-            raise measure.MeasureError("a crossing has no reference crossing within a quarter cycle")
-        shifts += list(360.0 * shift / period)
-    shifts = np.array(shifts)
-    return float(shifts.mean()), float(np.ptp(shifts))
+    level = "0" if edge == "rise" else "{vdd}"
+    analysis = (f"tran {STEP_PS}p {REST_NS}n uic\nset filetype=binary\nwrite rest.raw"
+                if transient else "op\nprint all")
+    return f"""slimmer at rest before a {edge} clock edge
+.include header.spice
+.include cells.spice
+vdd vdd 0 {{vdd}}
+{CLOCK.format(clock=f"vck ck_src 0 {level}", skip="vskip skip 0 0")}
+.control
+{analysis}
+echo run_done
+.endc
+.end
+"""
+
+
+def operating_point(text):
+    """Node voltages of a printed operating point, branch currents, device-internal nodes and the
+    sources' own nodes left out."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][\w.#]*) = ([-+0-9.eE]+)\s*", line)
+        if match and "#" not in match.group(1) and match.group(1) not in SOURCES:
+            found[match.group(1)] = float(match.group(2))
+    missing = [node for node in DRIVEN + ("ck",) if node not in found]
+    if missing:
+        raise measure.MeasureError(f"no {', '.join(missing)} in the slimmer's operating point")
+    if not np.all(np.isfinite(list(found.values()))):
+        raise measure.MeasureError("nan or inf in the slimmer's operating point")
+    return found
+
+
+def rest_state(folder, corner, edge):
+    """The slimmer's operating point at rest, which the pulse run holds with the ring's state.
+
+    Left to the whole deck, the slimmer's nodes converge only by source stepping, which takes
+    about ten times as long as this run and the held operating point together. At ff the
+    slimmer's latches give no operating point at all, as in the slimmer bench, so there the rest
+    state is the end of a short transient from zero with the clock held.
+    """
+    folder = spice.prepare(folder, corner)
+    (folder / "rest.sp").write_text(rest_deck(edge))
+    try:
+        return operating_point(spice.run(folder / "rest.sp", folder))
+    except spice.SimError:
+        (folder / "rest_tran.sp").write_text(rest_deck(edge, transient=True))
+        spice.run(folder / "rest_tran.sp", folder)
+        state = ringdeck.read_state(folder / "rest.raw", required=DRIVEN + ("ck",))
+        (folder / "rest.raw").unlink()
+        return {node: value for node, value in state.items() if node not in SOURCES}
+
+
+def pulse_deck(settled, rest, edge, pulses, step_ps=STEP_PS, fraction=0.5):
+    """One run from a settled state of the ring and the slimmer's rest state, with the slimmer
+    on the ring's injection inputs."""
+    period = 1.0 / settled.f_hz
+    held = {node: value for node, value in settled.state.items() if node not in DRIVEN}
+    held.update(rest)
+    body = ringdeck.netlist(settled.band, settled.code, stimulus(edge, pulses, period))
+    vectors = " ".join(f"v({node})" for node in PROBES)
+    stop = ringdeck.stop_time(pulses.stop, step_ps, fraction)
+    return f"""phase response at band {settled.band} code {settled.code}, {edge} clock edge
+{body}
+{ringdeck.start_lines(held)}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step_ps}p {stop:.6e}
+wrdata prc.txt {vectors}
+echo run_done
+.endc
+.end
+"""
+
+
+def edge_pulses(time, inj, ck, vdd, edge):
+    """Start and end of every inj pulse, each of which must follow a clock edge of the given
+    polarity, and every such edge must make one."""
+    starts = measure.crossings(time, inj, vdd / 2, "rise")
+    ends = measure.crossings(time, inj, vdd / 2, "fall")
+    if len(starts) == 0:
+        raise measure.MeasureError("no inj pulse in the run")
+    ends = ends[ends > starts[0]]
+    if len(ends) != len(starts) or np.any(ends <= starts) or np.any(ends[:-1] >= starts[1:]):
+        raise measure.MeasureError(f"{len(starts)} inj pulse starts against {len(ends)} ends")
+    pulsed = measure.crossings(time, ck, vdd / 2, edge)
+    other = measure.crossings(time, ck, vdd / 2, "fall" if edge == "rise" else "rise")
+    if len(pulsed) == 0:
+        raise measure.MeasureError(f"no {edge} clock edge in the run")
+    edges = np.concatenate([pulsed, other])
+    kinds = np.concatenate([np.ones(len(pulsed), bool), np.zeros(len(other), bool)])
+    order = np.argsort(edges)
+    edges, kinds = edges[order], kinds[order]
+    after = np.searchsorted(edges, starts) - 1
+    if np.any(after < 0):
+        raise measure.MeasureError("an inj pulse comes before the first clock edge")
+    if not np.all(kinds[after]):
+        stray = starts[~kinds[after]][0]
+        raise measure.MeasureError(f"an inj pulse at {stray * 1e9:.4f} ns follows a clock edge "
+                                   "that skip should blank")
+    made = np.bincount(after, minlength=len(edges))[kinds]
+    if np.any(made != 1):
+        raise measure.MeasureError(f"{np.sum(made == 0)} {edge} clock edges made no pulse and "
+                                   f"{np.sum(made > 1)} made more than one")
+    return starts, ends
+
+
+def anchor(times, period):
+    """Time of the last crossing on a line of the given period through the crossings."""
+    times = np.asarray(times, dtype=float)
+    cycles = np.round((times - times[-1]) / period)
+    return float(np.mean(times - cycles * period))
+
+
+def advance(reference, times, period):
+    """Advance in degrees of each crossing against a reference crossing continued at period."""
+    times = np.asarray(times, dtype=float)
+    shift = reference + np.round((times - reference) / period) * period - times
+    if np.any(np.abs(shift) >= period / 4):
+        raise measure.MeasureError("a crossing lies a quarter cycle or more from its reference")
+    return 360.0 * shift / period
+
+
+def pulse_shifts(rises, falls, starts, ends, period, settle=SETTLE_CYCLES,
+                 compared=COMPARED_CYCLES):
+    """Position, shift, spread and reference spread in degrees of every pulse.
+
+    Each polarity's last compared crossings before a pulse, continued at period, are its
+    reference, and the reference spread is their range about that line. The shift is the mean
+    advance of the first compared crossings of each polarity from settle cycles after the pulse
+    centre on, and the spread is their range. The position is the centre's phase after the
+    reference's last rising crossing.
+    """
+    starts, ends = np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)
+    centres = (starts + ends) / 2
+    limits = np.append(starts[1:], np.inf)
+    rows = []
+    for index, centre in enumerate(centres):
+        references, shifts, residuals = [], [], []
+        for times in (np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)):
+            before = times[times < starts[index]][-compared:]
+            if len(before) < compared:
+                raise measure.MeasureError(f"pulse {index}: fewer than {compared} crossings of "
+                                           "each polarity before it")
+            after = times[times >= centre + settle * period][:compared]
+            if len(after) < compared or after[-1] >= limits[index]:
+                raise measure.MeasureError(f"pulse {index}: its compared crossings run into the "
+                                           "next pulse or past the end of the run")
+            references.append(anchor(before, period))
+            residuals.append(advance(references[-1], before, period))
+            shifts.append(advance(references[-1], after, period))
+        shifts, residuals = np.concatenate(shifts), np.concatenate(residuals)
+        position = 360.0 * ((centre - references[0]) % period) / period
+        rows.append((position, float(shifts.mean()), float(np.ptp(shifts)),
+                     float(np.ptp(residuals))))
+    return rows
+
+
+def recovery(rises, falls, starts, ends, period, spread=SPREAD_DEG, compared=COMPARED_CYCLES):
+    """Cycles from each pulse centre to the first crossing from which every window of compared
+    cycles of crossings up to the next pulse spreads over spread degrees or less."""
+    starts, ends = np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)
+    centres = (starts + ends) / 2
+    limits = np.append(starts[1:], np.inf)
+    size = 2 * compared
+    cycles = []
+    for index, centre in enumerate(centres):
+        times, shifts = [], []
+        for crossings in (np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)):
+            before = crossings[crossings < starts[index]][-compared:]
+            after = crossings[(crossings >= centre) & (crossings < limits[index])]
+            if len(before) < compared:
+                raise measure.MeasureError(f"pulse {index}: fewer than {compared} crossings of "
+                                           "each polarity before it")
+            times.append(after)
+            shifts.append(advance(anchor(before, period), after, period))
+        times, shifts = np.concatenate(times), np.concatenate(shifts)
+        order = np.argsort(times)
+        times, shifts = times[order], shifts[order]
+        if len(times) < size:
+            raise measure.MeasureError(f"pulse {index}: {len(times)} crossings before the next "
+                                       f"pulse, fewer than a window of {size}")
+        windows = np.lib.stride_tricks.sliding_window_view(shifts, size)
+        wide = np.flatnonzero(np.ptp(windows, axis=1) > spread)
+        if len(wide) and wide[-1] == len(windows) - 1:
+            raise measure.MeasureError(f"pulse {index}: the ring has not recovered before the "
+                                       "next pulse")
+        first = wide[-1] + 1 if len(wide) else 0
+        cycles.append((times[first] - centre) / period)
+    return np.array(cycles)
+
+
+def run_period(rises, falls, starts, ends, period, settle=SETTLE_CYCLES):
+    """The ring's period between pulses, one line of common slope through the crossings of each
+    polarity in each stretch from settle cycles after a pulse to the next."""
+    starts, ends = np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)
+    opens = np.append(-np.inf, (starts + ends) / 2 + settle * period)
+    closes = np.append(starts, np.inf)
+    sums = [0.0, 0.0]
+    for low, high in zip(opens, closes):
+        for crossings in (np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)):
+            times = crossings[(crossings >= low) & (crossings < high)]
+            if len(times) < 2:
+                continue
+            cycles = np.round((times - times[0]) / period)
+            cycles -= cycles.mean()
+            sums[0] += np.sum(cycles * (times - times.mean()))
+            sums[1] += np.sum(cycles * cycles)
+    if sums[1] == 0:
+        raise measure.MeasureError("no stretch between pulses holds two crossings of a polarity")
+    return sums[0] / sums[1]
+
+
+def fall_phase(rises, falls, before, period):
+    """Phase in degrees of the falling I crossing after the rising one, from the crossings
+    before a time."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    rises, falls = rises[rises < before], falls[falls < before]
+    if len(rises) < 1 or len(falls) < 1:
+        raise measure.MeasureError("no free-running crossings of both polarities before the "
+                                   "first pulse")
+    return 360.0 * ((anchor(falls, period) - anchor(rises, period)) % period) / period
+
+
+def reduce_run(path, vdd, edge, period, count=POSITIONS):
+    """Curve, spreads, recovery, falling crossing phase and period between pulses of one run."""
+    time, data = measure.read_wrdata(path, list(PROBES))
+    starts, ends = edge_pulses(time, data["inj"], data["ck"], vdd, edge)
+    if len(starts) != count:
+        raise measure.MeasureError(f"{len(starts)} pulses in the run, expected {count}")
+    vi = data["ri_p"] - data["ri_n"]
+    rises, falls = measure.crossings(time, vi, 0.0, "rise"), measure.crossings(time, vi, 0.0, "fall")
+
+    rows = pulse_shifts(rises, falls, starts, ends, period)
+    for index, (position, _, spread, reference) in enumerate(rows):
+        if reference > SPREAD_DEG:
+            raise measure.MeasureError(f"pulse {index} at {position:.1f} degrees: the crossings "
+                                       f"before it spread over {reference:.3f} degrees about "
+                                       "the settled period")
+        if spread > SPREAD_DEG:
+            raise measure.MeasureError(f"pulse {index} at {position:.1f} degrees: shifts spread "
+                                       f"over {spread:.3f} degrees, the ring has not recovered")
+    spreads = np.array([max(row[2], row[3]) for row in rows])
+    curve = sorted((position, shift, width)
+                   for (position, shift, _, _), width in zip(rows, ends - starts))
+
+    # the period between pulses carries the slow end of every recovery, about 2e-4 fast at tt,
+    # so it is printed and not judged
+    return (curve, spreads, recovery(rises, falls, starts, ends, period),
+            fall_phase(rises, falls, starts[0], period),
+            1.0 / run_period(rises, falls, starts, ends, period))
+
+
+def measure_response(folder, ring, band, code, edge, spacing=SPACING_CYCLES, step_ps=STEP_PS):
+    """The phase response at one setting and clock edge, from the ring's settled run there."""
+    settled = ring.run(band, code)
+    period = 1.0 / settled.f_hz
+    first = next_rise(settled.time, settled.signals["ri_p"] - settled.signals["ri_n"], period)
+    pulses = plan(first, period, spacing)
+    rest = rest_state(Path(folder) / "rest", ring.corner, edge)
+    folder = spice.prepare(folder, ring.corner)
+    for retry, fraction in enumerate(ringdeck.STOP_FRACTIONS):
+        (folder / "prc.sp").write_text(pulse_deck(settled, rest, edge, pulses, step_ps, fraction))
+        try:
+            spice.run(folder / "prc.sp", folder)
+            break
+        except spice.SimError as error:
+            # a run that ends on a vanishing step at its stop is made again with its stop at
+            # another place between two grid points
+            stop = ringdeck.stop_time(pulses.stop, step_ps, fraction)
+            if (not ringdeck.ended_at_stop(folder / "prc.log", stop, step_ps)
+                    or retry == len(ringdeck.STOP_FRACTIONS) - 1):
+                raise error
+    vdd = spice.corner_value(folder, "vdd")
+    curve, spreads, cycles, phase, f_run = reduce_run(folder / "prc.txt", vdd, edge, period)
+    return Response(band, code, edge, settled.f_hz, settled.vv, f_run, phase, curve, spreads,
+                    cycles)
+
+
+def curve(folder, ring, band, code, edge):
+    """Rows of (position, shift, pulse width in s) at one setting and clock edge."""
+    return measure_response(folder, ring, band, code, edge).points
+
+
+def curves(ring, settings, edges=EDGES, jobs=2, workdir=None, spacing=SPACING_CYCLES,
+           step_ps=STEP_PS):
+    """Responses of every (name, edge), with a prc_table.txt in each {name}_{edge} folder.
+
+    settings maps names of FREQUENCIES to (band, code). The settled runs are taken from the ring
+    one after another, so that no setting is run twice, and the pulse runs go jobs at a time.
+    """
+    workdir = Path(workdir or ring.workdir)
+    for band, code in settings.values():
+        ring.run(band, code)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        running = {(name, edge): pool.submit(measure_response, workdir / f"{name}_{edge}", ring,
+                                             band, code, edge, spacing, step_ps)
+                   for name, (band, code) in settings.items() for edge in edges}
+        found = {key: job.result() for key, job in running.items()}
+    for (name, edge), response in found.items():
+        (workdir / f"{name}_{edge}").mkdir(parents=True, exist_ok=True)
+        write_table(workdir / f"{name}_{edge}" / "prc_table.txt", response.points)
+    return found
 
 
 def lock_range(frequency, shifts):
@@ -193,66 +476,48 @@ def zero_count(shifts_in_order):
     return int(np.sum(signs != np.roll(signs, 1)))
 
 
-def reduce_curve(folder, vdd, runs):
-    """Positions and shifts of every pulse run against run 0, the reference."""
-    names = ["ri_p", "ri_n", "inj"]
-    time, data = measure.read_wrdata(folder / "run00.txt", names)
-    vi = data["ri_p"] - data["ri_n"]
-    reference = (measure.crossings(time, vi, 0.0, "rise"), measure.crossings(time, vi, 0.0, "fall"))
-    if np.any(data["inj"] > vdd / 2):
-        raise measure.MeasureError("the reference run carries a pulse")
-    if len(runs) < 2:
-        raise measure.MeasureError("no pulse runs to compare with the reference")
-
-    # pulse positions and shifts are read in the reference's own cycles, so it must hold
-    # its period from a cycle before the first pulse to the end. A slow drift shared with
-    # the pulse runs cancels in the shift, but a ring that stalls, skips or is still
-    # starting does not. The first cycle is left out because the preset cannot set the
-    # devices' internal nodes, which start from zero and shorten that cycle by up to 12%.
-    rises = reference[0]
-    if len(rises) < 3:
-        raise measure.MeasureError("the reference ring does not run")
-    first_edge = min(edge for edge, _ in runs[1:])
-    window = rises[rises >= first_edge - np.median(np.diff(rises))]
-    periods = np.diff(window)
-    if len(periods) < 4 or np.ptp(periods) > STEADY * periods.mean():
-        raise measure.MeasureError("the reference ring does not run at a steady period")
-
-    curve = []
-    for index in range(1, len(runs)):
-        time, data = measure.read_wrdata(folder / f"run{index:02d}.txt", names)
-        centre, width = pulse_centre(time, data["inj"], vdd)
-        vi = data["ri_p"] - data["ri_n"]
-        crossed = (measure.crossings(time, vi, 0.0, "rise"), measure.crossings(time, vi, 0.0, "fall"))
-        before = np.flatnonzero(reference[0] <= centre)
-        if len(before) == 0 or before[-1] + 1 >= len(reference[0]):
-            raise measure.MeasureError(f"run {index}: pulse outside the reference crossings")
-        start, end = reference[0][before[-1]], reference[0][before[-1] + 1]
-        period = end - start
-        shift, spread = phase_shift(reference, crossed, centre + SETTLE_CYCLES * period,
-                                    COMPARED_CYCLES)
-        if spread > SPREAD_DEG:
-            raise measure.MeasureError(f"run {index}: shifts spread over {spread:.3f} degrees, "
-                                       "the ring has not recovered")
-        curve.append((360.0 * (centre - start) / period, shift, width))
-    rise = reference[0][-4]
-    fall = reference[1][reference[1] > rise][0]
-    return 1.0 / periods[-4:].mean(), 360.0 * (fall - rise) / (reference[0][-3] - rise), sorted(curve)
-
-
-def pulse_runs(period, latency):
-    """(edge time, stop) of the reference and of one pulse per position over a cycle.
-
-    The reference runs a cycle past the last pulse run, so that every compared crossing
-    has a reference crossing after it.
-    """
-    first = START_CYCLES * period
-    stop_after = (SETTLE_CYCLES + COMPARED_CYCLES + TAIL_CYCLES) * period
-    runs = [(1.0, first + latency + 2 * period + stop_after)]
-    for k in range(POSITIONS):
-        edge_time = first + k * period / POSITIONS
-        runs.append((edge_time, edge_time + latency + stop_after))
-    return runs
+def report(responses):
+    """Figure lines of the responses of every frequency and edge, and the lock range, the
+    lesser over the frequencies of the lesser over the edges."""
+    missing = [f"{name}_{edge}" for name in FREQUENCIES for edge in EDGES
+               if (name, edge) not in responses]
+    if missing:
+        raise measure.MeasureError(f"no response for {', '.join(missing)}")
+    lines, ranges = [], {}
+    for name in FREQUENCIES:
+        found = [(edge, responses[(name, edge)]) for edge in EDGES]
+        first = found[0][1]
+        lines += [f"band_{name} = {first.band}", f"code_{name} = {first.code}",
+                  f"f_ring_{name}_ghz = {first.f_hz / 1e9:.4f}"]
+        per_edge = []
+        for edge, response in found:
+            label = f"{name}_{edge}"
+            positions = [point[0] for point in response.points]
+            shifts = [point[1] for point in response.points]
+            per_edge.append(lock_range(response.f_hz, shifts))
+            rise_zero, rise_slope = stable_zero(positions, shifts, 0.0)
+            fall_zero, fall_slope = stable_zero(positions, shifts, response.fall_phase)
+            lines += [f"vv_{label} = {response.vv:.4f}",
+                      f"f_run_{label}_ghz = {response.f_run_hz / 1e9:.4f}"]
+            lines += [f"prc_{label}_{index:02d} = {shift:.4f}" for index, shift in enumerate(shifts)]
+            lines += [
+                f"lock_range_{label}_mhz = {per_edge[-1] / 1e6:.2f}",
+                f"zero_{label}_at_rising_deg = {measure.wrap(rise_zero):.2f}",
+                f"slope_{label}_at_rising = {rise_slope:.4f}",
+                f"zero_{label}_at_falling_deg = {measure.wrap(fall_zero - response.fall_phase):.2f}",
+                f"slope_{label}_at_falling = {fall_slope:.4f}",
+                f"zeros_{label} = {zero_count(shifts)}",
+                f"shift_max_{label}_deg = {max(shifts):.4f}",
+                f"shift_min_{label}_deg = {min(shifts):.4f}",
+                f"shift_mean_{label}_deg = {np.mean(shifts):.4f}",
+                f"pulse_width_{label}_ps = {np.mean([p[2] for p in response.points]) * 1e12:.2f}",
+                f"spread_max_{label}_deg = {response.spreads.max():.4f}",
+                f"recovery_max_{label}_cycles = {response.recovery.max():.2f}",
+            ]
+        ranges[name] = min(per_edge)
+        lines.append(f"lock_range_{name}_mhz = {ranges[name] / 1e6:.2f}")
+    lines.append(f"lock_range_mhz = {min(ranges.values()) / 1e6:.2f}")
+    return lines
 
 
 def write_table(path, curve):
@@ -315,23 +580,6 @@ def plot_corners(folders, path):
     figure.savefig(path)
 
 
-def measure_curve(workdir, corner, band, code, frequency, edge, latency_ps=60.0, step_ps=None):
-    period = 1.0 / frequency
-    step_ps = step_ps or STEP_PS
-    folder = spice.prepare(workdir, corner)
-    free = spice.prepare(folder / "free", corner)
-    (free / "prc.sp").write_text(pulse_deck(band, code, edge, [(1.0, FREE_NS * 1e-9)], step_ps))
-    spice.run(free / "prc.sp", free)
-    preset = final_state(free / "state.raw")
-
-    runs = pulse_runs(period, latency_ps * 1e-12)
-    deck = folder / "prc.sp"
-    deck.write_text(pulse_deck(band, code, edge, runs, step_ps, preset))
-    spice.run(deck, folder)
-    vdd = spice.corner_value(folder, "vdd")
-    return (preset["vv"],) + reduce_curve(folder, vdd, runs)
-
-
 def main(argv):
     parser = argparse.ArgumentParser(description="phase response of the ring to one pulse")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -340,8 +588,11 @@ def main(argv):
     parser.add_argument("--compare", action="append", default=[], metavar="CORNER=DIR",
                         help="plot the tables of earlier runs instead of simulating (needs --plot)")
     parser.add_argument("--setting", action="append", default=[],
-                        help="FREQ:BAND:CODE, skips the search and the frequency deck (4g8:2:265)")
-    parser.add_argument("--step-ps", type=float,
+                        help="FREQ:BAND:CODE, skips the search for that frequency (4g8:2:265)")
+    parser.add_argument("--spacing", type=int, default=SPACING_CYCLES,
+                        help=f"whole cycles between pulses (default {SPACING_CYCLES}); a wider "
+                             "spacing measures the recovery")
+    parser.add_argument("--step-ps", type=float, default=STEP_PS,
                         help=f"pulse run step (default {STEP_PS})")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     args = parser.parse_args(argv)
@@ -362,69 +613,26 @@ def main(argv):
     given = {}
     for item in args.setting:
         match = re.fullmatch(r"(4g8|3g2):(\d):(\d+)", item)
-        if not match:
+        if not match or int(match.group(3)) > 511:
             print(f"prc: bad --setting {item}", file=sys.stderr)
             return 2
         given[match.group(1)] = (int(match.group(2)), int(match.group(3)))
-
-    def setting(name):
-        if name in given:
-            band, code = given[name]
-            return band, code, None
-        band, code, _, known = loop.nearest_setting(workdir / name, FREQUENCIES[name],
-                                                    corner=args.corner)
-        return band, code, known[code]
+    if args.spacing < SETTLE_CYCLES + COMPARED_CYCLES:
+        print(f"prc: a spacing under {SETTLE_CYCLES + COMPARED_CYCLES} cycles leaves no room for "
+              "the settling and the compared crossings", file=sys.stderr)
+        return 2
 
     try:
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            settings = dict(zip(FREQUENCIES, pool.map(setting, FREQUENCIES)))
-            jobs = {(name, edge): pool.submit(measure_curve, workdir / f"{name}_{edge}", args.corner,
-                                              settings[name][0], settings[name][1],
-                                              settings[name][2] or FREQUENCIES[name], edge,
-                                              step_ps=args.step_ps)
-                    for name in FREQUENCIES for edge in EDGES}
-            curves = {key: job.result() for key, job in jobs.items()}
+        ring = ringdeck.Ring(workdir / "ring", args.corner)
+        settings = {name: given.get(name) or ringdeck.nearest_setting(ring, target)[:2]
+                    for name, target in FREQUENCIES.items()}
+        responses = curves(ring, settings, jobs=args.jobs, workdir=workdir, spacing=args.spacing,
+                           step_ps=args.step_ps)
+        lines = report(responses)
     except (spice.SimError, measure.MeasureError) as error:
         print(f"prc: {error}", file=sys.stderr)
         return 1
-
-    ranges = {}
-    try:
-        for name in FREQUENCIES:
-            band, code, frequency = settings[name]
-            print(f"band_{name} = {band}")
-            print(f"code_{name} = {code}")
-            if frequency:
-                print(f"f_ring_{name}_ghz = {frequency / 1e9:.4f}")
-            per_edge = []
-            for edge in EDGES:
-                supply, measured, fall_phase, curve = curves[(name, edge)]
-                print(f"vv_{name}_{edge} = {supply:.4f}")
-                print(f"f_run_{name}_{edge}_ghz = {measured / 1e9:.4f}")
-                positions = [point[0] for point in curve]
-                shifts = [point[1] for point in curve]
-                for index, (_, shift, _) in enumerate(curve):
-                    print(f"prc_{name}_{edge}_{index:02d} = {shift:.4f}")
-                write_table(workdir / f"{name}_{edge}" / "prc_table.txt", curve)
-                per_edge.append(lock_range(measured, shifts))
-                rise_zero, rise_slope = stable_zero(positions, shifts, 0.0)
-                fall_zero, fall_slope = stable_zero(positions, shifts, fall_phase)
-                print(f"lock_range_{name}_{edge}_mhz = {per_edge[-1] / 1e6:.2f}")
-                print(f"zero_{name}_{edge}_at_rising_deg = {measure.wrap(rise_zero):.2f}")
-                print(f"slope_{name}_{edge}_at_rising = {rise_slope:.4f}")
-                print(f"zero_{name}_{edge}_at_falling_deg = {measure.wrap(fall_zero - fall_phase):.2f}")
-                print(f"slope_{name}_{edge}_at_falling = {fall_slope:.4f}")
-                print(f"zeros_{name}_{edge} = {zero_count(shifts)}")
-                print(f"shift_max_{name}_{edge}_deg = {max(shifts):.4f}")
-                print(f"shift_min_{name}_{edge}_deg = {min(shifts):.4f}")
-                print(f"shift_mean_{name}_{edge}_deg = {np.mean(shifts):.4f}")
-                print(f"pulse_width_{name}_{edge}_ps = {np.mean([p[2] for p in curve]) * 1e12:.2f}")
-            ranges[name] = min(per_edge)
-            print(f"lock_range_{name}_mhz = {ranges[name] / 1e6:.2f}")
-    except measure.MeasureError as error:
-        print(f"prc: {error}", file=sys.stderr)
-        return 1
-    print(f"lock_range_mhz = {min(ranges.values()) / 1e6:.2f}")
+    print("\n".join(lines))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 

@@ -2,11 +2,13 @@
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import measure  # noqa: E402
+import ringdeck  # noqa: E402
 import spice  # noqa: E402
 
 
@@ -36,12 +38,14 @@ def main(argv):
     args = parser.parse_args(argv)
     workdir = Path(args.dir or spice.ROOT / "build" / "ring" / args.corner).resolve()
 
+    ring = ringdeck.Ring(workdir, args.corner)
     try:
-        # the slowest band runs near 1.9 GHz, so every run counts seven of its cycles after the ring has settled
-        bands = {band: (loop.ring_frequency(workdir, band, 0, 13.0, 8, args.corner),
-                        loop.ring_frequency(workdir, band, 511, 13.0, 8, args.corner)) for band in range(8)}
+        # every band at one end of the DAC, then at the other, so each run starts from the same
+        # code in the band before
+        ends = {(band, code): ring.frequency(band, code) for code in (0, 511) for band in range(8)}
+        bands = {band: (ends[(band, 0)], ends[(band, 511)]) for band in range(8)}
         shares = overlaps(bands)
-    except (spice.SimError, ValueError) as error:
+    except (spice.SimError, measure.MeasureError, ValueError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
 
@@ -51,6 +55,9 @@ def main(argv):
         print(f"dac_span_band{band} = {high / low:.4f}")
     for band, share in shares.items():
         print(f"overlap_band{band}_pct = {share:.2f}")
+    print(f"ring_runs = {sum(run.runs for run in ring.done.values())}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     print(f"f_low_ghz = {bands[7][0] / 1e9:.4f}")
     print(f"f_high_ghz = {bands[0][1] / 1e9:.4f}")
     print(f"overlap_min_pct = {min(shares.values()):.2f}")

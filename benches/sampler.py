@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
 import measure  # noqa: E402
+import ringdeck  # noqa: E402
 import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -110,7 +110,7 @@ def ckl_source(period, first_fall):
 
 def ring_deck(band, code, stop, ckl_period, picks, name):
     """The oscillator deck of the loop bench with this sampler clocked by the bench."""
-    text = loop.ring_deck(band, code, stop_ns=stop / NS)
+    text = ringdeck.ring_deck(band, code, stop_ns=stop / NS)
     if IDLE not in text:
         raise spice.SimError("the loop bench's ring deck no longer carries the idle sampler")
     head = text.split(".control")[0].replace(IDLE, DUT)
@@ -257,7 +257,7 @@ def setting(folder, corner, frequency, given):
     """Band and code near the frequency, from the loop bench's search unless given."""
     if frequency in given:
         return given[frequency]
-    band, code, _, _ = loop.nearest_setting(folder / "search", target=frequency, tries=2, corner=corner)
+    band, code, _ = ringdeck.nearest_setting(ringdeck.Ring(folder / "search", corner), frequency, tries=2)
     return band, code
 
 

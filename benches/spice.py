@@ -8,7 +8,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "suwquad.limits.toml"
+# the sign-off corners and the doubled-wire corners of the margins run
+LIMITS = (ROOT / "signoff" / "suwquad.limits.toml", ROOT / "signoff" / "suwquad_wires.limits.toml")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -19,7 +20,7 @@ class SimError(RuntimeError):
 
 
 def corner_header(name):
-    corners = {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+    corners = {c["name"]: c for path in LIMITS for c in tomllib.loads(path.read_text())["corner"]}
     if name not in corners:
         raise SimError(f"unknown corner {name}")
     corner = corners[name]

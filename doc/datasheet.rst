@@ -518,15 +518,17 @@ Figures
    * - Sampler offset trim step
      - 2.93 mV at tt (0.33 degree of the I crossing at 4.8 GHz), 2.69 mV at ss
      - schematic, benches/sampler.py
-   * - Receiver duty distortion at 2.4 GHz, 200 mVppd
-     - 0.33%
-     - schematic, benches/rx.sp at tt (first cut, not rerun)
-   * - Divider top frequency
-     - ss 28 GHz
-     - schematic, benches/div2.sp at ss with the stacked keeper
+   * - Receiver duty distortion and supply current at 2.4 GHz, 200 mVppd
+     - tt -0.04% and 35 uA, ss -0.34% and 31 uA, ff +0.33% and 47 uA
+     - schematic, benches/rx.sp at tt, ss and ff, ``make decks``
+   * - Divider top frequency, highest clock of a 4 GHz grid that still divides at full swing
+     - tt 44 GHz, ss 28 GHz, ff 60 GHz
+     - schematic, benches/div2.sp at tt, ss and ff, ``make decks``
    * - Buffer delay, duty step, skew step at 4.8 GHz
-     - tt 62 ps, 0.34%, 0.43 ps
-     - schematic, benches/buffer.sp (first cut, not rerun)
+     - tt 61.7 ps, 0.34%, 0.43 ps; ss 80.8 ps, 0.33%, 0.55 ps; ff 48.0 ps, 0.35%, 0.37 ps
+     - schematic, benches/buffer.sp at tt, ss and ff, ``make decks``
 
-The slimmer, sampler, receiver, divider and buffer figures come from their block benches as run
-while the blocks were designed. CI runs the ring, blocks, loop and logic benches only.
+The slimmer and sampler figures come from their block benches as run while the blocks were
+designed. The receiver, divider and buffer figures come from their decks as ``make decks`` runs
+them, which also runs the detector and comparator decks. CI runs the ring, blocks, loop and logic
+benches only.

@@ -551,3 +551,91 @@ Sign-off run over two hours with the longer loop run
   (``--phase-step-ns 130 --frequency-step-ns 145 --stop-ns 175``), and the rows that it meets stay
   listed until the work of a sign-off run is cut, for example by sharing the ring runs that the
   ring, blocks and loop benches each repeat.
+
+Receiver deck on the slimmer's old ports
+  benches/rx.sp instantiated the slimmer with 7 of its 13 ports, the list from before the release
+  pulse, skip and the coarse delay were added, so ngspice stopped at "Too few parameters for
+  subcircuit type slimmer" and the deck had not run on the present cells. It now drives pick_edge,
+  skip and delay from static sources at their reset values, loads rel and relb, and carries both
+  logic-clock dividers.
+
+Receiver duty read while its coupling settled
+  With uic the receiver's coupling capacitors start empty, and the self-bias through 40 kohm
+  settles with a time constant near 2 ns at tt and longer at ss. The first cut read the duty from
+  6 ns, where the distortion at tt was still 0.37% and falling (0.04% by 10 ns), and it took the
+  duty from the time points, so the figure also moved with the time step. The deck now holds the
+  inputs at vcm until 1 ns while switches across the self-bias resistors charge the coupling
+  capacitors to the first stage's trip point, and reads the duty from interpolated crossings
+  after 5 ns.
+
+Detector deck on renamed nodes
+  The detector deck set .ic on xdut.s_p and xdut.s_n, which the cell no longer has. ngspice
+  ignored them with a warning, so the filters started from an operating point at a rail, and with
+  their slower pole near 4 ns the output was still settling at 11.5 ns, where the deck read it.
+  The offsets taken from those levels were biased by the settling. The deck now sets .ic on f_p
+  and f_n, takes each level from the mean of the drivers ahead of the filter over eight whole
+  periods, which the filter passes at dc, and reads the ripple at the output over the last period
+  less its drift. The levels of its sources follow vdd instead of a fixed 0.7 V.
+
+Measures at the stop time
+  A find at the stop time of a run is out of interval in ngspice, and the detector deck failed on
+  it. Its runs end 20 ps after the last point that they read.
+
+Buffer deck figures under one name
+  Every case of the buffer deck printed delay_ps, duty_p_pct and the rest under the same names, so
+  the batch runner kept only the last case, at 3.2 GHz. The cases now print under their own index,
+  and the deck prints the delay, skew step and duty step at 4.8 GHz from them.
+
+Buffer deck operating point with its real loads
+  With the prescaler's first divider as the load on y_p in place of an inverter, the operating
+  point of the buffer deck failed at some codes (transient op, timestep too small), with
+  singular-matrix warnings on the inner nodes of the skew trim's gate capacitors, whose drain is
+  tied to their source. rshunt of 1 Tohm and of 10 Gohm each mended some codes and broke others,
+  and at ff and -40 C the operating point failed with a copy of the divider's clocked devices as
+  well. Every run of the deck now starts from zero (uic) with the input's self-bias at
+  mid-supply, and each case is read from 7 ns, when the duty is within 0.01% of the settled
+  value, and standby from 8 ns. With uic the whole divider is the load again, and the detector's
+  input branch is copied from its cell. The inverter that loaded y_n was dropped, since the
+  detector takes no input from in.
+
+Divider deck too slow, and its top frequency read in reset
+  div2.sp took 304 s at tt, most of it in a frequency sweep at 0.5 ps steps over 40 cycles and a
+  104 ns hold at 2 ps. The sweep counted edges from the 18th cycle, which at 40 GHz comes before
+  reset is released at 0.46 ns, so the top of the sweep failed for a reason of the bench's own.
+  The sweep now releases reset after 4 cycles, counts 12 cycles from 8 cycles later at 60 steps a
+  cycle, and stops at the first frequency that fails. The hold is 60 ns with a 3 ps step, since
+  5 ps stopped at the first clock edge with timestep too small.
+
+Divider deck operating point at ff
+  At ff and -40 C the divider deck's operating point diverged (every node nan) and the deck
+  stopped at its first line. Every run of the deck now starts from zero (uic) with reset asserted,
+  as the slimmer bench does. The divider's top frequency at ss moved from 32 to 28 GHz with the
+  start, so it is marginal there at 32 GHz.
+
+Ring runs restarted with uic
+  A ring run started from the whole node state of an earlier run with uic dipped the supply by
+  2 mV and read 5.051 GHz in its first cycle where the earlier run had settled at 5.130 GHz (tt,
+  band 2 code 256), because uic starts the devices' internal nodes at zero. Without uic the
+  operating point is solved with every node held at its .ic value, and the restarted ring reads
+  5.12994 GHz from its first cycle. Every ring run after the first of a bench now starts that way.
+
+Slow states of the free-running ring
+  Besides the ring's supply (300 fF on vr, about 0.9 ns), the buffers' self bias (2 fF into
+  0.9 Mohm, 1.8 ns) and the skew code filters (0.6 ns) start from zero in a preset run, and they
+  load the ring while they settle (the buffer inputs' mean moved from 0.27 to 0.35 V over 8 ns at
+  tt). This is why the ring decks had to count periods from 8 ns. A run from the state of another
+  setting carries these states over, and only the supply has to move, which two short runs of
+  four to five cycles bring within 2e-5 of the settled frequency.
+
+Vanishing step at a stop between grid points
+  A ring run at ff, band 6 code 0, with its stop half a step off the 2.5 ps grid (3.17375 ns)
+  ended on a 3e-24 s step exactly at the stop, and so did the same run 0.37 ps longer, which fell
+  on the same place between grid points. Stops of 3.0, 3.3 and 3.5 ns ended cleanly. A run that
+  fails within a step of its stop is now made again with its stop at 0.3 and then 0.8 of a step
+  past a grid point; a failure anywhere else still fails the run.
+
+Loop deck with a 3 ps step
+  A maximum step of 3 ps would have cut the loop run's points by about a third, but the ff loop
+  deck stopped at 73.5 ps on a vanishing step at the receiver's amplifier node. A 2.5 ps step ran
+  (6435 points for 15 ns against 7940 at 2 ps, 14% less time) but moved the output phase by up to
+  0.9 degrees against the 2 ps run, so the loop run keeps its 2 ps step.

@@ -218,10 +218,10 @@ module suwquad_logic #(
     .TRIM_RISING_EARLIER(TRIM_RISING_EARLIER), .CODE_RESET(CODE_RESET), .T0_RESET(T0_RESET)
   ) track (
     .clk(ckl), .rst_n(reset_n),
-    .load(track_load), .preset(track_preset), .run(track_run), .enable(track_enable),
-    .settled(zero_ready), .following, .bb, .qpol, .t0(t0_in_use), .zero_next, .probe, .margin,
-    .pull_period, .lock_period, .gate_cycles, .relock, .zero_sample, .zero_late, .code_step,
-    .skip(track_skip),
+    .load(track_load), .preset(track_preset), .from_preset(!cold), .run(track_run),
+    .enable(track_enable), .settled(zero_ready), .following, .bb, .qpol, .t0(t0_in_use),
+    .zero_next, .probe, .margin, .pull_period, .lock_period, .gate_cycles, .relock, .zero_sample,
+    .zero_late, .code_step, .skip(track_skip),
     .offset(track_offset), .code, .locked(track_locked), .frozen, .end_code
   );
 

@@ -16,6 +16,7 @@ module suwquad_track #(
   input  logic              rst_n,
   input  logic              load,
   input  logic [8:0]        preset,
+  input  logic              from_preset,
   input  logic              run,
   input  logic              enable,
   input  logic              settled,
@@ -93,7 +94,10 @@ module suwquad_track #(
   assign agree = (first_late == late);
   assign up = (late == CODE_FASTER);
   assign same_run = (run_count != '0) && (run_up == up);
-  assign needed = frozen ? 5'(RELEASE_PAIRS) : locked ? 5'(HOLD_PAIRS) : 5'(PULL_PAIRS);
+  // A start from preset codes steps at the locked count from the first pair, because its code was
+  // calibrated before and four pairs at the pull-in pace let a small over-read move it.
+  assign needed = frozen ? 5'(RELEASE_PAIRS)
+                : (locked || from_preset) ? 5'(HOLD_PAIRS) : 5'(PULL_PAIRS);
   assign request = pair_done && agree && (same_run ? run_count + 5'd1 : 5'd1) >= needed;
   // A reversal freezes the code in pull-in too, because where one step is wider than the zone the
   // code would otherwise hunt and never qualify for lock.

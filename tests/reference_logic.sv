@@ -1,5 +1,6 @@
-// The logic top as it stood before the cold-start engines were wired in, kept unchanged so that
-// test_preset can hold the preset path of the present top to it cycle for cycle.
+// The logic top as it stood before the cold-start engines were wired in, so that test_preset can
+// hold the preset path of the present top to it cycle for cycle. Its only change since is the
+// tracking filter's preset start, which steps at the locked count from the first pair.
 module reference_logic #(
   parameter logic [3:0] CONTROL_RESET = 4'b0000,
   parameter logic [2:0] BAND_RESET = 3'd4,
@@ -126,10 +127,10 @@ module reference_logic #(
     .TRIM_RISING_EARLIER(TRIM_RISING_EARLIER), .CODE_RESET(CODE_RESET), .T0_RESET(T0_RESET)
   ) track (
     .clk(ckl), .rst_n(reset_n),
-    .load(state == IDLE), .preset(dac_preset), .run(state == TRACK), .enable(track_enable),
-    .settled(zero_ready), .following, .bb, .qpol, .t0, .zero_next, .probe, .margin,
-    .pull_period, .lock_period, .gate_cycles, .relock, .zero_sample, .zero_late, .code_step,
-    .skip,
+    .load(state == IDLE), .preset(dac_preset), .from_preset(1'b1), .run(state == TRACK),
+    .enable(track_enable), .settled(zero_ready), .following, .bb, .qpol, .t0, .zero_next, .probe,
+    .margin, .pull_period, .lock_period, .gate_cycles, .relock, .zero_sample, .zero_late,
+    .code_step, .skip,
     .offset(track_offset), .code, .locked(track_locked), .frozen, .end_code
   );
 

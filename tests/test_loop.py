@@ -37,7 +37,7 @@ def write_run(path, stop, phase_deg, codes):
 
 
 def test_code_lines_decode_both_ways():
-    unary, binary = loop.code_lines(356)
+    unary, binary = loop.ringdeck.code_lines(356)
     assert unary == [1] * 11 + [0] * 4
     assert binary == [0, 0, 1, 0, 0]
     data = {f"dac_u{i}": np.array([VDD * bit]) for i, bit in enumerate(unary)}
@@ -282,11 +282,11 @@ def test_frequency_step_that_has_not_settled_fails():
         loop.step_figures(edges, crossings, steps, stop_ns, NO_GATING)
 
 
-def gated_run(tau, shift, period, stop_ns=loop.STOP_NS, settle_tau=2 * NS):
+def gated_run(tau, shift, period, stop_ns=loop.STOP_NS, settle_tau=2 * NS, first=1.37 * NS):
     """A stepped run whose phase also jumps by 5 degrees at each gating and drifts back over
     2 ns, the gatings starting every period from an odd time."""
     edges, crossings, steps = stepped_run(tau, shift, settle_tau=settle_tau, stop_ns=stop_ns)
-    starts = np.arange(1.37 * NS, stop_ns * NS, period)
+    starts = np.arange(first, stop_ns * NS, period)
     k = np.searchsorted(starts, edges, side="right") - 1
     since = np.where(k >= 0, edges - starts[np.maximum(k, 0)], np.inf)
     bump = 5.0 * np.clip(1 - since / (2 * NS), 0, 1)
@@ -313,7 +313,10 @@ def test_gating_bumps_at_an_unknown_period_leave_the_step_figures(tau, shift, pe
 
 
 def test_gating_bumps_fail_the_settle_check_when_the_period_is_ignored():
-    edges, crossings, steps, starts = gated_run(3 * NS, 12.0, 15 * PERIOD)
+    # the first gating placed so that a bump falls inside the final window
+    edges, crossings, steps, starts = gated_run(3 * NS, 12.0, 15 * PERIOD, first=0.37 * NS)
+    figures = loop.step_figures(edges, crossings, steps, loop.STOP_NS, starts)
+    assert figures["gating_period_ns"] == pytest.approx(15 * PERIOD / NS, rel=1e-6)
     with pytest.raises(MeasureError, match="still moves"):
         loop.step_figures(edges, crossings, steps, loop.STOP_NS, NO_GATING)
 
@@ -731,19 +734,23 @@ def test_kept_folder_readers(tmp_path):
     (tmp_path / "loop").mkdir()
     (tmp_path / "loop" / "header.spice").write_text("* ff_wires\n.param vdd=0.735\n")
     assert loop.kept_corner(tmp_path / "loop") == "ff_wires"
-    ring = tmp_path / "parked" / "ring_b3_c268"
+    ring = tmp_path / "ring" / "ring_b3_c268"
     ring.mkdir(parents=True)
-    (ring / "ring.log").write_text("f_hz = 4.79842E+09\nrun_done\n")
-    assert loop.kept_frequency(tmp_path / "parked", 3, 268) == pytest.approx(4.79842e9)
-    assert loop.kept_setting(tmp_path / "parked") == (3, 268)
-    (ring / "ring.log").write_text("f_hz = 4.79842E+09\n")
+    (ring / "settled.txt").write_text("f_hz = 4.79842e+09\nvv = 0.5\nvr = 0.45\nruns = 2\n")
+    assert loop.kept_frequency(tmp_path / "ring", 3, 268) == pytest.approx(4.79842e9)
+    (tmp_path / "preset.txt").write_text("band = 3\ncode = 268\n")
+    assert loop.kept_setting(tmp_path) == (3, 268)
+    (ring / "settled.txt").write_text("vv = 0.5\n")
     with pytest.raises(loop.spice.SimError):
-        loop.kept_frequency(tmp_path / "parked", 3, 268)
+        loop.kept_frequency(tmp_path / "ring", 3, 268)
     with pytest.raises(loop.spice.SimError):
-        loop.kept_frequency(tmp_path / "parked", 3, 276)
-    (tmp_path / "parked" / "ring_b3_c276").mkdir()
+        loop.kept_frequency(tmp_path / "ring", 3, 276)
+    (tmp_path / "preset.txt").write_text("band = 3\n")
     with pytest.raises(loop.spice.SimError):
-        loop.kept_setting(tmp_path / "parked")
+        loop.kept_setting(tmp_path)
+    (tmp_path / "preset.txt").unlink()
+    with pytest.raises(loop.spice.SimError):
+        loop.kept_setting(tmp_path)
     (tmp_path / "loop" / "header.spice").write_text(".param vdd=0.735\n")
     with pytest.raises(loop.spice.SimError):
         loop.kept_corner(tmp_path / "loop")

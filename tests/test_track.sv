@@ -6,6 +6,7 @@ module test_track;
   logic              rst_n = 1'b0;
   logic              load = 1'b1;
   logic [8:0]        preset = 9'd256;
+  logic              from_preset = 1'b0;
   logic              run = 1'b0;
   logic              enable = 1'b1;
   logic              settled = 1'b0;
@@ -26,8 +27,8 @@ module test_track;
   logic [8:0] code;
 
   suwquad_track dut (
-    .clk, .rst_n, .load, .preset, .run, .enable, .settled, .following, .bb, .qpol, .t0,
-    .zero_next, .probe, .margin, .pull_period, .lock_period, .gate_cycles, .relock,
+    .clk, .rst_n, .load, .preset, .from_preset, .run, .enable, .settled, .following, .bb, .qpol,
+    .t0, .zero_next, .probe, .margin, .pull_period, .lock_period, .gate_cycles, .relock,
     .zero_sample, .zero_late, .code_step, .skip, .offset, .code, .locked, .frozen, .end_code
   );
 
@@ -64,8 +65,10 @@ module test_track;
     bb <= rising ? !ring_late : ring_late;
   end
 
-  // code changes and gatings, and skip edges, which must all come at falling edges
+  // code changes, gatings and cycles since the last start, and skip edges, which must all come at
+  // falling edges
   int changes = 0;
+  int elapsed = 0;
   int gatings = 0;
   int step_pulses = 0;
   int skip_rises = 0;
@@ -83,6 +86,7 @@ module test_track;
     previous = code;
     if (blanked)
       gatings++;
+    elapsed++;
   end
 
   always @(skip) begin
@@ -121,6 +125,7 @@ module test_track;
     changes = 0;
     gatings = 0;
     step_pulses = 0;
+    elapsed = 0;
   endtask
 
   // cycles until the code changes, or limit
@@ -267,6 +272,44 @@ module test_track;
     start(256, 1'b1);
     cycles(400);
     check("fast ring pulled down to the zone", code == 9'd252);
+
+    // A start from preset codes needs the locked count of 16 agreeing pairs from the first pair,
+    // at the pull-in pace, and a cold start still steps after 4.
+    center = 260.5;
+    from_preset = 1'b1;
+    start(256, 1'b1);
+    wait (gatings == 8);
+    cycles(2);
+    check("preset start: four agreeing pairs leave the code", code == 9'd256 && changes == 0);
+    wait (gatings == 30);
+    cycles(2);
+    check("preset start: fifteen agreeing pairs leave the code", code == 9'd256 && changes == 0);
+    until_change(100, waited);
+    check("preset start: the sixteenth pair steps the code", code == 9'd257 && gatings == 32);
+    check("preset start: pull-in pace and no lock", elapsed >= 160 && elapsed <= 162 && !locked);
+
+    // preset start: lock still needs 16 pairs inside the zone, and a reversal still freezes
+    center = 256.5;
+    start(256, 1'b1);
+    cycles(150);
+    check("preset start: not locked before 16 pairs", !locked);
+    cycles(20);
+    check("preset start: locked after 16 pairs", locked && code == 9'd256);
+    gain = 6.0;
+    center = 256.4;
+    start(256, 1'b1);
+    cycles(600);
+    check("preset start: reversal freezes", frozen && code == 9'd257 && changes == 1);
+    cycles(300);
+    check("preset start: frozen, then locked", frozen && locked && code == 9'd257 && changes == 1);
+    gain = 2.5;
+
+    center = 260.5;
+    from_preset = 1'b0;
+    start(256, 1'b1);
+    until_change(100, waited);
+    check("cold start: four agreeing pairs step the code", code == 9'd257 && gatings == 8
+          && elapsed >= 40 && elapsed <= 42);
 
     // split pairs: the code holds and locked is set after 16 pairs
     center = 256.5;
@@ -486,9 +529,20 @@ module loop_case #(
     end
   end
 
+  // A start from preset codes steps its code only after 16 agreeing pairs, as a locked one does.
+  int steps = 0, fewest_pairs = 0;
+
+  always @(posedge ckl)
+    if (dut.track.tracking && dut.track.code_next != dut.track.code) begin
+      if (steps == 0 || int'(dut.track.run_count) + 1 < fewest_pairs)
+        fewest_pairs = int'(dut.track.run_count) + 1;
+      steps++;
+    end
+
   // progress and checks
   string crossing_name = RISING ? "rising" : "falling";
   string sign_note = FLIPPED ? ", signs flipped" : "";
+  string step_note;
   int cycle = 0, settled_at = -1, locked_at = -1, coarse_steps = 0, changes = 0;
   logic [2:0] delay_start;
   logic [8:0] code_locked;
@@ -530,12 +584,15 @@ module loop_case #(
            && real'(int'(code) - RIGHT_CODE) - RIGHT_FRACTION <= 1.0
            && real'(RIGHT_CODE - int'(code)) + RIGHT_FRACTION <= 1.0
            && dut.settled && !dut.pinned
-           && real'(dut.zero) - ungated_crossing <= 2.0 && ungated_crossing - real'(dut.zero) <= 2.0;
-    $display("%s error %0d LSB, right code %0.1f, %s crossing, aperture %0.0f%s: settled at %0d, locked at %0d, code %0d, delay %0d to %0d in %0d coarse steps, zero %0d on a crossing at %0.1f, %0d changes in %0d cycles after lock",
+           && real'(dut.zero) - ungated_crossing <= 2.0 && ungated_crossing - real'(dut.zero) <= 2.0
+           && (steps == 0 || fewest_pairs >= 16);
+    step_note = (steps == 0) ? "no code step"
+                : $sformatf("%0d code steps after at least %0d agreeing pairs", steps, fewest_pairs);
+    $display("%s error %0d LSB, right code %0.1f, %s crossing, aperture %0.0f%s: settled at %0d, locked at %0d, code %0d, delay %0d to %0d in %0d coarse steps, zero %0d on a crossing at %0.1f, %s, %0d changes in %0d cycles after lock",
              pass ? "pass" : "MISS", ERROR_LSB, real'(RIGHT_CODE) + RIGHT_FRACTION,
              crossing_name, APERTURE, sign_note,
              settled_at, locked_at, code, delay_start, delay, coarse_steps,
-             dut.zero, ungated_crossing, changes, HOLD_CYCLES);
+             dut.zero, ungated_crossing, step_note, changes, HOLD_CYCLES);
     done = 1'b1;
   end
 

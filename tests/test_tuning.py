@@ -12,42 +12,6 @@ from measure import MeasureError  # noqa: E402
 NS = 1e-9
 
 
-def sine(frequency, stop=6 * NS, step=2.5e-12, phase=0.3):
-    time = np.arange(0.0, stop, step)
-    return time, 0.3 * np.sin(2 * np.pi * frequency * time + phase)
-
-
-# frequency
-
-@pytest.mark.parametrize("frequency", [2.04e9, 7.17e9])
-def test_a_sine_gives_its_own_frequency(frequency):
-    time, vi = sine(frequency)
-    assert tuning.frequency(time, vi, 3.5 * NS) == pytest.approx(frequency, rel=1e-5)
-
-
-def test_only_crossings_after_the_start_count():
-    # a run that starts at half the frequency and settles at 4 GHz after 3 ns
-    time = np.arange(0.0, 6 * NS, 1e-12)
-    phase = np.where(time < 3 * NS, 2e9 * time, 2e9 * 3 * NS + 4e9 * (time - 3 * NS))
-    vi = np.sin(2 * np.pi * phase + 0.1)
-    assert tuning.frequency(time, vi, 3.1 * NS) == pytest.approx(4e9, rel=1e-4)
-    assert tuning.frequency(time, vi, 0.0) < 3.7e9
-
-
-def test_too_few_crossings_fail():
-    time, vi = sine(1e9, stop=5.5 * NS)
-    with pytest.raises(MeasureError, match="need 3"):
-        tuning.frequency(time, vi, 3.5 * NS)
-
-
-def test_the_ring_deck_writes_the_nodes_and_measures_nothing():
-    text = tuning.ring_deck(3, 480)
-    assert "wrdata ring.txt v(ri_p) v(ri_n) v(rq_p) v(rq_n)" in text
-    assert "echo run_done" in text
-    assert "meas " not in text
-    assert ".tran 2.5p 10.0n uic" in text
-
-
 # carry steps
 
 def band(lsb=2e6, steps=None):
