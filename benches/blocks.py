@@ -57,33 +57,67 @@ class Figures:
             self.path.write_text("\n".join(self.lines) + "\n")
 
 
-def phase_response(ring, workdir, figures):
+def phase_response(chains, bands, workdir, figures):
     """The ring's response to one pulse at 4.8 and 3.2 GHz, both clock edges.
 
-    The settings are found on the ring table's runs, so only the codes of the search are new.
+    Each frequency's band is the ring table's nearest, and its code is searched on the chain that
+    ran that band, so only the codes of the search are new. The two frequencies run side by
+    side, each with its two edges at once.
     """
-    settings = {name: ringdeck.nearest_setting(ring, frequency)[:2]
-                for name, frequency in prc.FREQUENCIES.items()}
-    for line in prc.report(prc.curves(ring, settings, workdir=workdir, jobs=2)):
+    middles = {b: codes[256] for b, codes in bands.items()}
+    nearest = {name: tuning.nearest_band(middles, target) for name, target in prc.FREQUENCIES.items()}
+
+    # frequencies whose bands share a chain run one after another, since a chain's runs start
+    # from each other
+    def measure(chain):
+        found = {}
+        for name in [name for name in prc.FREQUENCIES if chain_of(nearest[name]) == chain]:
+            setting = ringdeck.nearest_setting(chains[chain], prc.FREQUENCIES[name],
+                                               band=nearest[name])[:2]
+            found.update(prc.curves(chains[chain], {name: setting}, workdir=workdir, jobs=2))
+        return found
+
+    with ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
+        responses = {}
+        for found in pool.map(measure, range(len(CHAINS))):
+            responses.update(found)
+    for line in prc.report(responses):
         figures.echo(line)
 
 
-def ring_table(ring, figures):
+# The ring table runs as two chains of bands side by side. Each chain starts once from the
+# preset and then from its own runs, so the two are independent and every setting runs once.
+CHAINS = ((0, 1, 2, 3), (4, 5, 6, 7))
+
+
+def chain_of(band):
+    return next(index for index, chain in enumerate(CHAINS) if band in chain)
+
+
+def ring_table(chains, figures):
     """Every band at codes 256, 0 and 511, then the carries of the band nearest 4.8 GHz.
 
-    Each code runs through every band before the next code, so each run starts from the same
-    code in the band before. Returns the run of the carry code nearest 4.8 GHz, which the
-    sampler replays.
+    Within a chain each code runs through every band before the next code, so each run starts
+    from the same code in the band before. Returns the table and the run of the carry code
+    nearest 4.8 GHz, which the sampler replays.
     """
-    bands = {band: {} for band in range(8)}
-    for code in (256, 0, 511):
-        for band in range(8):
-            bands[band][code] = ring.frequency(band, code)
+    def chain_table(ring, chain):
+        table = {band: {} for band in chain}
+        for code in (256, 0, 511):
+            for band in chain:
+                table[band][code] = ring.frequency(band, code)
+        return table
+
+    bands = {}
+    with ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
+        for found in pool.map(chain_table, chains, CHAINS):
+            bands.update(found)
     for band in range(8):
         for code, name in zip(tuning.ENDS, ("low", "mid", "high")):
             figures.add(f"band{band}_{name}_ghz", bands[band][code] / 1e9)
 
     band = tuning.nearest_band({b: codes[256] for b, codes in bands.items()}, TARGET_HZ)
+    ring = chains[chain_of(band)]
     frequencies = dict(bands[band])
     carries = [code for carry in tuning.CARRIES for code in (carry - 1, carry)]
     for code in carries:
@@ -97,8 +131,9 @@ def ring_table(ring, figures):
     figures.add("dac_carry_step_max_lsb", max(steps.values()))
     figures.add("dac_carry_step_min_lsb", min(steps.values()))
     figures.add("dac_carry_step_lsb", tuning.worst_carry(steps))
-    return ring.run(band, min(carries, key=lambda code: abs(frequencies[code] - TARGET_HZ)),
+    wave = ring.run(band, min(carries, key=lambda code: abs(frequencies[code] - TARGET_HZ)),
                     wave=True)
+    return bands, wave
 
 
 def slimmer_figures(workdir, corner, figures):
@@ -277,7 +312,8 @@ def main(argv):
     # response starts from the ring table's settled runs, so it follows the table in the same
     # thread. The slimmer runs beside the table, and the sampler, which replays a ring run with
     # the slimmer's pick width, follows both.
-    ring = ringdeck.Ring(workdir / "ring", args.corner)
+    chains = [ringdeck.Ring(workdir / "ring" / f"chain{index}", args.corner)
+              for index in range(len(CHAINS))]
     measured = {}
     failed = []
 
@@ -293,10 +329,12 @@ def main(argv):
     table_done = threading.Event()
 
     def ring_stages():
-        table = attempt("ring", lambda: measured.update(wave=ring_table(ring, figures)))
+        table = attempt("ring", lambda: measured.update(zip(("bands", "wave"),
+                                                                ring_table(chains, figures))))
         table_done.set()
         if table:
-            attempt("phase response", lambda: phase_response(ring, workdir, figures))
+            attempt("phase response",
+                    lambda: phase_response(chains, measured["bands"], workdir, figures))
         else:
             failed.append("phase response")
             print("blocks: phase response: no ring table to start from", file=sys.stderr)
@@ -328,7 +366,7 @@ def main(argv):
     else:
         print(f"blocks: no model fit, because {', '.join(failed)} failed", file=sys.stderr)
 
-    print(f"ring_runs = {sum(run.runs for run in ring.done.values())}")
+    print(f"ring_runs = {sum(run.runs for ring in chains for run in ring.done.values())}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     return 1 if failed else 0

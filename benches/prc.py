@@ -387,7 +387,7 @@ def reduce_run(path, vdd, edge, period, count=POSITIONS):
 
 def measure_response(folder, ring, band, code, edge, spacing=SPACING_CYCLES, step_ps=STEP_PS):
     """The phase response at one setting and clock edge, from the ring's settled run there."""
-    settled = ring.run(band, code)
+    settled = ring.run(band, code, strict=True)
     period = 1.0 / settled.f_hz
     first = next_rise(settled.time, settled.signals["ri_p"] - settled.signals["ri_n"], period)
     pulses = plan(first, period, spacing)
@@ -425,7 +425,7 @@ def curves(ring, settings, edges=EDGES, jobs=2, workdir=None, spacing=SPACING_CY
     """
     workdir = Path(workdir or ring.workdir)
     for band, code in settings.values():
-        ring.run(band, code)
+        ring.run(band, code, strict=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         running = {(name, edge): pool.submit(measure_response, workdir / f"{name}_{edge}", ring,
                                              band, code, edge, spacing, step_ps)
@@ -550,7 +550,7 @@ def read_table(path):
     return curve
 
 
-def plot_corners(folders, path):
+def plot_corners(folders, path, run=None):
     """Phase response of each (corner, run folder) pair, one panel per frequency."""
     curves = {(corner, name, edge): read_table(Path(folder) / f"{name}_{edge}" / "prc_table.txt")
               for corner, folder in folders for name in FREQUENCIES for edge in EDGES}
@@ -575,7 +575,8 @@ def plot_corners(folders, path):
     handles, labels = axes[0].get_legend_handles_labels()
     figure.legend(handles, labels, fontsize=8, loc="lower center", ncol=len(folders) * len(EDGES) // 2,
                   frameon=False)
-    figure.suptitle("ring phase response to one slimmer pulse, schematic", fontsize=11)
+    title = "ring phase response to one slimmer pulse, schematic"
+    figure.suptitle(f"{title}\n{run}" if run else title, fontsize=11 if not run else 9)
     figure.tight_layout(rect=(0, 0.12 if len(folders) > 1 else 0.08, 1, 1))
     figure.savefig(path)
 
@@ -585,6 +586,7 @@ def main(argv):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="write a PNG of the measured curves")
+    parser.add_argument("--run", help="the run that made the curves, named in the plot's title")
     parser.add_argument("--compare", action="append", default=[], metavar="CORNER=DIR",
                         help="plot the tables of earlier runs instead of simulating (needs --plot)")
     parser.add_argument("--setting", action="append", default=[],
@@ -604,7 +606,7 @@ def main(argv):
             print("prc: --compare takes CORNER=DIR and needs --plot", file=sys.stderr)
             return 2
         try:
-            plot_corners(folders, args.plot)
+            plot_corners(folders, args.plot, args.run)
         except measure.MeasureError as error:
             print(f"prc: {error}", file=sys.stderr)
             return 1
@@ -637,7 +639,7 @@ def main(argv):
     print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
     if args.plot:
-        plot_corners([(args.corner, workdir)], args.plot)
+        plot_corners([(args.corner, workdir)], args.plot, args.run)
     return 0
 
 

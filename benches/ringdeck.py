@@ -357,25 +357,28 @@ class Ring:
         return self.run(band, code).f_hz
 
 
-def nearest_setting(ring, target, tries=4, start_band=3):
+def nearest_setting(ring, target, tries=4, start_band=3, band=None):
     """The band whose mid-scale frequency is nearest the target, then the code nearest it.
 
-    Band frequency falls with the band number, so the search walks from start_band. The code is
-    found by secant steps from a 30% span over the full scale. Returns the band, the code and the
-    mid-scale frequency of every band visited.
+    Band frequency falls with the band number, so the search walks from start_band; a band given
+    skips the walk. The code is found by secant steps from a 30% span over the full scale.
+    Returns the band, the code and the mid-scale frequency of every band visited.
     """
     mids = {}
-    band = start_band
-    while True:
+    if band is None:
+        band = start_band
+        while True:
+            mids[band] = ring.frequency(band, 256)
+            neighbour = band + (1 if mids[band] > target else -1)
+            if not 0 <= neighbour <= 7 or neighbour in mids:
+                break
+            mids[neighbour] = ring.frequency(neighbour, 256)
+            if (mids[neighbour] > target) != (mids[band] > target):
+                break
+            band = neighbour
+        band = min(mids, key=lambda b: abs(math.log(mids[b] / target)))
+    else:
         mids[band] = ring.frequency(band, 256)
-        neighbour = band + (1 if mids[band] > target else -1)
-        if not 0 <= neighbour <= 7 or neighbour in mids:
-            break
-        mids[neighbour] = ring.frequency(neighbour, 256)
-        if (mids[neighbour] > target) != (mids[band] > target):
-            break
-        band = neighbour
-    band = min(mids, key=lambda b: abs(math.log(mids[b] / target)))
 
     known = {256: mids[band]}
     code = int(round(256 + (target / mids[band] - 1) / 0.3 * 511))

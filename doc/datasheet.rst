@@ -50,7 +50,8 @@ injection pulses and lets the ring drift with its own frequency error. Gated dec
 pairs, with the trim at the zero plus and minus the probe width d. Two that agree are early or late,
 and two that disagree lie inside the dead zone. Every decision and the applied zero take the sign of
 qpol, so both loops work on either crossing. The DAC code steps by one after four pairs in a row
-agree on its direction during pull-in, and after sixteen once locked. After a step, gated decisions
+agree on its direction during the pull-in of a cold start, and after sixteen once locked or from
+the first pair of a preset start, whose codes were calibrated before. After a step, gated decisions
 are ignored for 16 ckl cycles and until the zero loop has acquired the new phase. A locked code that
 reverses its direction within 1024 ckl cycles of a step is frozen instead, and the dead zone widens
 by margin until sixteen agreeing pairs move the code again.

@@ -639,3 +639,36 @@ Loop deck with a 3 ps step
   deck stopped at 73.5 ps on a vanishing step at the receiver's amplifier node. A 2.5 ps step ran
   (6435 points for 15 ns against 7940 at 2 ps, 14% less time) but moved the output phase by up to
   0.9 degrees against the 2 ps run, so the loop run keeps its 2 ps step.
+
+Preset code stepped at ff, repaired
+  The note "Preset code stepped at ff with the falling pick" above traces the step to gated
+  decisions that over-read the drift by about one LSB, which four agreeing pairs of pull-in then
+  follow. A preset start now takes the locked filter's sixteen agreeing pairs from its first pair,
+  since its codes were calibrated before, while a cold start keeps four pairs for its pull-in. In
+  loop bench runs with the phase step at 55 ns (frequency step 70 ns, stop 100 ns) the codes held
+  to the end of the run at tt (172), ss (289) and ff (199), with lock in 8.1, 18.0 and 4.9 ns
+  (schematic). The over-read itself is not repaired. A preset that is truly off now pulls in
+  slowly, at least 267 ns an LSB at 4.8 GHz (model testbench tb/tb_loop.sv: the -3 LSB preset
+  locks in 3.58 us against 0.60 us before).
+
+Phase response read from an unsettled ring
+  The phase-response runs of the earlier bench started each of their 25 runs from a 5 ns free
+  run, and at tt the 4.8 GHz reference still ran at 4.7904 GHz against 4.8017 GHz settled, so
+  every shift carried the reference's drift and the 4.8 GHz lock range read 78 and 80 MHz where the
+  settled ring gives 81 and 83 MHz (rising and falling edge). Each curve is now one run that
+  starts from a settled ring and applies its 24 pulses in turn.
+
+Recovery tails between pulses
+  With 24 pulses in one run, the ring between pulses runs 2e-4 fast at 4.8 GHz and tt (4.8026
+  against 4.8017 GHz settled), because each pulse leaves a slow tail of about 0.7 a cycle. With
+  three settling cycles after each pulse, points differed by up to 0.40 degree from pulses measured
+  ten cycles out, most of it a common offset of about 0.15 degree, and the slope at the rising zero
+  read -0.133 instead of -0.090 when the first pulse, which has no tail before it, fell near that
+  zero. The first pulse is placed near an extreme of the response, the runs settle four cycles
+  after each pulse, and the period between pulses is printed but not judged.
+
+A dry run of make test started the sign-off
+  The first form of ``make test`` started the sign-off in the background and the unit tests with
+  a recursive make on the same recipe line, and make runs any line that holds $(MAKE) even under
+  ``make -n``, so a dry run started a whole sign-off run. The sign-off now starts from a target
+  of its own and writes its status to a file that ``make test`` waits for.

@@ -789,3 +789,20 @@ def test_a_lowercase_run_folder_passes_the_folder_check(tmp_path):
         loop.check_tools(False, folder)
     except loop.spice.SimError as error:
         assert "capital" not in str(error)
+
+
+def test_the_lock_plot_of_a_kept_folder(tmp_path, capsys):
+    import plot_lock
+    run_dir = tmp_path / "loop"
+    run_dir.mkdir()
+    (run_dir / "header.spice").write_text("* tt\n.param vdd=0.7\n")
+    write_run(run_dir / "loop.txt", 60 * NS, lambda t: 20 + 70 * np.exp(-t / (4 * NS)),
+              [(0.0, 300)])
+    png = tmp_path / "lock.png"
+    assert plot_lock.main([str(tmp_path), "--plot", str(png), "--phase-step-ns", "55",
+                           "--run", "a named run"]) == 0
+    expected = 4 * np.log(70 / 5.0)
+    lock_ns = float(capsys.readouterr().out.split("=")[1])
+    assert lock_ns == pytest.approx(expected, abs=0.3)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert plot_lock.main([str(tmp_path / "none"), "--plot", str(png)]) == 1

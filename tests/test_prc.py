@@ -424,7 +424,8 @@ class Ring:
         self.corner = "tt"
         self.runs = []
 
-    def run(self, band, code):
+    def run(self, band, code, strict=False):
+        assert strict, "the pulse runs continue the ring, so its run must be strict"
         self.runs.append((band, code))
         return settled(band, code)
 
