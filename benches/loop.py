@@ -871,17 +871,6 @@ def kept_setting(folder):
     return int(found["band"]), int(found["code"])
 
 
-def kept_frequency(folder, band, code):
-    """Settled frequency of a kept ring run."""
-    path = Path(folder) / f"ring_b{band}_c{code}" / "settled.txt"
-    if not path.is_file():
-        raise spice.SimError(f"{path}: no such file")
-    found = spice.figures(path.read_text(errors="replace"))
-    if found.get("f_hz", 0.0) <= 0:
-        raise spice.SimError(f"{path}: no frequency")
-    return found["f_hz"]
-
-
 def kept_clock_start(deck, stop_ns, steps):
     """Start of the first forwarded-clock edge of a kept loop deck, in ps.
 
@@ -927,7 +916,7 @@ def kept_comparison(kept, workdir, steps, stop_ns, logic):
                              steps[0] * 1e-9)
         code = int(dac_code(data, vdd)[-1])
         low, high = parked_neighbours(code)
-        frequencies = [kept_frequency(kept / "ring", band, c) for c in (low, code, high)]
+        frequencies = [ringdeck.read_settled(kept / "ring", band, c) for c in (low, code, high)]
         _, lsb, f_code = parked_slope(band, code, *frequencies)
         clock_start_ps = kept_clock_start(run_dir / "loop.sp", stop_ns, steps)
     except (spice.SimError, measure.MeasureError, OSError) as error:

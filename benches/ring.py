@@ -35,6 +35,9 @@ def main(argv):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="write a PNG of the tuning ranges")
+    parser.add_argument("--kept", help="read the settled runs of a kept bench folder instead of "
+                        "simulating (for the plot)")
+    parser.add_argument("--run", help="the run, named in the plot's title")
     args = parser.parse_args(argv)
     workdir = Path(args.dir or spice.ROOT / "build" / "ring" / args.corner).resolve()
 
@@ -42,7 +45,11 @@ def main(argv):
     try:
         # every band at one end of the DAC, then at the other, so each run starts from the same
         # code in the band before
-        ends = {(band, code): ring.frequency(band, code) for code in (0, 511) for band in range(8)}
+        if args.kept:
+            ends = {(band, code): ringdeck.read_settled(args.kept, band, code)
+                    for code in (0, 511) for band in range(8)}
+        else:
+            ends = {(band, code): ring.frequency(band, code) for code in (0, 511) for band in range(8)}
         bands = {band: (ends[(band, 0)], ends[(band, 511)]) for band in range(8)}
         shares = overlaps(bands)
     except (spice.SimError, measure.MeasureError, ValueError) as error:
@@ -55,9 +62,10 @@ def main(argv):
         print(f"dac_span_band{band} = {high / low:.4f}")
     for band, share in shares.items():
         print(f"overlap_band{band}_pct = {share:.2f}")
-    print(f"ring_runs = {sum(run.runs for run in ring.done.values())}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    if not args.kept:
+        print(f"ring_runs = {sum(run.runs for run in ring.done.values())}")
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     print(f"f_low_ghz = {bands[7][0] / 1e9:.4f}")
     print(f"f_high_ghz = {bands[0][1] / 1e9:.4f}")
     print(f"overlap_min_pct = {min(shares.values()):.2f}")
@@ -72,7 +80,8 @@ def main(argv):
         axes.axhspan(3.2, 4.8, color="0.9")
         axes.set_xlabel("DAC code")
         axes.set_ylabel("frequency (GHz)")
-        axes.set_title(f"ring tuning, {args.corner}, schematic")
+        title = f"ring tuning, {args.corner}, schematic"
+        axes.set_title(f"{title}, {args.run}" if args.run else title, fontsize=8 if args.run else 10)
         axes.legend(fontsize=6, ncol=2)
         figure.tight_layout()
         figure.savefig(args.plot)

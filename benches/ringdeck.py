@@ -217,6 +217,17 @@ def extrapolate(series):
     return float(third - near * near / (near - far))
 
 
+def read_settled(folder, band, code):
+    """Settled frequency of a setting that a kept bench folder ran."""
+    path = Path(folder) / f"ring_b{band}_c{code}" / "settled.txt"
+    if not path.is_file():
+        raise spice.SimError(f"{path}: no such file")
+    found = spice.figures(path.read_text(errors="replace"))
+    if found.get("f_hz", 0.0) <= 0:
+        raise spice.SimError(f"{path}: no frequency")
+    return found["f_hz"]
+
+
 @dataclass
 class Settled:
     band: int

@@ -472,53 +472,44 @@ Figures
    * - Figure
      - Value
      - Source and run
-   * - Lock from preset codes at tt, output within 5 degrees
-     - 8.0 ns, band 2 code 172 held, parked 0.39 LSB above the injection
-     - schematic, loop bench at tt in the sign-off run of afef9ec (row lock_typical met)
-   * - Lock at ss, ff, ss_wires and ff_wires
-     - ss 18.1 ns (code 289 held, parked 0.52 LSB below), ss_wires 11.8 ns (code 363 held, 0.39
-       LSB below), ff_wires 4.3 ns (code 292 held, 0.24 LSB below); ff locked in 4.3 ns but
-       stepped its code from 199 to 198 at 88.1 ns, before the phase step (a miss)
-     - schematic, loop bench in the sign-off run of afef9ec
-   * - Model against transistors, 45 degree phase step and 0.2% frequency step
-     - relock time constant within 14.5% at tt, 4.4% at ss, 2.0% at ss_wires and 7.1% at
-       ff_wires; static phase change 31.6% off at tt (a miss), within 8.0% at ss, 4.1% at
-       ss_wires and 8.2% at ff_wires; ff not judged
-     - schematic and model, loop bench in the sign-off run of afef9ec
-   * - Lock and model comparisons with the phase step at 130 ns
-     - lock at tt 98.9 ns (code 172 stepped to 171 at 101.5 ns and held, 0.61 LSB below), ss
-       18.1 ns, ff 4.3 ns (code 199 stepped to 198 at 88.1 ns and held), ss_wires 11.9 ns,
-       ff_wires 4.3 ns; relock time constant within 13.0% and static phase change within 7.8% at
-       every corner
-     - schematic and model, loop bench runs with ``--phase-step-ns 130 --frequency-step-ns 145
-       --stop-ns 175`` on the cells, logic and benches of e85c273 (not run in CI)
+   * - Lock from preset codes, output within 5 degrees, code held over the 20 ns before the
+       phase step
+     - tt 8.0 ns (band 2 code 172, parked +0.40 LSB), ss 18.0 ns (band 1 code 289,
+       -0.55 LSB), ff 4.9 ns (band 3 code 199, +0.16 LSB); no code step and no slip
+       to the end of the 90 ns run
+     - schematic, loop bench in the sign-off run of ba4b38a (rows lock_typical and lock met)
+   * - Model against transistors, 45 degree phase step at 45 ns and 0.2% frequency step at 60 ns
+     - relock time constant within 8.9% at tt, 8.4% at ss and 20.94% at ff (a miss);
+       static phase change within 1.5% at tt, 1.6% at ss and 15.0% at ff
+     - schematic and model, loop bench in the sign-off run of ba4b38a
    * - Lock range, the lesser of 3.2 and 4.8 GHz
-     - tt 71.3 MHz, ss 83.4 MHz, ff 60.0 MHz, ss_wires 101.5 MHz, ff_wires 76.5 MHz
-     - schematic, blocks bench in the sign-off run of afef9ec (row lock_range met)
+     - tt 71.7 MHz, ss 85.1 MHz, ff 60.9 MHz
+     - schematic, blocks bench in the sign-off run of ba4b38a (row lock_range met)
    * - Ring, slowest band at code 0 / fastest band at code 511
-     - tt 2.04 / 7.34 GHz, ss 1.95 / 5.72 GHz, ff 2.06 / 9.26 GHz, ss_wires 1.81 / 5.04 GHz,
-       ff_wires 1.96 / 8.34 GHz
-     - schematic, ring bench in the sign-off run of afef9ec
+     - tt 2.04 / 7.34 GHz, ss 1.95 / 5.72 GHz, ff 2.06 / 9.26 GHz
+     - schematic, ring bench in the sign-off run of ba4b38a
    * - Least overlap of adjacent bands
-     - tt 69.6%, ss 62.0%, ff 71.4%, ss_wires 60.5%, ff_wires 71.4%
-     - schematic, ring bench in the sign-off run of afef9ec
-   * - Largest DAC carry step, band nearest 4.8 GHz
-     - 0.73 to 1.26 LSB at tt, 0.71 to 1.31 LSB at ss, 0.77 to 1.22 LSB at ff (against the
-       mean LSB of the carry's half of the range; every carry steps up)
-     - schematic, blocks bench in the sign-off run of afef9ec
-   * - Slimmer pulse width, rising / falling edge
-     - tt 10.6 / 10.6 ps, ss 13.6 / 13.6 ps, ff 8.6 / 8.5 ps, ss_wires 15.8 / 15.7 ps,
-       ff_wires 9.7 / 9.6 ps
-     - schematic, benches/slimmer.py at each corner, bench loads
+     - tt 69.6%, ss 62.1%, ff 71.4%
+     - schematic, ring bench in the sign-off run of ba4b38a
+   * - Doubled wire loads (ss_wires, ff_wires)
+     - every row with its margin in doc/margins.rst
+     - schematic and model, the margins run and the sign-off run that doc/margins.rst names
+   * - DAC carry step, band nearest 4.8 GHz, against the mean LSB of the carry's half
+     - 0.75 to 1.27 LSB at tt, 0.66 to 1.47 LSB at ss, 0.72 to 1.22 LSB at ff (LSB 4.90 MHz in the lower half and 2.88 in the upper at tt, 3.54 MHz in the lower half and 1.93 in the upper at ss, 5.58 MHz in the lower half and 3.54 in the upper at ff)
+     - schematic, blocks bench in the sign-off run of ba4b38a
+   * - Slimmer pulse width at 4.8 GHz, rising / falling edge
+     - tt 10.6 / 10.6 ps, ss 13.6 / 13.7 ps, ff 8.6 / 8.5 ps
+     - schematic, blocks bench in the sign-off run of ba4b38a
    * - Coarse delay, injection centre after the pick centre, codes 0 and 7
      - tt 3.2 and 40.7 ps, ss 4.9 and 63.3 ps, ff 2.0 and 26.2 ps
      - schematic, benches/slimmer.py
-   * - Sampler decision zero after the pick, 4.8 GHz, with the slimmer's own pick
-     - tt 12.7 ps, ss 16.2 ps
-     - schematic, blocks bench in the sign-off run
+   * - Sampler decision zero after the pick, 4.8 GHz, with the slimmer's own pick; worst offset
+       over five seeds
+     - 12.7 ps and 49.4 mV at tt, 16.2 ps and 57.2 mV at ss, 9.8 ps and 43.9 mV at ff (target 15 ps at ss)
+     - schematic, blocks bench in the sign-off run of ba4b38a
    * - Sampler offset trim step
-     - 2.93 mV at tt (0.33 degree of the I crossing at 4.8 GHz), 2.69 mV at ss
-     - schematic, benches/sampler.py
+     - 2.93 mV (0.32 degree) at tt, 2.84 mV (0.36 degree) at ss, 2.75 mV (0.29 degree) at ff
+     - schematic, blocks bench in the sign-off run of ba4b38a
    * - Receiver duty distortion and supply current at 2.4 GHz, 200 mVppd
      - tt -0.04% and 35 uA, ss -0.34% and 31 uA, ff +0.33% and 47 uA
      - schematic, benches/rx.sp at tt, ss and ff, ``make decks``

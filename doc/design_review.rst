@@ -273,3 +273,15 @@ now covers it follow. Figures are schematic unless marked model.
      - The slimmer's release pulse (rel, relb) has no skip gate, and the ring's latch takes it.
      - Slimmer bench: 24 of 24 release pulses while skip was high at every corner. The
        standby sequence is not built (signoff/pending, standby_exit).
+   * - R23
+     - Five corners of heavy benches leave no room in CI for the rest of the specification. A
+       clean clone's ``.ci/run`` took 58 minutes on 8 cores and 389 core-minutes with a third of
+       the rows not built.
+     - serious
+     - CI signs off tt, ss and ff, and the doubled-wire corners run from ``make margins``
+       (margins/suwquad_wires.toml) into the generated doc/margins.rst. The ring, blocks and
+       loop benches share one ring module whose runs start from a settled node state and count
+       a few cycles, the phase response takes one run per pulse edge, no ring setting runs twice
+       in one bench, the loop run ends at 90 ns, and the sign-off runs beside the unit tests.
+     - The wall time that ``.ci/run`` prints on a clean clone and the README's budget table:
+       41 min 18 s on 8 cores for commit ba4b38a, and ring 5.6 / 6.8 / 5.8, blocks 46.3 / 47.1 / 51.3 and loop 42.9 / 42.1 / 46.2 core-minutes at tt, ss and ff against budgets of 4, 15 and 35.

@@ -672,3 +672,20 @@ A dry run of make test started the sign-off
   a recursive make on the same recipe line, and make runs any line that holds $(MAKE) even under
   ``make -n``, so a dry run started a whole sign-off run. The sign-off now starts from a target
   of its own and writes its status to a file that ``make test`` waits for.
+
+Model relock at ff with the phase step at 45 ns
+  In the sign-off run of e5cb682, with the phase step at 45 ns, the model's relock time constant
+  agreed with the transistors' within 8.9% at tt and 8.5% at ss but was 20.94% off at ff (1.33 ns
+  on transistors, 1.61 ns in the model). At ff the transistor loop's zero settles early and its
+  gating starts at 25.6 ns, so its relock carries gating bumps, while the model's logic starts
+  from register writes about 22 ns after its own reset and has not gated by the step. Drawing the
+  model's clock 64 half periods ahead of the transistor run's, so that its logic starts as early,
+  brought ff to 10.9% but tt to 17.1% and ss to 49.2%, and a loop bench run with the phase step at
+  55 ns gave 48.7% at ff, so neither was kept. The row stays listed for ff.
+
+Sign-off run over 40 minutes with the ring table in one chain
+  The first clean-clone run of the three-corner sign-off (e5cb682) took 45 minutes of wall time:
+  the loop runs ended after about 36 minutes, but each blocks bench ran its 30 ring-table
+  settings one after another at nice 5 and then its four phase-response curves two at a time, and
+  the last of them ended at 45 minutes. The ring table now runs as two independent chains of four
+  bands, and the two frequencies of the phase response run side by side.

@@ -737,14 +737,14 @@ def test_kept_folder_readers(tmp_path):
     ring = tmp_path / "ring" / "ring_b3_c268"
     ring.mkdir(parents=True)
     (ring / "settled.txt").write_text("f_hz = 4.79842e+09\nvv = 0.5\nvr = 0.45\nruns = 2\n")
-    assert loop.kept_frequency(tmp_path / "ring", 3, 268) == pytest.approx(4.79842e9)
+    assert loop.ringdeck.read_settled(tmp_path / "ring", 3, 268) == pytest.approx(4.79842e9)
     (tmp_path / "preset.txt").write_text("band = 3\ncode = 268\n")
     assert loop.kept_setting(tmp_path) == (3, 268)
     (ring / "settled.txt").write_text("vv = 0.5\n")
     with pytest.raises(loop.spice.SimError):
-        loop.kept_frequency(tmp_path / "ring", 3, 268)
+        loop.ringdeck.read_settled(tmp_path / "ring", 3, 268)
     with pytest.raises(loop.spice.SimError):
-        loop.kept_frequency(tmp_path / "ring", 3, 276)
+        loop.ringdeck.read_settled(tmp_path / "ring", 3, 276)
     (tmp_path / "preset.txt").write_text("band = 3\n")
     with pytest.raises(loop.spice.SimError):
         loop.kept_setting(tmp_path)

@@ -200,3 +200,14 @@ def test_a_ring_that_never_settles_fails(tmp_path):
     with pytest.raises(spice.SimError, match="did not settle"):
         ring.run(2, 256)
     assert len(ring.calls) == ringdeck.RUNS
+
+
+def test_a_kept_setting_reads_back_and_a_missing_one_fails(tmp_path):
+    ring = FakeRing(tmp_path)
+    run = ring.run(1, 40)
+    assert ringdeck.read_settled(tmp_path, 1, 40) == pytest.approx(run.f_hz, rel=1e-8)
+    with pytest.raises(spice.SimError):
+        ringdeck.read_settled(tmp_path, 1, 41)
+    (tmp_path / "ring_b1_c40" / "settled.txt").write_text("vv = 0.5\n")
+    with pytest.raises(spice.SimError):
+        ringdeck.read_settled(tmp_path, 1, 40)
