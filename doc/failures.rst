@@ -689,3 +689,11 @@ Sign-off run over 40 minutes with the ring table in one chain
   settings one after another at nice 5 and then its four phase-response curves two at a time, and
   the last of them ended at 45 minutes. The ring table now runs as two independent chains of four
   bands, and the two frequencies of the phase response run side by side.
+
+Margins run's ring benches timed out
+  The first margins run was started at nice 19 beside a clean-clone sign-off run, so that it would
+  not take cores from the run being timed. Its ring benches at ss_wires and ff_wires got almost
+  no processor while the sign-off run lasted and were stopped by their 30-minute time-out after
+  two settings each, so the margin table has no ring rows at those corners from that run. The
+  ring bench was then run on its own at both corners (figures in signoff/pending). A margins run
+  is best made alone.

@@ -13,7 +13,7 @@ ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers -->
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit ba4b38a, at the corners tt, ss and ff. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
+Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit ba4b38a, at the corners tt, ss and ff. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Its one run so far (ba4b38a) was made at nice 19 beside the sign-off run and most of its benches timed out, so it must be made again on its own; the ring bench run alone meets coverage and overlap at both corners (`signoff/pending`). Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
