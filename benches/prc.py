@@ -183,7 +183,7 @@ def rest_state(folder, corner, edge):
         return {node: value for node, value in state.items() if node not in SOURCES}
 
 
-def pulse_deck(settled, rest, edge, pulses, step_ps=STEP_PS, fraction=0.5):
+def pulse_deck(settled, rest, edge, pulses, step_ps=STEP_PS, stop=None):
     """One run from a settled state of the ring and the slimmer's rest state, with the slimmer
     on the ring's injection inputs."""
     period = 1.0 / settled.f_hz
@@ -191,7 +191,8 @@ def pulse_deck(settled, rest, edge, pulses, step_ps=STEP_PS, fraction=0.5):
     held.update(rest)
     body = ringdeck.netlist(settled.band, settled.code, stimulus(edge, pulses, period))
     vectors = " ".join(f"v({node})" for node in PROBES)
-    stop = ringdeck.stop_time(pulses.stop, step_ps, fraction)
+    if stop is None:
+        stop = ringdeck.stop_time(pulses.stop, step_ps)
     return f"""phase response at band {settled.band} code {settled.code}, {edge} clock edge
 {body}
 {ringdeck.start_lines(held)}
@@ -393,18 +394,8 @@ def measure_response(folder, ring, band, code, edge, spacing=SPACING_CYCLES, ste
     pulses = plan(first, period, spacing)
     rest = rest_state(Path(folder) / "rest", ring.corner, edge)
     folder = spice.prepare(folder, ring.corner)
-    for retry, fraction in enumerate(ringdeck.STOP_FRACTIONS):
-        (folder / "prc.sp").write_text(pulse_deck(settled, rest, edge, pulses, step_ps, fraction))
-        try:
-            spice.run(folder / "prc.sp", folder)
-            break
-        except spice.SimError as error:
-            # a run that ends on a vanishing step at its stop is made again with its stop at
-            # another place between two grid points
-            stop = ringdeck.stop_time(pulses.stop, step_ps, fraction)
-            if (not ringdeck.ended_at_stop(folder / "prc.log", stop, step_ps)
-                    or retry == len(ringdeck.STOP_FRACTIONS) - 1):
-                raise error
+    ringdeck.run_to_stop(folder, "prc", pulses.stop,
+                         lambda stop: pulse_deck(settled, rest, edge, pulses, step_ps, stop), step_ps)
     vdd = spice.corner_value(folder, "vdd")
     curve, spreads, cycles, phase, f_run = reduce_run(folder / "prc.txt", vdd, edge, period)
     return Response(band, code, edge, settled.f_hz, settled.vv, f_run, phase, curve, spreads,

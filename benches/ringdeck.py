@@ -144,6 +144,25 @@ def ended_at_stop(log, stop_s, step_ps=STEP_PS):
     return bool(match) and abs(float(match.group(1)) - stop_s) < step_ps * 1e-12
 
 
+def run_to_stop(folder, name, stop_s, write, step_ps=STEP_PS):
+    """Write a deck with write(stop) and run it, its stop taken off the step grid.
+
+    Some runs end on a vanishing step exactly at their stop time, though every point before it
+    was computed. Such a run is made again with its stop at another place between two grid
+    points; a failure anywhere else stands.
+    """
+    folder = Path(folder)
+    for retry, fraction in enumerate(STOP_FRACTIONS):
+        stop = stop_time(stop_s, step_ps, fraction)
+        (folder / f"{name}.sp").write_text(write(stop))
+        try:
+            return spice.run(folder / f"{name}.sp", folder)
+        except spice.SimError:
+            last = retry == len(STOP_FRACTIONS) - 1
+            if last or not ended_at_stop(folder / f"{name}.log", stop, step_ps):
+                raise
+
+
 def read_state(path, required=SUPPLIES + ("ri_p", "ri_n")):
     """Node voltages at the last point of a binary raw file, device-internal nodes left out."""
     path = Path(path)
@@ -248,7 +267,7 @@ class Ring:
     The first setting starts from the preset and runs BOOT_NS. Every other setting starts from the
     final state of the nearest setting run so far, with its supplies moved to where that run's
     supplies were heading, and runs a few cycles. A run is repeated from its own final state until
-    its frequency drifts by less than DRIFT over its cycles.
+    its frequency drifts by less than TAIL over its cycles, or DRIFT for a strict run.
     """
 
     def __init__(self, workdir, corner=None):
@@ -283,19 +302,8 @@ class Ring:
 
     def simulate(self, folder, band, code, stop_s, state):
         folder = spice.prepare(folder, self.corner)
-        for retry, fraction in enumerate(STOP_FRACTIONS):
-            stop = stop_time(stop_s, fraction=fraction)
-            (folder / "ring.sp").write_text(deck(f"ring at band {band} code {code}",
-                                                 netlist(band, code), stop, state))
-            try:
-                spice.run(folder / "ring.sp", folder)
-                break
-            except spice.SimError as error:
-                # Some runs end on a vanishing step exactly at their stop time, though every
-                # point before it was computed. Such a run is made again with its stop at
-                # another place between two grid points; a failure anywhere else stands.
-                if not ended_at_stop(folder / "ring.log", stop) or retry == len(STOP_FRACTIONS) - 1:
-                    raise error
+        run_to_stop(folder, "ring", stop_s, lambda stop: deck(f"ring at band {band} code {code}",
+                                                               netlist(band, code), stop, state))
         time, signals = measure.read_wrdata(folder / "ring.txt", list(NODES + SUPPLIES))
         final = read_state(folder / "state.raw")
         (folder / "state.raw").unlink()

@@ -211,3 +211,43 @@ def test_a_kept_setting_reads_back_and_a_missing_one_fails(tmp_path):
     (tmp_path / "ring_b1_c40" / "settled.txt").write_text("vv = 0.5\n")
     with pytest.raises(spice.SimError):
         ringdeck.read_settled(tmp_path, 1, 40)
+
+
+def test_a_run_ending_at_its_stop_is_made_again_and_any_other_failure_stands(tmp_path, monkeypatch):
+    stops = []
+
+    def failing_at(times):
+        def run(deck, folder):
+            stop = stops[-1]
+            if len(stops) <= times:
+                (tmp_path / "ring.log").write_text(
+                    f"Timestep too small; time = {stop:.6e}, timestep = 3e-24\n")
+                raise spice.SimError("vanishing step")
+            return "run_done"
+        return run
+
+    def write(stop):
+        stops.append(stop)
+        return f"deck {stop}"
+
+    monkeypatch.setattr(spice, "run", failing_at(2))
+    assert ringdeck.run_to_stop(tmp_path, "ring", 3.17e-9, write) == "run_done"
+    assert [round(s / 2.5e-12 % 1, 3) for s in stops] == [0.5, 0.3, 0.8]
+    assert (tmp_path / "ring.sp").read_text() == f"deck {stops[-1]}"
+
+    stops.clear()
+    monkeypatch.setattr(spice, "run", failing_at(3))
+    with pytest.raises(spice.SimError):
+        ringdeck.run_to_stop(tmp_path, "ring", 3.17e-9, write)
+    assert len(stops) == 3
+
+    stops.clear()
+
+    def elsewhere(deck, folder):
+        (tmp_path / "ring.log").write_text("Timestep too small; time = 1.0e-10, timestep = 3e-24\n")
+        raise spice.SimError("early stop")
+
+    monkeypatch.setattr(spice, "run", elsewhere)
+    with pytest.raises(spice.SimError):
+        ringdeck.run_to_stop(tmp_path, "ring", 3.17e-9, write)
+    assert len(stops) == 1
