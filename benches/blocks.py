@@ -57,34 +57,6 @@ class Figures:
             self.path.write_text("\n".join(self.lines) + "\n")
 
 
-def phase_response(chains, bands, workdir, figures):
-    """The ring's response to one pulse at 4.8 and 3.2 GHz, both clock edges.
-
-    Each frequency's band is the ring table's nearest, and its code is searched on the chain that
-    ran that band, so only the codes of the search are new. The two frequencies run side by
-    side, each with its two edges at once.
-    """
-    middles = {b: codes[256] for b, codes in bands.items()}
-    nearest = {name: tuning.nearest_band(middles, target) for name, target in prc.FREQUENCIES.items()}
-
-    # frequencies whose bands share a chain run one after another, since a chain's runs start
-    # from each other
-    def measure(chain):
-        found = {}
-        for name in [name for name in prc.FREQUENCIES if chain_of(nearest[name]) == chain]:
-            setting = ringdeck.nearest_setting(chains[chain], prc.FREQUENCIES[name],
-                                               band=nearest[name])[:2]
-            found.update(prc.curves(chains[chain], {name: setting}, workdir=workdir, jobs=2))
-        return found
-
-    with ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
-        responses = {}
-        for found in pool.map(measure, range(len(CHAINS))):
-            responses.update(found)
-    for line in prc.report(responses):
-        figures.echo(line)
-
-
 # The ring table runs as two chains of bands side by side. Each chain starts once from the
 # preset and then from its own runs, so the two are independent and every setting runs once.
 CHAINS = ((0, 1, 2, 3), (4, 5, 6, 7))
@@ -94,46 +66,113 @@ def chain_of(band):
     return next(index for index, chain in enumerate(CHAINS) if band in chain)
 
 
-def ring_table(chains, figures):
-    """Every band at codes 256, 0 and 511, then the carries of the band nearest 4.8 GHz.
+class RingStages:
+    """The ring table and the phase response, one pipeline a chain.
 
-    Within a chain each code runs through every band before the next code, so each run starts
-    from the same code in the band before. Returns the table and the run of the carry code
-    nearest 4.8 GHz, which the sampler replays.
+    Each chain runs its bands at code 256, waits for the other chain's, and so knows the band
+    nearest 4.8 GHz (for the carries) and the bands of the phase response. It then runs its bands
+    at codes 0 and 511, the carries if it holds that band, and at once the phase response of the
+    frequencies whose bands it holds, so neither chain waits for the other's table. Within a chain
+    each code runs through every band before the next code, so each run starts from the same code
+    in the band before.
     """
-    def chain_table(ring, chain):
-        table = {band: {} for band in chain}
-        for code in (256, 0, 511):
-            for band in chain:
-                table[band][code] = ring.frequency(band, code)
-        return table
 
-    bands = {}
-    with ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
-        for found in pool.map(chain_table, chains, CHAINS):
-            bands.update(found)
-    for band in range(8):
-        for code, name in zip(tuning.ENDS, ("low", "mid", "high")):
-            figures.add(f"band{band}_{name}_ghz", bands[band][code] / 1e9)
+    def __init__(self, chains, workdir, figures):
+        self.chains = chains
+        self.workdir = workdir
+        self.figures = figures
+        self.bands = {}
+        self.middles_known = threading.Barrier(len(CHAINS))
+        self.table_done = threading.Event()
+        self.lock = threading.Lock()
+        self.tables_left = len(CHAINS)
+        self.table_error = None
+        self.wave = None
+        self.responses = {}
 
-    band = tuning.nearest_band({b: codes[256] for b, codes in bands.items()}, TARGET_HZ)
-    ring = chains[chain_of(band)]
-    frequencies = dict(bands[band])
-    carries = [code for carry in tuning.CARRIES for code in (carry - 1, carry)]
-    for code in carries:
-        frequencies[code] = ring.frequency(band, code)
-    steps = tuning.carry_steps(frequencies)
-    figures.add("carry_band", band)
-    figures.add("dac_lsb_low_mhz", (frequencies[256] - frequencies[0]) / 256 / 1e6)
-    figures.add("dac_lsb_high_mhz", (frequencies[511] - frequencies[256]) / 255 / 1e6)
-    for code, step in steps.items():
-        figures.add(f"dac_carry_step_{code}_lsb", step)
-    figures.add("dac_carry_step_max_lsb", max(steps.values()))
-    figures.add("dac_carry_step_min_lsb", min(steps.values()))
-    figures.add("dac_carry_step_lsb", tuning.worst_carry(steps))
-    wave = ring.run(band, min(carries, key=lambda code: abs(frequencies[code] - TARGET_HZ)),
-                    wave=True)
-    return bands, wave
+    def run(self):
+        """Returns the failed stage names; the table is done (or failed) when table_done is set."""
+        with ThreadPoolExecutor(max_workers=len(CHAINS)) as pool:
+            outcomes = list(pool.map(self.chain, range(len(CHAINS))))
+        failed = []
+        if self.table_error or any(outcome == "ring" for outcome in outcomes):
+            failed.append("ring")
+        if failed or any(outcome for outcome in outcomes):
+            failed.append("phase response")
+        else:
+            for line in prc.report(self.responses):
+                self.figures.echo(line)
+        return failed
+
+    def chain(self, index):
+        ring = self.chains[index]
+        try:
+            try:
+                for band in CHAINS[index]:
+                    self.bands.setdefault(band, {})[256] = ring.frequency(band, 256)
+            finally:
+                self.middles_known.wait()
+            if any(256 not in self.bands.get(band, {}) for band in range(8)):
+                raise BenchError("the other chain has no band at code 256")
+            middles = {band: codes[256] for band, codes in self.bands.items()}
+            for code in (0, 511):
+                for band in CHAINS[index]:
+                    self.bands[band][code] = ring.frequency(band, code)
+            carry_band = tuning.nearest_band(middles, TARGET_HZ)
+            if chain_of(carry_band) == index:
+                self.carries(ring, carry_band)
+        except (BenchError, MeasureError, spice.SimError, OSError, threading.BrokenBarrierError) as error:
+            print(f"blocks: ring: {error}", file=sys.stderr)
+            self.table_finished(error)
+            return "ring"
+        self.table_finished(None)
+
+        try:
+            for name, target in prc.FREQUENCIES.items():
+                band = tuning.nearest_band(middles, target)
+                if chain_of(band) != index:
+                    continue
+                setting = ringdeck.nearest_setting(ring, target, band=band)[:2]
+                found = prc.curves(ring, {name: setting}, workdir=self.workdir, jobs=2)
+                with self.lock:
+                    self.responses.update(found)
+        except (BenchError, MeasureError, spice.SimError, OSError) as error:
+            print(f"blocks: phase response: {error}", file=sys.stderr)
+            return "phase response"
+        return None
+
+    def carries(self, ring, band):
+        """The carries of the band nearest 4.8 GHz and the run that the sampler replays."""
+        frequencies = dict(self.bands[band])
+        carries = [code for carry in tuning.CARRIES for code in (carry - 1, carry)]
+        for code in carries:
+            frequencies[code] = ring.frequency(band, code)
+        steps = tuning.carry_steps(frequencies)
+        self.carry_lines = [("carry_band", band),
+                            ("dac_lsb_low_mhz", (frequencies[256] - frequencies[0]) / 256 / 1e6),
+                            ("dac_lsb_high_mhz", (frequencies[511] - frequencies[256]) / 255 / 1e6)]
+        self.carry_lines += [(f"dac_carry_step_{code}_lsb", step) for code, step in steps.items()]
+        self.carry_lines += [("dac_carry_step_max_lsb", max(steps.values())),
+                             ("dac_carry_step_min_lsb", min(steps.values())),
+                             ("dac_carry_step_lsb", tuning.worst_carry(steps))]
+        nearest = min(carries, key=lambda code: abs(frequencies[code] - TARGET_HZ))
+        self.wave = ring.run(band, nearest, wave=True)
+
+    def table_finished(self, error):
+        """The last chain to finish its table prints it and lets the sampler start."""
+        with self.lock:
+            if error is not None:
+                self.table_error = error
+            self.tables_left -= 1
+            if self.tables_left:
+                return
+        if self.table_error is None:
+            for band in range(8):
+                for code, name in zip(tuning.ENDS, ("low", "mid", "high")):
+                    self.figures.add(f"band{band}_{name}_ghz", self.bands[band][code] / 1e9)
+            for name, value in self.carry_lines:
+                self.figures.add(name, value)
+        self.table_done.set()
 
 
 def slimmer_figures(workdir, corner, figures):
@@ -308,52 +347,37 @@ def main(argv):
 
     os.nice(NICE)
 
-    # Every block is measured even when one fails, and the fit needs them all. The phase
-    # response starts from the ring table's settled runs, so it follows the table in the same
-    # thread. The slimmer runs beside the table, and the sampler, which replays a ring run with
-    # the slimmer's pick width, follows both.
+    # Every block is measured even when one fails, and the fit needs them all. The slimmer runs
+    # beside the ring's chains, and the sampler, which replays a ring run with the slimmer's pick
+    # width, follows the table and the slimmer.
     chains = [ringdeck.Ring(workdir / "ring" / f"chain{index}", args.corner)
               for index in range(len(CHAINS))]
+    stages = RingStages(chains, workdir, figures)
     measured = {}
     failed = []
 
-    def attempt(name, stage):
-        try:
-            stage()
-            return True
-        except (BenchError, MeasureError, spice.SimError, OSError) as error:
-            failed.append(name)
-            print(f"blocks: {name}: {error}", file=sys.stderr)
-            return False
-
-    table_done = threading.Event()
-
-    def ring_stages():
-        table = attempt("ring", lambda: measured.update(zip(("bands", "wave"),
-                                                                ring_table(chains, figures))))
-        table_done.set()
-        if table:
-            attempt("phase response",
-                    lambda: phase_response(chains, measured["bands"], workdir, figures))
-        else:
-            failed.append("phase response")
-            print("blocks: phase response: no ring table to start from", file=sys.stderr)
-
     def pulse_stages():
-        attempt("slimmer", lambda: measured.update(pulses=slimmer_figures(workdir, args.corner,
-                                                                          figures)))
-        table_done.wait()
-        if {"wave", "pulses"} <= set(measured):
-            attempt("sampler", lambda: sampler_figures(workdir, args.corner, measured["wave"],
-                                                       measured["pulses"]["pick_width_ps"],
-                                                       figures))
-        else:
+        try:
+            measured["pulses"] = slimmer_figures(workdir, args.corner, figures)
+        except (BenchError, MeasureError, spice.SimError, OSError) as error:
+            failed.append("slimmer")
+            print(f"blocks: slimmer: {error}", file=sys.stderr)
+        stages.table_done.wait()
+        if stages.wave is None or "pulses" not in measured:
             failed.append("sampler")
             print("blocks: sampler: no ring run to replay or no pick width", file=sys.stderr)
+            return
+        try:
+            sampler_figures(workdir, args.corner, stages.wave, measured["pulses"]["pick_width_ps"],
+                            figures)
+        except (BenchError, MeasureError, spice.SimError, OSError) as error:
+            failed.append("sampler")
+            print(f"blocks: sampler: {error}", file=sys.stderr)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for job in [pool.submit(ring_stages), pool.submit(pulse_stages)]:
-            job.result()
+        jobs = [pool.submit(stages.run), pool.submit(pulse_stages)]
+        failed += jobs[0].result()
+        jobs[1].result()
 
     if not failed:
         try:
@@ -367,6 +391,8 @@ def main(argv):
         print(f"blocks: no model fit, because {', '.join(failed)} failed", file=sys.stderr)
 
     print(f"ring_runs = {sum(run.runs for ring in chains for run in ring.done.values())}")
+    for line in spice.core_minutes_lines():
+        print(line)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     return 1 if failed else 0

@@ -96,7 +96,7 @@ CLOCK_LOW, CLOCK_HIGH, CLOCK_EDGE = 0.275, 0.425, 40e-12
 # the static phase after the frequency step has settled and been averaged.
 PHASE_STEP_NS = 45.0
 FREQUENCY_STEP_NS = 60.0
-STOP_NS = 90.0
+STOP_NS = 85.0
 PHASE_STEP_SHARE = 1.0 / 16.0
 PERIOD_CHANGE = -0.002
 WINDOW_CYCLES = 16
@@ -155,6 +155,8 @@ cqn qn 0 10f
 .ic v(xdut.ri_p)=0 v(xdut.ri_n)=0.45 v(xdut.rq_p)=0.45 v(xdut.rq_n)=0 v(xdut.en)=0.65
 .ic v(xdut.vv)={supplies[0]:.6g} v(xdut.xring.vr)={supplies[1]:.6g}
 {rx_ic}
+* only the probes are kept, which runs about 6% faster
+.save {probes}
 .option method=trap
 .tran 2p {stop_ns}n uic
 .control
@@ -466,8 +468,12 @@ def ungated_sample(time_s, skip, logic_clock):
 
     The split can stand until the logic clock's edge after skip falls, half a cycle later, and
     a bus that changes as skip rises can show the next split a time step early. The sample is
-    therefore taken in the middle of the last stretch that runs from half a logic cycle after
-    skip falls to skip's next rise, and a stretch shorter than a quarter cycle is passed over.
+    therefore taken in the last stretch that runs from half a logic cycle after skip falls to
+    skip's next rise, and a stretch shorter than a quarter cycle is passed over. The trim moves
+    only at rising logic clock edges, so the sample lies half a cycle after the latest edge that
+    leaves it a quarter cycle clear of the stretch's end, or in the middle of a stretch without
+    one. The latest sample is taken, because a run that has not gated yet may still have been
+    acquiring early in its one long stretch.
     """
     time_s = np.asarray(time_s, dtype=float)
     skip = np.asarray(skip, dtype=bool)
@@ -487,11 +493,15 @@ def ungated_sample(time_s, skip, logic_clock):
     if not stretches:
         raise measure.MeasureError("no stretch clear of gating before the step")
     start, end = stretches[-1]
-    return int(np.searchsorted(time_s, (start + end) / 2))
+    middles = np.asarray(logic_clock, dtype=float) + cycle / 2
+    middles = middles[(middles >= start) & (middles <= end - cycle / 4)]
+    return int(np.searchsorted(time_s, middles[-1] if len(middles) else (start + end) / 2))
 
 
 def lock_state(path, vdd, at, latency_guess):
-    """What the model needs of the transistor run in lock, read over the windows before at."""
+    """What the model needs of the transistor run in lock, read over the windows before at, and
+    of its start: the first pulse's position on the ring and the clock cycles that the logic
+    clock misses."""
     names = (["ip", "in", "ckin_p", "ckin_n", "xdut.ri_p", "xdut.ri_n", "xdut.inj", "skip", "ckl"]
              + [f"offset{i}" for i in range(6)] + [f"delay{i}" for i in range(3)]
              + [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)])
@@ -514,6 +524,13 @@ def lock_state(path, vdd, at, latency_guess):
     last = ungated_sample(time_s, data["skip"] > vdd / 2, logic_clock)
     half = 0.5 / FORWARDED_HZ
     all_centres, _ = step_response.pulses(time_s, data["xdut.inj"], vdd)
+
+    # A pulse that the start of the run makes before the first clock edge is passed over.
+    first_edge = measure.crossings(time_s, clock, 0.0, "both")[0]
+    all_ring = measure.crossings(time_s, data["xdut.ri_p"] - data["xdut.ri_n"], 0.0, "rise")
+    start_deg = step_response.first_pulse_position(all_ring, all_centres, first_edge)
+    missed = step_response.missed_cycles(measure.crossings(time_s, clock, 0.0, "rise"),
+                                         measure.crossings(time_s, data["ckl"], vdd / 2, "rise"))
     return {
         "code": int(dac_code(data, vdd)[-1]),
         "t0": int(bus_value(data, "offset", 6, vdd)[last]),
@@ -525,6 +542,8 @@ def lock_state(path, vdd, at, latency_guess):
         "logic_delay": step_response.following_delay(rises(clock), logic_clock),
         "output_delay": step_response.output_delay(ring, rises(data["ip"] - data["in"])),
         "gating": step_response.gating_phase(all_centres, at, 4 * window, half),
+        "start_deg": start_deg,
+        "missed_cycles": missed,
     }
 
 
@@ -635,21 +654,27 @@ def kept_positions(kept, folder, corner):
     return slimmer_positions(folder, corner)
 
 
-def side_runs(workdir, corner, ring, band, code):
+def side_runs(workdir, corner, ring, preset):
     """The model's build, the ring's responses and the slimmer's injection positions, one
     ngspice run at a time beside the loop run. The responses start from the preset's settled
     run, which the ring already holds, so this thread runs no ring setting of its own."""
-    binary = step_response.build_model(workdir / "build")
+    band, code = preset["band"], preset["code"]
+    binary = step_response.build_model(workdir / "build", preset)
     tables = {edge: response_table(workdir / f"4g8_{edge}", ring, band, code, edge)
               for edge in ("rise", "fall")}
     return binary, tables, slimmer_positions(workdir / "pulses", corner)
 
 
-def model_steps(binary, folder, edges, state, band, params, steps, stop_ns):
-    """The model on the transistor run's clock, its gating moved onto the transistor run's."""
+def model_steps(binary, folder, edges, state, params, steps, stop_ns):
+    """The model on the transistor run's clock, its gating moved onto the transistor run's.
+
+    The model starts as the transistor run does: its logic leaves reset at the preset codes,
+    its logic clock misses the same clock cycles, and its ring takes the first pulse at the
+    same position. Its zero then acquires alike, and gating begins at about the same time.
+    """
     crossings = edges[0] + CLOCK_EDGE / 2
-    settings = {"band": band, "code": state["code"], "t0": state["t0"], "delay": state["delay"],
-                "lock_deg": f"{state['lock_deg']:.4f}", "start_cycles": 0}
+    missed = state["missed_cycles"]
+    settings = {"start_deg": f"{state['start_deg']:.4f}", "start_cycles": missed}
     at = steps[0] * 1e-9
     span = 4 * WINDOW_CYCLES / FORWARDED_HZ
     half = 0.5 / FORWARDED_HZ
@@ -660,7 +685,7 @@ def model_steps(binary, folder, edges, state, band, params, steps, stop_ns):
     if gating is not None and state["gating"] is not None:
         shift = step_response.start_shift(state["gating"][0], gating[0], 2 * half, gating[1])
     if shift:
-        settings["start_cycles"] = shift
+        settings["start_cycles"] = missed + shift
         trace = step_response.run_model(binary, folder / "aligned", crossings, settings, params,
                                          stop_ns * 1e-9)
         gating = step_response.gating_phase(trace["kick"][:, 0], at, span, half)
@@ -728,7 +753,8 @@ def main(argv):
         print(f"preset_delay = {args.delay}")
 
         # the model's build and the ring's responses, beside the runs below
-        side_job = side.submit(side_runs, workdir / "model", args.corner, ring, band, code)
+        start_codes = {"band": band, "code": code, "t0": args.t0, "delay": args.delay}
+        side_job = side.submit(side_runs, workdir / "model", args.corner, ring, start_codes)
 
         library = build_logic(workdir, band, code, args.t0, args.delay)
         glue = logic_glue(library)
@@ -783,6 +809,8 @@ def main(argv):
     finally:
         side.shutdown(cancel_futures=True)
 
+    for line in spice.core_minutes_lines():
+        print(line)
     used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
     print(f"bench_core_minutes = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.3g}")
 
@@ -819,7 +847,7 @@ def step_comparison(corner, side_result, folder, run_dir, vdd, steps, stop_ns, b
         model_params(params, state, band, f_code, lsb, tables, injection,
                      f"suwquad model for the step comparison, {corner}, from {run_dir}")
         edges = clock_edges(stop_ns + 1.0, clock_start_ps, steps=steps)
-        model, extra = model_steps(binary, folder, edges, state, band, params, steps, stop_ns)
+        model, extra = model_steps(binary, folder, edges, state, params, steps, stop_ns)
         phase_error = step_response.error_pct(model["tau_ns"], transistors["tau_ns"])
         frequency_error = step_response.error_pct(model["shift_deg"], transistors["shift_deg"])
     except (spice.SimError, measure.MeasureError, step_response.ModelError, model_fit.FitError,
@@ -830,6 +858,8 @@ def step_comparison(corner, side_result, folder, run_dir, vdd, steps, stop_ns, b
     print(f"phase_step_deg = {720.0 * PHASE_STEP_SHARE:.4g}")
     print(f"frequency_step_pct = {-100.0 * PERIOD_CHANGE:.4g}")
     print(f"step_lock_position_deg = {state['lock_deg']:.2f}")
+    print(f"step_start_position_deg = {state['start_deg']:.2f}")
+    print(f"step_missed_cycles = {state['missed_cycles']}")
     print(f"step_rise_latency_ps = {state['rise_latency'] * 1e12:.2f}")
     print(f"step_fall_latency_ps = {state['fall_latency'] * 1e12:.2f}")
     print(f"step_output_delay_ps = {state['output_delay'] * 1e12:.2f}")
@@ -871,6 +901,26 @@ def kept_setting(folder):
     return int(found["band"]), int(found["code"])
 
 
+def reset_codes(path, vdd, band, code, clock_start):
+    """Preset codes of a loop run, read from the logic's outputs before the first clock edge.
+
+    The logic leaves reset only at its second ckl edge, so its code, trim and coarse delay show
+    the reset values of its library until then. The code must be the preset's.
+    """
+    names = ([f"offset{i}" for i in range(6)] + [f"delay{i}" for i in range(3)]
+             + [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)])
+    time_s, data = read_until(path, names, clock_start)
+    if len(time_s) < 2:
+        raise measure.MeasureError(f"{path}: no sample before the first clock edge")
+    found = {"band": band, "code": int(dac_code(data, vdd)[-1]),
+             "t0": int(bus_value(data, "offset", 6, vdd)[-1]),
+             "delay": int(bus_value(data, "delay", 3, vdd)[-1])}
+    if found["code"] != code:
+        raise measure.MeasureError(f"{path}: code {found['code']} before the first clock edge, "
+                                   f"the preset is {code}")
+    return found
+
+
 def kept_clock_start(deck, stop_ns, steps):
     """Start of the first forwarded-clock edge of a kept loop deck, in ps.
 
@@ -902,15 +952,16 @@ def kept_comparison(kept, workdir, steps, stop_ns, logic):
     """The model side of the step comparison, from a kept loop bench folder.
 
     The transistor run, the parked ring runs and the ring's response tables are read as the
-    bench left them. The model is built and run, and the slimmer's pulse table is measured
-    when the folder has none.
+    bench left them. The preset codes are read from the logic's outputs before the first clock
+    edge. The model is built and run, and the slimmer's pulse table is measured when the folder
+    has none.
     """
     kept = Path(kept).resolve()
     run_dir = kept / "loop"
     try:
         corner = kept_corner(run_dir)
         vdd = spice.corner_value(run_dir, "vdd")
-        band, _ = kept_setting(kept)
+        band, preset_code = kept_setting(kept)
         _, data = read_until(run_dir / "loop.txt",
                              [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)],
                              steps[0] * 1e-9)
@@ -919,6 +970,8 @@ def kept_comparison(kept, workdir, steps, stop_ns, logic):
         frequencies = [ringdeck.read_settled(kept / "ring", band, c) for c in (low, code, high)]
         _, lsb, f_code = parked_slope(band, code, *frequencies)
         clock_start_ps = kept_clock_start(run_dir / "loop.sp", stop_ns, steps)
+        start_codes = reset_codes(run_dir / "loop.txt", vdd, band, preset_code,
+                                  clock_start_ps * 1e-12)
     except (spice.SimError, measure.MeasureError, OSError) as error:
         print(f"loop: kept run: {error}", file=sys.stderr)
         return False
@@ -926,9 +979,11 @@ def kept_comparison(kept, workdir, steps, stop_ns, logic):
     print(f"code_end = {code}")
     print(f"lsb_mhz = {lsb / 1e6:.6g}")
     print(f"clock_start_ps = {clock_start_ps:.2f}")
+    print(f"preset_t0 = {start_codes['t0']}")
+    print(f"preset_delay = {start_codes['delay']}")
 
     def side_result():
-        binary = step_response.build_model(workdir / "build", logic)
+        binary = step_response.build_model(workdir / "build", start_codes, logic)
         tables = {edge: kept / "model" / f"4g8_{edge}" / "prc_table.txt" for edge in ("rise", "fall")}
         return binary, tables, kept_positions(kept, workdir / "pulses", corner)
 

@@ -125,62 +125,39 @@ def stimulus(edge, pulses, period):
     return CLOCK.format(clock=pwl("vck", "ck_src", clock), skip=pwl("vskip", "skip", skip))
 
 
-def rest_deck(edge, transient=False):
-    """The slimmer alone with the clock at rest before a pulsed edge.
-
-    The transient form starts from zero and writes its final state, for a corner where the
-    operating point fails.
-    """
+def rest_deck(edge):
+    """The slimmer alone from zero with the clock at rest before a pulsed edge, writing its final
+    state."""
     level = "0" if edge == "rise" else "{vdd}"
-    analysis = (f"tran {STEP_PS}p {REST_NS}n uic\nset filetype=binary\nwrite rest.raw"
-                if transient else "op\nprint all")
     return f"""slimmer at rest before a {edge} clock edge
 .include header.spice
 .include cells.spice
 vdd vdd 0 {{vdd}}
 {CLOCK.format(clock=f"vck ck_src 0 {level}", skip="vskip skip 0 0")}
 .control
-{analysis}
+tran {STEP_PS}p {REST_NS}n uic
+set filetype=binary
+write rest.raw
 echo run_done
 .endc
 .end
 """
 
 
-def operating_point(text):
-    """Node voltages of a printed operating point, branch currents, device-internal nodes and the
-    sources' own nodes left out."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([A-Za-z_][\w.#]*) = ([-+0-9.eE]+)\s*", line)
-        if match and "#" not in match.group(1) and match.group(1) not in SOURCES:
-            found[match.group(1)] = float(match.group(2))
-    missing = [node for node in DRIVEN + ("ck",) if node not in found]
-    if missing:
-        raise measure.MeasureError(f"no {', '.join(missing)} in the slimmer's operating point")
-    if not np.all(np.isfinite(list(found.values()))):
-        raise measure.MeasureError("nan or inf in the slimmer's operating point")
-    return found
-
-
 def rest_state(folder, corner, edge):
-    """The slimmer's operating point at rest, which the pulse run holds with the ring's state.
+    """The slimmer's state at rest, which the pulse run holds with the ring's state.
 
-    Left to the whole deck, the slimmer's nodes converge only by source stepping, which takes
-    about ten times as long as this run and the held operating point together. At ff the
-    slimmer's latches give no operating point at all, as in the slimmer bench, so there the rest
-    state is the end of a short transient from zero with the clock held.
+    Left to the whole deck, the slimmer's nodes converge only by source stepping, and at ff its
+    latches give no operating point at all, as in the slimmer bench. A short transient from zero
+    with the clock held settles them at every corner for a tenth of the processor time that a
+    failed operating point takes.
     """
     folder = spice.prepare(folder, corner)
     (folder / "rest.sp").write_text(rest_deck(edge))
-    try:
-        return operating_point(spice.run(folder / "rest.sp", folder))
-    except spice.SimError:
-        (folder / "rest_tran.sp").write_text(rest_deck(edge, transient=True))
-        spice.run(folder / "rest_tran.sp", folder)
-        state = ringdeck.read_state(folder / "rest.raw", required=DRIVEN + ("ck",))
-        (folder / "rest.raw").unlink()
-        return {node: value for node, value in state.items() if node not in SOURCES}
+    spice.run(folder / "rest.sp", folder)
+    state = ringdeck.read_state(folder / "rest.raw", required=DRIVEN + ("ck",))
+    (folder / "rest.raw").unlink()
+    return {node: value for node, value in state.items() if node not in SOURCES}
 
 
 def pulse_deck(settled, rest, edge, pulses, step_ps=STEP_PS, stop=None):
@@ -196,6 +173,7 @@ def pulse_deck(settled, rest, edge, pulses, step_ps=STEP_PS, stop=None):
     return f"""phase response at band {settled.band} code {settled.code}, {edge} clock edge
 {body}
 {ringdeck.start_lines(held)}
+.save {vectors}
 .option method=trap
 .control
 set wr_singlescale
@@ -626,6 +604,8 @@ def main(argv):
         print(f"prc: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    for line in spice.core_minutes_lines():
+        print(line)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 

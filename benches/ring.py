@@ -41,6 +41,8 @@ def main(argv):
     args = parser.parse_args(argv)
     workdir = Path(args.dir or spice.ROOT / "build" / "ring" / args.corner).resolve()
 
+    # the loop bench's transistor run is the longest path of a sign-off run
+    os.nice(5)
     ring = ringdeck.Ring(workdir, args.corner)
     try:
         # every band at one end of the DAC, then at the other, so each run starts from the same
@@ -64,6 +66,8 @@ def main(argv):
         print(f"overlap_band{band}_pct = {share:.2f}")
     if not args.kept:
         print(f"ring_runs = {sum(run.runs for run in ring.done.values())}")
+        for line in spice.core_minutes_lines():
+            print(line)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     print(f"f_low_ghz = {bands[7][0] / 1e9:.4f}")

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -90,15 +91,26 @@ def spiceinit(workdir):
         f"osdi {OSDI}\n")
 
 
-def run(deck, workdir, timeout=None):
+# core seconds of every ngspice run of this process, by deck name, for the benches' budget lines
+CORE_SECONDS = {}
+_CORE_LOCK = threading.Lock()
+
+
+def run(deck, workdir):
     """Run one deck in batch mode; fail on any error or an analysis that did not end."""
     workdir = Path(workdir)
     spiceinit(workdir)
     log = workdir / (Path(deck).stem + ".log")
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=workdir,
-                              stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
+        proc = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=workdir,
+                                stdout=out, stderr=subprocess.STDOUT)
+        # wait4 reports the processor time of this one child, whatever else the bench runs
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        used = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
+    with _CORE_LOCK:
+        CORE_SECONDS[Path(deck).stem] = CORE_SECONDS.get(Path(deck).stem, 0.0) + used
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|aborted|timestep too small", line, re.I)
            and "no error" not in line.lower()]
@@ -108,6 +120,13 @@ def run(deck, workdir, timeout=None):
         raise SimError(f"{deck}: ngspice failed (exit {proc.returncode}); see {log}\n"
                        + "\n".join(bad[:5]))
     return text
+
+
+def core_minutes_lines():
+    """One 'core_minutes_DECK = x' line for each deck name this process ran."""
+    with _CORE_LOCK:
+        return [f"core_minutes_{name} = {seconds / 60:.2f}"
+                for name, seconds in sorted(CORE_SECONDS.items())]
 
 
 def figures(text):

@@ -293,6 +293,30 @@ def paired_latencies(crossings, centres, guess):
     return _pairs(np.sort(np.asarray(crossings, dtype=float)), centres, guess)[0]
 
 
+def first_pulse_position(ring_rises, centres, start):
+    """Position in degrees of the first pulse after start within the ring cycle that holds it."""
+    ring_rises = np.asarray(ring_rises, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    later = centres[centres > start]
+    if len(later) == 0:
+        raise measure.MeasureError(f"no injection pulse after {start * 1e9:.3g} ns")
+    k = np.searchsorted(ring_rises, later[0], side="right") - 1
+    if k < 0 or k + 1 >= len(ring_rises):
+        raise measure.MeasureError("the first pulse lies outside the ring's cycles")
+    return float(360.0 * (later[0] - ring_rises[k]) / (ring_rises[k + 1] - ring_rises[k]))
+
+
+def missed_cycles(clock_rises, logic_rises):
+    """Rising forwarded-clock crossings ahead of the one that the logic clock's first rise follows."""
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    if len(logic_rises) == 0:
+        raise measure.MeasureError("no logic clock edge")
+    ahead = int(np.count_nonzero(clock_rises < logic_rises[0]))
+    if ahead == 0:
+        raise measure.MeasureError("the logic clock rises before the forwarded clock")
+    return ahead - 1
+
+
 def following_delay(edges, marks):
     """Mean delay from each mark's latest edge before it."""
     edges, marks = np.asarray(edges, dtype=float), np.asarray(marks, dtype=float)
@@ -399,14 +423,33 @@ def model_sources(logic_folder=None):
     return model + logic + [ROOT / "tb" / "tb_step.sv"]
 
 
-def build_model(folder, logic_folder=None):
-    """tb_step with the models and the logic, built into its own folder."""
+RESET_PARAMETERS = {"band": ("BAND_RESET", 7), "code": ("CODE_RESET", 511),
+                    "t0": ("T0_RESET", 63), "delay": ("DELAY_RESET", 7)}
+
+
+def reset_parameters(preset):
+    """tb_step's parameter settings that make the preset codes the logic's reset values."""
+    if set(preset) != set(RESET_PARAMETERS):
+        raise ModelError(f"preset {preset} does not give exactly {', '.join(RESET_PARAMETERS)}")
+    args = []
+    for name, (parameter, top) in RESET_PARAMETERS.items():
+        value = preset[name]
+        if int(value) != value or not 0 <= value <= top:
+            raise ModelError(f"preset {name} {value} out of range")
+        args.append(f"-G{parameter}={int(value)}")
+    return args
+
+
+def build_model(folder, preset, logic_folder=None):
+    """tb_step with the models and the logic, built into its own folder with the preset codes
+    (band, code, t0 and delay) as the logic's reset values."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "tb_step"
     binary.unlink(missing_ok=True)
     args = ["verilator", "--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-Wno-fatal",
             "--build-jobs", "1", "--top-module", "tb_step", "-Mdir", str(folder), "-o", "tb_step"]
+    args += reset_parameters(preset)
     args += [str(path) for path in model_sources(logic_folder)]
     with open(folder / "build.log", "w") as log:
         subprocess.run(args, stdout=log, stderr=subprocess.STDOUT, check=False)

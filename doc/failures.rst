@@ -676,12 +676,18 @@ A dry run of make test started the sign-off
 Model relock at ff with the phase step at 45 ns
   In the sign-off run of e5cb682, with the phase step at 45 ns, the model's relock time constant
   agreed with the transistors' within 8.9% at tt and 8.5% at ss but was 20.94% off at ff (1.33 ns
-  on transistors, 1.61 ns in the model). At ff the transistor loop's zero settles early and its
-  gating starts at 25.6 ns, so its relock carries gating bumps, while the model's logic starts
-  from register writes about 22 ns after its own reset and has not gated by the step. Drawing the
-  model's clock 64 half periods ahead of the transistor run's, so that its logic starts as early,
-  brought ff to 10.9% but tt to 17.1% and ss to 49.2%, and a loop bench run with the phase step at
-  55 ns gave 48.7% at ff, so neither was kept. The row stays listed for ff.
+  on transistors, 1.61 ns in the model). The step testbench wrote the transistor run's locked
+  code, trim and coarse delay into the model's registers about 22 ns after reset and restarted
+  its ring in lock, while the transistor logic leaves reset at the preset codes and tracks at
+  once, its ckl misses the first clock cycle, and its ring pulls in from about 316 degrees. At ff
+  the transistors gated from 25.6 ns and the model not by the step. Drawing the model's clock 64
+  half periods ahead (ff 10.9%, tt 17.1%, ss 49.2%) and a loop run with the phase step at 55 ns
+  (ff 48.7%) moved only the start and were not kept. The model's logic now takes the preset as
+  reset values, misses the same cycles, starts its ring at the transistor run's first-pulse
+  position, and the zero trim for the comparison is read in the last ungated logic cycle before
+  the step. Against the kept transistor runs of that sign-off run this gives tt 2.9%, ss 10.4%
+  and ff 10.5%. At ss the model still gates from 34 ns at coarse delay 3, where the transistor
+  loop steps to delay 2 and gates from 60.6 ns.
 
 Sign-off run over 40 minutes with the ring table in one chain
   The first clean-clone run of the three-corner sign-off (e5cb682) took 45 minutes of wall time:
@@ -697,3 +703,9 @@ Margins run's ring benches timed out
   two settings each, so the margin table has no ring rows at those corners from that run. The
   ring bench was then run on its own at both corners (figures in signoff/pending). A margins run
   is best made alone.
+
+Phase-response run aborted at a 3.75 ps step
+  To cut the 3.2 GHz phase-response runs, the longest of the blocks bench (6.9 core-minutes an
+  edge at tt), their step was scaled with the period, 3.75 ps for the same 83 steps a cycle as
+  2.5 ps gives at 4.8 GHz. The run at tt stopped 2.7 ns in with "timestep too small" at the
+  clock buffer's inner node (ck_a), as the loop run does at 3 ps, so both frequencies keep 2.5 ps.

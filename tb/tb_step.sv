@@ -1,20 +1,22 @@
 `timescale 1ps / 1fs
 
-module tb_step;
+// The preset codes are the logic's reset values, as in the transistor run's d_cosim library, so
+// that tracking starts as reset ends and the register port stays idle. The parameters are
+// integers because Verilator takes -G values as unsized numbers.
+module tb_step #(
+  parameter int CONTROL_RESET = 'b1011,
+  parameter int BAND_RESET = 4,
+  parameter int CODE_RESET = 256,
+  parameter int T0_RESET = 32,
+  parameter int DELAY_RESET = 3
+);
 
-  // registers
-  localparam logic [3:0] CONTROL = 4'h0;
-  localparam logic [3:0] BAND = 4'h1;
-  localparam logic [3:0] DAC_LOW = 4'h2;
-  localparam logic [3:0] DAC_HIGH = 4'h3;
-  localparam logic [3:0] T0 = 4'h4;
-  localparam logic [3:0] STATUS = 4'hc;
-  localparam logic [7:0] PRESET_START = 8'b0000_1011;
+  // reset release of the transistor run's deck
+  localparam real RELEASE_PS = 310.0;
 
   logic        ckin_p = 1'b0, ckin_n = 1'b1;
-  logic        rst_n = 1'b1, reg_we = 1'b0;
-  logic [3:0]  reg_addr = STATUS;
-  logic [7:0]  reg_wdata = 8'd0, reg_rdata;
+  logic        rst_n = 1'b1;
+  logic [7:0]  reg_rdata;
   logic        ip, in, qp, qn, ckl, bb, qpol, det;
   logic [2:0]  cnt;
   logic        run, pick_edge, skip, short_inputs, gate, prst_n, chop, locked, cal_fail, clock_lost;
@@ -31,10 +33,13 @@ module tb_step;
     .skew, .duty_i, .duty_q, .rst_n, .standby(1'b0)
   );
 
-  suwquad_logic logic_top (
-    .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby(1'b0), .reg_addr, .reg_wdata, .reg_we,
-    .reg_rdata, .run, .band_t, .dac_u, .dac_b, .pick_edge, .skip, .delay, .offset, .short_inputs,
-    .gate, .prst_n, .det_sel, .chop, .skew, .duty_i, .duty_q, .locked, .cal_fail, .clock_lost
+  suwquad_logic #(
+    .CONTROL_RESET(4'(CONTROL_RESET)), .BAND_RESET(3'(BAND_RESET)), .CODE_RESET(9'(CODE_RESET)),
+    .T0_RESET(6'(T0_RESET)), .DELAY_RESET(3'(DELAY_RESET))
+  ) logic_top (
+    .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby(1'b0), .reg_addr(4'h0), .reg_wdata(8'd0),
+    .reg_we(1'b0), .reg_rdata, .run, .band_t, .dac_u, .dac_b, .pick_edge, .skip, .delay, .offset,
+    .short_inputs, .gate, .prst_n, .det_sel, .chop, .skew, .duty_i, .duty_q, .locked, .cal_fail, .clock_lost
   );
 
   int code;
@@ -63,16 +68,6 @@ module tb_step;
     if (trace_file != 0)
       $fdisplay(trace_file, "state %.3f %0d %0d %0d %0d", $realtime, code, offset, delay, locked);
 
-  task automatic write_register(logic [3:0] address, logic [7:0] data);
-    @(negedge ckl);
-    reg_addr = address;
-    reg_wdata = data;
-    reg_we = 1'b1;
-    @(negedge ckl);
-    reg_we = 1'b0;
-    reg_addr = STATUS;
-  endtask
-
   // forwarded clock, crossing times in ps from the transistor run's edge list
   real crossings[$];
 
@@ -86,25 +81,21 @@ module tb_step;
     end
   endtask
 
-  // settings of the transistor run in lock
+  // start of the transistor run
   string edges_path, trace_path;
-  int    band, preset_code, t0, delay_preset, start_cycles;
-  real   lock_deg, stop_ns, injection_ghz;
+  int    start_cycles;
+  real   start_deg, stop_ns, injection_ghz;
 
-  // The ring restarts so that its first kick falls at the position where the transistor run
-  // held the pulse, which puts it in lock on the same I crossing. rst_n starts high so that
-  // its fall resets flops that the simulator starts at zero.
+  // The ring restarts so that its first kick falls where the transistor run's first pulse fell,
+  // so that both pull in from the same phase. The dividers stay in reset over start_cycles
+  // forwarded cycles, so that ckl rises first after the same clock edge in both runs. rst_n
+  // starts high so that its fall resets flops that the simulator starts at zero.
   task automatic preset_start();
+    dut.ring.restart_deg = start_deg - 180.0 * injection_ghz * 1.0e-3 * dut.ring.pulse_width_ps;
     rst_n = 1'b0;
-    repeat (8 + start_cycles) @(posedge dut.ck);
+    #(RELEASE_PS);
+    repeat (start_cycles) @(negedge dut.ck);
     rst_n = 1'b1;
-    repeat (4) @(posedge ckl);
-    write_register(BAND, {1'b0, 3'(delay_preset), 1'b0, 3'(band)});
-    write_register(DAC_LOW, 8'(preset_code));
-    write_register(DAC_HIGH, {7'd0, 1'(preset_code >> 8)});
-    write_register(T0, 8'(t0));
-    dut.ring.restart_deg = lock_deg - 180.0 * injection_ghz * 1.0e-3 * dut.ring.pulse_width_ps;
-    write_register(CONTROL, PRESET_START);
   endtask
 
   initial begin
@@ -112,16 +103,11 @@ module tb_step;
     real value;
 
     if (!$value$plusargs("edges=%s", edges_path) || !$value$plusargs("trace=%s", trace_path)
-        || !$value$plusargs("band=%d", band) || !$value$plusargs("code=%d", preset_code)
-        || !$value$plusargs("t0=%d", t0) || !$value$plusargs("delay=%d", delay_preset)
         || !$value$plusargs("start_cycles=%d", start_cycles)
-        || !$value$plusargs("lock_deg=%f", lock_deg) || !$value$plusargs("stop_ns=%f", stop_ns))
-      $fatal(1, "tb_step: +edges, +trace, +band, +code, +t0, +delay, +start_cycles, %s",
-             "+lock_deg and +stop_ns are required");
-    if (band < 0 || band > 7 || preset_code < 0 || preset_code > 511 || t0 < 0 || t0 > 63
-        || delay_preset < 0 || delay_preset > 7 || start_cycles < 0 || stop_ns <= 0.0)
-      $fatal(1, "tb_step: band %0d, code %0d, t0 %0d, delay %0d, start %0d or stop %g out of range",
-             band, preset_code, t0, delay_preset, start_cycles, stop_ns);
+        || !$value$plusargs("start_deg=%f", start_deg) || !$value$plusargs("stop_ns=%f", stop_ns))
+      $fatal(1, "tb_step: +edges, +trace, +start_cycles, +start_deg and +stop_ns are required");
+    if (start_cycles < 0 || stop_ns <= 0.0)
+      $fatal(1, "tb_step: start %0d or stop %g out of range", start_cycles, stop_ns);
 
     fd = $fopen(edges_path, "r");
     if (fd == 0)
@@ -131,6 +117,8 @@ module tb_step;
     $fclose(fd);
     if (crossings.size() < 16)
       $fatal(1, "tb_step: %0d crossings in %s", crossings.size(), edges_path);
+    if (crossings[0] <= RELEASE_PS)
+      $fatal(1, "tb_step: the first crossing at %.3f ps comes before reset ends", crossings[0]);
     if (crossings[crossings.size() - 1] < stop_ns * 1.0e3)
       $fatal(1, "tb_step: the crossings end before %g ns", stop_ns);
     injection_ghz = 2.0e3 / (crossings[2] - crossings[0]);

@@ -408,6 +408,20 @@ def test_the_zero_is_read_between_gatings_that_leave_one_logic_cycle():
     assert trim[i] == 30 + k[-1] - (1 if k[-1] % 2 == 0 else 0)
 
 
+@pytest.mark.parametrize("end_ns, zero", [(45.0, 40), (47.0, 41)])
+def test_the_zero_is_read_late_in_a_run_that_has_not_gated(end_ns, zero):
+    # the trim acquires at 13 up to 30 ns and then moves between 40 and 41 at every clock edge,
+    # so the middle of the run would read 13
+    cycle = 1.667 * NS
+    t = np.arange(0, end_ns * NS, 10 * PS)
+    clock = 0.2 * NS + cycle * np.arange(40)
+    k = np.floor((t - 0.2 * NS) / cycle).astype(int)
+    trim = np.where(t < clock[18], 13, 40 + k % 2)
+    i = loop.ungated_sample(t, np.zeros(t.shape, bool), clock)
+    assert trim[i] == zero
+    assert np.min(np.abs(clock - t[i])) == pytest.approx(cycle / 2, abs=20 * PS)
+
+
 def test_the_zero_read_fails_without_an_ungated_sample_or_a_clock():
     t, skip, clock, trim = gated_trim(15.0)
     with pytest.raises(MeasureError):
@@ -515,6 +529,40 @@ def test_gating_phase_and_the_model_start_shift():
 def test_gating_phase_without_gaps_is_none():
     half = PERIOD / 2
     assert step_response.gating_phase(50 * NS + half * np.arange(200), 90 * NS, 27 * NS, half) is None
+
+
+def test_first_pulse_position_passes_over_pulses_before_the_clock():
+    ring = 100 * PS + 200 * PS * np.arange(10)
+    centres = np.array([150.0, 470.0, 650.0]) * PS
+    assert step_response.first_pulse_position(ring, centres, 400 * PS) == pytest.approx(306.0)
+    assert step_response.first_pulse_position(ring, centres, 100 * PS) == pytest.approx(90.0)
+    with pytest.raises(MeasureError):
+        step_response.first_pulse_position(ring, centres, 700 * PS)
+    with pytest.raises(MeasureError):
+        step_response.first_pulse_position(ring[3:], centres, 400 * PS)
+
+
+def test_missed_cycles_before_the_logic_clock_starts():
+    rises = 976 * PS + PERIOD * np.arange(20)
+    assert step_response.missed_cycles(rises, [rises[1] + 48 * PS, rises[5] + 48 * PS]) == 1
+    assert step_response.missed_cycles(rises, [rises[0] + 48 * PS]) == 0
+    assert step_response.missed_cycles(rises, [rises[3] + 48 * PS]) == 3
+    with pytest.raises(MeasureError):
+        step_response.missed_cycles(rises, [])
+    with pytest.raises(MeasureError):
+        step_response.missed_cycles(rises, [500 * PS])
+
+
+def test_preset_codes_become_the_model_logic_reset_values(tmp_path):
+    preset = {"band": 3, "code": 199, "t0": 32, "delay": 3}
+    assert step_response.reset_parameters(preset) == [
+        "-GBAND_RESET=3", "-GCODE_RESET=199", "-GT0_RESET=32", "-GDELAY_RESET=3"]
+    for bad in ({"band": 3, "code": 199, "t0": 32}, {**preset, "code": 512},
+                {**preset, "t0": -1}, {**preset, "delay": 2.5}):
+        with pytest.raises(step_response.ModelError):
+            step_response.reset_parameters(bad)
+    with pytest.raises(step_response.ModelError):
+        step_response.build_model(tmp_path / "build", {"band": 3, "code": 199})
 
 
 def test_band_line_passes_through_the_parked_code():
@@ -754,6 +802,37 @@ def test_kept_folder_readers(tmp_path):
     (tmp_path / "loop" / "header.spice").write_text(".param vdd=0.735\n")
     with pytest.raises(loop.spice.SimError):
         loop.kept_corner(tmp_path / "loop")
+
+
+def write_reset_run(path, change_ns, before, after):
+    """Logic outputs that hold (code, trim, delay) before change_ns and another set after it."""
+    time = np.arange(0, 3 * NS, 10 * PS)
+    columns = {}
+    values = [np.where(time < change_ns * NS, b, a) for b, a in zip(before, after)]
+    code, trim, delay = values
+    for i in range(6):
+        columns[f"v(offset{i})"] = VDD * ((trim >> i) & 1)
+    for i in range(3):
+        columns[f"v(delay{i})"] = VDD * ((delay >> i) & 1)
+    for i in range(15):
+        columns[f"v(dac_u{i})"] = VDD * ((code >> 5) > i)
+    for i in range(5):
+        columns[f"v(dac_b{i})"] = VDD * ((code >> i) & 1)
+    np.savetxt(path, np.column_stack([time, *columns.values()]),
+               header="time " + " ".join(columns), comments=" ", fmt="%.9e")
+    return path
+
+
+def test_reset_codes_are_read_before_the_first_clock_edge(tmp_path):
+    path = write_reset_run(tmp_path / "loop.txt", 1.2, (199, 32, 3), (200, 38, 2))
+    assert loop.reset_codes(path, VDD, 3, 199, 1.0 * NS) == {"band": 3, "code": 199, "t0": 32,
+                                                            "delay": 3}
+    with pytest.raises(MeasureError):
+        loop.reset_codes(path, VDD, 3, 200, 1.0 * NS)
+    with pytest.raises(MeasureError):
+        loop.reset_codes(path, VDD, 3, 199, 5 * PS)
+    with pytest.raises(MeasureError):
+        loop.reset_codes(tmp_path / "missing.txt", VDD, 3, 199, 1.0 * NS)
 
 
 def test_a_missing_kept_run_fails(tmp_path, capsys):

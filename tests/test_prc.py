@@ -91,34 +91,7 @@ def test_an_unknown_edge_is_refused():
 def test_the_rest_deck_holds_the_clock_before_its_pulsed_edge(edge, level):
     deck = prc.rest_deck(edge)
     assert f"\nvck ck_src 0 {level}\n" in deck and "\nvskip skip 0 0\n" in deck
-    assert "\nop\n" in deck and "uic" not in deck
-
-
-POINT = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
-ck = 8.7364832018e-07
-ck_src = 0.0000000000e+00
-inj = 5.1248452237e-06
-injb = 6.9999e-01
-rel = 1.0e-06
-relb = 6.9999e-01
-vdd = 7.0e-01
-xslimmer.en_rise_x = 6.9e-01
-xslimmer.nnj1#dbody = 2.0e-01
-vck#branch = 1.6e-12
-"""
-
-
-def test_the_operating_point_keeps_only_circuit_nodes():
-    found = prc.operating_point(POINT)
-    assert found == {"ck": pytest.approx(8.7364832018e-07), "inj": pytest.approx(5.1248452237e-06),
-                     "injb": 0.69999, "rel": 1.0e-06, "relb": 0.69999, "xslimmer.en_rise_x": 0.69}
-
-
-@pytest.mark.parametrize("text", ["", POINT.replace("\ninj =", "\ninjx ="),
-                                  POINT.replace("= 1.0e-06", "= nan")])
-def test_a_missing_or_garbled_operating_point_fails(text):
-    with pytest.raises(measure.MeasureError):
-        prc.operating_point(text)
+    assert "uic\n" in deck and "write rest.raw" in deck
 
 
 def settled(band=2, code=172):
