@@ -282,6 +282,8 @@ now covers it follow. Figures are schematic unless marked model.
        (margins/suwquad_wires.toml) into the generated doc/margins.rst. The ring, blocks and
        loop benches share one ring module whose runs start from a settled node state and count
        a few cycles, the phase response takes one run per pulse edge, no ring setting runs twice
-       in one bench, the loop run ends at 90 ns, and the sign-off runs beside the unit tests.
+       in one bench, the loop run keeps only its probes and ends at 85 ns, each chain of the ring
+       table starts its phase response as soon as its own table is done, and the sign-off runs
+       beside the unit tests.
      - The wall time that ``.ci/run`` prints on a clean clone and the README's budget table:
-       41 min 18 s on 8 cores for commit ba4b38a, and ring 5.6 / 6.8 / 5.8, blocks 46.3 / 47.1 / 51.3 and loop 42.9 / 42.1 / 46.2 core-minutes at tt, ss and ff against budgets of 4, 15 and 35.
+       32 min 59 s on 8 cores for commit 5d4fcbe, and ring 4.8 / 5.9 / 4.8, blocks 41.9 / 42.1 / 43.1 and loop 32.8 / 31.9 / 34.4 core-minutes at tt, ss and ff against budgets of 4, 15 and 35.

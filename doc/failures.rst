@@ -709,3 +709,10 @@ Phase-response run aborted at a 3.75 ps step
   edge at tt), their step was scaled with the period, 3.75 ps for the same 83 steps a cycle as
   2.5 ps gives at 4.8 GHz. The run at tt stopped 2.7 ns in with "timestep too small" at the
   clock buffer's inner node (ck_a), as the loop run does at 3 ps, so both frequencies keep 2.5 ps.
+
+Phase-response runs of the loop bench starved at nice 5
+  In a trial sign-off run the loop bench's side runs (the model's build and the phase response at
+  the preset) were started at nice 5, to leave the loop run's core alone. Beside the blocks and
+  ring benches they got so little processor that each loop bench waited about 5 minutes after its
+  transistor run had ended, and the loops finished at 31 to 33 minutes instead of 26 to 27. The
+  side runs are back at the bench's own priority. The ring bench runs at nice 5 like the blocks bench.

@@ -13,13 +13,13 @@ ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers -->
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit ba4b38a, at the corners tt, ss and ff. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Its one run so far (ba4b38a) was made at nice 19 beside the sign-off run and most of its benches timed out, so it must be made again on its own; the ring bench run alone meets coverage and overlap at both corners (`signoff/pending`). Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
+Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit 5d4fcbe, at the corners tt, ss and ff. That run ended SIGNOFF FAIL only because model_phase_step, then still listed in `signoff/pending`, was met at every corner; the row has since been taken out of the list. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Its one run so far (ba4b38a) was made at nice 19 beside the sign-off run and most of its benches timed out, so it must be made again on its own; the ring bench run alone meets coverage and overlap at both corners (`signoff/pending`). Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | Lock from preset codes and a phase error of 69 to 107 degrees (lock_typical at tt, lock at every corner; at most 100 ns, code held in the last 20 ns before the phase step at 45 ns) | met: tt 8.0 ns (band 2 code 172 held, parked_error_lsb +0.40), ss 18.0 ns (band 1 code 289 held, -0.55), ff 4.9 ns (band 3 code 199 held, +0.16) | schematic | sign-off run, bench loop |
-| Model against transistors, relock time constant after a 45 degree phase step (model_phase_step, within 20%) | tt 8.9%, ss 8.4%, ff 20.94% (a miss, listed) | schematic and model | sign-off run, bench loop |
-| Model against transistors, static phase change after a 0.2% frequency step (model_frequency_step, within 20%) | met: tt 1.5%, ss 1.6%, ff 15.0% | schematic and model | sign-off run, bench loop |
+| Model against transistors, relock time constant after a 45 degree phase step (model_phase_step, within 20%) | met: tt 2.9%, ss 10.4%, ff 10.5% | schematic and model | sign-off run, bench loop |
+| Model against transistors, static phase change after a 0.2% frequency step (model_frequency_step, within 20%) | met: tt 2.2%, ss 1.2%, ff 17.1% | schematic and model | sign-off run, bench loop |
 | Lock range, the lesser of 3.2 and 4.8 GHz (lock_range, at least 40 MHz) | met: tt 71.7, ss 85.1, ff 60.9 MHz | schematic | sign-off run, bench blocks |
 | Ring coverage, slowest band at code 0 / fastest band at code 511 (coverage_low, coverage_high) | met: tt 2.04 / 7.34, ss 1.95 / 5.72, ff 2.06 / 9.26 GHz | schematic | sign-off run, bench ring |
 | Least overlap of adjacent bands (band_overlap, at least 30%) | met: tt 69.6%, ss 62.1%, ff 71.4% | schematic | same |
@@ -34,17 +34,17 @@ Each figure names the run that made it and whether it comes from the schematic (
 
 ## CI budget
 
-| Bench | Core-minutes a corner, sign-off run of ba4b38a | Plan's budget |
+| Bench | Core-minutes a corner, sign-off run of 5d4fcbe | Plan's budget |
 |---|---|---|
-| ring | 5.6 / 6.8 / 5.8 (tt / ss / ff) | 4 |
-| blocks, with the phase response, the model fit and the cold start | 46.3 / 47.1 / 51.3 | 15 |
-| loop, with the phase response at the preset and the model comparison | 42.9 / 42.1 / 46.2 | 35 |
-| logic (no corners) | 2.3 minutes of wall time | in the 30 below |
+| ring | 4.8 / 5.9 / 4.8 (tt / ss / ff) | 4 |
+| blocks, with the phase response, the model fit and the cold start | 41.9 / 42.1 / 43.1 | 15 |
+| loop, with the phase response at the preset and the model comparison | 32.8 / 31.9 / 34.4 | 35 |
+| logic (no corners) | 1.6 minutes of wall time | in the 30 below |
 | trim, 5 seeds | not built | 10 |
 | power (tt), logic and flow | not built | 30 |
 | four faults on short benches | not built | 30 |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 41 min 18 s of wall time on 8 cores (with a margins run at nice 19 beside it), 1.3 minutes over the 40-minute budget. The loop benches ended after about 37 minutes, each with its 90 ns transistor run of 28.8 to 29.8 core-minutes, and the blocks benches at ss and ff ended last with their 3.2 GHz phase-response runs, so the blocks bench, at three times its budget, is what must be cut before the rest of the specification can fit in an hour (`signoff/pending`, ci_budget).
+The whole `.ci/run` on a clean clone with an empty HOME took 32 min 59 s of wall time on 8 cores, run alone, with the loop benches ending after 25 to 27 minutes (85 ns transistor runs of 21.7 to 23.1 core-minutes) and the blocks benches last after 32 to 33. Over half of each blocks bench goes to its four phase-response runs (20.8 to 24.0 core-minutes) and its ring table (11.1 to 13.4), which keep it near three times its budget (`signoff/pending`, ci_budget), and every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
 
 ## Tools
 
