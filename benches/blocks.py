@@ -18,6 +18,7 @@ import model_fit  # noqa: E402
 import prc  # noqa: E402
 import pulse_table  # noqa: E402
 import ringdeck  # noqa: E402
+import rx_bench  # noqa: E402
 import sampler_offset  # noqa: E402
 import spice  # noqa: E402
 import tuning  # noqa: E402
@@ -356,12 +357,21 @@ def main(argv):
     measured = {}
     failed = []
 
+    # the receiver feeds no figure of the fit, so its failure fails the bench but not the model
+    unfitted = []
+
     def pulse_stages():
         try:
             measured["pulses"] = slimmer_figures(workdir, args.corner, figures)
         except (BenchError, MeasureError, spice.SimError, OSError) as error:
             failed.append("slimmer")
             print(f"blocks: slimmer: {error}", file=sys.stderr)
+        try:
+            for name, value in rx_bench.measure(workdir / "rx", args.corner).items():
+                figures.add(name, value)
+        except (MeasureError, spice.SimError, OSError) as error:
+            unfitted.append("receiver")
+            print(f"blocks: receiver: {error}", file=sys.stderr)
         stages.table_done.wait()
         if stages.wave is None or "pulses" not in measured:
             failed.append("sampler")
@@ -395,7 +405,7 @@ def main(argv):
         print(line)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
-    return 1 if failed else 0
+    return 1 if failed or unfitted else 0
 
 
 if __name__ == "__main__":

@@ -287,3 +287,53 @@ now covers it follow. Figures are schematic unless marked model.
        beside the unit tests.
      - The wall time that ``.ci/run`` prints on a clean clone and the README's budget table:
        32 min 59 s on 8 cores for commit 5d4fcbe, and ring 4.8 / 5.9 / 4.8, blocks 41.9 / 42.1 / 43.1 and loop 32.8 / 31.9 / 34.4 core-minutes at tt, ss and ff against budgets of 4, 15 and 35.
+   * - R24
+     - The duty trim cannot reach in and qn: each duty code moves its pair's two outputs in
+       opposite directions, so trimming ip to 50% leaves in at the sum of both paths' errors,
+       outside 50 +- 2% in 4 of 20 mismatch seeds at tt and 4.8 GHz.
+     - serious
+     - One duty code for each output path (four codes) and a detector selector that reaches all
+       four outputs, so that each output is trimmed on its own.
+     - Not built yet: the trim bench and the phase-spacing calibration of the next issue
+       (signoff/pending, duty_low and duty_high).
+   * - R25
+     - The quadrature trim zeroes ip against qp, but the row is defined on differential
+       crossings, whose path difference the skew code does not move; ten seed pairs at tt gave
+       3.06 and 2.92 degrees after an ideal trim.
+     - serious
+     - A second quadrature mode (in against qn), the skew trimmed to the mean of the two modes,
+       and det_sel left after calibration as it was during it.
+     - Not built yet: the trim bench (signoff/pending, quadrature).
+   * - R26
+     - Gating while locked blanks 8 pulses, so the gating excursion reaches the dead zone d (0.95
+       ps at tt), and 1.72 ps with a frozen code, against the deterministic jitter row of 2 ps.
+     - serious
+     - Blank 4 pulses once locked, with d and the freeze margin reduced to match, chosen in the
+       model from the measured phase response and LSB.
+     - Not built yet: the locked gating of 4 pulses in the logic and the jitter run of the loop
+       bench (signoff/pending, deterministic_jitter and code_hold).
+   * - R27
+     - The resistor DAC's LSB changes 1.7 times across a band and it spans 54% of the band's
+       centre, so one dead zone cannot fit it and the code changes once in the model's hold at tt.
+     - serious
+     - Current-steering cells, one pmos device a cell sized with its weight, mirrored from the
+       bias reference, with a span near 25% and the bank's steps re-planned.
+     - Not built yet: the current-steering DAC; the blocks bench prints the LSB at both ends of
+       the band nearest 4.8 GHz and the carry steps (signoff/pending, dac_current_cells and
+       code_hold).
+   * - R28
+     - The cell currents follow the supply: 10 mV moves the ring 82 MHz at tt and 4.8 GHz, more
+       than its whole 78 MHz lock range.
+     - serious for a product
+     - The current cells of R27 from a reference that does not follow the supply, with the
+       ring's free-running frequency at the supply plus and minus 10 mV printed at every corner.
+     - Not built yet: the current-steering DAC and the ring bench's supply figure.
+   * - R29
+     - The receiver senses ckin_p alone, so common mode on the forwarded clock moves every edge:
+       with 50 mV of common mode at 330 MHz its edges spread over 74.5 ps at tt.
+     - moderate
+     - First and second stages that sense both inputs: complementary pairs on shared tails gated
+       by the opposite output, the second stage on both outputs of the first.
+     - The receiver bench inside the blocks bench (benches/rx_bench.py), printing the edge spread
+       and duty distortion with and without 50 mV of common mode at every corner, against design
+       targets of 1 ps and 1%.

@@ -716,3 +716,14 @@ Phase-response runs of the loop bench starved at nice 5
   ring benches they got so little processor that each loop bench waited about 5 minutes after its
   transistor run had ended, and the loops finished at 31 to 33 minutes instead of 26 to 27. The
   side runs are back at the bench's own priority. The ring bench runs at nice 5 like the blocks bench.
+
+Receiver blind to common mode
+  The receiver drove ck from the chain of ckin_p alone, and the chain of ckin_n drove a dummy, so
+  common mode on the forwarded clock moved its edges as a single-ended signal would. With 50 mV
+  of common mode at 330 MHz on a 200 mVppd clock at 2.4 GHz (benches/rx_bench.py), its edges
+  spread over 74.5 ps at tt, 81.7 ps at ss and 85.9 ps at ff and its duty moved by up to 21%. The
+  first two stages are now complementary pairs on shared tails gated by the opposite output, and
+  the second stage takes both outputs of the first. The same bench gives 1.9 ps at tt and 2.3 ps
+  at ss and ff, under 1% of duty distortion, at 20 to 29 uA against 31 to 47 uA before. The
+  design target of 1 ps is not reached: the spread stopped near 1.9 ps at tt over a sweep of the
+  stage sizes, most of it on the rising edges.
