@@ -13,7 +13,7 @@ ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers -->
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit 5d4fcbe, at the corners tt, ss and ff. That run ended SIGNOFF FAIL only because model_phase_step, then still listed in `signoff/pending`, was met at every corner; the row has since been taken out of the list. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Its one run so far (ba4b38a) was made at nice 19 beside the sign-off run and most of its benches timed out, so it must be made again on its own; the ring bench run alone meets coverage and overlap at both corners (`signoff/pending`). Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
+Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit 5d4fcbe, at the corners tt, ss and ff. That run ended SIGNOFF FAIL only because model_phase_step, then still listed in `signoff/pending`, was met at every corner; the row has since been taken out of the list. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Its run of 5d4fcbe, made on its own after that sign-off run, meets coverage, overlap, lock range, lock and the frequency step at both corners; the model's relock after the phase step is 65.8% off at ss_wires, and the model's 2.4 GHz cold start at ss_wires, whose target lies near the top of the fastest band, never settles its zero (`signoff/pending`). Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
