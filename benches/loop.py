@@ -171,8 +171,7 @@ echo run_done
 """
 
 
-RX_NODES = ("in_p", "in_n", "amp_n", "amp_p", "tail1_p", "tail1_n", "tail2_p", "tail2_n", "mid_p",
-            "mid_n", "out_n")
+RX_NODES = ("in_p", "in_n", "amp_n", "amp_p", "mid_p", "mid_n", "out_n", "out_p")
 
 
 def rx_bias(workdir, corner):

@@ -511,8 +511,8 @@ Figures
      - 2.93 mV (0.32 degree) at tt, 2.84 mV (0.36 degree) at ss, 2.75 mV (0.29 degree) at ff
      - schematic, blocks bench in the sign-off run of 5d4fcbe
    * - Receiver duty distortion and supply current at 2.4 GHz, 200 mVppd
-     - tt -0.36% and 22.9 uA, ss -0.65% and 20.4 uA, ff +0.03% and 29.3 uA
-     - schematic, benches/rx.sp at tt, ss and ff, ``make decks`` (receiver of R29)
+     - tt -0.04% and 35 uA, ss -0.34% and 31 uA, ff +0.33% and 47 uA
+     - schematic, benches/rx.sp at tt, ss and ff, ``make decks``
    * - Divider top frequency, highest clock of a 4 GHz grid that still divides at full swing
      - tt 44 GHz, ss 28 GHz, ff 60 GHz
      - schematic, benches/div2.sp at tt, ss and ff, ``make decks``

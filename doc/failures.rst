@@ -718,12 +718,31 @@ Phase-response runs of the loop bench starved at nice 5
   side runs are back at the bench's own priority. The ring bench runs at nice 5 like the blocks bench.
 
 Receiver blind to common mode
-  The receiver drove ck from the chain of ckin_p alone, and the chain of ckin_n drove a dummy, so
-  common mode on the forwarded clock moved its edges as a single-ended signal would. With 50 mV
+  The receiver drives ck from the chain of ckin_p alone, and the chain of ckin_n drives a dummy,
+  so common mode on the forwarded clock moves its edges as a single-ended signal would. With 50 mV
   of common mode at 330 MHz on a 200 mVppd clock at 2.4 GHz (benches/rx_bench.py), its edges
-  spread over 74.5 ps at tt, 81.7 ps at ss and 85.9 ps at ff and its duty moved by up to 21%. The
-  first two stages are now complementary pairs on shared tails gated by the opposite output, and
-  the second stage takes both outputs of the first. The same bench gives 1.9 ps at tt and 2.3 ps
-  at ss and ff, under 1% of duty distortion, at 20 to 29 uA against 31 to 47 uA before. The
-  design target of 1 ps is not reached: the spread stopped near 1.9 ps at tt over a sweep of the
-  stage sizes, most of it on the rising edges.
+  spread over 74.5 ps at tt, 81.7 ps at ss and 85.9 ps at ff and its duty moves by up to 21%. A
+  receiver whose first two stages are complementary pairs on shared tails gated by the opposite
+  output, the second on both outputs of the first, gave 1.9 ps at tt and 2.3 ps at ss and ff,
+  under 1% of duty distortion, at 20 to 29 uA (the design target of 1 ps was not reached). In a
+  clean-clone run of ca90e55 it made a pulse from the forwarded clock's first edge, which the
+  single-ended receiver does not, so the loop's first pulse came 1.5 cycles earlier, the initial
+  error that the loop bench reads at the second output edge fell to 12 to 23 degrees, and the
+  model's relock after the phase step missed at ss by 68.1% (the model's zero settled at trim 7
+  with coarse delay 3, the transistors' at 37 with delay 2). It was taken out again and kept on
+  the branch rx-both-inputs, and the row stays listed (receiver_common_mode).
+
+Model relock at ss_wires
+  In the margins run of 5d4fcbe the model's relock time constant after the phase step was 65.8%
+  off at ss_wires (2.68 ns on transistors, 4.45 ns in the model), while ff_wires agreed within
+  9.0%. The transistor loop had not gated by the step at 45 ns and the model had, because its
+  zero settles earlier than the transistor loop's, as at ss, where the model gates from 34 ns at
+  coarse delay 3 and the transistor loop steps to delay 2 and gates from 60.6 ns. The row stays
+  listed for ss_wires.
+
+Cold start at the top of the fastest band at ss_wires
+  In the same margins run the model's 2.4 GHz cold start at ss_wires found band 0 at code 376,
+  near the top of the fastest band, since the doubled wires bring that band's top down to
+  5.04 GHz, and its zero never settled in the 20 us run, so the blocks bench printed no cold
+  start, code hold or static phase there. It is the logic bench's failing case of a target at
+  the top of band 0, which the repair of the tracking zone is to take up.
