@@ -286,7 +286,10 @@ now covers it follow. Figures are schematic unless marked model.
        table starts its phase response as soon as its own table is done, and the sign-off runs
        beside the unit tests.
      - The wall time that ``.ci/run`` prints on a clean clone and the README's budget table:
-       32 min 59 s on 8 cores for commit 5d4fcbe, and ring 4.8 / 5.9 / 4.8, blocks 41.9 / 42.1 / 43.1 and loop 32.8 / 31.9 / 34.4 core-minutes at tt, ss and ff against budgets of 4, 15 and 35.
+       13 min 56 s on 8 cores for commit 66ade91, and ring 2.2 / 2.5 / 2.2, blocks 16.4 / 16.7 /
+       16.8 and loop 13.4 / 13.1 / 14.2 core-minutes at tt, ss and ff against budgets of 4, 15
+       and 35 (the run of 5d4fcbe, with the same benches, took 32 min 59 s on a machine that
+       gave 2.2 to 2.6 times these core-minutes). The blocks bench stays over its budget.
    * - R24
      - The duty trim cannot reach in and qn: each duty code moves its pair's two outputs in
        opposite directions, so trimming ip to 50% leaves in at the sum of both paths' errors,

@@ -721,7 +721,7 @@ Receiver blind to common mode
   The receiver drives ck from the chain of ckin_p alone, and the chain of ckin_n drives a dummy,
   so common mode on the forwarded clock moves its edges as a single-ended signal would. With 50 mV
   of common mode at 330 MHz on a 200 mVppd clock at 2.4 GHz (benches/rx_bench.py), its edges
-  spread over 74.5 ps at tt, 81.7 ps at ss and 85.9 ps at ff and its duty moves by up to 21%. A
+  spread over 74.5 ps at tt, 81.7 ps at ss and 85.8 ps at ff and its duty moves by up to 21%. A
   receiver whose first two stages are complementary pairs on shared tails gated by the opposite
   output, the second on both outputs of the first, gave 1.9 ps at tt and 2.3 ps at ss and ff,
   under 1% of duty distortion, at 20 to 29 uA (the design target of 1 ps was not reached). In a
@@ -746,3 +746,14 @@ Cold start at the top of the fastest band at ss_wires
   5.04 GHz, and its zero never settled in the 20 us run, so the blocks bench printed no cold
   start, code hold or static phase there. It is the logic bench's failing case of a target at
   the top of band 0, which the repair of the tracking zone is to take up.
+
+Weak-inversion current cells mismatch by several LSB
+  A current-steering DAC with one weight-sized pmos device a cell (42 nm long, about 40 nA a fin
+  in weak inversion), mirrored from a threshold-referenced bias, evened the LSB across a band
+  (upper half 0.83 to 0.91 of the lower) and cut the ring's supply sensitivity from 73 to 96 MHz
+  to 5 to 8 MHz for 10 mV at tt, ss and ff (ring bench). With every FinFET drawn at 12 mV sigma
+  for one fin, scaled with the root of its gate area, the largest carry step over the five seeds
+  was 4.9 to 7.1 LSB against 1.0 (DC currents of the DAC mapped through the ring's measured
+  tuning), since a carry step still carries about 2 LSB of sigma. Meeting 1.0 LSB
+  needs far more gate area or cells in strong inversion, so the design is kept on the branch
+  dac-current-steering and the resistor cells stay.

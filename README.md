@@ -13,7 +13,7 @@ ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers -->
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit 5d4fcbe, at the corners tt, ss and ff. That run ended SIGNOFF FAIL only because model_phase_step, then still listed in `signoff/pending`, was met at every corner; the row has since been taken out of the list. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Its run of 5d4fcbe, made on its own after that sign-off run, meets coverage, overlap, lock range, lock and the frequency step at both corners; the model's relock after the phase step is 65.8% off at ss_wires, and the model's 2.4 GHz cold start at ss_wires, whose target lies near the top of the fastest band, never settles its zero (`signoff/pending`). Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
+Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit 66ade91, at the corners tt, ss and ff, which ended SIGNOFF OPEN with every open row listed in `signoff/pending`. Its figures equal those of the earlier clean-clone run of 5d4fcbe, since the commits between them changed no circuit, logic or model in the loop. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Its run of 5d4fcbe, made on its own, meets coverage, overlap, lock range, lock and the frequency step at both corners; the model's relock after the phase step is 65.8% off at ss_wires, and the model's 2.4 GHz cold start at ss_wires, whose target lies near the top of the fastest band, never settles its zero (`signoff/pending`). Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
@@ -27,6 +27,7 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Injection pulse width at 4.8 GHz, rising / falling edge | tt 10.6 / 10.6 ps, ss 13.6 / 13.7 ps, ff 8.6 / 8.5 ps | schematic | sign-off run, bench blocks |
 | Sampler decision zero after its pick, 4.8 GHz; worst offset over five seeds | 12.7 ps and 49.4 mV at tt, 16.2 ps and 57.2 mV at ss, 9.8 ps and 43.9 mV at ff (target 15 ps at ss) | schematic | sign-off run, bench blocks |
 | Cold start at 1.6, 2.0 and 2.4 GHz with 48% duty, with the parameters fitted at the corner (cold_start, at most 5 us; code_hold, no change in 10 us; static_phase, at most 5 degrees) | tt 3.27 us, 1 code change, 1.45 degrees; ss 2.00 us, 0 code changes, 1.83 degrees; ff 1.98 us, 0 code changes, 1.10 degrees (worst over the three clocks); cold_start and static_phase met at every corner, code_hold missed at tt (listed) | model | sign-off run, bench blocks |
+| Receiver, 200 mVppd at 2.4 GHz with 50 mV of common mode at 330 MHz, edge-time spread and duty distortion (design target 1 ps and 1%) | 74.5 ps and 17.2% at tt, 81.7 ps and 16.4% at ss, 85.8 ps and 21.0% at ff, at 31 to 47 uA; the receiver senses ckin_p alone (listed, receiver_common_mode) | schematic | sign-off run, bench blocks |
 | Logic bench, 17 cases around the model with the tt parameters and the Icarus reset test | 4 of 18 items missed (failures 4): the 2.0 GHz cold starts change their code once in the hold, reset during calibration likewise, and the zero never settles for a 7.2 GHz target at the top of band 0; reset_unknowns 0 (logic_unknowns met) | model, RTL | sign-off run, bench logic |
 | Model closed loop from preset codes (tb/tb_loop.sv, default parameters) | 25 passed, 0 failed | model | `make test` |
 
@@ -34,17 +35,17 @@ Each figure names the run that made it and whether it comes from the schematic (
 
 ## CI budget
 
-| Bench | Core-minutes a corner, sign-off run of 5d4fcbe | Plan's budget |
+| Bench | Core-minutes a corner, sign-off run of 66ade91 (tt / ss / ff) | Plan's budget |
 |---|---|---|
-| ring | 4.8 / 5.9 / 4.8 (tt / ss / ff) | 4 |
-| blocks, with the phase response, the model fit and the cold start | 41.9 / 42.1 / 43.1 | 15 |
-| loop, with the phase response at the preset and the model comparison | 32.8 / 31.9 / 34.4 | 35 |
-| logic (no corners) | 1.6 minutes of wall time | in the 30 below |
+| ring | 2.2 / 2.5 / 2.2 | 4 |
+| blocks, with the phase response, the model fit, the cold start and the receiver | 16.4 / 16.7 / 16.8 | 15 |
+| loop, with the phase response at the preset and the model comparison | 13.4 / 13.1 / 14.2 | 35 |
+| logic (no corners) | under 2 minutes of wall time | in the 30 below |
 | trim, 5 seeds | not built | 10 |
 | power (tt), logic and flow | not built | 30 |
 | four faults on short benches | not built | 30 |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 32 min 59 s of wall time on 8 cores, run alone, with the loop benches ending after 25 to 27 minutes (85 ns transistor runs of 21.7 to 23.1 core-minutes) and the blocks benches last after 32 to 33. Over half of each blocks bench goes to its four phase-response runs (20.8 to 24.0 core-minutes) and its ring table (11.1 to 13.4), which keep it near three times its budget (`signoff/pending`, ci_budget), and every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
+The whole `.ci/run` on a clean clone with an empty HOME took 13 min 56 s of wall time on 8 cores, run alone, so with the plan's 90 core-minutes for the trim, power, flow and fault runs still to come the whole specification would take about 25 minutes. The same benches took 2.2 to 2.6 times these core-minutes on the machine of the run of 5d4fcbe (32 min 59 s), so the blocks bench, whose four phase-response runs and ring table take 13.5 to 13.9 of its core-minutes, stays listed over its budget (`signoff/pending`, ci_budget), and every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
 
 ## Tools
 
