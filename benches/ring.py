@@ -30,6 +30,35 @@ def overlaps(bands):
     return shares
 
 
+SUPPLY_TARGET_HZ = 4.8e9
+SUPPLY_STEP_MV = 10.0
+
+
+def supply_setting(bands, target=SUPPLY_TARGET_HZ):
+    """The band and code that reach the target, on a line between the band's two ends.
+
+    Of the bands that reach it, the one where it sits nearest the middle of the code range is
+    taken, as the calibration's band search would. Raises ValueError if no band reaches it.
+    """
+    best = None
+    for band, (low, high) in bands.items():
+        if not low <= target <= high:
+            continue
+        code = int(round(511 * (target - low) / (high - low)))
+        if best is None or abs(code - 255.5) < abs(best[1] - 255.5):
+            best = (band, code)
+    if best is None:
+        raise ValueError(f"no band reaches {target / 1e9:.3g} GHz")
+    return best
+
+
+def supply_shifts(nominal_hz, plus_hz, minus_hz):
+    """Frequency moves for the supply's step up and down, and the larger of the two, in MHz."""
+    plus = (plus_hz - nominal_hz) / 1e6
+    minus = (minus_hz - nominal_hz) / 1e6
+    return plus, minus, max(abs(plus), abs(minus))
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="ring tuning curves")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -54,6 +83,21 @@ def main(argv):
             ends = {(band, code): ring.frequency(band, code) for code in (0, 511) for band in range(8)}
         bands = {band: (ends[(band, 0)], ends[(band, 511)]) for band in range(8)}
         shares = overlaps(bands)
+        # The free-running frequency at the setting nearest 4.8 GHz, with the supply stepped up
+        # and down from the nominal run's settled state (design review R28).
+        supply = None
+        supply_runs = 0
+        if not args.kept:
+            band, code = supply_setting(bands)
+            nominal = ring.run(band, code)
+            moved = {}
+            for sign, name in ((1, "plus"), (-1, "minus")):
+                shifted = ringdeck.Ring(workdir / f"supply_{name}", args.corner,
+                                        supply_mv=sign * SUPPLY_STEP_MV, start_from=[nominal])
+                moved[name] = shifted.run(band, code).f_hz
+                supply_runs += sum(run.runs for run in shifted.done.values())
+            supply = (band, code, nominal.f_hz, *supply_shifts(nominal.f_hz, moved["plus"],
+                                                                moved["minus"]))
     except (spice.SimError, measure.MeasureError, ValueError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -64,8 +108,16 @@ def main(argv):
         print(f"dac_span_band{band} = {high / low:.4f}")
     for band, share in shares.items():
         print(f"overlap_band{band}_pct = {share:.2f}")
+    if supply is not None:
+        band, code, nominal_hz, plus, minus, worst = supply
+        print(f"supply_band = {band}")
+        print(f"supply_code = {code}")
+        print(f"supply_nominal_ghz = {nominal_hz / 1e9:.4f}")
+        print(f"supply_plus_{SUPPLY_STEP_MV:g}mv_mhz = {plus:+.2f}")
+        print(f"supply_minus_{SUPPLY_STEP_MV:g}mv_mhz = {minus:+.2f}")
+        print(f"supply_sensitivity_mhz = {worst:.2f}")
     if not args.kept:
-        print(f"ring_runs = {sum(run.runs for run in ring.done.values())}")
+        print(f"ring_runs = {sum(run.runs for run in ring.done.values()) + supply_runs}")
         for line in spice.core_minutes_lines():
             print(line)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -48,9 +48,14 @@ def code_lines(code):
     return unary, binary
 
 
-def netlist(band, code, injection=IDLE_INJECTION):
-    """Ring, bank, DAC and bias at one setting, loaded by both buffers, the sampler and a divider."""
+def netlist(band, code, injection=IDLE_INJECTION, supply_mv=0.0):
+    """Ring, bank, DAC and bias at one setting, loaded by both buffers, the sampler and a divider.
+
+    supply_mv moves the analog supply; the band and code levels stay at the corner's vdd, as the
+    logic on its own supply drives them.
+    """
     unary, binary = code_lines(code)
+    supply = f"{{vdd{supply_mv / 1000:+g}}}" if supply_mv else "{vdd}"
     sources = [f"vbt{i} bt{i} 0 {{vdd*{1 if band > i else 0}}}" for i in range(7)]
     sources += [f"vu{i} du{i} 0 {{vdd*{bit}}}" for i, bit in enumerate(unary)]
     sources += [f"vb{i} db{i} 0 {{vdd*{bit}}}" for i, bit in enumerate(binary)]
@@ -58,7 +63,7 @@ def netlist(band, code, injection=IDLE_INJECTION):
     band_nodes = " ".join(f"bt{i}" for i in range(7))
     return f""".include header.spice
 .include cells.spice
-vdd vdd 0 {{vdd}}
+vdd vdd 0 {supply}
 vrun run 0 {{vdd}}
 {injection}
 xring inj injb rel relb bt2 run ri_p ri_n rq_p rq_n vv en vdd 0 ring
@@ -270,9 +275,12 @@ class Ring:
     its frequency drifts by less than TAIL over its cycles, or DRIFT for a strict run.
     """
 
-    def __init__(self, workdir, corner=None):
+    def __init__(self, workdir, corner=None, supply_mv=0.0, start_from=None):
         self.workdir = Path(workdir)
         self.corner = corner
+        self.supply_mv = supply_mv
+        # runs of another Ring (at another supply) that the first run here may start from
+        self.start_from = list(start_from or [])
         self.done = {}
 
     def nearest(self, band, code):
@@ -281,9 +289,10 @@ class Ring:
         The supply settles mostly with the DAC's current, which follows the code, while a band
         step moves it by well under a millivolt.
         """
-        if not self.done:
+        runs = list(self.done.values()) or self.start_from
+        if not runs:
             return None
-        return min(self.done.values(),
+        return min(runs,
                    key=lambda run: abs(run.code - code) + 8 * abs(run.band - band))
 
     def predicted(self, band, code):
@@ -302,8 +311,11 @@ class Ring:
 
     def simulate(self, folder, band, code, stop_s, state):
         folder = spice.prepare(folder, self.corner)
-        run_to_stop(folder, "ring", stop_s, lambda stop: deck(f"ring at band {band} code {code}",
-                                                               netlist(band, code), stop, state))
+        title = f"ring at band {band} code {code}"
+        if self.supply_mv:
+            title += f", supply {self.supply_mv:+g} mV"
+        run_to_stop(folder, "ring", stop_s, lambda stop: deck(
+            title, netlist(band, code, supply_mv=self.supply_mv), stop, state))
         time, signals = measure.read_wrdata(folder / "ring.txt", list(NODES + SUPPLIES))
         final = read_state(folder / "state.raw")
         (folder / "state.raw").unlink()

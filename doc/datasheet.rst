@@ -41,12 +41,17 @@ Tracking then works on two kinds of decisions. Ungated decisions drive the zero 
 the offset trim until its decisions split, so the zero sits on the ring's locked phase. The offset
 trim is the fine part of the zero. The zero starts with a step of 4 trim steps, which doubles up to
 8 on the third move in one direction until the first reversal, and halves at every reversal after
-that. When the fine zero would pass zero_limit, it is held there for one decision, and then the
-coarse part steps the slimmer's delay by one, moves the fine zero back by coarse_fine steps and
-acquires again with a step of 8 after coarse_blank decisions. A coarse step is worth 20 to 36 trim
-steps depending on the corner, so coarse_fine is only the first guess. Once the zero has
-settled, the tracking filter raises skip for one ckl cycle at the gating pace, which blanks eight
-injection pulses and lets the ring drift with its own frequency error. Gated decisions are taken in
+that. When the fine zero would pass twice zero_limit, or the end of the offset trim on the present
+crossing (t0 from 0 or from 63), it is held there for one decision, and then the coarse part steps
+the slimmer's delay by one, moves the fine zero back by coarse_fine steps and acquires again with a
+step of 8 after coarse_blank decisions. With t0 off the trim's centre the trim reaches further one
+way than the other, and the fine zero follows it to either end, up to 63 steps in all. A coarse step
+is worth 20 to 36 trim steps at 4.8 GHz depending on the corner, and near 50 at the top of the
+fastest band, so coarse_fine is only the first guess. Once the zero has settled, the tracking filter raises skip for one ckl cycle at the gating pace, which blanks eight
+injection pulses and lets the ring drift with its own frequency error. Once locked, with lock_half
+set, skip covers only the second half of that cycle, the four pulses just before the gated
+decision, so the drift for a code error of one LSB halves and the zone narrows to lock_probe, with
+lock_margin added while frozen. Gated decisions are taken in
 pairs, with the trim at the zero plus and minus the probe width d. Two that agree are early or late,
 and two that disagree lie inside the dead zone. Every decision and the applied zero take the sign of
 qpol, so both loops work on either crossing. The DAC code steps by one after four pairs in a row
@@ -54,9 +59,10 @@ agree on its direction during the pull-in of a cold start, and after sixteen onc
 the first pair of a preset start, whose codes were calibrated before. After a step, gated decisions
 are ignored for 16 ckl cycles and until the zero loop has acquired the new phase. A locked code that
 reverses its direction within 1024 ckl cycles of a step is frozen instead, and the dead zone widens
-by margin until sixteen agreeing pairs move the code again.
+by margin (lock_margin once locked) until sixteen agreeing pairs move the code again.
 
-Lock is qualified by sixteen pairs in a row inside the zone, a settled zero and two count windows of
+Lock is qualified by sixteen pairs inside the zone since the last code step (a lone agreeing pair
+between them leaves the count), a settled zero and two count windows of
 128 ckl cycles within 1 of 1024. Once locked, a window is counted after every gap of 512 ckl cycles.
 A window more than 2 off once locked, a DAC code at an end of its range or a lost clock during
 tracking is a loss of lock. It clears locked and sets the sticky lock-lost bit, and the band and DAC
@@ -243,6 +249,24 @@ lock_lost.
      - 1
      - rw
      - preset DAC code, bit 8
+   * - 0x3
+     - lock_probe
+     - 3:1
+     - 3
+     - rw
+     - half width of the dead zone in trim steps once locked
+   * - 0x3
+     - lock_margin
+     - 6:4
+     - 1
+     - rw
+     - added to lock_probe while the code is frozen once locked
+   * - 0x3
+     - lock_half
+     - 7
+     - 1
+     - rw
+     - once locked, blank the 4 pulses before each gated decision instead of 8
    * - 0x4
      - t0
      - 5:0
@@ -254,13 +278,13 @@ lock_lost.
      - 3:0
      - 5
      - rw
-     - half width d of the dead zone in trim steps
+     - half width d of the dead zone in trim steps until locked
    * - 0x5
      - margin
      - 7:4
      - 4
      - rw
-     - added to d while the code is frozen
+     - added to d while the code is frozen before lock
    * - 0x6
      - pull_period
      - 3:0
@@ -308,7 +332,8 @@ lock_lost.
      - 4:0
      - 31
      - rw
-     - largest fine zero in trim steps before the coarse delay steps
+     - largest fine zero in pairs of trim steps before the coarse delay steps; the trim's own
+       ends on the present crossing limit it too
    * - 0xa
      - acquire_reversals
      - 7:5

@@ -68,6 +68,8 @@ module suwquad_logic #(
   logic [8:0]        dac_preset, code;
   logic [5:0]        t0, track_offset;
   logic [3:0]        probe, margin, pull_period, lock_period, coarse_fine;
+  logic [2:0]        lock_probe, lock_margin;
+  logic              lock_half;
   logic [2:0]        gate_cycles, relock;
   logic [4:0]        zero_limit;
   logic [5:0]        coarse_blank;
@@ -80,7 +82,7 @@ module suwquad_logic #(
   logic [8:0]        code_in_use;
   logic [12:0]       count;
   logic              track_locked, frozen, end_code, settled, following, pinned, zero_end;
-  logic signed [5:0] zero, zero_next;
+  logic signed [6:0] zero, zero_next, reach_low, reach_high;
   logic [2:0]        zero_delay;
 
   suwquad_regs #(
@@ -90,7 +92,8 @@ module suwquad_logic #(
     .clk(ckl), .rst_n(reset_n),
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .start, .track_enable, .pick_edge(pick), .from_preset, .band, .delay_preset, .dac_preset,
-    .t0, .probe, .margin, .pull_period, .lock_period, .gate_cycles, .relock, .zero_limit,
+    .t0, .probe, .margin, .lock_probe, .lock_margin, .lock_half, .pull_period, .lock_period,
+    .gate_cycles, .relock, .zero_limit,
     .acquire_reversals, .coarse_fine, .coarse_blank,
     .skew(skew_reg), .duty_i(duty_i_reg), .duty_q(duty_q_reg), .restart_enable,
     .locked(status_locked), .cal_fail, .clock_lost(lost_sync[1]), .lock_lost, .frozen, .end_code,
@@ -204,7 +207,8 @@ module suwquad_logic #(
   suwquad_zero #(.DELAY_RESET(DELAY_RESET), .DELAY_LATER(DELAY_LATER)) zero_loop (
     .clk(ckl), .rst_n(reset_n),
     .restart(track_load), .delay_preset, .sample(zero_sample), .late(zero_late),
-    .refollow(code_step), .zero_limit, .coarse_fine, .coarse_blank, .acquire_reversals,
+    .refollow(code_step), .zero_limit, .reach_low, .reach_high, .coarse_fine, .coarse_blank,
+    .acquire_reversals,
     .zero, .zero_next, .delay(zero_delay), .settled, .following, .pinned, .zero_end
   );
 
@@ -220,8 +224,9 @@ module suwquad_logic #(
     .clk(ckl), .rst_n(reset_n),
     .load(track_load), .preset(track_preset), .from_preset(!cold), .run(track_run),
     .enable(track_enable), .settled(zero_ready), .following, .bb, .qpol, .t0(t0_in_use),
-    .zero_next, .probe, .margin, .pull_period, .lock_period, .gate_cycles, .relock, .zero_sample,
-    .zero_late, .code_step, .skip(track_skip),
+    .zero_next, .probe, .margin, .lock_probe, .lock_margin, .lock_half, .pull_period,
+    .lock_period, .gate_cycles, .relock, .zero_sample,
+    .zero_late, .reach_low, .reach_high, .code_step, .skip(track_skip),
     .offset(track_offset), .code, .locked(track_locked), .frozen, .end_code
   );
 

@@ -22,6 +22,9 @@ module suwquad_regs #(
   output logic [5:0] t0,
   output logic [3:0] probe,
   output logic [3:0] margin,
+  output logic [2:0] lock_probe,
+  output logic [2:0] lock_margin,
+  output logic       lock_half,
   output logic [3:0] pull_period,
   output logic [3:0] lock_period,
   output logic [2:0] gate_cycles,
@@ -44,7 +47,7 @@ module suwquad_regs #(
   input  logic              zero_settled,
   input  logic              zero_end,
   input  logic [8:0]        dac_code,
-  input  logic signed [5:0] zero,
+  input  logic signed [6:0] zero,
   input  logic [2:0]        delay,
   input  logic [5:0]        t0_in_use,
   input  logic [12:0]       count,
@@ -101,6 +104,9 @@ module suwquad_regs #(
       t0 <= T0_RESET;
       probe <= 4'd5;
       margin <= 4'd4;
+      lock_probe <= 3'd3;
+      lock_margin <= 3'd1;
+      lock_half <= 1'b1;
       pull_period <= 4'd5;
       lock_period <= 4'd8;
       gate_cycles <= 3'd1;
@@ -119,7 +125,7 @@ module suwquad_regs #(
         CONTROL: control <= wdata[3:0];
         BAND: {delay_preset, band} <= {wdata[6:4], wdata[2:0]};
         DAC_LOW: dac_preset[7:0] <= wdata;
-        DAC_HIGH: dac_preset[8] <= wdata[0];
+        DAC_HIGH: {lock_half, lock_margin, lock_probe, dac_preset[8]} <= wdata;
         T0: t0 <= wdata[5:0];
         PROBE: {margin, probe} <= wdata;
         PACING: {lock_period, pull_period} <= wdata;
@@ -149,7 +155,7 @@ module suwquad_regs #(
       CONTROL: rdata = {4'd0, control};
       BAND: rdata = {1'b0, delay_preset, 1'b0, band};
       DAC_LOW: rdata = dac_preset[7:0];
-      DAC_HIGH: rdata = {7'd0, dac_preset[8]};
+      DAC_HIGH: rdata = {lock_half, lock_margin, lock_probe, dac_preset[8]};
       T0: rdata = {2'd0, t0};
       PROBE: rdata = {margin, probe};
       PACING: rdata = {lock_period, pull_period};

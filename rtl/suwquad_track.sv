@@ -24,15 +24,20 @@ module suwquad_track #(
   input  logic              bb,
   input  logic              qpol,
   input  logic [5:0]        t0,
-  input  logic signed [5:0] zero_next,
+  input  logic signed [6:0] zero_next,
   input  logic [3:0]        probe,
   input  logic [3:0]        margin,
+  input  logic [2:0]        lock_probe,
+  input  logic [2:0]        lock_margin,
+  input  logic              lock_half,
   input  logic [3:0]        pull_period,
   input  logic [3:0]        lock_period,
   input  logic [2:0]        gate_cycles,
   input  logic [2:0]        relock,
   output logic              zero_sample,
   output logic              zero_late,
+  output logic signed [6:0] reach_low,
+  output logic signed [6:0] reach_high,
   output logic              code_step,
   output logic              skip,
   output logic [5:0]        offset,
@@ -52,7 +57,7 @@ module suwquad_track #(
   // pacing
   logic       tracking;
   logic [3:0] countdown, countdown_next, period, span, reload;
-  logic       gated, gated_next, window, skipped;
+  logic       gated, gated_next, window, skipped, skip_window, half_window;
   logic [3:0] since_skip, since_skip_next;
   logic       probe_high_next, flight_next, rising_next;
 
@@ -83,6 +88,9 @@ module suwquad_track #(
   // would cancel the pairs' measure of the frequency error.
   assign zero_sample = usable && !skipped && (since_skip > {1'b0, relock});
   assign zero_late = late;
+  // the zeros at which the trim reaches its ends on the present crossing, as offset_next maps them
+  assign reach_high = (rising_now == TRIM_RISING_EARLIER) ? 7'(t0) : 7'sd63 - 7'(t0);
+  assign reach_low = (rising_now == TRIM_RISING_EARLIER) ? 7'(t0) - 7'sd63 : -7'(t0);
   assign tracking = run && enable && settled && !load;
   assign gated_sample = tracking && usable && gated && skipped && (blank == '0) && !following;
 
@@ -151,8 +159,10 @@ module suwquad_track #(
       end
 
       // outside the zone
+      // A lone agreeing pair leaves the lock count alone: the zone is as wide as a step of the
+      // code, so a pair taken at its edge agrees now and then, and only a code step starts the
+      // count again.
       if (pair_done && agree) begin
-        inside_count_next = '0;
         run_up_next = up;
         run_count_next = same_run ? run_count + 1'b1 : 5'd1;
       end
@@ -171,6 +181,7 @@ module suwquad_track #(
           stepped_next = 1'b1;
           last_up_next = up;
           since_step_next = '0;
+          inside_count_next = '0;
           blank_next = BLANK_BITS'(BLANK_CYCLES);
           first_valid_next = 1'b0;
         end
@@ -179,11 +190,16 @@ module suwquad_track #(
   end
 
   // pulse gating
-  // skip is a falling-edge flop. It opens gate_cycles cycles before the gated cycle and closes at
-  // the gated cycle's own falling edge, just after the sampler has taken the gated decision, so
-  // that the decision sees all 8 x gate_cycles blanked pulses. Raised at the rising edge, a
-  // window of one cycle would leave 3 blanked pulses before the decision and 5 after it, ahead of
-  // the next ungated one. Decisions taken inside a longer window see part of it and go nowhere.
+  // skip_window is a falling-edge flop. It opens gate_cycles cycles before the gated cycle and
+  // closes at the gated cycle's own falling edge, just after the sampler has taken the gated
+  // decision, so that the decision sees all 8 x gate_cycles blanked pulses. Raised at the rising
+  // edge, a window of one cycle would leave 3 blanked pulses before the decision and 5 after it,
+  // ahead of the next ungated one. Decisions taken inside a longer window see part of it and go
+  // nowhere.
+  // Once locked with lock_half set, skip is the window's last half cycle only, from the gated
+  // cycle's rising edge: the 4 pulses just before the gated decision. The drift per code step
+  // halves, so the lock zone (lock_probe) can be as narrow as half the pull-in zone and the
+  // gating's excursion halves with it (design review R26).
   assign period = locked_next ? lock_period : pull_period;
   assign span = (gate_cycles == '0) ? 4'd1 : {1'b0, gate_cycles};
   assign reload = (period > span) ? period - 4'd1 : span;
@@ -215,7 +231,10 @@ module suwquad_track #(
   logic [5:0]        offset_next;
 
   always_comb begin
-    width = frozen_next ? {1'b0, probe} + {1'b0, margin} : {1'b0, probe};
+    if (locked_next)
+      width = frozen_next ? 5'(lock_probe) + 5'(lock_margin) : 5'(lock_probe);
+    else
+      width = frozen_next ? {1'b0, probe} + {1'b0, margin} : {1'b0, probe};
     applied = 8'(zero_next);
     if (gated_next)
       applied = probe_high_next ? applied + 8'(signed'({1'b0, width}))
@@ -231,11 +250,16 @@ module suwquad_track #(
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
-      skip <= 1'b0;
-    else
-      skip <= window;
+    if (!rst_n) begin
+      skip_window <= 1'b0;
+      half_window <= 1'b0;
+    end else begin
+      skip_window <= window;
+      half_window <= lock_half && locked;
+    end
   end
+
+  assign skip = skip_window && (!half_window || gated);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -267,7 +291,7 @@ module suwquad_track #(
       probe_high <= probe_high_next;
       countdown <= countdown_next;
       gated <= gated_next;
-      skipped <= skip;
+      skipped <= skip_window;
       since_skip <= since_skip_next;
       offset <= offset_next;
       first_valid <= first_valid_next;

@@ -10,11 +10,13 @@ module suwquad_zero #(
   input  logic              late,
   input  logic              refollow,
   input  logic [4:0]        zero_limit,
+  input  logic signed [6:0] reach_low,
+  input  logic signed [6:0] reach_high,
   input  logic [3:0]        coarse_fine,
   input  logic [5:0]        coarse_blank,
   input  logic [2:0]        acquire_reversals,
-  output logic signed [5:0] zero,
-  output logic signed [5:0] zero_next,
+  output logic signed [6:0] zero,
+  output logic signed [6:0] zero_next,
   output logic [2:0]        delay,
   output logic              settled,
   output logic              following,
@@ -43,14 +45,20 @@ module suwquad_zero #(
   // in a row, so a step allowed to grow there never settled.
   logic              reversal, grow;
   logic [1:0]        shift_taken;
-  logic signed [7:0] step, target, limit;
+  logic signed [7:0] step, target, cap, high, low;
 
   assign reversal = moved && (late != last_late);
   assign grow = moved && !reversal && repeated && !reversed && shift != 2'd3 && !settled;
   assign shift_taken = (reversal && shift != 2'd0) ? shift - 2'd1 : grow ? shift + 2'd1 : shift;
   assign step = 8'sd1 <<< shift_taken;
   assign target = late ? 8'(zero) + step : 8'(zero) - step;
-  assign limit = 8'(signed'({1'b0, zero_limit}));
+  // The fine zero runs to zero_limit pairs of trim steps or to the trim's end for the present
+  // crossing, whichever comes first. With the sampler's t0 off centre the trim reaches further
+  // one way than the other, and a coarse step is up to 50 trim steps at the top of the fastest
+  // band, so a symmetric limit of 31 left a gap between two coarse delays that no zero reached.
+  assign cap = 8'(signed'({1'b0, zero_limit, 1'b0}));
+  assign high = (8'(reach_high) < cap) ? 8'(reach_high) : cap;
+  assign low = (8'(reach_low) > -cap) ? 8'(reach_low) : -cap;
 
   always_comb begin
     shift_next = shift;
@@ -103,32 +111,32 @@ module suwquad_zero #(
       end
 
       // fine zero, held at the end of the trim for one decision, then a coarse step
-      if (target > limit && 8'(zero) != limit) begin
-        zero_next = 6'(limit);
-      end else if (target > limit) begin
+      if (target > high && 8'(zero) < high) begin
+        zero_next = 7'(high);
+      end else if (target > high) begin
         if (delay == EARLIEST) begin
-          zero_next = 6'(limit);
+          zero_next = 7'(high);
           pinned_next = 1'b1;
           zero_end_next = 1'b1;
           following_next = 1'b0;
         end else begin
-          zero_next = zero - 6'(signed'({1'b0, coarse_fine}));
+          zero_next = 7'(high) - 7'(signed'({1'b0, coarse_fine}));
           delay_next = DELAY_LATER ? delay - 3'd1 : delay + 3'd1;
         end
-      end else if (target < -limit && 8'(zero) != -limit) begin
-        zero_next = 6'(-limit);
-      end else if (target < -limit) begin
+      end else if (target < low && 8'(zero) > low) begin
+        zero_next = 7'(low);
+      end else if (target < low) begin
         if (delay == LATEST) begin
-          zero_next = 6'(-limit);
+          zero_next = 7'(low);
           pinned_next = 1'b1;
           zero_end_next = 1'b1;
           following_next = 1'b0;
         end else begin
-          zero_next = zero + 6'(signed'({1'b0, coarse_fine}));
+          zero_next = 7'(low) + 7'(signed'({1'b0, coarse_fine}));
           delay_next = DELAY_LATER ? delay + 3'd1 : delay - 3'd1;
         end
       end else begin
-        zero_next = 6'(target);
+        zero_next = 7'(target);
       end
 
       // The coarse step's worth in trim steps changes with the corner, so coarse_fine is only a

@@ -202,7 +202,8 @@ module tb_loop #(
     preset = target_code + ERRORS[index];
     write_register(BAND, {1'b0, 3'd3, 1'b0, 3'(target_band)});
     write_register(DAC_LOW, 8'(preset));
-    write_register(DAC_HIGH, {7'd0, 1'(preset >> 8)});
+    // the lock zone fields of the same register keep their reset values
+    write_register(DAC_HIGH, {1'b1, 3'd1, 3'd3, 1'(preset >> 8)});
     write_register(T0, 8'(int'(dut.sampler.t0_true + 0.5)));
 
     // the ring restarts at the release pulse and takes its first kick half a pulse later

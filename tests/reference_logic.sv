@@ -71,13 +71,15 @@ module reference_logic #(
   logic [8:0]        dac_preset, code;
   logic [5:0]        t0, track_offset;
   logic [3:0]        probe, margin, pull_period, lock_period, coarse_fine;
+  logic [2:0]        lock_probe, lock_margin;
+  logic              lock_half;
   logic [2:0]        gate_cycles, relock;
   logic [4:0]        zero_limit;
   logic [5:0]        coarse_blank;
   logic [2:0]        acquire_reversals;
   logic [4:0]        skew_reg, duty_i_reg, duty_q_reg;
   logic              track_locked, frozen, end_code, settled, following, pinned, zero_end;
-  logic signed [5:0] zero, zero_next;
+  logic signed [6:0] zero, zero_next, reach_low, reach_high;
   logic [2:0]        zero_delay;
 
   reference_regs #(
@@ -87,7 +89,8 @@ module reference_logic #(
     .clk(ckl), .rst_n(reset_n),
     .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .start, .track_enable, .pick_edge(pick), .from_preset, .band, .delay_preset, .dac_preset,
-    .t0, .probe, .margin, .pull_period, .lock_period, .gate_cycles, .relock, .zero_limit,
+    .t0, .probe, .margin, .lock_probe, .lock_margin, .lock_half, .pull_period, .lock_period,
+    .gate_cycles, .relock, .zero_limit,
     .acquire_reversals, .coarse_fine, .coarse_blank,
     .skew(skew_reg), .duty_i(duty_i_reg), .duty_q(duty_q_reg),
     .locked(track_locked), .cal_fail(1'b0), .clock_lost(1'b0), .frozen, .end_code,
@@ -113,7 +116,8 @@ module reference_logic #(
   suwquad_zero #(.DELAY_RESET(DELAY_RESET), .DELAY_LATER(DELAY_LATER)) zero_loop (
     .clk(ckl), .rst_n(reset_n),
     .restart(state == IDLE), .delay_preset, .sample(zero_sample), .late(zero_late),
-    .refollow(code_step), .zero_limit, .coarse_fine, .coarse_blank, .acquire_reversals,
+    .refollow(code_step), .zero_limit, .reach_low, .reach_high, .coarse_fine, .coarse_blank,
+    .acquire_reversals,
     .zero, .zero_next, .delay(zero_delay), .settled, .following, .pinned, .zero_end
   );
 
@@ -129,7 +133,8 @@ module reference_logic #(
     .clk(ckl), .rst_n(reset_n),
     .load(state == IDLE), .preset(dac_preset), .from_preset(1'b1), .run(state == TRACK),
     .enable(track_enable), .settled(zero_ready), .following, .bb, .qpol, .t0, .zero_next, .probe,
-    .margin, .pull_period, .lock_period, .gate_cycles, .relock, .zero_sample, .zero_late,
+    .margin, .lock_probe, .lock_margin, .lock_half, .pull_period, .lock_period, .gate_cycles,
+    .relock, .zero_sample, .zero_late, .reach_low, .reach_high,
     .code_step, .skip,
     .offset(track_offset), .code, .locked(track_locked), .frozen, .end_code
   );
@@ -217,6 +222,9 @@ module reference_regs #(
   output logic [5:0] t0,
   output logic [3:0] probe,
   output logic [3:0] margin,
+  output logic [2:0] lock_probe,
+  output logic [2:0] lock_margin,
+  output logic       lock_half,
   output logic [3:0] pull_period,
   output logic [3:0] lock_period,
   output logic [2:0] gate_cycles,
@@ -237,7 +245,7 @@ module reference_regs #(
   input  logic              zero_settled,
   input  logic              zero_end,
   input  logic [8:0]        dac_code,
-  input  logic signed [5:0] zero,
+  input  logic signed [6:0] zero,
   input  logic [2:0]        delay
 );
 
@@ -278,6 +286,9 @@ module reference_regs #(
       t0 <= T0_RESET;
       probe <= 4'd5;
       margin <= 4'd4;
+      lock_probe <= 3'd3;
+      lock_margin <= 3'd1;
+      lock_half <= 1'b1;
       pull_period <= 4'd5;
       lock_period <= 4'd8;
       gate_cycles <= 3'd1;
@@ -294,7 +305,7 @@ module reference_regs #(
         CONTROL: control <= wdata[3:0];
         BAND: {delay_preset, band} <= {wdata[6:4], wdata[2:0]};
         DAC_LOW: dac_preset[7:0] <= wdata;
-        DAC_HIGH: dac_preset[8] <= wdata[0];
+        DAC_HIGH: {lock_half, lock_margin, lock_probe, dac_preset[8]} <= wdata;
         T0: t0 <= wdata[5:0];
         PROBE: {margin, probe} <= wdata;
         PACING: {lock_period, pull_period} <= wdata;
@@ -313,7 +324,7 @@ module reference_regs #(
       CONTROL: rdata = {4'd0, control};
       BAND: rdata = {1'b0, delay_preset, 1'b0, band};
       DAC_LOW: rdata = dac_preset[7:0];
-      DAC_HIGH: rdata = {7'd0, dac_preset[8]};
+      DAC_HIGH: rdata = {lock_half, lock_margin, lock_probe, dac_preset[8]};
       T0: rdata = {2'd0, t0};
       PROBE: rdata = {margin, probe};
       PACING: rdata = {lock_period, pull_period};

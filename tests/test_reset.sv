@@ -82,9 +82,9 @@ module test_reset;
   endtask
 
   // register reads after reset, and after writing ff to each writable address
-  logic [7:0] reset_values[16] = '{8'h00, 8'h34, 8'h00, 8'h01, 8'h20, 8'h45, 8'h85, 8'h30,
+  logic [7:0] reset_values[16] = '{8'h00, 8'h34, 8'h00, 8'h97, 8'h20, 8'h45, 8'h85, 8'h30,
                                    8'h70, 8'h10, 8'h9f, 8'h1c, 8'h00, 8'h00, 8'h31, 8'h00};
-  logic [7:0] written[12] = '{8'h0f, 8'h77, 8'hff, 8'h01, 8'h3f, 8'hff, 8'hff, 8'hff, 8'hff,
+  logic [7:0] written[12] = '{8'h0f, 8'h77, 8'hff, 8'hff, 8'h3f, 8'hff, 8'hff, 8'hff, 8'hff,
                               8'h1f, 8'hff, 8'hff};
 
   // reset falls from unknown at power-up, before the first clock edge

@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import ring as ringsupply  # noqa: E402
 from ring import overlaps  # noqa: E402
 
 GHZ = 1e9
@@ -44,3 +45,26 @@ def test_a_band_that_falls_with_the_code_fails():
 def test_a_missing_band_fails():
     with pytest.raises(ValueError):
         overlaps({0: (4.0 * GHZ, 5.0 * GHZ), 2: (3.0 * GHZ, 4.0 * GHZ)})
+
+
+def test_supply_setting_takes_the_band_where_the_target_is_nearest_mid_code():
+    # band 1 reaches 4.8 GHz at code 511 * 0.8 / 1.6 = 255.5, band 0 at code 511 * 0.2 / 1.2
+    bands = {0: (4.6 * GHZ, 5.8 * GHZ), 1: (4.0 * GHZ, 5.6 * GHZ), 2: (3.4 * GHZ, 4.5 * GHZ)}
+    assert ringsupply.supply_setting(bands) == (1, 256)
+    # the same bands numbered the other way round give the same choice
+    swapped = {0: bands[2], 1: bands[1], 2: bands[0]}
+    assert ringsupply.supply_setting(swapped) == (1, 256)
+
+
+def test_supply_setting_fails_where_no_band_reaches_the_target():
+    with pytest.raises(ValueError):
+        ringsupply.supply_setting({0: (3.0 * GHZ, 4.0 * GHZ), 1: (2.5 * GHZ, 3.5 * GHZ)})
+
+
+@pytest.mark.parametrize("plus_mhz, minus_mhz", [(82.0, -41.0), (-41.0, 82.0)])
+def test_supply_shifts_keep_their_signs_and_take_the_larger_move(plus_mhz, minus_mhz):
+    plus, minus, worst = ringsupply.supply_shifts(4.8 * GHZ, 4.8 * GHZ + plus_mhz * 1e6,
+                                                  4.8 * GHZ + minus_mhz * 1e6)
+    assert plus == pytest.approx(plus_mhz)
+    assert minus == pytest.approx(minus_mhz)
+    assert worst == pytest.approx(82.0)

@@ -14,13 +14,23 @@ module test_track;
   logic              bb = 1'b0;
   logic              qpol = 1'b0;
   logic [5:0]        t0 = 6'd32;
-  logic signed [5:0] zero_next = 6'sd5;
+  logic signed [6:0] zero_next = 7'sd5;
   logic [3:0]        probe = 4'd2;
   logic [3:0]        margin = 4'd4;
   logic [3:0]        pull_period = 4'd5;
   logic [3:0]        lock_period = 4'd8;
   logic [2:0]        gate_cycles = 3'd1;
   logic [2:0]        relock = 3'd3;
+  // The lock zone follows the pull-in zone and the whole window blanks unless a case sets
+  // lock_half, so that the cases before the half-window ones see one zone throughout.
+  logic              lock_half = 1'b0;
+  logic              lock_own = 1'b0;
+  logic [2:0]        lock_probe_own = 3'd1;
+  logic [2:0]        lock_margin_own = 3'd1;
+  logic [2:0]        lock_probe, lock_margin;
+
+  assign lock_probe = lock_own ? lock_probe_own : probe[2:0];
+  assign lock_margin = lock_own ? lock_margin_own : margin[2:0];
 
   logic       zero_sample, zero_late, code_step, skip, locked, frozen, end_code;
   logic [5:0] offset;
@@ -28,8 +38,9 @@ module test_track;
 
   suwquad_track dut (
     .clk, .rst_n, .load, .preset, .from_preset, .run, .enable, .settled, .following, .bb, .qpol,
-    .t0, .zero_next, .probe, .margin, .pull_period, .lock_period, .gate_cycles, .relock,
-    .zero_sample, .zero_late, .code_step, .skip, .offset, .code, .locked, .frozen, .end_code
+    .t0, .zero_next, .reach_low(), .reach_high(), .probe, .margin, .lock_probe, .lock_margin, .lock_half, .pull_period,
+    .lock_period, .gate_cycles, .relock, .zero_sample, .zero_late, .code_step, .skip, .offset,
+    .code, .locked, .frozen, .end_code
   );
 
   always #1 clk = ~clk;
@@ -39,7 +50,13 @@ module test_track;
   logic blanked = 1'b0;
   logic blanked_before = 1'b0;
 
+  // skip is read half a cycle before the decision, where a half window is open too, and at the
+  // rising edge, where only a whole window is: a half window drifts the ring half as far.
+  logic blanked_whole = 1'b0;
+
   always @(posedge clk) begin
+    blanked_whole <= skip;
+    #0.5;
     blanked <= skip;
     blanked_before <= blanked;
   end
@@ -60,7 +77,7 @@ module test_track;
   assign applied = rising ? real'(t0) - real'(offset) : real'(offset) - real'(t0);
 
   always @(negedge clk) begin
-    crossing = lag + (blanked ? gain * (center - real'(code)) : 0.0);
+    crossing = lag + (blanked ? (blanked_whole ? 1.0 : 0.5) * gain * (center - real'(code)) : 0.0);
     ring_late = forced_mode ? forced_late : crossing > applied;
     bb <= rising ? !ring_late : ring_late;
   end
@@ -172,6 +189,22 @@ module test_track;
 
   int waited, first, second, rises;
   bit alternating;
+
+  // whole windows seen, and a forced pair pattern: every pair's two gated decisions disagree,
+  // except the fourth pair's, which agree
+  int whole_seen = 0;
+  int locked_gatings = 0;
+  bit pair_pattern = 1'b0;
+
+  always @(posedge clk)
+    if (skip)
+      whole_seen++;
+
+  always @(posedge clk) begin
+    #0.7;
+    if (pair_pattern && blanked)
+      forced_late = (gatings % 2 == 0) || (gatings / 2 == 3);
+  end
 
   initial begin
     cycles(3);
@@ -404,7 +437,7 @@ module test_track;
     check("trim mirrored after the change", offset == 6'd27 && zero_sample);
 
     // the trim clamps at its ends
-    zero_next = -6'sd4;
+    zero_next = -7'sd4;
     t0 = 6'd62;
     start(256, 1'b1);
     watch(16);
@@ -416,7 +449,7 @@ module test_track;
     check("trim clamped at 0", ungated_low == 0 && gated_low == 0 && gated_high == 1);
     qpol = 1'b0;
     t0 = 6'd32;
-    zero_next = 6'sd5;
+    zero_next = 7'sd5;
 
     // a coarse step clears settled, which stops gating and tracking at once
     center = 260.5;
@@ -436,6 +469,46 @@ module test_track;
     watch(100);
     check("disabled: no gating, no steps", gatings == 0 && changes == 0 && withheld == 0);
     enable = 1'b1;
+
+    // Once locked with lock_half, the window is the gated cycle's second half and the probes are
+    // z +- lock_probe; pull-in keeps whole windows and z +- d.
+    lock_half = 1'b1;
+    lock_own = 1'b1;
+    lock_probe_own = 3'd1;
+    lock_margin_own = 3'd1;
+    center = 256.5;
+    gain = 2.5;
+    start(256, 1'b1);
+    cycles(6);
+    watch(40);
+    check("half window: pull-in probes at z +- d", gated_low == 25 && gated_high == 29 && !locked);
+    cycles(200);
+    check("half window: locked inside the zone", locked && code == 9'd256);
+    cycles(2);
+    whole_seen = 0;
+    gatings = 0;
+    skip_rising_edges = 0;
+    watch(160);
+    check("half window: locked probes at z +- lock_probe", gated_low == 26 && gated_high == 28);
+    check("half window: every eighth decision gated, none a whole cycle",
+          gatings == 20 && whole_seen == 0);
+    check("half window: skip opens at the gated cycle's rising edge", skip_rising_edges == 20);
+    check("half window: the code holds", code == 9'd256 && changes == 0);
+
+    // A lone agreeing pair among the pairs inside the zone leaves the lock count alone: the
+    // fourth pair agrees, and lock comes with the sixteenth pair inside the zone, the 17th pair.
+    lock_half = 1'b0;
+    lock_own = 1'b0;
+    forced_mode = 1'b1;
+    pair_pattern = 1'b1;
+    start(256, 1'b1);
+    gatings = 0;
+    wait (locked);
+    locked_gatings = gatings;
+    pair_pattern = 1'b0;
+    forced_mode = 1'b0;
+    check("a lone agreeing pair leaves the lock count", locked_gatings >= 33 && locked_gatings <= 35
+          && code == 9'd256);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
@@ -463,8 +536,8 @@ module loop_case #(
 );
 
   // The ring has a half lock range of 25 MHz and an LSB of 2.36 MHz. A gating of K = 8 ring
-  // cycles drifts 0.18 degree a ring cycle and LSB, and the ring relocks with a time constant of
-  // four ckl cycles.
+  // cycles drifts 0.18 degree a ring cycle and LSB, half as far once locked with the half window,
+  // and the ring relocks with a time constant of four ckl cycles.
   localparam real HALF_RANGE_LSB = 10.6;
   localparam real DRIFT_DEG_PER_LSB = 8.0 * 0.177;
   localparam real RELOCK = 0.7788;
@@ -509,12 +582,18 @@ module loop_case #(
   real       error_lsb, static_phase, crossing, zero_applied, ungated_crossing = 0.0;
   logic [15:0] lfsr = 16'hace1;
 
+  // skip at the rising edge: the first half of the cycle blanked as well, a whole window
+  logic whole = 1'b0;
+
+  always @(posedge ckl)
+    whole <= skip;
+
   always @(negedge ckl) begin
     if (run) begin
       error_lsb = real'(SENSE * (int'(code) - RIGHT_CODE)) - RIGHT_FRACTION;
       static_phase = $asin(-error_lsb / HALF_RANGE_LSB) * 180.0 / PI;
       if (skip)
-        phase = phase - DRIFT_DEG_PER_LSB * error_lsb;
+        phase = phase - (whole ? 1.0 : 0.5) * DRIFT_DEG_PER_LSB * error_lsb;
       else
         phase = static_phase + (phase - static_phase) * RELOCK;
       lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};

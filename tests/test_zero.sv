@@ -9,17 +9,22 @@ module test_zero;
   logic              sample = 1'b0;
   logic              late;
   logic              refollow = 1'b0;
-  logic [4:0]        zero_limit = 5'd24;
+  // zero_limit counts pairs of trim steps: 12 holds the zero within +-24; the trim's reach is
+  // wider than that unless a case narrows it
+  logic [4:0]        zero_limit = 5'd12;
+  logic signed [6:0] reach_low = -7'sd63;
+  logic signed [6:0] reach_high = 7'sd63;
   logic [3:0]        coarse_fine = 4'd12;
   logic [5:0]        coarse_blank = 6'd4;
   logic [2:0]        acquire_reversals = 3'd4;
 
-  logic signed [5:0] zero, zero_next;
+  logic signed [6:0] zero, zero_next;
   logic [2:0]        delay;
   logic              settled, following, pinned, zero_end;
 
   suwquad_zero dut (
-    .clk, .rst_n, .restart, .delay_preset, .sample, .late, .refollow, .zero_limit, .coarse_fine,
+    .clk, .rst_n, .restart, .delay_preset, .sample, .late, .refollow, .zero_limit, .reach_low,
+    .reach_high, .coarse_fine,
     .coarse_blank, .acquire_reversals, .zero, .zero_next, .delay, .settled, .following, .pinned,
     .zero_end
   );
@@ -35,8 +40,8 @@ module test_zero;
   // The decision of a cycle is taken with the zero set at its opening edge, or with the zero of
   // lag cycles before, as a sampler whose decision is read late.
   int                lag = 0;
-  logic signed [5:0] earlier[2];
-  logic signed [5:0] seen;
+  logic signed [6:0] earlier[2];
+  logic signed [6:0] seen;
 
   always @(posedge clk) begin
     earlier[1] <= earlier[0];
@@ -210,7 +215,7 @@ module test_zero;
     check("no sample, no move", zero == 0 && !settled);
 
     // a step past the limit stops at the limit first, without a coarse step
-    zero_limit = 5'd20;
+    zero_limit = 5'd10;
     crossing = 19.5;
     begin_run(3);
     record(5);
@@ -220,7 +225,7 @@ module test_zero;
     cycles(10);
     check("settled inside the limit with no coarse step", settled && delay == 3'd3
           && (zero == 19 || zero == 20));
-    zero_limit = 5'd24;
+    zero_limit = 5'd12;
 
     // past +limit the delay steps down and the zero moves back by coarse_fine
     crossing = 30.5;
@@ -314,7 +319,7 @@ module test_zero;
     check("early at delay 7 holds at -limit", zero == -24 && delay == 3'd7 && zero_end && pinned);
 
     // a lower limit
-    zero_limit = 5'd10;
+    zero_limit = 5'd5;
     forced = 1'b1;
     begin_run(3);
     cycles(2);
@@ -323,7 +328,36 @@ module test_zero;
     check("lower limit holds the zero at the limit", zero == 10 && delay == 3'd3);
     cycles(1);
     check("lower limit steps the delay", zero == -2 && delay == 3'd2);
-    zero_limit = 5'd24;
+    zero_limit = 5'd12;
+
+    // The trim's reach on the present crossing limits the zero before zero_limit does: with a
+    // reach of 15 upward the zero is held at 15 and then steps the delay; with a wide limit and
+    // reach the zero runs past 31.
+    reach_high = 7'sd15;
+    forced = 1'b1;
+    begin_run(3);
+    cycles(3);
+    check("upward reach holds the zero at 15", zero == 15 && delay == 3'd3);
+    cycles(1);
+    check("upward reach steps the delay", zero == 3 && delay == 3'd2);
+    forced = 1'b0;
+    reach_high = 7'sd63;
+    reach_low = -7'sd9;
+    forced = 1'b0;
+    begin_run(3);
+    cycles(3);
+    check("downward reach holds the zero at -9", zero == -9 && delay == 3'd3);
+    cycles(1);
+    check("downward reach steps the delay", zero == 3 && delay == 3'd4);
+    reach_low = -7'sd63;
+    zero_limit = 5'd31;
+    crossing = 45.5;
+    use_ring = 1'b1;
+    begin_run(3);
+    settle_within(40, taken);
+    check("a zero of 45 inside the reach settles at delay 3", taken > 0 && delay == 3'd3
+          && (zero == 45 || zero == 46));
+    zero_limit = 5'd12;
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
