@@ -38,7 +38,8 @@ def supply_setting(bands, target=SUPPLY_TARGET_HZ):
     """The band and code that reach the target, on a line between the band's two ends.
 
     Of the bands that reach it, the one where it sits nearest the middle of the code range is
-    taken, as the calibration's band search would. Raises ValueError if no band reaches it.
+    taken, as the calibration's band search would; the code is only a first guess, since a band's
+    tuning bends. Raises ValueError if no band reaches it.
     """
     best = None
     for band, (low, high) in bands.items():
@@ -88,7 +89,8 @@ def main(argv):
         supply = None
         supply_runs = 0
         if not args.kept:
-            band, code = supply_setting(bands)
+            band, _ = supply_setting(bands)
+            band, code, _ = ringdeck.nearest_setting(ring, SUPPLY_TARGET_HZ, band=band)
             nominal = ring.run(band, code)
             moved = {}
             for sign, name in ((1, "plus"), (-1, "minus")):

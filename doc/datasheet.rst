@@ -61,8 +61,7 @@ are ignored for 16 ckl cycles and until the zero loop has acquired the new phase
 reverses its direction within 1024 ckl cycles of a step is frozen instead, and the dead zone widens
 by margin (lock_margin once locked) until sixteen agreeing pairs move the code again.
 
-Lock is qualified by sixteen pairs inside the zone since the last code step (a lone agreeing pair
-between them leaves the count), a settled zero and two count windows of
+Lock is qualified by sixteen pairs in a row inside the zone, a settled zero and two count windows of
 128 ckl cycles within 1 of 1024. Once locked, a window is counted after every gap of 512 ckl cycles.
 A window more than 2 off once locked, a DAC code at an end of its range or a lost clock during
 tracking is a loss of lock. It clears locked and sets the sticky lock-lost bit, and the band and DAC

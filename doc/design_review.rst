@@ -313,24 +313,30 @@ now covers it follow. Figures are schematic unless marked model.
      - serious
      - Blank 4 pulses once locked, with d and the freeze margin reduced to match, chosen in the
        model from the measured phase response and LSB.
-     - Not built yet: the locked gating of 4 pulses in the logic and the jitter run of the loop
-       bench (signoff/pending, deterministic_jitter and code_hold).
+     - Built in the logic: once locked, skip blanks the 4 pulses before each gated decision, with
+       a zone of 3 trim steps and a freeze margin of 1 (register 3). The blocks bench's model cold
+       starts hold their codes at tt, ss and ff with a static phase of 1.08 to 1.71 degrees, and
+       the logic bench passes all its cases (runs of 4f0a7a5, model). The jitter run of the loop
+       bench is not built yet (signoff/pending, deterministic_jitter).
    * - R27
      - The resistor DAC's LSB changes 1.7 times across a band and it spans 54% of the band's
        centre, so one dead zone cannot fit it and the code changes once in the model's hold at tt.
      - serious
      - Current-steering cells, one pmos device a cell sized with its weight, mirrored from the
        bias reference, with a span near 25% and the bank's steps re-planned.
-     - Not built yet: the current-steering DAC; the blocks bench prints the LSB at both ends of
-       the band nearest 4.8 GHz and the carry steps (signoff/pending, dac_current_cells and
-       code_hold).
+     - Not built yet: the current-steering DAC (signoff/pending, dac_current_cells). The blocks
+       bench prints the LSB at both ends of the band nearest 4.8 GHz (4.90 and 2.88 MHz at tt)
+       and the carry steps. The narrower locked zone of R26 holds the code with the resistor
+       DAC's uneven LSB (model row code_hold met at tt, ss and ff).
    * - R28
      - The cell currents follow the supply: 10 mV moves the ring 82 MHz at tt and 4.8 GHz, more
        than its whole 78 MHz lock range.
      - serious for a product
      - The current cells of R27 from a reference that does not follow the supply, with the
        ring's free-running frequency at the supply plus and minus 10 mV printed at every corner.
-     - Not built yet: the current-steering DAC and the ring bench's supply figure.
+     - The ring bench prints the free-running frequency at the supply plus and minus 10 mV at
+       the setting nearest 4.8 GHz (82.8 MHz at tt). The current-steering DAC is not built yet,
+       so the design target is missed (signoff/pending, supply_sensitivity).
    * - R29
      - The receiver senses ckin_p alone, so common mode on the forwarded clock moves every edge:
        with 50 mV of common mode at 330 MHz its edges spread over 74.5 ps at tt.

@@ -757,3 +757,23 @@ Weak-inversion current cells mismatch by several LSB
   tuning), since a carry step still carries about 2 LSB of sigma. Meeting 1.0 LSB
   needs far more gate area or cells in strong inversion, so the design is kept on the branch
   dac-current-steering and the resistor cells stay.
+
+Dead zone fixed in drift while the LSB changed across a band
+  With 8 blanked pulses a gating and a dead zone of 5 trim steps, the zone was 1.2 LSB in the lower
+  half of a band and 2.2 LSB in the upper half, since the resistor DAC's LSB falls about 1.7 times
+  across a band. The model's 2.0 GHz cold start at tt changed its code once in the 10 us hold, and
+  the logic bench missed the cold starts at 2.0 GHz and the reset during calibration. Once
+  locked, skip now covers only the 4 pulses before each gated decision, and the zone is 3 steps
+  with a freeze margin of 1 (register 3). In the blocks bench at tt, ss and ff the model's cold
+  starts at 1.6, 2.0 and 2.4 GHz hold their codes, and the logic bench's three cases pass. A
+  version that also kept the lock count over a lone agreeing pair qualified lock one step early in
+  the model loop's preset start at 248 (right code 251), which then stepped once in its hold, so
+  the count is cleared by any agreeing pair as before.
+
+Fine zero short of the crossing at the top of the fastest band
+  The logic bench's target at the top of band 0 (a 7.2 GHz ring) never settled its zero: the
+  coarse delay stepped between 2 and 3 without end. The sampler's t0 was 15, so a zero limited to
+  plus and minus 31 reached only 15 trim steps below t0 before the trim clamped at 0, while a
+  coarse step there is about 50 trim steps. No zero on either delay reached the crossing. The fine
+  zero now has 7 bits and runs to the trim's own end on the present crossing, or to twice
+  zero_limit, so it spans all 64 trim steps whatever t0 is.

@@ -159,10 +159,8 @@ module suwquad_track #(
       end
 
       // outside the zone
-      // A lone agreeing pair leaves the lock count alone: the zone is as wide as a step of the
-      // code, so a pair taken at its edge agrees now and then, and only a code step starts the
-      // count again.
       if (pair_done && agree) begin
+        inside_count_next = '0;
         run_up_next = up;
         run_count_next = same_run ? run_count + 1'b1 : 5'd1;
       end
@@ -181,7 +179,6 @@ module suwquad_track #(
           stepped_next = 1'b1;
           last_up_next = up;
           since_step_next = '0;
-          inside_count_next = '0;
           blank_next = BLANK_BITS'(BLANK_CYCLES);
           first_valid_next = 1'b0;
         end

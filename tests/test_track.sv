@@ -190,21 +190,12 @@ module test_track;
   int waited, first, second, rises;
   bit alternating;
 
-  // whole windows seen, and a forced pair pattern: every pair's two gated decisions disagree,
-  // except the fourth pair's, which agree
+  // whole windows seen
   int whole_seen = 0;
-  int locked_gatings = 0;
-  bit pair_pattern = 1'b0;
 
   always @(posedge clk)
     if (skip)
       whole_seen++;
-
-  always @(posedge clk) begin
-    #0.7;
-    if (pair_pattern && blanked)
-      forced_late = (gatings % 2 == 0) || (gatings / 2 == 3);
-  end
 
   initial begin
     cycles(3);
@@ -495,20 +486,8 @@ module test_track;
     check("half window: skip opens at the gated cycle's rising edge", skip_rising_edges == 20);
     check("half window: the code holds", code == 9'd256 && changes == 0);
 
-    // A lone agreeing pair among the pairs inside the zone leaves the lock count alone: the
-    // fourth pair agrees, and lock comes with the sixteenth pair inside the zone, the 17th pair.
     lock_half = 1'b0;
     lock_own = 1'b0;
-    forced_mode = 1'b1;
-    pair_pattern = 1'b1;
-    start(256, 1'b1);
-    gatings = 0;
-    wait (locked);
-    locked_gatings = gatings;
-    pair_pattern = 1'b0;
-    forced_mode = 1'b0;
-    check("a lone agreeing pair leaves the lock count", locked_gatings >= 33 && locked_gatings <= 35
-          && code == 9'd256);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
