@@ -171,7 +171,8 @@ echo run_done
 """
 
 
-RX_NODES = ("in_p", "in_n", "amp_n", "amp_p", "mid_p", "mid_n", "out_n", "out_p")
+RX_NODES = ("in_p", "in_n", "amp_n", "amp_p", "tail1_p", "tail1_n", "tail2_p", "tail2_n", "mid_p",
+            "mid_n", "out_n")
 
 
 def rx_bias(workdir, corner):
