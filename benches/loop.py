@@ -241,12 +241,29 @@ def first_pulse(time_s, inj, after, vdd):
     return 0.5 * (rises[0] + falls[0])
 
 
+def settled_latency(time_s, inj, clock, after, vdd, count=4):
+    """Mean time from the start of a clock edge to its pulse's centre, over the first count
+    pulses after a time, count even so that both edges weigh alike."""
+    if count < 2 or count % 2:
+        raise ValueError(f"{count} pulses, the mean needs an even number")
+    crossings = measure.crossings(time_s, clock, 0.0, "both")
+    centres, _ = step_response.pulses(time_s, inj, vdd)
+    centres = centres[centres > after][:count]
+    if len(centres) < count:
+        raise measure.MeasureError(f"{len(centres)} pulses after {after * 1e9:.4g} ns, the mean "
+                                   f"needs {count}")
+    latencies = step_response.paired_latencies(crossings, centres, PAIRING_GUESS)
+    if len(latencies) != count:
+        raise measure.MeasureError("a pulse after the settling has no clock crossing of its own")
+    return float(np.mean(latencies)) + CLOCK_EDGE / 2
+
+
 def plan_clock_start(crossings, latency, earliest, before_deg=45.0):
     """Clock start that puts the first pulse before_deg ahead of a rising I crossing.
 
     crossings are rising I crossings of the free-running ring, latency the time from the
-    start of the first clock edge to the centre of the first pulse. The ring's crossings are
-    continued at their mean period, and the earliest start is kept.
+    start of a clock edge to the centre of its pulse. The ring's crossings are continued at
+    their mean period, and the earliest start is kept.
     """
     crossings = np.asarray(crossings, dtype=float)
     if len(crossings) < 3:
@@ -279,20 +296,43 @@ def read_until(path, names, end=None):
     return time_s[keep], {name: values[keep] for name, values in data.items()}
 
 
+def error_before(edges, reference, pulse, final):
+    """Phase error against final at the last output edge before the first injection pulse.
+
+    The receiver can make that pulse from the clock's first edge, so the edge may come before
+    the first crossing; the crossings are continued back at their own spacing for it.
+    """
+    edges, reference = np.asarray(edges, dtype=float), np.asarray(reference, dtype=float)
+    if len(reference) < 3:
+        raise measure.MeasureError("fewer than three forwarded-clock crossings")
+    before = edges[edges < pulse]
+    if len(before) == 0:
+        raise measure.MeasureError(f"no output edge before the first pulse at {pulse * 1e9:.4g} ns")
+    edge = before[-1]
+    spacing = float(np.median(np.diff(reference[:8])))
+    back = max(0, math.ceil((reference[0] - edge) / spacing))
+    grid = np.concatenate([reference[0] - spacing * np.arange(back, 0, -1), reference])
+    _, phase = measure.edge_phase([edge], grid)
+    return float(measure.wrap(phase[0] - final))
+
+
 def evaluate(path, vdd, tolerance=5.0, settle_tail_ns=20.0, end=None):
-    names = (["ip", "in", "ckin_p", "ckin_n", "locked"]
+    names = (["ip", "in", "ckin_p", "ckin_n", "xdut.inj", "locked"]
              + [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)])
     time_s, data = read_until(path, names, end)
 
     # output edges against both edges of the forwarded clock
-    edges = measure.crossings(time_s, data["ip"] - data["in"], 0.0, "rise")
+    outputs = measure.crossings(time_s, data["ip"] - data["in"], 0.0, "rise")
     reference = measure.crossings(time_s, data["ckin_p"] - data["ckin_n"], 0.0, "both")
-    if len(reference) < 8 or len(edges) < 8:
+    if len(reference) < 8 or len(outputs) < 8:
         raise measure.MeasureError("too few output or forwarded-clock edges")
     start = reference[0]
-    edges = edges[edges > start]
+    edges = outputs[outputs > start]
     times, phase = measure.edge_phase(edges, reference)
     settled, final = measure.settle_time(times, phase, tolerance, tail=32)
+
+    # the start's error is read before the loop's first pulse acts on the ring
+    pulse = first_pulse(time_s, data["xdut.inj"], start, vdd)
 
     code = dac_code(data, vdd)
     changes = np.flatnonzero(np.diff(code) != 0)
@@ -301,7 +341,7 @@ def evaluate(path, vdd, tolerance=5.0, settle_tail_ns=20.0, end=None):
     locked = data["locked"] > vdd / 2
     return {
         "lock_ns": (settled - start) * 1e9,
-        "initial_error_deg": measure.initial_error(times, phase, final),
+        "initial_error_deg": error_before(outputs, reference, pulse, final),
         "final_phase_deg": float(measure.wrap(final)),
         "slipped": int(measure.slipped(phase)),
         "code_start": int(code[np.searchsorted(time_s, start + 1e-9)]),
@@ -353,26 +393,38 @@ def check_tools(plot, workdir):
 PROBE_START_PS = 1000.0
 EARLIEST_START_PS = 800.0
 
+# The coupling capacitors hold the parked clock's 150 mV, so for the first 2 ns the receiver
+# puts the rising edges' pulses up to 45 ps early and the falling edges' as late, and only the
+# pair's mean is steady. The pulses are placed by that mean, 60 degrees ahead of a crossing:
+# the loop locks them some 8 degrees after one, and a coarse step of the zero moves the lock
+# by up to 16 degrees (ss), so the start stays 45 degrees or more off either way.
+PROBE_SETTLE_PS = 2000.0
+PLAN_BEFORE_DEG = 60.0
+
 
 def probe_start(workdir, corner, rx_ic, supplies):
-    """Clock start for a first pulse 45 degrees before a rising I crossing.
+    """Clock start for pulses PLAN_BEFORE_DEG ahead of a rising I crossing.
 
     A short run of the same deck with the clock starting at PROBE_START_PS gives the ring's
-    free-running crossings before the first edge and the latency from that edge to the first
-    injection pulse. The run up to the first edge does not depend on the clock's start, so the
-    loop run with the planned start sees the same ring.
+    free-running crossings before the first edge and the pulses' settled latency after it. The
+    run up to the first edge does not depend on the clock's start, so the loop run with the
+    planned start sees the same ring.
     """
     run_dir = spice.prepare(workdir, corner)
     deck = run_dir / "loop.sp"
-    deck.write_text(loop_deck(PROBE_START_PS * 1e-3 + 0.6, PROBE_START_PS, rx_ic, supplies))
+    settled = (PROBE_START_PS + PROBE_SETTLE_PS) * 1e-12
+    deck.write_text(loop_deck(settled * 1e9 + 1.2, PROBE_START_PS, rx_ic, supplies))
     spice.run(deck, run_dir)
     vdd = spice.corner_value(run_dir, "vdd")
-    time_s, data = measure.read_wrdata(run_dir / "loop.txt", ["xdut.ri_p", "xdut.ri_n", "xdut.inj"])
+    time_s, data = measure.read_wrdata(run_dir / "loop.txt",
+                                       ["xdut.ri_p", "xdut.ri_n", "xdut.inj", "ckin_p", "ckin_n"])
     before = (time_s > 0.3e-9) & (time_s < PROBE_START_PS * 1e-12)
     crossings = measure.crossings(time_s[before], (data["xdut.ri_p"] - data["xdut.ri_n"])[before],
                                   0.0, "rise")
-    latency = first_pulse(time_s, data["xdut.inj"], PROBE_START_PS * 1e-12, vdd) - PROBE_START_PS * 1e-12
-    start, period = plan_clock_start(crossings, latency, EARLIEST_START_PS * 1e-12)
+    latency = settled_latency(time_s, data["xdut.inj"], data["ckin_p"] - data["ckin_n"], settled,
+                              vdd)
+    start, period = plan_clock_start(crossings, latency, EARLIEST_START_PS * 1e-12,
+                                     PLAN_BEFORE_DEG)
     return start * 1e12, latency * 1e12, period
 
 
@@ -441,8 +493,7 @@ def run_steps(path, vdd, steps, stop_ns):
 
 
 # The receiver and the slimmer take well under half a forwarded period, so each pulse belongs
-# to the latest clock crossing before it. The probe's first-pulse latency is no guide here,
-# because the clock's first edge makes no pulse and the probe's first pulse follows the second.
+# to the latest clock crossing before it.
 PAIRING_GUESS = 0.25 / FORWARDED_HZ
 
 
@@ -503,7 +554,8 @@ def lock_state(path, vdd, at, latency_guess):
     """What the model needs of the transistor run in lock, read over the windows before at, and
     of its start: the first pulse's position on the ring and the clock cycles that the logic
     clock misses."""
-    names = (["ip", "in", "ckin_p", "ckin_n", "xdut.ri_p", "xdut.ri_n", "xdut.inj", "skip", "ckl"]
+    names = (["ip", "in", "ckin_p", "ckin_n", "xdut.ri_p", "xdut.ri_n", "xdut.inj", "xdut.pick",
+              "skip", "ckl"]
              + [f"offset{i}" for i in range(6)] + [f"delay{i}" for i in range(3)]
              + [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)])
     time_s, data = read_until(path, names, at)
@@ -520,6 +572,8 @@ def lock_state(path, vdd, at, latency_guess):
     centres, widths = step_response.pulses(time_s[late], data["xdut.inj"][late], vdd)
     rise_latency, fall_latency = step_response.injection_latency(
         rises(clock), rises(clock, "fall"), centres, latency_guess)
+    picks, _ = step_response.pulses(time_s[late], data["xdut.pick"][late], vdd)
+    pick_latency = step_response.paired_latencies(rises(clock, "both"), picks, latency_guess)
     logic_clock = measure.crossings(time_s[late], data["ckl"][late], vdd / 2, "rise")
 
     last = ungated_sample(time_s, data["skip"] > vdd / 2, logic_clock)
@@ -530,6 +584,7 @@ def lock_state(path, vdd, at, latency_guess):
     first_edge = measure.crossings(time_s, clock, 0.0, "both")[0]
     all_ring = measure.crossings(time_s, data["xdut.ri_p"] - data["xdut.ri_n"], 0.0, "rise")
     start_deg = step_response.first_pulse_position(all_ring, all_centres, first_edge)
+    start_delay = int(bus_value(data, "delay", 3, vdd)[np.searchsorted(time_s, first_edge)])
     missed = step_response.missed_cycles(measure.crossings(time_s, clock, 0.0, "rise"),
                                          measure.crossings(time_s, data["ckl"], vdd / 2, "rise"))
     return {
@@ -539,11 +594,15 @@ def lock_state(path, vdd, at, latency_guess):
         "lock_deg": step_response.pulse_position(ring, centres),
         "rise_latency": rise_latency,
         "fall_latency": fall_latency,
+        "pick_latency": float(np.mean(pick_latency)),
+        "pick_deg": step_response.pulse_position(ring, picks),
         "pulse_width": float(np.mean(widths)),
         "logic_delay": step_response.following_delay(rises(clock), logic_clock),
         "output_delay": step_response.output_delay(ring, rises(data["ip"] - data["in"])),
         "gating": step_response.gating_phase(all_centres, at, 4 * window, half),
         "start_deg": start_deg,
+        "free_ring": step_response.free_ring(all_ring, all_centres, first_edge),
+        "start_delay": start_delay,
         "missed_cycles": missed,
     }
 
@@ -576,31 +635,35 @@ def model_params(path, state, band, frequency, slope, tables, injection, title):
         entries[f"response_{edge}_position_deg"] = positions
         entries[f"response_{edge}_shift_deg"] = shifts
     # The receiver's delay puts ckl, and with it skip, where the transistor run has them, so
-    # that gating blanks the same pulses. The rest of the injection latency is the pick's.
+    # that gating blanks the same pulses. The rest of the pick's latency is the pick's own.
     coarse = np.asarray(injection, dtype=float)
     if coarse.shape != (8,) or np.any(np.diff(coarse) <= 0):
         raise step_response.ModelError(f"injection positions {coarse} do not rise over eight codes")
     divider = model_fit.NOMINAL["div2_delay_ps"]
     rx_delay = state["logic_delay"] * 1e12 - 2 * divider
-    pick_latency = state["rise_latency"] * 1e12 - rx_delay - coarse[state["delay"]]
+    pick_latency = state["pick_latency"] * 1e12 - rx_delay
+
+    # The pulse table's steps are kept and its offset is taken from the run, because on the
+    # receiver's edges the slimmer puts the injection 5.4 ps further after the pick than on the
+    # table's ideal clock (ss), 9 degrees of the ring at the sampler.
+    rise = coarse + (state["rise_latency"] - state["pick_latency"]) * 1e12 - coarse[state["delay"]]
     entries.update({
         "pulse_width_ps": state["pulse_width"] * 1e12,
         "pick_latency_ps": pick_latency,
         "rx_delay_ps": rx_delay,
         "div2_delay_ps": divider,
-        "injection_rise_ps": coarse,
-        "injection_fall_ps": coarse + (state["fall_latency"] - state["rise_latency"]) * 1e12,
+        "injection_rise_ps": rise,
+        "injection_fall_ps": rise + (state["fall_latency"] - state["rise_latency"]) * 1e12,
         "buffer_delay_ps": state["output_delay"] * 1e12,
     })
     if rx_delay <= 0 or pick_latency <= entries["pulse_width_ps"] / 2:
-        raise step_response.ModelError(f"ckl {state['logic_delay'] * 1e12:.1f} ps and the pulses "
-                                       f"{state['rise_latency'] * 1e12:.1f} ps after the clock "
+        raise step_response.ModelError(f"ckl {state['logic_delay'] * 1e12:.1f} ps and the pick "
+                                       f"{state['pick_latency'] * 1e12:.1f} ps after the clock "
                                        "leave no receiver or pick delay")
-    # the sampler's split sits at the run's zero trim, with the ring at the run's locked position
-    # at the decision
-    ahead = (SAMPLER_DEFAULTS["decision_ps"] - entries["pulse_width_ps"] / 2
-             - coarse[state["delay"]]) * 1e-12
-    decision_deg = state["lock_deg"] + 360.0 * frequency * ahead
+    # the sampler's split sits at the run's zero trim, with the ring where the run's picks find
+    # it at the decision
+    ahead = (SAMPLER_DEFAULTS["decision_ps"] - entries["pulse_width_ps"] / 2) * 1e-12
+    decision_deg = state["pick_deg"] + 360.0 * frequency * ahead
     swing = SAMPLER_DEFAULTS["amplitude_v"] * math.sin(math.radians(decision_deg))
     entries["t0_true"] = state["t0"] - swing / SAMPLER_DEFAULTS["trim_step_v"]
 
@@ -611,6 +674,7 @@ def model_params(path, state, band, frequency, slope, tables, injection, title):
     nominal.update({name: value for name, value in model_fit.NOMINAL.items()
                     if name not in entries})
     step_response.write_params(path, entries, title, nominal)
+    return entries
 
 
 def response_table(folder, ring, band, code, edge):
@@ -666,16 +730,30 @@ def side_runs(workdir, corner, ring, preset):
     return binary, tables, slimmer_positions(workdir / "pulses", corner)
 
 
-def model_steps(binary, folder, edges, state, params, steps, stop_ns):
+def model_start(state, entries, first_crossing):
+    """Position of the model's first pulse on the transistor run's free-running ring.
+
+    The transistor receiver's first pulses come tens of ps early or late while its coupling
+    capacitors leave the parked clock's level, and the model's come at their settled latency
+    from the first. The model's ring is therefore placed by time against the clock: its first
+    pulse finds it where the transistor ring stood at that time.
+    """
+    latency = (entries["rx_delay_ps"] + entries["pick_latency_ps"]
+               + entries["injection_rise_ps"][state["start_delay"]]) * 1e-12
+    return step_response.free_position(state["free_ring"], first_crossing + latency)
+
+
+def model_steps(binary, folder, edges, state, params, steps, stop_ns, start_deg):
     """The model on the transistor run's clock, its gating moved onto the transistor run's.
 
     The model starts as the transistor run does: its logic leaves reset at the preset codes,
-    its logic clock misses the same clock cycles, and its ring takes the first pulse at the
-    same position. Its zero then acquires alike, and gating begins at about the same time.
+    its logic clock misses the same clock cycles, and its ring stands where the transistor
+    ring stood when the model's first pulse comes. Its zero then acquires alike, and gating
+    begins at about the same time.
     """
     crossings = edges[0] + CLOCK_EDGE / 2
     missed = state["missed_cycles"]
-    settings = {"start_deg": f"{state['start_deg']:.4f}", "start_cycles": missed}
+    settings = {"start_deg": f"{start_deg:.4f}", "start_cycles": missed}
     at = steps[0] * 1e-9
     span = 4 * WINDOW_CYCLES / FORWARDED_HZ
     half = 0.5 / FORWARDED_HZ
@@ -845,10 +923,11 @@ def step_comparison(corner, side_result, folder, run_dir, vdd, steps, stop_ns, b
         check_pairing(path, vdd, steps, PAIRING_GUESS)
         binary, tables, injection = side_result()
         params = folder / "model_params.txt"
-        model_params(params, state, band, f_code, lsb, tables, injection,
-                     f"suwquad model for the step comparison, {corner}, from {run_dir}")
+        entries = model_params(params, state, band, f_code, lsb, tables, injection,
+                               f"suwquad model for the step comparison, {corner}, from {run_dir}")
         edges = clock_edges(stop_ns + 1.0, clock_start_ps, steps=steps)
-        model, extra = model_steps(binary, folder, edges, state, params, steps, stop_ns)
+        start_deg = model_start(state, entries, edges[0][0] + CLOCK_EDGE / 2)
+        model, extra = model_steps(binary, folder, edges, state, params, steps, stop_ns, start_deg)
         phase_error = step_response.error_pct(model["tau_ns"], transistors["tau_ns"])
         frequency_error = step_response.error_pct(model["shift_deg"], transistors["shift_deg"])
     except (spice.SimError, measure.MeasureError, step_response.ModelError, model_fit.FitError,
@@ -860,9 +939,12 @@ def step_comparison(corner, side_result, folder, run_dir, vdd, steps, stop_ns, b
     print(f"frequency_step_pct = {-100.0 * PERIOD_CHANGE:.4g}")
     print(f"step_lock_position_deg = {state['lock_deg']:.2f}")
     print(f"step_start_position_deg = {state['start_deg']:.2f}")
+    print(f"model_start_position_deg = {start_deg:.2f}")
     print(f"step_missed_cycles = {state['missed_cycles']}")
     print(f"step_rise_latency_ps = {state['rise_latency'] * 1e12:.2f}")
     print(f"step_fall_latency_ps = {state['fall_latency'] * 1e12:.2f}")
+    print(f"step_pick_latency_ps = {state['pick_latency'] * 1e12:.2f}")
+    print(f"step_pick_position_deg = {state['pick_deg']:.2f}")
     print(f"step_output_delay_ps = {state['output_delay'] * 1e12:.2f}")
     print(f"step_pulse_width_ps = {state['pulse_width'] * 1e12:.2f}")
     print(f"step_zero_trim = {state['t0']}")

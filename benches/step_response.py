@@ -306,6 +306,26 @@ def first_pulse_position(ring_rises, centres, start):
     return float(360.0 * (later[0] - ring_rises[k]) / (ring_rises[k + 1] - ring_rises[k]))
 
 
+def free_ring(ring_rises, centres, start):
+    """Last rising crossing of the free-running ring before the first pulse after start, and
+    the mean period of the three crossings up to it."""
+    ring_rises = np.asarray(ring_rises, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    later = centres[centres > start]
+    if len(later) == 0:
+        raise measure.MeasureError(f"no injection pulse after {start * 1e9:.3g} ns")
+    free = ring_rises[ring_rises < later[0]]
+    if len(free) < 3:
+        raise measure.MeasureError(f"{len(free)} ring crossings before the first pulse, need three")
+    return float(free[-1]), float(np.mean(np.diff(free[-3:])))
+
+
+def free_position(ring, at):
+    """Position in degrees at a time on a free-running ring given as free_ring gives it."""
+    last, period = ring
+    return float(360.0 * (((at - last) / period) % 1.0))
+
+
 def missed_cycles(clock_rises, logic_rises):
     """Rising forwarded-clock crossings ahead of the one that the logic clock's first rise follows."""
     clock_rises = np.asarray(clock_rises, dtype=float)

@@ -14,15 +14,18 @@ VDD = 0.7
 FORWARDED = 2.4e9
 
 
-def write_run(path, stop, phase_deg, codes):
-    """A loop run with a known output phase (degrees against time) and dac code steps."""
+def write_run(path, stop, phase_deg, codes, first_pulse=0.3 * NS):
+    """A loop run with a known output phase (degrees against time), dac code steps and 10 ps
+    injection pulses every half period from first_pulse."""
     time = np.arange(0, stop, 1e-12)
     ring = 2 * FORWARDED
     reference = np.sin(2 * np.pi * FORWARDED * time)
     output = np.sin(2 * np.pi * ring * time - np.radians(phase_deg(time)))
+    since = time - first_pulse
+    inj = VDD * ((since > -5e-12) & ((since + 5e-12) % (0.5 / FORWARDED) < 10e-12))
     columns = {"ip": VDD / 2 * (1 + output), "in": VDD / 2 * (1 - output),
                "ckin_p": 0.35 + 0.075 * reference, "ckin_n": 0.35 - 0.075 * reference,
-               "locked": np.zeros_like(time)}
+               "xdut.inj": inj, "locked": np.zeros_like(time)}
     code = np.full(time.shape, codes[0][1])
     for at, value in codes:
         code[time >= at] = value
@@ -57,6 +60,39 @@ def test_lock_time_of_an_exponential_approach(tmp_path, start, tau):
     assert 0.85 < figures["initial_error_deg"] / (start - final) <= 1.0
     assert figures["slipped"] == 0
     assert figures["code_moving"] == 0
+
+
+@pytest.mark.parametrize("pulse", [0.3 * NS, 2.05 * NS])
+@pytest.mark.parametrize("start", [70.0, -55.0])
+def test_initial_error_is_read_before_the_first_pulse(tmp_path, pulse, start):
+    # the phase holds until the first pulse and then relocks fast, so an edge read after the
+    # pulse, as the second output edge at 0.3 ns, is some 10 degrees short
+    final, tau = 15.0, 1 * NS
+    phase = lambda t: final + (start - final) * np.exp(-np.clip(t - pulse, 0, None) / tau)
+    path = write_run(tmp_path / "run.txt", 60 * NS, phase, [(0.0, 300)], first_pulse=pulse)
+    figures, _ = loop.evaluate(path, VDD)
+    assert figures["initial_error_deg"] == pytest.approx(start - final, abs=0.5)
+    assert figures["final_phase_deg"] == pytest.approx(final, abs=0.5)
+
+
+def test_initial_error_before_the_first_crossing_uses_the_crossings_continued_back():
+    half = 0.5 / FORWARDED
+    reference = 1 * NS + half * np.arange(10)
+    # an output edge 30 degrees into the half period before the first crossing
+    edges = np.array([1 * NS - half + 30 / 360 * half, 1 * NS + 60 / 360 * half])
+    assert loop.error_before(edges, reference, 1 * NS + 20 * PS, -20.0) == pytest.approx(50.0)
+    assert loop.error_before(edges, reference, 2 * NS, -20.0) == pytest.approx(80.0)
+    with pytest.raises(MeasureError):
+        loop.error_before(edges, reference, 0.5 * NS, -20.0)
+    with pytest.raises(MeasureError):
+        loop.error_before(edges, reference[:2], 2 * NS, -20.0)
+
+
+def test_a_run_without_pulses_fails(tmp_path):
+    path = write_run(tmp_path / "run.txt", 40 * NS, lambda t: 10 + 0 * t, [(0.0, 300)],
+                     first_pulse=50 * NS)
+    with pytest.raises(MeasureError):
+        loop.evaluate(path, VDD)
 
 
 def test_late_code_step_counts_as_moving(tmp_path):
@@ -112,6 +148,41 @@ def test_clock_start_puts_the_first_pulse_45_degrees_before_a_rising_crossing(la
     following = crossings[0] + period * np.ceil((pulse - crossings[0]) / period)
     # the next rising crossing comes an eighth of a cycle after the pulse, not seven eighths
     assert following - pulse == pytest.approx(period / 8, abs=0.01 * PS)
+
+
+def start_up_pulses(early):
+    """Clock crossings from 1 ns and pulses 120 ps after them, the rising edges' early by a
+    share of early that halves every pulse and the falling edges' as late."""
+    half = 0.5 / FORWARDED
+    crossings = 1 * NS + half * np.arange(16)
+    sign = np.where(np.arange(16) % 2 == 0, -1.0, 1.0)
+    centres = crossings + 120 * PS + sign * early * 0.5 ** np.arange(16)
+    time = np.arange(0, 9 * NS, 0.2 * PS)
+    clock = np.where(((time - 1 * NS) // half) % 2 == 0, 1.0, -1.0)
+    clock[time < 1 * NS] = -1.0
+    inj = np.zeros_like(time)
+    for centre in centres:
+        inj[np.abs(time - centre) < 5 * PS] = VDD
+    return time, clock, inj, crossings
+
+
+@pytest.mark.parametrize("early", [40 * PS, -40 * PS])
+def test_settled_latency_is_the_mean_of_both_edges_from_the_edge_start(early):
+    time, clock, inj, crossings = start_up_pulses(early)
+    found = loop.settled_latency(time, inj, clock, 1 * NS + 1.5 * PS, VDD)
+    # the first four pulses after the time are off by -40, +20, -10 and +5 ps, their mean by -6.25
+    assert found == pytest.approx(120 * PS - 6.25 * PS * np.sign(early) + loop.CLOCK_EDGE / 2,
+                                  abs=0.3 * PS)
+    settled = loop.settled_latency(time, inj, clock, 3 * NS, VDD)
+    assert settled == pytest.approx(120 * PS + loop.CLOCK_EDGE / 2, abs=0.3 * PS)
+
+
+def test_settled_latency_refuses_an_odd_count_or_too_few_pulses():
+    time, clock, inj, _ = start_up_pulses(40 * PS)
+    with pytest.raises(ValueError):
+        loop.settled_latency(time, inj, clock, 3 * NS, VDD, count=3)
+    with pytest.raises(MeasureError):
+        loop.settled_latency(time, inj, clock, 4.2 * NS, VDD)
 
 
 def test_clock_start_needs_three_crossings():
@@ -542,6 +613,32 @@ def test_first_pulse_position_passes_over_pulses_before_the_clock():
         step_response.first_pulse_position(ring[3:], centres, 400 * PS)
 
 
+def test_free_ring_ends_at_the_first_pulse_after_the_start_and_continues_at_its_period():
+    # the ring runs at 200 ps until the pulse at 1070 ps and then at 180 ps
+    ring = np.concatenate([100 * PS + 200 * PS * np.arange(5), 1080 * PS + 180 * PS * np.arange(4)])
+    centres = np.array([150.0, 1070.0, 1250.0]) * PS
+    free = step_response.free_ring(ring, centres, 400 * PS)
+    assert free == pytest.approx((900 * PS, 200 * PS))
+    # 125 ps after the 1100 ps crossing it would have made without the pulse
+    assert step_response.free_position(free, 1225 * PS) == pytest.approx(225.0)
+    assert step_response.free_position(free, 850 * PS) == pytest.approx(270.0)
+    with pytest.raises(MeasureError):
+        step_response.free_ring(ring, centres, 1300 * PS)
+    with pytest.raises(MeasureError):
+        step_response.free_ring(ring[3:], centres, 400 * PS)
+
+
+@pytest.mark.parametrize("start_delay, expected", [(3, 18.0), (5, 28.8)])
+def test_model_start_places_the_first_pulse_by_time_on_the_free_ring(start_delay, expected):
+    # rx 30 ps, pick 15 ps and code 3 at 11 ps put the first pulse 56 ps after the crossing,
+    # 10 ps into a ring cycle; code 5 puts it 6 ps later
+    entries = {"rx_delay_ps": 30.0, "pick_latency_ps": 15.0,
+               "injection_rise_ps": 2.0 + 3.0 * np.arange(8)}
+    state = {"free_ring": (1000 * PS, 200 * PS), "start_delay": start_delay}
+    assert loop.model_start(state, entries, 1154 * PS) == pytest.approx(expected, abs=1e-6)
+    assert loop.model_start(state, entries, 1254 * PS) == pytest.approx(expected + 180, abs=1e-6)
+
+
 def test_missed_cycles_before_the_logic_clock_starts():
     rises = 976 * PS + PERIOD * np.arange(20)
     assert step_response.missed_cycles(rises, [rises[1] + 48 * PS, rises[5] + 48 * PS]) == 1
@@ -715,10 +812,11 @@ def read_params(path):
             for line in path.read_text().splitlines() if "=" in line and not line.startswith("#")}
 
 
-def lock(rise=64 * PS, fall=66 * PS, delay=3):
+def lock(rise=64 * PS, fall=66 * PS, delay=3, pick=45 * PS, pick_deg=330.0):
     return {"code": 300, "t0": 36, "delay": delay, "lock_deg": 8.0, "rise_latency": rise,
-            "fall_latency": fall, "pulse_width": 10 * PS, "logic_delay": 60 * PS,
-            "output_delay": 50 * PS, "gating": None}
+            "fall_latency": fall, "pick_latency": pick, "pick_deg": pick_deg,
+            "pulse_width": 10 * PS, "logic_delay": 60 * PS, "output_delay": 50 * PS,
+            "gating": None}
 
 
 def response_tables(tmp_path):
@@ -731,7 +829,7 @@ def response_tables(tmp_path):
 
 
 @pytest.mark.parametrize("rise, fall", [(64 * PS, 66 * PS), (66 * PS, 64 * PS)])
-def test_model_params_put_the_pick_a_measured_position_before_the_injection(tmp_path, rise, fall):
+def test_model_params_put_the_pick_and_the_pulses_where_the_run_has_them(tmp_path, rise, fall):
     injection = 2.0 + 3.0 * np.arange(8)
     path = tmp_path / "params.txt"
     loop.model_params(path, lock(rise, fall), 4, 4.8e9, 2.5e6, response_tables(tmp_path), injection,
@@ -739,9 +837,10 @@ def test_model_params_put_the_pick_a_measured_position_before_the_injection(tmp_
     found = read_params(path)
     rx = 60.0 - 2 * 15.0
     assert found["rx_delay_ps"] == pytest.approx([rx])
-    assert found["pick_latency_ps"] == pytest.approx([rise / PS - rx - 11.0])
-    assert found["injection_rise_ps"] == pytest.approx(list(injection))
-    assert found["injection_fall_ps"] == pytest.approx(list(injection + (fall - rise) / PS))
+    assert found["pick_latency_ps"] == pytest.approx([45.0 - rx])
+    # the table's 3 ps steps, with code 3 where the run's pulses follow its pick
+    assert found["injection_rise_ps"] == pytest.approx(list(rise / PS - 45.0 + 3.0 * (np.arange(8) - 3)))
+    assert found["injection_fall_ps"] == pytest.approx(list(fall / PS - 45.0 + 3.0 * (np.arange(8) - 3)))
     assert found["noise_v"] == [0.0]
     with pytest.raises(step_response.ModelError):
         loop.model_params(path, lock(), 4, 4.8e9, 2.5e6, response_tables(tmp_path), injection[::-1],
@@ -749,6 +848,21 @@ def test_model_params_put_the_pick_a_measured_position_before_the_injection(tmp_
     with pytest.raises(step_response.ModelError):
         loop.model_params(path, lock(), 4, 4.8e9, 2.5e6, response_tables(tmp_path), injection[:7],
                           "test")
+    # a pick within half a pulse of the receiver's delay leaves the pick no delay of its own
+    with pytest.raises(step_response.ModelError):
+        loop.model_params(path, lock(pick=34 * PS), 4, 4.8e9, 2.5e6, response_tables(tmp_path),
+                          injection, "test")
+
+
+@pytest.mark.parametrize("pick_deg, decision_deg", [(330.0, 347.28), (20.0, 37.28)])
+def test_model_split_sits_at_the_run_trim_where_its_picks_find_the_ring(tmp_path, pick_deg,
+                                                                         decision_deg):
+    path = tmp_path / "params.txt"
+    loop.model_params(path, lock(pick_deg=pick_deg), 4, 4.8e9, 2.5e6, response_tables(tmp_path),
+                      2.0 + 3.0 * np.arange(8), "test")
+    # the decision 15 ps after the pick rises, half of the 10 ps pulse before its centre
+    swing = 0.5 * np.sin(np.radians(decision_deg))
+    assert read_params(path)["t0_true"] == pytest.approx([36 - swing / 3.05e-3], abs=0.05)
 
 
 # kept runs
