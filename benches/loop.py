@@ -393,11 +393,12 @@ def check_tools(plot, workdir):
 PROBE_START_PS = 1000.0
 EARLIEST_START_PS = 800.0
 
-# The coupling capacitors hold the parked clock's 150 mV, so for the first 2 ns the receiver
-# puts the rising edges' pulses up to 45 ps early and the falling edges' as late, and only the
-# pair's mean is steady. The pulses are placed by that mean, 60 degrees ahead of a crossing:
-# the loop locks them some 8 degrees after one, and a coarse step of the zero moves the lock
-# by up to 16 degrees (ss), so the start stays 45 degrees or more off either way.
+# The coupling capacitors hold the parked clock's 150 mV, so for the first 2 ns the pulses of
+# one edge come up to 50 ps early and the other's late (the rising edges' early at tt and ss,
+# late at ff), while the pair's mean stays within 9 ps of its settled value. The pulses are
+# placed by that mean, 60 degrees ahead of a crossing: the loop locks them 7 to 10 degrees
+# after one, and a coarse step of the zero moves the lock by up to 16 degrees (ss), so the
+# start stays 45 degrees or more off either way.
 PROBE_SETTLE_PS = 2000.0
 PLAN_BEFORE_DEG = 60.0
 
