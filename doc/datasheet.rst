@@ -1,9 +1,9 @@
 suwquad datasheet
 =================
 
-suwquad makes the I and Q clocks of one receive lane from the forwarded clock. A CML receiver turns
-the forwarded clock into a full-swing clock (ck), a pulse slimmer draws a short pulse from both of
-its edges, and the pulse train injection-locks a two-stage pseudo-differential inverter ring,
+suwquad makes the I and Q clocks of one receive lane from the forwarded clock. A receiver whose
+first two stages sense both inputs turns the forwarded clock into a full-swing clock (ck), so its
+common mode cancels, a pulse slimmer draws a short pulse from both of its edges, and the pulse train injection-locks a two-stage pseudo-differential inverter ring,
 current starved from a virtual supply (vv). Eight bands of switched FinFET gate capacitance and a
 9-bit resistor-defined DAC into the virtual supply set the ring's free-running frequency. Output
 inverter buffers carry the skew and duty trims.

@@ -341,9 +341,9 @@ now covers it follow. Figures are schematic unless marked model.
      - The receiver senses ckin_p alone, so common mode on the forwarded clock moves every edge:
        with 50 mV of common mode at 330 MHz its edges spread over 74.5 ps at tt.
      - moderate
-     - First and second stages that sense both inputs. A design with complementary pairs on
-       shared tails gave 1.9 to 2.3 ps but moved the loop's first pulse and the model's relock
-       at ss out of their limits, so it is not built yet (doc/failures.rst).
+     - First and second stages that sense both inputs: complementary pairs on shared tails gated
+       by the opposite output, the second stage on both outputs of the first. The loop bench's
+       start and the model's pick were mended for its first pulse (doc/failures.rst).
      - The receiver bench inside the blocks bench (benches/rx_bench.py) prints the edge spread
-       and duty distortion with and without 50 mV of common mode at every corner, today for the
-       single-ended receiver (signoff/pending, receiver_common_mode).
+       and duty distortion with and without 50 mV of common mode at every corner. The spread
+       is about 2 ps against the 1 ps design target (signoff/pending, receiver_common_mode).

@@ -729,8 +729,8 @@ Receiver blind to common mode
   single-ended receiver does not, so the loop's first pulse came 1.5 cycles earlier, the initial
   error that the loop bench reads at the second output edge fell to 12 to 23 degrees, and the
   model's relock after the phase step missed at ss by 68.1% (the model's zero settled at trim 7
-  with coarse delay 3, the transistors' at 37 with delay 2). It was taken out again and kept on
-  the branch rx-both-inputs, and the row stays listed (receiver_common_mode).
+  with coarse delay 3, the transistors' at 37 with delay 2). It was taken out again until the loop
+  bench's start and the model's pick were mended (the two entries below), and is back in place.
 
 Model relock at ss_wires
   In the margins run of 5d4fcbe the model's relock time constant after the phase step was 65.8%
@@ -777,3 +777,22 @@ Fine zero short of the crossing at the top of the fastest band
   coarse step there is about 50 trim steps. No zero on either delay reached the crossing. The fine
   zero now has 7 bits and runs to the trim's own end on the present crossing, or to twice
   zero_limit, so it spans all 64 trim steps whatever t0 is.
+
+Loop start with the receiver that senses both inputs
+  The receiver makes a pulse from the forwarded clock's first edge. While its coupling capacitors
+  leave the parked clock's 150 mV, one edge's pulses come up to 50 ps early and the other's late,
+  so a start planned from the first pulse began only 12 to 23 degrees off once the error was read
+  before that pulse. The probe now runs 2 ns past the clock start, the start is planned from a
+  pulse pair's settled mean latency 60 degrees ahead of a rising I crossing, and the error is read
+  at the last output edge before the first pulse (59.5 degrees at tt, 66.2 at ss and 63.0 at ff in
+  the loop bench runs of 0420335 and 4764b47).
+
+Model relock at ss with the receiver that senses both inputs
+  The model took its pick from the slimmer's pulse table, which on an ideal clock puts the
+  injection 5.4 ps closer after the pick than the slimmer does on the receiver's edges at ss. It
+  also set its split from the mean pulse position, so its zero settled at trim 6 on coarse code 3
+  while the transistors ran off the trim's end to code 2, and the relock missed by 67%. The model
+  now takes the run's pick and pulse latencies at the locked code with the table's steps, and sets
+  its split where the run's picks find the ring. Its ring is placed by time on the transistors'
+  free-running ring rather than at their early first pulse, which had locked it 180 degrees off.
+  The relock then agrees within 9.2% at ss.
