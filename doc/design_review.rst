@@ -286,10 +286,10 @@ now covers it follow. Figures are schematic unless marked model.
        table starts its phase response as soon as its own table is done, and the sign-off runs
        beside the unit tests.
      - The wall time that ``.ci/run`` prints on a clean clone and the README's budget table:
-       13 min 56 s on 8 cores for commit 66ade91, and ring 2.2 / 2.5 / 2.2, blocks 16.4 / 16.7 /
-       16.8 and loop 13.4 / 13.1 / 14.2 core-minutes at tt, ss and ff against budgets of 4, 15
-       and 35 (the run of 5d4fcbe, with the same benches, took 32 min 59 s on a machine that
-       gave 2.2 to 2.6 times these core-minutes). The blocks bench stays over its budget.
+       16 min 47 s on 8 cores for commit 5319bd1, and ring 3.1 / 3.4 / 3.0, blocks 21.1 / 21.1 /
+       21.6 and loop 16.1 / 15.5 / 16.9 core-minutes at tt, ss and ff against budgets of 4, 15
+       and 35 (the same phase-response decks took about a quarter fewer core-minutes in the run
+       of 66ade91, 13 min 56 s). The blocks bench stays over its budget.
    * - R24
      - The duty trim cannot reach in and qn: each duty code moves its pair's two outputs in
        opposite directions, so trimming ip to 50% leaves in at the sum of both paths' errors,

@@ -755,8 +755,8 @@ Weak-inversion current cells mismatch by several LSB
   for one fin, scaled with the root of its gate area, the largest carry step over the five seeds
   was 4.9 to 7.1 LSB against 1.0 (DC currents of the DAC mapped through the ring's measured
   tuning), since a carry step still carries about 2 LSB of sigma. Meeting 1.0 LSB
-  needs far more gate area or cells in strong inversion, so the design is kept on the branch
-  dac-current-steering and the resistor cells stay.
+  needs far more gate area or cells in strong inversion, so the design was not landed and the
+  resistor cells stay.
 
 Dead zone fixed in drift while the LSB changed across a band
   With 8 blanked pulses a gating and a dead zone of 5 trim steps, the zone was 1.2 LSB in the lower
