@@ -737,15 +737,18 @@ Model relock at ss_wires
   off at ss_wires (2.68 ns on transistors, 4.45 ns in the model), while ff_wires agreed within
   9.0%. The transistor loop had not gated by the step at 45 ns and the model had, because its
   zero settles earlier than the transistor loop's, as at ss, where the model gates from 34 ns at
-  coarse delay 3 and the transistor loop steps to delay 2 and gates from 60.6 ns. The row stays
-  listed for ss_wires.
+  coarse delay 3 and the transistor loop steps to delay 2 and gates from 60.6 ns. With the model's
+  pick taken from the transistor run (Model relock at ss with the receiver that senses both
+  inputs) the margins run of 5319bd1 gave 7.2% at ss_wires and 8.2% at ff_wires.
 
 Cold start at the top of the fastest band at ss_wires
   In the same margins run the model's 2.4 GHz cold start at ss_wires found band 0 at code 376,
   near the top of the fastest band, since the doubled wires bring that band's top down to
   5.04 GHz, and its zero never settled in the 20 us run, so the blocks bench printed no cold
   start, code hold or static phase there. It is the logic bench's failing case of a target at
-  the top of band 0, which the repair of the tracking zone is to take up.
+  the top of band 0 (Fine zero short of the crossing at the top of the fastest band). With the
+  fine zero running to the trim's own ends, the margins run of 5319bd1 gave a cold start of
+  1.98 us with no code change and 1.02 degrees of static phase at ss_wires.
 
 Weak-inversion current cells mismatch by several LSB
   A current-steering DAC with one weight-sized pmos device a cell (42 nm long, about 40 nA a fin

@@ -13,7 +13,7 @@ ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers -->
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit 5319bd1, at the corners tt, ss and ff, which ended SIGNOFF OPEN (13 of 24 items of the specification passed) with every open row listed in `signoff/pending`. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Its run of 5d4fcbe, made on its own, meets coverage, overlap, lock range, lock and the frequency step at both corners; the model's relock after the phase step is 65.8% off at ss_wires, and the model's 2.4 GHz cold start at ss_wires, whose target lies near the top of the fastest band, never settles its zero (`signoff/pending`). Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
+Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit 5319bd1, at the corners tt, ss and ff, which ended SIGNOFF OPEN (13 of 24 items of the specification passed) with every open row listed in `signoff/pending`. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Its run of a372f2b, made on its own after the sign-off run and with the same circuits, logic and model, meets every built row at both corners (the model's relock after the phase step within 7.2% at ss_wires and 8.2% at ff_wires, the cold start at 1.98 us with no code change at both), and lists the rows not built yet. Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
