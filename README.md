@@ -46,7 +46,7 @@ Each figure names the run that made it and whether it comes from the schematic (
 | power (tt), logic and flow | not built | 30 |
 | four faults on short benches | not built | 30 |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 16 min 47 s of wall time on 8 cores, run alone, so with the plan's 90 core-minutes for the trim, power, flow and fault runs still to come the whole specification would take about 30 minutes. The blocks bench stays over its budget (`signoff/pending`, ci_budget): its four phase-response runs took 10.9 to 12.2 core-minutes a corner and its ring table 5.3 to 6.0, where the same decks took 8.2 to 9.1 and 4.8 to 5.5 in the run of 66ade91 on this machine, so these figures move by about a quarter from run to run. Every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
+The whole `.ci/run` on a clean clone with an empty HOME took 16 min 47 s of wall time on 8 cores, run alone, so with the plan's 90 core-minutes for the trim, power, flow and fault runs still to come the whole specification would take about 30 minutes. The blocks bench stays over its budget (`signoff/pending`, ci_budget): its four phase-response runs took 10.9 to 12.2 core-minutes a corner and its ring table 5.3 to 6.0, where the same decks took 8.2 to 9.1 and 4.8 to 5.5 in the run of 66ade91 on this machine, so these figures move by about a quarter from run to run. A second clean-clone run, of d0b70f2 with the same benches and figures, took 18 min 20 s with ring 3.6 / 4.1 / 3.5, blocks 22.2 / 22.3 / 22.7 and loop 18.4 / 18.0 / 19.1 core-minutes, which puts the ring bench over its budget at ss in that run. Every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
 
 ## Tools
 
