@@ -29,15 +29,17 @@ N3n ri_p rq_p vss vss nmos_lvt nfin=6 l=42n
 N4p ri_n rq_n vr vr pmos_lvt nfin=6 l=42n
 N4n ri_n rq_n vss vss nmos_lvt nfin=6 l=42n
 
-* cross-coupled latches, half the main stage
-N5p ri_p ri_n vr vr pmos_lvt nfin=3 l=42n  $ half strength keeps the pair complementary
-N5n ri_p ri_n vss vss nmos_lvt nfin=3 l=42n
-N6p ri_n ri_p vr vr pmos_lvt nfin=3 l=42n
-N6n ri_n ri_p vss vss nmos_lvt nfin=3 l=42n
-N7p rq_p rq_n vr vr pmos_lvt nfin=3 l=42n
-N7n rq_p rq_n vss vss nmos_lvt nfin=3 l=42n
-N8p rq_n rq_p vr vr pmos_lvt nfin=3 l=42n
-N8n rq_n rq_p vss vss nmos_lvt nfin=3 l=42n
+* cross-coupled latches, two thirds of the main stage
+* Their common-mode load must outweigh the main stages' common-mode gain, which around two
+* inversions is a positive loop. At 3 fins a side 4 of 15 mismatch seeds latched dead.
+N5p ri_p ri_n vr vr pmos_lvt nfin=4 l=42n  $ 4 fins live over 24 mV sigma seeds
+N5n ri_p ri_n vss vss nmos_lvt nfin=4 l=42n
+N6p ri_n ri_p vr vr pmos_lvt nfin=4 l=42n
+N6n ri_n ri_p vss vss nmos_lvt nfin=4 l=42n
+N7p rq_p rq_n vr vr pmos_lvt nfin=4 l=42n
+N7n rq_p rq_n vss vss nmos_lvt nfin=4 l=42n
+N8p rq_n rq_p vr vr pmos_lvt nfin=4 l=42n
+N8n rq_n rq_p vss vss nmos_lvt nfin=4 l=42n
 
 * injection switch across the I pair, matched dummy across Q
 * the tie-on gates are tied to vv, not vdd, so three devices are weak enough and little stack
