@@ -10,7 +10,7 @@ Rref vbp vss {32e3*rscale}                   $ about 10 uA at tt, for the sample
 Nen_p en_b en vdd vdd pmos_lvt nfin=1        $ static
 Nen_n en_b en vss vss nmos_lvt nfin=1        $ static
 Nsw x en_b vdd vdd pmos_lvt nfin=8           $ switch ahead of the mirror, low drop
-Nout vv vbp x vdd pmos_lvt nfin=12 l=42n     $ 6x the reference
+Nout vv vbp x vdd pmos_lvt nfin=16 l=42n     $ 8x the reference, lifts every band for the latches' load
 
 Cw1 vbp vss {cwire}
 Cw2 en_b vss {cwire}

@@ -15,7 +15,7 @@ Nf_p en_b en vdd vdd pmos_lvt nfin=2       $ drives the supply switch
 Nf_n en_b en vss vss nmos_lvt nfin=2       $ same
 
 * supply switch
-Ns vr en_b vv vdd pmos_lvt nfin=12         $ under 5 mV drop at 100 uA
+Ns vr en_b vv vdd pmos_lvt nfin=36         $ 25 mV drop at the top of band 0 at ss, was 64 at 12 fins
 
 * stage 1: rq_p = ~ri_n, rq_n = ~ri_p
 N1p rq_p ri_n vr vr pmos_lvt nfin=6 l=42n  $ 2x length against flicker
