@@ -31,8 +31,17 @@ TAIL = 4e-4
 # where a stop falls between two points of the step grid, tried in turn
 STOP_FRACTIONS = (0.5, 0.3, 0.8)
 
-PRESET = (".ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)={vdd} v(xring.en_b)=0 "
-          "v(xring.l_x)=0\n.ic v(vv)=0.46 v(xring.vr)=0.46")
+PRESET_NODES = (".ic v(ri_p)=0 v(ri_n)=0.45 v(rq_p)=0.45 v(rq_n)=0 v(en)={vdd} v(xring.en_b)=0 "
+                "v(xring.l_x)=0")
+PRESET_SUPPLY_V = 0.46
+
+
+def preset(vv=PRESET_SUPPLY_V, vr=PRESET_SUPPLY_V):
+    """The ring's preset, with its two supplies at the given levels."""
+    return f"{PRESET_NODES}\n.ic v(vv)={vv:.6g} v(xring.vr)={vr:.6g}"
+
+
+PRESET = preset()
 
 IDLE_INJECTION = """vinj inj 0 0
 vinjb injb 0 {vdd}
@@ -48,11 +57,20 @@ def code_lines(code):
     return unary, binary
 
 
-def netlist(band, code, injection=IDLE_INJECTION, supply_mv=0.0):
+@dataclass(frozen=True)
+class Cells:
+    """Subcircuits added to a deck, and the cells its ring and bank instances take."""
+    text: str = ""
+    ring: str = "ring"
+    bank: str = "bank"
+
+
+def netlist(band, code, injection=IDLE_INJECTION, supply_mv=0.0, cells=Cells()):
     """Ring, bank, DAC and bias at one setting, loaded by both buffers, the sampler and a divider.
 
     supply_mv moves the analog supply; the band and code levels stay at the corner's vdd, as the
-    logic on its own supply drives them.
+    logic on its own supply drives them. cells puts other ring and bank cells in place, such as
+    mismatched copies.
     """
     unary, binary = code_lines(code)
     supply = f"{{vdd{supply_mv / 1000:+g}}}" if supply_mv else "{vdd}"
@@ -61,13 +79,14 @@ def netlist(band, code, injection=IDLE_INJECTION, supply_mv=0.0):
     sources += [f"vb{i} db{i} 0 {{vdd*{bit}}}" for i, bit in enumerate(binary)]
     dac_nodes = " ".join([f"du{i}" for i in range(15)] + [f"db{i}" for i in range(5)])
     band_nodes = " ".join(f"bt{i}" for i in range(7))
+    added = cells.text.rstrip("\n") + "\n" if cells.text else ""
     return f""".include header.spice
 .include cells.spice
 vdd vdd 0 {supply}
 vrun run 0 {{vdd}}
-{injection}
-xring inj injb rel relb bt2 run ri_p ri_n rq_p rq_n vv en vdd 0 ring
-xbank ri_p ri_n rq_p rq_n {band_nodes} vdd 0 bank
+{added}{injection}
+xring inj injb rel relb bt2 run ri_p ri_n rq_p rq_n vv en vdd 0 {cells.ring}
+xbank ri_p ri_n rq_p rq_n {band_nodes} vdd 0 {cells.bank}
 xdac vv en vbp {dac_nodes} vdd 0 dac
 xbias vv en vbp vdd 0 bias
 xbuf_i ri_p ri_n ip in en 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer
@@ -88,36 +107,42 @@ def stop_time(stop_s, step_ps=STEP_PS, fraction=0.5):
     return (math.floor(stop_s / step) + fraction) * step
 
 
-def start_lines(state):
-    """.ic lines of a whole node state, or the preset when there is none."""
+def start_lines(state, supplies=None):
+    """.ic lines of a whole node state, or the preset when there is none.
+
+    supplies, as (vv, vr), moves the preset's supplies.
+    """
     if state is None:
-        return PRESET
+        return PRESET if supplies is None else preset(*supplies)
     return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(state.items()))
 
 
-def deck(title, body, stop_s, state=None, probes=NODES + SUPPLIES, step_ps=STEP_PS):
-    """A deck of one run that writes its probes and its final node state.
+def deck(title, body, stop_s, state=None, probes=NODES + SUPPLIES, step_ps=STEP_PS,
+         supplies=None, final_state=True):
+    """A deck of one run that writes its probes and, unless final_state is false, its final node
+    state.
 
-    stop_s is used as it is given; stop_time() takes it off the step grid.
+    stop_s is used as it is given; stop_time() takes it off the step grid. step_ps is also the
+    largest step, since ngspice takes the smaller of the print step and a fiftieth of the run.
 
-    From the preset the run starts with uic. From a whole node state it starts from the operating
-    point with every node held at that state, so that the devices' internal nodes agree with it;
-    with uic they would start at zero and pull the supply down for several cycles.
+    From the preset the run starts with uic, its supplies moved by supplies (vv, vr) if given.
+    From a whole node state it starts from the operating point with every node held at that
+    state, so that the devices' internal nodes agree with it; with uic they would start at zero
+    and pull the supply down for several cycles.
     """
     uic = " uic" if state is None else ""
     vectors = " ".join(f"v({node})" for node in probes)
+    write = "set filetype=binary\nwrite state.raw\n" if final_state else ""
     return f"""{title}
 {body}
-{start_lines(state)}
+{start_lines(state, supplies)}
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
 tran {step_ps}p {stop_s:.6e}{uic}
 wrdata ring.txt {vectors}
-set filetype=binary
-write state.raw
-echo run_done
+{write}echo run_done
 .endc
 .end
 """
