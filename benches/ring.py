@@ -1,4 +1,5 @@
-"""Ring tuning: every band at both ends of the DAC, coverage and band overlap."""
+"""Ring tuning: every band at both ends of the DAC, coverage and band overlap, the supply steps
+and the mismatched starts."""
 
 import argparse
 import os
@@ -8,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import ring_start  # noqa: E402
 import ringdeck  # noqa: E402
 import spice  # noqa: E402
 
@@ -60,6 +62,19 @@ def supply_shifts(nominal_hz, plus_hz, minus_hz):
     return plus, minus, max(abs(plus), abs(minus))
 
 
+def start_setting(ring, name, target):
+    """The settled run at the setting nearest the target, for the start runs there."""
+    band, code, _ = ringdeck.nearest_setting(ring, target)
+    return ring_start.Setting(name, ring.run(band, code), target)
+
+
+def print_cost():
+    for line in spice.core_minutes_lines():
+        print(line)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="ring tuning curves")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -68,12 +83,36 @@ def main(argv):
     parser.add_argument("--kept", help="read the settled runs of a kept bench folder instead of "
                         "simulating (for the plot)")
     parser.add_argument("--run", help="the run, named in the plot's title")
+    parser.add_argument("--start-seeds", type=int, default=len(ring_start.SEEDS),
+                        help="mismatch seeds 1 to N of the ring's start at each setting")
+    parser.add_argument("--jobs", type=int, default=1, help="start runs at once")
+    parser.add_argument("--start-only", action="store_true",
+                        help="only the mismatched start, without the band table and supply steps")
     args = parser.parse_args(argv)
+    if args.start_seeds < 1 or args.jobs < 1:
+        parser.error("--start-seeds and --jobs must be at least 1")
+    if args.start_only and (args.kept or args.plot):
+        parser.error("--start-only reads no kept folder and draws no tuning plot")
     workdir = Path(args.dir or spice.ROOT / "build" / "ring" / args.corner).resolve()
+    seeds = tuple(range(1, args.start_seeds + 1))
 
     # the loop bench's transistor run is the longest path of a sign-off run
     os.nice(5)
     ring = ringdeck.Ring(workdir, args.corner)
+    if args.start_only:
+        try:
+            settings = [start_setting(ring, name, target)
+                        for name, target in ring_start.TARGETS.items()]
+            ring_start.run_starts(workdir, args.corner, settings, seeds, args.jobs)
+            lines = ring_start.figure_lines(settings, seeds)
+        except (spice.SimError, measure.MeasureError, ValueError) as error:
+            print(f"ring: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        print(f"ring_runs = {sum(run.runs for run in ring.done.values())}")
+        print_cost()
+        return 0
+
     try:
         # every band at one end of the DAC, then at the other, so each run starts from the same
         # code in the band before
@@ -100,6 +139,12 @@ def main(argv):
                 supply_runs += sum(run.runs for run in shifted.done.values())
             supply = (band, code, nominal.f_hz, *supply_shifts(nominal.f_hz, moved["plus"],
                                                                 moved["minus"]))
+
+            # mismatched starts at the supply setting and the one nearest 3.2 GHz
+            settings = [ring_start.Setting("4p8", nominal, SUPPLY_TARGET_HZ),
+                        start_setting(ring, "3p2", ring_start.TARGETS["3p2"])]
+            ring_start.run_starts(workdir, args.corner, settings, seeds, args.jobs)
+            start_lines = ring_start.figure_lines(settings, seeds)
     except (spice.SimError, measure.MeasureError, ValueError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
@@ -119,11 +164,9 @@ def main(argv):
         print(f"supply_minus_{SUPPLY_STEP_MV:g}mv_mhz = {minus:+.2f}")
         print(f"supply_sensitivity_mhz = {worst:.2f}")
     if not args.kept:
+        print("\n".join(start_lines))
         print(f"ring_runs = {sum(run.runs for run in ring.done.values()) + supply_runs}")
-        for line in spice.core_minutes_lines():
-            print(line)
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"bench_core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+        print_cost()
     print(f"f_low_ghz = {bands[7][0] / 1e9:.4f}")
     print(f"f_high_ghz = {bands[0][1] / 1e9:.4f}")
     print(f"overlap_min_pct = {min(shares.values()):.2f}")
