@@ -13,7 +13,8 @@ include rtl/rtl.mk
 include rtl/engines.mk
 include model/model.mk
 
-.PHONY: setup loop ring test signoff-start unit-tests signoff margins decks clean model-loop-misses
+.PHONY: setup loop ring ring-seeds test signoff-start unit-tests signoff margins decks clean \
+	model-loop-misses
 
 # what the Python benches and tests import, as .ci/run installs it
 setup:
@@ -22,6 +23,25 @@ setup:
 # closed loop on transistors at one corner, with a plot of the output phase
 loop: setup
 	$(PYTHON) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER) --plot doc/lock_$(CORNER).png
+
+# mismatched starts of the ring over many seeds, outside CI, the corners side by side
+RING_SEEDS ?= 100
+RING_SEED_JOBS ?= 2
+RING_SEED_CORNERS ?= tt ss ff
+RING_SEED_LINES := ^(\# ring_start|ring: |ring_start_[0-9]p[0-9]_(band|code|seedless)|ring_dead|ring_quad_worst|ring_freq_|core_minutes|bench_core)
+
+ring-seeds: setup
+	pids=""; for corner in $(RING_SEED_CORNERS); do \
+	  mkdir -p build/ring_seeds/$$corner; \
+	  $(PYTHON) benches/ring.py --corner $$corner --dir build/ring_seeds/$$corner --start-only \
+	    --start-seeds $(RING_SEEDS) --jobs $(RING_SEED_JOBS) \
+	    > build/ring_seeds/$$corner/output.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(RING_SEED_CORNERS); do \
+	  echo "$$corner:"; grep -E '$(RING_SEED_LINES)' build/ring_seeds/$$corner/output.log; \
+	done; \
+	exit $$status
 
 # The whole sign-off, with the tests of the measurement scripts, the logic and the model beside
 # it. The sign-off starts first because its loop runs are the longest path of a test, and its
