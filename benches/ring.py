@@ -62,9 +62,14 @@ def supply_shifts(nominal_hz, plus_hz, minus_hz):
     return plus, minus, max(abs(plus), abs(minus))
 
 
-def start_setting(ring, name, target):
-    """The settled run at the setting nearest the target, for the start runs there."""
-    band, code, _ = ringdeck.nearest_setting(ring, target)
+def start_setting(ring, name, target, bands=None):
+    """The settled run at the setting nearest the target, for the start runs there.
+
+    With the band table at hand, the band is taken from it as for the supply steps, which saves
+    the walk over the bands' mid-scale runs.
+    """
+    band = supply_setting(bands, target)[0] if bands else None
+    band, code, _ = ringdeck.nearest_setting(ring, target, band=band)
     return ring_start.Setting(name, ring.run(band, code), target)
 
 
@@ -142,7 +147,7 @@ def main(argv):
 
             # mismatched starts at the supply setting and the one nearest 3.2 GHz
             settings = [ring_start.Setting("4p8", nominal, SUPPLY_TARGET_HZ),
-                        start_setting(ring, "3p2", ring_start.TARGETS["3p2"])]
+                        start_setting(ring, "3p2", ring_start.TARGETS["3p2"], bands)]
             ring_start.run_starts(workdir, args.corner, settings, seeds, args.jobs)
             start_lines = ring_start.figure_lines(settings, seeds)
     except (spice.SimError, measure.MeasureError, ValueError) as error:

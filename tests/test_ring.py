@@ -68,3 +68,36 @@ def test_supply_shifts_keep_their_signs_and_take_the_larger_move(plus_mhz, minus
     assert plus == pytest.approx(plus_mhz)
     assert minus == pytest.approx(minus_mhz)
     assert worst == pytest.approx(82.0)
+
+
+class LineRing:
+    """Frequencies on a line over the code, 19% apart from band to band."""
+
+    def __init__(self):
+        self.calls = []
+
+    def frequency(self, band, code):
+        self.calls.append((band, code))
+        return 6.0 * GHZ / 1.19 ** band * (1 + 0.3 * (code - 256) / 511)
+
+    def run(self, band, code):
+        return ringsupply.ringdeck.Settled(band, code, self.frequency(band, code), 0.48, 0.43, {},
+                                           None, {})
+
+    def ends(self):
+        return {band: (self.frequency(band, 0), self.frequency(band, 511)) for band in range(8)}
+
+
+def test_a_start_setting_takes_its_band_from_the_band_table_without_a_walk():
+    walked = LineRing()
+    setting = ringsupply.start_setting(walked, "3p2", 3.2 * GHZ)
+    assert len({band for band, _ in walked.calls}) > 1
+
+    direct = LineRing()
+    bands = direct.ends()
+    direct.calls.clear()
+    found = ringsupply.start_setting(direct, "3p2", 3.2 * GHZ, bands)
+    assert {band for band, _ in direct.calls} == {found.settled.band}
+    assert (found.settled.band, found.settled.code) == (setting.settled.band, setting.settled.code)
+    assert found.settled.f_hz == pytest.approx(3.2 * GHZ, rel=2e-3)
+    assert found.name == "3p2" and found.target_hz == 3.2 * GHZ
