@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import ring as ringsupply  # noqa: E402
+import ringdeck  # noqa: E402
 from ring import overlaps  # noqa: E402
 
 GHZ = 1e9
@@ -81,8 +82,7 @@ class LineRing:
         return 6.0 * GHZ / 1.19 ** band * (1 + 0.3 * (code - 256) / 511)
 
     def run(self, band, code):
-        return ringsupply.ringdeck.Settled(band, code, self.frequency(band, code), 0.48, 0.43, {},
-                                           None, {})
+        return ringdeck.Settled(band, code, self.frequency(band, code), 0.48, 0.43, {}, None, {})
 
     def ends(self):
         return {band: (self.frequency(band, 0), self.frequency(band, 511)) for band in range(8)}
