@@ -28,7 +28,7 @@ loop: setup
 RING_SEEDS ?= 100
 RING_SEED_JOBS ?= 2
 RING_SEED_CORNERS ?= tt ss ff
-RING_SEED_LINES := ^(\# ring_start|ring: |ring_start_[0-9]p[0-9]_(band|code|seedless)|ring_dead|ring_quad_worst|ring_freq_|core_minutes|bench_core)
+RING_SEED_LINES := ^(\# ring_start|ring: |ring_start_[0-9]p[0-9]_(band|code|seedless|long_runs)|ring_dead|ring_quad_worst|ring_freq_|core_minutes|bench_core)
 
 ring-seeds: setup
 	pids=""; for corner in $(RING_SEED_CORNERS); do \

@@ -16,6 +16,12 @@ from measure import MeasureError
 
 NS = 1e-9
 RUN_NS = 3.5
+# A draw that is still losing swing at the end of its run, or whose swing is under DOUBT_SHARE of
+# the seedless run's, is run again for LONG_NS: a slow draw at the slow end can read 2% off its
+# settled frequency at 3.5 ns, and one that fades slowly can still pass the dead test there.
+LONG_NS = 10.0
+DOUBT_SHARE = 0.8
+FADE_SHARE = 0.97
 SWING_NS = 0.5
 WINDOW_NS = 1.5
 STEPS_PER_PERIOD = 50
@@ -50,6 +56,21 @@ def end_swing(time, vi, window_s=SWING_NS * NS):
     if inside.sum() < 2:
         raise MeasureError(f"fewer than two points in the last {window_s / NS:g} ns")
     return float(vi[inside].max() - vi[inside].min())
+
+
+def fading(time, vi, window_s=SWING_NS * NS):
+    """Whether the swing of vi over the last window is under FADE_SHARE of the window's before."""
+    time, (vi,) = checked(time, vi)
+    before = (time >= time[-1] - 2 * window_s) & (time < time[-1] - window_s)
+    if before.sum() < 2 or time[-1] - time[0] < 2 * window_s:
+        raise MeasureError(f"the run is shorter than two windows of {window_s / NS:g} ns")
+    return end_swing(time, vi, window_s) < FADE_SHARE * float(vi[before].max() - vi[before].min())
+
+
+def doubtful(time, signals, reference):
+    """Whether a run from the preset must be run again for longer before it is judged."""
+    vi = np.asarray(signals["ri_p"]) - np.asarray(signals["ri_n"])
+    return (end_swing(time, vi) < DOUBT_SHARE * reference.swing_v) or fading(time, vi)
 
 
 def window_crossings(time, trace, edge, window_s):
@@ -172,12 +193,22 @@ def start_deck(settled, step_ps, cells, label, stop_s):
                          supplies=(settled.vv, settled.vr), final_state=False)
 
 
-def start_run(folder, corner, settled, target_hz, cells=ringdeck.Cells(), label="seedless"):
-    """One run from the preset with the supplies of the settled run, as (time, signals)."""
+def start_run(folder, corner, settled, target_hz, cells=ringdeck.Cells(), label="seedless",
+              stop_ns=RUN_NS):
+    """One run from the preset with the supplies of the settled run, as (time, signals).
+
+    A run that ngspice gives up on is run once more at half the step: some draws at the slow end
+    stop on a vanishing step at 8 ps in the release latch's first switching.
+    """
     step = max_step_ps(target_hz)
     folder = spice.prepare(folder, corner)
-    ringdeck.run_to_stop(folder, "start", RUN_NS * NS,
-                         lambda stop: start_deck(settled, step, cells, label, stop), step)
+    try:
+        ringdeck.run_to_stop(folder, "start", stop_ns * NS,
+                             lambda stop: start_deck(settled, step, cells, label, stop), step)
+    except spice.SimError:
+        step = max(step // 2, 1)
+        ringdeck.run_to_stop(folder, "start", stop_ns * NS,
+                             lambda stop: start_deck(settled, step, cells, label, stop), step)
     return measure.read_wrdata(folder / "ring.txt", list(PROBES))
 
 
@@ -188,13 +219,14 @@ class Setting:
     target_hz: float
     reference: Start = None
     starts: dict = None
+    long_runs: list = None
 
 
 def run_starts(workdir, corner, settings, seeds=SEEDS, jobs=1):
     """The seedless run and every seed's run at each setting, measured.
 
-    The same seed draws the same devices at every setting. Any run that fails or cannot be
-    measured raises.
+    The same seed draws the same devices at every setting. A doubtful draw is run again for
+    LONG_NS and judged on that run. Any run that fails or cannot be measured raises.
     """
     workdir = Path(workdir)
     cells = {seed: mismatch_cells(seed) for seed in seeds}
@@ -203,29 +235,37 @@ def run_starts(workdir, corner, settings, seeds=SEEDS, jobs=1):
         tasks.append((setting, None))
         tasks += [(setting, seed) for seed in seeds]
 
-    def one(task):
+    def one(task, stop_ns=RUN_NS):
         setting, seed = task
         folder = workdir / f"start_{setting.name}" / ("seedless" if seed is None else f"seed{seed}")
+        if stop_ns != RUN_NS:
+            folder = folder / "long"
         if seed is None:
-            return start_run(folder, corner, setting.settled, setting.target_hz)
+            return start_run(folder, corner, setting.settled, setting.target_hz, stop_ns=stop_ns)
         return start_run(folder, corner, setting.settled, setting.target_hz, cells[seed],
-                         f"seed {seed}")
+                         f"seed {seed}", stop_ns)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(one, task) for task in tasks]
-        try:
-            runs = [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    def all_of(tasks, stop_ns=RUN_NS):
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = [pool.submit(one, task, stop_ns) for task in tasks]
+            try:
+                return [future.result() for future in futures]
+            except BaseException:
+                for future in futures:
+                    future.cancel()
+                raise
 
-    for (setting, seed), run in zip(tasks, runs):
-        if seed is None:
-            setting.reference = measure_start(*run)
-            setting.starts = {}
-        else:
-            setting.starts[seed] = measure_start(*run, setting.reference)
+    runs = {(setting.name, seed): run for (setting, seed), run in zip(tasks, all_of(tasks))}
+    for setting in settings:
+        setting.reference = measure_start(*runs[(setting.name, None)])
+    doubts = [(setting, seed) for setting, seed in tasks
+              if seed is not None and doubtful(*runs[(setting.name, seed)], setting.reference)]
+    for (setting, seed), run in zip(doubts, all_of(doubts, LONG_NS)):
+        runs[(setting.name, seed)] = run
+    for setting in settings:
+        setting.starts = {seed: measure_start(*runs[(setting.name, seed)], setting.reference)
+                          for seed in seeds}
+        setting.long_runs = [seed for doubted, seed in doubts if doubted is setting]
     return settings
 
 
@@ -252,6 +292,10 @@ def setting_lines(setting):
         if not start.dead:
             lines.append(f"ring_start_{name}_seed{seed}_freq_pct = {freq_pct(start, reference):+.3f}")
             lines.append(f"ring_start_{name}_seed{seed}_quad_deg = {start.quad_deg:+.2f}")
+    if setting.long_runs:
+        lines.append(f"# ring_start_{name}: seeds {', '.join(str(seed) for seed in setting.long_runs)} "
+                     f"judged on runs of {LONG_NS:g} ns")
+    lines.append(f"ring_start_{name}_long_runs = {len(setting.long_runs or [])}")
     dead = [seed for seed, start in sorted(setting.starts.items()) if start.dead]
     live = {seed: start for seed, start in setting.starts.items() if not start.dead}
     if dead:

@@ -32,7 +32,7 @@ N4n ri_n rq_n vss vss nmos_lvt nfin=6 l=42n
 * cross-coupled latches, two thirds of the main stage
 * Their common-mode load must outweigh the main stages' common-mode gain, which around two
 * inversions is a positive loop. At 3 fins a side 4 of 15 mismatch seeds latched dead.
-N5p ri_p ri_n vr vr pmos_lvt nfin=4 l=42n  $ 4 fins live over 24 mV sigma seeds
+N5p ri_p ri_n vr vr pmos_lvt nfin=4 l=42n  $ 12 draws at 24 mV sigma all run at tt
 N5n ri_p ri_n vss vss nmos_lvt nfin=4 l=42n
 N6p ri_n ri_p vr vr pmos_lvt nfin=4 l=42n
 N6n ri_n ri_p vss vss nmos_lvt nfin=4 l=42n

@@ -144,6 +144,38 @@ def test_nan_or_mismatched_traces_fail():
 
 # dead seeds, worst and spread
 
+def fading_wave(decay_per_ns, stop=3.5 * NS):
+    time = np.arange(0.0, stop, 0.5 * PS)
+    return time, 0.4 * np.exp(-decay_per_ns * time / NS) * np.sin(2 * np.pi * 4.8 * GHZ * time)
+
+
+def test_a_swing_that_still_falls_is_fading_and_a_steady_or_growing_one_is_not():
+    # 5% a nanosecond over the half nanosecond between the two windows is 2.5%, inside 3%;
+    # 10% a nanosecond is 5%, past it
+    assert ring_start.fading(*fading_wave(0.10))
+    assert not ring_start.fading(*fading_wave(0.05))
+    assert not ring_start.fading(*fading_wave(0.0))
+    assert not ring_start.fading(*fading_wave(-0.10))
+
+
+def test_a_run_shorter_than_two_windows_cannot_tell_fading():
+    with pytest.raises(MeasureError):
+        ring_start.fading(*fading_wave(0.1, stop=0.9 * NS))
+
+
+def test_a_doubtful_run_is_low_or_fading():
+    reference = ring_start.Start(0.8, 4.8 * GHZ, 0.0)
+    time, signals = ring_wave()
+    assert not ring_start.doubtful(time, signals, reference)
+    # 0.62 V is over half the seedless 0.8 V, so not dead, but under 80% of it
+    time, low = ring_wave(swing=0.62)
+    assert ring_start.doubtful(time, low, reference)
+    assert not ring_start.is_dead(0.62, 0.8)
+    time, vi = fading_wave(0.2)
+    fade = {"ri_p": 0.35 + vi / 2, "ri_n": 0.35 - vi / 2, "rq_p": 0.35 + vi / 2, "rq_n": 0.35 - vi / 2}
+    assert ring_start.doubtful(time, fade, ring_start.Start(0.8 * float(np.exp(-0.7)), 4.8 * GHZ))
+
+
 def test_a_seed_under_half_the_seedless_swing_is_dead():
     assert ring_start.is_dead(0.39, 0.8)
     assert not ring_start.is_dead(0.41, 0.8)
@@ -344,7 +376,8 @@ def test_runs_are_measured_against_their_seedless_run(tmp_path, monkeypatch):
     waves = {None: ring_wave(), 1: ring_wave(4.9 * GHZ, 92.0), 2: (time, latched)}
     made = []
 
-    def fake_run(folder, corner, settled, target_hz, cells=ringdeck.Cells(), label="seedless"):
+    def fake_run(folder, corner, settled, target_hz, cells=ringdeck.Cells(), label="seedless",
+                 stop_ns=ring_start.RUN_NS):
         seed = None if label == "seedless" else int(label.split()[-1])
         made.append((Path(folder).relative_to(tmp_path).as_posix(), cells.ring))
         return waves[seed]
@@ -352,9 +385,12 @@ def test_runs_are_measured_against_their_seedless_run(tmp_path, monkeypatch):
     monkeypatch.setattr(ring_start, "start_run", fake_run)
     settings = [ring_start.Setting("4p8", settled(), 4.8 * GHZ)]
     ring_start.run_starts(tmp_path, "tt", settings, seeds=(1, 2), jobs=2)
+    # the latched draw is doubtful and runs again for longer before it is judged
     assert sorted(made) == [("start_4p8/seed1", "ring_seed1"), ("start_4p8/seed2", "ring_seed2"),
+                            ("start_4p8/seed2/long", "ring_seed2"),
                             ("start_4p8/seedless", "ring")]
     found = settings[0]
+    assert found.long_runs == [2]
     assert not found.starts[1].dead and found.starts[2].dead
     assert found.starts[1].quad_deg == pytest.approx(2.0, abs=0.02)
 
@@ -362,7 +398,8 @@ def test_runs_are_measured_against_their_seedless_run(tmp_path, monkeypatch):
 def test_a_failing_run_fails_the_whole_start(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "cells_text", lambda: CELLS)
 
-    def fake_run(folder, corner, settled, target_hz, cells=ringdeck.Cells(), label="seedless"):
+    def fake_run(folder, corner, settled, target_hz, cells=ringdeck.Cells(), label="seedless",
+                 stop_ns=ring_start.RUN_NS):
         if label == "seed 2":
             raise spice.SimError("ngspice failed")
         return ring_wave()
@@ -380,7 +417,34 @@ def test_a_live_seed_that_cannot_be_measured_fails(tmp_path, monkeypatch):
     broken = dict(signals, rq_p=np.full_like(time, 0.4), rq_n=np.full_like(time, 0.3))
     monkeypatch.setattr(ring_start, "start_run",
                         lambda folder, corner, settled, target_hz, cells=ringdeck.Cells(),
-                        label="seedless": (time, broken) if label == "seed 1" else (time, signals))
+                        label="seedless", stop_ns=ring_start.RUN_NS:
+                        (time, broken) if label == "seed 1" else (time, signals))
     with pytest.raises(MeasureError):
         ring_start.run_starts(tmp_path, "tt", [ring_start.Setting("4p8", settled(), 4.8 * GHZ)],
                               seeds=(1,))
+
+
+def test_a_run_that_ngspice_gives_up_on_runs_once_more_at_half_the_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "prepare", lambda folder, corner: Path(folder))
+    steps = []
+
+    def fake_stop(folder, name, stop_s, write, step_ps):
+        steps.append(step_ps)
+        if len(steps) == 1:
+            raise spice.SimError("timestep too small")
+        write_wrdata(Path(folder) / "ring.txt", *ring_wave())
+
+    monkeypatch.setattr(ringdeck, "run_to_stop", fake_stop)
+    ring_start.start_run(tmp_path, "tt", settled(), 3.2 * GHZ)
+    assert steps == [6, 3]
+
+    steps.clear()
+
+    def always_fails(folder, name, stop_s, write, step_ps):
+        steps.append(step_ps)
+        raise spice.SimError("timestep too small")
+
+    monkeypatch.setattr(ringdeck, "run_to_stop", always_fails)
+    with pytest.raises(spice.SimError):
+        ring_start.start_run(tmp_path, "tt", settled(), 4.8 * GHZ)
+    assert steps == [4, 2]
