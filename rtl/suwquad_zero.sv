@@ -28,10 +28,6 @@ module suwquad_zero #(
   localparam logic [2:0] EARLIEST = DELAY_LATER ? 3'd0 : 3'd7;
   localparam logic [2:0] LATEST = DELAY_LATER ? 3'd7 : 3'd0;
 
-  // A coarse step is about 20 to 50 trim steps and the fine reach 63, so every crossing has a
-  // coarse code on which the zero settles 4 steps or more inside both ends.
-  localparam logic signed [7:0] EDGE_MARGIN = 8'sd4;
-
   logic [1:0] shift, shift_next;
   logic       moved, moved_next;
   logic       repeated, repeated_next;
@@ -141,19 +137,6 @@ module suwquad_zero #(
         end
       end else begin
         zero_next = 7'(target);
-      end
-
-      // A zero that settles within EDGE_MARGIN steps of an end of its reach could not follow the
-      // ring's drift, and its first move past the end would step the coarse delay while locked
-      // (a 16 degree output step at ss). It steps the coarse delay now, as past that end.
-      if (settled_next && !settled && delay_next == delay) begin
-        if (8'(zero_next) > high - EDGE_MARGIN && delay != EARLIEST) begin
-          zero_next = 7'(high) - 7'(signed'({1'b0, coarse_fine}));
-          delay_next = DELAY_LATER ? delay - 3'd1 : delay + 3'd1;
-        end else if (8'(zero_next) < low + EDGE_MARGIN && delay != LATEST) begin
-          zero_next = 7'(low) + 7'(signed'({1'b0, coarse_fine}));
-          delay_next = DELAY_LATER ? delay + 3'd1 : delay - 3'd1;
-        end
       end
 
       // The coarse step's worth in trim steps changes with the corner, so coarse_fine is only a

@@ -182,35 +182,8 @@ module test_zero;
     check("far crossing path 4 8 16 24 20", same('{4, 8, 16, 24, 20}));
     if (!same('{4, 8, 16, 24, 20}))
       $display("  path:%s", listed());
-    // it settles at 22 or 23, inside the margin of 4 below the limit of 24, so the delay steps
-    // down and the zero settles on the same crossing one coarse step (12) lower
-    settle_within(40, taken);
-    check("far crossing near the limit settles one coarse step down", taken > 0
-          && delay == 3'd2 && (zero == 10 || zero == 11));
-
-    // just outside the margin the zero stays on its coarse code
-    crossing = 18.5;
-    begin_run(3);
-    settle_within(40, taken);
-    check("settled 5 below the limit stays at 3", taken > 0 && delay == 3'd3
-          && (zero == 18 || zero == 19));
-    cycles(20);
-    check("and holds there", settled && delay == 3'd3 && (zero == 18 || zero == 19));
-
-    // the margin below -limit steps the delay up
-    crossing = -22.5;
-    begin_run(3);
-    settle_within(40, taken);
-    check("far crossing near -limit settles one coarse step up", taken > 0
-          && delay == 3'd4 && (zero == -10 || zero == -11));
-
-    // The late decisions' pipeline starts full of a zero settled at 22 or 23, as it was when
-    // this case followed the far crossing's, before the margin moved that one a coarse code.
-    zero_limit = 5'd31;
-    crossing = 22.5;
-    begin_run(3);
-    settle_within(40, taken);
-    zero_limit = 5'd12;
+    cycles(10);
+    check("far crossing settled at 3", settled && delay == 3'd3 && (zero == 22 || zero == 23));
 
     // Decisions read two samples late: the step must not grow again on the crossing. From above,
     // the late decisions carry the zero past -limit, so it settles one coarse step up.
@@ -249,18 +222,10 @@ module test_zero;
     check("clamped path 4 8 16 20 16", same('{4, 8, 16, 20, 16}));
     if (!same('{4, 8, 16, 20, 16}))
       $display("  path:%s", listed());
-    // settled at 19 or 20, within the margin of the limit of 20, it then steps down a code
-    settle_within(40, taken);
-    check("settled at the lower limit steps one coarse step down", taken > 0 && delay == 3'd2
-          && (zero == 7 || zero == 8));
+    cycles(10);
+    check("settled inside the limit with no coarse step", settled && delay == 3'd3
+          && (zero == 19 || zero == 20));
     zero_limit = 5'd12;
-
-    // at the end of the coarse range a zero settles inside the margin and stays
-    crossing = 22.5 + 3.0 * coarse_worth;
-    begin_run(0);
-    settle_within(40, taken);
-    check("at delay 0 the zero settles inside the margin", taken > 0 && delay == 3'd0
-          && (zero == 22 || zero == 23) && !zero_end);
 
     // past +limit the delay steps down and the zero moves back by coarse_fine
     crossing = 30.5;
