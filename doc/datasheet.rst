@@ -5,8 +5,11 @@ suwquad makes the I and Q clocks of one receive lane from the forwarded clock. A
 first two stages sense both inputs turns the forwarded clock into a full-swing clock (ck), so its
 common mode cancels, a pulse slimmer draws a short pulse from both of its edges, and the pulse train injection-locks a two-stage pseudo-differential inverter ring,
 current starved from a virtual supply (vv). Eight bands of switched FinFET gate capacitance and a
-9-bit resistor-defined DAC into the virtual supply set the ring's free-running frequency. Output
-inverter buffers carry the skew and duty trims.
+9-bit resistor-defined DAC into the virtual supply set the ring's free-running frequency. Each
+pair carries cross-coupled latches of two thirds the strength of its inverters. Around the two
+stages the common mode sees two inversions, and the latches' common-mode load keeps that loop
+from latching the ring with both I nodes high under device mismatch. Output inverter buffers
+carry the skew and duty trims.
 
 The injection switch is placed across the I pair (ri_p to ri_n). It is a stack of three
 minimum-length nmos devices with the pulse-gated device in the middle and a tie-on device next to

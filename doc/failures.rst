@@ -799,3 +799,43 @@ Model relock at ss with the receiver that senses both inputs
   its split where the run's picks find the ring. Its ring is placed by time on the transistors'
   free-running ring rather than at their early first pulse, which had locked it 180 degrees off.
   The relock then agrees within 9.2% at ss.
+
+Ring latched dead under mismatch
+  With delvtrand of 12 mV sigma on the ring's and bank's FinFETs, 3 of 7 draws at tt, band 2
+  code 172, lost their swing within 2.25 to 3 ns of the preset and settled with both I nodes near
+  0.37 V and both Q nodes near 0.04 V (f7c3072's cells). Around the two stages the common mode sees two inversions,
+  a positive loop, and cross-coupled latches of 3 fins against the inverters' 6 loaded it too
+  little. With 4 fins a side every draw ran: 16 seeds at tt, ss and ff at the setting nearest
+  4.8 GHz, 12 seeds at tt with 24 mV sigma, and 7 seeds at each corner from every node at 0 V
+  (runs of f216109 and 2e119ef). The ring bench now starts the ring over 10 seeds at the
+  settings nearest 4.8 and 3.2 GHz at every corner.
+
+Top band short of 4.8 GHz at ss_wires with the stronger latches
+  The 4-fin latches slowed the ring by about 7% (4.57 against 4.91 GHz at tt, band 2 code 172),
+  and the fastest band at code 511 fell to 5.24 GHz at ss and 4.65 GHz at ss_wires. Its supply
+  switch of 12 fins dropped 64 mV from vv to vr there, against the 5 mV at 100 uA that its
+  sizing gave. A switch of 36 fins (25 mV) and a
+  base current of 16 fins instead of 12 brought ss_wires back to 5.20 GHz with every band higher
+  (ring benches of 2e119ef).
+
+Zero on the end of its trim at ss
+  With the new ring the loop bench's run at ss locks on coarse delay 3 with the sampler's split
+  just below the end of the fine trim. The transistors' zero reached the end at 14 ns and stepped
+  to delay 2, where it was still moving at the phase step, so that run never gated. The model's
+  zero, a few trim steps off, settled 4 to 5 steps inside the end on delay 3 and gated from 35 ns,
+  and its static phase after the frequency step came out 11.42 degrees against the transistors'
+  9.33, 22.4% off (loop bench of 2e119ef). Three changes were tried. The model with the sampler's
+  trim step and slope measured at the preset settled on delay 3 as well and stepped to delay 2
+  only after the frequency step, which left no settled level to compare (kept comparison of the
+  same run). The preset delay at 2 gave 0.8% on the frequency step and 22.7% on the phase step. A
+  zero loop that steps the coarse delay when its zero settles within a margin of the trim's ends
+  changed nothing with 4 steps, and with 6 the model's zero hunted between delays 2 and 3, since
+  on delay 2 it ran to the trim's far end. None was kept. A preset t0 of 12, the worst sampler
+  seed's split, put both within 20%, but the seedless sampler splits at 32, so it is no preset
+  of this deck. The row stays listed (signoff/pending, model_frequency_step).
+
+Start runs of slow draws
+  A review of the mismatched start at band 7 code 0 found 6 of 50 draws at tt that ngspice gave
+  up on at 0.43 ns with the bench's 8 ps step, and a slow draw at ss and -40 C that read -11.2%
+  at 3.5 ns and -12.9% at 10 ns. A start that fails now runs once more at half the step, and a
+  draw still losing swing or under 80% of the seedless swing is judged on a 10 ns run.
