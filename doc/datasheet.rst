@@ -501,63 +501,80 @@ Figures
      - Source and run
    * - Lock from preset codes, output within 5 degrees, code held over the 20 ns before the
        phase step
-     - tt 6.9 ns (band 2 code 172, parked +0.40 LSB), ss 17.6 ns (band 1 code 289,
-       -0.55 LSB), ff 4.5 ns (band 3 code 199, +0.16 LSB), from 59.5, 66.2 and 63.0
+     - tt 4.8 ns (band 3 code 301, parked -0.39 LSB), ss 18.3 ns (band 1 code 234,
+       +0.18 LSB), ff 5.8 ns (band 4 code 294, -0.23 LSB), from 54.3, 67.6 and 60.7
        degrees off; no code step and no slip to the end of the 85 ns run
-     - schematic, loop bench in the sign-off run of 5319bd1 (rows lock_typical and lock met)
+     - schematic, loop bench in the sign-off run of ca0ef5c (rows lock_typical and lock met)
    * - Model against transistors, 45 degree phase step at 45 ns and 0.2% frequency step at 60 ns
-     - relock time constant within 1.2% at tt, 9.2% at ss and 9.8% at ff; static phase
-       change within 0.2% at tt, 1.9% at ss and 16.4% at ff
-     - schematic and model, loop bench in the sign-off run of 5319bd1
+     - relock time constant within 4.9% at tt, 5.4% at ss and 6.6% at ff; static phase
+       change within 3.5% at tt and 10.2% at ff, and 22.4% off at ss, where the model's zero
+       settles on another coarse delay than the transistors' (row model_frequency_step
+       missed at ss, listed)
+     - schematic and model, loop bench in the sign-off run of ca0ef5c
    * - Lock range, the lesser of 3.2 and 4.8 GHz
-     - tt 71.7 MHz, ss 85.1 MHz, ff 60.9 MHz
-     - schematic, blocks bench in the sign-off run of 5319bd1 (row lock_range met)
+     - tt 58.8 MHz, ss 69.6 MHz, ff 47.5 MHz, each at 3.2 GHz; at ff under the design
+       target of 50 MHz
+     - schematic, blocks bench in the sign-off run of ca0ef5c (row lock_range met)
    * - Ring, slowest band at code 0 / fastest band at code 511
-     - tt 2.04 / 7.34 GHz, ss 1.95 / 5.72 GHz, ff 2.06 / 9.26 GHz
-     - schematic, ring bench in the sign-off run of 5319bd1
+     - tt 2.25 / 7.48 GHz, ss 2.10 / 5.83 GHz, ff 2.28 / 9.37 GHz
+     - schematic, ring bench in the sign-off run of ca0ef5c
    * - Least overlap of adjacent bands
-     - tt 69.6%, ss 62.1%, ff 71.4%
-     - schematic, ring bench in the sign-off run of 5319bd1
+     - tt 68.9%, ss 62.5%, ff 70.3%
+     - schematic, ring bench in the sign-off run of ca0ef5c
+   * - Ring started from its preset with 12 mV sigma of threshold mismatch on every FinFET
+       of the ring and bank, seeds 1 to 10 at the settings nearest 4.8 and 3.2 GHz: dead
+       seeds, worst ring-only quadrature error at 4.8 / 3.2 GHz, frequency against the
+       seedless ring
+     - none of 20 dead at any corner; tt -3.64 / -3.26 degrees, -3.2 to +3.2%; ss -3.03 /
+       -2.84 degrees, -2.7 to +2.7%; ff +4.50 / +3.83 degrees, -3.9 to +3.4%
+     - schematic, ring bench in the sign-off run of ca0ef5c
+   * - The same start over seeds 1 to 100
+     - none of 200 dead at tt, ss or ff; worst quadrature error tt +5.89 / +6.37, ss
+       -5.07 / -4.87, ff +8.63 / +8.88 degrees; frequency -8.1 to +4.0%
+     - schematic, ``make ring-seeds`` of 43890dd
    * - Free-running ring at the setting nearest 4.8 GHz, supply 10 mV up / down
-     - tt +82.3 / -82.8 MHz (band 2 code 172), ss +93.1 / -89.4 MHz (band 0 code 132), ff
-       +69.5 / -69.6 MHz (band 3 code 199); design target under a quarter of the half lock
+     - tt +76.3 / -77.9 MHz (band 2 code 124), ss +82.9 / -85.0 MHz (band 1 code 234), ff
+       +63.9 / -64.0 MHz (band 3 code 146); design target under a quarter of the half lock
        range, not met
-     - schematic, ring bench in the sign-off run of 5319bd1
+     - schematic, ring bench in the sign-off run of ca0ef5c
    * - Cold start at 1.6, 2.0 and 2.4 GHz with 48% duty, worst of the three: time to lock,
        code changes in the 10 us hold, static phase from tuning
-     - tt 1.98 us, 0, 1.32 degrees; ss 1.98 us, 0, 1.71 degrees; ff 1.98 us, 0, 1.08 degrees
+     - tt 3.14 us, 0, 0.91 degrees; ss 2.36 us, 0, 3.25 degrees; ff 2.01 us, 0, 1.61 degrees
      - model with the parameters fitted at the corner, blocks bench in the sign-off run of
-       5319bd1 (rows cold_start, code_hold and static_phase met)
+       ca0ef5c (rows cold_start, code_hold and static_phase met)
    * - Logic bench, 17 cases around the model and the reset test
      - no failure, no unknown output after reset
-     - model and RTL, logic bench in the sign-off run of 5319bd1 (rows logic_bench and
+     - model and RTL, logic bench in the sign-off run of ca0ef5c (rows logic_bench and
        logic_unknowns met)
    * - Doubled wire loads (ss_wires, ff_wires)
      - every row with its margin in doc/margins.rst
      - schematic and model, the margins run and the sign-off run that doc/margins.rst names
    * - DAC carry step, band nearest 4.8 GHz, against the mean LSB of the carry's half
-     - 0.75 to 1.27 LSB at tt, 0.66 to 1.47 LSB at ss, 0.72 to 1.22 LSB at ff (LSB 4.90 MHz in the lower half and 2.88 in the upper at tt, 3.54 MHz in the lower half and 1.93 in the upper at ss, 5.58 MHz in the lower half and 3.54 in the upper at ff)
-     - schematic, blocks bench in the sign-off run of 5319bd1
+     - 0.65 to 1.17 LSB at tt, 0.78 to 1.47 LSB at ss, 0.80 to 1.17 LSB at ff (LSB 4.10 MHz
+       in the lower half and 2.59 in the upper at tt, 3.37 and 1.96 at ss, 4.75 and 3.23 at
+       ff)
+     - schematic, blocks bench in the sign-off run of ca0ef5c
    * - Slimmer pulse width at 4.8 GHz, rising / falling edge
-     - tt 11.3 / 11.4 ps, ss 14.7 / 14.5 ps, ff 9.2 / 8.9 ps
-     - schematic, blocks bench in the sign-off run of 5319bd1
+     - tt 10.6 / 10.6 ps, ss 13.6 / 13.7 ps, ff 8.6 / 8.5 ps
+     - schematic, blocks bench in the sign-off run of ca0ef5c
    * - Coarse delay, injection centre after the pick centre, codes 0 and 7
      - tt 3.2 and 40.7 ps, ss 4.9 and 63.3 ps, ff 2.0 and 26.2 ps
      - schematic, benches/slimmer.py
    * - Sampler decision zero after the pick, 4.8 GHz, with the slimmer's own pick; worst offset
        over five seeds
-     - 12.7 ps and 49.4 mV at tt, 16.2 ps and 57.2 mV at ss, 9.8 ps and 43.9 mV at ff (target 15 ps at ss)
-     - schematic, blocks bench in the sign-off run of 5319bd1
+     - 12.9 ps and 49.6 mV at tt, 16.2 ps and 57.2 mV at ss, 9.9 ps and 44.0 mV at ff
+       (target 15 ps at ss)
+     - schematic, blocks bench in the sign-off run of ca0ef5c
    * - Sampler offset trim step
-     - 2.93 mV (0.32 degree) at tt, 2.84 mV (0.36 degree) at ss, 2.75 mV (0.29 degree) at ff
-     - schematic, blocks bench in the sign-off run of 5319bd1
+     - 2.86 mV (0.30 degree) at tt, 2.87 mV (0.33 degree) at ss, 2.68 mV (0.27 degree) at ff
+     - schematic, blocks bench in the sign-off run of ca0ef5c
    * - Receiver duty distortion and supply current at 2.4 GHz, 200 mVppd
      - tt -0.36% and 22.7 uA, ss -0.79% and 20.4 uA, ff +0.10% and 29.0 uA
-     - schematic, blocks bench in the sign-off run of 5319bd1
+     - schematic, blocks bench in the sign-off run of ca0ef5c
    * - Receiver with 50 mV of common mode at 330 MHz added, edge-time spread and duty distortion
      - tt 1.89 ps and -0.46%, ss 2.25 ps and -0.96%, ff 2.25 ps and +0.40% (design target
        1 ps and 1%, the spread not met)
-     - schematic, blocks bench in the sign-off run of 5319bd1
+     - schematic, blocks bench in the sign-off run of ca0ef5c
    * - Divider top frequency, highest clock of a 4 GHz grid that still divides at full swing
      - tt 44 GHz, ss 28 GHz, ff 60 GHz
      - schematic, benches/div2.sp at tt, ss and ff, ``make decks``

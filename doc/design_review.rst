@@ -347,3 +347,21 @@ now covers it follow. Figures are schematic unless marked model.
      - The receiver bench inside the blocks bench (benches/rx_bench.py) prints the edge spread
        and duty distortion with and without 50 mV of common mode at every corner. The spread
        is about 2 ps against the 1 ps design target (signoff/pending, receiver_common_mode).
+   * - R33
+     - With 12 mV sigma of threshold mismatch on the ring's devices, 4 of 15 draws at tt, band
+       2 code 172, stop within 3.5 ns, latched with both I nodes high and both Q nodes low.
+       Around the two stages the common mode sees two inversions, a positive loop, and
+       latches of half the inverters' strength load it too little.
+     - serious
+     - Cross-coupled latches of 4 fins a side, with the ring's supply switch widened from 12
+       to 36 fins and the base current from 12 to 16 fins to win back the speed, and a
+       mismatched start in the ring bench at every corner.
+     - The ring bench starts the ring from its preset over seeds 1 to 10 at the settings
+       nearest 4.8 and 3.2 GHz at tt, ss and ff: no dead seed in the sign-off run of ca0ef5c,
+       and none of 200 at each corner in ``make ring-seeds`` of 43890dd. Coverage and overlap
+       stay met at all five corners (doc/margins.rst). A review of the change ran 20 to 50
+       further seeds at each of ten settings (the tuning range's ends, settings between 3.2
+       and 4.8 GHz, ss at -40 C, ff at 125 C and 0.665 V, tt at 0.665 V) with no dead draw,
+       and its two
+       bench faults (starts that ngspice gave up on at 8 ps, slow draws judged at 3.5 ns) are
+       mended (doc/failures.rst).

@@ -13,40 +13,42 @@ ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers -->
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit 5319bd1, at the corners tt, ss and ff, which ended SIGNOFF OPEN (13 of 24 items of the specification passed) with every open row listed in `signoff/pending`. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there. Its run of a372f2b, made on its own after the sign-off run and with the same circuits, logic and model, meets every built row at both corners (the model's relock after the phase step within 7.2% at ss_wires and 8.2% at ff_wires, the cold start at 1.98 us with no code change at both), and lists the rows not built yet. Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
+Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit ca0ef5c, at the corners tt, ss and ff, which ended SIGNOFF OPEN (12 of 24 items of the specification passed) with every open row listed in `signoff/pending`. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there, from the margins run of ca0ef5c made after the sign-off run in the same clone. That run meets every built row at both corners: coverage 1.96 / 5.20 GHz at ss_wires and 2.18 / 8.51 GHz at ff_wires with at least 61% overlap, no dead seed, the model's frequency step within 0.1% at ss_wires and 7.0% at ff_wires, and the cold start within 2.46 us with no code change. Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| Lock from preset codes and a phase error of 60 to 66 degrees (lock_typical at tt, lock at every corner; at most 100 ns, code held in the last 20 ns before the phase step at 45 ns) | met: tt 6.9 ns (band 2 code 172 held, parked_error_lsb +0.40), ss 17.6 ns (band 1 code 289 held, -0.55), ff 4.5 ns (band 3 code 199 held, +0.16) | schematic | sign-off run, bench loop |
-| Model against transistors, relock time constant after a 45 degree phase step (model_phase_step, within 20%) | met: tt 1.2%, ss 9.2%, ff 9.8% | schematic and model | sign-off run, bench loop |
-| Model against transistors, static phase change after a 0.2% frequency step (model_frequency_step, within 20%) | met: tt 0.2%, ss 1.9%, ff 16.4% | schematic and model | sign-off run, bench loop |
-| Lock range, the lesser of 3.2 and 4.8 GHz (lock_range, at least 40 MHz) | met: tt 71.7, ss 85.1, ff 60.9 MHz | schematic | sign-off run, bench blocks |
-| Ring coverage, slowest band at code 0 / fastest band at code 511 (coverage_low, coverage_high) | met: tt 2.04 / 7.34, ss 1.95 / 5.72, ff 2.06 / 9.26 GHz | schematic | sign-off run, bench ring |
-| Least overlap of adjacent bands (band_overlap, at least 30%) | met: tt 69.6%, ss 62.1%, ff 71.4% | schematic | same |
-| DAC step at the unary carries, band nearest 4.8 GHz, against the mean LSB of its half | 0.75 to 1.27 LSB at tt, 0.66 to 1.47 LSB at ss, 0.72 to 1.22 LSB at ff (LSB 4.90 MHz in the lower half and 2.88 in the upper at tt, 3.54 MHz in the lower half and 1.93 in the upper at ss, 5.58 MHz in the lower half and 3.54 in the upper at ff) | schematic | sign-off run, bench blocks |
-| Free-running ring at the setting nearest 4.8 GHz, supply 10 mV up / down (design target under a quarter of the half lock range, about 10 MHz) | tt +82.3 / -82.8 MHz (band 2 code 172), ss +93.1 / -89.4 MHz (band 0 code 132), ff +69.5 / -69.6 MHz (band 3 code 199); not met, the resistor DAC's cells follow the supply (listed, supply_sensitivity) | schematic | sign-off run, bench ring |
-| Injection pulse width at 4.8 GHz, rising / falling edge | tt 11.3 / 11.4 ps, ss 14.7 / 14.5 ps, ff 9.2 / 8.9 ps | schematic | sign-off run, bench blocks |
-| Sampler decision zero after its pick, 4.8 GHz; worst offset over five seeds | 12.7 ps and 49.4 mV at tt, 16.2 ps and 57.2 mV at ss, 9.8 ps and 43.9 mV at ff (target 15 ps at ss) | schematic | sign-off run, bench blocks |
-| Cold start at 1.6, 2.0 and 2.4 GHz with 48% duty, with the parameters fitted at the corner (cold_start, at most 5 us; code_hold, no change in 10 us; static_phase, at most 5 degrees) | tt 1.98 us, 0 code changes, 1.32 degrees; ss 1.98 us, 0 code changes, 1.71 degrees; ff 1.98 us, 0 code changes, 1.08 degrees (worst over the three clocks); cold_start, code_hold and static_phase met at every corner | model | sign-off run, bench blocks |
-| Receiver, 200 mVppd at 2.4 GHz with 50 mV of common mode at 330 MHz, edge-time spread and duty distortion (design target 1 ps and 1%) | 1.89 ps and -0.46% at tt, 2.25 ps and -0.96% at ss, 2.25 ps and +0.40% at ff, at 20 to 29 uA, with first stages that sense both inputs (74.5 to 85.8 ps for the earlier receiver that sensed ckin_p alone); the 1 ps target is not met (listed, receiver_common_mode) | schematic | sign-off run, bench blocks |
+| Lock from preset codes and a phase error of 54 to 68 degrees (lock_typical at tt, lock at every corner; at most 100 ns, code held in the last 20 ns before the phase step at 45 ns) | met: tt 4.8 ns (band 3 code 301 held, parked_error_lsb -0.39), ss 18.3 ns (band 1 code 234 held, +0.18), ff 5.8 ns (band 4 code 294 held, -0.23) | schematic | sign-off run, bench loop |
+| Model against transistors, relock time constant after a 45 degree phase step (model_phase_step, within 20%) | met: tt 4.9%, ss 5.4%, ff 6.6% | schematic and model | sign-off run, bench loop |
+| Model against transistors, static phase change after a 0.2% frequency step (model_frequency_step, within 20%) | tt 3.5% and ff 10.2%, met; ss 22.4%, missed, since the zero sits at the end of its fine trim there and the transistors' zero steps its coarse delay where the model's does not (listed, model_frequency_step, with three attempts in `doc/failures.rst`) | schematic and model | sign-off run, bench loop |
+| Lock range, the lesser of 3.2 and 4.8 GHz (lock_range, at least 40 MHz) | met: tt 58.8, ss 69.6, ff 47.5 MHz, each at 3.2 GHz (at 4.8 GHz 122.2, 73.1 and 101.3 MHz); ff is under the design target of 50 MHz | schematic | sign-off run, bench blocks |
+| Ring coverage, slowest band at code 0 / fastest band at code 511 (coverage_low, coverage_high) | met: tt 2.25 / 7.48, ss 2.10 / 5.83, ff 2.28 / 9.37 GHz | schematic | sign-off run, bench ring |
+| Least overlap of adjacent bands (band_overlap, at least 30%) | met: tt 68.9%, ss 62.5%, ff 70.3% | schematic | same |
+| Ring started from its preset with 12 mV sigma of threshold mismatch on every FinFET of the ring and bank, seeds 1 to 10 at the settings nearest 4.8 and 3.2 GHz: dead seeds, worst ring-only quadrature error at 4.8 / 3.2 GHz, frequency against the seedless ring | 0 of 20 dead at every corner; tt -3.64 / -3.26 degrees, -3.2 to +3.2%; ss -3.03 / -2.84 degrees, -2.7 to +2.7%; ff +4.50 / +3.83 degrees, -3.9 to +3.4% | schematic | sign-off run, bench ring |
+| The same start over seeds 1 to 100 | 0 of 200 dead at tt, ss and ff; worst quadrature error tt +5.89 / +6.37, ss -5.07 / -4.87, ff +8.63 / +8.88 degrees; frequency -8.1 to +4.0% | schematic | `make ring-seeds` of 43890dd, outside CI |
+| DAC step at the unary carries, band nearest 4.8 GHz, against the mean LSB of its half | 0.65 to 1.17 LSB at tt, 0.78 to 1.47 LSB at ss, 0.80 to 1.17 LSB at ff (LSB 4.10 MHz in the lower half and 2.59 in the upper at tt, 3.37 and 1.96 at ss, 4.75 and 3.23 at ff) | schematic | sign-off run, bench blocks |
+| Free-running ring at the setting nearest 4.8 GHz, supply 10 mV up / down (design target under a quarter of the half lock range, about 10 MHz) | tt +76.3 / -77.9 MHz (band 2 code 124), ss +82.9 / -85.0 MHz (band 1 code 234), ff +63.9 / -64.0 MHz (band 3 code 146); not met, the resistor DAC's cells follow the supply (listed, supply_sensitivity) | schematic | sign-off run, bench ring |
+| Injection pulse width at 4.8 GHz, rising / falling edge | tt 10.6 / 10.6 ps, ss 13.6 / 13.7 ps, ff 8.6 / 8.5 ps | schematic | sign-off run, bench blocks |
+| Sampler decision zero after its pick, 4.8 GHz; worst offset over five seeds | 12.9 ps and 49.6 mV at tt, 16.2 ps and 57.2 mV at ss, 9.9 ps and 44.0 mV at ff (target 15 ps at ss) | schematic | sign-off run, bench blocks |
+| Cold start at 1.6, 2.0 and 2.4 GHz with 48% duty, with the parameters fitted at the corner (cold_start, at most 5 us; code_hold, no change in 10 us; static_phase, at most 5 degrees) | tt 3.14 us, 0 code changes, 0.91 degrees; ss 2.36 us, 0 code changes, 3.25 degrees; ff 2.01 us, 0 code changes, 1.61 degrees (worst over the three clocks); cold_start, code_hold and static_phase met at every corner | model | sign-off run, bench blocks |
+| Receiver, 200 mVppd at 2.4 GHz with 50 mV of common mode at 330 MHz, edge-time spread and duty distortion (design target 1 ps and 1%) | 1.89 ps and -0.46% at tt, 2.25 ps and -0.96% at ss, 2.25 ps and +0.40% at ff, at 20 to 29 uA; the 1 ps target is not met (listed, receiver_common_mode) | schematic | sign-off run, bench blocks |
 | Logic bench, 17 cases around the model with the tt parameters and the Icarus reset test | every item passed (failures 0, logic_bench met), including the 7.2 GHz target at the top of band 0; reset_unknowns 0 (logic_unknowns met) | model, RTL | sign-off run, bench logic |
-| Model closed loop from preset codes (tb/tb_loop.sv, default parameters) | 25 passed, 0 failed | model | `make test` |
+| Model closed loop from preset codes (tb/tb_loop.sv, default parameters) | 25 passed, 0 failed | model | `make test` in the same `.ci/run` |
 
-`doc/lock_tt.png` shows the output phase of the tt loop run up to the phase step, drawn from this sign-off run's bench folder (`benches/plot_lock.py`). `doc/ring_tt.png` (the ring's tuning at tt, `benches/ring.py --kept`) and `doc/prc.png` (the phase response at tt, ss and ff, `benches/prc.py --compare`) are drawn from the sign-off run of 5d4fcbe, whose ring and phase-response figures this run repeats, and each names the run it comes from.
+`doc/lock_tt.png` shows the output phase of the tt loop run up to the phase step (`benches/plot_lock.py`), `doc/ring_tt.png` the ring's tuning at tt (`benches/ring.py --kept`) and `doc/prc.png` the phase response at tt, ss and ff (`benches/prc.py --compare`), each drawn from this sign-off run's bench folders and naming it.
 
 ## CI budget
 
-| Bench | Core-minutes a corner, sign-off run of 5319bd1 (tt / ss / ff) | Plan's budget |
+| Bench | Core-minutes a corner, sign-off run of ca0ef5c (tt / ss / ff) | Plan's budget |
 |---|---|---|
-| ring, with the supply steps | 3.1 / 3.4 / 3.0 | 4 |
-| blocks, with the phase response, the model fit, the cold start and the receiver | 21.1 / 21.1 / 21.6 | 15 |
-| loop, with the phase response at the preset and the model comparison | 16.1 / 15.5 / 16.9 | 35 |
+| ring, with the supply steps and the mismatched start | 8.8 / 8.7 / 8.6, of which the start 3.1 / 2.8 / 3.2 | 4, and 3 for the start |
+| blocks, with the phase response, the model fit, the cold start and the receiver | 31.9 / 31.6 / 30.1 | 15 |
+| loop, with the phase response at the preset and the model comparison | 27.7 / 26.7 / 28.4 | 35 |
 | logic (no corners) | under 2 minutes of wall time | in the 30 below |
 | trim, 5 seeds | not built | 10 |
 | power (tt), logic and flow | not built | 30 |
 | four faults on short benches | not built | 30 |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 16 min 47 s of wall time on 8 cores, run alone, so with the plan's 90 core-minutes for the trim, power, flow and fault runs still to come the whole specification would take about 30 minutes. The blocks bench stays over its budget (`signoff/pending`, ci_budget): its four phase-response runs took 10.9 to 12.2 core-minutes a corner and its ring table 5.3 to 6.0, where the same decks took 8.2 to 9.1 and 4.8 to 5.5 in the run of 66ade91 on this machine, so these figures move by about a quarter from run to run. A second clean-clone run, of d0b70f2 with the same benches and figures, took 18 min 20 s with ring 3.6 / 4.1 / 3.5, blocks 22.2 / 22.3 / 22.7 and loop 18.4 / 18.0 / 19.1 core-minutes, which puts the ring bench over its budget at ss in that run. Every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
+The whole `.ci/run` on a clean clone with an empty HOME took 30 min 12 s of wall time on 8 cores, run alone. Every bench took about 1.7 times the core-minutes of the clean-clone run of 5319bd1 (16 min 47 s), whose ring bench, for one, took 3.1 core-minutes at tt where the ring bench of f7c3072, rerun at tt on this machine beside other runs in this session, took 5.4, so much of the rise is the machine and its load and not the benches. The ring bench's own runs rose from 46 to 54 with the setting nearest 3.2 GHz. With the plan's 90 core-minutes for the trim, power, flow and fault runs still to come, the whole specification would take about 41 minutes at today's rate, over the 40-minute target (`signoff/pending`, ci_budget). Every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
 
 ## Tools
 
@@ -62,7 +64,7 @@ Run the tests (the measurement scripts, the logic's unit and reset tests, the co
 
     make test
 
-Outside CI, `make margins` runs the doubled-wire corners (margins/suwquad_wires.toml) and writes `doc/margins.rst` from that run and the last sign-off run, and `make decks CORNER=ss` runs the receiver, divider, buffer, comparator and detector decks at one corner.
+Outside CI, `make margins` runs the doubled-wire corners (margins/suwquad_wires.toml) and writes `doc/margins.rst` from that run and the last sign-off run, `make ring-seeds` starts the ring from its preset over 100 mismatch seeds at tt, ss and ff, and `make decks CORNER=ss` runs the receiver, divider, buffer, comparator and detector decks at one corner.
 
 ## Layout of the project
 
