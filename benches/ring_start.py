@@ -147,8 +147,9 @@ def measure_start(time, signals, reference=None):
     return Start(swing, frequency(time, vi), quadrature(time, vi, vq))
 
 
-def read_start(path, reference=None):
-    return measure_start(*measure.read_wrdata(path, list(PROBES)), reference)
+def read_run(path):
+    """Time and the probes of a start run's wrdata file."""
+    return measure.read_wrdata(path, list(PROBES))
 
 
 def worst(values):
@@ -209,7 +210,7 @@ def start_run(folder, corner, settled, target_hz, cells=ringdeck.Cells(), label=
         step = max(step // 2, 1)
         ringdeck.run_to_stop(folder, "start", stop_ns * NS,
                              lambda stop: start_deck(settled, step, cells, label, stop), step)
-    return measure.read_wrdata(folder / "ring.txt", list(PROBES))
+    return read_run(folder / "ring.txt")
 
 
 @dataclass

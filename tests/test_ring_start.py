@@ -233,7 +233,8 @@ def test_no_values_or_a_nan_has_no_worst_or_spread():
 
 def test_a_run_reads_back_from_its_wrdata_file(tmp_path):
     time, signals = ring_wave(lag_deg=97.0)
-    start = ring_start.read_start(write_wrdata(tmp_path / "ring.txt", time, signals))
+    start = ring_start.measure_start(*ring_start.read_run(write_wrdata(tmp_path / "ring.txt", time,
+                                                                       signals)))
     assert start.quad_deg == pytest.approx(7.0, abs=0.05)
     assert start.f_hz == pytest.approx(4.8 * GHZ, rel=1e-5)
 
@@ -242,13 +243,15 @@ def test_a_file_without_a_probe_or_with_a_nan_fails(tmp_path):
     time, signals = ring_wave()
     without = {name: values for name, values in signals.items() if name != "rq_n"}
     with pytest.raises(MeasureError, match="no vector rq_n"):
-        ring_start.read_start(write_wrdata(tmp_path / "short.txt", time, without))
+        ring_start.measure_start(*ring_start.read_run(write_wrdata(tmp_path / "short.txt", time,
+                                                                   without)))
     signals["ri_p"] = signals["ri_p"].copy()
     signals["ri_p"][10] = np.nan
     with pytest.raises(MeasureError, match="nan"):
-        ring_start.read_start(write_wrdata(tmp_path / "nan.txt", time, signals))
+        ring_start.measure_start(*ring_start.read_run(write_wrdata(tmp_path / "nan.txt", time,
+                                                                   signals)))
     with pytest.raises(MeasureError, match="no such file"):
-        ring_start.read_start(tmp_path / "none.txt")
+        ring_start.read_run(tmp_path / "none.txt")
     with pytest.raises(MeasureError, match="no rq_n"):
         ring_start.measure_start(time, without)
 
