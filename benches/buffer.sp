@@ -3,7 +3,7 @@ buffer bench: ring pair in, trimmed clocks out
 .include cells.spice
 
 .param freq=4.8g swing=0.5 rsource=5k
-.param skew=16 duty=16 enable=1 wake=1
+.param skew=32 duty=16 enable=1 wake=1
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
 vsupply vdd 0 {vdd}
@@ -25,14 +25,16 @@ vskew1 skew1 0 {vdd*bit(skew, 1)}
 vskew2 skew2 0 {vdd*bit(skew, 2)}
 vskew3 skew3 0 {vdd*bit(skew, 3)}
 vskew4 skew4 0 {vdd*bit(skew, 4)}
+vskew5 skew5 0 {vdd*bit(skew, 5)}
 vduty0 duty0 0 {vdd*bit(duty, 0)}
 vduty1 duty1 0 {vdd*bit(duty, 1)}
 vduty2 duty2 0 {vdd*bit(duty, 2)}
 vduty3 duty3 0 {vdd*bit(duty, 3)}
 vduty4 duty4 0 {vdd*bit(duty, 4)}
 
-xbuffer a_p a_n y_p y_n en skew0 skew1 skew2 skew3 skew4
-+ duty0 duty1 duty2 duty3 duty4 vdd vss buffer
+* both paths take the same duty code
+xbuffer a_p a_n y_p y_n en skew0 skew1 skew2 skew3 skew4 skew5
++ duty0 duty1 duty2 duty3 duty4 duty0 duty1 duty2 duty3 duty4 vdd vss buffer
 
 * loads as on ip and in: pad wiring on both, and on y_p the prescaler's first divider and the
 * detector's input branch (the detector takes no input from in)
@@ -68,7 +70,7 @@ cw_det_x_t det_x_t vss {cwire}
 set wr_singlescale
 let first = 7n
 compose freqs values 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 4.8g 3.2g
-compose skews values 16 0 15 17 31 16 16 16 16 16
+compose skews values 32 0 31 33 63 32 32 32 32 32
 compose duties values 16 16 16 16 16 0 15 17 31 16
 let cases = length(freqs)
 let delays = vector(cases)
@@ -138,12 +140,21 @@ let duty_step = (duty_pcts[7] - duty_pcts[6])/2
 echo "delay_ps = $&delay_mid"
 echo "skew_step_ps = $&skew_step"
 echo "duty_step_pct = $&duty_step"
+* trim reach either side of mid-scale, at 4.8 GHz
+let skew_low = delays[1] - delays[0]
+let skew_high = delays[4] - delays[0]
+let duty_low = duty_pcts[5] - duty_pcts[0]
+let duty_high = duty_pcts[8] - duty_pcts[0]
+echo "skew_reach_low_ps = $&skew_low"
+echo "skew_reach_high_ps = $&skew_high"
+echo "duty_reach_low_pct = $&duty_low"
+echo "duty_reach_high_pct = $&duty_high"
 * standby, then wake and settle
 setplot const
 let wake = 12n
 let cycles = 40
 alterparam freq = 4.8g
-alterparam skew = 16
+alterparam skew = 32
 alterparam duty = 16
 alterparam enable = 0
 alterparam wake = $&wake
@@ -189,7 +200,7 @@ setplot const
 let fast = 13g
 let periods = 20
 alterparam freq = $&fast
-alterparam skew = 16
+alterparam skew = 32
 alterparam duty = 16
 alterparam enable = 1
 alterparam wake = 1

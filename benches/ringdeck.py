@@ -65,12 +65,16 @@ class Cells:
     bank: str = "bank"
 
 
-def netlist(band, code, injection=IDLE_INJECTION, supply_mv=0.0, cells=Cells()):
+BUFFERS = """xbuf_i ri_p ri_n ip in en 0 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer
+xbuf_q rq_p rq_n qp qn en 0 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer"""
+
+
+def netlist(band, code, injection=IDLE_INJECTION, supply_mv=0.0, cells=Cells(), outputs=BUFFERS):
     """Ring, bank, DAC and bias at one setting, loaded by both buffers, the sampler and a divider.
 
     supply_mv moves the analog supply; the band and code levels stay at the corner's vdd, as the
     logic on its own supply drives them. cells puts other ring and bank cells in place, such as
-    mismatched copies.
+    mismatched copies, and outputs the buffers with their codes.
     """
     unary, binary = code_lines(code)
     supply = f"{{vdd{supply_mv / 1000:+g}}}" if supply_mv else "{vdd}"
@@ -89,8 +93,7 @@ xring inj injb rel relb bt2 run ri_p ri_n rq_p rq_n vv en vdd 0 {cells.ring}
 xbank ri_p ri_n rq_p rq_n {band_nodes} vdd 0 {cells.bank}
 xdac vv en vbp {dac_nodes} vdd 0 dac
 xbias vv en vbp vdd 0 bias
-xbuf_i ri_p ri_n ip in en 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer
-xbuf_q rq_p rq_n qp qn en 0 0 0 0 vdd 0 0 0 0 vdd vdd 0 buffer
+{outputs}
 xsampler ri_p ri_n rq_p rq_n 0 0 0 0 0 0 0 0 vdd bb qpol vdd 0 sampler
 xdiv ip 0 vdd c0 c0n vdd 0 div2
 cip ip 0 10f

@@ -1,54 +1,40 @@
 * buffer: ring pair to full-swing clocks, skew and duty trim
 
-.subckt buffer a_p a_n y_p y_n en skew0 skew1 skew2 skew3 skew4
-+ duty0 duty1 duty2 duty3 duty4 vdd vss
-
-* duty code inverted for the y_n side
-Ninv0_p dutyb0 duty0 vdd vdd pmos_lvt nfin=1 $ static, drives megohm resistors only
-Ninv0_n dutyb0 duty0 vss vss nmos_lvt nfin=1 $ static
-Ninv1_p dutyb1 duty1 vdd vdd pmos_lvt nfin=1 $ static
-Ninv1_n dutyb1 duty1 vss vss nmos_lvt nfin=1 $ static
-Ninv2_p dutyb2 duty2 vdd vdd pmos_lvt nfin=1 $ static
-Ninv2_n dutyb2 duty2 vss vss nmos_lvt nfin=1 $ static
-Ninv3_p dutyb3 duty3 vdd vdd pmos_lvt nfin=1 $ static
-Ninv3_n dutyb3 duty3 vss vss nmos_lvt nfin=1 $ static
-Ninv4_p dutyb4 duty4 vdd vdd pmos_lvt nfin=1 $ static
-Ninv4_n dutyb4 duty4 vss vss nmos_lvt nfin=1 $ static
-Cw_db0 dutyb0 vss {cwire}
-Cw_db1 dutyb1 vss {cwire}
-Cw_db2 dutyb2 vss {cwire}
-Cw_db3 dutyb3 vss {cwire}
-Cw_db4 dutyb4 vss {cwire}
+.subckt buffer a_p a_n y_p y_n en skew0 skew1 skew2 skew3 skew4 skew5
++ dutyp0 dutyp1 dutyp2 dutyp3 dutyp4 dutyn0 dutyn1 dutyn2 dutyn3 dutyn4 vdd vss
 
 * code filters
 * The skew caps draw 50 uA spikes from their code lines on every edge, so each bit
 * reaches them through an RC that keeps the spikes off the logic.
+Rskew5 skew5 load5 {20k*rscale}
 Rskew4 skew4 load4 {20k*rscale}
 Rskew3 skew3 load3 {20k*rscale}
 Rskew2 skew2 load2 {20k*rscale}
 Rskew1 skew1 load1 {20k*rscale}
 Rskew0 skew0 load0 {20k*rscale}
+Cskew5 load5 vss {64f*cscale}
 Cskew4 load4 vss {32f*cscale}
 Cskew3 load3 vss {16f*cscale}
 Cskew2 load2 vss {8f*cscale}
 Cskew1 load1 vss {8f*cscale}
 Cskew0 load0 vss {4f*cscale}
+Cw_load5 load5 vss {cwire}
 Cw_load4 load4 vss {cwire}
 Cw_load3 load3 vss {cwire}
 Cw_load2 load2 vss {cwire}
 Cw_load1 load1 vss {cwire}
 Cw_load0 load0 vss {cwire}
 
-* a higher code raises the duty of y_p and lowers that of y_n
-xpath_p a_p y_p en duty0 duty1 duty2 duty3 duty4 vss
-+ load0 load1 load2 load3 load4 vdd vss buffer_path
-xpath_n a_n y_n en dutyb0 dutyb1 dutyb2 dutyb3 dutyb4 vdd
-+ load0 load1 load2 load3 load4 vdd vss buffer_path
+* each path has its own duty code, a higher code raising its duty
+xpath_p a_p y_p en dutyp0 dutyp1 dutyp2 dutyp3 dutyp4 vss
++ load0 load1 load2 load3 load4 load5 vdd vss buffer_path
+xpath_n a_n y_n en dutyn0 dutyn1 dutyn2 dutyn3 dutyn4 vss
++ load0 load1 load2 load3 load4 load5 vdd vss buffer_path
 
 .ends
 
 .subckt buffer_path a y en code0 code1 code2 code3 code4 code_rest
-+ skew0 skew1 skew2 skew3 skew4 vdd vss
++ skew0 skew1 skew2 skew3 skew4 skew5 vdd vss
 
 * ac coupling, self bias and bias trim
 * The feedback sets 0.34% duty steps against the ladder.
@@ -82,6 +68,8 @@ Cw_stage3 stage3 vss {cwire}
 * the swing when the bit is set. Bits 2 to 4 are therefore split over stage2 and stage3 so
 * that rising and falling outputs move together. Bits 0 and 1 sit on one node each and
 * move the duty by about 0.1% at tt.
+Nskew5a skew5 stage2 skew5 vdd pmos_lvt nfin=68 $ 32 steps, tilted as bit 4
+Nskew5b skew5 stage3 skew5 vdd pmos_lvt nfin=60 $ 32 steps, rest of bit 5
 Nskew4a skew4 stage2 skew4 vdd pmos_lvt nfin=34 $ 16 steps, tilted to stage2 to hold the duty
 Nskew4b skew4 stage3 skew4 vdd pmos_lvt nfin=30 $ 16 steps, rest of bit 4
 Nskew3a skew3 stage2 skew3 vdd pmos_lvt nfin=17 $ 8 steps, tilted as bit 4
