@@ -69,11 +69,13 @@ xlogic ckl cnt0 cnt1 cnt2 bb qpol det rst_n standby reg_we reg_addr0 reg_addr1 r
 + dac_u8 dac_u9 dac_u10 dac_u11 dac_u12 dac_u13 dac_u14
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4
 + pick_edge offset0 offset1 offset2 offset3 offset4 offset5 short_inputs
-+ gate prst_n det_sel0 det_sel1 chop
-+ skew0 skew1 skew2 skew3 skew4
-+ duty_i0 duty_i1 duty_i2 duty_i3 duty_i4
-+ duty_q0 duty_q1 duty_q2 duty_q3 duty_q4
-+ locked cal_fail clock_lost skip delay0 delay1 delay2 vdd vss logic
++ gate prst_n det_sel0 det_sel1 det_sel2 chop
++ skew0 skew1 skew2 skew3 skew4 skew5
++ locked cal_fail clock_lost skip delay0 delay1 delay2
++ duty_ip0 duty_ip1 duty_ip2 duty_ip3 duty_ip4
++ duty_in0 duty_in1 duty_in2 duty_in3 duty_in4
++ duty_qp0 duty_qp1 duty_qp2 duty_qp3 duty_qp4
++ duty_qn0 duty_qn1 duty_qn2 duty_qn3 duty_qn4 vdd vss logic
 
 .options method=trap
 .control
@@ -120,7 +122,7 @@ meas tran delay_end find delay at=990n
 * outputs between 10% and 90% of vdd at five times
 let unknown = 0
 foreach when 4n 60n 300n 590n 990n
-  foreach node run band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 dac_u0 dac_u1 dac_u2 dac_u3 dac_u4 dac_u5 dac_u6 dac_u7 dac_u8 dac_u9 dac_u10 dac_u11 dac_u12 dac_u13 dac_u14 dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 pick_edge offset0 offset1 offset2 offset3 offset4 offset5 short_inputs gate prst_n det_sel0 det_sel1 chop skew0 skew1 skew2 skew3 skew4 duty_i0 duty_i1 duty_i2 duty_i3 duty_i4 duty_q0 duty_q1 duty_q2 duty_q3 duty_q4 locked cal_fail clock_lost skip delay0 delay1 delay2
+  foreach node run band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 dac_u0 dac_u1 dac_u2 dac_u3 dac_u4 dac_u5 dac_u6 dac_u7 dac_u8 dac_u9 dac_u10 dac_u11 dac_u12 dac_u13 dac_u14 dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 pick_edge offset0 offset1 offset2 offset3 offset4 offset5 short_inputs gate prst_n det_sel0 det_sel1 det_sel2 chop skew0 skew1 skew2 skew3 skew4 skew5 locked cal_fail clock_lost skip delay0 delay1 delay2 duty_ip0 duty_ip1 duty_ip2 duty_ip3 duty_ip4 duty_in0 duty_in1 duty_in2 duty_in3 duty_in4 duty_qp0 duty_qp1 duty_qp2 duty_qp3 duty_qp4 duty_qn0 duty_qn1 duty_qn2 duty_qn3 duty_qn4
     let sample = supply / 2
     meas tran sample find v($node) at=$when
     let unknown = unknown + ((sample gt 0.1 * supply) and (sample lt 0.9 * supply))

@@ -20,6 +20,7 @@ NOMINAL = {
     "skew_step_ps": 0.43,
     "detector_tau_ps": 1000.0,
     "comparator_offset_v": 0.0,
+    **{f"detector_offset_mode{mode}_chop{chop}_pct": 0.0 for mode in range(6) for chop in range(2)},
     "comparator_decision_ps": 30.0,
     "noise_v": 1.0e-3,
 }

@@ -26,11 +26,13 @@ module suwquad_analog_model #(
   input  logic        short_inputs,
   input  logic        gate,
   input  logic        prst_n,
-  input  logic [1:0]  det_sel,
+  input  logic [2:0]  det_sel,
   input  logic        chop,
-  input  logic [4:0]  skew,
-  input  logic [4:0]  duty_i,
-  input  logic [4:0]  duty_q,
+  input  logic [5:0]  skew,
+  input  logic [4:0]  duty_ip,
+  input  logic [4:0]  duty_in,
+  input  logic [4:0]  duty_qp,
+  input  logic [4:0]  duty_qn,
   input  logic        rst_n,
   input  logic        standby
 );
@@ -51,13 +53,14 @@ module suwquad_analog_model #(
     .en, .phase, .phase_time, .frequency
   );
 
-  // outputs, skew reference held at mid-scale on I
+  // outputs, skew reference held at mid code 32 on I
   suwquad_buffer_model buffer_i (
-    .a(i_clock), .en, .skew(5'd16), .duty(duty_i), .rst_n, .y_p(ip), .y_n(in)
+    .a(i_clock), .en, .skew(6'd32), .duty_p(duty_ip), .duty_n(duty_in), .rst_n, .y_p(ip),
+    .y_n(in)
   );
 
   suwquad_buffer_model buffer_q (
-    .a(q_clock), .en, .skew, .duty(duty_q), .rst_n, .y_p(qp), .y_n(qn)
+    .a(q_clock), .en, .skew, .duty_p(duty_qp), .duty_n(duty_qn), .rst_n, .y_p(qp), .y_n(qn)
   );
 
   // logic clock, forwarded clock / 4

@@ -1,8 +1,9 @@
 ENGINES_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 ENGINES_BUILD := $(ENGINES_ROOT)/build/engines
 ENGINES_RTL := $(ENGINES_ROOT)/rtl
-ENGINES_MODULES := suwquad_count suwquad_freqcal suwquad_t0 suwquad_watchdog suwquad_sequencer
-ENGINES_TESTS := test_freqcal test_t0 test_watchdog test_sequencer
+ENGINES_MODULES := suwquad_count suwquad_freqcal suwquad_t0 suwquad_watchdog suwquad_sequencer \
+	suwquad_spacing
+ENGINES_TESTS := test_freqcal test_t0 test_watchdog test_sequencer test_spacing
 
 # the rtl has no timescale of its own, so the testbenches' 1 fs precision is the default
 ENGINES_VERILATOR := verilator --binary --timing --timescale 1ns/1fs -Wno-fatal
@@ -21,6 +22,9 @@ $(ENGINES_BUILD)/test_t0/test_t0: $(ENGINES_ROOT)/tests/test_t0.sv $(ENGINES_RTL
 
 $(ENGINES_BUILD)/test_watchdog/test_watchdog: $(ENGINES_ROOT)/tests/test_watchdog.sv \
   $(ENGINES_RTL)/suwquad_watchdog.sv
+
+$(ENGINES_BUILD)/test_spacing/test_spacing: $(ENGINES_ROOT)/tests/test_spacing.sv \
+  $(ENGINES_RTL)/suwquad_spacing.sv
 
 # the sequencer test reuses the ring model of the calibration test
 $(ENGINES_BUILD)/test_sequencer/test_sequencer: $(ENGINES_ROOT)/tests/test_sequencer.sv \

@@ -1,7 +1,7 @@
 RTL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 RTL_SOURCES := $(addprefix $(RTL_ROOT)/rtl/,suwquad_cosim.sv suwquad_logic.sv suwquad_regs.sv \
 	suwquad_zero.sv suwquad_track.sv suwquad_dac_decode.sv suwquad_count.sv suwquad_freqcal.sv \
-	suwquad_t0.sv suwquad_watchdog.sv suwquad_sequencer.sv)
+	suwquad_t0.sv suwquad_watchdog.sv suwquad_sequencer.sv suwquad_spacing.sv)
 LOGIC_BUILD := $(RTL_ROOT)/build/logic
 LOGIC_LIB := $(LOGIC_BUILD)/suwquad_logic.so
 

@@ -19,8 +19,9 @@ module suwquad_cosim #(
 ) (
   input  logic [21:0] digital_in,
   output logic [28:0] digital_out_a,
-  output logic [29:0] digital_out_b,
-  output logic [3:0]  digital_out_c
+  output logic [21:0] digital_out_b,
+  output logic [3:0]  digital_out_c,
+  output logic [19:0] digital_out_d
 );
 
   logic        ckl, bb, qpol, det, rst_n, standby, reg_we;
@@ -32,10 +33,9 @@ module suwquad_cosim #(
   logic        run, pick_edge, skip, short_inputs, gate, prst_n, chop, locked, cal_fail, clock_lost;
   logic [6:0]  band_t;
   logic [14:0] dac_u;
-  logic [4:0]  dac_b, skew, duty_i, duty_q;
-  logic [5:0]  offset;
-  logic [2:0]  delay;
-  logic [1:0]  det_sel;
+  logic [4:0]  dac_b, duty_ip, duty_in, duty_qp, duty_qn;
+  logic [5:0]  offset, skew;
+  logic [2:0]  delay, det_sel;
 
   assign {ckl, cnt[0], cnt[1], cnt[2], bb, qpol, det, rst_n, standby, reg_we,
           reg_addr[0], reg_addr[1], reg_addr[2], reg_addr[3],
@@ -51,13 +51,17 @@ module suwquad_cosim #(
 
   assign digital_out_b = {
           offset[0], offset[1], offset[2], offset[3], offset[4], offset[5],
-          short_inputs, gate, prst_n, det_sel[0], det_sel[1], chop,
-          skew[0], skew[1], skew[2], skew[3], skew[4],
-          duty_i[0], duty_i[1], duty_i[2], duty_i[3], duty_i[4],
-          duty_q[0], duty_q[1], duty_q[2], duty_q[3], duty_q[4],
+          short_inputs, gate, prst_n, det_sel[0], det_sel[1], det_sel[2], chop,
+          skew[0], skew[1], skew[2], skew[3], skew[4], skew[5],
           locked, cal_fail, clock_lost};
 
   assign digital_out_c = {skip, delay[0], delay[1], delay[2]};
+
+  assign digital_out_d = {
+          duty_ip[0], duty_ip[1], duty_ip[2], duty_ip[3], duty_ip[4],
+          duty_in[0], duty_in[1], duty_in[2], duty_in[3], duty_in[4],
+          duty_qp[0], duty_qp[1], duty_qp[2], duty_qp[3], duty_qp[4],
+          duty_qn[0], duty_qn[1], duty_qn[2], duty_qn[3], duty_qn[4]};
 
   suwquad_logic #(
     .CONTROL_RESET(4'(CONTROL_RESET)), .BAND_RESET(3'(BAND_RESET)), .CODE_RESET(9'(CODE_RESET)),
@@ -68,7 +72,8 @@ module suwquad_cosim #(
     .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata(unused_rdata),
     .run, .band_t, .dac_u, .dac_b, .pick_edge, .skip, .delay, .offset, .short_inputs, .gate, .prst_n,
-    .det_sel, .chop, .skew, .duty_i, .duty_q, .locked, .cal_fail, .clock_lost
+    .det_sel, .chop, .skew, .duty_ip, .duty_in, .duty_qp, .duty_qn, .locked, .cal_fail,
+    .clock_lost
   );
 
 endmodule

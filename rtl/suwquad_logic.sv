@@ -37,11 +37,13 @@ module suwquad_logic #(
   output logic        short_inputs,
   output logic        gate,
   output logic        prst_n,
-  output logic [1:0]  det_sel,
+  output logic [2:0]  det_sel,
   output logic        chop,
-  output logic [4:0]  skew,
-  output logic [4:0]  duty_i,
-  output logic [4:0]  duty_q,
+  output logic [5:0]  skew,
+  output logic [4:0]  duty_ip,
+  output logic [4:0]  duty_in,
+  output logic [4:0]  duty_qp,
+  output logic [4:0]  duty_qn,
   output logic        locked,
   output logic        cal_fail,
   output logic        clock_lost
@@ -74,7 +76,9 @@ module suwquad_logic #(
   logic [4:0]        zero_limit;
   logic [5:0]        coarse_blank;
   logic [2:0]        acquire_reversals;
-  logic [4:0]        skew_reg, duty_i_reg, duty_q_reg;
+  logic              trim_manual, trim_request, trim_auto_off, trim_busy, trim_done;
+  logic [5:0]        settle, manual_skew;
+  logic [4:0]        manual_ip, manual_in, manual_qp, manual_qn;
   logic              restart_enable, lock_lost, status_locked;
   logic [1:0]        lost_sync;
   logic [2:0]        phase, band_in_use;
@@ -95,10 +99,12 @@ module suwquad_logic #(
     .t0, .probe, .margin, .lock_probe, .lock_margin, .lock_half, .pull_period, .lock_period,
     .gate_cycles, .relock, .zero_limit,
     .acquire_reversals, .coarse_fine, .coarse_blank,
-    .skew(skew_reg), .duty_i(duty_i_reg), .duty_q(duty_q_reg), .restart_enable,
+    .restart_enable, .trim_manual, .trim_request, .trim_auto_off, .settle, .manual_ip, .manual_in,
+    .manual_qp, .manual_qn, .manual_skew,
     .locked(status_locked), .cal_fail, .clock_lost(lost_sync[1]), .lock_lost, .frozen, .end_code,
     .zero_settled(settled), .zero_end, .dac_code(code_in_use), .zero, .delay(zero_delay),
-    .t0_in_use, .count, .phase, .band_in_use
+    .t0_in_use, .count, .phase, .band_in_use, .duty_ip, .duty_in, .duty_qp, .duty_qn, .skew,
+    .trim_busy, .trim_done
   );
 
   // preset start, tracking at once from the preset codes
@@ -259,9 +265,6 @@ module suwquad_logic #(
       dac_u <= dac_u_reset;
       dac_b <= dac_b_reset;
       pick_edge <= !CONTROL_RESET[2];
-      skew <= 5'd16;
-      duty_i <= 5'd16;
-      duty_q <= 5'd16;
       preset_locked <= 1'b0;
     end else begin
       // run follows the preset request at once: a low run for the first cycle would reach the
@@ -271,9 +274,6 @@ module suwquad_logic #(
       dac_u <= dac_u_next;
       dac_b <= dac_b_next;
       pick_edge <= pick;
-      skew <= skew_reg;
-      duty_i <= duty_i_reg;
-      duty_q <= duty_q_reg;
       preset_locked <= track_locked;
     end
   end
@@ -291,11 +291,39 @@ module suwquad_logic #(
   assign locked = cold ? cold_locked && !lost : preset_locked;
   assign clock_lost = lost;
 
-  // phase-spacing calibration and standby still to come
-  assign det_sel = 2'd0;
-  assign chop = 1'b0;
+  // phase-spacing calibration, after the first lock of a cold start or on request
+  logic       lock_seen, trim_start;
+  logic [4:0] trim_ip, trim_in, trim_qp, trim_qn;
+  logic [5:0] trim_skew;
 
+  always_ff @(posedge ckl or negedge reset_n) begin
+    if (!reset_n)
+      lock_seen <= 1'b0;
+    else
+      lock_seen <= cold && (lock_seen || cold_locked);
+  end
+
+  assign trim_start = trim_request || (cold && cold_locked && !lock_seen && !trim_auto_off);
+
+  suwquad_spacing spacing (
+    .clk(ckl), .rst_n(reset_n), .start(trim_start), .det, .settle, .det_sel, .chop,
+    .duty_ip(trim_ip), .duty_in(trim_in), .duty_qp(trim_qp), .duty_qn(trim_qn), .skew(trim_skew),
+    .busy(trim_busy), .done(trim_done)
+  );
+
+  // The written codes apply while manual is set, except during a calibration, whose searches
+  // must drive the trims themselves.
+  logic use_manual;
+  assign use_manual = trim_manual && !trim_busy;
+
+  assign duty_ip = use_manual ? manual_ip : trim_ip;
+  assign duty_in = use_manual ? manual_in : trim_in;
+  assign duty_qp = use_manual ? manual_qp : trim_qp;
+  assign duty_qn = use_manual ? manual_qn : trim_qn;
+  assign skew = use_manual ? manual_skew : trim_skew;
+
+  // standby still to come
   logic unused;
-  assign unused = ^{det, standby, count_busy, cal_busy, cal_last_count};
+  assign unused = ^{standby, count_busy, cal_busy, cal_last_count};
 
 endmodule

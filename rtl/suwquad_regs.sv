@@ -3,7 +3,8 @@ module suwquad_regs #(
   parameter logic [2:0] BAND_RESET = 3'd4,
   parameter logic [8:0] CODE_RESET = 9'd256,
   parameter logic [5:0] T0_RESET = 6'd32,
-  parameter logic [2:0] DELAY_RESET = 3'd3
+  parameter logic [2:0] DELAY_RESET = 3'd3,
+  parameter logic [5:0] SETTLE_RESET = 6'd8
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -33,10 +34,16 @@ module suwquad_regs #(
   output logic [2:0] acquire_reversals,
   output logic [3:0] coarse_fine,
   output logic [5:0] coarse_blank,
-  output logic [4:0] skew,
-  output logic [4:0] duty_i,
-  output logic [4:0] duty_q,
   output logic       restart_enable,
+  output logic       trim_manual,
+  output logic       trim_request,
+  output logic       trim_auto_off,
+  output logic [5:0] settle,
+  output logic [4:0] manual_ip,
+  output logic [4:0] manual_in,
+  output logic [4:0] manual_qp,
+  output logic [4:0] manual_qn,
+  output logic [5:0] manual_skew,
 
   input  logic              locked,
   input  logic              cal_fail,
@@ -52,7 +59,14 @@ module suwquad_regs #(
   input  logic [5:0]        t0_in_use,
   input  logic [12:0]       count,
   input  logic [2:0]        phase,
-  input  logic [2:0]        band_in_use
+  input  logic [2:0]        band_in_use,
+  input  logic [4:0]        duty_ip,
+  input  logic [4:0]        duty_in,
+  input  logic [4:0]        duty_qp,
+  input  logic [4:0]        duty_qn,
+  input  logic [5:0]        skew,
+  input  logic              trim_busy,
+  input  logic              trim_done
 );
 
   localparam logic [3:0] CONTROL = 4'h0;
@@ -62,9 +76,9 @@ module suwquad_regs #(
   localparam logic [3:0] T0 = 4'h4;
   localparam logic [3:0] PROBE = 4'h5;
   localparam logic [3:0] PACING = 4'h6;
-  localparam logic [3:0] SKEW = 4'h7;
-  localparam logic [3:0] DUTY_I = 4'h8;
-  localparam logic [3:0] DUTY_Q = 4'h9;
+  localparam logic [3:0] TRIM = 4'h7;
+  localparam logic [3:0] TRIM_VALUE = 4'h8;
+  localparam logic [3:0] GATING = 4'h9;
   localparam logic [3:0] ZERO_LIMIT = 4'ha;
   localparam logic [3:0] COARSE = 4'hb;
   localparam logic [3:0] STATUS = 4'hc;
@@ -79,9 +93,18 @@ module suwquad_regs #(
   localparam logic [2:0] VIEW_COUNT_HIGH = 3'd3;
   localparam logic [2:0] VIEW_ENGINES = 3'd4;
 
+  // trims behind address 8, picked by the select field of address 7
+  localparam logic [2:0] SELECT_IP = 3'd0;
+  localparam logic [2:0] SELECT_IN = 3'd1;
+  localparam logic [2:0] SELECT_QP = 3'd2;
+  localparam logic [2:0] SELECT_QN = 3'd3;
+  localparam logic [2:0] SELECT_SKEW = 3'd4;
+  localparam logic [2:0] SELECT_SETTLE = 3'd5;
+
   logic [3:0] control;
   logic [3:0] coarse_blank_fours;
   logic [2:0] view;
+  logic [2:0] select;
   logic       lock_lost_seen;
 
   assign start = control[0];
@@ -115,11 +138,17 @@ module suwquad_regs #(
       acquire_reversals <= 3'd4;
       coarse_fine <= 4'd12;
       coarse_blank_fours <= 4'd1;
-      skew <= 5'd16;
-      duty_i <= 5'd16;
-      duty_q <= 5'd16;
       restart_enable <= 1'b0;
       view <= VIEW_ZERO;
+      select <= SELECT_IP;
+      trim_manual <= 1'b0;
+      trim_auto_off <= 1'b0;
+      settle <= SETTLE_RESET;
+      manual_ip <= 5'd16;
+      manual_in <= 5'd16;
+      manual_qp <= 5'd16;
+      manual_qn <= 5'd16;
+      manual_skew <= 6'd32;
     end else if (we) begin
       case (addr)
         CONTROL: control <= wdata[3:0];
@@ -129,9 +158,18 @@ module suwquad_regs #(
         T0: t0 <= wdata[5:0];
         PROBE: {margin, probe} <= wdata;
         PACING: {lock_period, pull_period} <= wdata;
-        SKEW: {gate_cycles, skew} <= wdata;
-        DUTY_I: {relock, duty_i} <= wdata;
-        DUTY_Q: duty_q <= wdata[4:0];
+        TRIM: {trim_auto_off, trim_manual, select} <= {wdata[5], wdata[3:0]};
+        TRIM_VALUE:
+          case (select)
+            SELECT_IP: manual_ip <= wdata[4:0];
+            SELECT_IN: manual_in <= wdata[4:0];
+            SELECT_QP: manual_qp <= wdata[4:0];
+            SELECT_QN: manual_qn <= wdata[4:0];
+            SELECT_SKEW: manual_skew <= wdata[5:0];
+            SELECT_SETTLE: settle <= wdata[5:0];
+            default: ;
+          endcase
+        GATING: {relock, gate_cycles} <= {wdata[6:4], wdata[2:0]};
         ZERO_LIMIT: {acquire_reversals, zero_limit} <= wdata;
         COARSE: {coarse_blank_fours, coarse_fine} <= wdata;
         ZERO: {restart_enable, view} <= {wdata[7], wdata[2:0]};
@@ -139,6 +177,9 @@ module suwquad_regs #(
       endcase
     end
   end
+
+  // a write with bit 4 set requests a calibration, taken by the engine at the same edge
+  assign trim_request = we && addr == TRIM && wdata[4];
 
   // lock lost since the last write to the status address
   always_ff @(posedge clk or negedge rst_n) begin
@@ -159,9 +200,18 @@ module suwquad_regs #(
       T0: rdata = {2'd0, t0};
       PROBE: rdata = {margin, probe};
       PACING: rdata = {lock_period, pull_period};
-      SKEW: rdata = {gate_cycles, skew};
-      DUTY_I: rdata = {relock, duty_i};
-      DUTY_Q: rdata = {3'd0, duty_q};
+      TRIM: rdata = {trim_done, trim_busy, trim_auto_off, 1'b0, trim_manual, select};
+      TRIM_VALUE:
+        case (select)
+          SELECT_IP: rdata = {3'd0, duty_ip};
+          SELECT_IN: rdata = {3'd0, duty_in};
+          SELECT_QP: rdata = {3'd0, duty_qp};
+          SELECT_QN: rdata = {3'd0, duty_qn};
+          SELECT_SKEW: rdata = {2'd0, skew};
+          SELECT_SETTLE: rdata = {2'd0, settle};
+          default: rdata = 8'd0;
+        endcase
+      GATING: rdata = {1'b0, relock, 1'b0, gate_cycles};
       ZERO_LIMIT: rdata = {acquire_reversals, zero_limit};
       COARSE: rdata = {coarse_blank_fours, coarse_fine};
       STATUS: rdata = {lock_lost_seen, zero_end, zero_settled, end_code, frozen, clock_lost, cal_fail, locked};

@@ -6,10 +6,12 @@
 + dac_u8 dac_u9 dac_u10 dac_u11 dac_u12 dac_u13 dac_u14
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4
 + pick_edge skip delay0 delay1 delay2 offset0 offset1 offset2 offset3 offset4 offset5 short_inputs
-+ gate prst_n det_sel0 det_sel1 chop
-+ skew0 skew1 skew2 skew3 skew4
-+ duty_i0 duty_i1 duty_i2 duty_i3 duty_i4
-+ duty_q0 duty_q1 duty_q2 duty_q3 duty_q4
++ gate prst_n det_sel0 det_sel1 det_sel2 chop
++ skew0 skew1 skew2 skew3 skew4 skew5
++ duty_ip0 duty_ip1 duty_ip2 duty_ip3 duty_ip4
++ duty_in0 duty_in1 duty_in2 duty_in3 duty_in4
++ duty_qp0 duty_qp1 duty_qp2 duty_qp3 duty_qp4
++ duty_qn0 duty_qn1 duty_qn2 duty_qn3 duty_qn4
 + rst_n vdd vss
 
 * forwarded clock and injection
@@ -24,9 +26,13 @@ xdac vv en vbp dac_u0 dac_u1 dac_u2 dac_u3 dac_u4 dac_u5 dac_u6 dac_u7
 + dac_b0 dac_b1 dac_b2 dac_b3 dac_b4 vdd vss dac
 xbias vv en vbp vdd vss bias
 
-* outputs, skew reference held at mid-scale on I
-xbuf_i ri_p ri_n ip in en vss vss vss vss vdd duty_i0 duty_i1 duty_i2 duty_i3 duty_i4 vdd vss buffer
-xbuf_q rq_p rq_n qp qn en skew0 skew1 skew2 skew3 skew4 duty_q0 duty_q1 duty_q2 duty_q3 duty_q4 vdd vss buffer
+* outputs, skew reference held at mid code 32 on I
+xbuf_i ri_p ri_n ip in en vss vss vss vss vss vdd
++ duty_ip0 duty_ip1 duty_ip2 duty_ip3 duty_ip4 duty_in0 duty_in1 duty_in2 duty_in3 duty_in4
++ vdd vss buffer
+xbuf_q rq_p rq_n qp qn en skew0 skew1 skew2 skew3 skew4 skew5
++ duty_qp0 duty_qp1 duty_qp2 duty_qp3 duty_qp4 duty_qn0 duty_qn1 duty_qn2 duty_qn3 duty_qn4
++ vdd vss buffer
 
 * logic clock, forwarded clock / 4
 xdiv_l1 ck vdd rst_n ck2 ck2_n vdd vss div2
@@ -40,7 +46,7 @@ xdiv_r3 cnt1 vdd prst_n cnt2 cnt2_n vdd vss div2
 * phase detector and phase-spacing detector
 xsampler ri_p ri_n rq_p rq_n pick ckl short_inputs offset0 offset1 offset2 offset3 offset4 offset5
 + bb qpol vdd vss sampler
-xdetector ip in qp qn det_sel0 det_sel1 chop det_p det_n vdd vss detector
+xdetector ip in qp qn det_sel0 det_sel1 det_sel2 chop det_p det_n vdd vss detector
 xcomparator det_p det_n ckl det vdd vss comparator
 
 .ends

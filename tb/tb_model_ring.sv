@@ -30,8 +30,9 @@ module tb_model_ring;
   logic [6:0]  band_t;
   logic [14:0] dac_u;
   logic [4:0]  dac_b;
-  logic [4:0]  skew = 5'd16, duty_i = 5'd16, duty_q = 5'd16;
-  logic [1:0]  det_sel = 2'd0;
+  logic [5:0]  skew = 6'd32;
+  logic [4:0]  duty_ip = 5'd16, duty_in = 5'd16, duty_qp = 5'd16, duty_qn = 5'd16;
+  logic [2:0]  det_sel = 3'd0;
   logic        chop = 1'b0;
 
   always_comb begin
@@ -49,7 +50,7 @@ module tb_model_ring;
   suwquad_analog_model dut (
     .ckin_p, .ckin_n, .ip, .in, .qp, .qn, .ckl, .cnt, .bb, .qpol, .det, .run, .band_t, .dac_u,
     .dac_b, .pick_edge(1'b0), .skip, .delay, .offset(6'd32), .short_inputs(1'b0), .gate, .prst_n,
-    .det_sel, .chop, .skew, .duty_i, .duty_q, .rst_n,
+    .det_sel, .chop, .skew, .duty_ip, .duty_in, .duty_qp, .duty_qn, .rst_n,
     .standby(1'b0)
   );
 
@@ -382,25 +383,35 @@ module tb_model_ring;
                     window, opening, counted, ckr_rises, cnt, extra));
   endtask
 
-  // detector and comparator, a sign check of the placeholder
-  task automatic detector_case(logic [1:0] select, logic [4:0] trim, bit chopped, bit expected);
+  // Detector and comparator signs. A code at the top of its range raises the quantity that the
+  // mode measures, and the chop inverts det. The other codes are set to their far end, so that a
+  // mode that reads the wrong output gives the wrong sign.
+  task automatic detector_case(logic [2:0] select, bit top, bit chopped, bit expected);
     int ones = 0;
+    logic [4:0] duty_far;
+    logic [2:0] mode;
+    mode = select[2] ? {2'b10, select[0]} : select;
+    duty_far = top ? 5'd0 : 5'd31;
     det_sel = select;
     chop = chopped;
-    duty_i = (select == 2'd0) ? trim : 5'd16;
-    duty_q = (select == 2'd1) ? trim : 5'd16;
-    skew = (select == 2'd2) ? trim : 5'd16;
+    duty_ip = (mode == 3'd0) ? ~duty_far : duty_far;
+    duty_in = (mode == 3'd1) ? ~duty_far : duty_far;
+    duty_qp = (mode == 3'd2) ? ~duty_far : duty_far;
+    duty_qn = (mode == 3'd3) ? ~duty_far : duty_far;
+    skew = mode[2] ? (top ? 6'd63 : 6'd0) : (top ? 6'd0 : 6'd63);
     #20000;
     repeat (16) begin
       @(posedge ckl);
       ones += int'(det);
     end
     check(ones == (expected ? 16 : 0),
-          $sformatf("det_sel %0d, trim %0d, chop %b: det high in %0d of 16 decisions, expected %0d",
-                    select, trim, chopped, ones, expected ? 16 : 0));
-    duty_i = 5'd16;
-    duty_q = 5'd16;
-    skew = 5'd16;
+          $sformatf("det_sel %0d, codes at the %s, chop %b: det high in %0d of 16 decisions, expected %0d",
+                    select, top ? string'("top") : string'("bottom"), chopped, ones, expected ? 16 : 0));
+    duty_ip = 5'd16;
+    duty_in = 5'd16;
+    duty_qp = 5'd16;
+    duty_qn = 5'd16;
+    skew = 6'd32;
     chop = 1'b0;
   endtask
 
@@ -465,12 +476,12 @@ module tb_model_ring;
     count_case(16, 1'b1);
 
     set_injection(dut.ring.frequency_at(BAND, CODE));
-    detector_case(2'd0, 5'd31, 1'b0, 1'b1);
-    detector_case(2'd0, 5'd0, 1'b0, 1'b0);
-    detector_case(2'd0, 5'd31, 1'b1, 1'b0);
-    detector_case(2'd1, 5'd31, 1'b0, 1'b1);
-    detector_case(2'd2, 5'd31, 1'b0, 1'b1);
-    detector_case(2'd2, 5'd0, 1'b0, 1'b0);
+    for (int select = 0; select < 8; select++) begin
+      detector_case(3'(select), 1'b1, 1'b0, 1'b1);
+      detector_case(3'(select), 1'b0, 1'b0, 1'b0);
+      detector_case(3'(select), 1'b1, 1'b1, 1'b0);
+      detector_case(3'(select), 1'b0, 1'b1, 1'b1);
+    end
 
     run_case();
 

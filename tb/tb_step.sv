@@ -22,15 +22,14 @@ module tb_step #(
   logic        run, pick_edge, skip, short_inputs, gate, prst_n, chop, locked, cal_fail, clock_lost;
   logic [6:0]  band_t;
   logic [14:0] dac_u;
-  logic [4:0]  dac_b, skew, duty_i, duty_q;
-  logic [2:0]  delay;
-  logic [5:0]  offset;
-  logic [1:0]  det_sel;
+  logic [4:0]  dac_b, duty_ip, duty_in, duty_qp, duty_qn;
+  logic [2:0]  delay, det_sel;
+  logic [5:0]  offset, skew;
 
   suwquad_analog_model dut (
     .ckin_p, .ckin_n, .ip, .in, .qp, .qn, .ckl, .cnt, .bb, .qpol, .det, .run, .band_t, .dac_u,
     .dac_b, .pick_edge, .skip, .delay, .offset, .short_inputs, .gate, .prst_n, .det_sel, .chop,
-    .skew, .duty_i, .duty_q, .rst_n, .standby(1'b0)
+    .skew, .duty_ip, .duty_in, .duty_qp, .duty_qn, .rst_n, .standby(1'b0)
   );
 
   suwquad_logic #(
@@ -39,7 +38,8 @@ module tb_step #(
   ) logic_top (
     .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby(1'b0), .reg_addr(4'h0), .reg_wdata(8'd0),
     .reg_we(1'b0), .reg_rdata, .run, .band_t, .dac_u, .dac_b, .pick_edge, .skip, .delay, .offset,
-    .short_inputs, .gate, .prst_n, .det_sel, .chop, .skew, .duty_i, .duty_q, .locked, .cal_fail, .clock_lost
+    .short_inputs, .gate, .prst_n, .det_sel, .chop, .skew, .duty_ip, .duty_in, .duty_qp, .duty_qn,
+    .locked, .cal_fail, .clock_lost
   );
 
   int code;

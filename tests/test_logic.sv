@@ -169,7 +169,8 @@ module cold_case #(
     .ckl, .cnt, .bb, .qpol, .det(1'b0), .rst_n, .standby(1'b0),
     .reg_addr(4'hc), .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata,
     .run, .band_t, .dac_u, .dac_b, .pick_edge(), .skip, .delay, .offset, .short_inputs, .gate,
-    .prst_n, .det_sel(), .chop(), .skew(), .duty_i(), .duty_q(), .locked, .cal_fail, .clock_lost
+    .prst_n, .det_sel(), .chop(), .skew(), .duty_ip(), .duty_in(), .duty_qp(), .duty_qn(), .locked,
+    .cal_fail, .clock_lost
   );
 
   analog_model #(.FORWARDED_GHZ(FORWARDED_GHZ), .START_PHASE(START_PHASE), .SEED(SEED)) model (
@@ -268,7 +269,8 @@ module clock_case #(
     .ckl, .cnt, .bb, .qpol, .det(1'b0), .rst_n, .standby(1'b0),
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .run, .band_t, .dac_u, .dac_b, .pick_edge(), .skip, .delay, .offset, .short_inputs, .gate,
-    .prst_n, .det_sel(), .chop(), .skew(), .duty_i(), .duty_q(), .locked, .cal_fail, .clock_lost
+    .prst_n, .det_sel(), .chop(), .skew(), .duty_ip(), .duty_in(), .duty_qp(), .duty_qn(), .locked,
+    .cal_fail, .clock_lost
   );
 
   analog_model #(.FORWARDED_GHZ(FIRST_GHZ)) model (
@@ -419,8 +421,33 @@ module preset_case #(
 
   localparam int WIDTH = 63;
 
+  // The reference has one duty code a pair, a 2-bit select and a 5-bit skew, so the present
+  // trims sit in vectors of their own and are held to the reference's at the mid codes.
+  localparam logic [WIDTH-1:0] TRIM_BITS = {3'b000, 18'h3ffff, 42'd0};
+
   logic [WIDTH-1:0] present, reference;
   logic [7:0]       present_rdata, reference_rdata;
+  logic [2:0]       present_select;
+  logic [5:0]       present_skew;
+  logic [4:0]       present_ip, present_in, present_qp, present_qn;
+  logic [32:0]      present_trims, expected_trims;
+
+  assign {present[59:45], present[43:42]} = 17'd0;
+  assign present_trims = {present_select, present[44], present_skew, present_ip, present_in,
+                          present_qp, present_qn};
+  assign expected_trims = {1'b0, reference[43:42], reference[44], 6'(reference[49:45]) + 6'd16,
+                           reference[54:50], reference[54:50], reference[59:55],
+                           reference[59:55]};
+
+  // addresses 7 to 9 hold other fields than the reference's, and nothing writes them here
+  function automatic logic [7:0] expected_read(logic [3:0] address, logic [7:0] reference_read);
+    case (address)
+      4'h7: return 8'h00;
+      4'h8: return 8'h10;
+      4'h9: return 8'h31;
+      default: return reference_read;
+    endcase
+  endfunction
 
   // run, band_t, dac_u, dac_b, pick_edge, skip, delay, offset, short_inputs, gate, prst_n, locked
   suwquad_logic #(
@@ -433,8 +460,8 @@ module preset_case #(
     .run(present[0]), .band_t(present[7:1]), .dac_u(present[22:8]), .dac_b(present[27:23]),
     .pick_edge(present[28]), .skip(present[29]), .delay(present[32:30]),
     .offset(present[38:33]), .short_inputs(present[39]), .gate(present[40]),
-    .prst_n(present[41]), .det_sel(present[43:42]), .chop(present[44]),
-    .skew(present[49:45]), .duty_i(present[54:50]), .duty_q(present[59:55]),
+    .prst_n(present[41]), .det_sel(present_select), .chop(present[44]), .skew(present_skew),
+    .duty_ip(present_ip), .duty_in(present_in), .duty_qp(present_qp), .duty_qn(present_qn),
     .locked(present[60]), .cal_fail(present[61]), .clock_lost(present[62])
   );
 
@@ -467,12 +494,14 @@ module preset_case #(
   int    last_code;
 
   task automatic compare();
-    if (present !== reference) begin
+    if ((present & ~TRIM_BITS) !== (reference & ~TRIM_BITS) || present_trims !== expected_trims)
+    begin
       mismatches++;
       if (mismatches <= 4)
-        $display("  cycle %0d: outputs %h, reference %h", cycle, present, reference);
+        $display("  cycle %0d: outputs %h and trims %h, reference %h", cycle, present,
+                 present_trims, reference);
     end
-    if (present_rdata !== reference_rdata) begin
+    if (present_rdata !== expected_read(reg_addr, reference_rdata)) begin
       read_mismatches++;
       if (read_mismatches <= 4)
         $display("  cycle %0d: address %0d reads %h, reference %h", cycle, reg_addr,

@@ -214,6 +214,36 @@ def test_instance_nodes_ground_vss_and_the_register_port():
     assert nodes == "ckl 0 0 0 run 0"
 
 
+def instance_line(deck, name):
+    """Nodes of one instance line of a deck, continuation lines joined, the cell name dropped."""
+    lines = deck.replace("\n+", " ").splitlines()
+    found = [line.split() for line in lines if line.split()[:1] == [name]]
+    assert len(found) == 1, f"{len(found)} lines of {name}"
+    return found[0][1:-1]
+
+
+def test_the_loop_deck_joins_the_analog_top_and_the_logic_glue_by_name():
+    import logic_glue
+    deck = loop.loop_deck(85.0, 100.0, "", (0.49, 0.44))
+    analog = instance_line(deck, "xdut")
+    logic = instance_line(deck, "xlogic")
+    assert analog == loop.instance_nodes(
+        loop.subckt_ports(loop.ROOT / "spice" / "suwquad_analog.sp", "suwquad_analog")).split()
+
+    inputs, vectors = logic_glue.vectors(logic_glue.WRAPPER.read_text())
+    outputs = [bit for _, bits in vectors for bit in bits]
+    assert logic == loop.instance_nodes(inputs + outputs + ["vdd", "vss"]).split()
+
+    # every logic output but the status pins drives a port of the analog top, and every
+    # port of the analog top that is not a pin of suwquad is a node of the logic
+    status = {"locked", "cal_fail", "clock_lost"}
+    pins = {"ckin_p", "ckin_n", "ip", "in", "qp", "qn", "vdd", "0"}
+    assert sorted(set(outputs) - status - set(analog)) == []
+    assert sorted(set(analog) - pins - set(logic)) == []
+    for name in ("det_sel2", "chop", "skew5", "duty_ip0", "duty_in4", "duty_qp2", "duty_qn4"):
+        assert name in analog and name in logic
+
+
 def test_bus_value_reads_bit_zero_first():
     data = {"delay0": np.array([VDD, 0.0]), "delay1": np.array([VDD, 0.0]),
             "delay2": np.array([0.0, VDD])}

@@ -44,6 +44,8 @@ def entries():
         "comparator_offset_v": [0.002],
         "comparator_decision_ps": [25.0],
     })
+    values.update({f"detector_offset_mode{mode}_chop{chop}_pct": [0.1 * (mode + 1) * (1 - 2 * chop)]
+                   for mode in range(6) for chop in range(2)})
     return values
 
 

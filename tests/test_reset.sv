@@ -5,7 +5,7 @@ module test_reset;
   logic        ckl = 1'b0;
   logic        rst_n;
   logic [2:0]  cnt = 3'd0;
-  logic        bb = 1'b0, qpol = 1'b0, det = 1'b0, standby = 1'b0;
+  logic        bb = 1'b0, qpol = 1'b0, det, standby = 1'b0;
   logic [3:0]  reg_addr = 4'd0;
   logic [7:0]  reg_wdata = 8'd0;
   logic        reg_we = 1'b0;
@@ -14,16 +14,18 @@ module test_reset;
   logic        run, pick_edge, skip, short_inputs, gate, prst_n, chop, locked, cal_fail, clock_lost;
   logic [6:0]  band_t;
   logic [14:0] dac_u;
-  logic [4:0]  dac_b, skew, duty_i, duty_q;
-  logic [5:0]  offset;
-  logic [2:0]  delay;
-  logic [1:0]  det_sel;
+  logic [4:0]  dac_b, duty_ip, duty_in, duty_qp, duty_qn;
+  logic [5:0]  offset, skew;
+  logic [2:0]  delay, det_sel;
 
   suwquad_logic dut (.*);
 
+  // det follows the chop, so every search of a calibration ends at its top code
+  assign det = chop;
+
   // a second copy that starts tracking from its presets as soon as reset is released
   logic [7:0]  preset_rdata;
-  logic [62:0] preset_outputs;
+  logic [74:0] preset_outputs;
 
   suwquad_logic #(.CONTROL_RESET(4'b1011)) preset (
     .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby, .reg_addr, .reg_wdata, .reg_we,
@@ -32,15 +34,15 @@ module test_reset;
     .dac_b(preset_outputs[27:23]), .pick_edge(preset_outputs[28]), .skip(preset_outputs[29]),
     .delay(preset_outputs[32:30]), .offset(preset_outputs[38:33]),
     .short_inputs(preset_outputs[39]), .gate(preset_outputs[40]), .prst_n(preset_outputs[41]),
-    .det_sel(preset_outputs[43:42]), .chop(preset_outputs[44]), .skew(preset_outputs[49:45]),
-    .duty_i(preset_outputs[54:50]), .duty_q(preset_outputs[59:55]),
-    .locked(preset_outputs[60]), .cal_fail(preset_outputs[61]),
-    .clock_lost(preset_outputs[62])
+    .det_sel(preset_outputs[44:42]), .chop(preset_outputs[45]), .skew(preset_outputs[51:46]),
+    .duty_ip(preset_outputs[56:52]), .duty_in(preset_outputs[61:57]), .duty_qp(preset_outputs[66:62]),
+    .duty_qn(preset_outputs[71:67]), .locked(preset_outputs[72]), .cal_fail(preset_outputs[73]),
+    .clock_lost(preset_outputs[74])
   );
 
   // a third copy that starts the cold-start engines as soon as reset is released
   logic [7:0]  cold_rdata;
-  logic [62:0] cold_outputs;
+  logic [74:0] cold_outputs;
 
   suwquad_logic #(.CONTROL_RESET(4'b0011)) cold (
     .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby, .reg_addr, .reg_wdata, .reg_we,
@@ -49,10 +51,10 @@ module test_reset;
     .dac_b(cold_outputs[27:23]), .pick_edge(cold_outputs[28]), .skip(cold_outputs[29]),
     .delay(cold_outputs[32:30]), .offset(cold_outputs[38:33]),
     .short_inputs(cold_outputs[39]), .gate(cold_outputs[40]), .prst_n(cold_outputs[41]),
-    .det_sel(cold_outputs[43:42]), .chop(cold_outputs[44]), .skew(cold_outputs[49:45]),
-    .duty_i(cold_outputs[54:50]), .duty_q(cold_outputs[59:55]),
-    .locked(cold_outputs[60]), .cal_fail(cold_outputs[61]),
-    .clock_lost(cold_outputs[62])
+    .det_sel(cold_outputs[44:42]), .chop(cold_outputs[45]), .skew(cold_outputs[51:46]),
+    .duty_ip(cold_outputs[56:52]), .duty_in(cold_outputs[61:57]), .duty_qp(cold_outputs[66:62]),
+    .duty_qn(cold_outputs[71:67]), .locked(cold_outputs[72]), .cal_fail(cold_outputs[73]),
+    .clock_lost(cold_outputs[74])
   );
 
   // the preset copy sees toggling decisions, so its zero loop and gating run
@@ -67,9 +69,10 @@ module test_reset;
   int passed = 0;
 
   task automatic check_known(input string when);
-    logic [84:0] outputs;
+    logic [82:0] outputs;
     outputs = {reg_rdata, run, band_t, dac_u, dac_b, pick_edge, skip, delay, offset, short_inputs, gate,
-               prst_n, det_sel, chop, skew, duty_i, duty_q, locked, cal_fail, clock_lost};
+               prst_n, det_sel, chop, skew, duty_ip, duty_in, duty_qp, duty_qn, locked, cal_fail,
+               clock_lost};
     // Each vector is checked on its own, because Icarus 13 reported an unknown in their
     // concatenation while no bit of it was x or z.
     if ($isunknown(outputs) || $isunknown(preset_rdata) || $isunknown(preset_outputs)
@@ -82,10 +85,35 @@ module test_reset;
   endtask
 
   // register reads after reset, and after writing ff to each writable address
-  logic [7:0] reset_values[16] = '{8'h00, 8'h34, 8'h00, 8'h97, 8'h20, 8'h45, 8'h85, 8'h30,
-                                   8'h70, 8'h10, 8'h9f, 8'h1c, 8'h00, 8'h00, 8'h31, 8'h00};
-  logic [7:0] written[12] = '{8'h0f, 8'h77, 8'hff, 8'hff, 8'h3f, 8'hff, 8'hff, 8'hff, 8'hff,
-                              8'h1f, 8'hff, 8'hff};
+  logic [7:0] reset_values[16] = '{8'h00, 8'h34, 8'h00, 8'h97, 8'h20, 8'h45, 8'h85, 8'h00,
+                                   8'h10, 8'h31, 8'h9f, 8'h1c, 8'h00, 8'h00, 8'h31, 8'h00};
+
+  // ff at address 7 requests a calibration, so it reads busy, and select 7 reads 0 at address 8
+  logic [7:0] written[12] = '{8'h0f, 8'h77, 8'hff, 8'hff, 8'h3f, 8'hff, 8'hff, 8'h6f, 8'h00,
+                              8'h77, 8'hff, 8'hff};
+
+  // the four duty codes and the skew after the calibration, and a settle count of 42
+  logic [7:0] calibrated[6] = '{8'h1f, 8'h1f, 8'h1f, 8'h1f, 8'h3f, 8'h2a};
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    @(negedge ckl);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge ckl);
+    reg_we = 1'b0;
+    #0.1;
+  endtask
+
+  task automatic expect_read(input logic [3:0] address, input logic [7:0] expected,
+                             input string when);
+    reg_addr = address;
+    #0.1;
+    if (reg_rdata != expected) begin
+      failed++;
+      $display("FAIL address %0d reads %h %s, not %h", address, reg_rdata, when, expected);
+    end
+  endtask
 
   // reset falls from unknown at power-up, before the first clock edge
   initial begin
@@ -124,6 +152,37 @@ module test_reset;
         $display("FAIL address %0d reads %h after writing ff, not %h", address, reg_rdata,
                  written[address]);
       end
+    end
+
+    // the calibration that address 7 requested, then manual values and back
+    reg_addr = 4'h7;
+    #0.1;
+    for (int cycle = 0; cycle < 2000 && reg_rdata[6]; cycle++) begin
+      @(negedge ckl);
+      reg_addr = 4'h7;
+      #0.1;
+    end
+    expect_read(4'h7, 8'haf, "after the calibration");
+    check_known("after the calibration");
+    if ({det_sel, chop} != 4'b1011) begin
+      failed++;
+      $display("FAIL det_sel %0d chop %b after the calibration, not 5 and 1", det_sel, chop);
+    end
+    for (int select = 0; select < 6; select++) begin
+      write_register(4'h7, 8'(select));
+      if (select == 5)
+        write_register(4'h8, 8'h2a);
+      expect_read(4'h8, calibrated[select], $sformatf("with select %0d after the calibration",
+                                                      select));
+      write_register(4'h7, 8'h08 | 8'(select));
+      write_register(4'h8, 8'hea);
+      expect_read(4'h8, (select == 4 || select == 5) ? 8'h2a : 8'h0a,
+                  $sformatf("with select %0d and manual values", select));
+    end
+    if ({duty_ip, duty_in, duty_qp, duty_qn, skew} != {5'd10, 5'd10, 5'd10, 5'd10, 6'd42}) begin
+      failed++;
+      $display("FAIL manual codes %0d %0d %0d %0d and skew %0d, not 10 and 42", duty_ip, duty_in,
+               duty_qp, duty_qn, skew);
     end
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -550,8 +550,8 @@ module loop_case #(
     .ckl, .cnt(3'd0), .bb, .qpol, .det(1'b0), .rst_n, .standby(1'b0),
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .run, .band_t(), .dac_u, .dac_b, .pick_edge(), .skip, .delay, .offset, .short_inputs(),
-    .gate(), .prst_n(), .det_sel(), .chop(), .skew(), .duty_i(), .duty_q(), .locked,
-    .cal_fail(), .clock_lost()
+    .gate(), .prst_n(), .det_sel(), .chop(), .skew(), .duty_ip(), .duty_in(), .duty_qp(),
+    .duty_qn(), .locked, .cal_fail(), .clock_lost()
   );
 
   assign code = {4'($countones(dac_u)), dac_b};
