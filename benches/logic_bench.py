@@ -38,6 +38,18 @@ CASES = {
     "drift_down": ["+case=drift", "+forwarded_mhz=2000", "+drift_ppm=-2500", *DRIFT],
     "lock_loss": ["+case=lock_loss", "+forwarded_mhz=2000", "+step_pct=3", *SHORT_HOLD],
     "slip": ["+case=slip", "+forwarded_mhz=2400", "+settle_ns=1000", *SHORT_HOLD],
+    # phase-spacing calibration after the first lock, buffer errors from fixed seeds
+    "trim_2400_seed1": ["+case=trim", "+forwarded_mhz=2400", "+seed=1"],
+    "trim_2400_seed2": ["+case=trim", "+forwarded_mhz=2400", "+duty=0.48", "+seed=2"],
+    "trim_2400_seed3": ["+case=trim", "+forwarded_mhz=2400", "+seed=3"],
+    "trim_1600_seed4": ["+case=trim", "+forwarded_mhz=1600", "+seed=4"],
+    "trim_1600_seed5": ["+case=trim", "+forwarded_mhz=1600", "+duty=0.48", "+seed=5"],
+    "trim_2000_offsets1": ["+case=trim", "+forwarded_mhz=2000", "+seed=6", "+offset_seed=1"],
+    "trim_2400_offsets2": ["+case=trim", "+forwarded_mhz=2400", "+seed=7", "+offset_seed=2"],
+    "trim_2000_offset_end": ["+case=trim", "+forwarded_mhz=2000", "+duty_steps=14",
+                             "+skew_steps=30"],
+    "trim_request": ["+case=trim_request", "+seed=8", "+settle=12"],
+    "trim_measure": ["+case=trim_measure"],
 }
 
 # make prints the flow's own source lists and verilator command, so the bench follows them

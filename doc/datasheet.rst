@@ -74,6 +74,42 @@ cycles. A DAC search that ends at code 0 or 511 with the count more than 2 off i
 cal_fail. The ring keeps running at that code until a lost clock starts the search again with
 restart_enable set.
 
+The phase-spacing calibration trims the output buffers with the detector and its comparator. It
+starts at the first lock of a cold start unless trim_auto_off is set, and whenever trim_request is
+written, whether or not the rest of the logic has been started. It trims the duty of ip, in, qp
+and qn in turn (det_sel 0 to 3) and then the skew (det_sel 4 and 5). Each duty code comes from a
+5-bit successive approximation with the chop low and another with it high, and the code kept is
+the mean of the two. The skew comes from four 6-bit searches, both chop states in each
+quadrature mode, and the code kept is the mean of the four, so that the differential crossings
+and not only the p outputs are set in quadrature. A search clears its bit when det, inverted
+while chop is set, reads the measured duty above 50%. Each search ends on the last code below its
+edge, so the mean adds back half a step and rounds to the nearest code, a tie to the even one.
+The duty codes keep their new values during the skew searches, and det_sel and chop stay at 5 and
+1 afterwards, because the selector's pass gates load the outputs differently in each mode.
+
+Every decision is taken settle ckl cycles after the edge that set its code, mode and chop, so a
+calibration takes 64 times settle cycles, 512 at the reset value of 8 (0.85 us at 600 MHz). The
+comparator samples about half a cycle before the edge that reads det, which leaves 7.5 cycles,
+12.5 ns at 600 MHz. The buffer's self-bias, with a time constant near 0.8 ns, needs about 3.3 ns
+to bring the largest step of a search (16 duty codes) within a quarter of a step, and the
+detector's two RC sections settle in about 6 ns. The default thus covers the 9.3 ns needed with
+3 ns to spare at the fastest ckl. While trim_manual is set the trims take the values written
+through 0x8, except during a calibration, whose searches drive them. The calibrated values are
+kept and return when trim_manual is cleared.
+
+A calibration is started through the register port as follows, with the rest of the logic idle
+or running:
+
+#. After rst_n rises, wait two ckl cycles for the reset synchronizer.
+#. To change the settle count, write 0x05 to 0x7 and the count to 0x8.
+#. Write 0x10 to 0x7. trim_busy (bit 6 of 0x7) reads 1 after the ckl edge of the write.
+#. Read 0x7 until trim_done (bit 7) is 1 and trim_busy is 0, which takes 64 times settle ckl
+   cycles.
+#. To read a code, write its select (0 to 4) to 0x7 and read 0x8.
+
+A write to 0x7 sets select, trim_manual and trim_auto_off together, so each write must carry
+the values of those fields that are to be kept.
+
 With from_preset set, start skips the cold start and tracks at once from the band, DAC, t0 and delay
 registers. The cold-start engines are then held in reset, so cal_fail and clock_lost stay low and
 locked follows the tracking filter alone.
@@ -162,12 +198,21 @@ The analog top takes every bus bit as a port of its own (band_t0 to band_t6).
    * - gate, prst_n
      - logic
      - prescaler gate and reset for the count windows
-   * - det_sel[1:0], chop
+   * - det_sel[2:0]
      - logic
-     - detector select and chop, held low until the phase-spacing calibration is built
-   * - skew[4:0], duty_i[4:0], duty_q[4:0]
+     - detector mode: 0 to 3 the duty of ip, in, qp and qn, 4 ip xor qp, 5 in xor qn (6 and 7
+       act as 4 and 5)
+   * - chop
      - logic
-     - output trims, skew on the Q buffer only
+     - inverts the selected operand at the detector's input, and the logic inverts det while it
+       is set
+   * - skew[5:0]
+     - logic
+     - Q buffer skew trim, a higher code delays qp and qn by about 0.45 ps a step; the I buffer
+       is held at code 32
+   * - duty_ip[4:0], duty_in[4:0], duty_qp[4:0], duty_qn[4:0]
+     - logic
+     - duty trim of each output, a higher code raises that output's duty by about 0.35% a step
    * - ckl
      - analog
      - logic clock
@@ -182,7 +227,8 @@ The analog top takes every bus bit as a port of its own (band_t0 to band_t6).
      - polarity of the Q pair at the sample
    * - det
      - analog
-     - detector comparator output, not used yet
+     - detector comparator output, high with chop low when the measured duty is above 50%,
+       taken at the rising edge of ckl
 
 Registers
 ---------
@@ -300,35 +346,62 @@ lock_lost.
      - rw
      - ckl cycles from one gating to the next once locked
    * - 0x7
-     - skew
-     - 4:0
-     - 16
+     - select
+     - 2:0
+     - 0
      - rw
-     - Q buffer skew trim, offset binary
+     - trim behind 0x8: 0 duty_ip, 1 duty_in, 2 duty_qp, 3 duty_qn, 4 skew, 5 settle; 6 and 7
+       read 0 and take no write
    * - 0x7
+     - trim_manual
+     - 3
+     - 0
+     - rw
+     - the trims take the values written through 0x8, except while a calibration runs
+   * - 0x7
+     - trim_request
+     - 4
+     - 0
+     - wo
+     - a write with this bit set starts a calibration unless one is running; reads 0
+   * - 0x7
+     - trim_auto_off
+     - 5
+     - 0
+     - rw
+     - no calibration at the first lock of a cold start
+   * - 0x7
+     - trim_busy
+     - 6
+     - 0
+     - ro
+     - calibration running
+   * - 0x7
+     - trim_done
+     - 7
+     - 0
+     - ro
+     - the last calibration has finished, cleared when another starts
+   * - 0x8
+     - trim value
+     - 5:0
+     - 16, 32 or 8
+     - rw
+     - a write sets the manual value of the selected trim, or the settle count; a read gives the
+       selected trim's value in use, or the settle count. Duty codes use bits 4:0. The reset
+       values are 16 for a duty code, 32 for the skew and 8 for the settle count.
+   * - 0x9
      - gate_cycles
-     - 7:5
+     - 2:0
      - 1
      - rw
      - ckl cycles blanked a gating, 8 pulses each (0 acts as 1)
-   * - 0x8
-     - duty_i
-     - 4:0
-     - 16
-     - rw
-     - I buffer duty trim, offset binary
-   * - 0x8
+   * - 0x9
      - relock
-     - 7:5
+     - 6:4
      - 3
      - rw
      - ungated decisions after each gating that the zero loop does not take
-   * - 0x9
-     - duty_q
-     - 4:0
-     - 16
-     - rw
-     - Q buffer duty trim, offset binary
    * - 0xa
      - zero_limit
      - 4:0

@@ -76,8 +76,10 @@ part stands in ``signoff/pending``.
      - serious
      - Each 5-bit search runs with the chop off and on and the trim is the mean of the two codes,
        and the comparator's input pairs are four repeated devices a side.
-     - The comparator is built with four devices a side (spice/comparator.sp). The trim logic and
-       the trim bench are not built yet.
+     - The comparator is built with four devices a side (spice/comparator.sp). The logic runs
+       each search with the chop low and high and keeps the mean (rtl/suwquad_spacing.sv), and
+       the logic bench's trim cases check it around the model with offsets that differ by mode
+       and chop state. The trim bench is not built yet.
    * - R8
      - The plan's 400 core-minutes would not finish on a 2-core CI machine.
      - serious
@@ -297,8 +299,9 @@ now covers it follow. Figures are schematic unless marked model.
      - serious
      - One duty code for each output path (four codes) and a detector selector that reaches all
        four outputs, so that each output is trimmed on its own.
-     - Not built yet: the trim bench and the phase-spacing calibration of the next issue
-       (signoff/pending, duty_low and duty_high).
+     - The logic drives four duty codes and the detector modes of all four outputs, and the logic
+       bench's trim cases check each output's duty around the model. The buffer and detector
+       cells and the trim bench are not built yet (signoff/pending, duty_low and duty_high).
    * - R25
      - The quadrature trim zeroes ip against qp, but the row is defined on differential
        crossings, whose path difference the skew code does not move; ten seed pairs at tt gave
@@ -306,7 +309,10 @@ now covers it follow. Figures are schematic unless marked model.
      - serious
      - A second quadrature mode (in against qn), the skew trimmed to the mean of the two modes,
        and det_sel left after calibration as it was during it.
-     - Not built yet: the trim bench (signoff/pending, quadrature).
+     - The logic keeps the mean of the four skew searches in the two quadrature modes and leaves
+       det_sel and chop as they were at the end, and the logic bench's trim cases check the
+       quadrature of the differential crossings around the model with path differences drawn
+       on each output. The trim bench is not built yet (signoff/pending, quadrature).
    * - R26
      - Gating while locked blanks 8 pulses, so the gating excursion reaches the dead zone d (0.95
        ps at tt), and 1.72 ps with a frozen code, against the deterministic jitter row of 2 ps.

@@ -839,3 +839,17 @@ Start runs of slow draws
   up on at 0.43 ns with the bench's 8 ps step, and a slow draw at ss and -40 C that read -11.2%
   at 3.5 ns and -12.9% at 10 ns. A start that fails now runs once more at half the step, and a
   draw still losing swing or under 80% of the seedless swing is judged on a 10 ns run.
+
+Trims biased by half a step
+  The first phase-spacing calibration rounded the mean of its searches half up. Each search ends
+  on the last code below its edge, so with no detector offset the two chopped searches of a duty
+  code end on the same code, their mean plus the half step lies exactly between two codes, and
+  every such tie went up. In the logic bench at 4.8 GHz with buffer seed 1, three of the four
+  duty codes came out one above the model's ideal code. A tie now goes to the even code, which
+  leaves no bias over where the edge falls between two codes.
+
+Reset test with det held low
+  A det held low reads below with the chop low and above with it high, so each pair of searches
+  met in the middle and the reset test's calibration ended on the reset codes, which could not be
+  told from no calibration at all. det follows chop in that test, so every search ends at its top
+  code and the calibrated codes differ from the reset ones.

@@ -40,16 +40,23 @@ module suwquad_spacing (
   assign decided = above ? trial & ~(6'd1 << position) : trial;
 
   // Means of the searches, rounded to the nearest code. A search ends on the last code below
-  // its threshold, so each code is half a step low and half a step is added back per code.
+  // its edge, half a step low on average, so half a step is added back. Searches that agree
+  // leave the mean exactly between two codes, and such a tie goes to the even code, because
+  // rounding every tie up would bias the trims by half a step.
   logic [6:0] duty_sum;
-  logic [5:0] duty_mean;
+  logic [5:0] duty_half, duty_mean;
   logic [8:0] skew_sum;
-  logic [6:0] skew_mean;
+  logic [6:0] skew_quarter, skew_mean;
+  logic       duty_up, skew_up;
 
-  assign duty_sum = 7'(first) + 7'(decided) + 7'd2;
-  assign duty_mean = 6'(duty_sum >> 1);
-  assign skew_sum = 9'(sum) + 9'(decided) + 9'd4;
-  assign skew_mean = 7'(skew_sum >> 2);
+  assign duty_sum = 7'(first) + 7'(decided);
+  assign duty_half = 6'(duty_sum >> 1);
+  assign duty_up = duty_sum[0] | duty_half[0];
+  assign duty_mean = duty_half + 6'(duty_up);
+  assign skew_sum = 9'(sum) + 9'(decided) + 9'd2;
+  assign skew_quarter = 7'(skew_sum >> 2);
+  assign skew_up = skew_sum[1] & (skew_sum[0] | skew_quarter[0]);
+  assign skew_mean = skew_quarter + 7'(skew_up);
 
   always_comb begin
     mode_next = mode;

@@ -8,6 +8,8 @@ module tb_logic;
 
   // registers
   localparam logic [3:0] CONTROL = 4'h0;
+  localparam logic [3:0] TRIM = 4'h7;
+  localparam logic [3:0] TRIM_VALUE = 4'h8;
   localparam logic [3:0] STATUS = 4'hc;
   localparam logic [3:0] ZERO = 4'hf;
   localparam logic [2:0] VIEW_ENGINES = 3'd4;
@@ -15,6 +17,11 @@ module tb_logic;
 
   // sequencer phases
   localparam logic [2:0] FAILED = 3'd3;
+
+  // trimmed outputs
+  localparam real TRIM_DUTY_PCT = 2.0;
+  localparam real TRIM_QUADRATURE_DEG = 3.0;
+  localparam real PI = 3.14159265358979;
 
   // forwarded clock, held low while stopped
   real  period_ps = 500.0;
@@ -45,8 +52,15 @@ module tb_logic;
   logic [2:0]  delay, det_sel;
   logic [5:0]  offset, skew;
 
+  // the trim bench runs the ring with the logic idle, so a case can hold run high itself
+  bit   free_run = 1'b0;
+  logic ring_run;
+
+  assign ring_run = run || free_run;
+
   suwquad_analog_model dut (
-    .ckin_p, .ckin_n, .ip, .in, .qp, .qn, .ckl, .cnt, .bb, .qpol, .det, .run, .band_t, .dac_u,
+    .ckin_p, .ckin_n, .ip, .in, .qp, .qn, .ckl, .cnt, .bb, .qpol, .det, .run(ring_run), .band_t,
+    .dac_u,
     .dac_b, .pick_edge, .skip, .delay, .offset, .short_inputs, .gate, .prst_n, .det_sel, .chop,
     .skew, .duty_ip, .duty_in, .duty_qp, .duty_qn, .rst_n, .standby(1'b0)
   );
@@ -689,6 +703,417 @@ module tb_logic;
     engine_checks();
   endtask
 
+  // Trim cases. Buffer errors and detector offsets are drawn from a seeded generator of its own,
+  // so that a seed gives the same draw on every simulator.
+  int unsigned draw_state;
+
+  function automatic real uniform();
+    draw_state = draw_state * 32'd1664525 + 32'd1013904223;
+    return (real'(draw_state) + 0.5) / 4294967296.0;
+  endfunction
+
+  function automatic real normal();
+    real radius;
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    return radius * $cos(2.0 * PI * uniform());
+  endfunction
+
+  function automatic real ring_period_ps();
+    return period_ps / 2.0;
+  endfunction
+
+  // duty steps in percent of the period, and skew steps in percent of the xor's duty
+  function automatic real duty_step_pct();
+    return 100.0 * dut.buffer_i.duty_step_ps / ring_period_ps();
+  endfunction
+
+  function automatic real skew_step_pct();
+    return 200.0 * dut.buffer_q.skew_step_ps / ring_period_ps();
+  endfunction
+
+  // Buffer errors of seed 0 are zero. Each path's duty error has 1% sigma and its delay error
+  // 0.75 ps, and the Q pair carries a skew of 3 ps sigma against the I pair.
+  real duty_error_pct[4], delay_error_ps[4], pair_skew_ps;
+
+  task automatic draw_buffer_errors(int seed);
+    draw_state = 32'(seed) * 32'd2654435761;
+    for (int i = 0; i < 4; i++)
+      duty_error_pct[i] = (seed == 0) ? 0.0 : 1.0 * normal();
+    for (int i = 0; i < 4; i++)
+      delay_error_ps[i] = (seed == 0) ? 0.0 : 0.75 * normal();
+    pair_skew_ps = (seed == 0) ? 0.0 : 3.0 * normal();
+    apply_buffer_errors();
+    $display("  buffer seed %0d: duty errors ip %.2f in %.2f qp %.2f qn %.2f %%, path delays %.2f %.2f %.2f %.2f ps, pair skew %.2f ps",
+             seed, duty_error_pct[0], duty_error_pct[1], duty_error_pct[2], duty_error_pct[3],
+             delay_error_ps[0], delay_error_ps[1], delay_error_ps[2], delay_error_ps[3],
+             pair_skew_ps);
+  endtask
+
+  task automatic apply_buffer_errors();
+    dut.buffer_i.duty_error_p_ps = 0.01 * duty_error_pct[0] * ring_period_ps();
+    dut.buffer_i.duty_error_n_ps = 0.01 * duty_error_pct[1] * ring_period_ps();
+    dut.buffer_q.duty_error_p_ps = 0.01 * duty_error_pct[2] * ring_period_ps();
+    dut.buffer_q.duty_error_n_ps = 0.01 * duty_error_pct[3] * ring_period_ps();
+    dut.buffer_i.delay_error_p_ps = delay_error_ps[0];
+    dut.buffer_i.delay_error_n_ps = delay_error_ps[1];
+    dut.buffer_q.delay_error_p_ps = delay_error_ps[2] + pair_skew_ps;
+    dut.buffer_q.delay_error_n_ps = delay_error_ps[3] + pair_skew_ps;
+  endtask
+
+  // Detector offsets in percent of the duty that the filter sees. A seed draws a common offset of
+  // 1.2% sigma a mode (a comparator of 17 mV sigma) and 0.15% sigma more for each chop state.
+  // The end case puts both chop states of every mode a given number of steps from the ideal code,
+  // so that the two searches of a mode end near the two ends of the range.
+  task automatic set_offsets(int seed, int duty_steps, int skew_steps);
+    real common;
+    draw_state = 32'(seed) * 32'd2246822519 + 32'd1;
+    for (int mode = 0; mode < 6; mode++) begin
+      common = (seed == 0) ? 0.0 : 1.2 * normal();
+      for (int state = 0; state < 2; state++) begin
+        dut.detector.offset_pct[mode][state] = common + ((seed == 0) ? 0.0 : 0.15 * normal());
+        if (duty_steps != 0 || skew_steps != 0)
+          dut.detector.offset_pct[mode][state] = (mode < 4) ? real'(duty_steps) * duty_step_pct()
+                                                            : real'(skew_steps) * skew_step_pct();
+      end
+    end
+    if (seed != 0 || duty_steps != 0 || skew_steps != 0)
+      $display("  detector offsets, chop low / high: %s", offset_text());
+  endtask
+
+  function automatic string offset_text();
+    string text = "";
+    for (int mode = 0; mode < 6; mode++)
+      text = {text, $sformatf("%smode %0d %.2f / %.2f %%", (mode == 0) ? "" : ", ", mode,
+                              dut.detector.offset_pct[mode][0], dut.detector.offset_pct[mode][1])};
+    return text;
+  endfunction
+
+  // output edges, times of ip, in, qp and qn rising then falling
+  bit  measuring = 1'b0;
+  real edge_times[8][$];
+
+  always @(posedge ip) if (measuring) edge_times[0].push_back($realtime);
+  always @(negedge ip) if (measuring) edge_times[1].push_back($realtime);
+  always @(posedge in) if (measuring) edge_times[2].push_back($realtime);
+  always @(negedge in) if (measuring) edge_times[3].push_back($realtime);
+  always @(posedge qp) if (measuring) edge_times[4].push_back($realtime);
+  always @(negedge qp) if (measuring) edge_times[5].push_back($realtime);
+  always @(posedge qn) if (measuring) edge_times[6].push_back($realtime);
+  always @(negedge qn) if (measuring) edge_times[7].push_back($realtime);
+
+  function automatic real wrap_cycle(real cycles);
+    return cycles - $floor(cycles);
+  endfunction
+
+  function automatic real wrap_half(real cycles);
+    return cycles - $floor(cycles + 0.5);
+  endfunction
+
+  // mean place of one kind of edge in the cycle, in cycles after the first ip rise
+  function automatic real edge_place(int kind, real period, real origin);
+    real c = 0.0, s = 0.0;
+    foreach (edge_times[kind][k]) begin
+      c += $cos(2.0 * PI * (edge_times[kind][k] - origin) / period);
+      s += $sin(2.0 * PI * (edge_times[kind][k] - origin) / period);
+    end
+    return $atan2(s, c) / (2.0 * PI);
+  endfunction
+
+  // Duty of each output and the quadrature error of the differential crossings, Q's crossing
+  // less I's less 90 degrees, for the crossing where ip rises and the one where it falls.
+  real measured_period_ps, measured_duty[4], measured_quadrature[2];
+  bit  measure_ok;
+
+  task automatic measure_outputs(int cycles);
+    real place[8], crossing_i, crossing_q;
+    for (int kind = 0; kind < 8; kind++)
+      edge_times[kind].delete();
+    @(posedge ip);
+    measuring = 1'b1;
+    repeat (cycles) @(posedge ip);
+    #1;
+    measuring = 1'b0;
+    measure_ok = 1'b1;
+    for (int kind = 0; kind < 8; kind++)
+      measure_ok &= (edge_times[kind].size() >= cycles - 1);
+    if (!measure_ok)
+      return;
+    measured_period_ps = (edge_times[0][edge_times[0].size() - 1] - edge_times[0][0])
+                         / real'(edge_times[0].size() - 1);
+    for (int kind = 0; kind < 8; kind++)
+      place[kind] = edge_place(kind, measured_period_ps, edge_times[0][0]);
+    for (int output_index = 0; output_index < 4; output_index++)
+      measured_duty[output_index] = 100.0 * wrap_cycle(place[2 * output_index + 1]
+                                                       - place[2 * output_index]);
+    for (int crossing = 0; crossing < 2; crossing++) begin
+      crossing_i = place[crossing] + 0.5 * wrap_half(place[3 - crossing] - place[crossing]);
+      crossing_q = place[4 + crossing] + 0.5 * wrap_half(place[7 - crossing] - place[4 + crossing]);
+      measured_quadrature[crossing] = 360.0 * (wrap_cycle(crossing_q - crossing_i) - 0.25);
+    end
+  endtask
+
+  // codes in use, from the ports and through the register window
+  function automatic int code_of(int index);
+    case (index)
+      0: return int'(duty_ip);
+      1: return int'(duty_in);
+      2: return int'(duty_qp);
+      3: return int'(duty_qn);
+      default: return int'(skew);
+    endcase
+  endfunction
+
+  function automatic int clamp_code(int code, int top);
+    return (code < 0) ? 0 : (code > top) ? top : code;
+  endfunction
+
+  // The model's ideal code is the one that puts the measured quantity nearest its target at the
+  // model's own step. The calibration may end one code from it: each search stops on the last
+  // code below its edge, half a step low on average, and the mean of the searches is rounded.
+  // Offsets that differ between the chop states are not cancelled, and half their difference is
+  // added to the tolerance.
+  int  ideal_code[5];
+  real tolerance_codes[5];
+
+  task automatic ideal_codes();
+    real quadrature_ps, residue;
+    for (int index = 0; index < 4; index++) begin
+      ideal_code[index] = clamp_code(code_of(index) - int'($floor((measured_duty[index] - 50.0)
+                                                       / duty_step_pct() + 0.5)), 31);
+      tolerance_codes[index] = 1.0 + magnitude(dut.detector.offset_pct[index][1]
+                                               - dut.detector.offset_pct[index][0])
+                                     / (2.0 * duty_step_pct());
+    end
+    quadrature_ps = 0.5 * (measured_quadrature[0] + measured_quadrature[1]) / 360.0
+                    * measured_period_ps;
+    ideal_code[4] = clamp_code(code_of(4) - int'($floor(quadrature_ps / dut.buffer_q.skew_step_ps
+                                                        + 0.5)), 63);
+    residue = 0.25 * (dut.detector.offset_pct[4][1] - dut.detector.offset_pct[4][0]
+                      + dut.detector.offset_pct[5][1] - dut.detector.offset_pct[5][0]);
+    tolerance_codes[4] = 1.0 + magnitude(residue) / skew_step_pct();
+  endtask
+
+  task automatic read_trim(int index, output logic [7:0] value);
+    write_register(TRIM, 8'(index));
+    read_register(TRIM_VALUE, value);
+  endtask
+
+  string trim_names[5] = '{"ip", "in", "qp", "qn", "skew"};
+
+  task automatic report_outputs(string when);
+    if (!measure_ok) begin
+      $display("  %s: too few output edges to measure", when);
+      return;
+    end
+    $display("  %s: duty ip %.2f in %.2f qp %.2f qn %.2f %%, quadrature %.2f / %.2f degrees, period %.2f ps",
+             when, measured_duty[0], measured_duty[1], measured_duty[2], measured_duty[3],
+             measured_quadrature[0], measured_quadrature[1], measured_period_ps);
+  endtask
+
+  // final codes against the ideal ones, and the trimmed outputs against their limits
+  task automatic trim_checks();
+    logic [7:0] value;
+    measure_outputs(2000);
+    $display("  searches ended, chop low / high, ip in qp qn and the two quadratures:%s",
+             search_ends);
+    report_outputs("trimmed");
+    check(measure_ok, "too few output edges after the calibration");
+    if (!measure_ok)
+      return;
+    ideal_codes();
+    for (int index = 0; index < 5; index++) begin
+      read_trim(index, value);
+      $display("  %s code %0d (read %0d), ideal %0d, within %.2f", trim_names[index],
+               code_of(index), value, ideal_code[index], tolerance_codes[index]);
+      check(int'(value) == code_of(index), $sformatf("%s reads %0d against %0d in use",
+                                                       trim_names[index], value, code_of(index)));
+      check(magnitude(real'(code_of(index) - ideal_code[index])) <= tolerance_codes[index],
+            $sformatf("%s code %0d, ideal %0d", trim_names[index], code_of(index),
+                      ideal_code[index]));
+    end
+    for (int index = 0; index < 4; index++)
+      check(magnitude(measured_duty[index] - 50.0) <= TRIM_DUTY_PCT,
+            $sformatf("%s duty %.2f%%", trim_names[index], measured_duty[index]));
+    for (int crossing = 0; crossing < 2; crossing++)
+      check(magnitude(measured_quadrature[crossing]) <= TRIM_QUADRATURE_DEG,
+            $sformatf("quadrature %.2f degrees", measured_quadrature[crossing]));
+    check(det_sel == 3'd5 && chop, $sformatf("det_sel %0d and chop %b after the calibration",
+                                             det_sel, chop));
+  endtask
+
+  // calibrations started, ckl cycles spent in them and the code that each search ended on
+  int    trim_runs = 0, trim_cycles = 0;
+  bit    trim_was_busy = 1'b0;
+  string search_ends;
+
+  always @(posedge ckl) begin
+    if (logic_top.trim_busy && !trim_was_busy) begin
+      trim_runs++;
+      search_ends = "";
+    end
+    if (logic_top.trim_busy)
+      trim_cycles++;
+    if (logic_top.trim_busy && logic_top.spacing.timer == 6'd1
+        && logic_top.spacing.position == 3'd0)
+      search_ends = {search_ends, $sformatf("%s%0d", logic_top.spacing.chop ? "/" : " ",
+                                            logic_top.spacing.decided)};
+    trim_was_busy <= logic_top.trim_busy;
+  end
+
+  task automatic wait_for_trim(real limit_ns, output bit finished);
+    logic [7:0] status;
+    realtime    from = $realtime;
+    finished = 1'b0;
+    while (!finished && $realtime - from < limit_ns * 1.0e3) begin
+      repeat (16) @(posedge ckl);
+      read_register(TRIM, status);
+      finished = status[7] && !status[6];
+    end
+  endtask
+
+  // A cold start, whose first lock starts the calibration, with buffer errors and detector
+  // offsets. The case waits past the calibration to see that no second one starts.
+  task automatic case_trim();
+    int  seed = 0, offset_seed = 0, duty_steps = 0, skew_steps = 0, settle = 8;
+    real lock_ns, trim_ns;
+    bit  finished;
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("offset_seed=%d", offset_seed));
+    void'($value$plusargs("duty_steps=%d", duty_steps));
+    void'($value$plusargs("skew_steps=%d", skew_steps));
+    set_clock(forwarded_mhz);
+    draw_buffer_errors(seed);
+    set_offsets(offset_seed, duty_steps, skew_steps);
+    reset_pulse();
+    cold_start(1'b0);
+    wait_for_lock(released_at, LOCK_WAIT_NS, lock_ns);
+    check(lock_ns >= 0.0, $sformatf("never locked in %.0f ns", LOCK_WAIT_NS));
+    if (lock_ns < 0.0) begin
+      report_engines();
+      return;
+    end
+    wait_for_trim(5000.0, finished);
+    trim_ns = since_release() - lock_ns;
+    $display("  forwarded clock %.1f MHz, locked %.1f ns after release, calibration done %.1f ns after lock in %0d ckl cycles",
+             forwarded_mhz, lock_ns, trim_ns, trim_cycles);
+    check(finished, "calibration not done within 5 us of lock");
+    if (!finished)
+      return;
+    repeat (256) @(posedge ckl);
+    trim_checks();
+    check(trim_runs == 1 && trim_cycles == 64 * settle,
+          $sformatf("%0d calibrations in %0d ckl cycles, expected one in %0d", trim_runs,
+                    trim_cycles, 64 * settle));
+    check(locked, "lock lost during the calibration");
+    engine_checks();
+  endtask
+
+  // The logic is left idle, with the ring held running at the reset codes and the forwarded
+  // clock at its free-running rate, and the calibration is requested through the registers
+  // with a settle count of its own. Manual codes then replace the results and give them back.
+  task automatic case_trim_request();
+    int         seed = 0, settle = 12;
+    bit         finished;
+    logic [7:0] value;
+    int         calibrated[5];
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("settle=%d", settle));
+    set_clock(500.0 * dut.ring.frequency_at(4, 256));
+    draw_buffer_errors(seed);
+    set_offsets(0, 0, 0);
+    free_run = 1'b1;
+    reset_pulse();
+    repeat (200) @(posedge ckl);
+    measure_outputs(2000);
+    report_outputs("untrimmed");
+
+    // request: settle count behind select 5, then bit 4 of address 7
+    repeat (4) @(posedge ckl);
+    write_register(TRIM, 8'h05);
+    write_register(TRIM_VALUE, 8'(settle));
+    write_register(TRIM, 8'h10);
+    wait_for_trim(5000.0, finished);
+    $display("  calibration requested with the logic idle, done in %0d ckl cycles (settle %0d)",
+             trim_cycles, settle);
+    check(!run && !locked, "the logic did not stay idle");
+    check(finished, "calibration not done within 5 us of the request");
+    if (!finished)
+      return;
+    trim_checks();
+    check(trim_runs == 1 && trim_cycles == 64 * settle,
+          $sformatf("%0d calibrations in %0d ckl cycles, expected one in %0d", trim_runs,
+                    trim_cycles, 64 * settle));
+
+    // manual codes 3 above the calibrated ones, then back to the calibration
+    for (int index = 0; index < 5; index++)
+      calibrated[index] = code_of(index);
+    for (int index = 0; index < 5; index++) begin
+      write_register(TRIM, 8'h08 | 8'(index));
+      write_register(TRIM_VALUE, 8'((calibrated[index] + 3) % ((index < 4) ? 32 : 64)));
+    end
+    for (int index = 0; index < 5; index++) begin
+      read_trim(8'h08 | index, value);
+      check(code_of(index) == (calibrated[index] + 3) % ((index < 4) ? 32 : 64)
+            && int'(value) == code_of(index),
+            $sformatf("manual %s code %0d, read %0d", trim_names[index], code_of(index), value));
+    end
+    write_register(TRIM, 8'h00);
+    for (int index = 0; index < 5; index++)
+      check(code_of(index) == calibrated[index],
+            $sformatf("%s code %0d after manual is cleared, calibrated %0d", trim_names[index],
+                      code_of(index), calibrated[index]));
+  endtask
+
+  // Known answer of the output measurement and of the ideal codes: buffer errors set by hand at
+  // mid codes, against the buffer model's own edges. A crossing of a pair lies midway between
+  // its p and n edges, so each pair's duty errors move its two crossings apart by half their
+  // difference, in opposite directions.
+  task automatic case_trim_measure();
+    real period, half[4], base, expected_duty, expected_quadrature[2], expected_ideal;
+    duty_error_pct = '{2.0, -1.0, 0.5, 1.5};
+    delay_error_ps = '{0.0, 2.0, -1.0, 0.5};
+    pair_skew_ps = 5.0;
+    set_clock(500.0 * dut.ring.frequency_at(4, 256));
+    apply_buffer_errors();
+    set_offsets(0, 0, 0);
+    free_run = 1'b1;
+    reset_pulse();
+    repeat (200) @(posedge ckl);
+    measure_outputs(2000);
+    report_outputs("measured");
+    check(measure_ok, "too few output edges to measure");
+    if (!measure_ok)
+      return;
+    period = ring_period_ps();
+    check(magnitude(measured_period_ps - period) < 0.01,
+          $sformatf("period %.3f ps against %.3f", measured_period_ps, period));
+    for (int index = 0; index < 4; index++) begin
+      half[index] = 0.005 * duty_error_pct[index] * period;
+      expected_duty = 50.0 + duty_error_pct[index];
+      check(magnitude(measured_duty[index] - expected_duty) < 0.05,
+            $sformatf("%s duty %.3f%% against %.3f", trim_names[index], measured_duty[index],
+                      expected_duty));
+    end
+    base = pair_skew_ps + 0.5 * (delay_error_ps[2] + delay_error_ps[3] - delay_error_ps[0]
+                                 - delay_error_ps[1]);
+    expected_quadrature[0] = 360.0 / period * (base + 0.5 * (half[3] - half[2] - half[1] + half[0]));
+    expected_quadrature[1] = 360.0 / period * (base + 0.5 * (half[2] - half[3] - half[0] + half[1]));
+    for (int crossing = 0; crossing < 2; crossing++)
+      check(magnitude(measured_quadrature[crossing] - expected_quadrature[crossing]) < 0.1,
+            $sformatf("quadrature %.3f degrees against %.3f", measured_quadrature[crossing],
+                      expected_quadrature[crossing]));
+    ideal_codes();
+    for (int index = 0; index < 4; index++) begin
+      expected_ideal = 16.0 - 0.01 * duty_error_pct[index] * period / dut.buffer_i.duty_step_ps;
+      check(ideal_code[index] == int'($floor(expected_ideal + 0.5)),
+            $sformatf("%s ideal code %0d against %.2f", trim_names[index], ideal_code[index],
+                      expected_ideal));
+    end
+    expected_ideal = 32.0 - base / dut.buffer_q.skew_step_ps;
+    check(ideal_code[4] == int'($floor(expected_ideal + 0.5)),
+          $sformatf("skew ideal code %0d against %.2f", ideal_code[4], expected_ideal));
+  endtask
+
   // Every case is bounded in simulated time. One that has not printed its line by then misses,
   // because a hang with ckl stopped would otherwise never end.
   real limit_ns;
@@ -724,6 +1149,9 @@ module tb_logic;
       "drift": case_drift();
       "lock_loss": case_lock_loss();
       "slip": case_slip();
+      "trim": case_trim();
+      "trim_request": case_trim_request();
+      "trim_measure": case_trim_measure();
       default: $fatal(1, "unknown case %s", case_name);
     endcase
     finish_case();

@@ -92,13 +92,22 @@ module test_spacing;
     return clamped(int'($ceil(threshold[mode] + offset[mode][1])) - 1, top);
   endfunction
 
+  // the searches' mean plus half a step, to the nearest code and a tie to the even one
+  function automatic int nearest_even(real value);
+    int below = int'($floor(value));
+    if (value - real'(below) == 0.5)
+      return below + (below % 2);
+    return int'($floor(value + 0.5));
+  endfunction
+
   function automatic int expected_duty(int mode);
-    return clamped((search_low(mode, 31) + search_high(mode, 31) + 2) / 2, 31);
+    return clamped(nearest_even(real'(search_low(mode, 31) + search_high(mode, 31)) / 2.0 + 0.5),
+                   31);
   endfunction
 
   function automatic int expected_skew();
-    return clamped((search_low(4, 63) + search_high(4, 63) + search_low(5, 63)
-                    + search_high(5, 63) + 4) / 4, 63);
+    return clamped(nearest_even(real'(search_low(4, 63) + search_high(4, 63) + search_low(5, 63)
+                                      + search_high(5, 63)) / 4.0 + 0.5), 63);
   endfunction
 
   bit skew_started;
