@@ -619,6 +619,13 @@ Figures
      - no failure, no unknown output after reset
      - model and RTL, logic bench in the sign-off run of ca0ef5c (rows logic_bench and
        logic_unknowns met)
+   * - Phase-spacing calibration around the model with the tt parameters, nine cases at 3.2,
+       4.0 and 4.8 GHz: buffer errors from seeds 1 to 8 (1% duty and 0.75 ps delay sigma a
+       path, 3 ps sigma of Q pair skew), detector offsets drawn for each mode and chop state,
+       offsets 14 duty and 30 skew steps from the ideal code, and a request with the logic idle
+     - duty 49.74 to 50.27%, quadrature -0.61 to +0.64 degrees after the calibration; 29 of 45
+       codes on the model's ideal code and 16 one code from it
+     - model and RTL, benches/logic_bench.py on branch logic at 7f05c31
    * - Doubled wire loads (ss_wires, ff_wires)
      - every row with its margin in doc/margins.rst
      - schematic and model, the margins run and the sign-off run that doc/margins.rst names
