@@ -389,7 +389,8 @@ lock_lost.
      - rw
      - a write sets the manual value of the selected trim, or the settle count; a read gives the
        selected trim's value in use, or the settle count. Duty codes use bits 4:0. The reset
-       values are 16 for a duty code, 32 for the skew and 8 for the settle count.
+       values are 16 for a duty code, 32 for the skew and 8 for the settle count, and a settle
+       count of 0 acts as 1.
    * - 0x9
      - gate_cycles
      - 2:0
@@ -619,8 +620,8 @@ Figures
      - no failure, no unknown output after reset
      - model and RTL, logic bench in the sign-off run of ca0ef5c (rows logic_bench and
        logic_unknowns met)
-   * - Phase-spacing calibration around the model with the tt parameters, nine cases at 3.2,
-       4.0 and 4.8 GHz: buffer errors from seeds 1 to 8 (1% duty and 0.75 ps delay sigma a
+   * - Phase-spacing calibration around the model with the tt parameters, nine cases from 3.2
+       to 4.8 GHz: buffer errors from seeds 1 to 8 (1% duty and 0.75 ps delay sigma a
        path, 3 ps sigma of Q pair skew), detector offsets drawn for each mode and chop state,
        offsets 14 duty and 30 skew steps from the ideal code, and a request with the logic idle
      - duty 49.74 to 50.27%, quadrature -0.61 to +0.64 degrees after the calibration; 29 of 45
