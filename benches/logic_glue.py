@@ -107,9 +107,10 @@ def glue():
         wrapped("+ [", digital(cosim_outputs)) + " ] logic_cosim",
         f".model logic_cosim d_cosim simulation={{logic_lib}} delay={COSIM_DELAY}",
         "",
-        "* outputs to 0 and vdd",
-        wrapped("aout [", digital(outputs)) + " ]",
-        wrapped("+ [", analog(outputs)) + " ] logic_out",
+        "* outputs to 0 and vdd, a bridge for each vector, because ngspice fails to allocate",
+        "* a bridge of more than about 80 ports",
+        *[wrapped(f"aout_{name.rsplit('_', 1)[-1]} [", digital(bits)) + " ]\n"
+          + wrapped("+ [", analog(bits)) + " ] logic_out" for name, bits in vectors_declared],
         f".model logic_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
         f" t_rise={OUTPUT_EDGE} t_fall={OUTPUT_EDGE}",
         "",

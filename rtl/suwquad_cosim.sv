@@ -21,14 +21,15 @@ module suwquad_cosim #(
   output logic [28:0] digital_out_a,
   output logic [21:0] digital_out_b,
   output logic [3:0]  digital_out_c,
-  output logic [19:0] digital_out_d
+  output logic [19:0] digital_out_d,
+  output logic [7:0]  digital_out_e
 );
 
   logic        ckl, bb, qpol, det, rst_n, standby, reg_we;
   logic [2:0]  cnt;
   logic [3:0]  reg_addr;
   logic [7:0]  reg_wdata;
-  logic [7:0]  unused_rdata;
+  logic [7:0]  reg_rdata;
 
   logic        run, pick_edge, skip, short_inputs, gate, prst_n, chop, locked, cal_fail, clock_lost;
   logic [6:0]  band_t;
@@ -63,6 +64,10 @@ module suwquad_cosim #(
           duty_qp[0], duty_qp[1], duty_qp[2], duty_qp[3], duty_qp[4],
           duty_qn[0], duty_qn[1], duty_qn[2], duty_qn[3], duty_qn[4]};
 
+  assign digital_out_e = {
+          reg_rdata[0], reg_rdata[1], reg_rdata[2], reg_rdata[3],
+          reg_rdata[4], reg_rdata[5], reg_rdata[6], reg_rdata[7]};
+
   suwquad_logic #(
     .CONTROL_RESET(4'(CONTROL_RESET)), .BAND_RESET(3'(BAND_RESET)), .CODE_RESET(9'(CODE_RESET)),
     .T0_RESET(6'(T0_RESET)), .DELAY_RESET(3'(DELAY_RESET)), .QPOL_RISING(1'(QPOL_RISING)),
@@ -70,7 +75,7 @@ module suwquad_cosim #(
     .TRIM_RISING_EARLIER(1'(TRIM_RISING_EARLIER)), .DELAY_LATER(1'(DELAY_LATER))
   ) logic_top (
     .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby,
-    .reg_addr, .reg_wdata, .reg_we, .reg_rdata(unused_rdata),
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .run, .band_t, .dac_u, .dac_b, .pick_edge, .skip, .delay, .offset, .short_inputs, .gate, .prst_n,
     .det_sel, .chop, .skew, .duty_ip, .duty_in, .duty_qp, .duty_qn, .locked, .cal_fail,
     .clock_lost
