@@ -88,11 +88,26 @@ def instance_target(words):
     return positions[-1]
 
 
+def multiplier(words):
+    """The m= of an instance line, 1 when it has none."""
+    found = [word.split("=", 1)[1] for word in words[1:] if word.lower().startswith("m=")]
+    if not found:
+        return 1
+    try:
+        count = int(found[-1])
+    except ValueError:
+        raise MeasureError(f"instance {words[0]} has m={found[-1]}, not a whole number") from None
+    if count < 1:
+        raise MeasureError(f"instance {words[0]} has m={count}")
+    return count
+
+
 def mismatched(text, name, suffix, rng, sigma=SIGMA_V):
     """A copy of subcircuit name in which every FinFET has its own delvtrand.
 
     Each instance of a subcircuit nested in it becomes its own copy, so no two devices
-    share a draw. Returns the netlist text and the copy's name.
+    share a draw. A FinFET with m=k stands for k devices in parallel and draws sigma/sqrt(k).
+    Returns the netlist text and the copy's name.
     """
     blocks = subckt_blocks(text)
     if name not in blocks:
@@ -107,7 +122,8 @@ def mismatched(text, name, suffix, rng, sigma=SIGMA_V):
             if not words or words[0].startswith("*"):
                 continue
             if words[0][0] in "Nn":
-                lines.append(f"{body} delvtrand={rng.normal(0.0, sigma):.6e}")
+                spread = sigma / multiplier(words) ** 0.5
+                lines.append(f"{body} delvtrand={rng.normal(0.0, spread):.6e}")
             elif words[0][0] in "Xx" and words[instance_target(words)] in blocks:
                 index = instance_target(words)
                 child = f"{words[index]}_{words[0]}_{suffix}"

@@ -70,6 +70,22 @@ def test_the_draws_have_the_given_sigma():
     assert abs(np.mean(values)) < 0.001
 
 
+def test_a_device_with_m_draws_sigma_over_its_root():
+    # 4000 devices of m=4 spread half as much as single ones, and m=1 as none
+    for line, spread in (("nfin=1 m=4", 0.006), ("nfin=4 m=1", 0.012), ("nfin=2", 0.012)):
+        big = "\n".join([".subckt many a vss"] + [f"N{i} a a vss vss nmos_lvt {line}"
+                                                 for i in range(4000)] + [".ends"])
+        values = draws(sampler_offset.mismatched(big, "many", "s", np.random.default_rng(5))[0])
+        assert np.std(values) == pytest.approx(spread, rel=0.05)
+
+
+def test_a_garbled_m_fails():
+    for value in ("two", "0", "1.5"):
+        text = f".subckt one a vss\nN1 a a vss vss nmos_lvt nfin=1 m={value}\n.ends"
+        with pytest.raises(MeasureError, match="m="):
+            sampler_offset.mismatched(text, "one", "s", np.random.default_rng(1))
+
+
 def test_a_missing_subcircuit_or_ends_fails():
     with pytest.raises(MeasureError, match="no subcircuit"):
         sampler_offset.mismatched(NETLIST, "sampler", "s", np.random.default_rng(1))
