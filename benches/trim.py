@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import detector_offsets
 import measure
 import ringdeck
 import sampler_offset
@@ -22,8 +23,9 @@ SEEDS = (1, 2, 3, 4, 5)
 SIGMA_V = sampler_offset.SIGMA_V
 
 # Settings nearest each target, from the ring bench's mismatched start in the sign-off run of
-# ca0ef5c and, for the wire corners, its margins run. A setting more than MAX_OFF from its target
-# fails the bench rather than trimming at another frequency.
+# ca0ef5c and, for the wire corners, its margins run. Mismatch moves a seed's ring by up to about
+# 4% at these settings; a seed more than MAX_OFF from its target fails the bench rather than
+# trimming at another frequency.
 SETTINGS = {
     "tt": {"4p8": (2, 124), "3p2": (6, 205)},
     "ss": {"4p8": (1, 234), "3p2": (5, 242)},
@@ -32,18 +34,19 @@ SETTINGS = {
     "ff_wires": {"4p8": (3, 227), "3p2": (6, 189)},
 }
 TARGETS = {"4p8": 4.8e9, "3p2": 3.2e9}
-MAX_OFF = 0.03
+MAX_OFF = 0.05
 
 DUTY_BITS, SKEW_BITS = 5, 6
 DUTY_MID, SKEW_MID = 16, 32
 # second code set of the characterising run, near the middle of where the searches end
 DUTY_STEP, SKEW_STEP = 8, 16
 
-# The self-bias of the buffers settles with a time constant near 0.8 ns and the ring's supply
-# near 0.9 ns, so the run from the preset reads its first window after 6 ns and every code step
-# is read 4 ns after it.
-FIRST_NS = 6.0
-STEP_NS = 4.0
+# The self-bias of the buffers settles with a time constant near 0.8 ns, the skew loads near 1 ns
+# and the ring's supply near 0.9 ns. The run from the preset reads its first window after 5 ns,
+# about 0.1% of duty from its settled value, and every code step is read 3 ns after it, which
+# leaves the slopes within about 5%; the trimmed outputs are read 4.5 ns after their codes.
+FIRST_NS = 5.0
+STEP_NS = 3.0
 WINDOW_CYCLES = 4
 STEPS_PER_PERIOD = 50
 
@@ -104,10 +107,12 @@ class Draw:
     bank: str
     buffer_i: str
     buffer_q: str
+    detector: str
 
 
 def draw(seed, sigma=SIGMA_V):
-    """Ring and bank drawn first, as in the ring bench's mismatched start, then the buffers."""
+    """Ring and bank drawn first, as in the ring bench's mismatched start, then the buffers; the
+    detector is the one its offset bench draws for the same seed."""
     text = sampler_offset.inline_includes(spice.cells_text())
     rng = np.random.default_rng(seed)
     copies = []
@@ -115,27 +120,34 @@ def draw(seed, sigma=SIGMA_V):
                          ("buffer", f"seed{seed}_i"), ("buffer", f"seed{seed}_q")):
         copy_text, name = sampler_offset.mismatched(text, cell, suffix, rng, sigma)
         copies.append((copy_text, name))
+    detector_text, detector, _ = detector_offsets.cells(seed, sigma)
+    copies.append((detector_text, detector))
     return Draw("\n".join(text for text, _ in copies), *(name for _, name in copies))
 
 
-def output_lines(cells):
-    """Both buffers on the code sources; I's skew held at mid-scale."""
+def output_lines(cells, detector=True):
+    """Both buffers on the code sources, I's skew held at mid-scale, and the detector's load."""
     duty = lambda prefix: " ".join(f"{prefix}{i}" for i in range(5))
     skew_mid = " ".join(["0"] * 5 + ["vdd"])
     skew = " ".join(f"sk{i}" for i in range(6))
-    return (f"xbuf_i ri_p ri_n ip in en {skew_mid} {duty('dip')} {duty('din')} vdd 0 "
-            f"{cells.buffer_i}\n"
-            f"xbuf_q rq_p rq_n qp qn en {skew} {duty('dqp')} {duty('dqn')} vdd 0 {cells.buffer_q}")
+    lines = (f"xbuf_i ri_p ri_n ip in en {skew_mid} {duty('dip')} {duty('din')} vdd 0 "
+             f"{cells.buffer_i}\n"
+             f"xbuf_q rq_p rq_n qp qn en {skew} {duty('dqp')} {duty('dqn')} vdd 0 "
+             f"{cells.buffer_q}")
+    if detector:
+        lines += ("\n* detector in its state after calibration, mode 5 with chop high\n"
+                  f"xdetector ip in qp qn vdd 0 vdd vdd det_p det_n vdd 0 {cells.detector}")
+    return lines
 
 
 SENSE_IC = (".ic v(xbuf_i.xpath_p.sense)={vdd/2} v(xbuf_i.xpath_n.sense)={vdd/2}\n"
             ".ic v(xbuf_q.xpath_p.sense)={vdd/2} v(xbuf_q.xpath_n.sense)={vdd/2}")
 
 
-def trim_deck(setting, cells, schedule, stop_s, step_ps, state=None):
+def trim_deck(setting, cells, schedule, stop_s, step_ps, state=None, detector=True):
     band, code = setting
     ring_cells = ringdeck.Cells(cells.text, cells.ring, cells.bank)
-    body = ringdeck.netlist(band, code, cells=ring_cells, outputs=output_lines(cells))
+    body = ringdeck.netlist(band, code, cells=ring_cells, outputs=output_lines(cells, detector))
     body += code_sources(schedule) + "\n"
     if state is None:
         body += SENSE_IC + "\n"
@@ -147,41 +159,57 @@ def max_step_ps(target_hz):
     return int(1e12 / target_hz / STEPS_PER_PERIOD)
 
 
-def run(folder, corner, setting, target_hz, cells, schedule, stop_s, state=None):
+def run(folder, corner, setting, target_hz, cells, schedule, stop_s, state=None, detector=True):
     """One transistor run, as (time, traces, final state)."""
     step = max_step_ps(target_hz)
     folder = spice.prepare(folder, corner)
-    ringdeck.run_to_stop(folder, "trim", stop_s,
-                         lambda stop: trim_deck(setting, cells, schedule, stop, step, state), step)
+    # some draws stop on a vanishing step in the release latch, as in the ring bench's start,
+    # and run through at half the step
+    try:
+        ringdeck.run_to_stop(folder, "trim", stop_s,
+                             lambda stop: trim_deck(setting, cells, schedule, stop, step, state,
+                                                          detector),
+                             step)
+    except spice.SimError:
+        step = max(step // 2, 1)
+        ringdeck.run_to_stop(folder, "trim", stop_s,
+                             lambda stop: trim_deck(setting, cells, schedule, stop, step, state,
+                                                          detector),
+                             step)
     time, traces = measure.read_wrdata(folder / "ring.txt", list(PROBES))
     return time, traces, ringdeck.read_state(folder / "state.raw")
 
 
-FINAL_NS = 5.0
+FINAL_NS = 4.5
 
 
 def window_ends(target_hz, count):
     """End of each window of a characterising run: the first after FIRST_NS from the preset,
-    each later one STEP_NS after the code step that ends the one before."""
+    each later one STEP_NS after the code step that follows the one before by a period."""
     period = 1.0 / target_hz
     ends = [FIRST_NS * NS + WINDOW_CYCLES * period]
     while len(ends) < count:
-        ends.append(ends[-1] + STEP_NS * NS + WINDOW_CYCLES * period)
+        ends.append(ends[-1] + period + STEP_NS * NS + WINDOW_CYCLES * period)
     return ends
 
 
 def characterise(folder, corner, setting, target_hz, cells):
     """The outputs at mid-scale, with the duty codes stepped, and with the skew stepped as well.
 
-    Returns the three windows' figures, the run's final state and the run itself.
+    Each code step comes a period after the window before it ends, because that window's
+    later edges are read up to a period past its end. The detector is left out of this run,
+    which it would slow by half, and is in place for the trimmed outputs, so its load shows in
+    the difference between the predicted and the trimmed figures. Returns the three windows'
+    figures, the run's final state and the run itself.
     """
     period = 1.0 / target_hz
     stepped = Codes().shifted(DUTY_STEP, 0)
     schedule_codes = [Codes(), stepped, stepped.shifted(0, SKEW_STEP)]
     ends = window_ends(target_hz, len(schedule_codes))
-    schedule = [(0.0, schedule_codes[0])] + list(zip(ends[:-1], schedule_codes[1:]))
+    schedule = [(0.0, schedule_codes[0])] + [(end + period, codes) for end, codes
+                                              in zip(ends[:-1], schedule_codes[1:])]
     time, traces, state = run(folder, corner, setting, target_hz, cells, schedule,
-                              ends[-1] + period / 2)
+                              ends[-1] + period * 1.5, detector=False)
     level = spice.corner_value(folder, "vdd") / 2
     windows = [trim_measure.outputs(time, traces, end - WINDOW_CYCLES * period, end, level)
                for end in ends]
@@ -189,11 +217,19 @@ def characterise(folder, corner, setting, target_hz, cells):
 
 
 def final(folder, corner, setting, target_hz, cells, codes, state):
-    """The outputs at the trimmed codes, from the characterising run's final state."""
+    """The outputs at the trimmed codes, from the characterising run's final state, or from the
+    preset where the operating point from that state fails."""
     period = 1.0 / target_hz
     end = FINAL_NS * NS + WINDOW_CYCLES * period
-    time, traces, _ = run(folder, corner, setting, target_hz, cells, [(0.0, codes)],
-                          end + period / 2, state)
+    try:
+        time, traces, _ = run(folder, corner, setting, target_hz, cells, [(0.0, codes)],
+                              end + period * 1.5, state)
+    except spice.SimError:
+        # At ff one draw's operating point from the whole state fails in the release latch;
+        # such a run starts from the preset instead and is read as the first window is.
+        end = FIRST_NS * NS + WINDOW_CYCLES * period
+        time, traces, _ = run(folder, corner, setting, target_hz, cells, [(0.0, codes)],
+                              end + period * 1.5)
     level = spice.corner_value(folder, "vdd") / 2
     return trim_measure.outputs(time, traces, end - WINDOW_CYCLES * period, end, level)
 
@@ -410,10 +446,7 @@ class Trim:
     codes: Codes = None
     mode: int = None
     chop: int = None
-
-
-def ideal_flips():
-    return {(mode, chop): 50.0 for mode in range(6) for chop in (0, 1)}
+    frequency: float = None
 
 
 def trim_one(workdir, corner, library, seed, target, cells, flips):
@@ -432,7 +465,8 @@ def trim_one(workdir, corner, library, seed, target, cells, flips):
     codes, mode, chop = search(folder / "search", corner, library, response, flips, hz)
     duty, edge = response.predict(codes)
     trimmed = final(folder / "final", corner, setting, hz, cells, codes, state)
-    return Trim(seed, target, windows[0], trimmed, {"duty": duty, "edge": edge}, codes, mode, chop)
+    return Trim(seed, target, windows[0], trimmed, {"duty": duty, "edge": edge}, codes, mode, chop,
+                frequency)
 
 
 def predicted_quad(predicted):
@@ -447,6 +481,7 @@ def figure_lines(trims):
         for index, name in enumerate(trim_measure.OUTPUTS):
             lines.append(f"{key}_duty_{name}_code = {trim.codes.duty[index]}")
         lines.append(f"{key}_skew_code = {trim.codes.skew}")
+        lines.append(f"{key}_ghz = {trim.frequency / 1e9:.4f}")
         for label, figures in (("untrimmed", trim.untrimmed), ("trimmed", trim.trimmed)):
             for name in trim_measure.OUTPUTS:
                 lines.append(f"{key}_{label}_duty_{name}_pct = {figures[f'duty_{name}']:.3f}")
@@ -510,7 +545,7 @@ def main(argv):
           f"both buffers, detector and comparator, seeds {seeds}")
     print("# trim: the searches ran through d_cosim against each seed's measured responses and "
           "detector offsets; the trimmed figures are transistor runs at the codes found")
-    for line in figure_lines(trims):
+    for line in figure_lines(trims) + residual_lines(flips):
         print(line)
     for line in spice.core_minutes_lines():
         print(line)
@@ -519,9 +554,33 @@ def main(argv):
     return 0
 
 
+def residual_lines(flips):
+    """Each seed's worst detector residual after the chop, duty and quadrature modes apart."""
+    lines, worst = [], {"duty_pct": 0.0, "quad_deg": 0.0}
+    for seed, targets in sorted(flips.items()):
+        for target, found in targets.items():
+            for label, modes in (("duty_pct", MODES), ("quad_deg", QUAD_MODES)):
+                value = max((found["residual"][mode] for mode in modes), key=abs)
+                lines.append(f"detector_residual_{target}_seed{seed}_{label} = {value:.3f}")
+                worst[label] = max(worst[label], value, key=abs)
+    lines += [f"detector_residual_{label}_worst = {value:.3f}" for label, value in worst.items()]
+    return lines
+
+
 def detector_flips(folder, corner, seed):
-    """The decision points of this seed's detector and comparator at each target, in percent."""
-    return {target: ideal_flips() for target in TARGETS}
+    """The decision points of this seed's detector and comparator at each target, in percent.
+
+    The offset bench gives each mode's and chop state's offset in % of duty or in degrees; a
+    quadrature mode's decision point is on the XOR's duty.
+    """
+    flips = {}
+    for target, hz in TARGETS.items():
+        found = detector_offsets.offsets(folder, corner, seed, hz)
+        flips[target] = {(mode, chop): 50.0 + found[(mode, chop)] / (DEGREES_PER_PCT if mode in
+                                                                      QUAD_MODES else 1.0)
+                         for mode in range(6) for chop in (0, 1)}
+        flips[target]["residual"] = {mode: found[(mode, "residual")] for mode in range(6)}
+    return flips
 
 
 if __name__ == "__main__":

@@ -47,18 +47,20 @@ def duty_pct(time, trace, level):
     return float(100.0 * np.mean(falls - rises[:-1]) / period)
 
 
-def lag_deg(time, lead, lag, level, lag_level=None, most=0.5):
+def lag_deg(time, lead, lag, level, lag_level=None, most=0.5, lag_time=None):
     """Phase of lag's edges behind lead's, rising and falling edges averaged, in degrees.
 
     With one level this is the XOR of the two at that level: its duty is this lag over 180
     degrees. lag_level, if given, is the level of lag's crossings, and the lag must be under
-    most of a period.
+    most of a period. lag_time, if given, is the time of lag's samples, a window that can run
+    on past lead's so that its last edges find their later ones.
     """
     rises, falls = cycles(time, lead, level)
     period = (rises[-1] - rises[0]) / (len(rises) - 1)
     lag_level = level if lag_level is None else lag_level
-    later_rises = measure.crossings(time, lag, lag_level, "rise")
-    later_falls = measure.crossings(time, lag, lag_level, "fall")
+    lag_time = time if lag_time is None else lag_time
+    later_rises = measure.crossings(lag_time, lag, lag_level, "rise")
+    later_falls = measure.crossings(lag_time, lag, lag_level, "fall")
     delays = []
     for edges, own in ((rises[:-1], later_rises), (falls, later_falls)):
         index = np.searchsorted(own, edges)
@@ -92,13 +94,20 @@ def outputs(time, traces, start, stop, level):
         raise MeasureError(f"no trace of {', '.join(missing)}")
     t, v = window(time, {name: traces[name] for name in names}, start, stop)
     figures = {f"duty_{name}": duty_pct(t, v[name], level) for name in OUTPUTS}
+    # the later edges of each window's last cycle are read up to a period past its stop
+    rises, _ = cycles(t, v["ri_p"] - v["ri_n"], 0.0)
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    tx, vx = window(time, {name: traces[name] for name in OUTPUTS}, start,
+                    min(stop + period, float(np.asarray(time)[-1])))
     ring = v["ri_p"] - v["ri_n"]
     for name, nominal in zip(OUTPUTS, (0.0, 180.0, 90.0, 270.0)):
-        trace = v[name] if nominal < 180 else level * 2 - v[name]
-        figures[f"edge_{name}"] = lag_deg(t, ring, trace, 0.0, level, most=1.0) - nominal % 180
+        trace = vx[name] if nominal < 180 else level * 2 - vx[name]
+        figures[f"edge_{name}"] = lag_deg(t, ring, trace, 0.0, level, most=1.0,
+                                          lag_time=tx) - nominal % 180
     for mode, (lead, lag) in PAIRS.items():
-        figures[f"xor_{mode}"] = lag_deg(t, v[lead], v[lag], level) - 90.0
-    figures["quad"] = differential_quadrature_deg(t, v["ip"], v["in"], v["qp"], v["qn"])
+        figures[f"xor_{mode}"] = lag_deg(t, v[lead], vx[lag], level, lag_time=tx) - 90.0
+    figures["quad"] = lag_deg(t, v["ip"] - v["in"], vx["qp"] - vx["qn"], 0.0,
+                              lag_time=tx) - 90.0
     return figures
 
 

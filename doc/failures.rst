@@ -853,3 +853,27 @@ Reset test with det held low
   met in the middle and the reset test's calibration ended on the reset codes, which could not be
   told from no calibration at all. det follows chop in that test, so every search ends at its top
   code and the calibrated codes differ from the reset ones.
+
+Logic outputs past the bridge's reach
+  With the four duty codes, the 6-bit skew and the register port's read data the logic drives 83
+  outputs. ngspice stopped before the circuit was read with a failed allocation of -2147483648
+  bytes, and an extra 8 ports on the old 75-port output bridge gave the same failure, so the
+  limit is the bridge and not the logic or the d_cosim shim. The glue now gives each output
+  vector its own dac_bridge.
+
+Edges cut at the end of a trim window
+  The first trim bench read each output's edges against the ring's crossings inside one window,
+  so a lagging output's last edge fell after the window's end and the measurement failed. A
+  window's later edges are now read up to a period past its end, and each code step of the
+  characterising run comes a period after the window before it, so that those edges still belong
+  to the window's codes.
+
+Trim runs of slow draws at ff
+  At ff and 3.2 GHz, seed 5 stopped on a vanishing step in the release latch 4.6 ns into its
+  characterising run with the 6 ps step. As in the ring bench's start, a trim run that ngspice
+  gives up on now runs once more at half the step.
+
+Seeds off their target frequency
+  The trim bench first failed any seed more than 3% from its target, and seed 5 at tt runs the
+  setting nearest 4.8 GHz at 4.643 GHz, since mismatch moves the ring by up to about 4% there. A
+  seed now fails only beyond 5%, and each seed's frequency is printed beside its figures.

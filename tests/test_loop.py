@@ -234,9 +234,10 @@ def test_the_loop_deck_joins_the_analog_top_and_the_logic_glue_by_name():
     outputs = [bit for _, bits in vectors for bit in bits]
     assert logic == loop.instance_nodes(inputs + outputs + ["vdd", "vss"]).split()
 
-    # every logic output but the status pins drives a port of the analog top, and every
-    # port of the analog top that is not a pin of suwquad is a node of the logic
-    status = {"locked", "cal_fail", "clock_lost"}
+    # every logic output but the status pins and the register port's read data drives a port
+    # of the analog top, and every port of the analog top that is not a pin of suwquad is a
+    # node of the logic
+    status = {"locked", "cal_fail", "clock_lost"} | {f"reg_rdata{i}" for i in range(8)}
     pins = {"ckin_p", "ckin_n", "ip", "in", "qp", "qn", "vdd", "0"}
     assert sorted(set(outputs) - status - set(analog)) == []
     assert sorted(set(analog) - pins - set(logic)) == []
