@@ -51,6 +51,7 @@ GAIN_SHARE = 0.7
 THRESHOLD_RANGE = 0.05
 THRESHOLD_STEPS = 9
 THRESHOLD_STEP = 5 * PS
+DETECTOR_STREAM = 2
 
 
 def kind(mode):
@@ -200,7 +201,8 @@ def cells(seed, sigma=sampler_offset.SIGMA_V):
     if seed is None:
         return "", "detector", "comparator"
     text = sampler_offset.inline_includes(spice.cells_text())
-    rng = np.random.default_rng(seed)
+    # a stream of its own, so that no draw repeats one that another bench takes from the same seed
+    rng = np.random.default_rng([seed, DETECTOR_STREAM])
     detector_text, detector = sampler_offset.mismatched(text, "detector", f"seed{seed}", rng, sigma)
     comparator_text, comparator = sampler_offset.mismatched(text, "comparator", f"seed{seed}", rng,
                                                             sigma)
@@ -569,7 +571,7 @@ def figure_lines(results, seeds, frequencies, sigma=sampler_offset.SIGMA_V):
         listed = f"{seeds[0]} to {seeds[-1]}"
     lines = [f"# detector_offsets: every FinFET of the detector and comparator gets its own "
              f"delvtrand at {sigma * 1e3:g} mV sigma ({sigma * 1e3:g}/sqrt(k) mV for m=k), seeds "
-             f"{listed} (numpy default_rng), detector drawn first; seedless is the cells as drawn",
+             f"{listed} (numpy default_rng of the seed and stream 2), detector drawn first; seedless is the cells as drawn",
              "# offsets are the input at which det flips less 50% of duty or 90 degrees, the same "
              "axis in both chop states; residual = (chop off + chop on) / 2"]
     for seed in (None, *seeds):

@@ -332,7 +332,7 @@ def detector_lines(response, flips):
 # rest of the logic idle; reading that register then shows busy (bit 6) and done (bit 7)
 TRIM_ADDRESS = 0x7
 TRIM_REQUEST = 0x10
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 12
 DECISIONS = 4 * 2 * DUTY_BITS + 2 * 2 * SKEW_BITS
 # cycles from the request to the end, with a spare decision's worth for every search
 SEARCH_CYCLES = (DECISIONS + 12) * (SETTLE_CYCLES + 2) + 16
@@ -530,8 +530,8 @@ def main(argv):
     try:
         library = loop.build_logic(workdir, *SETTINGS[args.corner]["4p8"], 32, 3, control=0)
         cells = {seed: draw(seed) for seed in args.seeds}
-        flips = {seed: detector_flips(workdir / f"detector_seed{seed}", args.corner, seed)
-                 for seed in args.seeds}
+        flips = {seed: detector_flips(workdir / f"detector_seed{seed}", args.corner, seed,
+                                      args.targets) for seed in args.seeds}
         tasks = [(seed, target) for target in args.targets for seed in args.seeds]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             trims = list(pool.map(
@@ -567,15 +567,15 @@ def residual_lines(flips):
     return lines
 
 
-def detector_flips(folder, corner, seed):
+def detector_flips(folder, corner, seed, targets=tuple(TARGETS)):
     """The decision points of this seed's detector and comparator at each target, in percent.
 
     The offset bench gives each mode's and chop state's offset in % of duty or in degrees; a
     quadrature mode's decision point is on the XOR's duty.
     """
     flips = {}
-    for target, hz in TARGETS.items():
-        found = detector_offsets.offsets(folder, corner, seed, hz)
+    for target in targets:
+        found = detector_offsets.offsets(folder, corner, seed, TARGETS[target])
         flips[target] = {(mode, chop): 50.0 + found[(mode, chop)] / (DEGREES_PER_PCT if mode in
                                                                       QUAD_MODES else 1.0)
                          for mode in range(6) for chop in (0, 1)}

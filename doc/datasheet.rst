@@ -88,12 +88,14 @@ The duty codes keep their new values during the skew searches, and det_sel and c
 1 afterwards, because the selector's pass gates load the outputs differently in each mode.
 
 Every decision is taken settle ckl cycles after the edge that set its code, mode and chop, so a
-calibration takes 64 times settle cycles, 512 at the reset value of 8 (0.85 us at 600 MHz). The
-comparator samples about half a cycle before the edge that reads det, which leaves 7.5 cycles,
-12.5 ns at 600 MHz. The buffer's self-bias, with a time constant near 0.8 ns, needs about 3.3 ns
-to bring the largest step of a search (16 duty codes) within a quarter of a step, and the
-detector's two RC sections settle in about 6 ns. The default thus covers the 9.3 ns needed with
-3 ns to spare at the fastest ckl. While trim_manual is set the trims take the values written
+calibration takes 64 times settle cycles, 768 at the reset value of 12 (1.28 us at 600 MHz). The
+comparator samples about half a cycle before the edge that reads det, which leaves 11.5 cycles,
+19.2 ns at 600 MHz. The detector's filter has its slow pole at 2.2 ns at tt and 3.0 ns at ss, so
+the largest step of a search (16 duty codes) takes 11 to 12 ns at tt and 14 to 16 ns at ss to come
+within a quarter of a code, and the buffer's self-bias (near 0.8 ns) settles well inside that. A
+transistor run of the detector and comparator at ss and 4.8 GHz left 0.61 codes at a settle count
+of 8, 0.22 at 10 and 0.08 at 12, which sets the reset value.
+While trim_manual is set the trims take the values written
 through 0x8, except during a calibration, whose searches drive them. The calibrated values are
 kept and return when trim_manual is cleared.
 
@@ -385,11 +387,11 @@ lock_lost.
    * - 0x8
      - trim value
      - 5:0
-     - 16, 32 or 8
+     - 16, 32 or 12
      - rw
      - a write sets the manual value of the selected trim, or the settle count; a read gives the
        selected trim's value in use, or the settle count. Duty codes use bits 4:0. The reset
-       values are 16 for a duty code, 32 for the skew and 8 for the settle count, and a settle
+       values are 16 for a duty code, 32 for the skew and 12 for the settle count, and a settle
        count of 0 acts as 1.
    * - 0x9
      - gate_cycles

@@ -50,8 +50,9 @@ part stands in ``signoff/pending``.
        ckl samples the same ripple value every time.
      - serious
      - Two RC sections of about 1 ns each.
-     - The detector has two sections (spice/detector.sp). The trim bench rows quadrature,
-       duty_low and duty_high are not built yet.
+     - The detector has two sections (spice/detector.sp), and the trim bench (benches/trim.py)
+       judges the rows quadrature, duty_low and duty_high over five seeds at 3.2 and 4.8 GHz at
+       tt, ss and ff.
    * - R5
      - A StrongARM clocked by a 6 to 15 ps pulse precharges before it regenerates, and a pick
        gate only in the sampler's path puts its zero 8.6 degrees late.
@@ -79,7 +80,9 @@ part stands in ``signoff/pending``.
      - The comparator is built with four devices a side (spice/comparator.sp). The logic runs
        each search with the chop low and high and keeps the mean (rtl/suwquad_spacing.sv), and
        the logic bench's trim cases check it around the model with offsets that differ by mode
-       and chop state. The trim bench is not built yet.
+       and chop state. The detector's offset bench (benches/detector_offsets.py) measures every
+       mode and chop state over the trim bench's seeds, and the trim bench's searches take those
+       offsets as their decision points.
    * - R8
      - The plan's 400 core-minutes would not finish on a 2-core CI machine.
      - serious
@@ -300,8 +303,9 @@ now covers it follow. Figures are schematic unless marked model.
      - One duty code for each output path (four codes) and a detector selector that reaches all
        four outputs, so that each output is trimmed on its own.
      - The logic drives four duty codes and the detector modes of all four outputs, and the logic
-       bench's trim cases check each output's duty around the model. The buffer and detector
-       cells and the trim bench are not built yet (signoff/pending, duty_low and duty_high).
+       bench's trim cases check each output's duty around the model. The buffer has a duty code
+       for each path (spice/buffer.sp), and the trim bench prints the duty of all four outputs
+       before and after trim over five seeds with ring, bank and buffer mismatch.
    * - R25
      - The quadrature trim zeroes ip against qp, but the row is defined on differential
        crossings, whose path difference the skew code does not move; ten seed pairs at tt gave
@@ -312,7 +316,8 @@ now covers it follow. Figures are schematic unless marked model.
      - The logic keeps the mean of the four skew searches in the two quadrature modes and leaves
        det_sel and chop as they were at the end, and the logic bench's trim cases check the
        quadrature of the differential crossings around the model with path differences drawn
-       on each output. The trim bench is not built yet (signoff/pending, quadrature).
+       on each output. The trim bench reads quadrature on the differential crossings, with the
+       detector loading the outputs in its last calibration state.
    * - R26
      - Gating while locked blanks 8 pulses, so the gating excursion reaches the dead zone d (0.95
        ps at tt), and 1.72 ps with a frozen code, against the deterministic jitter row of 2 ps.
@@ -371,3 +376,32 @@ now covers it follow. Figures are schematic unless marked model.
        and its two
        bench faults (starts that ngspice gave up on at 8 ps, slow draws judged at 3.5 ns) are
        mended (doc/failures.rst).
+   * - R35
+     - The Q buffer's skew code spans +-16 steps of 0.37 to 0.55 ps, which is +-6.8 degrees at
+       3.2 GHz at ff, while the ring alone gives up to 4.7 degrees there and the buffers add 1.8
+       degrees sigma.
+     - serious
+     - A sixth skew bit, with I held at mid-code 32, at the same step.
+     - The buffer deck (benches/buffer.sp) gives a reach of -11.5 / +10.7 ps at ff, -13.2 /
+       +12.3 ps at tt and -16.2 / +14.6 ps at ss, at least 12.3 degrees at 3.2 GHz, and the trim
+       bench runs 3.2 GHz at every corner.
+   * - R38
+     - Each of the four skew searches must reach its own pair's lag, not the differential
+       error. At ff and 3.2 GHz, seed 35, ip xor qp reads -13.1 degrees and in xor qn -0.2 at
+       mid-scale, both searches of the first pair end at code 63, and the kept code is 47 where
+       the model puts the zero near 49, so the trim leaves -0.73 degrees. The row would fail
+       where one pair needs about 17.7 degrees. Over the 100 ring-bench seeds the pair lag has
+       4.3 to 4.6 degrees sigma and no seed needs that much (review of the trim bench, one
+       seed run on transistors and the rest from the saved ring runs).
+     - moderate
+     - Not fixed. A mode that drives the filter from both XORs at once would search the mean of
+       the two pairs in one chopped pair of searches, and a status bit could flag a search that
+       ends at 0 or 63.
+     - signoff/pending, skew_pair_reach.
+   * - R39
+     - The settle count of 8 leaves 0.61 codes of a 16-code duty step at the comparator at ss
+       and 4.8 GHz, since the detector's slow pole is 3.0 ns there, not the 1 ns of the plan.
+     - minor
+     - A reset value of 12, which leaves 0.08 codes.
+     - The review's transistor run of the detector and comparator at ss; the trim bench's
+       searches use the reset value.

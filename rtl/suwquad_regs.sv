@@ -4,7 +4,7 @@ module suwquad_regs #(
   parameter logic [8:0] CODE_RESET = 9'd256,
   parameter logic [5:0] T0_RESET = 6'd32,
   parameter logic [2:0] DELAY_RESET = 3'd3,
-  parameter logic [5:0] SETTLE_RESET = 6'd8
+  parameter logic [5:0] SETTLE_RESET = 6'd12
 ) (
   input  logic       clk,
   input  logic       rst_n,
