@@ -661,11 +661,14 @@ Figures
    * - Divider top frequency, highest clock of a 4 GHz grid that still divides at full swing
      - tt 44 GHz, ss 28 GHz, ff 60 GHz
      - schematic, benches/div2.sp at tt, ss and ff, ``make decks``
-   * - Buffer delay, duty step, skew step at 4.8 GHz
-     - tt 61.7 ps, 0.34%, 0.43 ps; ss 80.8 ps, 0.33%, 0.55 ps; ff 48.0 ps, 0.35%, 0.37 ps
-     - schematic, benches/buffer.sp at tt, ss and ff, ``make decks``
+   * - Buffer delay, duty step and skew step about mid-scale at 4.8 GHz; skew reach from code
+       32 to codes 0 and 63; duty reach from code 16 to codes 0 and 31
+     - tt 79.1 ps, 0.36%, 0.34 ps, -13.2 / +12.3 ps, -5.7 / +5.4%; ss 103.5 ps, 0.37%,
+       0.31 ps, -16.2 / +14.6 ps, -6.1 / +5.6%; ff 61.6 ps, 0.37%, 0.34 ps, -11.5 / +10.7 ps,
+       -5.9 / +5.5%
+     - schematic, benches/buffer.sp at tt, ss and ff at 8610bab, ``make decks``
 
 The slimmer and sampler figures come from their block benches as run while the blocks were
 designed. The receiver, divider and buffer figures come from their decks as ``make decks`` runs
-them, which also runs the detector and comparator decks. CI runs the ring, blocks, loop and logic
-benches only.
+them, which also runs the detector and comparator decks. CI runs the ring, blocks, loop, trim and
+logic benches only.

@@ -877,3 +877,11 @@ Seeds off their target frequency
   The trim bench first failed any seed more than 3% from its target, and seed 5 at tt runs the
   setting nearest 4.8 GHz at 4.643 GHz, since mismatch moves the ring by up to about 4% there. A
   seed now fails only beyond 5%, and each seed's frequency is printed beside its figures.
+
+Trim bench past its time-out in the sign-off run
+  In the clean-clone sign-off run of edc9139 the trim bench ran its ten seed and target runs one
+  at a time beside the other benches and had finished 7 of them at tt after 29 minutes, when the
+  sign-off stopped it at the configuration's 30-minute time-out, so its rows failed with no
+  figure. The same bench run alone took 17.7 to 23.6 minutes of wall time at a corner. The
+  configuration now gives it 60 minutes and three runs at once; that change has not been through
+  a sign-off run.

@@ -31,6 +31,8 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Sampler decision zero after its pick, 4.8 GHz; worst offset over five seeds | 12.9 ps and 49.6 mV at tt, 16.2 ps and 57.2 mV at ss, 9.9 ps and 44.0 mV at ff (target 15 ps at ss) | schematic | sign-off run, bench blocks |
 | Cold start at 1.6, 2.0 and 2.4 GHz with 48% duty, with the parameters fitted at the corner (cold_start, at most 5 us; code_hold, no change in 10 us; static_phase, at most 5 degrees) | tt 3.14 us, 0 code changes, 0.91 degrees; ss 2.36 us, 0 code changes, 3.25 degrees; ff 2.01 us, 0 code changes, 1.61 degrees (worst over the three clocks); cold_start, code_hold and static_phase met at every corner | model | sign-off run, bench blocks |
 | Receiver, 200 mVppd at 2.4 GHz with 50 mV of common mode at 330 MHz, edge-time spread and duty distortion (design target 1 ps and 1%) | 1.89 ps and -0.46% at tt, 2.25 ps and -0.96% at ss, 2.25 ps and +0.40% at ff, at 20 to 29 uA; the 1 ps target is not met (listed, receiver_common_mode) | schematic | sign-off run, bench blocks |
+| Phase-spacing trim over seeds 1 to 5 (12 mV sigma on every FinFET of the ring, bank, buffers, detector and comparator) at the settings nearest 3.2 and 4.8 GHz, worst quadrature error and least / greatest duty of the four outputs after trim (quadrature, duty_low, duty_high), and before trim | tt 0.72 degrees, 49.67 / 50.46% (before 2.76 degrees, 47.70 / 50.06%); ss 0.79 degrees, 49.67 / 50.50% (before 2.72 degrees, 47.63 / 49.66%); ff not run to the end (listed, quadrature) | schematic, with the searches through d_cosim against each seed's measured responses | trim bench run alone before b5e693b; the sign-off run of edc9139 stopped it at its time-out (listed, ci_budget) |
+| Detector with the chop at its inputs, residual after the chop over seeds 1 to 5 at 3.2 and 4.8 GHz (design target 0.5% and 0.75 degrees) | tt +0.19% and -0.38 degrees, ss +0.30% and -0.51 degrees, ff -0.14% and -0.34 degrees | schematic | detector offset bench (benches/detector_offsets.py) of branch detector at 438315c |
 | Logic bench, 17 cases around the model with the tt parameters and the Icarus reset test | every item passed (failures 0, logic_bench met), including the 7.2 GHz target at the top of band 0; reset_unknowns 0 (logic_unknowns met) | model, RTL | sign-off run, bench logic |
 | Model closed loop from preset codes (tb/tb_loop.sv, default parameters) | 25 passed, 0 failed | model | `make test` in the same `.ci/run` |
 
@@ -44,7 +46,7 @@ Each figure names the run that made it and whether it comes from the schematic (
 | blocks, with the phase response, the model fit, the cold start and the receiver | 31.9 / 31.6 / 30.1 | 15 |
 | loop, with the phase response at the preset and the model comparison | 27.7 / 26.7 / 28.4 | 35 |
 | logic (no corners) | under 2 minutes of wall time | in the 30 below |
-| trim, 5 seeds | not built | 10 |
+| trim, 5 seeds at 3.2 and 4.8 GHz | stopped at its 30-minute time-out at every corner in the sign-off run of edc9139; 22.8 at tt and 17.0 at ss run alone | 10 |
 | power (tt), logic and flow | not built | 30 |
 | four faults on short benches | not built | 30 |
 
