@@ -974,7 +974,7 @@ module tb_logic;
   // A cold start, whose first lock starts the calibration, with buffer errors and detector
   // offsets. The case waits past the calibration to see that no second one starts.
   task automatic case_trim();
-    int  seed = 0, offset_seed = 0, duty_steps = 0, skew_steps = 0, settle = 8;
+    int  seed = 0, offset_seed = 0, duty_steps = 0, skew_steps = 0, settle = 12;
     real lock_ns, trim_ns;
     bit  finished;
     void'($value$plusargs("seed=%d", seed));
