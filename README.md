@@ -15,6 +15,8 @@ ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers -->
 
 Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit ca0ef5c, at the corners tt, ss and ff, which ended SIGNOFF OPEN (12 of 24 items of the specification passed) with every open row listed in `signoff/pending`. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there, from the margins run of ca0ef5c made after the sign-off run in the same clone. That run meets every built row at both corners: coverage 1.96 / 5.20 GHz at ss_wires and 2.18 / 8.51 GHz at ff_wires with at least 61% overlap, no dead seed, the model's frequency step within 0.1% at ss_wires and 7.0% at ff_wires, and the cold start within 2.46 us with no code change. Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
 
+The later clean-clone run of edc9139, with the per-output duty codes, the 6-bit skew, the new detector and the trim bench, took 51 min 46 s and ended SIGNOFF FAIL, because its sign-off stopped the ring and trim benches at their time-outs and its logic bench's trim cases still expected the old settle count (mended in the commit after it), and it missed model_phase_step at ff (26.13%); that run met model_frequency_step at every corner. The figures below stay those of ca0ef5c except where a row names another run.
+
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | Lock from preset codes and a phase error of 54 to 68 degrees (lock_typical at tt, lock at every corner; at most 100 ns, code held in the last 20 ns before the phase step at 45 ns) | met: tt 4.8 ns (band 3 code 301 held, parked_error_lsb -0.39), ss 18.3 ns (band 1 code 234 held, +0.18), ff 5.8 ns (band 4 code 294 held, -0.23) | schematic | sign-off run, bench loop |
