@@ -201,15 +201,10 @@ def start_run(folder, corner, settled, target_hz, cells=ringdeck.Cells(), label=
     A run that ngspice gives up on is run once more at half the step: some draws at the slow end
     stop on a vanishing step at 8 ps in the release latch's first switching.
     """
-    step = max_step_ps(target_hz)
     folder = spice.prepare(folder, corner)
-    try:
-        ringdeck.run_to_stop(folder, "start", stop_ns * NS,
-                             lambda stop: start_deck(settled, step, cells, label, stop), step)
-    except spice.SimError:
-        step = max(step // 2, 1)
-        ringdeck.run_to_stop(folder, "start", stop_ns * NS,
-                             lambda stop: start_deck(settled, step, cells, label, stop), step)
+    ringdeck.run_at_half_step(
+        folder, "start", stop_ns * NS,
+        lambda stop, step: start_deck(settled, step, cells, label, stop), max_step_ps(target_hz))
     return read_run(folder / "ring.txt")
 
 

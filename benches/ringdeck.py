@@ -196,6 +196,21 @@ def run_to_stop(folder, name, stop_s, write, step_ps=STEP_PS):
                 raise
 
 
+def run_at_half_step(folder, name, stop_s, write, step_ps):
+    """run_to_stop with write(stop, step), and once more at half the step if ngspice gives up.
+
+    Some mismatched draws stop on a vanishing step in the release latch at a ring run's usual
+    step and run through at half of it. Returns the step of the run that ended.
+    """
+    try:
+        run_to_stop(folder, name, stop_s, lambda stop: write(stop, step_ps), step_ps)
+        return step_ps
+    except spice.SimError:
+        half = max(step_ps // 2, 1)
+        run_to_stop(folder, name, stop_s, lambda stop: write(stop, half), half)
+        return half
+
+
 def read_state(path, required=SUPPLIES + ("ri_p", "ri_n")):
     """Node voltages at the last point of a binary raw file, device-internal nodes left out."""
     path = Path(path)

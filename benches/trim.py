@@ -6,7 +6,7 @@ import os
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -161,21 +161,11 @@ def max_step_ps(target_hz):
 
 def run(folder, corner, setting, target_hz, cells, schedule, stop_s, state=None, detector=True):
     """One transistor run, as (time, traces, final state)."""
-    step = max_step_ps(target_hz)
     folder = spice.prepare(folder, corner)
-    # some draws stop on a vanishing step in the release latch, as in the ring bench's start,
-    # and run through at half the step
-    try:
-        ringdeck.run_to_stop(folder, "trim", stop_s,
-                             lambda stop: trim_deck(setting, cells, schedule, stop, step, state,
-                                                          detector),
-                             step)
-    except spice.SimError:
-        step = max(step // 2, 1)
-        ringdeck.run_to_stop(folder, "trim", stop_s,
-                             lambda stop: trim_deck(setting, cells, schedule, stop, step, state,
-                                                          detector),
-                             step)
+    ringdeck.run_at_half_step(
+        folder, "trim", stop_s,
+        lambda stop, step: trim_deck(setting, cells, schedule, stop, step, state, detector),
+        max_step_ps(target_hz))
     time, traces = measure.read_wrdata(folder / "ring.txt", list(PROBES))
     return time, traces, ringdeck.read_state(folder / "state.raw")
 
@@ -303,7 +293,7 @@ def detector_lines(response, flips):
         lines.append(f"bcode_{name} code_{name} 0 v={bit_sum('duty_' + name, DUTY_BITS)}-{DUTY_MID}")
     lines.append(f"bcode_skew code_skew 0 v={bit_sum('skew', SKEW_BITS)}-{SKEW_MID}")
     edge = {}
-    for name in trim_measure.OUTPUTS:
+    for mode, name in MODES.items():
         terms_duty = [(response.duty_slope[name], f"v(code_{name})")]
         terms_edge = [(response.edge_slope[name], f"v(code_{name})")]
         if name.startswith("q"):
@@ -311,7 +301,6 @@ def detector_lines(response, flips):
             terms_edge.append((response.skew_slope[name], "v(code_skew)"))
         edge[name] = f"v(edge_{name})"
         lines.append(f"bedge_{name} edge_{name} 0 v={linear(response.edge[name], terms_edge)}")
-        mode = [m for m, n in MODES.items() if n == name][0]
         lines.append(f"bq{mode} q{mode} 0 v={linear(response.duty[name], terms_duty)}")
     for mode, (lead, lag) in QUAD_MODES.items():
         lines.append(f"bq{mode} q{mode} 0 v=50+({edge[lag]}-{edge[lead]})/{DEGREES_PER_PCT}")

@@ -73,13 +73,6 @@ def lag_deg(time, lead, lag, level, lag_level=None, most=0.5, lag_time=None):
     return float(360.0 * np.mean(delay) / period)
 
 
-def differential_quadrature_deg(time, ip, in_, qp, qn):
-    """Phase of the differential Q crossing less that of the differential I crossing, less 90."""
-    vi = np.asarray(ip) - np.asarray(in_)
-    vq = np.asarray(qp) - np.asarray(qn)
-    return lag_deg(time, vi, vq, 0.0) - 90.0
-
-
 def outputs(time, traces, start, stop, level):
     """Every figure of the four outputs over whole cycles from start to stop.
 
