@@ -885,3 +885,14 @@ Trim bench past its time-out in the sign-off run
   figure. The same bench run alone took 17.7 to 23.6 minutes of wall time at a corner. The
   configuration now gives it 60 minutes and three runs at once; that change has not been through
   a sign-off run.
+
+Settle count short of the detector's slow pole
+  The calibration first waited 8 ckl cycles a decision, on the plan's 6 ns for the detector's
+  filter. The filter's slow pole is 2.2 ns at tt and 3.0 ns at ss, and a transistor run of the
+  detector and comparator at ss and 4.8 GHz left 0.61 codes of a 16-code duty step at the
+  comparator after 8 cycles, 0.22 after 10 and 0.08 after 12. The reset value is now 12.
+
+Logic bench trim cases on the old settle count
+  The clean-clone run of edc9139 failed 8 of the logic bench's trim cases, which still expected a
+  calibration of 64 times 8 ckl cycles after the reset value had become 12. The cases now expect
+  64 times the reset value, and the logic bench passes.
