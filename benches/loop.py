@@ -100,6 +100,7 @@ STOP_NS = 85.0
 PHASE_STEP_SHARE = 1.0 / 16.0
 PERIOD_CHANGE = -0.002
 WINDOW_CYCLES = 16
+ALIGN_RUNS = 3
 
 
 def clock_edges(stop_ns, clock_start_ps, duty=0.5, steps=None):
@@ -744,6 +745,36 @@ def model_start(state, entries, first_crossing):
     return step_response.free_position(state["free_ring"], first_crossing + latency)
 
 
+def align_gating(run, transistor_gating, forwarded_period, runs=ALIGN_RUNS):
+    """The model run whose gating falls closest to the transistor run's, as (shift, trace,
+    gating).
+
+    run(shift, name) runs the model with its start delayed by shift forwarded cycles and returns
+    its trace and gating phase. A later start does not always move the model's gating by as
+    many cycles, so the shift is corrected from each run's own offset, up to runs times.
+    """
+    shift = 0
+    trace, gating = run(shift, "first")
+    if gating is None or transistor_gating is None:
+        return shift, trace, gating
+    cycles = max(1, int(round(gating[1] / forwarded_period)))
+    offset = step_response.gating_offset(transistor_gating[0], gating[0], gating[1])
+    best = (abs(offset), shift, trace, gating)
+    for attempt in range(runs):
+        more = step_response.start_shift(transistor_gating[0], gating[0], forwarded_period,
+                                         gating[1])
+        if not more:
+            break
+        shift = (shift + more) % cycles
+        trace, gating = run(shift, "aligned" if attempt == 0 else f"aligned{attempt + 1}")
+        if gating is None:
+            break
+        offset = step_response.gating_offset(transistor_gating[0], gating[0], gating[1])
+        if abs(offset) < best[0]:
+            best = (abs(offset), shift, trace, gating)
+    return best[1:]
+
+
 def model_steps(binary, folder, edges, state, params, steps, stop_ns, start_deg):
     """The model on the transistor run's clock, its gating moved onto the transistor run's.
 
@@ -758,17 +789,14 @@ def model_steps(binary, folder, edges, state, params, steps, stop_ns, start_deg)
     at = steps[0] * 1e-9
     span = 4 * WINDOW_CYCLES / FORWARDED_HZ
     half = 0.5 / FORWARDED_HZ
-    trace = step_response.run_model(binary, folder / "first", crossings, settings, params,
-                                     stop_ns * 1e-9)
-    gating = step_response.gating_phase(trace["kick"][:, 0], at, span, half)
-    shift = 0
-    if gating is not None and state["gating"] is not None:
-        shift = step_response.start_shift(state["gating"][0], gating[0], 2 * half, gating[1])
-    if shift:
+
+    def run(shift, name):
         settings["start_cycles"] = missed + shift
-        trace = step_response.run_model(binary, folder / "aligned", crossings, settings, params,
+        trace = step_response.run_model(binary, folder / name, crossings, settings, params,
                                          stop_ns * 1e-9)
-        gating = step_response.gating_phase(trace["kick"][:, 0], at, span, half)
+        return trace, step_response.gating_phase(trace["kick"][:, 0], at, span, half)
+
+    shift, trace, gating = align_gating(run, state["gating"], 2 * half)
     figures = step_figures(trace["ip"][:, 0], crossings, steps, stop_ns,
                            step_response.trace_rises(trace["skip"]))
     code, offset, delay, locked = step_response.state_at(trace["state"], at)

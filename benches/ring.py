@@ -101,8 +101,6 @@ def main(argv):
     workdir = Path(args.dir or spice.ROOT / "build" / "ring" / args.corner).resolve()
     seeds = tuple(range(1, args.start_seeds + 1))
 
-    # the loop bench's transistor run is the longest path of a sign-off run
-    os.nice(5)
     ring = ringdeck.Ring(workdir, args.corner)
     if args.start_only:
         try:

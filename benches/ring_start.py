@@ -198,11 +198,11 @@ def start_run(folder, corner, settled, target_hz, cells=ringdeck.Cells(), label=
               stop_ns=RUN_NS):
     """One run from the preset with the supplies of the settled run, as (time, signals).
 
-    A run that ngspice gives up on is run once more at half the step: some draws at the slow end
+    A run that ngspice gives up on is run again at smaller steps: some draws at the slow end
     stop on a vanishing step at 8 ps in the release latch's first switching.
     """
     folder = spice.prepare(folder, corner)
-    ringdeck.run_at_half_step(
+    ringdeck.run_at_smaller_steps(
         folder, "start", stop_ns * NS,
         lambda stop, step: start_deck(settled, step, cells, label, stop), max_step_ps(target_hz))
     return read_run(folder / "ring.txt")

@@ -196,19 +196,22 @@ def run_to_stop(folder, name, stop_s, write, step_ps=STEP_PS):
                 raise
 
 
-def run_at_half_step(folder, name, stop_s, write, step_ps):
-    """run_to_stop with write(stop, step), and once more at half the step if ngspice gives up.
+def run_at_smaller_steps(folder, name, stop_s, write, step_ps):
+    """run_to_stop with write(stop, step), and again at a half and a third of the step while
+    ngspice gives up.
 
     Some mismatched draws stop on a vanishing step in the release latch at a ring run's usual
-    step and run through at half of it. Returns the step of the run that ended.
+    step. Most run through at half of it; one trim draw at ff (seed 4 at 3.2 GHz) also stops at
+    half and needs a third. Returns the step of the run that ended.
     """
-    try:
-        run_to_stop(folder, name, stop_s, lambda stop: write(stop, step_ps), step_ps)
-        return step_ps
-    except spice.SimError:
-        half = max(step_ps // 2, 1)
-        run_to_stop(folder, name, stop_s, lambda stop: write(stop, half), half)
-        return half
+    steps = [step_ps] + [max(step_ps // divisor, 1) for divisor in (2, 3)]
+    for index, step in enumerate(steps):
+        try:
+            run_to_stop(folder, name, stop_s, lambda stop: write(stop, step), step)
+            return step
+        except spice.SimError:
+            if index == len(steps) - 1:
+                raise
 
 
 def read_state(path, required=SUPPLIES + ("ri_p", "ri_n")):

@@ -35,6 +35,7 @@ SETTINGS = {
 }
 TARGETS = {"4p8": 4.8e9, "3p2": 3.2e9}
 MAX_OFF = 0.05
+NICE = 5
 
 DUTY_BITS, SKEW_BITS = 5, 6
 DUTY_MID, SKEW_MID = 16, 32
@@ -162,7 +163,7 @@ def max_step_ps(target_hz):
 def run(folder, corner, setting, target_hz, cells, schedule, stop_s, state=None, detector=True):
     """One transistor run, as (time, traces, final state)."""
     folder = spice.prepare(folder, corner)
-    ringdeck.run_at_half_step(
+    ringdeck.run_at_smaller_steps(
         folder, "trim", stop_s,
         lambda stop, step: trim_deck(setting, cells, schedule, stop, step, state, detector),
         max_step_ps(target_hz))
@@ -515,14 +516,20 @@ def main(argv):
                    or spice.ROOT / "build" / "trim" / args.corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     started = clock.time()
+
+    # the ring bench has a short time-out and the loop bench the longest run, so this bench
+    # takes what their runs leave
+    os.nice(NICE)
+
     import loop
     try:
         library = loop.build_logic(workdir, *SETTINGS[args.corner]["4p8"], 32, 3, control=0)
         cells = {seed: draw(seed) for seed in args.seeds}
-        flips = {seed: detector_flips(workdir / f"detector_seed{seed}", args.corner, seed,
-                                      args.targets) for seed in args.seeds}
         tasks = [(seed, target) for target in args.targets for seed in args.seeds]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            flips = dict(zip(args.seeds, pool.map(
+                lambda seed: detector_flips(workdir / f"detector_seed{seed}", args.corner, seed,
+                                            args.targets), args.seeds)))
             trims = list(pool.map(
                 lambda task: trim_one(workdir, args.corner, library, task[0], task[1],
                                       cells[task[0]], flips[task[0]][task[1]]), tasks))

@@ -628,6 +628,46 @@ def test_gating_phase_and_the_model_start_shift():
         0.0, abs=1e-15)
 
 
+def gated_model_runs(moves, transistor_phase, first_offset_cycles, gating_period=20 * PERIOD):
+    """A model run whose gating moves by moves[shift] cycles for a start delayed by shift."""
+    runs = []
+
+    def run(shift, name):
+        runs.append((shift, name))
+        cycles = first_offset_cycles - moves.get(shift, 0)
+        return f"trace{shift}", ((transistor_phase + cycles * PERIOD) % gating_period,
+                                 gating_period)
+    return run, runs
+
+
+def test_the_model_start_is_corrected_until_its_gating_falls_on_the_transistors():
+    # a start 16 cycles later moves the gating by 20, one 12 cycles later by 16
+    run, runs = gated_model_runs({0: 0, 16: 20, 12: 16}, 1 * NS, 16)
+    shift, trace, gating = loop.align_gating(run, (1 * NS, 20 * PERIOD), PERIOD)
+    assert (shift, trace) == (12, "trace12")
+    assert runs == [(0, "first"), (16, "aligned"), (12, "aligned2")]
+    assert step_response.gating_offset(1 * NS, gating[0], gating[1]) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_the_closest_model_run_is_kept_when_the_corrections_do_not_meet():
+    # the closest run comes first in one case and second in the other
+    for moves, expected in (({0: 0, 16: 15, 17: 11}, 16), ({0: 0, 16: 11, 1: 17}, 1)):
+        run, runs = gated_model_runs(moves, 1 * NS, 16)
+        shift, trace, _ = loop.align_gating(run, (1 * NS, 20 * PERIOD), PERIOD)
+        assert (shift, trace) == (expected, f"trace{expected}")
+        assert len(runs) <= 1 + loop.ALIGN_RUNS
+
+
+def test_an_ungated_model_run_is_kept_without_a_shift():
+    runs = []
+
+    def run(shift, name):
+        runs.append(shift)
+        return "ungated", None
+    assert loop.align_gating(run, (1 * NS, 20 * PERIOD), PERIOD) == (0, "ungated", None)
+    assert runs == [0]
+
+
 def test_gating_phase_without_gaps_is_none():
     half = PERIOD / 2
     assert step_response.gating_phase(50 * NS + half * np.arange(200), 90 * NS, 27 * NS, half) is None

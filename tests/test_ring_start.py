@@ -427,7 +427,7 @@ def test_a_live_seed_that_cannot_be_measured_fails(tmp_path, monkeypatch):
                               seeds=(1,))
 
 
-def test_a_run_that_ngspice_gives_up_on_runs_once_more_at_half_the_step(tmp_path, monkeypatch):
+def test_a_run_that_ngspice_gives_up_on_runs_again_at_a_half_and_a_third_of_the_step(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "prepare", lambda folder, corner: Path(folder))
     steps = []
 
@@ -443,6 +443,18 @@ def test_a_run_that_ngspice_gives_up_on_runs_once_more_at_half_the_step(tmp_path
 
     steps.clear()
 
+    def fails_twice(folder, name, stop_s, write, step_ps):
+        steps.append(step_ps)
+        if len(steps) < 3:
+            raise spice.SimError("timestep too small")
+        write_wrdata(Path(folder) / "ring.txt", *ring_wave())
+
+    monkeypatch.setattr(ringdeck, "run_to_stop", fails_twice)
+    ring_start.start_run(tmp_path, "tt", settled(), 3.2 * GHZ)
+    assert steps == [6, 3, 2]
+
+    steps.clear()
+
     def always_fails(folder, name, stop_s, write, step_ps):
         steps.append(step_ps)
         raise spice.SimError("timestep too small")
@@ -450,4 +462,4 @@ def test_a_run_that_ngspice_gives_up_on_runs_once_more_at_half_the_step(tmp_path
     monkeypatch.setattr(ringdeck, "run_to_stop", always_fails)
     with pytest.raises(spice.SimError):
         ring_start.start_run(tmp_path, "tt", settled(), 4.8 * GHZ)
-    assert steps == [4, 2]
+    assert steps == [4, 2, 1]
