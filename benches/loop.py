@@ -881,12 +881,11 @@ def main(argv):
         deck.write_text(loop_deck(args.stop_ns, clock_start_ps, rx_ic, supplies, steps=steps))
         text = spice.run(deck, run_dir)
 
-        # ngspice's own analysis time, because the side runs end during this one and the
-        # children's rusage would count them too
+        # ngspice's analysis time is elapsed time, so the processor time is the run's own
         stats = {line.split("=")[0].strip(): line.split("=")[1].strip()
                  for line in text.splitlines() if "=" in line and "Transient" in line}
         points = float(stats.get("Transient timepoints", "nan"))
-        loop_cpu = float(stats.get("Transient analysis time", "nan"))
+        loop_cpu = spice.CORE_SECONDS.get("loop", float("nan"))
 
         vdd = spice.corner_value(run_dir, "vdd")
         path = run_dir / "loop.txt"
