@@ -26,9 +26,10 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = spice.ROOT
 TARGET_HZ = 4.8e9
-FORWARDED_MHZ = (1600, 2000, 2400)
+FORWARDED_MHZ = tuple(range(1600, 2401, 50))
 DUTY = 0.48
 HOLD_NS = 10000
+COLD_JOBS = 3
 
 # the loop bench's transistor run is the longest single run of a sign-off run, so this bench takes
 # the cores that the loop runs leave idle
@@ -287,17 +288,28 @@ def cold_result(text):
     return found
 
 
+def nearest_response(mhz, names=model_fit.FREQUENCIES):
+    """The measured phase response nearest the ring's frequency, twice the forwarded clock, on a
+    log scale, since the lock range scales with the ring's own speed."""
+    return min(names, key=lambda name: abs(np.log(2 * mhz / names[name])))
+
+
 def cold_start(workdir, params, figures):
-    """Every forwarded clock runs and prints what it can before a missing figure fails."""
+    """Every forwarded clock runs and prints what it can before a missing figure fails.
+
+    params maps each phase response's name to its parameter file.
+    """
     binary = build_testbench(workdir)
 
     def simulate(mhz):
         command = [str(binary), "+case=cold", f"+forwarded_mhz={mhz}", f"+duty={DUTY}",
-                   f"+hold_ns={HOLD_NS}", f"+model_params={params}"]
+                   f"+hold_ns={HOLD_NS}", f"+model_params={params[nearest_response(mhz)]}"]
         return subprocess.run(command, capture_output=True, text=True, cwd=binary.parent)
 
-    with ThreadPoolExecutor(max_workers=len(FORWARDED_MHZ)) as pool:
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=COLD_JOBS) as pool:
         runs = dict(zip(FORWARDED_MHZ, pool.map(simulate, FORWARDED_MHZ)))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     results, errors = {}, []
     for mhz in FORWARDED_MHZ:
         run = runs[mhz]
@@ -314,25 +326,41 @@ def cold_start(workdir, params, figures):
         figures.add(f"code_changes_{mhz}", results[mhz]["code_changes"])
         figures.add(f"static_phase_deg_{mhz}", results[mhz]["static_phase_deg"])
         figures.add(f"cold_pass_{mhz}", int(results[mhz]["pass"]))
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures.add("cold_clocks", len(FORWARDED_MHZ))
+    figures.add("cold_core_minutes", seconds / 60, 3)
     if errors:
         raise BenchError("; ".join(errors))
+    unlocked = [mhz for mhz, found in results.items() if not found["locked"]]
+    if unlocked:
+        figures.echo(f"# never locked at {', '.join(f'{mhz} MHz' for mhz in unlocked)}, so "
+                     f"cold_start, code_changes and static_phase_deg have no figure")
     for name, value in cold_summary(results).items():
         figures.add(name, value)
 
 
 def cold_summary(results):
-    """The worst of every figure over the forwarded clocks.
+    """The worst of every figure over the forwarded clocks, each with the clock that gave it.
 
     A clock that never locked leaves every row without a figure, so the rows fail unjudged
-    rather than on the clocks that did lock.
+    rather than on the clocks that did lock. Of equal figures the lowest clock is named.
     """
     if not results:
         raise BenchError("no cold-start results")
     if not all(r["locked"] for r in results.values()):
         return {}
-    return {"cold_start_us": max(r["cold_start_ns"] for r in results.values()) / 1e3,
-            "code_changes": max(r["code_changes"] for r in results.values()),
-            "static_phase_deg": max(abs(r["static_phase_deg"]) for r in results.values())}
+    clocks = sorted(results)
+
+    def worst(key):
+        mhz = max(clocks, key=lambda clock: (key(results[clock]), -clock))
+        return key(results[mhz]), mhz
+
+    start, start_mhz = worst(lambda r: r["cold_start_ns"])
+    changes, changes_mhz = worst(lambda r: r["code_changes"])
+    phase, phase_mhz = worst(lambda r: abs(r["static_phase_deg"]))
+    return {"cold_start_us": start / 1e3, "cold_start_worst_mhz": start_mhz,
+            "code_changes": changes, "code_changes_worst_mhz": changes_mhz,
+            "static_phase_deg": phase, "static_phase_worst_mhz": phase_mhz}
 
 
 def main(argv):
@@ -344,6 +372,7 @@ def main(argv):
     workdir.mkdir(parents=True, exist_ok=True)
     figures = Figures(workdir / "figures.txt")
     params = workdir / "model_params.txt"
+    params_low = workdir / "model_params_3g2.txt"
     command = f"python3 benches/blocks.py --corner {args.corner} --dir {args.dir or workdir}"
 
     os.nice(NICE)
@@ -393,7 +422,10 @@ def main(argv):
         try:
             fitted = model_fit.fit(model_fit.read_figures([figures.path]), workdir, "4g8")
             model_fit.write(params, fitted, args.corner, "4g8", command)
-            cold_start(workdir, params, figures)
+            # the slow half of the range runs with the response measured at 3.2 GHz
+            fitted = model_fit.fit(model_fit.read_figures([figures.path]), workdir, "3g2")
+            model_fit.write(params_low, fitted, args.corner, "3g2", command)
+            cold_start(workdir, {"4g8": params, "3g2": params_low}, figures)
         except (BenchError, model_fit.FitError, OSError) as error:
             failed.append("model")
             print(f"blocks: model: {error}", file=sys.stderr)

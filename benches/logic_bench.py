@@ -18,6 +18,7 @@ TOOLS = ("make", "verilator", "iverilog", "vvp")
 COLD_HOLD = ["+hold_ns=10000"]
 SHORT_HOLD = ["+hold_ns=2000"]
 DRIFT = ["+drift_ns=10000", "+settle_ns=2000", *SHORT_HOLD]
+RANGE_MHZ = (1615, 1690, 1740, 1830, 1905, 1985, 2070, 2135, 2215, 2290, 2365)
 
 CASES = {
     "cold_1600_50": ["+case=cold", "+forwarded_mhz=1600", "+duty=0.50", *COLD_HOLD],
@@ -26,6 +27,9 @@ CASES = {
     "cold_2000_48": ["+case=cold", "+forwarded_mhz=2000", "+duty=0.48", *COLD_HOLD],
     "cold_2400_50": ["+case=cold", "+forwarded_mhz=2400", "+duty=0.50", *COLD_HOLD],
     "cold_2400_48": ["+case=cold", "+forwarded_mhz=2400", "+duty=0.48", *COLD_HOLD],
+    # clocks off the blocks bench's 50 MHz grid
+    **{f"cold_range_{mhz}": ["+case=cold", f"+forwarded_mhz={mhz}", "+duty=0.48", *COLD_HOLD]
+       for mhz in RANGE_MHZ},
     "band0_top": ["+case=target", "+band=0", "+code=480", *SHORT_HOLD],
     "band4_above": ["+case=target", "+band=4", "+code=256", "+scale=1.025", *SHORT_HOLD],
     "band4_below": ["+case=target", "+band=4", "+code=256", "+scale=0.975", *SHORT_HOLD],
@@ -37,6 +41,9 @@ CASES = {
     "drift_up": ["+case=drift", "+forwarded_mhz=2000", "+drift_ppm=2500", *DRIFT],
     "drift_down": ["+case=drift", "+forwarded_mhz=2000", "+drift_ppm=-2500", *DRIFT],
     "lock_loss": ["+case=lock_loss", "+forwarded_mhz=2000", "+step_pct=3", *SHORT_HOLD],
+    # a locked loop pushed beyond its lock range, as a supply step pushes the ring
+    "lock_step_up": ["+case=lock_loss", "+forwarded_mhz=2400", "+step_pct=1.5", *SHORT_HOLD],
+    "lock_step_down": ["+case=lock_loss", "+forwarded_mhz=2400", "+step_pct=-1.5", *SHORT_HOLD],
     "slip": ["+case=slip", "+forwarded_mhz=2400", "+settle_ns=1000", *SHORT_HOLD],
     # phase-spacing calibration after the first lock, buffer errors from fixed seeds
     "trim_2400_seed1": ["+case=trim", "+forwarded_mhz=2400", "+seed=1"],
@@ -108,6 +115,23 @@ def parse_case_log(text, case):
     if verdict == "pass" and reason:
         raise BenchError(f"case {case}: garbled closing line")
     return verdict == "pass", reason or ""
+
+
+STEP_LINES = ("flag_ns", "relock_ns")
+
+
+def parse_step_times(text, case):
+    """Times to the flag and to the new lock from a lock-loss case, -1 where it never came."""
+    found = {}
+    for name in STEP_LINES:
+        values = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(values) != 1:
+            raise BenchError(f"case {case}: {name} printed {len(values)} times, 1 expected")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise BenchError(f"case {case}: {name} = {values[0]} is not a number") from None
+    return found
 
 
 RESET_COUNT = re.compile(r"^(\d+) passed, (\d+) failed$")
@@ -247,6 +271,15 @@ def main(argv=None):
 
     for name, (passed, reason) in results.items():
         print(f"{name} passed" if passed else f"{name} missed: {printable(reason)}")
+    try:
+        for name in results:
+            if "+case=lock_loss" in selected[name]:
+                text = (folder / f"case_{name}.log").read_text()
+                for figure, value in parse_step_times(text, name).items():
+                    print(f"{name}_{figure} = {value:.1f}")
+    except (BenchError, OSError) as error:
+        print(f"logic bench error: {error}", file=sys.stderr)
+        return 1
     print("reset test passed" if reset_passed else "reset test failed")
     for line in figures(results, reset_passed, unknowns):
         print(line)

@@ -182,14 +182,17 @@ module suwquad_logic #(
   end
 
   // cold-start sequence and lock monitor
-  logic cold_run, track_start, cold_track, cold_locked;
+  logic       cold_run, track_start, cold_track, cold_locked, track_beat;
+  logic       correct, correct_faster;
+  logic [5:0] correct_size;
 
   suwquad_sequencer sequencer (
     .clk(ckl), .rst_n(engines_rst_n), .restart_enable, .clock_lost(lost), .t0_done, .cal_done,
-    .cal_fail, .zero_settled(settled), .track_locked, .end_code, .count_done, .count,
+    .cal_fail, .zero_settled(settled), .track_locked, .end_code, .beat(track_beat), .count_done,
+    .count,
     .run(cold_run), .t0_start, .cal_start, .track_start, .track_enable(cold_track),
     .count_start(monitor_count_start), .count_window(monitor_window), .locked(cold_locked),
-    .lock_lost, .phase
+    .lock_lost, .correct, .correct_faster, .correct_size, .phase
   );
 
   // codes in use, from the search until tracking starts
@@ -208,7 +211,7 @@ module suwquad_logic #(
   assign code_in_use = (cold && track_load) ? cal_code : code;
 
   // zero loop and tracking filter, both held at their start while loading
-  logic zero_sample, zero_late, code_step, track_skip;
+  logic zero_sample, zero_late, code_step, track_skip, track_gating;
 
   suwquad_zero #(.DELAY_RESET(DELAY_RESET), .DELAY_LATER(DELAY_LATER)) zero_loop (
     .clk(ckl), .rst_n(reset_n),
@@ -231,9 +234,10 @@ module suwquad_logic #(
     .load(track_load), .preset(track_preset), .from_preset(!cold), .run(track_run),
     .enable(track_enable), .settled(zero_ready), .following, .bb, .qpol, .t0(t0_in_use),
     .zero_next, .probe, .margin, .lock_probe, .lock_margin, .lock_half, .pull_period,
-    .lock_period, .gate_cycles, .relock, .zero_sample,
-    .zero_late, .reach_low, .reach_high, .code_step, .skip(track_skip),
-    .offset(track_offset), .code, .locked(track_locked), .frozen, .end_code
+    .lock_period, .gate_cycles, .relock, .correct(cold && correct), .correct_faster,
+    .correct_size, .zero_sample, .zero_late, .reach_low, .reach_high, .code_step,
+    .skip(track_skip), .offset(track_offset), .code, .locked(track_gating), .qualified(track_locked),
+    .frozen, .end_code, .beat(track_beat)
   );
 
   // code decode
@@ -324,6 +328,6 @@ module suwquad_logic #(
 
   // standby still to come
   logic unused;
-  assign unused = ^{standby, count_busy, cal_busy, cal_last_count};
+  assign unused = ^{standby, count_busy, cal_busy, cal_last_count, track_gating};
 
 endmodule

@@ -15,6 +15,7 @@ module suwquad_sequencer #(
   input  logic                  zero_settled,
   input  logic                  track_locked,
   input  logic                  end_code,
+  input  logic                  beat,
   input  logic                  count_done,
   input  logic [COUNT_BITS-1:0] count,
   output logic                  run,
@@ -26,6 +27,9 @@ module suwquad_sequencer #(
   output logic [7:0]            count_window,
   output logic                  locked,
   output logic                  lock_lost,
+  output logic                  correct,
+  output logic                  correct_faster,
+  output logic [5:0]            correct_size,
   output logic [2:0]            phase
 );
 
@@ -42,6 +46,7 @@ module suwquad_sequencer #(
   logic                  launch;
   logic                  t0_start_next, cal_start_next, track_start_next, count_start_next;
   logic                  locked_next, lock_lost_next;
+  logic                  correct_next;
 
   // clock_lost comes from the ckr domain
   logic [2:0] lost_sync;
@@ -76,6 +81,13 @@ module suwquad_sequencer #(
   assign window_good = (error <= COUNT_BITS'(1));
   assign window_bad = (error > COUNT_BITS'(2));
 
+  // A locked ring counts 8W within one, so a window off by two or more has slipped. The code is
+  // then stepped by the error, one LSB a count, which undershoots because the pulled ring beats
+  // slower than it runs free.
+  logic window_slipped;
+
+  assign window_slipped = (error >= COUNT_BITS'(2));
+
   always_comb begin
     state_next = state;
     timer_next = timer;
@@ -88,6 +100,7 @@ module suwquad_sequencer #(
     count_start_next = 1'b0;
     locked_next = locked;
     lock_lost_next = 1'b0;
+    correct_next = 1'b0;
 
     case (state)
       // bias and ring settle with the codes at their reset values
@@ -141,6 +154,7 @@ module suwquad_sequencer #(
             good_next = 2'd0;
           else if (good != 2'd2)
             good_next = good + 1'b1;
+          correct_next = (state == LOCKED) ? window_bad : window_slipped;
           if (state == LOCKED) begin
             window_open_next = 1'b0;
             timer_next = TIMER_BITS'(MONITOR_GAP);
@@ -148,6 +162,9 @@ module suwquad_sequencer #(
             count_start_next = 1'b1;
           end
         end
+
+        if (beat)
+          good_next = 2'd0;
 
         if (!window_open) begin
           timer_next = timer - 1'b1;
@@ -162,17 +179,20 @@ module suwquad_sequencer #(
           locked_next = 1'b1;
         end
 
+        // A beating ring or a slipped window returns tracking to pull-in, where the count steps
+        // bring the code back. The search runs again only when the code has reached an end or
+        // the clock was lost, and only when the register allows it.
         if (lost_event || end_event || state == LOCKED && good_next == 2'd0) begin
           locked_next = 1'b0;
           lock_lost_next = 1'b1;
           good_next = 2'd0;
-          if (restart_enable) begin
+          state_next = TRACK;
+          if (restart_enable && (lost_event || end_event)) begin
             state_next = CALIBRATE;
             cal_start_next = 1'b1;
             count_start_next = 1'b0;
             window_open_next = 1'b0;
-          end else begin
-            state_next = TRACK;
+            correct_next = 1'b0;
           end
         end
       end
@@ -196,6 +216,7 @@ module suwquad_sequencer #(
       count_start <= 1'b0;
       locked <= 1'b0;
       lock_lost <= 1'b0;
+      correct <= 1'b0;
     end else begin
       state <= state_next;
       timer <= timer_next;
@@ -210,10 +231,13 @@ module suwquad_sequencer #(
       count_start <= count_start_next | launch;
       locked <= locked_next;
       lock_lost <= lock_lost_next;
+      correct <= correct_next;
     end
   end
 
   assign track_enable = (state == TRACK) || (state == LOCKED);
+  assign correct_faster = (count > TARGET);
+  assign correct_size = (error > COUNT_BITS'(63)) ? 6'd63 : 6'(error);
   assign count_window = MONITOR_WINDOW;
   assign phase = state;
 

@@ -5,6 +5,7 @@ module suwquad_track #(
   parameter int LOCK_PAIRS = 16,
   parameter int RELEASE_PAIRS = 16,
   parameter int REVERSAL_CYCLES = 1024,
+  parameter int BEAT_CYCLES = 512,
   parameter logic QPOL_RISING = 1'b0,
   parameter logic BB_ABOVE = 1'b1,
   parameter logic CODE_FASTER = 1'b1,
@@ -34,6 +35,9 @@ module suwquad_track #(
   input  logic [3:0]        lock_period,
   input  logic [2:0]        gate_cycles,
   input  logic [2:0]        relock,
+  input  logic              correct,
+  input  logic              correct_faster,
+  input  logic [5:0]        correct_size,
   output logic              zero_sample,
   output logic              zero_late,
   output logic signed [6:0] reach_low,
@@ -43,13 +47,16 @@ module suwquad_track #(
   output logic [5:0]        offset,
   output logic [8:0]        code,
   output logic              locked,
+  output logic              qualified,
   output logic              frozen,
-  output logic              end_code
+  output logic              end_code,
+  output logic              beat
 );
 
   localparam int PAIR_BITS = 5;
   localparam int BLANK_BITS = $clog2(BLANK_CYCLES + 1);
   localparam int SINCE_BITS = $clog2(REVERSAL_CYCLES + 1);
+  localparam int FLIP_BITS = $clog2(BEAT_CYCLES + 1);
 
   // decision in flight
   logic flight, rising, probe_high;
@@ -73,6 +80,10 @@ module suwquad_track #(
   logic                  last_up, last_up_next;
   logic [8:0]            code_next;
   logic                  locked_next, frozen_next, end_code_next;
+  logic [FLIP_BITS-1:0]  since_flip, since_flip_next;
+  logic                  qualified_next, released, released_next;
+  logic [PAIR_BITS-1:0]  votes_up, votes_up_next, votes_down, votes_down_next;
+  logic [PAIR_BITS-1:0]  window_pairs, window_pairs_next;
 
   // classification of the decision just read
   logic rising_now, usable, late, gated_sample;
@@ -92,11 +103,29 @@ module suwquad_track #(
   assign reach_high = (rising_now == TRIM_RISING_EARLIER) ? 7'(t0) : 7'sd63 - 7'(t0);
   assign reach_low = (rising_now == TRIM_RISING_EARLIER) ? 7'(t0) - 7'sd63 : -7'(t0);
   assign tracking = run && enable && settled && !load;
+
+  // A locked ring keeps its crossing, and one slip changes it once. A second change within
+  // BEAT_CYCLES means the ring beats against the injection, so the decisions say nothing of the
+  // frequency error and tracking drops back to pull-in.
+  logic flip;
+
+  assign flip = flight && (rising_now != rising) && run && !load;
+  assign beat = flip && (since_flip < FLIP_BITS'(BEAT_CYCLES));
+  assign since_flip_next = (load || !run) ? FLIP_BITS'(BEAT_CYCLES)
+                         : flip ? '0
+                         : (since_flip == FLIP_BITS'(BEAT_CYCLES)) ? since_flip : since_flip + 1'b1;
+
+  // count step, the window's error towards the injection
+  logic       correct_up;
+  logic [9:0] corrected;
+
+  assign correct_up = (correct_faster != CODE_FASTER);
+  assign corrected = correct_up ? 10'(code) + 10'(correct_size) : 10'(code) - 10'(correct_size);
   assign gated_sample = tracking && usable && gated && skipped && (blank == '0) && !following;
 
   // pair classification
-  logic       pair_done, agree, up, same_run, request, reversal;
-  logic [4:0] needed;
+  logic       pair_done, agree, up, same_run, request, reversal, inside_done;
+  logic [4:0] needed, votes;
 
   assign pair_done = gated_sample && !probe_high && first_valid;
   assign agree = (first_late == late);
@@ -105,8 +134,25 @@ module suwquad_track #(
   // A start from preset codes steps at the locked count from the first pair, because its code was
   // calibrated before and four pairs at the pull-in pace let a small over-read move it.
   assign needed = frozen ? 5'(RELEASE_PAIRS)
-                : (locked || from_preset) ? 5'(HOLD_PAIRS) : 5'(PULL_PAIRS);
-  assign request = pair_done && agree && (same_run ? run_count + 5'd1 : 5'd1) >= needed;
+                : (qualified || from_preset) ? 5'(HOLD_PAIRS) : 5'(PULL_PAIRS);
+  // Before lock a cold start, and a preset start once on the locked gating, judges its code
+  // over windows of LOCK_PAIRS pairs. PULL_PAIRS pairs
+  // that agree on a direction anywhere in a window step the code, and a window without a step is
+  // inside the zone. Runs of split pairs left a code near the zone's edge with neither a step nor
+  // lock for microseconds. A frozen code is released the same way once, so that of two codes
+  // about a carry the one that the locked zone holds is kept. After that it needs RELEASE_PAIRS
+  // in a row, because then neither code is inside the zone and the two would alternate.
+  logic windowed, voting;
+
+  assign windowed = !qualified && (!from_preset || locked);
+  assign voting = windowed && (!frozen || !released);
+  assign votes = up ? votes_up : votes_down;
+  assign request = pair_done && agree
+                   && (voting ? votes + 5'd1 >= 5'(PULL_PAIRS)
+                              : (same_run ? run_count + 5'd1 : 5'd1) >= needed);
+  assign inside_done = windowed
+                       ? pair_done && !request && window_pairs + 1'b1 >= PAIR_BITS'(LOCK_PAIRS)
+                       : pair_done && !agree && inside_count + 1'b1 >= PAIR_BITS'(LOCK_PAIRS);
   // A reversal freezes the code in pull-in too, because where one step is wider than the zone the
   // code would otherwise hunt and never qualify for lock.
   assign reversal = stepped && (last_up != up) && (since_step < SINCE_BITS'(REVERSAL_CYCLES));
@@ -123,8 +169,13 @@ module suwquad_track #(
     last_up_next = last_up;
     code_next = code;
     locked_next = locked;
+    qualified_next = qualified;
+    released_next = released;
     frozen_next = frozen;
     end_code_next = end_code;
+    votes_up_next = votes_up;
+    votes_down_next = votes_down;
+    window_pairs_next = window_pairs;
 
     if (load) begin
       code_next = preset;
@@ -134,13 +185,46 @@ module suwquad_track #(
       inside_count_next = '0;
       stepped_next = 1'b0;
       locked_next = 1'b0;
+      qualified_next = 1'b0;
+      released_next = 1'b0;
       frozen_next = 1'b0;
       end_code_next = 1'b0;
+      votes_up_next = '0;
+      votes_down_next = '0;
+      window_pairs_next = '0;
+    end else if (run && enable && (correct || beat)) begin
+      // A count window that slipped steps the code by its error, whatever the zero's state,
+      // because the gated pairs cannot pull in a beating ring. The step is no reversal, and the
+      // zone is qualified again from the new code.
+      first_valid_next = 1'b0;
+      run_count_next = '0;
+      inside_count_next = '0;
+      locked_next = 1'b0;
+      qualified_next = 1'b0;
+      released_next = 1'b0;
+      frozen_next = 1'b0;
+      votes_up_next = '0;
+      votes_down_next = '0;
+      window_pairs_next = '0;
+      if (correct && correct_size != '0) begin
+        stepped_next = 1'b0;
+        blank_next = BLANK_BITS'(BLANK_CYCLES);
+        if (corrected[9]) begin
+          code_next = correct_up ? 9'd511 : 9'd0;
+          end_code_next = 1'b1;
+        end else begin
+          code_next = 9'(corrected);
+          end_code_next = end_code || code_next == 9'd511 || code_next == 9'd0;
+        end
+      end
     end else if (!tracking) begin
       first_valid_next = 1'b0;
       blank_next = '0;
       run_count_next = '0;
       inside_count_next = '0;
+      votes_up_next = '0;
+      votes_down_next = '0;
+      window_pairs_next = '0;
     end else begin
       if (gated && !gated_sample)
         first_valid_next = 1'b0;
@@ -154,8 +238,6 @@ module suwquad_track #(
         run_count_next = '0;
         if (inside_count != PAIR_BITS'(LOCK_PAIRS))
           inside_count_next = inside_count + 1'b1;
-        if (inside_count + 1'b1 >= PAIR_BITS'(LOCK_PAIRS))
-          locked_next = 1'b1;
       end
 
       // outside the zone
@@ -163,6 +245,29 @@ module suwquad_track #(
         inside_count_next = '0;
         run_up_next = up;
         run_count_next = same_run ? run_count + 1'b1 : 5'd1;
+        if (up)
+          votes_up_next = votes_up + 1'b1;
+        else
+          votes_down_next = votes_down + 1'b1;
+      end
+      if (pair_done)
+        window_pairs_next = window_pairs + 1'b1;
+
+      // A code inside the pull-in zone switches to the locked gating, and lock qualifies only
+      // when the code is found inside the zone again with that gating, which is what holds it.
+      if (inside_done) begin
+        if (!locked) begin
+          locked_next = 1'b1;
+          first_valid_next = 1'b0;
+        end else begin
+          qualified_next = 1'b1;
+        end
+      end
+      if (inside_done || request) begin
+        inside_count_next = '0;
+        votes_up_next = '0;
+        votes_down_next = '0;
+        window_pairs_next = '0;
       end
 
       if (request) begin
@@ -175,6 +280,7 @@ module suwquad_track #(
           code_next = up ? code + 1'b1 : code - 1'b1;
           if (up && code == 9'd510 || !up && code == 9'd1)
             end_code_next = 1'b1;
+          released_next = released || frozen && windowed;
           frozen_next = 1'b0;
           stepped_next = 1'b1;
           last_up_next = up;
@@ -279,7 +385,13 @@ module suwquad_track #(
       last_up <= 1'b0;
       code <= CODE_RESET;
       code_step <= 1'b0;
+      since_flip <= FLIP_BITS'(BEAT_CYCLES);
       locked <= 1'b0;
+      qualified <= 1'b0;
+      released <= 1'b0;
+      votes_up <= '0;
+      votes_down <= '0;
+      window_pairs <= '0;
       frozen <= 1'b0;
       end_code <= 1'b0;
     end else begin
@@ -301,8 +413,14 @@ module suwquad_track #(
       stepped <= stepped_next;
       last_up <= last_up_next;
       code <= code_next;
-      code_step <= tracking && (code_next != code);
+      code_step <= !load && (code_next != code);
+      since_flip <= since_flip_next;
       locked <= locked_next;
+      qualified <= qualified_next;
+      released <= released_next;
+      votes_up <= votes_up_next;
+      votes_down <= votes_down_next;
+      window_pairs <= window_pairs_next;
       frozen <= frozen_next;
       end_code <= end_code_next;
     end

@@ -5,6 +5,8 @@ module tb_logic;
   localparam real COLD_START_NS = 5000.0;
   localparam real LOCK_WAIT_NS = 20000.0;
   localparam real STATIC_PHASE_DEG = 5.0;
+  localparam real FLAG_NS = 1000.0;
+  localparam real RELOCK_NS = 5000.0;
 
   // registers
   localparam logic [3:0] CONTROL = 4'h0;
@@ -614,10 +616,18 @@ module tb_logic;
     engine_checks();
   endtask
 
-  // a frequency step beyond the lock range, with restart enabled
+  // A frequency step beyond the lock range, with restart enabled. The loop must flag the beating
+  // ring and relock in pull-in, without a new search while the code can reach.
+  int search_starts = 0;
+
+  always @(posedge ckl)
+    if (logic_top.cal_start)
+      search_starts++;
+
   task automatic case_lock_loss();
-    real        step_pct = 3.0, lock_ns, lost_ns, relock_ns;
-    realtime    stepped_at, lost_at;
+    real        step_pct = 3.0, lock_ns, flag_ns, relock_ns;
+    realtime    stepped_at;
+    int         step_band, step_code, searches;
     logic [7:0] status_lost;
     void'($value$plusargs("step_pct=%f", step_pct));
     set_clock(forwarded_mhz);
@@ -626,33 +636,43 @@ module tb_logic;
     wait_for_lock(released_at, LOCK_WAIT_NS, lock_ns);
     check(lock_ns >= 0.0, "never locked before the step");
     if (lock_ns < 0.0) begin
+      $display("flag_ns = -1.0");
+      $display("relock_ns = -1.0");
       report_engines();
       return;
     end
     repeat (256) @(posedge ckl);
 
+    step_band = band;
+    step_code = code;
+    searches = search_starts;
     set_clock(forwarded_mhz * (1.0 + 0.01 * step_pct));
     stepped_at = $realtime;
     while (locked && $realtime - stepped_at < LOCK_WAIT_NS * 1.0e3)
       @(posedge ckl);
-    lost_ns = locked ? -1.0 : ($realtime - stepped_at) / 1.0e3;
-    lost_at = $realtime;
+    flag_ns = locked ? -1.0 : ($realtime - stepped_at) / 1.0e3;
     @(posedge ckl);
     #1;
     status_lost = reg_rdata;
     relock_ns = -1.0;
-    if (lost_ns >= 0.0) begin
-      wait_for_lock(lost_at, LOCK_WAIT_NS, relock_ns);
+    if (flag_ns >= 0.0) begin
+      wait_for_lock(stepped_at, LOCK_WAIT_NS, relock_ns);
       if (relock_ns >= 0.0)
         hold_lock(hold_ns);
     end
-    $display("  locked at %.1f ns, step of %.1f%% lost lock %.1f ns later, status %h, relocked %.1f ns after the loss",
-             lock_ns, step_pct, lost_ns, status_lost, relock_ns);
+    searches = search_starts - searches;
+    $display("  locked at %.1f ns at band %0d code %0d, step of %.1f%% flagged %.1f ns later, status %h, relocked %.1f ns after the step at band %0d code %0d, %0d searches",
+             lock_ns, step_band, step_code, step_pct, flag_ns, status_lost, relock_ns, band, code,
+             searches);
+    $display("flag_ns = %.1f", flag_ns);
+    $display("relock_ns = %.1f", relock_ns);
     report_engines();
-    check(lost_ns >= 0.0, "lock never lost");
+    check(flag_ns >= 0.0 && flag_ns <= FLAG_NS, $sformatf("lock flagged %.1f ns after the step", flag_ns));
     check(status_lost[7], $sformatf("status %h without lock_lost", status_lost));
-    check(relock_ns >= 0.0 && relock_ns <= COLD_START_NS, $sformatf("relocked %.1f ns after the loss",
-                                                                    relock_ns));
+    check(relock_ns >= 0.0 && relock_ns <= RELOCK_NS,
+          $sformatf("relocked %.1f ns after the step", relock_ns));
+    check(searches == 0 && band == step_band, $sformatf("%0d searches, band %0d after band %0d",
+                                                        searches, band, step_band));
     if (relock_ns >= 0.0)
       hold_checks();
     engine_checks();

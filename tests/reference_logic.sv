@@ -134,9 +134,10 @@ module reference_logic #(
     .load(state == IDLE), .preset(dac_preset), .from_preset(1'b1), .run(state == TRACK),
     .enable(track_enable), .settled(zero_ready), .following, .bb, .qpol, .t0, .zero_next, .probe,
     .margin, .lock_probe, .lock_margin, .lock_half, .pull_period, .lock_period, .gate_cycles,
-    .relock, .zero_sample, .zero_late, .reach_low, .reach_high,
-    .code_step, .skip,
-    .offset(track_offset), .code, .locked(track_locked), .frozen, .end_code
+    .relock, .correct(1'b0), .correct_faster(1'b0), .correct_size(6'd0), .zero_sample,
+    .zero_late, .reach_low, .reach_high, .code_step, .skip,
+    .offset(track_offset), .code, .locked(), .qualified(track_locked), .frozen, .end_code,
+    .beat()
   );
 
   // code decode

@@ -70,8 +70,24 @@ def result(start, changes, phase):
 def test_the_summary_takes_the_worst_of_each_figure_in_either_order(order):
     results = dict(list({1600: result(3100.0, 0, 1.5), 2000: result(2500.0, 2, -4.5),
                          2400: result(2200.0, 1, 3.0)}.items())[::order])
-    assert blocks.cold_summary(results) == {"cold_start_us": 3.1, "code_changes": 2,
-                                            "static_phase_deg": 4.5}
+    assert blocks.cold_summary(results) == {
+        "cold_start_us": 3.1, "cold_start_worst_mhz": 1600, "code_changes": 2,
+        "code_changes_worst_mhz": 2000, "static_phase_deg": 4.5, "static_phase_worst_mhz": 2000}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_summary_names_the_lowest_of_equal_clocks_in_either_order(order):
+    results = dict(list({1650: result(2000.0, 0, -2.0), 2150: result(2000.0, 0, 2.0),
+                         2350: result(1500.0, 0, 1.0)}.items())[::order])
+    summary = blocks.cold_summary(results)
+    assert (summary["cold_start_worst_mhz"], summary["code_changes_worst_mhz"],
+            summary["static_phase_worst_mhz"]) == (1650, 1650, 1650)
+
+
+def test_the_sweep_covers_the_range_every_50_mhz():
+    assert blocks.FORWARDED_MHZ[0] == 1600 and blocks.FORWARDED_MHZ[-1] == 2400
+    assert len(blocks.FORWARDED_MHZ) == 17
+    assert set(b - a for a, b in zip(blocks.FORWARDED_MHZ, blocks.FORWARDED_MHZ[1:])) == {50}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -93,3 +109,9 @@ def test_the_model_testbench_takes_the_models_and_the_logic_without_its_wrapper(
     assert "suwquad_logic.sv" in names
     assert "suwquad_cosim.sv" not in names
     assert all(path.exists() for path in blocks.model_sources())
+
+
+@pytest.mark.parametrize("mhz, name", [(1600, "3g2"), (1950, "3g2"), (1960, "4g8"),
+                                       (2000, "4g8"), (2400, "4g8")])
+def test_each_clock_runs_with_the_response_nearest_its_ring(mhz, name):
+    assert blocks.nearest_response(mhz) == name

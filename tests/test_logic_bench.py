@@ -109,6 +109,34 @@ def test_a_missing_or_garbled_reset_log_fails(text):
         logic_bench.parse_reset_log(text)
 
 
+# step times
+
+STEP = """\
+  locked at 2301.5 ns at band 2 code 180, step of +1.5% flagged 12.5 ns later
+flag_ns = 12.5
+relock_ns = 1830.0
+case lock_loss: pass
+""" + VERILATOR_TAIL
+
+
+def test_step_times_are_read_as_printed():
+    assert logic_bench.parse_step_times(STEP, "lock_step_up") == {"flag_ns": 12.5,
+                                                                  "relock_ns": 1830.0}
+    never = STEP.replace("relock_ns = 1830.0", "relock_ns = -1.0")
+    assert logic_bench.parse_step_times(never, "lock_step_up")["relock_ns"] == -1.0
+
+
+@pytest.mark.parametrize("change", [
+    ("flag_ns = 12.5\n", ""),
+    ("relock_ns = 1830.0", "relock_ns = 1830.0x"),
+    ("flag_ns = 12.5", "flag_ns = 12.5\nflag_ns = 12.5"),
+])
+def test_missing_or_garbled_step_times_fail(change):
+    assert change[0] in STEP
+    with pytest.raises(BenchError):
+        logic_bench.parse_step_times(STEP.replace(*change), "lock_step_up")
+
+
 # figures
 
 def test_failures_count_every_miss_in_either_order():

@@ -21,6 +21,9 @@ module test_sequencer;
   logic        zero_settled = 1'b0;
   logic        track_locked = 1'b0;
   logic        end_code = 1'b0;
+  logic        beat = 1'b0;
+  logic        correct, correct_faster;
+  logic [5:0]  correct_size;
   logic        run, t0_start, cal_start, track_start, track_enable, locked, lock_lost;
   logic [2:0]  phase;
 
@@ -38,9 +41,10 @@ module test_sequencer;
 
   suwquad_sequencer sequencer (
     .clk, .rst_n, .restart_enable, .clock_lost, .t0_done, .cal_done, .cal_fail, .zero_settled,
-    .track_locked, .end_code, .count_done, .count,
+    .track_locked, .end_code, .beat, .count_done, .count,
     .run, .t0_start, .cal_start, .track_start, .track_enable,
-    .count_start(seq_count_start), .count_window(seq_window), .locked, .lock_lost, .phase
+    .count_start(seq_count_start), .count_window(seq_window), .locked, .lock_lost, .correct,
+    .correct_faster, .correct_size, .phase
   );
 
   suwquad_count counter (
@@ -69,12 +73,13 @@ module test_sequencer;
 
   suwquad_sequencer #(.START_TRACKING(1'b1)) preset (
     .clk, .rst_n, .restart_enable, .clock_lost, .t0_done(1'b0), .cal_done(1'b0),
-    .cal_fail(1'b0), .zero_settled(1'b0), .track_locked(1'b0), .end_code(1'b0),
+    .cal_fail(1'b0), .zero_settled(1'b0), .track_locked(1'b0), .end_code(1'b0), .beat(1'b0),
     .count_done(1'b0), .count,
     .run(preset_run), .t0_start(preset_t0_start), .cal_start(preset_cal_start),
     .track_start(preset_track_start), .track_enable(preset_track_enable),
     .count_start(preset_count_start), .count_window(preset_window), .locked(preset_locked),
-    .lock_lost(preset_lock_lost), .phase(preset_phase)
+    .lock_lost(preset_lock_lost), .correct(), .correct_faster(), .correct_size(),
+    .phase(preset_phase)
   );
 
   // ring, injection locked once the tracking code is close enough
@@ -161,6 +166,7 @@ module test_sequencer;
   int cycle = 0;
   int at_t0_start, at_t0_done, at_band_done, at_cal_done, at_settled, at_track_locked, at_locked;
   int lost_pulses = 0;
+  int corrections = 0;
   int cal_starts = 0;
   int t0_starts = 0;
   int skip_misses = 0;
@@ -177,6 +183,7 @@ module test_sequencer;
     if (track_locked && at_track_locked == 0) at_track_locked <= cycle;
     if (locked && at_locked == 0) at_locked <= cycle;
     if (lock_lost) lost_pulses++;
+    if (correct) corrections++;
     if (cal_busy && gate && counter.busy && !skip) skip_misses++;
     if (track_enable && skip) skip_tracking++;
   end
@@ -271,6 +278,7 @@ module test_sequencer;
     repeat (300) @(negedge clk);
     lost_pulses = 0;
     cal_starts = 0;
+    corrections = 0;
     disturbance = 0.005;
     repeat (1000) begin
       @(negedge clk);
@@ -278,12 +286,30 @@ module test_sequencer;
     end
     disturbance = 0.0;
     repeat (4) @(negedge clk);
-    check("count off by 5: lock lost and search restarted",
-          !locked && lost_pulses == 1 && cal_starts == 1);
+    check("count off by 5: lock lost and tracking kept, no search",
+          !locked && lost_pulses == 1 && cal_starts == 0 && phase == 3'd4 && track_enable);
+    check("count off by 5: a count step down of 4 to 6", corrections == 1 && correct_faster
+          && correct_size >= 6'd4 && correct_size <= 6'd6);
     begin
       bit ok;
       wait_locked(3000, ok);
-      check("relocked after the restart", ok);
+      check("relocked in pull-in", ok && cal_starts == 0);
+    end
+
+    // a beating ring while locked
+    lost_pulses = 0;
+    corrections = 0;
+    @(negedge clk);
+    beat = 1'b1;
+    @(negedge clk);
+    beat = 1'b0;
+    repeat (2) @(negedge clk);
+    check("beat: lock lost and tracking kept, no search, no count step",
+          !locked && lost_pulses == 1 && cal_starts == 0 && phase == 3'd4 && corrections == 0);
+    begin
+      bit ok;
+      wait_locked(3000, ok);
+      check("beat: requalified", ok && cal_starts == 0);
     end
 
     // a window off by 1.5 counts keeps lock

@@ -32,15 +32,20 @@ module test_track;
   assign lock_probe = lock_own ? lock_probe_own : probe[2:0];
   assign lock_margin = lock_own ? lock_margin_own : margin[2:0];
 
-  logic       zero_sample, zero_late, code_step, skip, locked, frozen, end_code;
+  logic       correct = 1'b0;
+  logic       correct_faster = 1'b0;
+  logic [5:0] correct_size = 6'd0;
+
+  logic       zero_sample, zero_late, code_step, skip, locked, gating_locked, frozen, end_code, beat;
   logic [5:0] offset;
   logic [8:0] code;
 
   suwquad_track dut (
     .clk, .rst_n, .load, .preset, .from_preset, .run, .enable, .settled, .following, .bb, .qpol,
     .t0, .zero_next, .reach_low(), .reach_high(), .probe, .margin, .lock_probe, .lock_margin, .lock_half, .pull_period,
-    .lock_period, .gate_cycles, .relock, .zero_sample, .zero_late, .code_step, .skip, .offset,
-    .code, .locked, .frozen, .end_code
+    .lock_period, .gate_cycles, .relock, .correct, .correct_faster, .correct_size, .zero_sample,
+    .zero_late, .code_step, .skip, .offset, .code, .locked(gating_locked), .qualified(locked), .frozen,
+    .end_code, .beat
   );
 
   always #1 clk = ~clk;
@@ -190,6 +195,25 @@ module test_track;
   int waited, first, second, rises;
   bit alternating;
 
+  int beats = 0;
+  bit code_step_seen;
+
+  always @(negedge clk)
+    if (beat)
+      beats++;
+
+  task automatic pulse_correct(input bit faster, input logic [5:0] size);
+    correct_faster = faster;
+    correct_size = size;
+    correct = 1'b1;
+    code_step_seen = 1'b0;
+    repeat (3) begin
+      @(negedge clk);
+      correct = 1'b0;
+      code_step_seen |= code_step;
+    end
+  endtask
+
   // whole windows seen
   int whole_seen = 0;
 
@@ -312,13 +336,19 @@ module test_track;
     check("preset start: the sixteenth pair steps the code", code == 9'd257 && gatings == 32);
     check("preset start: pull-in pace and no lock", elapsed >= 160 && elapsed <= 162 && !locked);
 
-    // preset start: lock still needs 16 pairs inside the zone, and a reversal still freezes
+    // preset start: 16 pairs inside the zone switch to the locked gating, and 16 more with it
+    // qualify lock
     center = 256.5;
     start(256, 1'b1);
     cycles(150);
-    check("preset start: not locked before 16 pairs", !locked);
+    check("preset start: no locked gating before 16 pairs", !gating_locked && !locked);
     cycles(20);
-    check("preset start: locked after 16 pairs", locked && code == 9'd256);
+    check("preset start: locked gating after 16 pairs", gating_locked && !locked);
+    wait (gating_locked);
+    cycles(240);
+    check("preset start: not locked before 16 pairs with the locked gating", !locked);
+    cycles(40);
+    check("preset start: locked after 16 pairs with the locked gating", locked && code == 9'd256);
     gain = 6.0;
     center = 256.4;
     start(256, 1'b1);
@@ -335,14 +365,20 @@ module test_track;
     check("cold start: four agreeing pairs step the code", code == 9'd257 && gatings == 8
           && elapsed >= 40 && elapsed <= 42);
 
-    // split pairs: the code holds and locked is set after 16 pairs
+    // split pairs: the code holds, a window of 16 pairs switches to the locked gating, and a
+    // second window with it sets locked
     center = 256.5;
     gain = 2.5;
     start(256, 1'b1);
     cycles(150);
-    check("not locked before 16 pairs", !locked);
+    check("no locked gating before 16 pairs", !gating_locked && !locked);
     cycles(20);
-    check("locked after 16 pairs", locked);
+    check("locked gating after 16 pairs", gating_locked && !locked);
+    wait (gating_locked);
+    cycles(240);
+    check("not locked before 16 pairs with the locked gating", !locked);
+    cycles(40);
+    check("locked after 16 pairs with the locked gating", locked);
     gatings = 0;
     cycles(800);
     check("code holds inside the zone", code == 9'd256 && changes == 0 && locked);
@@ -357,7 +393,7 @@ module test_track;
     center = 256.5;
     gain = 2.5;
     start(256, 1'b1);
-    cycles(200);
+    cycles(450);
     check("locked before the wide step", locked && code == 9'd256);
     gain = 6.0;
     center = 256.4;
@@ -473,9 +509,10 @@ module test_track;
     cycles(6);
     watch(40);
     check("half window: pull-in probes at z +- d", gated_low == 25 && gated_high == 29 && !locked);
-    cycles(200);
-    check("half window: locked inside the zone", locked && code == 9'd256);
+    cycles(450);
+    check("half window: locked on the code that the narrower zone holds", locked && code == 9'd257);
     cycles(2);
+    changes = 0;
     whole_seen = 0;
     gatings = 0;
     skip_rising_edges = 0;
@@ -484,10 +521,53 @@ module test_track;
     check("half window: every eighth decision gated, none a whole cycle",
           gatings == 20 && whole_seen == 0);
     check("half window: skip opens at the gated cycle's rising edge", skip_rising_edges == 20);
-    check("half window: the code holds", code == 9'd256 && changes == 0);
+    check("half window: the code holds", code == 9'd257 && changes == 0);
 
     lock_half = 1'b0;
     lock_own = 1'b0;
+
+    // a second change of crossing within the beat span drops lock and the freeze
+    qpol = 1'b0;
+    center = 256.5;
+    gain = 2.5;
+    start(256, 1'b1);
+    cycles(450);
+    check("beat: locked before the crossing changes", locked && !frozen);
+    beats = 0;
+    qpol = 1'b1;
+    cycles(300);
+    check("beat: one change of crossing keeps lock", locked && beats == 0);
+    qpol = 1'b0;
+    cycles(2);
+    check("beat: a second change within the span drops lock", !locked && beats == 1);
+    cycles(450);
+    check("beat: locked again inside the zone", locked && code == 9'd256 && changes == 0);
+    cycles(400);
+    qpol = 1'b1;
+    cycles(600);
+    qpol = 1'b0;
+    cycles(2);
+    check("beat: changes further apart than the span keep lock", locked && beats == 1);
+
+    // count steps, by the window's error and towards the injection, with or without a settled zero
+    start(300, 1'b0);
+    cycles(4);
+    pulse_correct(1'b1, 6'd7);
+    check("count step down from a fast window, zero not settled", code == 9'd293 && code_step_seen);
+    pulse_correct(1'b0, 6'd12);
+    check("count step up from a slow window", code == 9'd305 && !end_code);
+    start(5, 1'b1);
+    cycles(4);
+    pulse_correct(1'b1, 6'd9);
+    check("count step clamped at 0 with end_code", code == 9'd0 && end_code);
+    center = 257.5;
+    start(256, 1'b1);
+    until_change(100, waited);
+    check("count step after a pair step: the pair step up", code == 9'd257);
+    pulse_correct(1'b1, 6'd1);
+    check("count step of one LSB down", code == 9'd256);
+    until_change(200, waited);
+    check("the next pair step up is no reversal", code == 9'd257 && !frozen);
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
