@@ -57,19 +57,33 @@ decision, so the drift for a code error of one LSB halves and the zone narrows t
 lock_margin added while frozen. Gated decisions are taken in
 pairs, with the trim at the zero plus and minus the probe width d. Two that agree are early or late,
 and two that disagree lie inside the dead zone. Every decision and the applied zero take the sign of
-qpol, so both loops work on either crossing. The DAC code steps by one after four pairs in a row
-agree on its direction during the pull-in of a cold start, and after sixteen once locked or from
-the first pair of a preset start, whose codes were calibrated before. After a step, gated decisions
-are ignored for 16 ckl cycles and until the zero loop has acquired the new phase. A locked code that
+qpol, so both loops work on either crossing. Before lock a cold start judges its code over windows
+of sixteen pairs. Four pairs that agree on a direction anywhere in a window step the code by one,
+and a window without a step finds the code inside the zone. Once locked, and from the first pair
+of a preset start, whose codes were calibrated before, the code steps only after sixteen pairs in
+a row agree. After a step, gated decisions
+are ignored for 16 ckl cycles and until the zero loop has acquired the new phase. A code that
 reverses its direction within 1024 ckl cycles of a step is frozen instead, and the dead zone widens
-by margin (lock_margin once locked) until sixteen agreeing pairs move the code again.
+by margin (lock_margin once locked) until sixteen agreeing pairs in a row move the code again.
+Before lock a frozen code is released once by four agreeing pairs in a window, so that of the two
+codes about a carry the one that the locked zone holds is kept.
 
-Lock is qualified by sixteen pairs in a row inside the zone, a settled zero and two count windows of
-128 ckl cycles within 1 of 1024. Once locked, a window is counted after every gap of 512 ckl cycles.
-A window more than 2 off once locked, a DAC code at an end of its range or a lost clock during
-tracking is a loss of lock. It clears locked and sets the sticky lock-lost bit, and the band and DAC
-search runs again when restart_enable is set. Otherwise tracking continues and lock must be
-qualified again. A watchdog on ckr asserts clock_lost and clears locked when ckl stops for 64 ckr
+Lock is qualified in two windows of pairs. A window inside the pull-in zone switches the gating to
+its locked form, and a second window inside the zone with that gating qualifies the code, because
+that gating and zone are what hold it afterwards. Lock then also needs a settled zero and two
+count windows of 128 ckl cycles within 1 of 1024. Once locked, a window is counted after every gap
+of 512 ckl cycles.
+
+A locked ring keeps its crossing, and a single slip changes qpol once. A second change of qpol
+within 512 ckl cycles means that the ring beats against the injection. Tracking then leaves the
+locked gating, clears the freeze and judges its code afresh. A count window off by 2 or more
+while tracking, or by more than 2 once locked, has slipped, and it steps the code towards the
+injection by one LSB for each count of error. The pulled ring beats slower than it runs free, so
+the step falls short of the error and further windows finish it. A beating ring or a slipped
+window once locked, a DAC code at an end of its range and a lost clock are a loss of lock. Each
+clears locked and sets the sticky lock-lost bit, and tracking continues in pull-in. The band and
+DAC search runs again only after a lost clock or a code at an end, and only when restart_enable
+is set. A watchdog on ckr asserts clock_lost and clears locked when ckl stops for 64 ckr
 cycles. A DAC search that ends at code 0 or 511 with the count more than 2 off its target asserts
 cal_fail. The ring keeps running at that code until a lost clock starts the search again with
 restart_enable set.
@@ -507,8 +521,8 @@ lock_lost.
      - 7
      - 0
      - wo
-     - restart the search after a loss of lock, or after a lost clock once the search has
-       failed
+     - restart the search after a lost clock or a code at an end of its range, or after a lost
+       clock once the search has failed
    * - 0xf, view 0
      - zero
      - 7:0
@@ -613,11 +627,18 @@ Figures
        +63.9 / -64.0 MHz (band 3 code 146); design target under a quarter of the half lock
        range, not met
      - schematic, ring bench in the sign-off run of ca0ef5c
-   * - Cold start at 1.6, 2.0 and 2.4 GHz with 48% duty, worst of the three: time to lock,
-       code changes in the 10 us hold, static phase from tuning
-     - tt 3.14 us, 0, 0.91 degrees; ss 2.36 us, 0, 3.25 degrees; ff 2.01 us, 0, 1.61 degrees
-     - model with the parameters fitted at the corner, blocks bench in the sign-off run of
-       ca0ef5c (rows cold_start, code_hold and static_phase met)
+   * - Cold start at 17 forwarded clocks from 1.6 to 2.4 GHz every 50 MHz with 48% duty, worst
+       of the 17 and its clock: time to lock, code changes in the 10 us hold, static phase from
+       tuning
+     - tt 2.81 us (1650 MHz), 0, 1.63 degrees (1900 MHz); ss 3.08 us (1650 MHz), 0, 2.20
+       degrees (2150 MHz); ff 3.55 us (2200 MHz), 0, 1.77 degrees (1950 MHz)
+     - model with the parameters fitted at the corner, the response at 3.2 GHz below 1960 MHz;
+       the blocks bench's cold start run on the fitted parameters of the blocks bench in a
+       clean-clone sign-off run of 082a84f, not yet in a sign-off run
+   * - Frequency step of the forwarded clock by +1.5% and -1.5% after lock at 2.4 GHz, time to
+       the flag (locked low) and to the new lock, both from the step
+     - +1.5%: 26 ns and 3.11 us; -1.5%: 20 ns and 3.53 us; no new band search
+     - model with the tt parameters, logic bench (cases lock_step_up and lock_step_down)
    * - Logic bench, 17 cases around the model and the reset test
      - no failure, no unknown output after reset
      - model and RTL, logic bench in the sign-off run of ca0ef5c (rows logic_bench and

@@ -358,6 +358,38 @@ now covers it follow. Figures are schematic unless marked model.
      - The receiver bench inside the blocks bench (benches/rx_bench.py) prints the edge spread
        and duty distortion with and without 50 mV of common mode at every corner. The spread
        is about 2 ps against the 1 ps design target (signoff/pending, receiver_common_mode).
+   * - R30
+     - The model's cold start, swept over 1.6 to 2.4 GHz, misses at clocks between the blocks
+       bench's three. At some the ring beats while the zero reports settled and a frozen code
+       never moves again. At others the code sits near the zone's edge, where neither four
+       agreeing pairs nor sixteen split ones come in a row, so lock comes after 5 to 11 us or
+       never, or lock qualifies with the pull-in gating and the locked gating's zone then steps
+       the code in the hold.
+     - serious
+     - Count windows that slip step the code towards the injection by their error, whatever the
+       zero's state. Before lock the code is judged over windows of sixteen pairs, four agreeing
+       pairs in a window step it and a window without a step finds it inside. Lock qualifies in
+       a second window with the locked gating. A frozen code is released once by the same rule
+       before lock.
+     - The blocks bench's cold start and hold at 17 clocks from 1.6 to 2.4 GHz at 48% duty at
+       each corner, with the phase response measured nearest each ring, the worst of each row
+       printed with its clock. Its cold-start function on the fitted parameters of a clean-clone
+       sign-off run of 082a84f met all three rows at tt, ss and ff (model). The same cases every
+       5 MHz, 161 clocks a corner, missed at 13 (tt), 30 (ss) and 8 (ff) clocks before the fix
+       and at none after it, except two ss clocks whose code parks 1.6 and 1.8 LSB low with 2.1
+       and 3.5 degrees of static phase. The logic bench's cold starts at eleven clocks off the
+       50 MHz grid at tt.
+   * - R31
+     - A 10 mV supply step makes the locked ring slip without end, and neither tracking nor the
+       lock monitor reacts.
+     - serious
+     - A second change of qpol within 512 ckl cycles marks a beating ring. It clears locked and
+       the freeze and returns tracking to pull-in, and the count windows step the code back. The
+       search runs again only after a lost clock or a code at an end, when restart_enable allows.
+     - The logic bench steps the forwarded clock by +1.5% and -1.5% after lock at 2.4 GHz and
+       prints the times from the step (model, tt): the flag after 26 and 20 ns, the new lock
+       after 3.11 and 3.53 us, with no new band search. tests/test_track.sv and
+       tests/test_sequencer.sv check the beat, the count step and the loss of lock.
    * - R33
      - With 12 mV sigma of threshold mismatch on the ring's devices, 4 of 15 draws at tt, band
        2 code 172, stop within 3.5 ns, latched with both I nodes high and both Q nodes low.
@@ -385,6 +417,19 @@ now covers it follow. Figures are schematic unless marked model.
      - The buffer deck (benches/buffer.sp) gives a reach of -11.5 / +10.7 ps at ff, -13.2 /
        +12.3 ps at tt and -16.2 / +14.6 ps at ss, at least 12.3 degrees at 3.2 GHz, and the trim
        bench runs 3.2 GHz at every corner.
+   * - R36
+     - The locked zone is set in trim steps, so at 3.2 GHz, where the lock range is about half
+       as wide, a code frozen at a carry could park far enough off to exceed 5 degrees of static
+       phase (arithmetic at ff with a 1.6 GHz clock).
+     - moderate
+     - Not changed in the logic. The model now runs the clocks below 1960 MHz with the phase
+       response measured at 3.2 GHz (47.8 MHz of lock range at ff against 102 MHz at 4.8 GHz),
+       and the worst static phase over the range stays far from the limit, so the zone keeps
+       one size for every band. Lock now qualifies with the locked gating, and a frozen code is
+       released once before lock towards the code that the locked zone holds.
+     - The blocks bench's cold start over the range at every corner: worst static phase 1.63
+       (tt), 2.20 (ss) and 1.77 degrees (ff) at 17 clocks, and 2.23, 3.47 and 3.26 degrees over
+       161 clocks every 5 MHz (model).
    * - R38
      - Each of the four skew searches must reach its own pair's lag, not the differential
        error. At ff and 3.2 GHz, seed 35, ip xor qp reads -13.1 degrees and in xor qn -0.2 at

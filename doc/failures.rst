@@ -896,3 +896,29 @@ Logic bench trim cases on the old settle count
   The clean-clone run of edc9139 failed 8 of the logic bench's trim cases, which still expected a
   calibration of 64 times 8 ckl cycles after the reset value had become 12. The cases now expect
   64 times the reset value, and the logic bench passes.
+
+Codes in limbo at the zone's edge
+  Swept every 5 MHz over the range, the model's cold start at 48% duty missed at 13 of 161
+  clocks at tt, 30 at ss and 8 at ff. Pull-in stepped the code after four agreeing pairs in a
+  row and lock needed sixteen split pairs in a row, so a code near the zone's edge could have
+  neither for microseconds (lock after 5.1 to 11.2 us). Lock also qualified with the pull-in
+  gating, whose zone is wider than the locked gating's in effect, and sixteen agreeing pairs
+  then stepped such a code within the 10 us hold. Before lock the code is now judged over
+  windows of sixteen pairs, and lock qualifies in a second window with the locked gating.
+
+A beating ring that never relocked
+  At 2365 MHz at ss and 2230 MHz at ff the ring was never locked within 20 us. It beat against
+  the injection while the zero reported settled, its random pairs had frozen the code, and
+  nothing else moved it. A count window that slips now steps the code by its error, and a
+  second change of qpol within 512 ckl cycles drops lock and the freeze.
+
+Frozen code released in the hold
+  With the windows, a code frozen on the far side of a carry (2330 MHz at tt) qualified, since
+  a frozen code needed sixteen agreeing pairs in a row to move, and that run came 2 us into the
+  hold. Before lock a frozen code is now released once by four agreeing pairs in a window.
+
+Preset start that never qualified
+  The model loop's preset start on the falling crossing (tb_loop, case 4) stayed 1.1 LSB off
+  and never locked once lock needed a second window with the locked gating, because the preset
+  path still counted split pairs in a row. A preset start now judges its code in windows once
+  on the locked gating, and locks at 1.4 us.

@@ -31,11 +31,13 @@ The later clean-clone run of edc9139, with the per-output duty codes, the 6-bit 
 | Free-running ring at the setting nearest 4.8 GHz, supply 10 mV up / down (design target under a quarter of the half lock range, about 10 MHz) | tt +76.3 / -77.9 MHz (band 2 code 124), ss +82.9 / -85.0 MHz (band 1 code 234), ff +63.9 / -64.0 MHz (band 3 code 146); not met, the resistor DAC's cells follow the supply (listed, supply_sensitivity) | schematic | sign-off run, bench ring |
 | Injection pulse width at 4.8 GHz, rising / falling edge | tt 10.6 / 10.6 ps, ss 13.6 / 13.7 ps, ff 8.6 / 8.5 ps | schematic | sign-off run, bench blocks |
 | Sampler decision zero after its pick, 4.8 GHz; worst offset over five seeds | 12.9 ps and 49.6 mV at tt, 16.2 ps and 57.2 mV at ss, 9.9 ps and 44.0 mV at ff (target 15 ps at ss) | schematic | sign-off run, bench blocks |
-| Cold start at 1.6, 2.0 and 2.4 GHz with 48% duty, with the parameters fitted at the corner (cold_start, at most 5 us; code_hold, no change in 10 us; static_phase, at most 5 degrees) | tt 3.14 us, 0 code changes, 0.91 degrees; ss 2.36 us, 0 code changes, 3.25 degrees; ff 2.01 us, 0 code changes, 1.61 degrees (worst over the three clocks); cold_start, code_hold and static_phase met at every corner | model | sign-off run, bench blocks |
+| Cold start at 17 forwarded clocks from 1.6 to 2.4 GHz every 50 MHz with 48% duty, with the parameters fitted at the corner and the phase response measured at 3.2 GHz below 1960 MHz, worst of the 17 with its clock (cold_start, at most 5 us; code_hold, no change in 10 us; static_phase, at most 5 degrees) | tt 2.81 us (1650 MHz), 0 code changes, 1.63 degrees (1900 MHz); ss 3.08 us (1650 MHz), 0, 2.20 degrees (2150 MHz); ff 3.55 us (2200 MHz), 0, 1.77 degrees (1950 MHz); the three rows met at every corner | model | the blocks bench's cold start run alone on the fitted parameters of the blocks bench in a clean-clone sign-off run of 082a84f, not yet in a sign-off run |
+| Forwarded clock stepped by +1.5% and -1.5% after lock at 2.4 GHz, time from the step to the flag (locked low) and to the new lock (design target 1 us and 5 us) | +1.5%: 26 ns and 3.11 us; -1.5%: 20 ns and 3.53 us; no new band search | model with the tt parameters | logic bench, cases lock_step_up and lock_step_down |
 | Receiver, 200 mVppd at 2.4 GHz with 50 mV of common mode at 330 MHz, edge-time spread and duty distortion (design target 1 ps and 1%) | 1.89 ps and -0.46% at tt, 2.25 ps and -0.96% at ss, 2.25 ps and +0.40% at ff, at 20 to 29 uA; the 1 ps target is not met (listed, receiver_common_mode) | schematic | sign-off run, bench blocks |
 | Phase-spacing trim over seeds 1 to 5 (12 mV sigma on every FinFET of the ring, bank, buffers, detector and comparator) at the settings nearest 3.2 and 4.8 GHz, worst quadrature error and least / greatest duty of the four outputs after trim (quadrature, duty_low, duty_high), and before trim | tt 0.72 degrees, 49.67 / 50.46% (before 2.76 degrees, 47.70 / 50.06%); ss 0.79 degrees, 49.67 / 50.50% (before 2.72 degrees, 47.63 / 49.66%); ff not run to the end (listed, quadrature) | schematic, with the searches through d_cosim against each seed's measured responses | trim bench run alone before b5e693b; the sign-off run of edc9139 stopped it at its time-out (listed, ci_budget) |
 | Detector with the chop at its inputs, residual after the chop over seeds 1 to 5 at 3.2 and 4.8 GHz (design target 0.5% and 0.75 degrees) | tt +0.19% and -0.38 degrees, ss +0.30% and -0.51 degrees, ff -0.14% and -0.34 degrees | schematic | detector offset bench (benches/detector_offsets.py) of branch detector at 438315c |
 | Logic bench, 17 cases around the model with the tt parameters and the Icarus reset test | every item passed (failures 0, logic_bench met), including the 7.2 GHz target at the top of band 0; reset_unknowns 0 (logic_unknowns met) | model, RTL | sign-off run, bench logic |
+| Logic bench, 40 cases around the model with the tt parameters of today's cells (eleven cold starts off the 50 MHz grid and the two steps of the forwarded clock among them) and the Icarus reset test | failures 0, reset_unknowns 0, 94 s of wall time with two cases at once | model, RTL | logic bench run alone on this landing's logic |
 | Model closed loop from preset codes (tb/tb_loop.sv, default parameters) | 25 passed, 0 failed | model | `make test` in the same `.ci/run` |
 
 `doc/lock_tt.png` shows the output phase of the tt loop run up to the phase step (`benches/plot_lock.py`), `doc/ring_tt.png` the ring's tuning at tt (`benches/ring.py --kept`) and `doc/prc.png` the phase response at tt, ss and ff (`benches/prc.py --compare`), each drawn from this sign-off run's bench folders and naming it.
@@ -46,6 +48,7 @@ The later clean-clone run of edc9139, with the per-output duty codes, the 6-bit 
 |---|---|---|
 | ring, with the supply steps and the mismatched start | 8.8 / 8.7 / 8.6, of which the start 3.1 / 2.8 / 3.2 | 4, and 3 for the start |
 | blocks, with the phase response, the model fit, the cold start and the receiver | 31.9 / 31.6 / 30.1 | 15 |
+| blocks, the cold start at 17 clocks alone, after a build of the model testbench of about 0.9 | 0.66 / 0.98 / 0.92, run alone on the fitted parameters of the clean-clone run of 082a84f with three runs at once | 4 |
 | loop, with the phase response at the preset and the model comparison | 27.7 / 26.7 / 28.4 | 35 |
 | logic (no corners) | under 2 minutes of wall time | in the 30 below |
 | trim, 5 seeds at 3.2 and 4.8 GHz | stopped at its 30-minute time-out at every corner in the sign-off run of edc9139; 22.8 at tt and 17.0 at ss run alone | 10 |
