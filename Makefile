@@ -14,7 +14,7 @@ include rtl/engines.mk
 include model/model.mk
 
 .PHONY: setup loop ring ring-seeds test signoff-start unit-tests signoff margins decks clean \
-	model-loop-misses
+	model-loop-misses gating
 
 # what the Python benches and tests import, as .ci/run installs it
 setup:
@@ -23,6 +23,10 @@ setup:
 # closed loop on transistors at one corner, with a plot of the output phase
 loop: setup
 	$(PYTHON) benches/loop.py --corner $(CORNER) --dir build/loop/$(CORNER) --plot doc/lock_$(CORNER).png
+
+# locked gating on the model at 4.8 GHz and 48% duty, outside CI
+gating: setup
+	$(PYTHON) benches/gating.py --params model/params_$(CORNER).txt --dir build/gating/$(CORNER)
 
 # mismatched starts of the ring over many seeds, outside CI, the corners side by side
 RING_SEEDS ?= 100

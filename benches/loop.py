@@ -33,15 +33,19 @@ def rtl_sources(makefile=ROOT / "rtl" / "rtl.mk"):
     return [ROOT / "rtl" / name for name in match.group(1).split()]
 
 
-def build_logic(workdir, band, code, t0, delay, control=0b1011):
-    """The d_cosim library with the preset codes as reset values."""
-    folder = Path(workdir) / "logic"
+def build_logic(workdir, band, code, t0, delay, control=0b1011, locked=False, name="logic"):
+    """The d_cosim library with the preset codes as reset values, and the locked state with
+    locked set."""
+    folder = Path(workdir) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".so").unlink(missing_ok=True)
     sources = [str(path) for path in rtl_sources()]
     args = ["ngspice", "vlnggen", "--", "--top-module", "suwquad_cosim",
             f"-GCONTROL_RESET={control}", f"-GBAND_RESET={band}", f"-GCODE_RESET={code}",
-            f"-GT0_RESET={t0}", f"-GDELAY_RESET={delay}"] + sources
+            f"-GT0_RESET={t0}", f"-GDELAY_RESET={delay}"]
+    if locked:
+        args.append("-GLOCKED_RESET=1")
+    args += sources
     with open(folder / "vlnggen.log", "w") as log:
         subprocess.run(args, cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False)
     library = folder / ".so"
@@ -119,16 +123,27 @@ def clock_lines(edges):
             + step_response.pwl_source("vsn", "sn", minus))
 
 
-def loop_deck(stop_ns, clock_start_ps, rx_ic, supplies, duty=0.5, steps=None):
+CODE_PROBES = (" ".join(f"v(dac_u{i})" for i in range(15)) + " "
+               + " ".join(f"v(dac_b{i})" for i in range(5)))
+LOOP_PROBES = ("v(ip) v(in) v(xdut.ri_p) v(xdut.ri_n) v(xdut.rq_p) v(xdut.rq_n) v(xdut.inj) "
+               "v(xdut.pick) v(xdut.vv) v(ckin_p) v(ckin_n) v(bb) v(qpol) v(skip) "
+               + CODE_PROBES + " "
+               + " ".join(f"v(offset{i})" for i in range(6)) + " "
+               + " ".join(f"v(delay{i})" for i in range(3)) + " v(locked) v(ckl)")
+JITTER_PROBES = ("v(ip) v(in) v(qp) v(qn) v(xdut.inj) v(skip) v(locked) " + CODE_PROBES + " "
+                 + " ".join(f"v(delay{i})" for i in range(3)))
+
+
+def loop_deck(stop_ns, clock_start_ps, rx_ic, supplies, duty=0.5, steps=None, max_step_ps=None,
+              probes=LOOP_PROBES):
+    """The closed-loop deck; with max_step_ps its time step is held to that, else to 2 ps."""
     clock = clock_lines(clock_edges(stop_ns, clock_start_ps, duty, steps))
     analog = instance_nodes(subckt_ports(ROOT / "spice" / "suwquad_analog.sp", "suwquad_analog"))
     logic = instance_nodes(subckt_ports(ROOT / "benches" / "logic.sp", "logic"))
-    probes = ("v(ip) v(in) v(xdut.ri_p) v(xdut.ri_n) v(xdut.rq_p) v(xdut.rq_n) v(xdut.inj) v(xdut.pick) "
-              "v(xdut.vv) v(ckin_p) v(ckin_n) v(bb) v(qpol) v(skip) "
-              + " ".join(f"v(dac_u{i})" for i in range(15)) + " "
-              + " ".join(f"v(dac_b{i})" for i in range(5)) + " "
-              + " ".join(f"v(offset{i})" for i in range(6)) + " "
-              + " ".join(f"v(delay{i})" for i in range(3)) + " v(locked) v(ckl)")
+    if max_step_ps is None:
+        tran = f".tran 2p {stop_ns}n uic"
+    else:
+        tran = f".tran {max_step_ps:g}p {stop_ns}n 0 {max_step_ps:g}p uic"
     return f"""suwquad closed loop
 .include header.spice
 .include cells.spice
@@ -158,7 +173,7 @@ cqn qn 0 10f
 * only the probes are kept, which runs about 6% faster
 .save {probes}
 .option method=trap
-.tran 2p {stop_ns}n uic
+{tran}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -403,8 +418,9 @@ PROBE_SETTLE_PS = 2000.0
 PLAN_BEFORE_DEG = 60.0
 
 
-def probe_start(workdir, corner, rx_ic, supplies):
-    """Clock start for pulses PLAN_BEFORE_DEG ahead of a rising I crossing.
+def probe_start(workdir, corner, rx_ic, supplies, before_deg=(PLAN_BEFORE_DEG,)):
+    """Clock starts for pulses each before_deg ahead of a rising I crossing, the pulses' latency
+    and the ring's period, the starts in the order given.
 
     A short run of the same deck with the clock starting at PROBE_START_PS gives the ring's
     free-running crossings before the first edge and the pulses' settled latency after it. The
@@ -424,9 +440,114 @@ def probe_start(workdir, corner, rx_ic, supplies):
                                   0.0, "rise")
     latency = settled_latency(time_s, data["xdut.inj"], data["ckin_p"] - data["ckin_n"], settled,
                               vdd)
-    start, period = plan_clock_start(crossings, latency, EARLIEST_START_PS * 1e-12,
-                                     PLAN_BEFORE_DEG)
-    return start * 1e12, latency * 1e12, period
+    starts = [plan_clock_start(crossings, latency, EARLIEST_START_PS * 1e-12, before)
+              for before in before_deg]
+    return [start * 1e12 for start, _ in starts], latency * 1e12, starts[0][1]
+
+
+# The jitter run starts from the preset codes in the locked state, so it blanks 4 pulses at the
+# locked pace from its first logic cycles, with the zero held at the preset split. Its pulses are
+# planned JITTER_AFTER_DEG after a rising I crossing, near where the ring locks at 48% duty, and
+# its window opens once the receiver's coupling capacitors and the ring have settled. The window
+# holds 216 output cycles at 4.8 GHz and three locked gatings or more.
+JITTER_DUTY = 0.48
+JITTER_AFTER_DEG = 15.0
+JITTER_START_NS = 10.0
+JITTER_STOP_NS = 55.0
+JITTER_STEP_PS = 1.0
+JITTER_CYCLES = 200
+JITTER_GATINGS = 3
+
+
+def jitter_run(workdir, corner, glue, rx_ic, supplies, clock_start_ps):
+    """The transistor deck at 48% duty from the locked preset, at a step of JITTER_STEP_PS."""
+    run_dir = spice.prepare(workdir, corner)
+    lay_top(run_dir, glue)
+    deck = run_dir / "jitter.sp"
+    deck.write_text(loop_deck(JITTER_STOP_NS + 0.5, clock_start_ps, rx_ic, supplies,
+                              duty=JITTER_DUTY, max_step_ps=JITTER_STEP_PS, probes=JITTER_PROBES))
+    text = spice.run(deck, run_dir)
+    stats = {line.split("=")[0].strip(): line.split("=")[1].strip()
+             for line in text.splitlines() if "=" in line and "Transient" in line}
+    return run_dir, float(stats.get("Transient analysis time", "nan"))
+
+
+def blanked_pulses(centres, start, stop, half_period):
+    """Pulses missing from each gap of the injection train between start and stop."""
+    centres = np.asarray(centres, dtype=float)
+    centres = centres[(centres >= start) & (centres <= stop)]
+    if len(centres) < 2:
+        raise measure.MeasureError("fewer than two injection pulses in the jitter window")
+    spacing = np.diff(centres) / half_period
+    counts = np.rint(spacing).astype(int) - 1
+    if np.any(np.abs(spacing - np.rint(spacing)) > 0.25) or np.any(counts < 0):
+        raise measure.MeasureError("injection pulses off the forwarded clock's half periods")
+    return counts[counts > 0]
+
+
+# The ring relocks within about 4 ns of a gating.
+GATING_SPAN = 4e-9
+
+
+def gating_split(edges, gatings, span=GATING_SPAN):
+    """Excursion of the edges within span after a gating from the mean of the others, and the
+    peak-to-peak of the others, both against the grid fitted to all the edges, in ps."""
+    residuals, _ = measure.grid_residuals(edges, JITTER_CYCLES)
+    edges = np.asarray(edges, dtype=float)
+    near = np.zeros(len(edges), bool)
+    for start in gatings:
+        near |= (edges >= start) & (edges < start + span)
+    if not near.any() or near.all():
+        raise measure.MeasureError("no edge near a gating, or none clear of every gating")
+    level = residuals[~near].mean()
+    return (float(np.max(np.abs(residuals[near] - level))) * 1e12,
+            float(np.ptp(residuals[~near])) * 1e12)
+
+
+def jitter_figures(path, vdd, start=JITTER_START_NS * 1e-9, stop=JITTER_STOP_NS * 1e-9):
+    """dj_pp_ps of the jitter run's window, after checks that the window is the locked state.
+
+    Locked must stay high, the code and the coarse delay must hold, and the window must hold
+    JITTER_GATINGS gatings or more, each blanking the same count of pulses.
+    """
+    names = (["ip", "in", "qp", "qn", "xdut.inj", "skip", "locked"]
+             + [f"dac_u{i}" for i in range(15)] + [f"dac_b{i}" for i in range(5)]
+             + [f"delay{i}" for i in range(3)])
+    time_s, data = measure.read_wrdata(path, names)
+    figures = measure.deterministic_jitter(time_s, data, start, stop, JITTER_CYCLES,
+                                           JITTER_STEP_PS * 1e-12)
+    inside = (time_s >= start) & (time_s <= stop)
+    if not np.all(data["locked"][inside] > vdd / 2):
+        raise measure.MeasureError("locked is low in the jitter window")
+    code = dac_code(data, vdd)[inside]
+    delay = bus_value(data, "delay", 3, vdd)[inside]
+    if np.ptp(code) or np.ptp(delay):
+        raise measure.MeasureError(f"the code ({code.min()} to {code.max()}) or the delay "
+                                   f"({delay.min()} to {delay.max()}) moves in the jitter window")
+    gatings = step_response.skip_rises(time_s, data["skip"], vdd / 2)
+    gatings = gatings[(gatings >= start) & (gatings <= stop)]
+    if len(gatings) < JITTER_GATINGS:
+        raise measure.MeasureError(f"{len(gatings)} gatings in the jitter window, "
+                                   f"{JITTER_GATINGS} needed")
+    centres, _ = step_response.pulses(time_s, data["xdut.inj"], vdd)
+    blanked = blanked_pulses(centres, start, stop, 0.5 / FORWARDED_HZ)
+    if len(blanked) != len(gatings) or np.ptp(blanked):
+        raise measure.MeasureError(f"gaps of {blanked.tolist()} pulses against {len(gatings)} "
+                                   "gatings in the jitter window")
+    window = time_s[inside]
+    for name, plus, minus in (("i", "ip", "in"), ("q", "qp", "qn")):
+        edges = measure.crossings(window, (data[plus] - data[minus])[inside], 0.0, "rise")
+        excursion, spread = gating_split(edges, gatings)
+        figures[f"jitter_gating_excursion_{name}_ps"] = excursion
+        figures[f"jitter_ungated_pp_{name}_ps"] = spread
+    figures.update({
+        "jitter_code": int(code[0]),
+        "jitter_delay": int(delay[0]),
+        "jitter_gatings": len(gatings),
+        "jitter_gating_period_ns": float(np.median(np.diff(gatings))) * 1e9,
+        "jitter_blanked_pulses": int(blanked[0]),
+    })
+    return figures
 
 
 def parked_error(ring, band, code):
@@ -814,6 +935,8 @@ def main(argv):
 
     started = time.time()
     side = ThreadPoolExecutor(max_workers=1)
+    jitter = ThreadPoolExecutor(max_workers=1)
+    jitter_job = None
     try:
         check_tools(args.plot, workdir)
         ring = ringdeck.Ring(workdir / "ring", args.corner)
@@ -838,14 +961,21 @@ def main(argv):
 
         library = build_logic(workdir, band, code, args.t0, args.delay)
         glue = logic_glue(library)
+        jitter_glue = logic_glue(build_logic(workdir, band, code, args.t0, args.delay, locked=True,
+                                             name="jitter_logic"))
         rx_ic = bias_lines(rx_bias(workdir / "rx", args.corner))
         supplies = (preset.vv, preset.vr)
         probe_dir = spice.prepare(workdir / "probe", args.corner)
         lay_top(probe_dir, glue)
-        clock_start_ps, latency_ps, period = probe_start(probe_dir, args.corner, rx_ic, supplies)
+        (clock_start_ps, jitter_start_ps), latency_ps, period = probe_start(
+            probe_dir, args.corner, rx_ic, supplies, (PLAN_BEFORE_DEG, -JITTER_AFTER_DEG))
         print(f"clock_start_ps = {clock_start_ps:.2f}")
         print(f"pulse_latency_ps = {latency_ps:.2f}")
         print(f"free_running_ghz = {1e-9 / period:.4f}")
+
+        # the jitter run, beside the lock run
+        jitter_job = jitter.submit(jitter_run, workdir / "jitter", args.corner, jitter_glue, rx_ic,
+                                   supplies, jitter_start_ps)
 
         run_dir = spice.prepare(workdir / "loop", args.corner)
         lay_top(run_dir, glue)
@@ -872,6 +1002,7 @@ def main(argv):
     except (spice.SimError, measure.MeasureError, subprocess.SubprocessError) as error:
         print(f"loop: {error}", file=sys.stderr)
         side.shutdown(cancel_futures=True)
+        jitter.shutdown(cancel_futures=True)
         return 1
 
     for name, value in figures.items():
@@ -888,6 +1019,26 @@ def main(argv):
                                    steps, args.stop_ns, band, lsb, f_code, clock_start_ps)
     finally:
         side.shutdown(cancel_futures=True)
+
+    # A jitter run that cannot finish or fails a check prints no dj_pp_ps, so its row fails
+    # unjudged.
+    try:
+        jitter_dir, jitter_cpu = jitter_job.result()
+        found = jitter_figures(jitter_dir / "loop.txt", vdd)
+    except (spice.SimError, measure.MeasureError, subprocess.SubprocessError) as error:
+        print(f"loop: jitter run: {error}", file=sys.stderr)
+    else:
+        print("jitter_preset_locked = 1")
+        print(f"jitter_duty_pct = {100 * JITTER_DUTY:.4g}")
+        print(f"jitter_max_step_ps = {JITTER_STEP_PS:.4g}")
+        print(f"jitter_clock_start_ps = {jitter_start_ps:.2f}")
+        print(f"jitter_window_start_ns = {JITTER_START_NS:.4g}")
+        print(f"jitter_window_stop_ns = {JITTER_STOP_NS:.4g}")
+        for name, value in found.items():
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"jitter_run_core_minutes = {jitter_cpu / 60:.3g}")
+    finally:
+        jitter.shutdown(cancel_futures=True)
 
     for line in spice.core_minutes_lines():
         print(line)

@@ -154,6 +154,61 @@ def duty(t, v, level):
     return np.sum(falls[i] - rises[:-1]) / (rises[-1] - rises[0])
 
 
+def grid_residuals(edges, minimum_cycles):
+    """Residuals of edge times against the least-squares uniform grid through them, and its period.
+
+    The edges must be one a cycle, so every spacing lies within a quarter of the median; a
+    missing, doubled or garbled edge fails.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edge times are not a list of finite numbers")
+    if len(edges) < minimum_cycles + 1:
+        raise MeasureError(f"{max(len(edges) - 1, 0)} cycles, the jitter needs {minimum_cycles}")
+    spacing = np.diff(edges)
+    period = float(np.median(spacing))
+    if not period > 0 or np.any(np.abs(spacing / period - 1.0) > 0.25):
+        raise MeasureError("an edge is missing, doubled or out of order")
+    cycles = np.arange(len(edges), dtype=float)
+    slope, intercept = np.polyfit(cycles, edges - edges[0], 1)
+    return edges - edges[0] - (intercept + slope * cycles), float(slope)
+
+
+def peak_to_peak_jitter(edges, minimum_cycles=200):
+    """Peak-to-peak of the edges against their fitted grid, and the grid's period."""
+    residuals, period = grid_residuals(edges, minimum_cycles)
+    return float(np.ptp(residuals)), period
+
+
+def deterministic_jitter(time, data, start, stop, minimum_cycles=200, max_step=None):
+    """Peak-to-peak jitter of the rising differential crossings of I (ip - in) and Q (qp - qn)
+    between start and stop, each against its own fitted grid, in ps; dj_pp_ps is the larger.
+
+    With max_step, every time step of the run inside the window must be that long or shorter.
+    """
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start * 1e9:.4g} to {stop * 1e9:.4g} ns outside the run")
+    inside = (time >= start) & (time <= stop)
+    if max_step is not None:
+        longest = float(np.max(np.diff(time[inside])))
+        if longest > max_step * (1.0 + 1e-6):
+            raise MeasureError(f"a time step of {longest * 1e12:.3g} ps in the window, over "
+                               f"{max_step * 1e12:.3g} ps")
+    figures, periods = {}, {}
+    for name, plus, minus in (("i", "ip", "in"), ("q", "qp", "qn")):
+        edges = crossings(time[inside], data[plus][inside] - data[minus][inside], 0.0, "rise")
+        spread, periods[name] = peak_to_peak_jitter(edges, minimum_cycles)
+        figures[f"dj_pp_{name}_ps"] = spread * 1e12
+        figures[f"dj_cycles_{name}"] = len(edges) - 1
+    if abs(periods["q"] / periods["i"] - 1.0) > 1e-3:
+        raise MeasureError(f"I and Q periods {periods['i'] * 1e12:.3f} and "
+                           f"{periods['q'] * 1e12:.3f} ps differ")
+    figures["dj_period_ps"] = periods["i"] * 1e12
+    figures["dj_pp_ps"] = worst([figures["dj_pp_i_ps"], figures["dj_pp_q_ps"]])
+    return figures
+
+
 SENSES = {"max": lambda x: x, "min": lambda x: -x, "abs": abs}
 
 

@@ -445,14 +445,22 @@ def model_sources(logic_folder=None):
 
 RESET_PARAMETERS = {"band": ("BAND_RESET", 7), "code": ("CODE_RESET", 511),
                     "t0": ("T0_RESET", 63), "delay": ("DELAY_RESET", 7)}
+LOCKED_PARAMETER = ("LOCKED_RESET", 1)
 
 
 def reset_parameters(preset):
-    """tb_step's parameter settings that make the preset codes the logic's reset values."""
-    if set(preset) != set(RESET_PARAMETERS):
-        raise ModelError(f"preset {preset} does not give exactly {', '.join(RESET_PARAMETERS)}")
+    """tb_step's parameter settings that make the preset codes the logic's reset values.
+
+    A preset may also give locked, which starts the logic in the locked state.
+    """
+    if set(preset) - {"locked"} != set(RESET_PARAMETERS):
+        raise ModelError(f"preset {preset} does not give exactly {', '.join(RESET_PARAMETERS)}"
+                         " and perhaps locked")
+    parameters = dict(RESET_PARAMETERS)
+    if "locked" in preset:
+        parameters["locked"] = LOCKED_PARAMETER
     args = []
-    for name, (parameter, top) in RESET_PARAMETERS.items():
+    for name, (parameter, top) in parameters.items():
         value = preset[name]
         if int(value) != value or not 0 <= value <= top:
             raise ModelError(f"preset {name} {value} out of range")

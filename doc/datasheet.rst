@@ -561,8 +561,12 @@ The reset values of start, track_enable, pick_edge, from_preset, band, delay_pre
 and t0 are parameters of the logic (CONTROL_RESET, BAND_RESET, DELAY_RESET, CODE_RESET and
 T0_RESET), so that a testbench can start tracking from preset codes at reset. The d_cosim wrapper
 (suwquad_cosim) passes them on as integers, and the values in the table are their defaults. The
-reset values of code, delay, band in use and t0 in use follow the same parameters. Five more
-parameters (QPOL_RISING, BB_ABOVE, CODE_FASTER, TRIM_RISING_EARLIER and DELAY_LATER) set the
+reset values of code, delay, band in use and t0 in use follow the same parameters.
+LOCKED_RESET (default 0) starts a preset start in the locked state: locked reads 1 from reset,
+and the tracking filter gates at once at the locked count and pace (lock_half, lock_period) with
+the locked zone. The zero is then held at zero, so the offset trim sits at t0 between gatings and
+no coarse step moves the ring. It serves the loop bench's jitter run, which is too short to
+qualify a lock. A cold start ignores it. Five more parameters (QPOL_RISING, BB_ABOVE, CODE_FASTER, TRIM_RISING_EARLIER and DELAY_LATER) set the
 polarities of qpol, bb, the DAC code, the offset trim and the coarse delay, so that a loop run can
 flip one without an edit.
 

@@ -11,6 +11,7 @@ module suwquad_cosim #(
   parameter int CODE_RESET = 256,
   parameter int T0_RESET = 32,
   parameter int DELAY_RESET = 3,
+  parameter int LOCKED_RESET = 0,
   parameter int QPOL_RISING = 0,
   parameter int BB_ABOVE = 1,
   parameter int CODE_FASTER = 1,
@@ -70,7 +71,8 @@ module suwquad_cosim #(
 
   suwquad_logic #(
     .CONTROL_RESET(4'(CONTROL_RESET)), .BAND_RESET(3'(BAND_RESET)), .CODE_RESET(9'(CODE_RESET)),
-    .T0_RESET(6'(T0_RESET)), .DELAY_RESET(3'(DELAY_RESET)), .QPOL_RISING(1'(QPOL_RISING)),
+    .T0_RESET(6'(T0_RESET)), .DELAY_RESET(3'(DELAY_RESET)), .LOCKED_RESET(1'(LOCKED_RESET)),
+    .QPOL_RISING(1'(QPOL_RISING)),
     .BB_ABOVE(1'(BB_ABOVE)), .CODE_FASTER(1'(CODE_FASTER)),
     .TRIM_RISING_EARLIER(1'(TRIM_RISING_EARLIER)), .DELAY_LATER(1'(DELAY_LATER))
   ) logic_top (

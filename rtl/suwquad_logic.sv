@@ -1,5 +1,8 @@
 // The reset values of the control, band, code, t0 and delay registers are parameters, so that a
 // closed-loop testbench can start tracking from preset codes without register writes.
+// LOCKED_RESET makes a preset start begin in the locked state, gating at the locked count and pace
+// from the first cycle, so that a short run can read the locked ring. The zero is then held at the
+// preset split, because a coarse step of the zero inside such a run would move the locked phase.
 // QPOL_RISING and the four sign parameters after it hold the polarities of the analog side, so
 // that a loop run can confirm or flip each one without an edit.
 module suwquad_logic #(
@@ -8,6 +11,7 @@ module suwquad_logic #(
   parameter logic [8:0] CODE_RESET = 9'd256,
   parameter logic [5:0] T0_RESET = 6'd32,
   parameter logic [2:0] DELAY_RESET = 3'd3,
+  parameter logic LOCKED_RESET = 1'b0,
   parameter logic QPOL_RISING = 1'b0,
   parameter logic BB_ABOVE = 1'b1,
   parameter logic CODE_FASTER = 1'b1,
@@ -208,11 +212,13 @@ module suwquad_logic #(
   assign code_in_use = (cold && track_load) ? cal_code : code;
 
   // zero loop and tracking filter, both held at their start while loading
-  logic zero_sample, zero_late, code_step, track_skip;
+  logic zero_sample, zero_late, code_step, track_skip, preset_hold;
+
+  assign preset_hold = LOCKED_RESET && !cold;
 
   suwquad_zero #(.DELAY_RESET(DELAY_RESET), .DELAY_LATER(DELAY_LATER)) zero_loop (
     .clk(ckl), .rst_n(reset_n),
-    .restart(track_load), .delay_preset, .sample(zero_sample), .late(zero_late),
+    .restart(track_load), .delay_preset, .sample(zero_sample && !preset_hold), .late(zero_late),
     .refollow(code_step), .zero_limit, .reach_low, .reach_high, .coarse_fine, .coarse_blank,
     .acquire_reversals,
     .zero, .zero_next, .delay(zero_delay), .settled, .following, .pinned, .zero_end
@@ -221,11 +227,12 @@ module suwquad_logic #(
   // A zero held at an end of the coarse range lets tracking run, because the pairs then pull
   // the code the way that brings the locked phase back into range.
   logic zero_ready;
-  assign zero_ready = settled || pinned;
+  assign zero_ready = settled || pinned || preset_hold;
 
   suwquad_track #(
     .QPOL_RISING(QPOL_RISING), .BB_ABOVE(BB_ABOVE), .CODE_FASTER(CODE_FASTER),
-    .TRIM_RISING_EARLIER(TRIM_RISING_EARLIER), .CODE_RESET(CODE_RESET), .T0_RESET(T0_RESET)
+    .TRIM_RISING_EARLIER(TRIM_RISING_EARLIER), .CODE_RESET(CODE_RESET), .T0_RESET(T0_RESET),
+    .LOCKED_RESET(LOCKED_RESET)
   ) track (
     .clk(ckl), .rst_n(reset_n),
     .load(track_load), .preset(track_preset), .from_preset(!cold), .run(track_run),
@@ -265,7 +272,7 @@ module suwquad_logic #(
       dac_u <= dac_u_reset;
       dac_b <= dac_b_reset;
       pick_edge <= !CONTROL_RESET[2];
-      preset_locked <= 1'b0;
+      preset_locked <= LOCKED_RESET;
     end else begin
       // run follows the preset request at once: a low run for the first cycle would reach the
       // release latch at the next pulse and stop the ring

@@ -10,7 +10,8 @@ module suwquad_track #(
   parameter logic CODE_FASTER = 1'b1,
   parameter logic TRIM_RISING_EARLIER = 1'b1,
   parameter logic [8:0] CODE_RESET = 9'd256,
-  parameter logic [5:0] T0_RESET = 6'd32
+  parameter logic [5:0] T0_RESET = 6'd32,
+  parameter logic LOCKED_RESET = 1'b0
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -133,7 +134,7 @@ module suwquad_track #(
       run_count_next = '0;
       inside_count_next = '0;
       stepped_next = 1'b0;
-      locked_next = 1'b0;
+      locked_next = from_preset && LOCKED_RESET;
       frozen_next = 1'b0;
       end_code_next = 1'b0;
     end else if (!tracking) begin
@@ -279,7 +280,7 @@ module suwquad_track #(
       last_up <= 1'b0;
       code <= CODE_RESET;
       code_step <= 1'b0;
-      locked <= 1'b0;
+      locked <= LOCKED_RESET;
       frozen <= 1'b0;
       end_code <= 1'b0;
     end else begin

@@ -8,7 +8,8 @@ module tb_step #(
   parameter int BAND_RESET = 4,
   parameter int CODE_RESET = 256,
   parameter int T0_RESET = 32,
-  parameter int DELAY_RESET = 3
+  parameter int DELAY_RESET = 3,
+  parameter int LOCKED_RESET = 0
 );
 
   // reset release of the transistor run's deck
@@ -16,7 +17,9 @@ module tb_step #(
 
   logic        ckin_p = 1'b0, ckin_n = 1'b1;
   logic        rst_n = 1'b1;
-  logic [7:0]  reg_rdata;
+  logic        reg_we = 1'b0;
+  logic [3:0]  reg_addr = 4'h0;
+  logic [7:0]  reg_wdata = 8'd0, reg_rdata;
   logic        ip, in, qp, qn, ckl, bb, qpol, det;
   logic [2:0]  cnt;
   logic        run, pick_edge, skip, short_inputs, gate, prst_n, chop, locked, cal_fail, clock_lost;
@@ -34,10 +37,10 @@ module tb_step #(
 
   suwquad_logic #(
     .CONTROL_RESET(4'(CONTROL_RESET)), .BAND_RESET(3'(BAND_RESET)), .CODE_RESET(9'(CODE_RESET)),
-    .T0_RESET(6'(T0_RESET)), .DELAY_RESET(3'(DELAY_RESET))
+    .T0_RESET(6'(T0_RESET)), .DELAY_RESET(3'(DELAY_RESET)), .LOCKED_RESET(1'(LOCKED_RESET))
   ) logic_top (
-    .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby(1'b0), .reg_addr(4'h0), .reg_wdata(8'd0),
-    .reg_we(1'b0), .reg_rdata, .run, .band_t, .dac_u, .dac_b, .pick_edge, .skip, .delay, .offset,
+    .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby(1'b0), .reg_addr, .reg_wdata, .reg_we,
+    .reg_rdata, .run, .band_t, .dac_u, .dac_b, .pick_edge, .skip, .delay, .offset,
     .short_inputs, .gate, .prst_n, .det_sel, .chop, .skew, .duty_ip, .duty_in, .duty_qp, .duty_qn,
     .locked, .cal_fail, .clock_lost
   );
@@ -96,6 +99,27 @@ module tb_step #(
     #(RELEASE_PS);
     repeat (start_cycles) @(negedge dut.ck);
     rst_n = 1'b1;
+    register_writes();
+  endtask
+
+  // Optional writes to the lock zone (+dac_high) and pacing (+pacing) registers, in hex, once
+  // the reset synchroniser has let go. The gatings before them use the reset values.
+  task automatic register_writes();
+    int value;
+    repeat (3) @(negedge ckl);
+    if ($value$plusargs("dac_high=%h", value))
+      write_register(4'h3, 8'(value));
+    if ($value$plusargs("pacing=%h", value))
+      write_register(4'h6, 8'(value));
+  endtask
+
+  task automatic write_register(logic [3:0] address, logic [7:0] data);
+    @(negedge ckl);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge ckl);
+    reg_we = 1'b0;
   endtask
 
   initial begin

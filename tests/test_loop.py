@@ -693,6 +693,15 @@ def test_preset_codes_become_the_model_logic_reset_values(tmp_path):
         step_response.build_model(tmp_path / "build", {"band": 3, "code": 199})
 
 
+def test_a_locked_preset_adds_the_locked_reset_value():
+    preset = {"band": 3, "code": 199, "t0": 32, "delay": 3, "locked": 1}
+    assert step_response.reset_parameters(preset)[-1] == "-GLOCKED_RESET=1"
+    with pytest.raises(step_response.ModelError):
+        step_response.reset_parameters({**preset, "locked": 2})
+    with pytest.raises(step_response.ModelError):
+        step_response.reset_parameters({**preset, "zero": 4})
+
+
 def test_band_line_passes_through_the_parked_code():
     low, mid, high = step_response.line_through(4.8e9, 1.64e6, 408)
     assert mid + (high - mid) / 255 * (408 - 256) == pytest.approx(4.8e9)
@@ -1030,3 +1039,104 @@ def test_the_lock_plot_of_a_kept_folder(tmp_path, capsys):
     assert lock_ns == pytest.approx(expected, abs=0.3)
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert plot_lock.main([str(tmp_path / "none"), "--plot", str(png)]) == 1
+
+
+# jitter run
+
+JITTER_PERIOD = 1 / 4.8e9
+HALF = 0.5 / FORWARDED
+
+
+def write_jitter_run(path, stop=47 * NS, gap_at=(5 * NS, 18.3 * NS, 31.6 * NS, 44.9 * NS),
+                     blanked=(4, 4, 4, 4), locked_low=None, code_step=None):
+    """A locked jitter run: I and Q with an early burst of 0.4 ps after each gap, 48% duty
+    pulses with the given counts blanked after each gap start, skip over each gap."""
+    time = np.arange(0, stop, 1e-12)
+    k = np.arange(int(stop / JITTER_PERIOD) + 2)
+    grid = 0.1 * NS + k * JITTER_PERIOD
+    early = np.zeros(len(k))
+    for at in gap_at:
+        early[(grid > at) & (grid < at + 1 * NS)] = 0.4e-12
+    columns = {}
+    for name, shift in (("i", 0.0), ("q", JITTER_PERIOD / 4)):
+        rises = grid + shift - early
+        corners = np.sort(np.concatenate([rises - 10e-12, rises + 10e-12,
+                                          rises + JITTER_PERIOD / 2 - 10e-12,
+                                          rises + JITTER_PERIOD / 2 + 10e-12]))
+        values = np.tile([-1.0, 1.0, 1.0, -1.0], len(rises))
+        difference = np.interp(time, corners, values)
+        columns[f"{name}p"] = VDD / 2 * (1 + difference)
+        columns[f"{name}n"] = VDD / 2 * (1 - difference)
+    starts = 0.2 * NS + np.cumsum(np.tile([0.48, 0.52], 400) * 2 * HALF)
+    keep = np.ones(len(starts), bool)
+    skip = np.zeros_like(time)
+    for at, count in zip(gap_at, blanked):
+        first = np.searchsorted(starts, at)
+        keep[first:first + count] = False
+        skip[(time >= at - 0.1 * NS) & (time < starts[first + count] - 0.05 * NS)] = VDD
+    inj = np.zeros_like(time)
+    for start in starts[keep]:
+        inj[(time >= start) & (time < start + 10e-12)] = VDD
+    columns.update({"xdut.inj": inj, "skip": skip, "locked": np.full(time.shape, VDD)})
+    if locked_low is not None:
+        columns["locked"][(time > locked_low) & (time < locked_low + 1 * NS)] = 0.0
+    code = np.full(time.shape, 301)
+    if code_step is not None:
+        code[time >= code_step] = 302
+    for i in range(15):
+        columns[f"dac_u{i}"] = VDD * ((code >> 5) > i)
+    for i in range(5):
+        columns[f"dac_b{i}"] = VDD * ((code >> i) & 1)
+    for i, bit in enumerate((1, 1, 0)):
+        columns[f"delay{i}"] = np.full(time.shape, VDD * bit)
+    header = "time " + " ".join(columns)
+    np.savetxt(path, np.column_stack([time, *columns.values()]), header=header, comments=" ",
+               fmt="%.9e")
+    return path
+
+
+WINDOW = (1 * NS, 46 * NS)
+
+
+def test_the_jitter_run_reads_the_locked_gating(tmp_path):
+    path = write_jitter_run(tmp_path / "loop.txt")
+    figures = loop.jitter_figures(path, VDD, *WINDOW)
+    assert figures["dj_pp_i_ps"] == pytest.approx(0.4, abs=0.02)
+    assert figures["dj_pp_q_ps"] == pytest.approx(0.4, abs=0.02)
+    assert figures["dj_pp_ps"] == pytest.approx(0.4, abs=0.02)
+    assert figures["jitter_blanked_pulses"] == 4
+    assert figures["jitter_gatings"] == 4
+    assert figures["jitter_gating_period_ns"] == pytest.approx(13.3, abs=0.01)
+    assert figures["jitter_code"] == 301
+    assert figures["jitter_delay"] == 3
+    assert figures["jitter_gating_excursion_i_ps"] == pytest.approx(0.4, abs=0.02)
+    assert figures["jitter_ungated_pp_q_ps"] < 0.02
+
+
+def test_the_gating_split_sets_the_edges_after_each_gating_apart():
+    edges = np.arange(240) * JITTER_PERIOD
+    mirror = edges[-1] - 11 * NS
+    for start in (10 * NS, mirror):
+        edges[(edges > start) & (edges < start + 1 * NS)] -= 0.5e-12
+    edges[1::2] += 0.1e-12
+    excursion, spread = loop.gating_split(edges, [10 * NS, mirror])
+    assert excursion == pytest.approx(0.55, abs=0.01)
+    assert spread == pytest.approx(0.1, abs=0.01)
+    with pytest.raises(MeasureError):
+        loop.gating_split(edges, [])
+
+
+@pytest.mark.parametrize("change", [{"locked_low": 20 * NS}, {"code_step": 30 * NS},
+                                    {"blanked": (4, 8, 4, 4)},
+                                    {"gap_at": (5 * NS, 18.3 * NS), "blanked": (4, 4)}])
+def test_a_jitter_run_out_of_the_locked_gating_fails(tmp_path, change):
+    path = write_jitter_run(tmp_path / "loop.txt", **change)
+    with pytest.raises(MeasureError):
+        loop.jitter_figures(path, VDD, *WINDOW)
+
+
+def test_blanked_pulses_count_each_gap():
+    centres = np.delete(np.arange(60) * HALF, [10, 11, 12, 13, 40, 41])
+    assert loop.blanked_pulses(centres, 0.0, 1.0, HALF).tolist() == [4, 2]
+    with pytest.raises(MeasureError):
+        loop.blanked_pulses(np.arange(60) * HALF * 1.4, 0.0, 1.0, HALF)

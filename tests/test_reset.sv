@@ -57,6 +57,38 @@ module test_reset;
     .clock_lost(cold_outputs[74])
   );
 
+  // a fourth copy that starts from its presets in the locked state
+  logic [7:0]  locked_rdata;
+  logic [74:0] locked_outputs;
+
+  suwquad_logic #(.CONTROL_RESET(4'b1011), .LOCKED_RESET(1'b1)) preset_locked (
+    .ckl, .cnt, .bb, .qpol, .det, .rst_n, .standby, .reg_addr, .reg_wdata, .reg_we,
+    .reg_rdata(locked_rdata),
+    .run(locked_outputs[0]), .band_t(locked_outputs[7:1]), .dac_u(locked_outputs[22:8]),
+    .dac_b(locked_outputs[27:23]), .pick_edge(locked_outputs[28]), .skip(locked_outputs[29]),
+    .delay(locked_outputs[32:30]), .offset(locked_outputs[38:33]),
+    .short_inputs(locked_outputs[39]), .gate(locked_outputs[40]), .prst_n(locked_outputs[41]),
+    .det_sel(locked_outputs[44:42]), .chop(locked_outputs[45]), .skew(locked_outputs[51:46]),
+    .duty_ip(locked_outputs[56:52]), .duty_in(locked_outputs[61:57]),
+    .duty_qp(locked_outputs[66:62]), .duty_qn(locked_outputs[71:67]),
+    .locked(locked_outputs[72]), .cal_fail(locked_outputs[73]), .clock_lost(locked_outputs[74])
+  );
+
+  // its gatings: every lock_period (8) cycles, each half a cycle long (4 pulses)
+  int  locked_gatings = 0;
+  real locked_skip_rose = 0.0, locked_skip_longest = 0.0, locked_skip_shortest = 1.0e9;
+
+  always @(locked_outputs[29])
+    if (rst_n && locked_outputs[29]) begin
+      locked_gatings++;
+      locked_skip_rose = $realtime;
+    end else if (rst_n && locked_gatings > 0) begin
+      if ($realtime - locked_skip_rose > locked_skip_longest)
+        locked_skip_longest = $realtime - locked_skip_rose;
+      if ($realtime - locked_skip_rose < locked_skip_shortest)
+        locked_skip_shortest = $realtime - locked_skip_rose;
+    end
+
   // the preset copy sees toggling decisions, so its zero loop and gating run
   always @(negedge ckl) begin
     bb <= ~bb;
@@ -76,7 +108,8 @@ module test_reset;
     // Each vector is checked on its own, because Icarus 13 reported an unknown in their
     // concatenation while no bit of it was x or z.
     if ($isunknown(outputs) || $isunknown(preset_rdata) || $isunknown(preset_outputs)
-        || $isunknown(cold_rdata) || $isunknown(cold_outputs)) begin
+        || $isunknown(cold_rdata) || $isunknown(cold_outputs) || $isunknown(locked_rdata)
+        || $isunknown(locked_outputs)) begin
       failed++;
       $display("FAIL unknown output %s: %b", when, outputs);
     end else begin
@@ -125,8 +158,19 @@ module test_reset;
     rst_n = 1'b1;
     repeat (4) @(negedge ckl);
     check_known("after release");
+    if (!locked_outputs[72] || preset_outputs[72]) begin
+      failed++;
+      $display("FAIL locked %b with the locked preset and %b without it after release",
+               locked_outputs[72], preset_outputs[72]);
+    end
     repeat (200) @(negedge ckl);
     check_known("after 200 cycles");
+    if (!locked_outputs[72] || locked_gatings < 24 || locked_gatings > 26
+        || locked_skip_shortest < 0.8 || locked_skip_longest > 0.87) begin
+      failed++;
+      $display("FAIL the locked preset: locked %b, %0d gatings in 204 cycles, skip high %.3f to %.3f ns",
+               locked_outputs[72], locked_gatings, locked_skip_shortest, locked_skip_longest);
+    end
     for (int address = 0; address < 16; address++) begin
       reg_addr = 4'(address);
       #0.1;
