@@ -448,12 +448,14 @@ def probe_start(workdir, corner, rx_ic, supplies, before_deg=(PLAN_BEFORE_DEG,))
 # The jitter run starts from the preset codes in the locked state, so it blanks 4 pulses at the
 # locked pace from its first logic cycles, with the zero held at the preset split. Its pulses are
 # planned JITTER_AFTER_DEG after a rising I crossing, near where the ring locks at 48% duty, and
-# its window opens once the receiver's coupling capacitors and the ring have settled. The window
-# holds 216 output cycles at 4.8 GHz and three locked gatings or more.
+# its window opens once the receiver's coupling capacitors and the ring have settled. At ss the
+# start still moved the edges by 0.5 ps at 10 ns (relock time constant 3.9 ns), and by under
+# 0.1 ps from 13 ns. The window holds 202 output cycles at 4.8 GHz and three gatings or more.
 JITTER_DUTY = 0.48
 JITTER_AFTER_DEG = 15.0
-JITTER_START_NS = 10.0
-JITTER_STOP_NS = 55.0
+JITTER_START_NS = 13.0
+JITTER_STOP_NS = 55.4
+JITTER_RUN_NS = 55.5
 JITTER_STEP_PS = 1.0
 JITTER_CYCLES = 200
 JITTER_GATINGS = 3
@@ -464,7 +466,7 @@ def jitter_run(workdir, corner, glue, rx_ic, supplies, clock_start_ps):
     run_dir = spice.prepare(workdir, corner)
     lay_top(run_dir, glue)
     deck = run_dir / "jitter.sp"
-    deck.write_text(loop_deck(JITTER_STOP_NS + 0.5, clock_start_ps, rx_ic, supplies,
+    deck.write_text(loop_deck(JITTER_RUN_NS, clock_start_ps, rx_ic, supplies,
                               duty=JITTER_DUTY, max_step_ps=JITTER_STEP_PS, probes=JITTER_PROBES))
     text = spice.run(deck, run_dir)
     stats = {line.split("=")[0].strip(): line.split("=")[1].strip()
@@ -548,6 +550,24 @@ def jitter_figures(path, vdd, start=JITTER_START_NS * 1e-9, stop=JITTER_STOP_NS 
         "jitter_blanked_pulses": int(blanked[0]),
     })
     return figures
+
+
+def print_jitter(run_dir):
+    """The jitter figures of a jitter run folder, or an error; True when they were printed."""
+    try:
+        vdd = spice.corner_value(run_dir, "vdd")
+        found = jitter_figures(Path(run_dir) / "loop.txt", vdd)
+    except (spice.SimError, measure.MeasureError, OSError) as error:
+        print(f"loop: jitter run: {error}", file=sys.stderr)
+        return False
+    print("jitter_preset_locked = 1")
+    print(f"jitter_duty_pct = {100 * JITTER_DUTY:.4g}")
+    print(f"jitter_max_step_ps = {JITTER_STEP_PS:.4g}")
+    print(f"jitter_window_start_ns = {JITTER_START_NS:.4g}")
+    print(f"jitter_window_stop_ns = {JITTER_STOP_NS:.4g}")
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return True
 
 
 def parked_error(ring, band, code):
@@ -919,6 +939,7 @@ def main(argv):
                         "comparison against its transistor run, at its corner")
     parser.add_argument("--logic", help="folder with rtl.mk and the logic's sources for the model "
                         "(default rtl)")
+    parser.add_argument("--kept-jitter", help="a kept bench folder: read its jitter run again")
     args = parser.parse_args(argv)
     steps = (args.phase_step_ns, args.frequency_step_ns)
     window_ns = WINDOW_CYCLES / FORWARDED_HZ * 1e9
@@ -932,6 +953,8 @@ def main(argv):
     workdir.mkdir(parents=True, exist_ok=True)
     if args.kept:
         return 0 if kept_comparison(args.kept, workdir, steps, args.stop_ns, args.logic) else 1
+    if args.kept_jitter:
+        return 0 if print_jitter(Path(args.kept_jitter).resolve() / "jitter") else 1
 
     started = time.time()
     side = ThreadPoolExecutor(max_workers=1)
@@ -1024,19 +1047,12 @@ def main(argv):
     # unjudged.
     try:
         jitter_dir, jitter_cpu = jitter_job.result()
-        found = jitter_figures(jitter_dir / "loop.txt", vdd)
-    except (spice.SimError, measure.MeasureError, subprocess.SubprocessError) as error:
+    except (spice.SimError, subprocess.SubprocessError) as error:
         print(f"loop: jitter run: {error}", file=sys.stderr)
     else:
-        print("jitter_preset_locked = 1")
-        print(f"jitter_duty_pct = {100 * JITTER_DUTY:.4g}")
-        print(f"jitter_max_step_ps = {JITTER_STEP_PS:.4g}")
         print(f"jitter_clock_start_ps = {jitter_start_ps:.2f}")
-        print(f"jitter_window_start_ns = {JITTER_START_NS:.4g}")
-        print(f"jitter_window_stop_ns = {JITTER_STOP_NS:.4g}")
-        for name, value in found.items():
-            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-        print(f"jitter_run_core_minutes = {jitter_cpu / 60:.3g}")
+        if print_jitter(jitter_dir):
+            print(f"jitter_run_core_minutes = {jitter_cpu / 60:.3g}")
     finally:
         jitter.shutdown(cancel_futures=True)
 

@@ -1140,3 +1140,8 @@ def test_blanked_pulses_count_each_gap():
     assert loop.blanked_pulses(centres, 0.0, 1.0, HALF).tolist() == [4, 2]
     with pytest.raises(MeasureError):
         loop.blanked_pulses(np.arange(60) * HALF * 1.4, 0.0, 1.0, HALF)
+
+
+def test_a_kept_jitter_run_that_is_missing_fails(tmp_path, capsys):
+    assert loop.main(["--kept-jitter", str(tmp_path / "absent"), "--dir", str(tmp_path)]) == 1
+    assert "jitter run" in capsys.readouterr().err
