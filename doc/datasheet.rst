@@ -591,6 +591,12 @@ Figures
        settles on another coarse delay than the transistors' (row model_frequency_step
        missed at ss, listed)
      - schematic and model, loop bench in the sign-off run of ca0ef5c
+   * - Deterministic jitter at 4.8 GHz from a 48% duty forwarded clock, the larger of the I and
+       Q peak to peak against fitted grids over 202 cycles, in the locked state (4 pulses blanked
+       every 8 ckl cycles) at a step of 1 ps
+     - tt 0.77 ps (I 0.59, Q 0.77), ss 0.77 ps (I 0.69, Q 0.77), ff 0.64 ps (I 0.43, Q 0.64)
+     - schematic, loop bench's jitter run from the locked preset, runs of f07d229 on branch
+       jitter read with the window of a89b5ba
    * - Lock range, the lesser of 3.2 and 4.8 GHz
      - tt 58.8 MHz, ss 69.6 MHz, ff 47.5 MHz, each at 3.2 GHz; at ff under the design
        target of 50 MHz

@@ -327,8 +327,9 @@ now covers it follow. Figures are schematic unless marked model.
      - Built in the logic: once locked, skip blanks the 4 pulses before each gated decision, with
        a zone of 3 trim steps and a freeze margin of 1 (register 3). The blocks bench's model cold
        starts hold their codes at tt, ss and ff with a static phase of 1.08 to 1.71 degrees, and
-       the logic bench passes all its cases (runs of 4f0a7a5, model). The jitter run of the loop
-       bench is not built yet (signoff/pending, deterministic_jitter).
+       the logic bench passes all its cases (runs of 4f0a7a5, model). The loop bench's jitter run
+       reads the locked gating on transistors (R32), with the code the preset gives and not at the
+       zone's edge.
    * - R27
      - The resistor DAC's LSB changes 1.7 times across a band and it spans 54% of the band's
        centre, so one dead zone cannot fit it and the code changes once in the model's hold at tt.
@@ -358,6 +359,26 @@ now covers it follow. Figures are schematic unless marked model.
      - The receiver bench inside the blocks bench (benches/rx_bench.py) prints the edge spread
        and duty distortion with and without 50 mV of common mode at every corner. The spread
        is about 2 ps against the 1 ps design target (signoff/pending, receiver_common_mode).
+   * - R32
+     - The deterministic jitter at 48% duty is set by the pulse gating, and the loop run of 85 ns
+       never leaves pull-in gating, because locked takes two count windows (about 430 ns). Eight
+       pulses blanked every 8.33 ns move the edges 1.2 to 1.5 ps early, and the I and Q edges of
+       the run at tt spread 1.85 and 2.06 ps peak to peak against 2.
+     - serious
+     - The jitter run reads the locked state. A reset value of the logic (LOCKED_RESET) starts a
+       preset start locked, blanking 4 pulses every 8 ckl cycles from the first cycle with the
+       zero held, and the loop bench runs the transistor deck from it at 48% duty beside the
+       lock run. The count and pace were chosen on the model at tt (``make gating``). Four
+       blanked pulses move the outputs 0.17 ps for each MHz of ring error and eight move them
+       0.34 ps, so with the zone of 3 trim steps (0.19 ps each) either stops near 0.56 ps of
+       excursion at the zone's edge. Four pulses hold a zone of +-3.3 MHz, which is wider than
+       the largest carry step, where eight hold +-1.7 MHz and would freeze. A pace of 15 cycles
+       gave the same peak to peak as 8, since the ring relocks within about 4 ns.
+     - The loop bench's jitter run, row deterministic_jitter, on transistors with a 1 ps step
+       over 202 cycles from 13 ns: dj_pp_ps 0.77 ps at tt (I 0.59, Q 0.77), 0.77 ps at ss (I
+       0.69, Q 0.77) and 0.64 ps at ff (I 0.43, Q 0.64), with the gating's excursion at 0.25 to
+       0.47 ps (runs of f07d229 read with the window of a89b5ba). The jitter run does not yet
+       start with the preset code at the zone's edge, which R26 asks for.
    * - R33
      - With 12 mV sigma of threshold mismatch on the ring's devices, 4 of 15 draws at tt, band
        2 code 172, stop within 3.5 ns, latched with both I nodes high and both Q nodes low.

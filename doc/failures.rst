@@ -896,3 +896,17 @@ Logic bench trim cases on the old settle count
   The clean-clone run of edc9139 failed 8 of the logic bench's trim cases, which still expected a
   calibration of 64 times 8 ckl cycles after the reset value had become 12. The cases now expect
   64 times the reset value, and the logic bench passes.
+
+Register writes lost in the reset synchroniser
+  The first model study of the locked gating wrote the lock zone and pacing registers at the
+  first ckl edges after rst_n rose, while the logic's reset synchroniser still held the
+  registers in reset for two more cycles. The zone write was lost, so the choice of 8 blanked
+  pulses ran with the reset value of 4 and gave the same figures. tb_step now waits three ckl
+  cycles before its writes.
+
+Jitter window opened before the relock at ss
+  The first jitter window opened 10 ns into the run, which is late enough at tt (the edges lie
+  within 0.1 ps of their grid from there) but not at ss, where the relock time constant is
+  3.9 ns. The edges at ss were still 0.5 ps early at 10 ns, and the window read 1.04 and 1.17 ps
+  on I and Q against 0.69 and 0.77 ps from 13 ns. The window now opens at 13 ns on the same run
+  of 55.5 ns.

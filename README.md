@@ -22,6 +22,7 @@ The later clean-clone run of edc9139, with the per-output duty codes, the 6-bit 
 | Lock from preset codes and a phase error of 54 to 68 degrees (lock_typical at tt, lock at every corner; at most 100 ns, code held in the last 20 ns before the phase step at 45 ns) | met: tt 4.8 ns (band 3 code 301 held, parked_error_lsb -0.39), ss 18.3 ns (band 1 code 234 held, +0.18), ff 5.8 ns (band 4 code 294 held, -0.23) | schematic | sign-off run, bench loop |
 | Model against transistors, relock time constant after a 45 degree phase step (model_phase_step, within 20%) | met: tt 4.9%, ss 5.4%, ff 6.6% | schematic and model | sign-off run, bench loop |
 | Model against transistors, static phase change after a 0.2% frequency step (model_frequency_step, within 20%) | tt 3.5% and ff 10.2%, met; ss 22.4%, missed, since the zero sits at the end of its fine trim there and the transistors' zero steps its coarse delay where the model's does not (listed, model_frequency_step, with three attempts in `doc/failures.rst`) | schematic and model | sign-off run, bench loop |
+| Deterministic jitter at 4.8 GHz from a 48% duty forwarded clock (deterministic_jitter, at most 2 ps): the larger of the I and Q peak to peak of the differential rising crossings against fitted grids, over 202 cycles from 13 ns of a run that starts from the preset codes in the locked state (LOCKED_RESET: 4 pulses blanked every 8 ckl cycles, the zero held) at a step of 1 ps | tt 0.77 ps (I 0.59, Q 0.77), ss 0.77 ps (I 0.69, Q 0.77), ff 0.64 ps (I 0.43, Q 0.64); the edges after each gating move 0.42, 0.47 and 0.25 ps on I, and Q's even and odd cycles sit 0.56, 0.47 and 0.32 ps apart from the 48% duty, where I's sit within 0.09 ps | schematic | loop bench on branch jitter, runs of f07d229 at each corner, read again with the window of a89b5ba (`--kept-jitter`); the lock, phase-step and frequency-step figures of the same runs equal those of the runs before the change (tt 4.57 ns, 3.18%, 2.87%; ss 18.3 ns, 1.71%, 0.58%; ff 5.73 ns, 26.13%, 10.25%) |
 | Lock range, the lesser of 3.2 and 4.8 GHz (lock_range, at least 40 MHz) | met: tt 58.8, ss 69.6, ff 47.5 MHz, each at 3.2 GHz (at 4.8 GHz 122.2, 73.1 and 101.3 MHz); ff is under the design target of 50 MHz | schematic | sign-off run, bench blocks |
 | Ring coverage, slowest band at code 0 / fastest band at code 511 (coverage_low, coverage_high) | met: tt 2.25 / 7.48, ss 2.10 / 5.83, ff 2.28 / 9.37 GHz | schematic | sign-off run, bench ring |
 | Least overlap of adjacent bands (band_overlap, at least 30%) | met: tt 68.9%, ss 62.5%, ff 70.3% | schematic | same |
@@ -46,7 +47,7 @@ The later clean-clone run of edc9139, with the per-output duty codes, the 6-bit 
 |---|---|---|
 | ring, with the supply steps and the mismatched start | 8.8 / 8.7 / 8.6, of which the start 3.1 / 2.8 / 3.2 | 4, and 3 for the start |
 | blocks, with the phase response, the model fit, the cold start and the receiver | 31.9 / 31.6 / 30.1 | 15 |
-| loop, with the phase response at the preset and the model comparison | 27.7 / 26.7 / 28.4 | 35 |
+| loop, with the phase response at the preset and the model comparison | 27.7 / 26.7 / 28.4; with the jitter run 53.7 / 50.5 / 53.2 in the runs of f07d229 on branch jitter, of which the jitter run 22.1 / 20.9 / 22.0 and the lock run 20.5 / 19.5 / 20.0, on a machine under load (loop_step_ms 25 to 27) | 35 |
 | logic (no corners) | under 2 minutes of wall time | in the 30 below |
 | trim, 5 seeds at 3.2 and 4.8 GHz | stopped at its 30-minute time-out at every corner in the sign-off run of edc9139; 22.8 at tt and 17.0 at ss run alone | 10 |
 | power (tt), logic and flow | not built | 30 |
@@ -68,7 +69,7 @@ Run the tests (the measurement scripts, the logic's unit and reset tests, the co
 
     make test
 
-Outside CI, `make margins` runs the doubled-wire corners (margins/suwquad_wires.toml) and writes `doc/margins.rst` from that run and the last sign-off run, `make ring-seeds` starts the ring from its preset over 100 mismatch seeds at tt, ss and ff, and `make decks CORNER=ss` runs the receiver, divider, buffer, comparator and detector decks at one corner.
+Outside CI, `make margins` runs the doubled-wire corners (margins/suwquad_wires.toml) and writes `doc/margins.rst` from that run and the last sign-off run, `make ring-seeds` starts the ring from its preset over 100 mismatch seeds at tt, ss and ff, `make decks CORNER=ss` runs the receiver, divider, buffer, comparator and detector decks at one corner, and `make gating` runs the model's locked gating at 4.8 GHz and 48% duty for 4 and 8 blanked pulses and two paces against the ring's frequency error (about 1 minute).
 
 ## Layout of the project
 
