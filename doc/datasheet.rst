@@ -575,8 +575,12 @@ The reset values of start, track_enable, pick_edge, from_preset, band, delay_pre
 and t0 are parameters of the logic (CONTROL_RESET, BAND_RESET, DELAY_RESET, CODE_RESET and
 T0_RESET), so that a testbench can start tracking from preset codes at reset. The d_cosim wrapper
 (suwquad_cosim) passes them on as integers, and the values in the table are their defaults. The
-reset values of code, delay, band in use and t0 in use follow the same parameters. Five more
-parameters (QPOL_RISING, BB_ABOVE, CODE_FASTER, TRIM_RISING_EARLIER and DELAY_LATER) set the
+reset values of code, delay, band in use and t0 in use follow the same parameters.
+LOCKED_RESET (default 0) starts a preset start in the locked state: locked reads 1 from reset,
+and the tracking filter gates at once at the locked count and pace (lock_half, lock_period) with
+the locked zone. The zero is then held at zero, so the offset trim sits at t0 between gatings and
+no coarse step moves the ring. It serves the loop bench's jitter run, which is too short to
+qualify a lock. A cold start ignores it. Five more parameters (QPOL_RISING, BB_ABOVE, CODE_FASTER, TRIM_RISING_EARLIER and DELAY_LATER) set the
 polarities of qpol, bb, the DAC code, the offset trim and the coarse delay, so that a loop run can
 flip one without an edit.
 
@@ -601,6 +605,12 @@ Figures
        settles on another coarse delay than the transistors' (row model_frequency_step
        missed at ss, listed)
      - schematic and model, loop bench in the sign-off run of ca0ef5c
+   * - Deterministic jitter at 4.8 GHz from a 48% duty forwarded clock, the larger of the I and
+       Q peak to peak against fitted grids over 202 cycles, in the locked state (4 pulses blanked
+       every 8 ckl cycles) at a step of 1 ps
+     - tt 0.77 ps (I 0.59, Q 0.77), ss 0.77 ps (I 0.69, Q 0.77), ff 0.64 ps (I 0.43, Q 0.64)
+     - schematic, loop bench's jitter run from the locked preset, runs of f07d229 on branch
+       jitter read with the window of a89b5ba
    * - Lock range, the lesser of 3.2 and 4.8 GHz
      - tt 58.8 MHz, ss 69.6 MHz, ff 47.5 MHz, each at 3.2 GHz; at ff under the design
        target of 50 MHz

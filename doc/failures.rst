@@ -949,3 +949,17 @@ Preset start that never qualified
   and never locked once lock needed a second window with the locked gating, because the preset
   path still counted split pairs in a row. A preset start now judges its code in windows once
   on the locked gating, and locks at 1.4 us.
+
+Register writes lost in the reset synchroniser
+  The first model study of the locked gating wrote the lock zone and pacing registers at the
+  first ckl edges after rst_n rose, while the logic's reset synchroniser still held the
+  registers in reset for two more cycles. The zone write was lost, so the choice of 8 blanked
+  pulses ran with the reset value of 4 and gave the same figures. tb_step now waits three ckl
+  cycles before its writes.
+
+Jitter window opened before the relock at ss
+  The first jitter window opened 10 ns into the run, which is late enough at tt (the edges lie
+  within 0.1 ps of their grid from there) but not at ss, where the relock time constant is
+  3.9 ns. The edges at ss were still 0.5 ps early at 10 ns, and the window read 1.04 and 1.17 ps
+  on I and Q against 0.69 and 0.77 ps from 13 ns. The window now opens at 13 ns on the same run
+  of 55.5 ns.

@@ -11,7 +11,8 @@ module suwquad_track #(
   parameter logic CODE_FASTER = 1'b1,
   parameter logic TRIM_RISING_EARLIER = 1'b1,
   parameter logic [8:0] CODE_RESET = 9'd256,
-  parameter logic [5:0] T0_RESET = 6'd32
+  parameter logic [5:0] T0_RESET = 6'd32,
+  parameter logic LOCKED_RESET = 1'b0
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -184,8 +185,8 @@ module suwquad_track #(
       run_count_next = '0;
       inside_count_next = '0;
       stepped_next = 1'b0;
-      locked_next = 1'b0;
-      qualified_next = 1'b0;
+      locked_next = from_preset && LOCKED_RESET;
+      qualified_next = from_preset && LOCKED_RESET;
       released_next = 1'b0;
       frozen_next = 1'b0;
       end_code_next = 1'b0;
@@ -386,8 +387,8 @@ module suwquad_track #(
       code <= CODE_RESET;
       code_step <= 1'b0;
       since_flip <= FLIP_BITS'(BEAT_CYCLES);
-      locked <= 1'b0;
-      qualified <= 1'b0;
+      locked <= LOCKED_RESET;
+      qualified <= LOCKED_RESET;
       released <= 1'b0;
       votes_up <= '0;
       votes_down <= '0;
