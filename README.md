@@ -15,7 +15,7 @@ ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers -->
 
 Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit ca0ef5c, at the corners tt, ss and ff, which ended SIGNOFF OPEN (12 of 24 items of the specification passed) with every open row listed in `signoff/pending`. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there, from the margins run of ca0ef5c made after the sign-off run in the same clone. That run meets every built row at both corners: coverage 1.96 / 5.20 GHz at ss_wires and 2.18 / 8.51 GHz at ff_wires with at least 61% overlap, no dead seed, the model's frequency step within 0.1% at ss_wires and 7.0% at ff_wires, and the cold start within 2.46 us with no code change. Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
 
-The later clean-clone run of edc9139, with the per-output duty codes, the 6-bit skew, the new detector and the trim bench, took 51 min 46 s and ended SIGNOFF FAIL, because its sign-off stopped the ring and trim benches at their time-outs and its logic bench's trim cases still expected the old settle count (mended in the commit after it), and it missed model_phase_step at ff (26.13%); that run met model_frequency_step at every corner. The figures below stay those of ca0ef5c except where a row names another run.
+The later clean-clone run of fafcb10, with the trims, the detector, the cold start over the range, the loss-of-lock flag and the jitter run, ended SIGNOFF OPEN with 17 of 24 items passed in 59 min 41 s of wall time, over the 40-minute target (`signoff/pending`, ci_budget). In that run: lock tt 4.57, ss 18.3, ff 5.73 ns; model_phase_step 3.18, 1.71 and 2.06%; model_frequency_step 2.87, 0.58 and 10.31%; deterministic_jitter (dj_pp_ps) 0.77 (I 0.59, Q 0.77), 0.77 (I 0.69, Q 0.77) and 0.64 ps (I 0.43, Q 0.64); lock_range 58.8, 69.6 and 47.8 MHz; cold start worst of 17 clocks 2.81 us (1650 MHz), 3.08 us (1650 MHz) and 3.55 us (2200 MHz) with no code change and static phase at most 1.63, 2.20 and 1.77 degrees; trimmed quadrature 0.69, 0.74 and 0.71 degrees with duty 49.56 to 50.23%, 49.53 to 50.44% and 49.54 to 50.16% (untrimmed 2.76, 2.72 and 3.46 degrees, 47.58 to 50.35%). All from the schematic except the cold start (model). Rows below that name an older run keep its figures.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
