@@ -35,7 +35,7 @@ The later clean-clone run of fafcb10, with the trims, the detector, the cold sta
 | Cold start at 17 forwarded clocks from 1.6 to 2.4 GHz every 50 MHz with 48% duty, with the parameters fitted at the corner and the phase response measured at 3.2 GHz below 1960 MHz, worst of the 17 with its clock (cold_start, at most 5 us; code_hold, no change in 10 us; static_phase, at most 5 degrees) | tt 2.81 us (1650 MHz), 0 code changes, 1.63 degrees (1900 MHz); ss 3.08 us (1650 MHz), 0, 2.20 degrees (2150 MHz); ff 3.55 us (2200 MHz), 0, 1.77 degrees (1950 MHz); the three rows met at every corner | model | the blocks bench's cold start run alone on the fitted parameters of the blocks bench in a clean-clone sign-off run of 082a84f, not yet in a sign-off run |
 | Forwarded clock stepped by +1.5% and -1.5% after lock at 2.4 GHz, time from the step to the flag (locked low) and to the new lock (design target 1 us and 5 us) | +1.5%: 26 ns and 3.11 us; -1.5%: 20 ns and 3.53 us; no new band search | model with the tt parameters | logic bench, cases lock_step_up and lock_step_down |
 | Receiver, 200 mVppd at 2.4 GHz with 50 mV of common mode at 330 MHz, edge-time spread and duty distortion (design target 1 ps and 1%) | 1.89 ps and -0.46% at tt, 2.25 ps and -0.96% at ss, 2.25 ps and +0.40% at ff, at 20 to 29 uA; the 1 ps target is not met (listed, receiver_common_mode) | schematic | sign-off run, bench blocks |
-| Phase-spacing trim over seeds 1 to 5 (12 mV sigma on every FinFET of the ring, bank, buffers, detector and comparator) at the settings nearest 3.2 and 4.8 GHz, worst quadrature error and least / greatest duty of the four outputs after trim (quadrature, duty_low, duty_high), and before trim | tt 0.72 degrees, 49.67 / 50.46% (before 2.76 degrees, 47.70 / 50.06%); ss 0.79 degrees, 49.67 / 50.50% (before 2.72 degrees, 47.63 / 49.66%); ff not run to the end (listed, quadrature) | schematic, with the searches through d_cosim against each seed's measured responses | trim bench run alone before b5e693b; the sign-off run of edc9139 stopped it at its time-out (listed, ci_budget) |
+| Phase-spacing trim over seeds 1 to 5 (12 mV sigma on every FinFET of the ring, bank, buffers, detector and comparator) at the settings nearest 3.2 and 4.8 GHz, worst quadrature error and least / greatest duty of the four outputs after trim (quadrature, duty_low, duty_high), and before trim | tt 0.69 degrees, 49.56 / 50.23% (before 2.76 degrees, 47.70 / 50.06%); ss 0.74 degrees, 49.53 / 50.44% (before 2.72 degrees, 47.63 / 49.66%); ff 0.71 degrees, 49.54 / 50.16% (before 3.46 degrees, 47.58 / 50.35%); all three rows met | schematic, with the searches through d_cosim against each seed's measured responses | sign-off run of fafcb10, bench trim |
 | Detector with the chop at its inputs, residual after the chop over seeds 1 to 5 at 3.2 and 4.8 GHz (design target 0.5% and 0.75 degrees) | tt +0.19% and -0.38 degrees, ss +0.30% and -0.51 degrees, ff -0.14% and -0.34 degrees | schematic | detector offset bench (benches/detector_offsets.py) of branch detector at 438315c |
 | Logic bench, 17 cases around the model with the tt parameters and the Icarus reset test | every item passed (failures 0, logic_bench met), including the 7.2 GHz target at the top of band 0; reset_unknowns 0 (logic_unknowns met) | model, RTL | sign-off run, bench logic |
 | Logic bench, 40 cases around the model with the tt parameters of today's cells (eleven cold starts off the 50 MHz grid and the two steps of the forwarded clock among them) and the Icarus reset test | failures 0, reset_unknowns 0, 94 s of wall time with two cases at once | model, RTL | logic bench run alone on this landing's logic |
@@ -45,18 +45,17 @@ The later clean-clone run of fafcb10, with the trims, the detector, the cold sta
 
 ## CI budget
 
-| Bench | Core-minutes a corner, sign-off run of ca0ef5c (tt / ss / ff) | Plan's budget |
+| Bench | Core-minutes a corner, sign-off run of fafcb10 (tt / ss / ff) | Plan's budget |
 |---|---|---|
-| ring, with the supply steps and the mismatched start | 8.8 / 8.7 / 8.6, of which the start 3.1 / 2.8 / 3.2 | 4, and 3 for the start |
-| blocks, with the phase response, the model fit, the cold start and the receiver | 31.9 / 31.6 / 30.1 | 15 |
-| blocks, the cold start at 17 clocks alone, after a build of the model testbench of about 0.9 | 0.66 / 0.98 / 0.92, run alone on the fitted parameters of the clean-clone run of 082a84f with three runs at once | 4 |
-| loop, with the phase response at the preset and the model comparison | 27.7 / 26.7 / 28.4; with the jitter run 53.7 / 50.5 / 53.2 in the runs of f07d229 on branch jitter, of which the jitter run 22.1 / 20.9 / 22.0 and the lock run 20.5 / 19.5 / 20.0, on a machine under load (loop_step_ms 25 to 27) | 35 |
+| ring, with the supply steps and the mismatched start | 9.7 / 10.1 / 9.8 | 4, and 3 for the start |
+| blocks, with the phase response, the model fit, the cold start at 17 clocks and the receiver | 32.2 / 32.8 / 30.5, of which the cold start 0.69 / 0.65 / 0.69 | 15, and 4 for the cold start |
+| loop, with the phase response at the preset, the model comparison and the jitter run | 56.2 / 55.1 / 58.4, of which the lock run 21.2 / 21.1 / 22.1 and the jitter run 23.1 / 22.2 / 23.5 | 35 |
 | logic (no corners) | under 2 minutes of wall time | in the 30 below |
-| trim, 5 seeds at 3.2 and 4.8 GHz | stopped at its 30-minute time-out at every corner in the sign-off run of edc9139; 22.8 at tt and 17.0 at ss run alone | 10 |
+| trim, 5 seeds at 3.2 and 4.8 GHz | 19.6 / 15.8 / 26.5 | 10 |
 | power (tt), logic and flow | not built | 30 |
 | four faults on short benches | not built | 30 |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 30 min 12 s of wall time on 8 cores, run alone. Every bench took about 1.7 times the core-minutes of the clean-clone run of 5319bd1 (16 min 47 s), whose ring bench, for one, took 3.1 core-minutes at tt where the ring bench of f7c3072, rerun at tt on this machine beside other runs in this session, took 5.4, so much of the rise is the machine and its load and not the benches. The ring bench's own runs rose from 46 to 54 with the setting nearest 3.2 GHz. With the plan's 90 core-minutes for the trim, power, flow and fault runs still to come, the whole specification would take about 41 minutes at today's rate, over the 40-minute target (`signoff/pending`, ci_budget). Every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
+The whole `.ci/run` of fafcb10 on a clean clone with an empty HOME took 59 min 41 s of wall time on 8 cores, beside one review run at nice 5, against the 40-minute target (`signoff/pending`, ci_budget). The loop bench's jitter run and the trim bench carry most of the rise over the 30 min 12 s of ca0ef5c. Every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
 
 ## Tools
 
