@@ -80,6 +80,26 @@ def strip_comment(line):
     return re.split(r"\s[;$]", line, maxsplit=1)[0].rstrip()
 
 
+def joined_lines(text):
+    """The netlist with each continuation line joined to the line it continues.
+
+    An instance whose subcircuit name sits on a continuation line would otherwise keep the
+    shared, unmismatched subcircuit. Comments are cut from each line before it is joined.
+    """
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            previous = next((i for i in range(len(lines) - 1, -1, -1)
+                             if lines[i].strip() and not lines[i].lstrip().startswith("*")), None)
+            if previous is None:
+                raise MeasureError(f"continuation line with nothing to continue: {stripped}")
+            lines[previous] = strip_comment(lines[previous]) + " " + stripped[1:].strip()
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def instance_target(words):
     """Index of the subcircuit name in an instance line: the last word without '='."""
     positions = [i for i, word in enumerate(words) if i > 0 and "=" not in word]
@@ -109,12 +129,40 @@ def mismatched(text, name, suffix, rng, sigma=SIGMA_V):
     share a draw. A FinFET with m=k stands for k devices in parallel and draws sigma/sqrt(k).
     Returns the netlist text and the copy's name.
     """
-    blocks = subckt_blocks(text)
+    return copied(text, name, suffix,
+                  lambda path, words: rng.normal(0.0, sigma / multiplier(words) ** 0.5))
+
+
+def offset_copy(text, name, suffix, offsets):
+    """A copy of subcircuit name whose FinFETs take the delvtrand in volts that offsets gives by
+    instance path inside it ("xpath_p.N1_p"), every other FinFET none.
+
+    A path that names no FinFET of the copy fails, so a renamed device cannot drop out of a case.
+    """
+    used = set()
+
+    def value(path, words):
+        if path in offsets:
+            used.add(path)
+            return float(offsets[path])
+        return 0.0
+
+    result = copied(text, name, suffix, value)
+    missing = sorted(set(offsets) - used)
+    if missing:
+        raise MeasureError(f"{name} has no FinFET {', '.join(missing)}")
+    return result
+
+
+def copied(text, name, suffix, delvtrand):
+    """A copy of subcircuit name, with its nested subcircuits copied for each instance, in which
+    each FinFET gets delvtrand(path, words) volts; path is the instance path inside the copy."""
+    blocks = subckt_blocks(joined_lines(text))
     if name not in blocks:
         raise MeasureError(f"no subcircuit {name}")
     out = []
 
-    def copy(block, new_name):
+    def copy(block, new_name, prefix):
         lines = [f".subckt {new_name} " + " ".join(blocks[block][0].split()[2:])]
         for line in blocks[block][1:-1]:
             body = strip_comment(line)
@@ -122,19 +170,18 @@ def mismatched(text, name, suffix, rng, sigma=SIGMA_V):
             if not words or words[0].startswith("*"):
                 continue
             if words[0][0] in "Nn":
-                spread = sigma / multiplier(words) ** 0.5
-                lines.append(f"{body} delvtrand={rng.normal(0.0, spread):.6e}")
+                lines.append(f"{body} delvtrand={delvtrand(prefix + words[0], words):.6e}")
             elif words[0][0] in "Xx" and words[instance_target(words)] in blocks:
                 index = instance_target(words)
                 child = f"{words[index]}_{words[0]}_{suffix}"
-                copy(words[index], child)
+                copy(words[index], child, f"{prefix}{words[0]}.")
                 words[index] = child
                 lines.append(" ".join(words))
             else:
                 lines.append(body)
         out.append("\n".join(lines + [f".ends {new_name}"]))
 
-    copy(name, f"{name}_{suffix}")
+    copy(name, f"{name}_{suffix}", "")
     return "\n\n".join(out) + "\n", f"{name}_{suffix}"
 
 

@@ -5,6 +5,7 @@ import argparse
 import os
 import sys
 import time as clock
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,6 +22,7 @@ import trim_measure
 NS = 1e-9
 SEEDS = (1, 2, 3, 4, 5)
 SIGMA_V = sampler_offset.SIGMA_V
+CASES = spice.ROOT / "tests" / "cases" / "trim_cases.toml"
 
 # Settings nearest each target, from the ring bench's mismatched start in the sign-off run of
 # ca0ef5c and, for the wire corners, its margins run. Mismatch moves a seed's ring by up to about
@@ -124,6 +126,57 @@ def draw(seed, sigma=SIGMA_V):
     detector_text, detector, _ = detector_offsets.cells(seed, sigma)
     copies.append((detector_text, detector))
     return Draw("\n".join(text for text, _ in copies), *(name for _, name in copies))
+
+
+@dataclass(frozen=True)
+class Case:
+    """A fixed draw: delvtrand in volts by instance path inside one buffer, all else nominal."""
+    name: str
+    buffer: str
+    targets: tuple
+    offsets: dict
+
+    @property
+    def label(self):
+        return f"case_{self.name}"
+
+
+def read_cases(path=CASES):
+    """The fixed draws of a cases file; anything missing or garbled fails."""
+    try:
+        found = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise measure.MeasureError(f"trim cases {path}: {error}") from None
+    cases = []
+    for entry in found.get("case", []):
+        name, buffer = entry.get("name"), entry.get("buffer")
+        targets, offsets = entry.get("targets"), entry.get("offsets_mv")
+        if not isinstance(name, str) or not name.isidentifier():
+            raise measure.MeasureError(f"trim cases {path}: a case without a plain name")
+        if buffer not in ("i", "q"):
+            raise measure.MeasureError(f"trim case {name}: buffer {buffer!r}, not i or q")
+        if not targets or any(target not in TARGETS for target in targets):
+            raise measure.MeasureError(f"trim case {name}: targets {targets!r} not among "
+                                       f"{sorted(TARGETS)}")
+        if not offsets or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                  for value in offsets.values()):
+            raise measure.MeasureError(f"trim case {name}: offsets_mv must map devices to numbers")
+        cases.append(Case(name, buffer, tuple(targets),
+                          {path: value * 1e-3 for path, value in offsets.items()}))
+    if not cases:
+        raise measure.MeasureError(f"trim cases {path}: no case")
+    if len({case.name for case in cases}) != len(cases):
+        raise measure.MeasureError(f"trim cases {path}: a name given twice")
+    return cases
+
+
+def case_draw(case):
+    """The cells of a fixed draw: its buffer's copy with the offsets, every other cell as drawn."""
+    text = sampler_offset.inline_includes(spice.cells_text())
+    copy_text, name = sampler_offset.offset_copy(text, "buffer", case.label, case.offsets)
+    buffers = {"i": "buffer", "q": "buffer"}
+    buffers[case.buffer] = name
+    return Draw(copy_text, "ring", "bank", buffers["i"], buffers["q"], "detector")
 
 
 def output_lines(cells, detector=True):
@@ -428,7 +481,7 @@ def search(folder, corner, library, response, flips, target_hz):
 
 @dataclass
 class Trim:
-    seed: int
+    label: str
     target: str
     untrimmed: dict = None
     trimmed: dict = None
@@ -439,23 +492,24 @@ class Trim:
     frequency: float = None
 
 
-def trim_one(workdir, corner, library, seed, target, cells, flips):
-    """Characterise one seed at one setting, search, and read the trimmed outputs."""
+def trim_one(workdir, corner, library, label, target, cells, flips):
+    """Characterise one draw (seedN or case_NAME) at one setting, search, and read the trimmed
+    outputs."""
     setting = SETTINGS[corner][target]
     hz = TARGETS[target]
-    folder = Path(workdir) / f"{target}_seed{seed}"
+    folder = Path(workdir) / f"{target}_{label}"
     windows, state, (time, traces) = characterise(folder / "characterise", corner, setting, hz,
                                                   cells)
     frequency = trim_measure.frequency(time, traces["ri_p"], traces["ri_n"])
     if abs(frequency / hz - 1) > MAX_OFF:
-        raise measure.MeasureError(f"seed {seed} runs at {frequency / 1e9:.4f} GHz at band "
+        raise measure.MeasureError(f"{label} runs at {frequency / 1e9:.4f} GHz at band "
                                    f"{setting[0]} code {setting[1]}, over {MAX_OFF:.0%} from "
                                    f"{hz / 1e9:g} GHz")
     response = Response.fit(*windows)
     codes, mode, chop = search(folder / "search", corner, library, response, flips, hz)
     duty, edge = response.predict(codes)
     trimmed = final(folder / "final", corner, setting, hz, cells, codes, state)
-    return Trim(seed, target, windows[0], trimmed, {"duty": duty, "edge": edge}, codes, mode, chop,
+    return Trim(label, target, windows[0], trimmed, {"duty": duty, "edge": edge}, codes, mode, chop,
                 frequency)
 
 
@@ -467,7 +521,7 @@ def predicted_quad(predicted):
 def figure_lines(trims):
     lines = []
     for trim in trims:
-        key = f"trim_{trim.target}_seed{trim.seed}"
+        key = f"trim_{trim.target}_{trim.label}"
         for index, name in enumerate(trim_measure.OUTPUTS):
             lines.append(f"{key}_duty_{name}_code = {trim.codes.duty[index]}")
         lines.append(f"{key}_skew_code = {trim.codes.skew}")
@@ -505,7 +559,9 @@ def main(argv):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR or build/trim/CORNER)")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--targets", nargs="+", default=list(TARGETS), choices=list(TARGETS))
-    parser.add_argument("--jobs", type=int, default=1, help="seeds run at once")
+    parser.add_argument("--jobs", type=int, default=1, help="draws run at once")
+    parser.add_argument("--cases", default=str(CASES),
+                        help="file of fixed draws run beside the seeds, or 'none'")
     args = parser.parse_args(argv)
     if args.corner not in SETTINGS:
         print(f"trim: no settings for corner {args.corner}", file=sys.stderr)
@@ -523,22 +579,34 @@ def main(argv):
 
     import loop
     try:
+        cases = [] if args.cases == "none" else read_cases(args.cases)
         library = loop.build_logic(workdir, *SETTINGS[args.corner]["4p8"], 32, 3, control=0)
-        cells = {seed: draw(seed) for seed in args.seeds}
-        tasks = [(seed, target) for target in args.targets for seed in args.seeds]
+        # each draw as (cells, the detector's seed, targets); a case's detector is as drawn
+        draws = {f"seed{seed}": (draw(seed), seed, args.targets) for seed in args.seeds}
+        for case in cases:
+            targets = [target for target in args.targets if target in case.targets]
+            if targets:
+                draws[case.label] = (case_draw(case), None, targets)
+        tasks = [(label, target) for target in args.targets for label, (_, _, targets)
+                 in draws.items() if target in targets]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            flips = dict(zip(args.seeds, pool.map(
-                lambda seed: detector_flips(workdir / f"detector_seed{seed}", args.corner, seed,
-                                            args.targets), args.seeds)))
+            flips = dict(zip(draws, pool.map(
+                lambda label: detector_flips(workdir / f"detector_{label}", args.corner,
+                                             draws[label][1], draws[label][2]), draws)))
             trims = list(pool.map(
                 lambda task: trim_one(workdir, args.corner, library, task[0], task[1],
-                                      cells[task[0]], flips[task[0]][task[1]]), tasks))
+                                      draws[task[0]][0], flips[task[0]][task[1]]), tasks))
     except (spice.SimError, measure.MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     seeds = " ".join(str(seed) for seed in args.seeds)
     print(f"# trim: delvtrand of {SIGMA_V * 1e3:g} mV sigma on every FinFET of the ring, bank, "
           f"both buffers, detector and comparator, seeds {seeds}")
+    for case in cases:
+        if case.label in draws:
+            print(f"# trim: {case.label}, delvtrand from {Path(args.cases).name} on "
+                  f"{len(case.offsets)} FinFETs of the {case.buffer.upper()} buffer, every other "
+                  f"device nominal, at {' and '.join(draws[case.label][2])}")
     print("# trim: the searches ran through d_cosim against each seed's measured responses and "
           "detector offsets; the trimmed figures are transistor runs at the codes found")
     for line in figure_lines(trims) + residual_lines(flips):
@@ -551,20 +619,21 @@ def main(argv):
 
 
 def residual_lines(flips):
-    """Each seed's worst detector residual after the chop, duty and quadrature modes apart."""
+    """Each draw's worst detector residual after the chop, duty and quadrature modes apart."""
     lines, worst = [], {"duty_pct": 0.0, "quad_deg": 0.0}
-    for seed, targets in sorted(flips.items()):
+    for draw_label, targets in sorted(flips.items()):
         for target, found in targets.items():
             for label, modes in (("duty_pct", MODES), ("quad_deg", QUAD_MODES)):
                 value = max((found["residual"][mode] for mode in modes), key=abs)
-                lines.append(f"detector_residual_{target}_seed{seed}_{label} = {value:.3f}")
+                lines.append(f"detector_residual_{target}_{draw_label}_{label} = {value:.3f}")
                 worst[label] = max(worst[label], value, key=abs)
     lines += [f"detector_residual_{label}_worst = {value:.3f}" for label, value in worst.items()]
     return lines
 
 
 def detector_flips(folder, corner, seed, targets=tuple(TARGETS)):
-    """The decision points of this seed's detector and comparator at each target, in percent.
+    """The decision points of this seed's detector and comparator (None for the cells as drawn)
+    at each target, in percent.
 
     The offset bench gives each mode's and chop state's offset in % of duty or in degrees; a
     quadrature mode's decision point is on the XOR's duty.

@@ -16,7 +16,8 @@ NETLIST = """* cells
 Nin x a vdd vdd pmos_lvt nfin=4 ; input
 Nref x b vdd vdd pmos_lvt nfin=4 $ reference
 xinv x out vdd vss inverter drive=2
-xinv2 out y vdd vss inverter
+xinv2 out y vdd vss
++ inverter
 R1 y vss 1k
 .subckt inverter a y vdd vss drive=1
 Np y a vdd vdd pmos_lvt nfin={drive}
@@ -45,13 +46,26 @@ def test_every_device_gets_its_own_draw():
     expected = np.random.default_rng(3).normal(0.0, 0.012, 6)
     assert sorted(values) == pytest.approx(sorted(expected), rel=1e-5)
 
-    # each instance names its own copy, parameters and continuation lines kept
+    # each instance names its own copy, parameters kept and continuation lines joined, also
+    # where the subcircuit's name is on the continuation line
     assert "xinv x out vdd vss inverter_xinv_seed3 drive=2" in text
     assert "xinv2 out y vdd vss inverter_xinv2_seed3" in text
     assert ".subckt inverter_xinv_seed3 a y vdd vss drive=1" in text
-    assert "+ extra" in text
+    assert ".subckt pair_seed3 a b out vdd vss extra" in text
+    assert "\ninverter\n" not in text and not re.search(r"\s\+", text)
     assert "R1 y vss 1k" in text
     assert "; input" not in text and "$ reference" not in text
+
+
+def test_a_continuation_line_after_a_comment_joins_its_own_line():
+    text = (".subckt two a vss\nxone a vss $ first\n* note\n+ leaf\nN2 a a vss vss nmos_lvt nfin=1\n"
+            ".ends\n.subckt leaf a vss\nN1 a a vss vss nmos_lvt nfin=1\n.ends\n")
+    copy, _ = sampler_offset.mismatched(text, "two", "s", np.random.default_rng(1))
+    assert "xone a vss leaf_xone_s" in copy
+    assert len(draws(copy)) == 2
+    with pytest.raises(MeasureError, match="nothing to continue"):
+        sampler_offset.mismatched("+ a\n.subckt two a vss\n.ends\n", "two", "s",
+                                  np.random.default_rng(1))
 
 
 def test_the_same_seed_draws_the_same_values_and_another_seed_does_not():
@@ -266,3 +280,23 @@ def test_included_cells_are_inlined_for_the_mismatch_copies(tmp_path):
 def test_a_missing_include_fails(tmp_path):
     with pytest.raises(MeasureError, match="does not exist"):
         sampler_offset.inline_includes(f'.include "{tmp_path / "gone.sp"}"\n')
+
+
+def test_an_offset_copy_puts_each_given_offset_on_its_own_device_and_none_elsewhere():
+    text, name = sampler_offset.offset_copy(NETLIST, "pair", "case",
+                                            {"Nref": -0.0244, "xinv2.Nn": 0.0105})
+    assert name == "pair_case"
+    blocks = sampler_offset.subckt_blocks(text)
+    values = {(block, line.split()[0]): float(re.search(r"delvtrand=(\S+)", line).group(1))
+              for block, lines in blocks.items() for line in lines
+              if line.startswith("N")}
+    assert values == {("pair_case", "Nin"): 0.0, ("pair_case", "Nref"): -0.0244,
+                      ("inverter_xinv_case", "Np"): 0.0, ("inverter_xinv_case", "Nn"): 0.0,
+                      ("inverter_xinv2_case", "Np"): 0.0, ("inverter_xinv2_case", "Nn"): 0.0105}
+
+
+def test_an_offset_on_a_device_that_is_not_there_fails():
+    with pytest.raises(MeasureError, match="no FinFET xinv3.Nn"):
+        sampler_offset.offset_copy(NETLIST, "pair", "case", {"Nin": 0.001, "xinv3.Nn": 0.001})
+    with pytest.raises(MeasureError, match="no FinFET R1"):
+        sampler_offset.offset_copy(NETLIST, "pair", "case", {"R1": 0.001})
