@@ -9,7 +9,10 @@ current starved from a virtual supply (vv). Eight bands of switched FinFET gate 
 pair carries cross-coupled latches of two thirds the strength of its inverters. Around the two
 stages the common mode sees two inversions, and the latches' common-mode load keeps that loop
 from latching the ring with both I nodes high under device mismatch. Output inverter buffers
-carry the skew and duty trims.
+carry the skew and duty trims. Each output path is a chain of four inverters, AC coupled to its
+ring node, whose first inverter is biased through a resistor from the third, so the bias loop
+also takes out part of the second and third inverters' duty error. The duty code drives a
+binary resistor ladder into that bias point.
 
 The injection switch is placed across the I pair (ri_p to ri_n). It is a stack of three
 minimum-length nmos devices with the pulse-gated device in the middle and a tie-on device next to
@@ -228,7 +231,7 @@ The analog top takes every bus bit as a port of its own (band_t0 to band_t6).
        is held at code 32
    * - duty_ip[4:0], duty_in[4:0], duty_qp[4:0], duty_qn[4:0]
      - logic
-     - duty trim of each output, a higher code raises that output's duty by about 0.35% a step
+     - duty trim of each output, a higher code raises that output's duty by about 0.43% a step
    * - ckl
      - analog
      - logic clock

@@ -26,26 +26,27 @@ Cw_load1 load1 vss {cwire}
 Cw_load0 load0 vss {cwire}
 
 * each path has its own duty code, a higher code raising its duty
-xpath_p a_p y_p en dutyp0 dutyp1 dutyp2 dutyp3 dutyp4 vss
+xpath_p a_p y_p en dutyp0 dutyp1 dutyp2 dutyp3 dutyp4
 + load0 load1 load2 load3 load4 load5 vdd vss buffer_path
-xpath_n a_n y_n en dutyn0 dutyn1 dutyn2 dutyn3 dutyn4 vss
+xpath_n a_n y_n en dutyn0 dutyn1 dutyn2 dutyn3 dutyn4
 + load0 load1 load2 load3 load4 load5 vdd vss buffer_path
 
 .ends
 
-.subckt buffer_path a y en code0 code1 code2 code3 code4 code_rest
+.subckt buffer_path a y en code0 code1 code2 code3 code4
 + skew0 skew1 skew2 skew3 skew4 skew5 vdd vss
 
 * ac coupling, self bias and bias trim
-* The feedback sets 0.34% duty steps against the ladder.
+* The self bias is taken from the third inverter, so the loop also halves the duty error of the
+* second and third inverters' offsets, and the ladder sets 0.43% duty steps against it.
 Ccouple a sense {2f*cscale}
-Rfeedback stage1 sense {0.9meg*rscale}
-Rcode0 code0 sense {128meg*rscale}
-Rcode1 code1 sense {64meg*rscale}
-Rcode2 code2 sense {32meg*rscale}
-Rcode3 code3 sense {16meg*rscale}
-Rcode4 code4 sense {8meg*rscale}
-Rcode_rest code_rest sense {128meg*rscale}
+Rfeedback stage3 sense {0.9meg*rscale}
+Rcode0 code0 sense {100meg*rscale}
+Rcode1 code1 sense {50meg*rscale}
+Rcode2 code2 sense {25meg*rscale}
+Rcode3 code3 sense {12.5meg*rscale}
+Rcode4 code4 sense {6.25meg*rscale}
+Rcentre vdd sense {20meg*rscale} $ 5 steps up, puts code 16 within 0.5% of 50% at every corner
 Cw_sense sense vss {cwire}
 
 * first inverter, floats high in standby
