@@ -931,11 +931,15 @@ def model_steps(binary, folder, edges, state, params, steps, stop_ns, start_deg)
     span = 4 * WINDOW_CYCLES / FORWARDED_HZ
     half = 0.5 / FORWARDED_HZ
 
+    # a later start can leave one gating before the step, read on the transistors' period
+    known = state["gating"][1] if state["gating"] is not None else None
+
     def run(shift, name):
         settings["start_cycles"] = missed + shift
         trace = step_response.run_model(binary, folder / name, crossings, settings, params,
                                          stop_ns * 1e-9)
-        return trace, step_response.gating_phase(trace["kick"][:, 0], at, span, half)
+        return trace, step_response.gating_phase(trace["kick"][:, 0], at, span, half,
+                                                 known if shift else None)
 
     shift, trace, gating = align_gating(run, state["gating"], 2 * half)
     figures = step_figures(trace["ip"][:, 0], crossings, steps, stop_ns,

@@ -389,22 +389,25 @@ def pulses(time, inj, vdd):
     return 0.5 * (rises + falls), falls - rises
 
 
-def gating_phase(centres, at, span, half_period):
+def gating_phase(centres, at, span, half_period, period=None):
     """Time from the last pulse that ends a gap to at, modulo the gating period, and that period.
 
-    A gap is a spacing of more than 1.5 half periods. Returns None when the window of span
-    before at holds fewer than two gaps.
+    A gap is a spacing of more than 1.5 half periods. The period is the median spacing of the
+    gaps, or the given period where the window holds one gap only, as in a model run whose start
+    was delayed to align its gating. Returns None when the window of span before at holds fewer
+    than two gaps and no period is given, or no gap at all.
     """
     centres = np.asarray(centres, dtype=float)
     centres = centres[(centres >= at - span) & (centres < at)]
     if len(centres) < 2:
         return None
     gaps = np.flatnonzero(np.diff(centres) > 1.5 * half_period)
-    if len(gaps) < 2:
+    if len(gaps) < (1 if period else 2):
         return None
     resumes = centres[gaps + 1]
-    period = float(np.median(np.diff(resumes)))
-    return float((at - resumes[-1]) % period), period
+    if len(gaps) >= 2:
+        period = float(np.median(np.diff(resumes)))
+    return float((at - resumes[-1]) % period), float(period)
 
 
 def start_shift(transistor_phase, model_phase, forwarded_period, gating_period):

@@ -668,6 +668,26 @@ def test_an_ungated_model_run_is_kept_without_a_shift():
     assert runs == [0]
 
 
+def test_gating_phase_of_one_gap_takes_the_given_period():
+    at, period = 100 * NS, 8 * PERIOD
+    # one gap only in the window: its phase from the given period, and none without it
+    train = gated_train(50 * NS, at, 9)
+    resumes = train[1:][np.diff(train) > 0.75 * PERIOD]
+    one = train[train >= resumes[-2]]
+    assert step_response.gating_phase(one, at, 27 * NS, PERIOD / 2) is None
+    found = step_response.gating_phase(one, at, 27 * NS, PERIOD / 2, period)
+    assert found == pytest.approx(step_response.gating_phase(train, at, 27 * NS, PERIOD / 2),
+                                  abs=1e-15)
+    assert found[1] == pytest.approx(period)
+    # a period that differs from the gaps' own is not used where two gaps give one
+    assert step_response.gating_phase(train, at, 27 * NS, PERIOD / 2, 2 * period) == \
+        pytest.approx(found, abs=1e-15)
+    # no gap at all is still no phase
+    half = PERIOD / 2
+    assert step_response.gating_phase(50 * NS + half * np.arange(200), 90 * NS, 27 * NS, half,
+                                      period) is None
+
+
 def test_gating_phase_without_gaps_is_none():
     half = PERIOD / 2
     assert step_response.gating_phase(50 * NS + half * np.arange(200), 90 * NS, 27 * NS, half) is None
