@@ -16,7 +16,7 @@ NOMINAL = {
     "rx_delay_ps": 30.0,
     "div2_delay_ps": 15.0,
     "buffer_delay_ps": 62.0,
-    "duty_step_ps": 0.88,
+    "duty_step_ps": 1.00,
     "skew_step_ps": 0.43,
     "detector_tau_ps": 1000.0,
     "comparator_offset_v": 0.0,

@@ -45,10 +45,12 @@ DUTY_MID, SKEW_MID = 16, 32
 DUTY_STEP, SKEW_STEP = 8, 16
 
 # The self-bias of the buffers settles with a time constant near 0.8 ns, the skew loads near 1 ns
-# and the ring's supply near 0.9 ns. The run from the preset reads its first window after 5 ns,
-# about 0.1% of duty from its settled value, and every code step is read 3 ns after it, which
-# leaves the slopes within about 5%; the trimmed outputs are read 4.5 ns after their codes.
-FIRST_NS = 5.0
+# and the ring's supply near 0.9 ns, but from the preset the outputs' delay behind the ring moves
+# 2.3 degrees between 5 and 9 ns at ss and 0.25 degrees more by 13 ns. That drift would enter
+# every output's edge slope, so the first window is read after 9 ns. Every code step is read 3 ns
+# after it, which leaves the slopes within about 5%; the trimmed outputs are read 4.5 ns after
+# their codes.
+FIRST_NS = 9.0
 STEP_NS = 3.0
 WINDOW_CYCLES = 4
 STEPS_PER_PERIOD = 50

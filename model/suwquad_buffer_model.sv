@@ -2,7 +2,7 @@
 
 module suwquad_buffer_model #(
   parameter real DELAY_PS = 62.0,
-  parameter real DUTY_STEP_PS = 0.88,
+  parameter real DUTY_STEP_PS = 1.00,
   parameter real SKEW_STEP_PS = 0.43
 ) (
   input  logic       a,

@@ -37,16 +37,17 @@ xpath_n a_n y_n en dutyn0 dutyn1 dutyn2 dutyn3 dutyn4
 + skew0 skew1 skew2 skew3 skew4 skew5 vdd vss
 
 * ac coupling, self bias and bias trim
-* The self bias is taken from the third inverter, so the loop also halves the duty error of the
-* second and third inverters' offsets, and the ladder sets 0.43% duty steps against it.
+* The ladder sets 0.5% duty steps against the feedback, so the trim reaches 4.4 sigma of a
+* path's mismatch at ss. A loop closed over three inverters would spread less but oscillates
+* at about 2 GHz without an input, so the bias stays on the first.
 Ccouple a sense {2f*cscale}
-Rfeedback stage3 sense {0.9meg*rscale}
-Rcode0 code0 sense {100meg*rscale}
-Rcode1 code1 sense {50meg*rscale}
-Rcode2 code2 sense {25meg*rscale}
-Rcode3 code3 sense {12.5meg*rscale}
-Rcode4 code4 sense {6.25meg*rscale}
-Rcentre vdd sense {20meg*rscale} $ 5 steps up, puts code 16 within 0.5% of 50% at every corner
+Rfeedback stage1 sense {0.9meg*rscale}
+Rcode0 code0 sense {90meg*rscale}
+Rcode1 code1 sense {45meg*rscale}
+Rcode2 code2 sense {22.5meg*rscale}
+Rcode3 code3 sense {11.25meg*rscale}
+Rcode4 code4 sense {5.625meg*rscale}
+Rcentre vdd sense {18meg*rscale} $ 5 steps up, puts code 16 within 0.4% of 50% at every corner
 Cw_sense sense vss {cwire}
 
 * first inverter, floats high in standby
