@@ -10,9 +10,9 @@ pair carries cross-coupled latches of two thirds the strength of its inverters. 
 stages the common mode sees two inversions, and the latches' common-mode load keeps that loop
 from latching the ring with both I nodes high under device mismatch. Output inverter buffers
 carry the skew and duty trims. Each output path is a chain of four inverters, AC coupled to its
-ring node, whose first inverter is biased through a resistor from the third, so the bias loop
-also takes out part of the second and third inverters' duty error. The duty code drives a
-binary resistor ladder into that bias point.
+ring node, whose first inverter is biased through a resistor from its own output. The duty code
+drives a binary resistor ladder into that bias point, and a fixed resistor to vdd centres code 16
+on 50%.
 
 The injection switch is placed across the I pair (ri_p to ri_n). It is a stack of three
 minimum-length nmos devices with the pulse-gated device in the middle and a tie-on device next to
@@ -231,7 +231,7 @@ The analog top takes every bus bit as a port of its own (band_t0 to band_t6).
        is held at code 32
    * - duty_ip[4:0], duty_in[4:0], duty_qp[4:0], duty_qn[4:0]
      - logic
-     - duty trim of each output, a higher code raises that output's duty by about 0.43% a step
+     - duty trim of each output, a higher code raises that output's duty by about 0.5% a step
    * - ckl
      - analog
      - logic clock
@@ -697,10 +697,10 @@ Figures
      - schematic, benches/div2.sp at tt, ss and ff, ``make decks``
    * - Buffer delay, duty step and skew step about mid-scale at 4.8 GHz; skew reach from code
        32 to codes 0 and 63; duty reach from code 16 to codes 0 and 31
-     - tt 79.1 ps, 0.36%, 0.34 ps, -13.2 / +12.3 ps, -5.7 / +5.4%; ss 103.5 ps, 0.37%,
-       0.31 ps, -16.2 / +14.6 ps, -6.1 / +5.6%; ff 61.6 ps, 0.37%, 0.34 ps, -11.5 / +10.7 ps,
-       -5.9 / +5.5%
-     - schematic, benches/buffer.sp at tt, ss and ff at 8610bab, ``make decks``
+     - tt 79.3 ps, 0.48%, 0.35 ps, -13.2 / +12.4 ps, -7.7 / +7.2%; ss 103.7 ps, 0.50%,
+       0.31 ps, -16.3 / +14.8 ps, -8.1 / +7.6%; ff 61.7 ps, 0.50%, 0.34 ps, -11.6 / +10.8 ps,
+       -7.9 / +7.3%
+     - schematic, benches/buffer.sp at tt, ss and ff at be1cf2d, ``make decks``
 
 The slimmer and sampler figures come from their block benches as run while the blocks were
 designed. The receiver, divider and buffer figures come from their decks as ``make decks`` runs

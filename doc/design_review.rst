@@ -435,8 +435,8 @@ now covers it follow. Figures are schematic unless marked model.
        degrees sigma.
      - serious
      - A sixth skew bit, with I held at mid-code 32, at the same step.
-     - The buffer deck (benches/buffer.sp) gives a reach of -11.5 / +10.7 ps at ff, -13.2 /
-       +12.3 ps at tt and -16.2 / +14.6 ps at ss, at least 12.3 degrees at 3.2 GHz, and the trim
+     - The buffer deck (benches/buffer.sp) gives a reach of -11.6 / +10.8 ps at ff, -13.2 /
+       +12.4 ps at tt and -16.3 / +14.8 ps at ss, at least 12.4 degrees at 3.2 GHz, and the trim
        bench runs 3.2 GHz at every corner.
    * - R36
      - The locked zone is set in trim steps, so at 3.2 GHz, where the lock range is about half
@@ -471,3 +471,8 @@ now covers it follow. Figures are schematic unless marked model.
      - A reset value of 12, which leaves 0.08 codes.
      - The review's transistor run of the detector and comparator at ss; the trim bench's
        searches use the reset value.
+   * - R40
+     - At ss a fixed draw on ip's path leaves ip at 42.6% at code 16 and 47.9% at code 31.
+     - serious
+     - A centring resistor and a ladder of 0.5% steps that reaches 4.4 sigma.
+     - Trim bench, case ip_path, every corner.

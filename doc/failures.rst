@@ -963,3 +963,33 @@ Jitter window opened before the relock at ss
   3.9 ns. The edges at ss were still 0.5 ps early at 10 ns, and the window read 1.04 and 1.17 ps
   on I and Q against 0.69 and 0.77 ps from 13 ns. The window now opens at 13 ns on the same run
   of 55.5 ns.
+
+Buffer mismatch that never reached the buffers
+  The mismatch copies did not join continuation lines, and each buffer names its path
+  subcircuit on a continuation line, so every trim bench seed kept the nominal path and no
+  buffer device carried an offset. The copies now join continuation lines first, and a test
+  checks an instance named on one.
+
+Duty trim out of reach at ss
+  A fixed draw on ip's path left ip at 42.64% at code 16 at ss and 4.8 GHz, and the
+  calibration ended at code 31 with 47.90% against 48%. Code 16 sat 1.1 to 1.9% below 50% at
+  every corner, and a path's duty spread 1.69% sigma against +5.2% of reach. A first fix took
+  the self bias from the third inverter, which cut the spread to 1.29%, but three inversions
+  inside the bias loop oscillated at 1.4 to 2.3 GHz with a still input and divided a weak one
+  by 2 or 3. The bias stays on the first inverter, a resistor to vdd centres code 16, and the
+  ladder has 0.5% steps, so the reach is 4.4 sigma at ss. The same draw trims to 49.99% at
+  code 28.
+
+Model gating left unaligned at tt
+  With the first fix's buffers the loop bench's preset at tt moved to band 3 code 293, and the
+  model run that moved its start by 12 cycles gated only once before the phase step. A gating phase
+  needed two gaps, so that run was dropped and the first run's gating, 3.3 ns early, was kept,
+  which gave model_phase_step 40.5%. A delayed run's single gap is now read on the transistor
+  run's gating period, and the kept tt run reads 1.1%.
+
+Trim prediction off by the outputs' settling
+  With the buffers' own draws, the trimmed quadrature of the case ip_path at ss read 2.08
+  degrees where the searches predicted 0.23. From the preset the outputs' delay behind the ring
+  moved 2.3 degrees between the first window at 5 ns and the second, and that drift entered
+  every output's edge slope, so a path trimmed 12 codes from mid took 12 times its share. The
+  first window is now read after 9 ns, and the same case reads 0.47 degrees.
