@@ -44,7 +44,7 @@ DUTY_MID, SKEW_MID = 16, 32
 # second code set of the characterising run, near the middle of where the searches end
 DUTY_STEP, SKEW_STEP = 8, 16
 
-# The self-bias of the buffers settles with a time constant near 0.8 ns, the skew loads near 1 ns
+# The self-bias of the buffers settles with a time constant of 0.8 to 1 ns, the skew loads near 1 ns
 # and the ring's supply near 0.9 ns, but from the preset the outputs' delay behind the ring moves
 # 2.3 degrees between 5 and 9 ns at ss and 0.25 degrees more by 13 ns. That drift would enter
 # every output's edge slope, so the first window is read after 9 ns. Every code step is read 3 ns

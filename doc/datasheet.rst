@@ -663,6 +663,20 @@ Figures
      - duty 49.74 to 50.27%, quadrature -0.61 to +0.64 degrees after the calibration; 29 of 45
        codes on the model's ideal code and 16 one code from it
      - model and RTL, benches/logic_bench.py on branch logic at 7f05c31
+   * - Phase-spacing calibration on transistors over seeds 1 to 5 (12 mV sigma on every FinFET
+       of the ring, bank, both buffers, detector and comparator) at 3.2 and 4.8 GHz and the fixed
+       draw ip_path at 4.8 GHz, worst quadrature error and duty range of the four outputs after
+       trim, and before trim
+     - tt 0.51 degrees, 49.42 to 50.49% (before 3.48 degrees, 46.10 to 52.33%); ss 0.47
+       degrees, 49.22 to 50.53% (before 4.72 degrees, 43.76 to 52.52%); ff 0.47 degrees, 49.54
+       to 50.37% (before 3.77 degrees, 47.18 to 52.46%)
+     - schematic, trim bench in the sign-off run of 06ff64e, with the searches through d_cosim
+       against each draw's measured responses (rows quadrature, duty_low and duty_high met)
+   * - Duty spread of one output path over 12 mV of mismatch on each of its FinFETs, from
+       single-device steps of 12 mV on the ring-driven deck, and the trim's reach from code 16
+     - 1.28% sigma at tt, 1.71% at ss and 1.07% at ff at 4.8 GHz, 1.24% at ss at 3.2 GHz;
+       reach -6.8 to -8.0% and +6.6 to +7.5%, code 16 at 49.6 to 50.4%
+     - schematic, ring-driven deck of the trim bench at be1cf2d, not run in CI
    * - Doubled wire loads (ss_wires, ff_wires)
      - every row with its margin in doc/margins.rst
      - schematic and model, the margins run and the sign-off run that doc/margins.rst names

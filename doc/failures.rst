@@ -993,3 +993,10 @@ Trim prediction off by the outputs' settling
   moved 2.3 degrees between the first window at 5 ns and the second, and that drift entered
   every output's edge slope, so a path trimmed 12 codes from mid took 12 times its share. The
   first window is now read after 9 ns, and the same case reads 0.47 degrees.
+
+Frequency step comparison at ss missed again
+  The sign-off run of 06ff64e missed model_frequency_step at ss with 22.58%, after 0.58% in the
+  run of fafcb10. Its presets sit one code above those of ca0ef5c at every corner, since the
+  buffer's new input bias loads the ring slightly more, and at ss the transistors' zero again
+  reached the end of its fine trim and stepped to coarse delay 2, as in "Zero on the end of its
+  trim at ss". The row is listed again with that entry's three attempts.

@@ -47,7 +47,7 @@ Rcode1 code1 sense {45meg*rscale}
 Rcode2 code2 sense {22.5meg*rscale}
 Rcode3 code3 sense {11.25meg*rscale}
 Rcode4 code4 sense {5.625meg*rscale}
-Rcentre vdd sense {18meg*rscale} $ 5 steps up, puts code 16 within 0.4% of 50% at every corner
+Rcentre vdd sense {18meg*rscale} $ 5 steps up, puts code 16 within 0.4% of 50% at tt, ss and ff
 Cw_sense sense vss {cwire}
 
 * first inverter, floats high in standby
