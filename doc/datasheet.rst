@@ -670,7 +670,7 @@ Figures
      - tt 0.51 degrees, 49.42 to 50.49% (before 3.48 degrees, 46.10 to 52.33%); ss 0.47
        degrees, 49.22 to 50.53% (before 4.72 degrees, 43.76 to 52.52%); ff 0.47 degrees, 49.54
        to 50.37% (before 3.77 degrees, 47.18 to 52.46%)
-     - schematic, trim bench in the sign-off run of 06ff64e, with the searches through d_cosim
+     - schematic, trim bench in the sign-off run of 37b35e9, with the searches through d_cosim
        against each draw's measured responses (rows quadrature, duty_low and duty_high met)
    * - Duty spread of one output path over 12 mV of mismatch on each of its FinFETs, from
        single-device steps of 12 mV on the ring-driven deck, and the trim's reach from code 16

@@ -15,7 +15,7 @@ ckin_p/n -> rx --ck--+--> slimmer --inj, rel (2f)--> ring (I, Q) --> buffers -->
 
 Each figure names the run that made it and whether it comes from the schematic (transistors) or the model. The sign-off run is `signoff run signoff/suwquad.toml` from `.ci/run` on a clean clone of commit ca0ef5c, at the corners tt, ss and ff, which ended SIGNOFF OPEN (12 of 24 items of the specification passed) with every open row listed in `signoff/pending`. The doubled wire loads (ss_wires and ff_wires) run outside CI from `make margins`, and `doc/margins.rst` tables how each row moves there, from the margins run of ca0ef5c made after the sign-off run in the same clone. That run meets every built row at both corners: coverage 1.96 / 5.20 GHz at ss_wires and 2.18 / 8.51 GHz at ff_wires with at least 61% overlap, no dead seed, the model's frequency step within 0.1% at ss_wires and 7.0% at ff_wires, and the cold start within 2.46 us with no code change. Every row of the specification that is not met or not built is listed in `signoff/pending`, which CI prints.
 
-The later clean-clone run of 06ff64e, with the trims, the detector, the cold start over the range, the loss-of-lock flag, the jitter run and the buffer's centred duty trim, passed 16 of 24 items in 53 min 40 s of wall time, over the 40-minute target (`signoff/pending`, ci_budget). It ended SIGNOFF FAIL on model_frequency_step at ss alone, which is now listed in `signoff/pending` with its three recorded attempts. In that run: lock tt 4.64, ss 18.3, ff 5.78 ns (presets band 3 code 302, band 1 code 235, band 4 code 295); model_phase_step 3.47, 5.13 and 6.39%; model_frequency_step 8.94, 22.58 (missed) and 10.57%; deterministic_jitter (dj_pp_ps) 1.10 (I 0.92, Q 1.10), 0.87 (I 0.82, Q 0.87) and 1.05 ps (I 0.83, Q 1.05); lock_range 58.7, 69.6 and 47.5 MHz; coverage 2.25 / 7.47, 2.10 / 5.83 and 2.28 / 9.36 GHz with at least 62.6% overlap and no dead seed; cold start worst of 17 clocks 2.63 us (1600 MHz), 2.69 us (1700 MHz) and 2.99 us (1700 MHz) with no code change and static phase at most 1.17, 2.46 and 2.21 degrees; trimmed quadrature 0.51, 0.47 and 0.47 degrees with duty 49.42 to 50.49%, 49.22 to 50.53% and 49.54 to 50.37% (untrimmed 3.48, 4.72 and 3.77 degrees, 43.76 to 52.52%). All from the schematic except the cold start (model). Rows below that name an older run keep its figures.
+The later clean-clone run of 37b35e9, with the trims, the detector, the cold start over the range, the loss-of-lock flag, the jitter run and the buffer's centred duty trim, ended SIGNOFF OPEN with 16 of 24 items passed in 57 min 33 s of wall time, over the 40-minute target (`signoff/pending`, ci_budget). The run of 06ff64e before it, on the same cells and benches, gave the same figures and ended SIGNOFF FAIL on model_frequency_step at ss, which 37b35e9 lists in `signoff/pending` with its three recorded attempts. In that run: lock tt 4.64, ss 18.3, ff 5.78 ns (presets band 3 code 302, band 1 code 235, band 4 code 295); model_phase_step 3.47, 5.13 and 6.39%; model_frequency_step 8.94, 22.58 (missed) and 10.57%; deterministic_jitter (dj_pp_ps) 1.10 (I 0.92, Q 1.10), 0.87 (I 0.82, Q 0.87) and 1.05 ps (I 0.83, Q 1.05); lock_range 58.7, 69.6 and 47.5 MHz; coverage 2.25 / 7.47, 2.10 / 5.83 and 2.28 / 9.36 GHz with at least 62.6% overlap and no dead seed; cold start worst of 17 clocks 2.63 us (1600 MHz), 2.69 us (1700 MHz) and 2.99 us (1700 MHz) with no code change and static phase at most 1.17, 2.46 and 2.21 degrees; trimmed quadrature 0.51, 0.47 and 0.47 degrees with duty 49.42 to 50.49%, 49.22 to 50.53% and 49.54 to 50.37% (untrimmed 3.48, 4.72 and 3.77 degrees, 43.76 to 52.52%). All from the schematic except the cold start (model). Rows below that name an older run keep its figures.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
@@ -35,27 +35,27 @@ The later clean-clone run of 06ff64e, with the trims, the detector, the cold sta
 | Cold start at 17 forwarded clocks from 1.6 to 2.4 GHz every 50 MHz with 48% duty, with the parameters fitted at the corner and the phase response measured at 3.2 GHz below 1960 MHz, worst of the 17 with its clock (cold_start, at most 5 us; code_hold, no change in 10 us; static_phase, at most 5 degrees) | tt 2.81 us (1650 MHz), 0 code changes, 1.63 degrees (1900 MHz); ss 3.08 us (1650 MHz), 0, 2.20 degrees (2150 MHz); ff 3.55 us (2200 MHz), 0, 1.77 degrees (1950 MHz); the three rows met at every corner | model | the blocks bench's cold start run alone on the fitted parameters of the blocks bench in a clean-clone sign-off run of 082a84f, not yet in a sign-off run |
 | Forwarded clock stepped by +1.5% and -1.5% after lock at 2.4 GHz, time from the step to the flag (locked low) and to the new lock (design target 1 us and 5 us) | +1.5%: 26 ns and 3.11 us; -1.5%: 20 ns and 3.53 us; no new band search | model with the tt parameters | logic bench, cases lock_step_up and lock_step_down |
 | Receiver, 200 mVppd at 2.4 GHz with 50 mV of common mode at 330 MHz, edge-time spread and duty distortion (design target 1 ps and 1%) | 1.89 ps and -0.46% at tt, 2.25 ps and -0.96% at ss, 2.25 ps and +0.40% at ff, at 20 to 29 uA; the 1 ps target is not met (listed, receiver_common_mode) | schematic | sign-off run, bench blocks |
-| Phase-spacing trim over seeds 1 to 5 (12 mV sigma on every FinFET of the ring, bank, both buffers, detector and comparator) at the settings nearest 3.2 and 4.8 GHz, and the fixed draw ip_path of `tests/cases/trim_cases.toml` on the 19 FinFETs of the I buffer's p path at 4.8 GHz, worst quadrature error and least / greatest duty of the four outputs after trim (quadrature, duty_low, duty_high), and before trim | tt 0.51 degrees, 49.42 / 50.49% (before 3.48 degrees, 46.10 / 52.33%); ss 0.47 degrees, 49.22 / 50.53% (before 4.72 degrees, 43.76 / 52.52%); ff 0.47 degrees, 49.54 / 50.37% (before 3.77 degrees, 47.18 / 52.46%); ip_path trims ip from 46.10, 43.76 and 47.18% to 49.81, 49.99 and 49.93% at codes 24, 28 and 22; all three rows met | schematic, with the searches through d_cosim against each draw's measured responses | sign-off run of 06ff64e, bench trim |
+| Phase-spacing trim over seeds 1 to 5 (12 mV sigma on every FinFET of the ring, bank, both buffers, detector and comparator) at the settings nearest 3.2 and 4.8 GHz, and the fixed draw ip_path of `tests/cases/trim_cases.toml` on the 19 FinFETs of the I buffer's p path at 4.8 GHz, worst quadrature error and least / greatest duty of the four outputs after trim (quadrature, duty_low, duty_high), and before trim | tt 0.51 degrees, 49.42 / 50.49% (before 3.48 degrees, 46.10 / 52.33%); ss 0.47 degrees, 49.22 / 50.53% (before 4.72 degrees, 43.76 / 52.52%); ff 0.47 degrees, 49.54 / 50.37% (before 3.77 degrees, 47.18 / 52.46%); ip_path trims ip from 46.10, 43.76 and 47.18% to 49.81, 49.99 and 49.93% at codes 24, 28 and 22; all three rows met | schematic, with the searches through d_cosim against each draw's measured responses | sign-off run of 37b35e9, bench trim |
 | Detector with the chop at its inputs, residual after the chop over seeds 1 to 5 at 3.2 and 4.8 GHz (design target 0.5% and 0.75 degrees) | tt +0.19% and -0.38 degrees, ss +0.30% and -0.51 degrees, ff -0.14% and -0.34 degrees | schematic | detector offset bench (benches/detector_offsets.py) of branch detector at 438315c |
 | Logic bench, 17 cases around the model with the tt parameters and the Icarus reset test | every item passed (failures 0, logic_bench met), including the 7.2 GHz target at the top of band 0; reset_unknowns 0 (logic_unknowns met) | model, RTL | sign-off run, bench logic |
-| Logic bench, 40 cases around the model with the tt parameters of today's cells (eleven cold starts off the 50 MHz grid and the two steps of the forwarded clock among them) and the Icarus reset test | failures 0, reset_unknowns 0 | model, RTL | sign-off run of 06ff64e, bench logic, on `model/params_tt.txt` from the blocks bench at tt on the same cells |
+| Logic bench, 40 cases around the model with the tt parameters of today's cells (eleven cold starts off the 50 MHz grid and the two steps of the forwarded clock among them) and the Icarus reset test | failures 0, reset_unknowns 0 | model, RTL | sign-off run of 37b35e9, bench logic, on `model/params_tt.txt` from the blocks bench at tt on the same cells |
 | Model closed loop from preset codes (tb/tb_loop.sv, default parameters) | 25 passed, 0 failed | model | `make test` in the same `.ci/run` |
 
 `doc/lock_tt.png` shows the output phase of the tt loop run up to the phase step (`benches/plot_lock.py`), `doc/ring_tt.png` the ring's tuning at tt (`benches/ring.py --kept`) and `doc/prc.png` the phase response at tt, ss and ff (`benches/prc.py --compare`), each drawn from this sign-off run's bench folders and naming it.
 
 ## CI budget
 
-| Bench | Core-minutes a corner, sign-off run of 06ff64e (tt / ss / ff) | Plan's budget |
+| Bench | Core-minutes a corner, sign-off run of 37b35e9 (tt / ss / ff) | Plan's budget |
 |---|---|---|
-| ring, with the supply steps and the mismatched start | 9.4 / 9.4 / 9.8 | 4, and 3 for the start |
-| blocks, with the phase response, the model fit, the cold start at 17 clocks and the receiver | 33.2 / 33.6 / 31.5, of which the cold start 0.63 / 0.65 / 0.64 | 15, and 4 for the cold start |
-| loop, with the phase response at the preset, the model comparison and the jitter run | 54.2 / 54.2 / 55.9, of which the lock run 20.6 / 21.1 / 21.5 and the jitter run 22.2 / 21.9 / 22.5 | 35 |
+| ring, with the supply steps and the mismatched start | 9.6 / 9.6 / 10.2 | 4, and 3 for the start |
+| blocks, with the phase response, the model fit, the cold start at 17 clocks and the receiver | 37.6 / 37.5 / 36.2, of which the cold start 0.92 / 0.91 / 0.92 | 15, and 4 for the cold start |
+| loop, with the phase response at the preset, the model comparison and the jitter run | 61.3 / 61.4 / 64.9, of which the lock run 23.6 / 24.3 / 25.1 and the jitter run 25.4 / 25.4 / 27.2 | 35 |
 | logic (no corners) | under 2 minutes of wall time | in the 30 below |
-| trim, 5 seeds at 3.2 and 4.8 GHz and one fixed draw at 4.8 GHz | 23.4 / 18.8 / 31.8 | 10 |
+| trim, 5 seeds at 3.2 and 4.8 GHz and one fixed draw at 4.8 GHz | 26.2 / 21.2 / 38.2 | 10 |
 | power (tt), logic and flow | not built | 30 |
 | four faults on short benches | not built | 30 |
 
-The whole `.ci/run` of 06ff64e on a clean clone with an empty HOME took 53 min 40 s of wall time on 8 cores, beside one review run at nice 15, against the 40-minute target (`signoff/pending`, ci_budget). The loop bench's jitter run and the trim bench carry most of the rise over the 30 min 12 s of ca0ef5c. Every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
+The whole `.ci/run` of 37b35e9 on a clean clone with an empty HOME took 57 min 33 s of wall time on 8 cores, alone on the machine, against the 40-minute target (`signoff/pending`, ci_budget); the run of 06ff64e took 53 min 40 s beside one review run at nice 15, and core-minutes move by about 15% between such runs as the benches contend for the cores. The loop bench's jitter run and the trim bench carry most of the rise over the 30 min 12 s of ca0ef5c. Every bench prints the core-minutes of each of its decks (`core_minutes_DECK`).
 
 ## Tools
 
