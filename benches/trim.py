@@ -609,7 +609,7 @@ def main(argv):
             print(f"# trim: {case.label}, delvtrand from {Path(args.cases).name} on "
                   f"{len(case.offsets)} FinFETs of the {case.buffer.upper()} buffer, every other "
                   f"device nominal, at {' and '.join(draws[case.label][2])}")
-    print("# trim: the searches ran through d_cosim against each seed's measured responses and "
+    print("# trim: the searches ran through d_cosim against each draw's measured responses and "
           "detector offsets; the trimmed figures are transistor runs at the codes found")
     for line in figure_lines(trims) + residual_lines(flips):
         print(line)
