@@ -10,6 +10,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -105,6 +106,77 @@ PHASE_STEP_SHARE = 1.0 / 16.0
 PERIOD_CHANGE = -0.002
 WINDOW_CYCLES = 16
 ALIGN_RUNS = 3
+
+
+# Fixed cases: at a case's corner the bench runs the case as it stands, with the case's preset
+# codes and the bench's own steps, which must be the case's.
+CASES = ROOT / "tests" / "cases" / "loop_cases.toml"
+DEFAULT_T0, DEFAULT_DELAY = 32, 3
+
+
+class Case(NamedTuple):
+    name: str
+    corner: str
+    band: int
+    code: int
+    t0: int
+    delay: int
+    steps_ns: tuple
+    frequency_step_pct: float
+
+
+CASE_CODES = {"band": 7, "code": 511, "t0": 63, "delay": 7}
+CASE_STEPS = ("phase_step_ns", "frequency_step_ns", "stop_ns")
+
+
+def read_cases(path=CASES):
+    """The fixed cases of a cases file, at most one a corner; anything missing or garbled fails."""
+    cases = []
+    for entry in measure.case_tables(path, "loop cases"):
+        name, corner = entry["name"], entry.get("corner")
+        if not isinstance(corner, str) or not corner.isidentifier():
+            raise measure.MeasureError(f"loop case {name}: corner {corner!r} is not a plain name")
+        codes = {}
+        for key, top in CASE_CODES.items():
+            value = entry.get(key)
+            if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= top:
+                raise measure.MeasureError(f"loop case {name}: {key} {value!r} is not a whole "
+                                           f"number from 0 to {top}")
+            codes[key] = value
+        numbers = [entry.get(key) for key in CASE_STEPS + ("frequency_step_pct",)]
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                   for value in numbers):
+            raise measure.MeasureError(f"loop case {name}: {', '.join(CASE_STEPS)} and "
+                                       "frequency_step_pct must be positive numbers")
+        extra = set(entry) - {"name", "corner", *CASE_CODES, *CASE_STEPS, "frequency_step_pct"}
+        if extra:
+            raise measure.MeasureError(f"loop case {name}: unknown {', '.join(sorted(extra))}")
+        cases.append(Case(name, corner, steps_ns=tuple(float(v) for v in numbers[:3]),
+                          frequency_step_pct=float(numbers[3]), **codes))
+    if len({case.corner for case in cases}) != len(cases):
+        raise measure.MeasureError(f"loop cases {path}: two cases at one corner")
+    return cases
+
+
+def case_preset(case, steps, stop_ns, given):
+    """The preset codes of a case, which runs only as it stands.
+
+    steps and stop_ns are the bench's, given holds the codes set on the command line (None where
+    not set); a step, a stop or a code that differs from the case's fails.
+    """
+    step_pct = -100.0 * PERIOD_CHANGE
+    if (*steps, stop_ns) != case.steps_ns or abs(step_pct - case.frequency_step_pct) > 1e-9:
+        raise measure.MeasureError(
+            f"loop case {case.name}: steps at {steps[0]} and {steps[1]} ns, a stop at {stop_ns} ns "
+            f"and a frequency step of {step_pct:g}% against the case's "
+            f"{case.steps_ns[0]}, {case.steps_ns[1]} and {case.steps_ns[2]} ns and "
+            f"{case.frequency_step_pct:g}%")
+    codes = {key: getattr(case, key) for key in CASE_CODES}
+    for key, value in given.items():
+        if value is not None and value != codes[key]:
+            raise measure.MeasureError(f"loop case {case.name}: {key} {value} against the case's "
+                                       f"{codes[key]}")
+    return codes
 
 
 def clock_edges(stop_ns, clock_start_ps, duty=0.5, steps=None):
@@ -965,8 +1037,11 @@ def main(argv):
     parser.add_argument("--plot", help="write a PNG of the output phase")
     parser.add_argument("--band", type=int, help="skip the ring search")
     parser.add_argument("--code", type=int, help="skip the ring search")
-    parser.add_argument("--t0", type=int, default=32, help="split code of the sampler's trim")
-    parser.add_argument("--delay", type=int, default=3, help="coarse delay at reset")
+    parser.add_argument("--t0", type=int, help=f"split code of the sampler's trim (default "
+                        f"{DEFAULT_T0})")
+    parser.add_argument("--delay", type=int, help=f"coarse delay at reset (default {DEFAULT_DELAY})")
+    parser.add_argument("--cases", default=str(CASES),
+                        help="fixed cases; at a case's corner the bench runs the case")
     parser.add_argument("--kept", help="a kept bench folder: run only the model side of the step "
                         "comparison against its transistor run, at its corner")
     parser.add_argument("--logic", help="folder with rtl.mk and the logic's sources for the model "
@@ -980,6 +1055,23 @@ def main(argv):
         print(f"loop: steps at {steps[0]} and {steps[1]} ns and the stop at {args.stop_ns} ns "
               f"must lie two windows of {window_ns:.3g} ns apart", file=sys.stderr)
         return 2
+
+    case = None
+    if not (args.kept or args.kept_jitter):
+        given = {"band": args.band, "code": args.code, "t0": args.t0, "delay": args.delay}
+        try:
+            case = next((case for case in read_cases(args.cases) if case.corner == args.corner),
+                        None)
+            if case is not None:
+                given = case_preset(case, steps, args.stop_ns, given)
+        except measure.MeasureError as error:
+            print(f"loop: {error}", file=sys.stderr)
+            return 2
+        args.band, args.code, args.t0, args.delay = (given[key] for key in CASE_CODES)
+        if case is not None:
+            print(f"case = {case.name}")
+    args.t0 = DEFAULT_T0 if args.t0 is None else args.t0
+    args.delay = DEFAULT_DELAY if args.delay is None else args.delay
 
     workdir = Path(args.dir or ROOT / "build" / "loop" / args.corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -995,11 +1087,16 @@ def main(argv):
     try:
         check_tools(args.plot, workdir)
         ring = ringdeck.Ring(workdir / "ring", args.corner)
-        if args.band is None or args.code is None:
+        # A case's run searches as the bench does at every corner, so that the ring's runs, from
+        # which the preset's settled run starts, are the same, and then takes the case's codes.
+        if args.band is None or args.code is None or case is not None:
             band, code, mids = ringdeck.nearest_setting(ring, TARGET_HZ)
             for b, f in mids.items():
                 print(f"ring_mid_band{b}_ghz = {f / 1e9:.4f}")
-        else:
+            if case is not None:
+                print(f"search_band = {band}")
+                print(f"search_code = {code}")
+        if args.band is not None and args.code is not None:
             band, code = args.band, args.code
         # the loop deck's supplies and the phase response start from this run
         preset = ring.run(band, code, strict=True)

@@ -1,6 +1,7 @@
 """Lock time, phase and crossing measurements on ngspice transient data."""
 
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,27 @@ import numpy as np
 
 class MeasureError(RuntimeError):
     pass
+
+
+def case_tables(path, what):
+    """The [[case]] tables of a cases file, each with a plain name given once.
+
+    what names the file in errors ("trim cases"). A missing or garbled file, a file with no
+    case, a case without a plain name and a name given twice fail.
+    """
+    try:
+        found = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{what} {path}: {error}") from None
+    tables = found.get("case", [])
+    if not tables:
+        raise MeasureError(f"{what} {path}: no case")
+    names = [table.get("name") for table in tables]
+    if not all(isinstance(name, str) and name.isidentifier() for name in names):
+        raise MeasureError(f"{what} {path}: a case without a plain name")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{what} {path}: a name given twice")
+    return tables
 
 
 def read_wrdata(path, names):

@@ -5,7 +5,6 @@ import argparse
 import os
 import sys
 import time as clock
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -145,16 +144,10 @@ class Case:
 
 def read_cases(path=CASES):
     """The fixed draws of a cases file; anything missing or garbled fails."""
-    try:
-        found = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise measure.MeasureError(f"trim cases {path}: {error}") from None
     cases = []
-    for entry in found.get("case", []):
-        name, buffer = entry.get("name"), entry.get("buffer")
+    for entry in measure.case_tables(path, "trim cases"):
+        name, buffer = entry["name"], entry.get("buffer")
         targets, offsets = entry.get("targets"), entry.get("offsets_mv")
-        if not isinstance(name, str) or not name.isidentifier():
-            raise measure.MeasureError(f"trim cases {path}: a case without a plain name")
         if buffer not in ("i", "q"):
             raise measure.MeasureError(f"trim case {name}: buffer {buffer!r}, not i or q")
         if not targets or any(target not in TARGETS for target in targets):
@@ -165,10 +158,6 @@ def read_cases(path=CASES):
             raise measure.MeasureError(f"trim case {name}: offsets_mv must map devices to numbers")
         cases.append(Case(name, buffer, tuple(targets),
                           {path: value * 1e-3 for path, value in offsets.items()}))
-    if not cases:
-        raise measure.MeasureError(f"trim cases {path}: no case")
-    if len({case.name for case in cases}) != len(cases):
-        raise measure.MeasureError(f"trim cases {path}: a name given twice")
     return cases
 
 

@@ -476,3 +476,9 @@ now covers it follow. Figures are schematic unless marked model.
      - serious
      - A centring resistor and a ladder of 0.5% steps that reaches 4.4 sigma.
      - Trim bench, case ip_path, every corner.
+   * - R41
+     - At ss the transistors' zero, stepped off delay 3 in lock, never settles or gates; the
+       model's gates, 22.6% off.
+     - moderate
+     - Not fixed; three attempts listed.
+     - Loop bench, case ss_trim_end.

@@ -1000,3 +1000,42 @@ Frequency step comparison at ss missed again
   buffer's new input bias loads the ring slightly more, and at ss the transistors' zero again
   reached the end of its fine trim and stepped to coarse delay 2, as in "Zero on the end of its
   trim at ss". The row is listed again with that entry's three attempts.
+
+An ungated transistor loop at ss
+  The case ss_trim_end (tests/cases/loop_cases.toml) is the loop bench's step comparison at ss
+  as the sign-off runs make it: band 1 code 235, t0 32, coarse delay 3. Read against its
+  waveforms (loop bench of 3422c6a at ss), the miss comes from gating, not from the coarse delay
+  alone. The transistors' zero runs to the end of the fine trim at 14.4 ns, steps to delay 2
+  and climbs from trim 12 to 47. It has only two reversals at the smallest step when the phase
+  step comes at 45 ns. It then climbs to 54 and walks down one step a sample to 37 at the end
+  of the run, because the frequency step moves its split about 27 steps down (9.4 degrees at
+  the ring's 8.75 mV a degree and about 3 mV a step). So it never counts the four reversals
+  that settle it, and the transistors never gate. The
+  model's zero settles and gates. Blanking 4 pulses while the ring is 0.2% off moves it by
+  about 3 degrees each time, and the mean over the final gating periods is about 2 degrees
+  higher. Between gatings the model sits within 0.4 degree of the transistors' settled 12.05
+  degrees. Three attempts were made on this design, each a kept comparison of that run, and
+  none was kept:
+  1. The model started on the coarse delay on which the transistors locked (2). Its zero
+     settled at 47 as theirs did but gated from 45.3 ns: 22.01%, and the phase step went from
+     5.13% to 44.0%.
+  2. The model's sampler took the blocks bench's figures at ss: a trim step of 2.87 mV, and a
+     decision 16.2 ps after the pick, or 23.5 ps from the pick's rising edge. Its zero then
+     followed the transistors' code for code to 41 ns: the end of the trim at 14.4 ns, delay 2,
+     and the climb to 47. Then its dither gave four reversals by 56.1 ns against the
+     transistors' two, and it gated from 61.9 ns: 22.08%, with the phase step at 0.93%. With
+     its split moved by -0.5, +0.5 and +1 trim step it read 21.57%, 22.08% and 22.08%.
+  3. As in 2, with the fine zero moved 15 trim steps back at a coarse step instead of 12 (the
+     register's 4-bit maximum). The model's zero settled by 42 ns and first gated at 48.6 ns,
+     after the phase step: 21.90%, with the phase step at 13.44%. This was a model run only,
+     since in 2 the model follows the transistors' path.
+  Which loop gates turns on whether a dithering zero counts a sub-step reversal before the phase
+  step. A first run of the case that skipped the ring search started the preset's settled ring
+  run from another state (4.8004 against 4.8003 GHz). The transistor run came out the same, but
+  the model's response tables moved, its zero gated before the step, and it read 22.97% with
+  the phase step at 11.2%. The case's run therefore searches as every corner does. No model can be held to that, and the coarse step in lock leaves the transistors'
+  zero unsettled at 45 ns. A split inside the fine trim on delay 3 at ss would let that zero
+  settle early. But on delay 3 the split lies below 0 at ss and at 19 and 42 at tt and ff (the
+  transistors' settled zeros in the loop benches of 3422c6a), and the 0.2% step moves it about
+  27 steps down at ss, so no one shift of the injection delay holds every corner inside the
+  trim.
