@@ -1067,8 +1067,8 @@ def main(argv):
         except measure.MeasureError as error:
             print(f"loop: {error}", file=sys.stderr)
             return 2
-        args.band, args.code, args.t0, args.delay = (given[key] for key in CASE_CODES)
         if case is not None:
+            args.band, args.code, args.t0, args.delay = (given[key] for key in CASE_CODES)
             print(f"case = {case.name}")
     args.t0 = DEFAULT_T0 if args.t0 is None else args.t0
     args.delay = DEFAULT_DELAY if args.delay is None else args.delay
